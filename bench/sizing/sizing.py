@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+"""Ixshift up-shifter sizing study (schematic level, ngspice + IHP SG13G2 kit models).
+
+Usage: python3 sizing.py [-j 8] [candidate ...]
+Generates one deck per (candidate, corner) in decks/, runs them in parallel in runs/,
+parses the .meas results and prints/writes a markdown table (results.md).
+The kit reference sg13g2_LevelUp is read from the kit CDL at run time and converted
+(M -> X subckt instances, sub! -> vss, tap resistor dropped) into runs/levelup_ref.sp;
+it is never stored in decks/ or in our cells.
+"""
+import os, re, sys, shutil, subprocess, itertools, argparse
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+MODELS = os.path.join(KIT, "libs.tech/ngspice/models")
+CDL = os.path.join(KIT, "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl")
+
+CORNERS = {  # name: (lib section, VDD, VDDH, temp)
+    "tt": ("mos_tt", 1.2, 3.3, 27),
+    "ss": ("mos_ss", 1.08, 3.0, 125),
+}
+LIMITS = {"wln": 0.9, "wlp": 1.3, "whn": 1.3, "whp": 1.3}
+LL, LH = 0.13, 0.45           # fixed gate lengths (um)
+CLOAD = 4e-15
+TSLEW = 62.5e-12              # 0-100 % ramp -> 10-90 % = 50 ps
+T0, TH = 1e-9, 5e-9           # first edge, half period
+TSTOP = T0 + 4 * TH
+
+# Candidate = unit widths + counts.
+#  ni  : LV inverter A->AN, parallel units (n and p)
+#  buf : 1 -> second LV inverter AN->AB gates the A-side pull-down (else A directly)
+#  nl  : parallel HV nmos per latch pull-down
+#  kp  : series HV pmos per cross-coupled pull-up stack
+#  non/nop : parallel HV nmos / HV pmos in the output inverter
+CANDIDATES = {
+    "A": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.8, ni=1, buf=0, nl=2, kp=2, non=1, nop=2),
+    "B": dict(wln=0.9, wlp=1.3, whn=1.3, whp=1.0, ni=1, buf=0, nl=3, kp=2, non=1, nop=2),
+    "C": dict(wln=0.9, wlp=1.3, whn=1.3, whp=1.3, ni=1, buf=0, nl=3, kp=3, non=2, nop=2),
+}
+
+
+def check(c):
+    for k, lim in LIMITS.items():
+        assert 0.15 <= c[k] <= lim + 1e-9, (k, c[k])
+    hvn = 2 * c["nl"] + c["non"]
+    hvp = 2 * c["kp"] + c["nop"]
+    lv = c["ni"] * (2 if c["buf"] else 1)
+    return dict(hvn=hvn, hvp=hvp, lvn=lv, lvp=lv, cols=max(hvn, hvp, lv))
+
+
+def cell(c):
+    """Return subckt text 'ixshift_cand A X VDD VDDH VSS' and device list."""
+    L = []
+    def dev(kind, d, g, s, b, w):
+        L.append(f"X{len(L)+1} {d} {g} {s} {b} sg13_{kind} w={w}u l={LL if kind.startswith('lv') else LH}u")
+    for _ in range(c["ni"]):
+        dev("lv_nmos", "AN", "A", "VSS", "VSS", c["wln"])
+        dev("lv_pmos", "AN", "A", "VDD", "VDD", c["wlp"])
+    ga = "A"
+    if c["buf"]:
+        ga = "AB"
+        for _ in range(c["ni"]):
+            dev("lv_nmos", "AB", "AN", "VSS", "VSS", c["wln"])
+            dev("lv_pmos", "AB", "AN", "VDD", "VDD", c["wlp"])
+    for _ in range(c["nl"]):
+        dev("hv_nmos", "N1", ga, "VSS", "VSS", c["whn"])     # N1 low when A high
+        dev("hv_nmos", "N2", "AN", "VSS", "VSS", c["whn"])   # N2 low when A low
+    for side, (out, gate) in enumerate((("N1", "N2"), ("N2", "N1"))):
+        prev = "VDDH"
+        for i in range(c["kp"]):
+            nxt = out if i == c["kp"] - 1 else f"S{side+1}_{i+1}"
+            dev("hv_pmos", nxt, gate, prev, "VDDH", c["whp"])
+            prev = nxt
+    for _ in range(c["non"]):
+        dev("hv_nmos", "X", "N1", "VSS", "VSS", c["whn"])
+    for _ in range(c["nop"]):
+        dev("hv_pmos", "X", "N1", "VDDH", "VDDH", c["whp"])
+    return ".subckt ixshift_cand A X VDD VDDH VSS\n" + "\n".join(L) + "\n.ends\n", L
+
+
+def levelup_ref(path):
+    txt = open(CDL).read()
+    m = re.search(r"^\.SUBCKT sg13g2_LevelUp .*?^\.ENDS", txt, re.M | re.S | re.I)
+    out = []
+    for ln in m.group(0).splitlines():
+        if ln.startswith("XR0") or ln.startswith("*"):
+            continue
+        if ln.startswith("M"):
+            ln = "X" + ln[1:]
+            ln = ln.replace("sub!", "vss").replace(" m=1", "").replace(" ng=1", "")
+            ln = re.sub(r"(\d)\.?(\d*)n\b", lambda q: q.group(0), ln)
+        out.append(ln)
+    open(path, "w").write("* converted at run time from " + CDL + " (sg13g2_LevelUp)\n"
+                          + "\n".join(out) + "\n")
+
+
+def deck(name, corner, inst):
+    lib, vdd, vddh, temp = CORNERS[corner]
+    t1, t2 = T0 + 2 * TH, T0 + 3 * TH     # measured LH edge, HL edge (2nd cycle)
+    return f"""* Ixshift sizing bench: {name} @ {corner}
+.lib {MODELS}/cornerMOSlv.lib {lib}
+.lib {MODELS}/cornerMOShv.lib {lib}
+.include {name}.inc
+.temp {temp}
+.param vdd={vdd} vddh={vddh}
+VVDD VDD 0 {vdd}
+VVDDH VDDH 0 {vddh}
+VVSS VSS 0 0
+VA A 0 PULSE(0 {vdd} {T0} {TSLEW} {TSLEW} {TH-TSLEW} {2*TH})
+{inst}
+CL X VSS {CLOAD}
+.option method=gear
+.tran 2p {TSTOP}
+.meas tran tplh TRIG v(A) VAL={vdd/2} RISE=2 TARG v(X) VAL={vddh/2} RISE=2
+.meas tran tphl TRIG v(A) VAL={vdd/2} FALL=2 TARG v(X) VAL={vddh/2} FALL=2
+.meas tran qvddh INTEG i(VVDDH) FROM={t1-0.2e-9} TO={t1-0.2e-9+2*TH}
+.meas tran qvdd INTEG i(VVDD) FROM={t1-0.2e-9} TO={t1-0.2e-9+2*TH}
+.meas tran ih_hi AVG i(VVDDH) FROM={t2-0.6e-9} TO={t2-0.1e-9}
+.meas tran il_hi AVG i(VVDD) FROM={t2-0.6e-9} TO={t2-0.1e-9}
+.meas tran ih_lo AVG i(VVDDH) FROM={TSTOP-0.6e-9} TO={TSTOP-0.1e-9}
+.meas tran il_lo AVG i(VVDD) FROM={TSTOP-0.6e-9} TO={TSTOP-0.1e-9}
+.meas tran x_hi FIND v(X) AT={t2-0.1e-9}
+.meas tran x_lo FIND v(X) AT={TSTOP-0.1e-9}
+.end
+"""
+
+
+def run_one(args):
+    name, corner, inst, rdir = args
+    d = os.path.join(rdir, f"{name}_{corner}")
+    os.makedirs(d, exist_ok=True)
+    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    shutil.copy(os.path.join(HERE, "decks", f"{name}_{corner}.sp"), d)
+    shutil.copy(os.path.join(rdir, f"{name}.inc"), d)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", f"{name}_{corner}.sp"], cwd=d, env=env,
+                       capture_output=True, text=True, timeout=600)
+    open(os.path.join(d, "log.txt"), "w").write(p.stdout + p.stderr)
+    res = {}
+    for k in ("tplh", "tphl", "qvddh", "qvdd", "ih_hi", "il_hi", "ih_lo", "il_lo", "x_hi", "x_lo"):
+        m = re.search(rf"^{k}\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
+        res[k] = float(m.group(1)) if m else None
+    return name, corner, res
+
+
+def sweep():
+    i = 0
+    for whp, kp, nl, non, nop in itertools.product((0.3, 0.5, 0.8, 1.3), (1, 2, 3), (2, 3),
+                                                   (1, 2), (1, 2, 3)):
+        if 2 * nl + non > 8 or 2 * kp + nop > 8:
+            continue
+        if kp == 1 and whp > 0.5:
+            continue
+        i += 1
+        CANDIDATES[f"S{i:03d}"] = dict(wln=0.9, wlp=1.3, whn=1.3, whp=whp, ni=1, buf=0,
+                                       nl=nl, kp=kp, non=non, nop=nop)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("-j", type=int, default=8)
+    ap.add_argument("-c", default="tt,ss", help="corners")
+    ap.add_argument("--sweep", action="store_true", help="add generated sweep candidates")
+    ap.add_argument("names", nargs="*")
+    a = ap.parse_args()
+    corners = a.c.split(",")
+    if a.sweep:
+        sweep()
+    names = a.names or (["LevelUp"] + list(CANDIDATES))
+    ddir, rdir = os.path.join(HERE, "decks"), os.path.join(HERE, "runs")
+    os.makedirs(ddir, exist_ok=True); os.makedirs(rdir, exist_ok=True)
+    jobs, info = [], {}
+    for n in names:
+        if n == "LevelUp":
+            levelup_ref(os.path.join(rdir, "LevelUp.inc"))
+            inst = "Xdut A VDDH X VDD VSS sg13g2_LevelUp"
+        else:
+            c = CANDIDATES[n]; info[n] = check(c)
+            txt, _ = cell(c)
+            open(os.path.join(ddir, f"{n}.inc"), "w").write(f"* candidate {n}: {c}\n" + txt)
+            shutil.copy(os.path.join(ddir, f"{n}.inc"), rdir)
+            inst = "Xdut A X VDD VDDH VSS ixshift_cand"
+        for corner in corners:
+            open(os.path.join(ddir, f"{n}_{corner}.sp"), "w").write(deck(n, corner, inst))
+            jobs.append((n, corner, inst, rdir))
+    with ThreadPoolExecutor(a.j) as ex:
+        results = list(ex.map(run_one, jobs))
+    rows = ["| cand | corner | tpLH ps | tpHL ps | Q(VDDH)/cyc fC | Q(VDD)/cyc fC | I(VDDH) A=1 | I(VDDH) A=0 | I(VDD) A=1 | I(VDD) A=0 | X ok | HVn/HVp/LVn/LVp |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    fmt = lambda v, s, p=0: "FAIL" if v is None else f"{v*s:.{p}f}"
+    cur = lambda v: "FAIL" if v is None else f"{-v:.2e}"
+    for n, corner, r in results:
+        _, vdd, vddh, _ = CORNERS[corner]
+        ok = (r["x_hi"] is not None and r["x_lo"] is not None and r["x_hi"] > 0.9 * vddh
+              and r["x_lo"] < 0.1 * vddh and r["tplh"] is not None and r["tphl"] is not None)
+        cnt = "kit" if n == "LevelUp" else "{hvn}/{hvp}/{lvn}/{lvp}".format(**info[n])
+        rows.append(f"| {n} | {corner} | {fmt(r['tplh'],1e12)} | {fmt(r['tphl'],1e12)} | "
+                    f"{fmt(r['qvddh'] and -r['qvddh'],1e15,1)} | {fmt(r['qvdd'] and -r['qvdd'],1e15,1)} | "
+                    f"{cur(r['ih_hi'])} | {cur(r['ih_lo'])} | {cur(r['il_hi'])} | {cur(r['il_lo'])} | "
+                    f"{'yes' if ok else 'NO'} | {cnt} |")
+    out = "\n".join(rows)
+    print(out)
+    open(os.path.join(HERE, "results.md"), "w").write(out + "\n")
+
+
+if __name__ == "__main__":
+    main()

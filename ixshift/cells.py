@@ -1,0 +1,344 @@
+"""Cell designs: for each function a netlist method and a layout method, both from the request.
+
+netlist(req) writes the circuit the request asks for (the CDL); layout(req) places units
+and draws the wiring.  generate() builds both and refuses a cell whose drawn devices do not
+equal its circuit's devices (a check that runs before the kit's LVS).
+"""
+from __future__ import annotations
+
+from collections import Counter
+from dataclasses import dataclass, field
+from typing import Callable
+
+from . import template as T
+from .canvas import Canvas
+from .circuit import Circuit, Device
+from .request import Request
+from .unit import (UNIT_W, Band, BandDraw, Slot, Unit, cell_width, column_x, connect_supplies,
+                   draw_band, gate_contact, join_net, m1, poly_bar, rails, strip, via1)
+
+PIN_LO, PIN_HI = 1955, 2665   # gate pin bar span: Via1 access on Metal1 tracks 2.10 and 2.52
+
+
+@dataclass
+class Design:
+    req: Request
+    circuit: Circuit
+    kind: str                    # CORE | WELLTAP | SPACER | TIE (LEF class and flow role)
+    canvas: Canvas
+    units: list[Unit] = field(default_factory=list)
+    drawn: list[Device] = field(default_factory=list)
+    pins: dict[str, str] = field(default_factory=dict)   # pin -> INPUT/OUTPUT/INOUT
+    use: dict[str, str] = field(default_factory=dict)    # pin -> POWER/GROUND/SIGNAL
+
+
+def hi(ox):
+    return "VDD" if ox == "lv" else "VDDH"
+
+
+def supplies_of(req: Request) -> list[str]:
+    return {"lv": ["VDD", "VSS"], "hv": ["VDD", "VDDH", "VSS"], "mixed": ["VDD", "VDDH", "VSS"]}[req.supply]
+
+
+def _dev(name, ox, kind, d, g, s, w=None):
+    b = "VSS" if kind == "n" else hi(ox)
+    return Device(name, ox, kind, d, g, s, b, w or UNIT_W[(ox, kind)])
+
+
+def min_units(req: Request) -> dict:
+    f = req.function
+    if f in ("inv",):
+        return {f"{req.supply}_units": req.drive}
+    if f == "buf":
+        return {f"{req.supply}_units": req.drive + max(1, req.drive // 2)}
+    if f == "up-shift":
+        return {"lv_units": 2, "hv_units": 4 + 2 * req.drive}
+    if f in ("isolate-to-0", "isolate-to-1"):
+        return {"hv_units": 2 + req.drive}
+    return {}
+
+
+# ---------------------------------------------------------------- helpers for layouts
+def fingers(ox, gate, out, k, first_left=None):
+    """k inverter fingers of one gate: slots alternating source|out, out|source."""
+    src = hi(ox)
+    nl = "VSS" if first_left is None else first_left
+    units = []
+    for i in range(k):
+        a_is_src = (i % 2 == 0) == (nl == "VSS")
+        n = Slot(gate, "VSS" if a_is_src else out, out if a_is_src else "VSS", contact=(i == 0))
+        p = Slot(gate, src if a_is_src else out, out if a_is_src else src, contact=(i == 0))
+        units.append(Unit(**{f"{ox}_n": n, f"{ox}_p": p}))
+    return units
+
+
+def gate_group(cv, band, xs, idx, net, pin=False):
+    """Poly bar joining shared gates of columns idx; contact on the first; pin bar there."""
+    if len(idx) > 1:
+        poly_bar(cv, band, xs[idx[0]], xs[idx[-1]], T.Y_GATE, net)
+    if pin:
+        x = xs[idx[0]]
+        band.box(cv, "Metal1", x - 105, PIN_LO, x + 105, PIN_HI, net)
+
+
+def grid_x(x):
+    """Nearest Metal2 track to x."""
+    return T.M2_OFFSET + round((x - T.M2_OFFSET) / T.M2_PITCH) * T.M2_PITCH
+
+
+def on_grid_bar(cv, band, x, y0, y1, net):
+    """Widen a vertical Metal1 net segment so a Via1 fits on the nearest Metal2 track."""
+    g = grid_x(x)
+    band.box(cv, "Metal1", min(x - 80, g - 105), y0, max(x + 80, g + 105), y1, net)
+
+
+# ---------------------------------------------------------------- functions
+def inv_netlist(req):
+    ox, k = req.supply, req.lv_units or req.hv_units or req.drive
+    devs = []
+    for i in range(k):
+        devs += [_dev(f"N{i}", ox, "n", "Y", "A", "VSS"), _dev(f"P{i}", ox, "p", "Y", "A", hi(ox))]
+    return devs, {"A": "I", "Y": "O"}
+
+
+def inv_layout(req, cv, bands):
+    ox, k = req.supply, req.lv_units or req.hv_units or req.drive
+    units = fingers(ox, "A", "Y", k)
+    return units, lambda bd, xs: (gate_group(cv, bd.band, xs, list(range(k)), "A", pin=True),
+                                  join_net(cv, bd, "Y"), _out_bar(cv, bd, "Y"))
+
+
+def _out_bar(cv, bd, net):
+    """Output pins: the vertical between the joiners, widened onto the Metal2 grid."""
+    ns = [c for c in bd.contacts if c.net == net and c.kind == "n"]
+    x = ns[0].x
+    on_grid_bar(cv, bd.band, x, T.Y_NJOIN - 80, T.Y_PJOIN + 80, net)
+
+
+def buf_netlist(req):
+    ox = req.supply
+    k = req.drive
+    k1 = max(1, k // 2)
+    devs = []
+    for i in range(k1):
+        devs += [_dev(f"N1_{i}", ox, "n", "AN", "A", "VSS"), _dev(f"P1_{i}", ox, "p", "AN", "A", hi(ox))]
+    for i in range(k):
+        devs += [_dev(f"N2_{i}", ox, "n", "X", "AN", "VSS"), _dev(f"P2_{i}", ox, "p", "X", "AN", hi(ox))]
+    return devs, {"A": "I", "X": "O"}
+
+
+def buf_layout(req, cv, bands):
+    ox, k = req.supply, req.drive
+    k1 = max(1, k // 2)
+    u1 = fingers(ox, "A", "AN", k1, first_left="VSS" if k1 % 2 == 0 else "AN")
+    u2 = fingers(ox, "AN", "X", k)
+    units = u1 + u2
+
+    def route(bd, xs):
+        band = bd.band
+        gate_group(cv, band, xs, list(range(k1)), "A", pin=True)
+        gate_group(cv, band, xs, list(range(k1, k1 + k)), "AN")
+        join_net(cv, bd, "AN")
+        ps = [c.x for c in bd.contacts if c.net == "AN" and c.kind == "p"]
+        m1(cv, band, max(ps), T.Y_PJOIN, xs[k1], T.Y_PJOIN, "AN")
+        m1(cv, band, xs[k1], T.Y_PJOIN, xs[k1], T.Y_GATE, "AN")
+        join_net(cv, bd, "X")
+        _out_bar(cv, bd, "X")
+    return units, route
+
+
+def tie_netlist(req):
+    ox = req.supply
+    devs = [_dev("N0", ox, "n", "LO", "HI", "VSS"), _dev("P0", ox, "p", "HI", "LO", hi(ox))]
+    pin = "HI" if req.function == "tiehi" else "LO"
+    return devs, {pin: "O"}
+
+
+NPAD = {"lv": 1620, "hv": 1840}    # split-gate poly contacts: >= Activ + 0.22 (Cnt.e 0.14)
+PPAD = {"lv": 3000, "hv": 3000}
+
+
+def tie_layout(req, cv, bands):
+    """Cross-coupled pair: nMOS (gate HI) pulls LO down, pMOS (gate LO) pulls HI up."""
+    ox = req.supply
+    units = [Unit(**{f"{ox}_n": Slot("HI", "LO", "VSS", pad=NPAD[ox])}),
+             Unit(**{f"{ox}_p": Slot("LO", hi(ox), "HI", pad=PPAD[ox])})]
+
+    def route(bd, xs):
+        band = bd.band
+        lo = next(c for c in bd.contacts if c.net == "LO")
+        hic = next(c for c in bd.contacts if c.net == "HI")
+        strip(cv, band, lo, T.Y_GATE)
+        m1(cv, band, lo.x, T.Y_GATE, xs[1], T.Y_GATE, "LO")
+        m1(cv, band, xs[1], T.Y_GATE, xs[1], PPAD[ox], "LO")
+        strip(cv, band, hic, NPAD[ox])
+        m1(cv, band, hic.x, NPAD[ox], xs[0], NPAD[ox], "HI")
+        # the output pin: a bar long enough for two Via1 access points on Metal1 tracks
+        if req.function == "tiehi":
+            on_grid_bar(cv, band, hic.x, NPAD[ox] - 80, hic.y1, "HI")
+        else:
+            on_grid_bar(cv, band, lo.x, lo.y0, T.Y_GATE + 80, "LO")
+    return units, route
+
+
+def decap_netlist(req):
+    ox = req.supply
+    devs = []
+    for i in range((req.sites - 1) // 2):
+        if i % 2 == 0:
+            devs.append(_dev(f"N{i}", ox, "n", "VSS", hi(ox), "VSS"))
+        else:
+            devs.append(_dev(f"P{i}", ox, "p", hi(ox), "VSS", hi(ox)))
+    return devs, {}
+
+
+def decap_layout(req, cv, bands):
+    """MOS capacitors in alternate columns: nMOS gate on the high rail, pMOS gate on VSS."""
+    ox, h = req.supply, hi(ox := req.supply)
+    n = (req.sites - 1) // 2          # columns that fit the requested width
+    units = []
+    for i in range(n):
+        if i % 2 == 0:
+            units.append(Unit(**{f"{ox}_n": Slot(h, "VSS", "VSS", pad=NPAD[ox])}))
+        else:
+            units.append(Unit(**{f"{ox}_p": Slot("VSS", h, h, pad=PPAD[ox])}))
+
+    def route(bd, xs):
+        band = bd.band
+        vddh_y = (T.VDDH_Y0 + T.VDDH_Y1) // 2
+        for i, x in enumerate(xs):
+            if i % 2 == 0:
+                top = T.ROW_H if ox == "lv" else vddh_y
+                m1(cv, band, x, NPAD[ox], x, top, h)
+                if ox == "hv":
+                    via1(cv, band, x, vddh_y, "VDDH", m2_vertical=False)
+            else:
+                m1(cv, band, x, PPAD[ox], x, 0, "VSS")
+    return units, route
+
+
+FUNCS = {
+    "inv": (inv_netlist, inv_layout),
+    "buf": (buf_netlist, buf_layout),
+    "tiehi": (tie_netlist, tie_layout),
+    "tielo": (tie_netlist, tie_layout),
+    "decap": (decap_netlist, decap_layout),
+}
+
+
+# ---------------------------------------------------------------- support cells without units
+def tap(req: Request) -> Design:
+    """Substrate tie to VSS and NWell tie to VDD (1.2 V) or VDDH (3.3 V); no devices."""
+    ox = req.supply
+    w = T.TAP_SITES[ox] * T.SITE_W
+    cv = Canvas(req.name, w, T.ROW_H)
+    band = Band(ox, False, 0)
+    rails(cv, band, w)
+    cv.shapes[("pSD", None)].clear()
+    band.box(cv, "pSD", 0, T.TAP_PSD_Y0[ox], w, T.PSD_Y1)
+    cx = w // 2
+    # ptap: p+ Activ in the PWell, 0.30 above the VSS edge (TGO.a 0.27 in 3.3 V rows)
+    band.box(cv, "Activ", 130, 300, w - 130, 600)
+    band.box(cv, "pSD", 80, 250, w - 80, 650)
+    for x in (cx - 170, cx + 170):
+        band.box(cv, "Cont", x - 80, 370, x + 80, 530)
+    band.box(cv, "Metal1", 130, 0, w - 130, 580, "VSS")
+    # ntap: n+ Activ low in the NWell band, where this cell has no pSD
+    ny0 = T.NTAP_Y0[ox]
+    ny1 = ny0 + T.NTAP_H
+    band.box(cv, "Activ", cx - 220, ny0, cx + 220, ny1)   # Act.d 0.122 um2
+    band.box(cv, "Cont", cx - 80, ny0 + 70, cx + 80, ny1 - 70)
+    if ox == "lv":
+        band.box(cv, "Metal1", cx - 80, ny0 + 20, cx + 80, T.ROW_H, "VDD")
+    else:
+        vy = (T.VDDH_Y0 + T.VDDH_Y1) // 2
+        band.box(cv, "Metal1", cx - 80, ny0 + 20, cx + 80, vy, "VDDH")
+        via1(cv, band, cx, vy, "VDDH", m2_vertical=False)
+    circ = Circuit(req.name, supplies_of(req), {p: "B" for p in supplies_of(req)})
+    return Design(req, circ, "WELLTAP", cv)
+
+
+def fill(req: Request) -> Design:
+    w = req.sites * T.SITE_W
+    cv = Canvas(req.name, w, T.ROW_H)
+    rails(cv, Band(req.supply, False, 0), w)
+    circ = Circuit(req.name, supplies_of(req), {p: "B" for p in supplies_of(req)})
+    return Design(req, circ, "SPACER", cv)
+
+
+# ---------------------------------------------------------------- entry point
+def generate(req: Request) -> Design:
+    if req.function == "tap":
+        d = tap(req)
+    elif req.function == "fill":
+        d = fill(req)
+    elif req.function in FUNCS:
+        d = _single_band(req)
+    else:
+        from .shifters import generate_mixed   # shifters and clamps
+        d = generate_mixed(req)
+    d.canvas.check_shorts()
+    _label_pins(d)
+    return d
+
+
+def _single_band(req: Request) -> Design:
+    netlist, layout = FUNCS[req.function]
+    devs, pins = netlist(req)
+    ox = req.supply
+    probe = Canvas(req.name, 0, 0)
+    units, route = layout(req, probe, None)
+    w = cell_width(units)
+    if req.function == "decap":
+        w = req.sites * T.SITE_W
+    cv = Canvas(req.name, w, T.ROW_H)
+    units, route = layout(req, cv, None)
+    band = Band(ox, False, 0)
+    rails(cv, band, w)
+    counter = [0]
+    bd = draw_band(cv, band, units, w, counter)
+    connect_supplies(cv, bd)
+    route(bd, column_x(units))
+    sup = supplies_of(req)
+    allpins = list(pins) + sup
+    circ = Circuit(req.name, allpins, {**pins, **{p: "B" for p in sup}}, devs,
+                   comment=_unused_comment(units, ox))
+    d = Design(req, circ, "TIE" if req.function.startswith("tie") else "CORE", cv, units, bd.devices)
+    d.pins = {p: {"I": "INPUT", "O": "OUTPUT"}[v] for p, v in pins.items()}
+    check_devices(d)
+    return d
+
+
+def _unused_comment(units, ox_used):
+    un = Counter(s for u in units for s in u.unused() if s.startswith(tuple(ox_used)) or True)
+    return ("unit slots left empty: " + ", ".join(f"{k} x{v}" for k, v in sorted(un.items()))
+            + f" (of {len(units)} units)")
+
+
+def _sig(dev: Device):
+    return (dev.model, dev.g, tuple(sorted((dev.d, dev.s))), dev.b, dev.w, dev.l)
+
+
+def check_devices(d: Design):
+    want = Counter(_sig(x) for x in d.circuit.devices)
+    got = Counter(_sig(x) for x in d.drawn)
+    if want != got:
+        raise ValueError(f"{d.circuit.name}: drawn devices differ from the circuit: "
+                         f"missing {dict(want - got)}, extra {dict(got - want)}")
+
+
+def _label_pins(d: Design):
+    """Metal1 text labels for the kit's LVS, on a shape of each pin net."""
+    cv = d.canvas
+    for p in d.circuit.pins:
+        layer = "Metal2" if p == "VDDH" else "Metal1"
+        r = cv.region(layer, p)
+        if r.is_empty():
+            continue
+        # a point well inside the largest piece of the net
+        poly = max(r.each(), key=lambda q: q.area())
+        b = poly.bbox()
+        box = max(poly.decompose_trapezoids(), key=lambda q: q.area()).bbox() if hasattr(poly, "decompose_trapezoids") else b
+        cv.label(layer + ".text", p, box.center().x, box.center().y)
+        if p not in d.use:
+            d.use[p] = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}.get(p, "SIGNAL")

@@ -1,0 +1,127 @@
+"""A cell request, its validation and its name.
+
+A request comes from the command line or from a YAML list (library.yaml).  A bad request
+raises RequestError with one line naming the field and the allowed values.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import yaml
+
+# function -> (supplies it may be built for, first release?)
+FUNCTIONS = {
+    "up-shift": (("mixed",), True),
+    "isolate-to-0": (("hv",), True),
+    "isolate-to-1": (("hv",), True),
+    "down-shift": (("mixed",), False),
+    "enable-gated-up-shift": (("mixed",), False),
+    "inv": (("lv", "hv"), True),
+    "buf": (("lv", "hv"), True),
+    "tiehi": (("lv", "hv"), True),
+    "tielo": (("lv", "hv"), True),
+    "tap": (("lv", "hv"), True),
+    "fill": (("lv", "hv"), True),
+    "decap": (("lv", "hv"), True),
+    "dff": (("lv", "hv"), False),
+}
+DRIVES = (1, 2, 4)
+CORNERS = ("typ", "slow", "fast")
+# functions whose drive is meaningful; the others take drive 1 and a width in sites
+DRIVEN = {"up-shift", "inv", "buf", "isolate-to-0", "isolate-to-1", "down-shift",
+          "enable-gated-up-shift", "dff"}
+SIZED = {"fill": (1, 2, 4, 8), "decap": (4, 8)}   # allowed widths in sites
+# a p+ guard ring (thesis ch. 5.6) only makes sense around the cells that hold both wells
+RING_OK = {"up-shift", "down-shift", "enable-gated-up-shift"}
+
+
+class RequestError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Request:
+    function: str
+    supply: str = "lv"            # lv (1.2 V), hv (3.3 V) or mixed (both bands)
+    drive: int = 1
+    lv_units: int | None = None   # unit count per side; None = the library default
+    hv_units: int | None = None
+    guard_ring: bool = False
+    corners: tuple[str, ...] = field(default=("typ", "slow", "fast"))
+    sites: int | None = None      # width of fill and decap cells
+
+    @property
+    def name(self) -> str:
+        f = self.function
+        if f == "up-shift":
+            return f"ixs_lsup_{self.drive}"
+        if f in ("isolate-to-0", "isolate-to-1"):
+            return f"ixs_iso{f[-1]}_{self.drive}"
+        pre = f"ixs_{self.supply}_"
+        if f in ("fill", "decap"):
+            return f"{pre}{f}_{self.sites}"
+        if f in ("tiehi", "tielo", "tap"):
+            return pre + f
+        return f"{pre}{f}_{self.drive}"
+
+
+def _choice(field_name, value, allowed):
+    if value not in allowed:
+        raise RequestError(f"{field_name}: {value!r} is not one of {', '.join(map(str, allowed))}")
+
+
+def make(d: dict) -> Request:
+    """Validate a mapping (from YAML or the command line) into a Request."""
+    known = set(Request.__dataclass_fields__)
+    for k in d:
+        if k not in known:
+            raise RequestError(f"{k}: unknown field; fields are {', '.join(sorted(known))}")
+    if "function" not in d:
+        raise RequestError("function: missing; one of " + ", ".join(FUNCTIONS))
+    f = d["function"]
+    _choice("function", f, tuple(FUNCTIONS))
+    supplies, first = FUNCTIONS[f]
+    if not first:
+        raise RequestError(f"function: {f!r} is not in the first release "
+                           f"(first release: {', '.join(k for k, v in FUNCTIONS.items() if v[1])})")
+    supply = d.get("supply", supplies[0])
+    _choice("supply", supply, supplies)
+    drive = d.get("drive", 1)
+    if f in DRIVEN:
+        _choice("drive", drive, DRIVES)
+    elif drive != 1:
+        raise RequestError(f"drive: {f} takes no drive (only 1)")
+    corners = d.get("corners", CORNERS)
+    if isinstance(corners, str):
+        corners = tuple(c for c in corners.split(",") if c)
+    for c in corners:
+        _choice("corners", c, CORNERS)
+    ring = bool(d.get("guard_ring", False))
+    if ring and f not in RING_OK:
+        raise RequestError(f"guard_ring: {f} cannot take a guard ring (only {', '.join(sorted(RING_OK))})")
+    sites = d.get("sites")
+    if f in SIZED:
+        sites = sites if sites is not None else SIZED[f][0]
+        _choice("sites", sites, SIZED[f])
+    elif sites is not None:
+        raise RequestError(f"sites: only {', '.join(SIZED)} take a width in sites")
+    req = Request(f, supply, drive, d.get("lv_units"), d.get("hv_units"), ring,
+                  tuple(corners), sites)
+    from .cells import min_units   # the cell knows how many units its drive needs
+    for side in ("lv_units", "hv_units"):
+        v = getattr(req, side)
+        need = min_units(req).get(side, 0)
+        if v is not None and (not isinstance(v, int) or v < need):
+            raise RequestError(f"{side}: {v!r} is fewer units than drive {drive} of {f} needs "
+                               f"(at least {need})")
+        if v is not None and need == 0:
+            raise RequestError(f"{side}: {f} ({supply}) has no units on that side")
+    return req
+
+
+def load(path) -> list[Request]:
+    with open(path) as fh:
+        doc = yaml.safe_load(fh)
+    if not isinstance(doc, dict) or not isinstance(doc.get("cells"), list):
+        raise RequestError("cells: the file must hold a mapping with a list under 'cells'")
+    return [make(d) for d in doc["cells"]]

@@ -1,0 +1,83 @@
+"""Checks: the kit's DRC and LVS decks, our own NW.b1 check, and the XOR against kit cells.
+
+The kit's run_drc.py and run_lvs.py run with $PYTHON_EXE.  run_lvs.py exits 0 even on a
+mismatch (../shared/notes/toolchain.md), so the LVS verdict is read from the .lvsdb.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+from . import template as T
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+DRC = PDK / "libs.tech/klayout/tech/drc/run_drc.py"
+LVS = PDK / "libs.tech/klayout/tech/lvs/run_lvs.py"
+PYEXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+
+def run_drc(gds: Path, top: str, run_dir: Path) -> dict[str, list[db.DBox]]:
+    """Run the kit's deck (no density) and return {rule: [marker boxes in um]}."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in run_dir.glob("*.lyrdb"):
+        f.unlink()
+    p = subprocess.run([PYEXE, str(DRC), f"--path={gds}", f"--topcell={top}", "--no_density",
+                        "--run_mode=flat", f"--run_dir={run_dir}"],
+                       capture_output=True, text=True)
+    dbs = list(run_dir.glob("*_full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"DRC produced no report (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    out: dict[str, list[db.DBox]] = {}
+    r = rdb.ReportDatabase()
+    r.load(str(dbs[0]))
+    for item in r.each_item():
+        cat = r.category_by_id(item.category_id()).name()
+        boxes = []
+        for v in item.each_value():
+            if v.is_box():
+                boxes.append(v.box())
+            elif v.is_polygon():
+                boxes.append(v.polygon().bbox())
+            elif v.is_edge_pair():
+                boxes.append(v.edge_pair().bbox())
+            elif v.is_edge():
+                boxes.append(v.edge().bbox())
+        out.setdefault(cat, []).extend(boxes or [db.DBox()])
+    return out
+
+
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict[str, str]:
+    """Run the kit's LVS and return {circuit pair: status}; the caller requires all 'Match'."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in run_dir.glob("*.lvsdb"):
+        f.unlink()
+    p = subprocess.run([PYEXE, str(LVS), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+                        f"--run_dir={run_dir}", "--run_mode=flat"], capture_output=True, text=True)
+    dbs = list(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise RuntimeError(f"LVS produced no database (exit {p.returncode}):\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(dbs[0]))
+    xref = lvs.xref()
+    res = {}
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        name = (a.name() if a else "-") + "/" + (b.name() if b else "-")
+        res[name] = str(cp.status()).split(".")[-1]
+    if not res:
+        res["<none>"] = "NoComparison"
+    return res
+
+
+def check_nw_b1(layout: db.Layout, top: db.Cell) -> int:
+    """NWells of different potentials closer than NW.b1 (1.80 um).  The potential of an NWell
+    piece is taken from the thick oxide: pieces overlapping ThickGateOx are 3.3 V (VDDH)."""
+    nw = db.Region(top.begin_shapes_rec(layout.layer(*T.LAYERS["NWell"]))).merged()
+    tgo = db.Region(top.begin_shapes_rec(layout.layer(*T.LAYERS["ThickGateOx"]))).merged()
+    hv = nw.interacting(tgo)
+    lv = nw.not_interacting(tgo)
+    return hv.separation_check(lv, T.NW_B1).count()
