@@ -45,6 +45,9 @@ def _dev(name, ox, kind, d, g, s, w=None):
     return Device(name, ox, kind, d, g, s, b, w or UNIT_W[(ox, kind)])
 
 
+ISO_BASE = {"isolate-to-0": 3, "isolate-to-1": 2}   # units before the output stage
+
+
 def min_units(req: Request) -> dict:
     f = req.function
     if f in ("inv",):
@@ -54,7 +57,7 @@ def min_units(req: Request) -> dict:
     if f == "up-shift":
         return {"lv_units": 2, "hv_units": 4 + 2 * req.drive}
     if f in ("isolate-to-0", "isolate-to-1"):
-        return {"hv_units": 2 + req.drive}
+        return {"hv_units": ISO_BASE[f] + req.drive}
     return {}
 
 
@@ -217,7 +220,83 @@ def decap_layout(req, cv, bands):
     return units, route
 
 
+def _units(req, side=None):
+    side = side or f"{req.supply}_units"
+    return getattr(req, side) or min_units(req)[side]
+
+
+def iso_netlist(req):
+    """isolate-to-0: X = A & !SLEEP (NAND + inverters); isolate-to-1: X = A | SLEEP (NOR +
+    inverter).  SLEEP is active high on the always-on 3.3 V supply; with SLEEP high the
+    gate of A is in series with an off device, so a floating A draws no crowbar current."""
+    k = _units(req) - ISO_BASE[req.function]
+    h = "VDDH"
+    if req.function == "isolate-to-0":
+        devs = [_dev("NS", "hv", "n", "SB", "SLEEP", "VSS"), _dev("PS", "hv", "p", "SB", "SLEEP", h),
+                _dev("NA1", "hv", "n", "mid", "SB", "VSS"), _dev("NA2", "hv", "n", "Z", "A", "mid"),
+                _dev("PA1", "hv", "p", "Z", "SB", h), _dev("PA2", "hv", "p", "Z", "A", h)]
+    else:
+        devs = [_dev("NO1", "hv", "n", "Z", "A", "VSS"), _dev("NO2", "hv", "n", "Z", "SLEEP", "VSS"),
+                _dev("PO1", "hv", "p", "Z", "A", "mid"), _dev("PO2", "hv", "p", "mid", "SLEEP", h)]
+    for i in range(k):
+        devs += [_dev(f"NX{i}", "hv", "n", "X", "Z", "VSS"), _dev(f"PX{i}", "hv", "p", "X", "Z", h)]
+    return devs, {"A": "I", "SLEEP": "I", "X": "O"}
+
+
+def iso_layout(req, cv, bands):
+    k = _units(req) - ISO_BASE[req.function]
+    S = Slot
+    if req.function == "isolate-to-0":
+        units = [Unit(hv_n=S("SLEEP", "SB", "VSS"), hv_p=S("SLEEP", "SB", "VDDH")),
+                 Unit(hv_n=S("SB", "VSS", "mid"), hv_p=S("SB", "VDDH", "Z")),
+                 Unit(hv_n=S("A", "mid", "Z"), hv_p=S("A", "Z", "VDDH"))]
+        out = fingers("hv", "Z", "X", k)
+        out[0].gap_before = True
+    else:
+        units = [Unit(hv_n=S("A", "VSS", "Z"), hv_p=S("A", "Z", "mid")),
+                 Unit(hv_n=S("SLEEP", "Z", "VSS"), hv_p=S("SLEEP", "mid", "VDDH"))]
+        out = fingers("hv", "Z", "X", k)
+    units = units + out
+
+    def route(bd, xs):
+        band = bd.band
+        n_out0 = 3 if req.function == "isolate-to-0" else 2
+        if req.function == "isolate-to-0":
+            gate_group(cv, band, xs, [0], "SLEEP", pin=True)
+            gate_group(cv, band, xs, [2], "A", pin=True)
+            join_net(cv, bd, "SB")
+            sb = [c.x for c in bd.contacts if c.net == "SB" and c.kind == "p"]
+            m1(cv, band, max(sb), T.Y_PJOIN, xs[1], T.Y_PJOIN, "SB")
+            m1(cv, band, xs[1], T.Y_PJOIN, xs[1], T.Y_GATE, "SB")
+            zn = next(c for c in bd.contacts if c.net == "Z" and c.kind == "n")
+            join_net(cv, bd, "Z", vx=zn.x)
+            for c in bd.contacts:
+                if c.net == "mid":
+                    strip(cv, band, c)
+            zx = zn.x
+        else:
+            gate_group(cv, band, xs, [0], "A", pin=True)
+            gate_group(cv, band, xs, [1], "SLEEP", pin=True)
+            zn = next(c for c in bd.contacts if c.net == "Z" and c.kind == "n")
+            join_net(cv, bd, "Z", vx=zn.x)
+            for c in bd.contacts:
+                if c.net == "mid":
+                    strip(cv, band, c)
+            zx = zn.x
+        gate_group(cv, band, xs, list(range(n_out0, n_out0 + k)), "Z")
+        if req.function == "isolate-to-0":
+            m1(cv, band, zx, T.Y_GATE, xs[n_out0], T.Y_GATE, "Z")
+        else:
+            m1(cv, band, zx, T.Y_PJOIN, xs[n_out0], T.Y_PJOIN, "Z")
+            m1(cv, band, xs[n_out0], T.Y_PJOIN, xs[n_out0], T.Y_GATE, "Z")
+        join_net(cv, bd, "X")
+        _out_bar(cv, bd, "X")
+    return units, route
+
+
 FUNCS = {
+    "isolate-to-0": (iso_netlist, iso_layout),
+    "isolate-to-1": (iso_netlist, iso_layout),
     "inv": (inv_netlist, inv_layout),
     "buf": (buf_netlist, buf_layout),
     "tiehi": (tie_netlist, tie_layout),

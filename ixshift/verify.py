@@ -66,7 +66,7 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict[str, str]:
     res = {}
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
-        name = (a.name() if a else "-") + "/" + (b.name() if b else "-")
+        name = (a.name if a else "-") + "/" + (b.name if b else "-")
         res[name] = str(cp.status()).split(".")[-1]
     if not res:
         res["<none>"] = "NoComparison"

@@ -44,7 +44,8 @@ CANDIDATES = {
 def check(c):
     for k, lim in LIMITS.items():
         assert 0.15 <= c[k] <= lim + 1e-9, (k, c[k])
-    hvn = 2 * c["nl"] + c["non"]
+    c.setdefault("nl1", c["nl"]); c.setdefault("nl2", c["nl"])
+    hvn = c["nl1"] + c["nl2"] + c["non"]
     hvp = 2 * c["kp"] + c["nop"]
     lv = c["ni"] * (2 if c["buf"] else 1)
     return dict(hvn=hvn, hvp=hvp, lvn=lv, lvp=lv, cols=max(hvn, hvp, lv))
@@ -64,8 +65,9 @@ def cell(c):
         for _ in range(c["ni"]):
             dev("lv_nmos", "AB", "AN", "VSS", "VSS", c["wln"])
             dev("lv_pmos", "AB", "AN", "VDD", "VDD", c["wlp"])
-    for _ in range(c["nl"]):
+    for _ in range(c["nl1"]):
         dev("hv_nmos", "N1", ga, "VSS", "VSS", c["whn"])     # N1 low when A high
+    for _ in range(c["nl2"]):
         dev("hv_nmos", "N2", "AN", "VSS", "VSS", c["whn"])   # N2 low when A low
     for side, (out, gate) in enumerate((("N1", "N2"), ("N2", "N1"))):
         prev = "VDDH"
@@ -158,6 +160,16 @@ def sweep():
                                        nl=nl, kp=kp, non=non, nop=nop)
 
 
+def sweep2():
+    i = 0
+    for whp, nl1, nl2, non, nop in itertools.product((0.15, 0.3), (2, 3, 4), (2, 3, 4), (1, 2), (1, 2, 3, 4)):
+        if nl1 + nl2 + non > 8:
+            continue
+        i += 1
+        CANDIDATES[f"T{i:03d}"] = dict(wln=0.9, wlp=1.3, whn=1.3, whp=whp, ni=1, buf=0,
+                                       nl=0, nl1=nl1, nl2=nl2, kp=1, non=non, nop=nop)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=8)
@@ -167,7 +179,7 @@ def main():
     a = ap.parse_args()
     corners = a.c.split(",")
     if a.sweep:
-        sweep()
+        sweep(); sweep2()
     names = a.names or (["LevelUp"] + list(CANDIDATES))
     ddir, rdir = os.path.join(HERE, "decks"), os.path.join(HERE, "runs")
     os.makedirs(ddir, exist_ok=True); os.makedirs(rdir, exist_ok=True)

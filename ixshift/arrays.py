@@ -1,0 +1,201 @@
+"""Test arrays for the kit's checks: each cell between tap cells, and abutment arrays in which
+every cell stands beside every cell that may be its neighbour, in every orientation.
+
+Row rules (docs/template.md): 1.2 V and 3.3 V cells never share a row; a 1.2 V region and a
+3.3 V region meet on a VSS edge; a level shifter straddles that edge (1.2 V half in the
+flipped row below, 3.3 V half in the unflipped row above, or the whole cell mirrored in x at
+the upper end of a 3.3 V region).
+"""
+from __future__ import annotations
+
+import klayout.db as db
+
+from . import template as T
+from .cells import Design
+
+TAP_EVERY = 28000   # a tap cell at least every 28 um of row: LU.a / LU.b 20 um to the nearest tie
+
+
+class Lib:
+    """Designs written once into a layout, placed by name with an orientation."""
+
+    def __init__(self, designs: list[Design]):
+        self.layout = db.Layout()
+        self.layout.dbu = T.DBU
+        self.d = {d.canvas.name: d for d in designs}
+        self.cells = {n: d.canvas.write(self.layout) for n, d in self.d.items()}
+
+    def width(self, name):
+        return self.d[name].canvas.width
+
+    def height(self, name):
+        return self.d[name].canvas.height
+
+    def place(self, top: db.Cell, name: str, x: int, y: int, orient: str = "R0"):
+        w, h = self.width(name), self.height(name)
+        t = {"R0": db.Trans(x, y), "MY": db.Trans(db.Trans.M90, x + w, y),
+             "MX": db.Trans(db.Trans.M0, x, y + h), "R180": db.Trans(db.Trans.R180, x + w, y + h)}[orient]
+        top.insert(db.CellInstArray(self.cells[name].cell_index(), t))
+        return x + w
+
+    def names(self, supply, kinds=("CORE", "TIE", "SPACER")):
+        return [n for n, d in self.d.items() if d.req.supply == supply and d.kind in kinds
+                and d.canvas.height == T.ROW_H]
+
+
+def tap_name(supply):
+    return f"ixs_{supply}_tap"
+
+
+def harness(lib: Lib, cell: str, top_name: str | None = None) -> db.Cell:
+    """The cell between two tap cells (both rows for a double-height cell), with its pin
+    labels copied to the top so the kit's LVS names the nets."""
+    top = lib.layout.create_cell(top_name or f"H_{cell}")
+    d = lib.d[cell]
+    if d.canvas.height == T.ROW_H:
+        tap = tap_name(d.req.supply)
+        x = lib.place(top, tap, 0, 0)
+        x0 = x
+        x = lib.place(top, cell, x, 0)
+        lib.place(top, tap, x, 0)
+    else:
+        # double height: 1.2 V row flipped below, 3.3 V row above; taps padded to one width
+        w = max(lib.width("ixs_lv_tap"), lib.width("ixs_hv_tap"))
+        _tap_column(lib, top, 0, w)
+        x0 = w
+        lib.place(top, cell, x0, 0)
+        _tap_column(lib, top, x0 + lib.width(cell), w)
+    for lay, text, lx, ly in d.canvas.labels:
+        top.shapes(lib.layout.layer(*T.LAYERS[lay])).insert(db.Text(text, db.Trans(lx + x0, ly)))
+    return top
+
+
+def _tap_column(lib: Lib, top, x, w):
+    """A 1.2 V tap (flipped row) under a 3.3 V tap, padded with fill to width w."""
+    xl = lib.place(top, "ixs_lv_tap", x, 0, "MX")
+    _pad(lib, top, "lv", xl, x + w, 0, "MX")
+    xh = lib.place(top, "ixs_hv_tap", x, T.ROW_H, "R0")
+    _pad(lib, top, "hv", xh, x + w, T.ROW_H, "R0")
+
+
+def _pad(lib, top, supply, x0, x1, y, orient):
+    x = x0
+    for s in (8, 4, 2, 1):
+        name = f"ixs_{supply}_fill_{s}"
+        while x + s * T.SITE_W <= x1:
+            x = lib.place(top, name, x, y, orient)
+    assert x == x1, (x0, x1)
+
+
+def harness_cdl(d: Design, tap_designs: dict[str, Design], fills: dict[str, Design] | None = None,
+                top: str | None = None) -> str:
+    """Schematic of the harness: the cell's request CDL and the tap CDLs, instanced at a top
+    whose ports are the cell's pins."""
+    pins = d.circuit.pins
+    taps = [tap_designs[d.req.supply]] if d.canvas.height == T.ROW_H else list(tap_designs.values())
+    parts = [d.circuit.cdl()] + [t.circuit.cdl() for t in taps]
+    inst = [f"XC {' '.join(pins)} {d.circuit.name}"]
+    for i, t in enumerate(taps):
+        inst += [f"XT{i}a {' '.join(t.circuit.pins)} {t.circuit.name}",
+                 f"XT{i}b {' '.join(t.circuit.pins)} {t.circuit.name}"]
+    parts.append(f".SUBCKT {top or 'H_' + d.circuit.name} {' '.join(pins)}\n" + "\n".join(inst) + "\n.ENDS\n")
+    return "\n".join(parts)
+
+
+class RowBuilder:
+    """Fills a row left to right, dropping a tap cell whenever TAP_EVERY is reached."""
+
+    def __init__(self, lib: Lib, top, supply, y, orient):
+        self.lib, self.top, self.supply, self.y, self.orient = lib, top, supply, y, orient
+        self.x = 0
+        self.since = 0
+        self.add(tap_name(supply))
+
+    def add(self, name, orient=None):
+        o = orient or self.orient
+        w = self.lib.width(name)
+        if name != tap_name(self.supply) and self.since + w > TAP_EVERY:
+            self.add(tap_name(self.supply))
+        self.x = self.lib.place(self.top, name, self.x, self.y, o)
+        self.since = 0 if name == tap_name(self.supply) else self.since + w
+
+    def close(self):
+        self.add(tap_name(self.supply))
+
+
+def abutment_array(lib: Lib, top_name: str = "ABUT") -> db.Cell:
+    """1.2 V rows, then (on a VSS edge) 3.3 V rows; the shifters straddle both edges.
+
+    In each single-height row, cell a is followed by every cell b with the four orientation
+    pairs (R0|R0, R0|MY, MY|R0, MY|MY).  Rows alternate R0 / MX, so cells also meet the cells
+    of the rows above and below across VDD and VSS edges."""
+    top = lib.layout.create_cell(top_name)
+    y = 0
+    for supply in ("lv", "hv"):
+        names = lib.names(supply)
+        for i, a in enumerate(names):
+            orient = "R0" if i % 2 == 0 else "MX"
+            row = RowBuilder(lib, top, supply, y, orient)
+            for b in names:
+                for oa, ob in (("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")):
+                    row.add(a, _o(orient, oa))
+                    row.add(b, _o(orient, ob))
+            row.close()
+            y += T.ROW_H
+        if len(names) % 2:
+            # keep the region an even number of rows, so the region boundary is a VSS edge
+            row = RowBuilder(lib, top, supply, y, "MX")
+            row.close()
+            y += T.ROW_H
+    shifters = [n for n, d in lib.d.items() if d.canvas.height == 2 * T.ROW_H]
+    if shifters:
+        _shifter_rows(lib, top, shifters, y)
+    return top
+
+
+def _o(row, cell):
+    """Orientation of a cell mirrored in y (cell) inside a row flipped or not (row)."""
+    if row == "R0":
+        return cell
+    return "MX" if cell == "R0" else "R180"
+
+
+def _shifter_rows(lib: Lib, top, shifters, y0):
+    """Two row pairs: 1.2 V below 3.3 V (shifters R0/MY) and 3.3 V below 1.2 V (MX/R180);
+    each shifter beside every single-height cell of both supplies, both sides, both mirrors."""
+    lv, hv = lib.names("lv"), lib.names("hv")
+    n = max(len(lv), len(hv))
+    for pair, (olv, ohv, os_) in enumerate((("MX", "R0", ("R0", "MY")), ("R0", "MX", ("MX", "R180")))):
+        ylv = y0 + pair * 2 * T.ROW_H + (0 if pair == 0 else T.ROW_H)
+        yhv = y0 + pair * 2 * T.ROW_H + (T.ROW_H if pair == 0 else 0)
+        x = 0
+        since = 0
+        x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
+        for s in shifters:
+            for so in os_:
+                for i in range(n):
+                    for mirror in (False, True):
+                        x = lib.place(top, s, x, y0 + pair * 2 * T.ROW_H, so)
+                        a, b = lv[i % len(lv)], hv[i % len(hv)]
+                        wa, wb = lib.width(a), lib.width(b)
+                        w = max(wa, wb)
+                        lib.place(top, a, x, ylv, _o(olv, "MY" if mirror else "R0"))
+                        _pad(lib, top, "lv", x + wa, x + w, ylv, olv)
+                        lib.place(top, b, x, yhv, _o(ohv, "MY" if mirror else "R0"))
+                        _pad(lib, top, "hv", x + wb, x + w, yhv, ohv)
+                        x += w
+                        since += w + lib.width(s)
+                        if since > TAP_EVERY - 8000:
+                            x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
+                            since = 0
+        x = lib.place(top, shifters[0], x, y0 + pair * 2 * T.ROW_H, os_[0])
+        _column_taps(lib, top, x, ylv, yhv, olv, ohv)
+
+
+def _column_taps(lib, top, x, ylv, yhv, olv, ohv):
+    w = max(lib.width("ixs_lv_tap"), lib.width("ixs_hv_tap"))
+    xl = lib.place(top, "ixs_lv_tap", x, ylv, olv)
+    _pad(lib, top, "lv", xl, x + w, ylv, olv)
+    xh = lib.place(top, "ixs_hv_tap", x, yhv, ohv)
+    _pad(lib, top, "hv", xh, x + w, yhv, ohv)
+    return x + w
