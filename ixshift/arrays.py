@@ -52,6 +52,8 @@ def harness(lib: Lib, cell: str, top_name: str | None = None) -> db.Cell:
     labels copied to the top so the kit's LVS names the nets."""
     top = lib.layout.create_cell(top_name or f"H_{cell}")
     d = lib.d[cell]
+    if not d.circuit.devices and d.kind == "SPACER":
+        return _spacer_harness(lib, top, d)
     if d.canvas.height == T.ROW_H:
         tap = tap_name(d.req.supply)
         x = lib.place(top, tap, 0, 0)
@@ -67,6 +69,31 @@ def harness(lib: Lib, cell: str, top_name: str | None = None) -> db.Cell:
         _tap_column(lib, top, x0 + lib.width(cell), w)
     for lay, text, lx, ly in d.canvas.labels:
         top.shapes(lib.layout.layer(*T.LAYERS[lay])).insert(db.Text(text, db.Trans(lx + x0, ly)))
+    return top
+
+
+def spacer_probe(supply):
+    return f"ixs_{supply}_inv_1"
+
+
+def _spacer_harness(lib: Lib, top, d: Design):
+    """A cell without devices (fill) carries only the rails: it stands between two inverters
+    whose supplies are labelled on the left one only, so a broken rail splits a net."""
+    s = d.req.supply
+    inv = spacer_probe(s)
+    x = lib.place(top, tap_name(s), 0, 0)
+    xs = []
+    for name in (inv, d.canvas.name, inv):
+        xs.append(x)
+        x = lib.place(top, name, x, 0)
+    lib.place(top, tap_name(s), x, 0)
+    for i, x0 in ((1, xs[0]), (2, xs[2])):
+        for lay, text, lx, ly in lib.d[inv].canvas.labels:
+            if text in ("A", "Y"):
+                text = f"{text}{i}"
+            elif i == 2:
+                continue
+            top.shapes(lib.layout.layer(*T.LAYERS[lay])).insert(db.Text(text, db.Trans(lx + x0, ly)))
     return top
 
 
@@ -91,6 +118,16 @@ def harness_cdl(d: Design, tap_designs: dict[str, Design], fills: dict[str, Desi
                 top: str | None = None) -> str:
     """Schematic of the harness: the cell's request CDL and the tap CDLs, instanced at a top
     whose ports are the cell's pins."""
+    if not d.circuit.devices and d.kind == "SPACER":
+        inv = fills[spacer_probe(d.req.supply)]
+        t = tap_designs[d.req.supply]
+        sup = " ".join(t.circuit.pins)
+        return (inv.circuit.cdl() + t.circuit.cdl() + d.circuit.cdl() +
+                f".SUBCKT {top or 'H_' + d.circuit.name} A1 Y1 A2 Y2 {sup}\n"
+                f"XI1 A1 Y1 {' '.join(inv.circuit.pins[2:])} {inv.circuit.name}\n"
+                f"XF {' '.join(d.circuit.pins)} {d.circuit.name}\n"
+                f"XI2 A2 Y2 {' '.join(inv.circuit.pins[2:])} {inv.circuit.name}\n"
+                f"XTa {sup} {t.circuit.name}\nXTb {sup} {t.circuit.name}\n.ENDS\n")
     pins = d.circuit.pins
     taps = [tap_designs[d.req.supply]] if d.canvas.height == T.ROW_H else list(tap_designs.values())
     parts = [d.circuit.cdl()] + [t.circuit.cdl() for t in taps]

@@ -45,7 +45,8 @@ def check(c):
     for k, lim in LIMITS.items():
         assert 0.15 <= c[k] <= lim + 1e-9, (k, c[k])
     c.setdefault("nl1", c["nl"]); c.setdefault("nl2", c["nl"])
-    hvn = c["nl1"] + c["nl2"] + c["non"]
+    c.setdefault("nan", 0)
+    hvn = c["nl1"] + c["nl2"] + c["non"] + c["nan"]
     hvp = 2 * c["kp"] + c["nop"]
     lv = c["ni"] * (2 if c["buf"] else 1)
     return dict(hvn=hvn, hvp=hvp, lvn=lv, lvp=lv, cols=max(hvn, hvp, lv))
@@ -77,6 +78,8 @@ def cell(c):
             prev = nxt
     for _ in range(c["non"]):
         dev("hv_nmos", "X", "N1", "VSS", "VSS", c["whn"])
+    for _ in range(c.get("nan", 0)):   # split-gate assist: X pull-down gated by AN (LV level)
+        dev("hv_nmos", "X", "AN", "VSS", "VSS", c["whn"])
     for _ in range(c["nop"]):
         dev("hv_pmos", "X", "N1", "VDDH", "VDDH", c["whp"])
     return ".subckt ixshift_cand A X VDD VDDH VSS\n" + "\n".join(L) + "\n.ends\n", L
@@ -170,6 +173,16 @@ def sweep2():
                                        nl=0, nl1=nl1, nl2=nl2, kp=1, non=non, nop=nop)
 
 
+def sweep3():
+    i = 0
+    for whp, nl1, nl2, non, nan, nop in itertools.product((0.3, 0.5), (2, 3, 4), (2, 3), (0, 1), (1, 2), (1, 2, 3)):
+        if nl1 + nl2 + non + nan > 8:
+            continue
+        i += 1
+        CANDIDATES[f"U{i:03d}"] = dict(wln=0.9, wlp=1.3, whn=1.3, whp=whp, ni=1, buf=0,
+                                       nl=0, nl1=nl1, nl2=nl2, kp=1, non=non, nan=nan, nop=nop)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("-j", type=int, default=8)
@@ -179,7 +192,7 @@ def main():
     a = ap.parse_args()
     corners = a.c.split(",")
     if a.sweep:
-        sweep(); sweep2()
+        sweep(); sweep2(); sweep3()
     names = a.names or (["LevelUp"] + list(CANDIDATES))
     ddir, rdir = os.path.join(HERE, "decks"), os.path.join(HERE, "runs")
     os.makedirs(ddir, exist_ok=True); os.makedirs(rdir, exist_ok=True)

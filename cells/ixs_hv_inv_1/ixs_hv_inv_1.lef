@@ -1,0 +1,62 @@
+MACRO ixs_hv_inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ixs_hv_inv_1 0 0 ;
+  SIZE 1.440 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE IxshiftSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.955 0.825 2.230 ;
+        RECT 0.590 2.230 0.850 2.390 ;
+        RECT 0.615 2.390 0.825 2.665 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.080 0.430 1.240 1.600 ;
+        RECT 1.080 1.600 1.305 3.020 ;
+        RECT 1.080 3.020 1.240 4.570 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.840 1.440 5.240 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.200 3.630 0.360 4.265 ;
+        RECT 0.175 4.265 0.385 4.555 ;
+        RECT 0.200 4.555 0.360 4.570 ;
+      LAYER Metal2 ;
+        RECT 0.000 4.200 1.440 4.620 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.200 1.440 0.200 ;
+        RECT 0.200 0.200 0.360 1.370 ;
+    END
+  END VSS
+  OBS
+  END
+END ixs_hv_inv_1

@@ -1,0 +1,74 @@
+MACRO ixs_hv_inv_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ixs_hv_inv_4 0 0 ;
+  SIZE 4.320 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE IxshiftSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.955 0.825 2.230 ;
+        RECT 0.590 2.230 0.850 2.390 ;
+        RECT 0.615 2.390 0.825 2.665 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.120 0.430 1.280 1.600 ;
+        RECT 3.040 0.430 3.200 1.600 ;
+        RECT 1.095 1.600 3.200 1.760 ;
+        RECT 1.095 1.760 1.305 2.860 ;
+        RECT 1.095 2.860 3.200 3.020 ;
+        RECT 1.120 3.020 1.280 4.570 ;
+        RECT 3.040 3.020 3.200 4.570 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.840 4.320 5.240 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.200 3.630 0.360 4.265 ;
+        RECT 0.175 4.265 0.385 4.555 ;
+        RECT 0.200 4.555 0.360 4.570 ;
+        RECT 2.080 3.630 2.240 4.265 ;
+        RECT 2.055 4.265 2.265 4.555 ;
+        RECT 2.080 4.555 2.240 4.570 ;
+        RECT 3.960 3.630 4.120 4.265 ;
+        RECT 3.935 4.265 4.145 4.555 ;
+        RECT 3.960 4.555 4.120 4.570 ;
+      LAYER Metal2 ;
+        RECT 0.000 4.200 4.320 4.620 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.200 4.320 0.200 ;
+        RECT 0.200 0.200 0.360 1.370 ;
+        RECT 2.080 0.200 2.240 1.370 ;
+        RECT 3.960 0.200 4.120 1.370 ;
+    END
+  END VSS
+  OBS
+  END
+END ixs_hv_inv_4

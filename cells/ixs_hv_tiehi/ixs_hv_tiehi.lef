@@ -1,0 +1,56 @@
+MACRO ixs_hv_tiehi
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0 0 ;
+  FOREIGN ixs_hv_tiehi 0 0 ;
+  SIZE 2.400 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE IxshiftSite ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.590 1.760 2.265 1.920 ;
+        RECT 2.040 1.920 2.265 4.570 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.840 2.400 5.240 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.160 3.630 1.320 4.265 ;
+        RECT 1.135 4.265 1.345 4.555 ;
+        RECT 1.160 4.555 1.320 4.570 ;
+      LAYER Metal2 ;
+        RECT 0.000 4.200 2.400 4.620 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.200 2.400 0.200 ;
+        RECT 1.080 0.200 1.240 1.370 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.200 0.430 0.360 2.230 ;
+      RECT 0.200 2.230 1.760 2.390 ;
+      RECT 1.600 2.390 1.760 2.920 ;
+      RECT 1.550 2.920 1.810 3.080 ;
+  END
+END ixs_hv_tiehi

@@ -1,0 +1,132 @@
+"""The whole library: build every view, and run the kit's DRC and LVS on it.
+
+Build output goes to build/ (ignored); the small committed views (per-cell CDL and LEF,
+the library LEF) go to cells/ and lef/ and must equal what the build regenerates.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as T
+from .arrays import Lib, abutment_array, harness, harness_cdl
+from .build import atomic_write, write_gds
+from .cells import Design, generate
+from .request import Request
+from .verify import check_nw_b1, run_drc, run_lvs
+from .views.lef import library_lef, macro_lef
+
+HARNESS_GAP = 20000   # harness rows are 20 um apart in the DRC layout
+
+
+def designs(reqs: list[Request]) -> list[Design]:
+    return [generate(r) for r in reqs]
+
+
+def build_library(reqs: list[Request], out: Path, repo: Path) -> list[Design]:
+    ds = designs(reqs)
+    lib = Lib(ds)
+    for d in ds:
+        n = d.circuit.name
+        cdl, lef = d.circuit.cdl(), macro_lef(d)
+        for base in (out / "cells" / n, repo / "cells" / n):
+            atomic_write(base / f"{n}.cdl", cdl)
+            atomic_write(base / f"{n}.lef", lef)
+        one = db.Layout()
+        one.dbu = T.DBU
+        d.canvas.write(one)
+        write_gds(one, out / "cells" / n / f"{n}.gds")
+    atomic_write(repo / "lef" / "ixshift.lef", library_lef(ds))
+    write_gds(lib.layout, out / "ixshift.gds")
+    atomic_write(out / "ixshift.cdl", "".join(d.circuit.cdl() + "\n" for d in ds))
+    return ds
+
+
+def _drc_layout(ds: list[Design], out: Path):
+    """One GDS: every cell between taps (one harness per row, 20 um apart) and the abutment
+    array above them.  Returns the path and the harness bounding boxes (um) by cell."""
+    lib = Lib(ds)
+    top = lib.layout.create_cell("DRC_ALL")
+    boxes = {}
+    y = 0
+    for d in ds:
+        if d.kind == "WELLTAP":
+            continue
+        h = harness(lib, d.circuit.name)
+        top.insert(db.CellInstArray(h.cell_index(), db.Trans(0, y)))
+        boxes[d.circuit.name] = db.DBox(h.dbbox()).moved(db.DVector(0, y * T.DBU))
+        y += h.bbox().height() + HARNESS_GAP
+    ab = abutment_array(lib)
+    top.insert(db.CellInstArray(ab.cell_index(), db.Trans(0, y + HARNESS_GAP)))
+    boxes["<abutment array>"] = db.DBox(ab.dbbox()).moved(db.DVector(0, (y + HARNESS_GAP) * T.DBU))
+    path = out / "verify" / "drc_all.gds"
+    write_gds(lib.layout, path)
+    return path, boxes, check_nw_b1(lib.layout, top)
+
+
+def drc_library(reqs: list[Request], out: Path) -> dict[str, dict[str, int]]:
+    """Kit DRC (no density) over one merged layout; prints per cell and rule, returns errors."""
+    t = time.time()
+    ds = designs(reqs)
+    path, boxes, nwb1 = _drc_layout(ds, out)
+    res = run_drc(path, "DRC_ALL", out / "verify" / "drc")
+    per: dict[str, dict[str, int]] = {}
+    for rule, marks in res.items():
+        for m in marks:
+            owner = next((n for n, b in boxes.items() if b.enlarged(1, 1).overlaps(m) or b.contains(m.center())),
+                         "<outside>")
+            per.setdefault(owner, {}).setdefault(rule, 0)
+            per[owner][rule] += 1
+    if nwb1:
+        per.setdefault("<all>", {})["NW.b1 (ixshift check)"] = nwb1
+    summary = {"cells": len(boxes) - 1, "errors": per, "seconds": round(time.time() - t, 1)}
+    atomic_write(out / "verify" / "drc_summary.json", json.dumps(summary, indent=1))
+    for n in boxes:
+        print(f"DRC {n}: " + ("clean" if n not in per else ", ".join(f"{r} x{c}" for r, c in per[n].items())))
+    for n in per:
+        if n not in boxes:
+            print(f"DRC {n}: " + ", ".join(f"{r} x{c}" for r, c in per[n].items()))
+    print(f"DRC: {sum(sum(v.values()) for v in per.values())} errors, {time.time() - t:.1f} s")
+    return per
+
+
+def lvs_one(args) -> tuple[str, dict[str, str], float]:
+    name, reqs, out = args
+    t = time.time()
+    ds = designs(reqs)
+    by = {d.circuit.name: d for d in ds}
+    lib = Lib(ds)
+    d = by[name]
+    top = harness(lib, name)
+    run = out / "verify" / "lvs" / name
+    gds = run / f"H_{name}.gds"
+    write_gds(lib.layout, gds)
+    taps = {s: by[f"ixs_{s}_tap"] for s in ("lv", "hv")}
+    cdl = run / f"H_{name}.cdl"
+    atomic_write(cdl, harness_cdl(d, taps, by))
+    return name, run_lvs(gds, cdl, top.name, run / "out"), time.time() - t
+
+
+def lvs_library(reqs: list[Request], out: Path, jobs: int | None = None) -> dict[str, dict]:
+    """The kit's LVS for every cell (between taps) against its request CDL, in parallel."""
+    t = time.time()
+    ds = designs(reqs)
+    names = [d.circuit.name for d in ds if d.kind != "WELLTAP"]
+    jobs = jobs or os.cpu_count() or 2
+    bad = {}
+    results = {}
+    with ProcessPoolExecutor(jobs) as ex:
+        for name, res, secs in ex.map(lvs_one, [(n, reqs, out) for n in names]):
+            ok = all(v == "Match" for v in res.values())
+            results[name] = {"result": res, "seconds": round(secs, 1)}
+            print(f"LVS {name}: {'match' if ok else res} ({secs:.1f} s)", flush=True)
+            if not ok:
+                bad[name] = res
+    atomic_write(out / "verify" / "lvs_summary.json", json.dumps(results, indent=1))
+    print(f"LVS: {len(names) - len(bad)}/{len(names)} match, {time.time() - t:.1f} s")
+    return bad
