@@ -81,3 +81,38 @@ def check_nw_b1(layout: db.Layout, top: db.Cell) -> int:
     hv = nw.interacting(tgo)
     lv = nw.not_interacting(tgo)
     return hv.separation_check(lv, T.NW_B1).count()
+
+
+KIT_GDS = [PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+           PDK / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"]
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+
+
+def _layers_of(ly: db.Layout, cell: db.Cell) -> list[db.Region]:
+    out = []
+    for name in XOR_LAYERS:
+        li = ly.find_layer(*T.LAYERS[name])
+        out.append(db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region())
+    return out
+
+
+def xor_against_kit(ours: db.Layout, names: list[str]) -> tuple[list[tuple[str, str]], int]:
+    """XOR Activ, GatPoly and Metal1 of each of our cells against every kit standard cell and
+    IO cell (origins aligned).  Returns the pairs found equal and the number compared."""
+    kit = []
+    for path in KIT_GDS:
+        if not path.exists():
+            continue
+        ly = db.Layout()
+        ly.read(str(path))
+        for c in ly.each_cell():
+            if c.is_top() or c.name.startswith("sg13g2_"):
+                kit.append((c.name, _layers_of(ly, c)))
+    equal, n = [], 0
+    for name in names:
+        mine = _layers_of(ours, ours.cell(name))
+        for kname, theirs in kit:
+            n += 1
+            if all((a ^ b).is_empty() for a, b in zip(mine, theirs)):
+                equal.append((name, kname))
+    return equal, n

@@ -710,10 +710,6 @@ MACRO ixs_hv_inv_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 1.440 4.620 ;
     END
@@ -729,6 +725,10 @@ MACRO ixs_hv_inv_1
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
   END
 END ixs_hv_inv_1
 
@@ -773,13 +773,6 @@ MACRO ixs_hv_inv_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
-        RECT 2.040 3.630 2.200 4.265 ;
-        RECT 2.015 4.265 2.225 4.555 ;
-        RECT 2.040 4.555 2.200 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 2.400 4.620 ;
     END
@@ -796,6 +789,13 @@ MACRO ixs_hv_inv_2
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
+      RECT 2.040 3.630 2.200 4.265 ;
+      RECT 2.015 4.265 2.225 4.555 ;
+      RECT 2.040 4.555 2.200 4.570 ;
   END
 END ixs_hv_inv_2
 
@@ -844,16 +844,6 @@ MACRO ixs_hv_inv_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 3.960 3.630 4.120 4.265 ;
-        RECT 3.935 4.265 4.145 4.555 ;
-        RECT 3.960 4.555 4.120 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 4.320 4.620 ;
     END
@@ -871,6 +861,16 @@ MACRO ixs_hv_inv_4
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 3.960 3.630 4.120 4.265 ;
+      RECT 3.935 4.265 4.145 4.555 ;
+      RECT 3.960 4.555 4.120 4.570 ;
   END
 END ixs_hv_inv_4
 
@@ -915,10 +915,6 @@ MACRO ixs_hv_buf_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.120 3.630 1.280 4.265 ;
-        RECT 1.095 4.265 1.305 4.555 ;
-        RECT 1.120 4.555 1.280 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 2.400 4.620 ;
     END
@@ -940,6 +936,9 @@ MACRO ixs_hv_buf_1
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
+      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 1.095 4.265 1.305 4.555 ;
+      RECT 1.120 4.555 1.280 4.570 ;
   END
 END ixs_hv_buf_1
 
@@ -984,13 +983,6 @@ MACRO ixs_hv_buf_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.120 3.630 1.280 4.265 ;
-        RECT 1.095 4.265 1.305 4.555 ;
-        RECT 1.120 4.555 1.280 4.570 ;
-        RECT 3.000 3.630 3.160 4.265 ;
-        RECT 2.975 4.265 3.185 4.555 ;
-        RECT 3.000 4.555 3.160 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 3.360 4.620 ;
     END
@@ -1013,6 +1005,12 @@ MACRO ixs_hv_buf_2
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
+      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 1.095 4.265 1.305 4.555 ;
+      RECT 1.120 4.555 1.280 4.570 ;
+      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 2.975 4.265 3.185 4.555 ;
+      RECT 3.000 4.555 3.160 4.570 ;
   END
 END ixs_hv_buf_2
 
@@ -1061,19 +1059,6 @@ MACRO ixs_hv_buf_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 4.000 3.630 4.160 4.265 ;
-        RECT 3.975 4.265 4.185 4.555 ;
-        RECT 4.000 4.555 4.160 4.570 ;
-        RECT 5.880 3.630 6.040 4.265 ;
-        RECT 5.855 4.265 6.065 4.555 ;
-        RECT 5.880 4.555 6.040 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 6.240 4.620 ;
     END
@@ -1093,11 +1078,23 @@ MACRO ixs_hv_buf_4
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
       RECT 2.510 2.230 2.770 2.390 ;
       RECT 1.120 0.430 1.280 2.860 ;
       RECT 2.560 2.390 2.720 2.860 ;
       RECT 1.120 2.860 2.720 3.020 ;
       RECT 1.120 3.020 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 4.000 3.630 4.160 4.265 ;
+      RECT 3.975 4.265 4.185 4.555 ;
+      RECT 4.000 4.555 4.160 4.570 ;
+      RECT 5.880 3.630 6.040 4.265 ;
+      RECT 5.855 4.265 6.065 4.555 ;
+      RECT 5.880 4.555 6.040 4.570 ;
   END
 END ixs_hv_buf_4
 
@@ -1131,10 +1128,6 @@ MACRO ixs_hv_tiehi
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.160 3.630 1.320 4.265 ;
-        RECT 1.135 4.265 1.345 4.555 ;
-        RECT 1.160 4.555 1.320 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 2.400 4.620 ;
     END
@@ -1155,6 +1148,9 @@ MACRO ixs_hv_tiehi
       RECT 0.200 2.230 1.760 2.390 ;
       RECT 1.600 2.390 1.760 2.920 ;
       RECT 1.550 2.920 1.810 3.080 ;
+      RECT 1.160 3.630 1.320 4.265 ;
+      RECT 1.135 4.265 1.345 4.555 ;
+      RECT 1.160 4.555 1.320 4.570 ;
   END
 END ixs_hv_tiehi
 
@@ -1190,10 +1186,6 @@ MACRO ixs_hv_tielo
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.160 3.630 1.320 4.265 ;
-        RECT 1.135 4.265 1.345 4.555 ;
-        RECT 1.160 4.555 1.320 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 2.400 4.620 ;
     END
@@ -1210,6 +1202,9 @@ MACRO ixs_hv_tielo
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 1.160 3.630 1.320 4.265 ;
+      RECT 1.135 4.265 1.345 4.555 ;
+      RECT 1.160 4.555 1.320 4.570 ;
       RECT 0.590 1.760 2.200 1.920 ;
       RECT 2.040 1.920 2.200 4.570 ;
   END
@@ -1236,9 +1231,6 @@ MACRO ixs_hv_tap
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.880 2.950 1.040 4.265 ;
-        RECT 0.855 4.265 1.065 4.555 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 1.920 4.620 ;
     END
@@ -1254,6 +1246,9 @@ MACRO ixs_hv_tap
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.880 2.950 1.040 4.265 ;
+      RECT 0.855 4.265 1.065 4.555 ;
   END
 END ixs_hv_tap
 
@@ -1430,10 +1425,6 @@ MACRO ixs_hv_decap_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.590 1.760 0.850 1.920 ;
-        RECT 0.640 1.920 0.800 4.265 ;
-        RECT 0.615 4.265 0.825 4.555 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 1.920 4.620 ;
     END
@@ -1450,6 +1441,10 @@ MACRO ixs_hv_decap_4
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.590 1.760 0.850 1.920 ;
+      RECT 0.640 1.920 0.800 4.265 ;
+      RECT 0.615 4.265 0.825 4.555 ;
   END
 END ixs_hv_decap_4
 
@@ -1474,19 +1469,6 @@ MACRO ixs_hv_decap_8
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.590 1.760 0.850 1.920 ;
-        RECT 0.640 1.920 0.800 4.265 ;
-        RECT 0.615 4.265 0.825 4.555 ;
-        RECT 2.510 1.760 2.770 1.920 ;
-        RECT 2.560 1.920 2.720 4.265 ;
-        RECT 2.535 4.265 2.745 4.555 ;
-        RECT 1.160 3.630 1.320 4.265 ;
-        RECT 1.135 4.265 1.345 4.555 ;
-        RECT 1.160 4.555 1.320 4.570 ;
-        RECT 2.040 3.630 2.200 4.265 ;
-        RECT 2.015 4.265 2.225 4.555 ;
-        RECT 2.040 4.555 2.200 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 3.840 4.620 ;
     END
@@ -1507,6 +1489,19 @@ MACRO ixs_hv_decap_8
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.590 1.760 0.850 1.920 ;
+      RECT 0.640 1.920 0.800 4.265 ;
+      RECT 0.615 4.265 0.825 4.555 ;
+      RECT 2.510 1.760 2.770 1.920 ;
+      RECT 2.560 1.920 2.720 4.265 ;
+      RECT 2.535 4.265 2.745 4.555 ;
+      RECT 1.160 3.630 1.320 4.265 ;
+      RECT 1.135 4.265 1.345 4.555 ;
+      RECT 1.160 4.555 1.320 4.570 ;
+      RECT 2.040 3.630 2.200 4.265 ;
+      RECT 2.015 4.265 2.225 4.555 ;
+      RECT 2.040 4.555 2.200 4.570 ;
   END
 END ixs_hv_decap_8
 
@@ -1561,16 +1556,6 @@ MACRO ixs_iso0_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.120 3.630 1.280 4.265 ;
-        RECT 1.095 4.265 1.305 4.555 ;
-        RECT 1.120 4.555 1.280 4.570 ;
-        RECT 3.000 3.630 3.160 4.265 ;
-        RECT 2.975 4.265 3.185 4.555 ;
-        RECT 3.000 4.555 3.160 4.570 ;
-        RECT 3.560 3.630 3.720 4.265 ;
-        RECT 3.535 4.265 3.745 4.555 ;
-        RECT 3.560 4.555 3.720 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 4.800 4.620 ;
     END
@@ -1594,11 +1579,20 @@ MACRO ixs_iso0_1
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
+      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 1.095 4.265 1.305 4.555 ;
+      RECT 1.120 4.555 1.280 4.570 ;
       RECT 3.000 0.430 3.160 2.230 ;
       RECT 3.000 2.230 4.210 2.390 ;
       RECT 3.000 2.390 3.160 2.860 ;
       RECT 2.080 2.860 3.160 3.020 ;
       RECT 2.080 3.020 2.240 4.570 ;
+      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 2.975 4.265 3.185 4.555 ;
+      RECT 3.000 4.555 3.160 4.570 ;
+      RECT 3.560 3.630 3.720 4.265 ;
+      RECT 3.535 4.265 3.745 4.555 ;
+      RECT 3.560 4.555 3.720 4.570 ;
   END
 END ixs_iso0_1
 
@@ -1653,19 +1647,6 @@ MACRO ixs_iso0_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.120 3.630 1.280 4.265 ;
-        RECT 1.095 4.265 1.305 4.555 ;
-        RECT 1.120 4.555 1.280 4.570 ;
-        RECT 3.000 3.630 3.160 4.265 ;
-        RECT 2.975 4.265 3.185 4.555 ;
-        RECT 3.000 4.555 3.160 4.570 ;
-        RECT 3.560 3.630 3.720 4.265 ;
-        RECT 3.535 4.265 3.745 4.555 ;
-        RECT 3.560 4.555 3.720 4.570 ;
-        RECT 5.400 3.630 5.560 4.265 ;
-        RECT 5.375 4.265 5.585 4.555 ;
-        RECT 5.400 4.555 5.560 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 5.760 4.620 ;
     END
@@ -1690,11 +1671,23 @@ MACRO ixs_iso0_2
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
+      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 1.095 4.265 1.305 4.555 ;
+      RECT 1.120 4.555 1.280 4.570 ;
       RECT 3.000 0.430 3.160 2.230 ;
       RECT 3.000 2.230 4.210 2.390 ;
       RECT 3.000 2.390 3.160 2.860 ;
       RECT 2.080 2.860 3.160 3.020 ;
       RECT 2.080 3.020 2.240 4.570 ;
+      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 2.975 4.265 3.185 4.555 ;
+      RECT 3.000 4.555 3.160 4.570 ;
+      RECT 3.560 3.630 3.720 4.265 ;
+      RECT 3.535 4.265 3.745 4.555 ;
+      RECT 3.560 4.555 3.720 4.570 ;
+      RECT 5.400 3.630 5.560 4.265 ;
+      RECT 5.375 4.265 5.585 4.555 ;
+      RECT 5.400 4.555 5.560 4.570 ;
   END
 END ixs_iso0_2
 
@@ -1753,22 +1746,6 @@ MACRO ixs_iso0_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.120 3.630 1.280 4.265 ;
-        RECT 1.095 4.265 1.305 4.555 ;
-        RECT 1.120 4.555 1.280 4.570 ;
-        RECT 3.000 3.630 3.160 4.265 ;
-        RECT 2.975 4.265 3.185 4.555 ;
-        RECT 3.000 4.555 3.160 4.570 ;
-        RECT 3.560 3.630 3.720 4.265 ;
-        RECT 3.535 4.265 3.745 4.555 ;
-        RECT 3.560 4.555 3.720 4.570 ;
-        RECT 5.440 3.630 5.600 4.265 ;
-        RECT 5.415 4.265 5.625 4.555 ;
-        RECT 5.440 4.555 5.600 4.570 ;
-        RECT 7.320 3.630 7.480 4.265 ;
-        RECT 7.295 4.265 7.505 4.555 ;
-        RECT 7.320 4.555 7.480 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 7.680 4.620 ;
     END
@@ -1794,11 +1771,26 @@ MACRO ixs_iso0_4
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
+      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 1.095 4.265 1.305 4.555 ;
+      RECT 1.120 4.555 1.280 4.570 ;
       RECT 3.000 0.430 3.160 2.230 ;
       RECT 3.000 2.230 4.210 2.390 ;
       RECT 3.000 2.390 3.160 2.860 ;
       RECT 2.080 2.860 3.160 3.020 ;
       RECT 2.080 3.020 2.240 4.570 ;
+      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 2.975 4.265 3.185 4.555 ;
+      RECT 3.000 4.555 3.160 4.570 ;
+      RECT 3.560 3.630 3.720 4.265 ;
+      RECT 3.535 4.265 3.745 4.555 ;
+      RECT 3.560 4.555 3.720 4.570 ;
+      RECT 5.440 3.630 5.600 4.265 ;
+      RECT 5.415 4.265 5.625 4.555 ;
+      RECT 5.440 4.555 5.600 4.570 ;
+      RECT 7.320 3.630 7.480 4.265 ;
+      RECT 7.295 4.265 7.505 4.555 ;
+      RECT 7.320 4.555 7.480 4.570 ;
   END
 END ixs_iso0_4
 
@@ -1853,10 +1845,6 @@ MACRO ixs_iso1_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 3.360 4.620 ;
     END
@@ -1880,6 +1868,9 @@ MACRO ixs_iso1_1
       RECT 0.200 2.860 2.720 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
       RECT 1.120 3.630 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
   END
 END ixs_iso1_1
 
@@ -1934,13 +1925,6 @@ MACRO ixs_iso1_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 3.960 3.630 4.120 4.265 ;
-        RECT 3.935 4.265 4.145 4.555 ;
-        RECT 3.960 4.555 4.120 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 4.320 4.620 ;
     END
@@ -1965,6 +1949,12 @@ MACRO ixs_iso1_2
       RECT 0.200 2.860 2.720 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
       RECT 1.120 3.630 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 3.960 3.630 4.120 4.265 ;
+      RECT 3.935 4.265 4.145 4.555 ;
+      RECT 3.960 4.555 4.120 4.570 ;
   END
 END ixs_iso1_2
 
@@ -2023,16 +2013,6 @@ MACRO ixs_iso1_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 4.000 3.630 4.160 4.265 ;
-        RECT 3.975 4.265 4.185 4.555 ;
-        RECT 4.000 4.555 4.160 4.570 ;
-        RECT 5.880 3.630 6.040 4.265 ;
-        RECT 5.855 4.265 6.065 4.555 ;
-        RECT 5.880 4.555 6.040 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 6.240 4.620 ;
     END
@@ -2058,6 +2038,15 @@ MACRO ixs_iso1_4
       RECT 0.200 2.860 2.720 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
       RECT 1.120 3.630 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 4.000 3.630 4.160 4.265 ;
+      RECT 3.975 4.265 4.185 4.555 ;
+      RECT 4.000 4.555 4.160 4.570 ;
+      RECT 5.880 3.630 6.040 4.265 ;
+      RECT 5.855 4.265 6.065 4.555 ;
+      RECT 5.880 4.555 6.040 4.570 ;
   END
 END ixs_iso1_4
 

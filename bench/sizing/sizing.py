@@ -20,6 +20,10 @@ CDL = os.path.join(KIT, "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl")
 CORNERS = {  # name: (lib section, VDD, VDDH, temp)
     "tt": ("mos_tt", 1.2, 3.3, 27),
     "ss": ("mos_ss", 1.08, 3.0, 125),
+    # extra robustness checks (not part of the brief's table): skewed and fast corners
+    "sf": ("mos_sf", 1.08, 3.0, 125),
+    "fs": ("mos_fs", 1.08, 3.0, 125),
+    "ff": ("mos_ff", 1.32, 3.6, -40),
 }
 LIMITS = {"wln": 0.9, "wlp": 1.3, "whn": 1.3, "whp": 1.3}
 LL, LH = 0.13, 0.45           # fixed gate lengths (um)
@@ -122,14 +126,44 @@ CL X VSS {CLOAD}
 .meas tran tphl TRIG v(A) VAL={vdd/2} FALL=2 TARG v(X) VAL={vddh/2} FALL=2
 .meas tran qvddh INTEG i(VVDDH) FROM={t1-0.2e-9} TO={t1-0.2e-9+2*TH}
 .meas tran qvdd INTEG i(VVDD) FROM={t1-0.2e-9} TO={t1-0.2e-9+2*TH}
-.meas tran ih_hi AVG i(VVDDH) FROM={t2-0.6e-9} TO={t2-0.1e-9}
-.meas tran il_hi AVG i(VVDD) FROM={t2-0.6e-9} TO={t2-0.1e-9}
-.meas tran ih_lo AVG i(VVDDH) FROM={TSTOP-0.6e-9} TO={TSTOP-0.1e-9}
-.meas tran il_lo AVG i(VVDD) FROM={TSTOP-0.6e-9} TO={TSTOP-0.1e-9}
+.meas tran trx TRIG v(X) VAL={0.2*vddh} RISE=2 TARG v(X) VAL={0.8*vddh} RISE=2
+.meas tran tfx TRIG v(X) VAL={0.8*vddh} FALL=2 TARG v(X) VAL={0.2*vddh} FALL=2
 .meas tran x_hi FIND v(X) AT={t2-0.1e-9}
 .meas tran x_lo FIND v(X) AT={TSTOP-0.1e-9}
 .end
 """
+
+
+def opdeck(name, corner, inst, a_val, nodesets):
+    lib, vdd, vddh, temp = CORNERS[corner]
+    va = vdd if a_val else 0
+    ns = " ".join(f"v({n})={vddh if v else 0}" for n, v in nodesets.items())
+    return f"""* Ixshift static current: {name} @ {corner}, A={a_val}
+.lib {MODELS}/cornerMOSlv.lib {lib}
+.lib {MODELS}/cornerMOShv.lib {lib}
+.include {name}.inc
+.temp {temp}
+VVDD VDD 0 {vdd}
+VVDDH VDDH 0 {vddh}
+VVSS VSS 0 0
+VA A 0 {va}
+{inst}
+CL X VSS {CLOAD}
+.nodeset {ns} v(X)={vddh if a_val else 0}
+.op
+.print op v(X) i(VVDDH) i(VVDD)
+.end
+"""
+
+
+def run_op(d, fname, env):
+    p = subprocess.run(["ngspice", "-b", fname], cwd=d, env=env, capture_output=True, text=True, timeout=120)
+    open(os.path.join(d, fname + ".log"), "w").write(p.stdout + p.stderr)
+    r = {"vvddh#branch": None, "vvdd#branch": None, "x": None}
+    m = re.search(r"^0\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", p.stdout, re.M)
+    if m:
+        r["x"], r["vvddh#branch"], r["vvdd#branch"] = map(float, m.groups())
+    return r
 
 
 def run_one(args):
@@ -144,7 +178,14 @@ def run_one(args):
                        capture_output=True, text=True, timeout=600)
     open(os.path.join(d, "log.txt"), "w").write(p.stdout + p.stderr)
     res = {}
-    for k in ("tplh", "tphl", "qvddh", "qvdd", "ih_hi", "il_hi", "ih_lo", "il_lo", "x_hi", "x_lo"):
+    for a_val in (1, 0):
+        fn = f"{name}_{corner}_op{a_val}.sp"
+        shutil.copy(os.path.join(HERE, "decks", fn), d)
+        r = run_op(d, fn, env)
+        res[f"ih_{'hi' if a_val else 'lo'}"] = r["vvddh#branch"]
+        res[f"il_{'hi' if a_val else 'lo'}"] = r["vvdd#branch"]
+        res[f"xop{a_val}"] = r["x"]
+    for k in ("tplh", "tphl", "qvddh", "qvdd", "x_hi", "x_lo", "trx", "tfx"):
         m = re.search(rf"^{k}\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
         res[k] = float(m.group(1)) if m else None
     return name, corner, res
@@ -201,28 +242,35 @@ def main():
         if n == "LevelUp":
             levelup_ref(os.path.join(rdir, "LevelUp.inc"))
             inst = "Xdut A VDDH X VDD VSS sg13g2_LevelUp"
+            ns = {1: {"xdut.net4": 0, "xdut.net3": 1}, 0: {"xdut.net4": 1, "xdut.net3": 0}}
         else:
             c = CANDIDATES[n]; info[n] = check(c)
             txt, _ = cell(c)
             open(os.path.join(ddir, f"{n}.inc"), "w").write(f"* candidate {n}: {c}\n" + txt)
             shutil.copy(os.path.join(ddir, f"{n}.inc"), rdir)
             inst = "Xdut A X VDD VDDH VSS ixshift_cand"
+            ns = {1: {"xdut.N1": 0, "xdut.N2": 1}, 0: {"xdut.N1": 1, "xdut.N2": 0}}
         for corner in corners:
             open(os.path.join(ddir, f"{n}_{corner}.sp"), "w").write(deck(n, corner, inst))
+            for a_val in (1, 0):
+                open(os.path.join(ddir, f"{n}_{corner}_op{a_val}.sp"), "w").write(
+                    opdeck(n, corner, inst, a_val, ns[a_val]))
             jobs.append((n, corner, inst, rdir))
     with ThreadPoolExecutor(a.j) as ex:
         results = list(ex.map(run_one, jobs))
-    rows = ["| cand | corner | tpLH ps | tpHL ps | Q(VDDH)/cyc fC | Q(VDD)/cyc fC | I(VDDH) A=1 | I(VDDH) A=0 | I(VDD) A=1 | I(VDD) A=0 | X ok | HVn/HVp/LVn/LVp |",
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| cand | corner | tpLH ps | tpHL ps | tr/tf X 20-80 ps | Q(VDDH)/cyc fC | Q(VDD)/cyc fC | I(VDDH) A=1 | I(VDDH) A=0 | I(VDD) A=1 | I(VDD) A=0 | X ok | HVn/HVp/LVn/LVp |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     fmt = lambda v, s, p=0: "FAIL" if v is None else f"{v*s:.{p}f}"
     cur = lambda v: "FAIL" if v is None else f"{-v:.2e}"
     for n, corner, r in results:
         _, vdd, vddh, _ = CORNERS[corner]
         ok = (r["x_hi"] is not None and r["x_lo"] is not None and r["x_hi"] > 0.9 * vddh
-              and r["x_lo"] < 0.1 * vddh and r["tplh"] is not None and r["tphl"] is not None)
+              and r["x_lo"] < 0.1 * vddh and r["tplh"] is not None and r["tphl"] is not None
+              and r["xop1"] is not None and r["xop1"] > 0.9 * vddh
+              and r["xop0"] is not None and r["xop0"] < 0.1 * vddh)
         cnt = "kit" if n == "LevelUp" else "{hvn}/{hvp}/{lvn}/{lvp}".format(**info[n])
         rows.append(f"| {n} | {corner} | {fmt(r['tplh'],1e12)} | {fmt(r['tphl'],1e12)} | "
-                    f"{fmt(r['qvddh'] and -r['qvddh'],1e15,1)} | {fmt(r['qvdd'] and -r['qvdd'],1e15,1)} | "
+                    f"{fmt(r['trx'],1e12)}/{fmt(r['tfx'],1e12)} | {fmt(r['qvddh'] and -r['qvddh'],1e15,1)} | {fmt(r['qvdd'] and -r['qvdd'],1e15,1)} | "
                     f"{cur(r['ih_hi'])} | {cur(r['ih_lo'])} | {cur(r['il_hi'])} | {cur(r['il_lo'])} | "
                     f"{'yes' if ok else 'NO'} | {cnt} |")
     out = "\n".join(rows)

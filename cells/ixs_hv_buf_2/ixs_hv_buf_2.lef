@@ -39,13 +39,6 @@ MACRO ixs_hv_buf_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.120 3.630 1.280 4.265 ;
-        RECT 1.095 4.265 1.305 4.555 ;
-        RECT 1.120 4.555 1.280 4.570 ;
-        RECT 3.000 3.630 3.160 4.265 ;
-        RECT 2.975 4.265 3.185 4.555 ;
-        RECT 3.000 4.555 3.160 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 3.360 4.620 ;
     END
@@ -68,5 +61,11 @@ MACRO ixs_hv_buf_2
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
+      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 1.095 4.265 1.305 4.555 ;
+      RECT 1.120 4.555 1.280 4.570 ;
+      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 2.975 4.265 3.185 4.555 ;
+      RECT 3.000 4.555 3.160 4.570 ;
   END
 END ixs_hv_buf_2

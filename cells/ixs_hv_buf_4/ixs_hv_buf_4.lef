@@ -43,19 +43,6 @@ MACRO ixs_hv_buf_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 4.000 3.630 4.160 4.265 ;
-        RECT 3.975 4.265 4.185 4.555 ;
-        RECT 4.000 4.555 4.160 4.570 ;
-        RECT 5.880 3.630 6.040 4.265 ;
-        RECT 5.855 4.265 6.065 4.555 ;
-        RECT 5.880 4.555 6.040 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 6.240 4.620 ;
     END
@@ -75,10 +62,22 @@ MACRO ixs_hv_buf_4
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
       RECT 2.510 2.230 2.770 2.390 ;
       RECT 1.120 0.430 1.280 2.860 ;
       RECT 2.560 2.390 2.720 2.860 ;
       RECT 1.120 2.860 2.720 3.020 ;
       RECT 1.120 3.020 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 4.000 3.630 4.160 4.265 ;
+      RECT 3.975 4.265 4.185 4.555 ;
+      RECT 4.000 4.555 4.160 4.570 ;
+      RECT 5.880 3.630 6.040 4.265 ;
+      RECT 5.855 4.265 6.065 4.555 ;
+      RECT 5.880 4.555 6.040 4.570 ;
   END
 END ixs_hv_buf_4

@@ -19,10 +19,6 @@ MACRO ixs_hv_decap_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.590 1.760 0.850 1.920 ;
-        RECT 0.640 1.920 0.800 4.265 ;
-        RECT 0.615 4.265 0.825 4.555 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 1.920 4.620 ;
     END
@@ -39,5 +35,9 @@ MACRO ixs_hv_decap_4
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.590 1.760 0.850 1.920 ;
+      RECT 0.640 1.920 0.800 4.265 ;
+      RECT 0.615 4.265 0.825 4.555 ;
   END
 END ixs_hv_decap_4

@@ -19,19 +19,6 @@ MACRO ixs_hv_decap_8
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.590 1.760 0.850 1.920 ;
-        RECT 0.640 1.920 0.800 4.265 ;
-        RECT 0.615 4.265 0.825 4.555 ;
-        RECT 2.510 1.760 2.770 1.920 ;
-        RECT 2.560 1.920 2.720 4.265 ;
-        RECT 2.535 4.265 2.745 4.555 ;
-        RECT 1.160 3.630 1.320 4.265 ;
-        RECT 1.135 4.265 1.345 4.555 ;
-        RECT 1.160 4.555 1.320 4.570 ;
-        RECT 2.040 3.630 2.200 4.265 ;
-        RECT 2.015 4.265 2.225 4.555 ;
-        RECT 2.040 4.555 2.200 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 3.840 4.620 ;
     END
@@ -52,5 +39,18 @@ MACRO ixs_hv_decap_8
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.590 1.760 0.850 1.920 ;
+      RECT 0.640 1.920 0.800 4.265 ;
+      RECT 0.615 4.265 0.825 4.555 ;
+      RECT 2.510 1.760 2.770 1.920 ;
+      RECT 2.560 1.920 2.720 4.265 ;
+      RECT 2.535 4.265 2.745 4.555 ;
+      RECT 1.160 3.630 1.320 4.265 ;
+      RECT 1.135 4.265 1.345 4.555 ;
+      RECT 1.160 4.555 1.320 4.570 ;
+      RECT 2.040 3.630 2.200 4.265 ;
+      RECT 2.015 4.265 2.225 4.555 ;
+      RECT 2.040 4.555 2.200 4.570 ;
   END
 END ixs_hv_decap_8

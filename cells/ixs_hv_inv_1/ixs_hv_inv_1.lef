@@ -39,10 +39,6 @@ MACRO ixs_hv_inv_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 1.440 4.620 ;
     END
@@ -58,5 +54,9 @@ MACRO ixs_hv_inv_1
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
   END
 END ixs_hv_inv_1

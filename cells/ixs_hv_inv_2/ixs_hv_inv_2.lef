@@ -39,13 +39,6 @@ MACRO ixs_hv_inv_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
-        RECT 2.040 3.630 2.200 4.265 ;
-        RECT 2.015 4.265 2.225 4.555 ;
-        RECT 2.040 4.555 2.200 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 2.400 4.620 ;
     END
@@ -62,5 +55,12 @@ MACRO ixs_hv_inv_2
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
+      RECT 2.040 3.630 2.200 4.265 ;
+      RECT 2.015 4.265 2.225 4.555 ;
+      RECT 2.040 4.555 2.200 4.570 ;
   END
 END ixs_hv_inv_2

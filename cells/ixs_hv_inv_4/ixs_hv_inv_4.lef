@@ -43,16 +43,6 @@ MACRO ixs_hv_inv_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.200 3.630 0.360 4.265 ;
-        RECT 0.175 4.265 0.385 4.555 ;
-        RECT 0.200 4.555 0.360 4.570 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 3.960 3.630 4.120 4.265 ;
-        RECT 3.935 4.265 4.145 4.555 ;
-        RECT 3.960 4.555 4.120 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 4.320 4.620 ;
     END
@@ -70,5 +60,15 @@ MACRO ixs_hv_inv_4
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.175 4.265 0.385 4.555 ;
+      RECT 0.200 4.555 0.360 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 3.960 3.630 4.120 4.265 ;
+      RECT 3.935 4.265 4.145 4.555 ;
+      RECT 3.960 4.555 4.120 4.570 ;
   END
 END ixs_hv_inv_4

@@ -19,9 +19,6 @@ MACRO ixs_hv_tap
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.880 2.950 1.040 4.265 ;
-        RECT 0.855 4.265 1.065 4.555 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 1.920 4.620 ;
     END
@@ -37,5 +34,8 @@ MACRO ixs_hv_tap
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.880 2.950 1.040 4.265 ;
+      RECT 0.855 4.265 1.065 4.555 ;
   END
 END ixs_hv_tap

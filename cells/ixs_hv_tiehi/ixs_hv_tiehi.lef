@@ -28,10 +28,6 @@ MACRO ixs_hv_tiehi
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.160 3.630 1.320 4.265 ;
-        RECT 1.135 4.265 1.345 4.555 ;
-        RECT 1.160 4.555 1.320 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 2.400 4.620 ;
     END
@@ -52,5 +48,8 @@ MACRO ixs_hv_tiehi
       RECT 0.200 2.230 1.760 2.390 ;
       RECT 1.600 2.390 1.760 2.920 ;
       RECT 1.550 2.920 1.810 3.080 ;
+      RECT 1.160 3.630 1.320 4.265 ;
+      RECT 1.135 4.265 1.345 4.555 ;
+      RECT 1.160 4.555 1.320 4.570 ;
   END
 END ixs_hv_tiehi

@@ -30,10 +30,6 @@ MACRO ixs_hv_tielo
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.160 3.630 1.320 4.265 ;
-        RECT 1.135 4.265 1.345 4.555 ;
-        RECT 1.160 4.555 1.320 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 2.400 4.620 ;
     END
@@ -50,6 +46,9 @@ MACRO ixs_hv_tielo
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 1.160 3.630 1.320 4.265 ;
+      RECT 1.135 4.265 1.345 4.555 ;
+      RECT 1.160 4.555 1.320 4.570 ;
       RECT 0.590 1.760 2.200 1.920 ;
       RECT 2.040 1.920 2.200 4.570 ;
   END

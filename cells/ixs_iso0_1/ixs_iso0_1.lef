@@ -49,16 +49,6 @@ MACRO ixs_iso0_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.120 3.630 1.280 4.265 ;
-        RECT 1.095 4.265 1.305 4.555 ;
-        RECT 1.120 4.555 1.280 4.570 ;
-        RECT 3.000 3.630 3.160 4.265 ;
-        RECT 2.975 4.265 3.185 4.555 ;
-        RECT 3.000 4.555 3.160 4.570 ;
-        RECT 3.560 3.630 3.720 4.265 ;
-        RECT 3.535 4.265 3.745 4.555 ;
-        RECT 3.560 4.555 3.720 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 4.800 4.620 ;
     END
@@ -82,10 +72,19 @@ MACRO ixs_iso0_1
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
+      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 1.095 4.265 1.305 4.555 ;
+      RECT 1.120 4.555 1.280 4.570 ;
       RECT 3.000 0.430 3.160 2.230 ;
       RECT 3.000 2.230 4.210 2.390 ;
       RECT 3.000 2.390 3.160 2.860 ;
       RECT 2.080 2.860 3.160 3.020 ;
       RECT 2.080 3.020 2.240 4.570 ;
+      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 2.975 4.265 3.185 4.555 ;
+      RECT 3.000 4.555 3.160 4.570 ;
+      RECT 3.560 3.630 3.720 4.265 ;
+      RECT 3.535 4.265 3.745 4.555 ;
+      RECT 3.560 4.555 3.720 4.570 ;
   END
 END ixs_iso0_1

@@ -49,10 +49,6 @@ MACRO ixs_iso1_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 3.360 4.620 ;
     END
@@ -76,5 +72,8 @@ MACRO ixs_iso1_1
       RECT 0.200 2.860 2.720 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
       RECT 1.120 3.630 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
   END
 END ixs_iso1_1

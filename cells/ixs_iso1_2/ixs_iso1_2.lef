@@ -49,13 +49,6 @@ MACRO ixs_iso1_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 3.960 3.630 4.120 4.265 ;
-        RECT 3.935 4.265 4.145 4.555 ;
-        RECT 3.960 4.555 4.120 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 4.320 4.620 ;
     END
@@ -80,5 +73,11 @@ MACRO ixs_iso1_2
       RECT 0.200 2.860 2.720 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
       RECT 1.120 3.630 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 3.960 3.630 4.120 4.265 ;
+      RECT 3.935 4.265 4.145 4.555 ;
+      RECT 3.960 4.555 4.120 4.570 ;
   END
 END ixs_iso1_2

@@ -53,16 +53,6 @@ MACRO ixs_iso1_4
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.080 3.630 2.240 4.265 ;
-        RECT 2.055 4.265 2.265 4.555 ;
-        RECT 2.080 4.555 2.240 4.570 ;
-        RECT 4.000 3.630 4.160 4.265 ;
-        RECT 3.975 4.265 4.185 4.555 ;
-        RECT 4.000 4.555 4.160 4.570 ;
-        RECT 5.880 3.630 6.040 4.265 ;
-        RECT 5.855 4.265 6.065 4.555 ;
-        RECT 5.880 4.555 6.040 4.570 ;
       LAYER Metal2 ;
         RECT 0.000 4.200 6.240 4.620 ;
     END
@@ -88,5 +78,14 @@ MACRO ixs_iso1_4
       RECT 0.200 2.860 2.720 3.020 ;
       RECT 0.200 3.020 0.360 4.570 ;
       RECT 1.120 3.630 1.280 4.570 ;
+      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 2.055 4.265 2.265 4.555 ;
+      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 4.000 3.630 4.160 4.265 ;
+      RECT 3.975 4.265 4.185 4.555 ;
+      RECT 4.000 4.555 4.160 4.570 ;
+      RECT 5.880 3.630 6.040 4.265 ;
+      RECT 5.855 4.265 6.065 4.555 ;
+      RECT 5.880 4.555 6.040 4.570 ;
   END
 END ixs_iso1_4

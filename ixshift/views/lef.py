@@ -6,6 +6,8 @@ import klayout.db as db
 from .. import template as T
 
 U = T.DBU
+# VDDH is a pin on its Metal2 track only; its Metal1 straps inside the cell are obstructions.
+PIN_LAYERS = {"VDDH": ("Metal2",)}
 
 
 def rects(region: db.Region) -> list[db.Box]:
@@ -46,7 +48,7 @@ def macro_lef(d) -> str:
         if use != "SIGNAL":
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
-        for layer in ("Metal1", "Metal2"):
+        for layer in PIN_LAYERS.get(p, ("Metal1", "Metal2")):
             bs = rects(cv.region(layer, p))
             if bs:
                 L.append(f"      LAYER {layer} ;")
@@ -57,7 +59,7 @@ def macro_lef(d) -> str:
     for layer in ("Metal1", "Metal2"):
         r = db.Region()
         for (lay, net), boxes in cv.shapes.items():
-            if lay == layer and net not in pin_nets:
+            if lay == layer and (net not in pin_nets or layer not in PIN_LAYERS.get(net, (layer,))):
                 for b in boxes:
                     r.insert(b)
         bs = rects(r)

@@ -16,10 +16,8 @@ CL X VSS 4e-15
 .meas tran tphl TRIG v(A) VAL=0.54 FALL=2 TARG v(X) VAL=1.5 FALL=2
 .meas tran qvddh INTEG i(VVDDH) FROM=1.08e-08 TO=2.08e-08
 .meas tran qvdd INTEG i(VVDD) FROM=1.08e-08 TO=2.08e-08
-.meas tran ih_hi AVG i(VVDDH) FROM=1.5400000000000002e-08 TO=1.59e-08
-.meas tran il_hi AVG i(VVDD) FROM=1.5400000000000002e-08 TO=1.59e-08
-.meas tran ih_lo AVG i(VVDDH) FROM=2.04e-08 TO=2.09e-08
-.meas tran il_lo AVG i(VVDD) FROM=2.04e-08 TO=2.09e-08
+.meas tran trx TRIG v(X) VAL=0.6000000000000001 RISE=2 TARG v(X) VAL=2.4000000000000004 RISE=2
+.meas tran tfx TRIG v(X) VAL=2.4000000000000004 FALL=2 TARG v(X) VAL=0.6000000000000001 FALL=2
 .meas tran x_hi FIND v(X) AT=1.59e-08
 .meas tran x_lo FIND v(X) AT=2.09e-08
 .end

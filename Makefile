@@ -1,0 +1,31 @@
+# Ixshift: `make` sets up and builds the whole library; `make test` runs every check.
+PY      ?= python3
+OUT     ?= build
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all setup build cells drc lvs test bench clean
+
+all: setup build
+
+# Python packages from pyproject.toml (klayout, PyYAML, pytest); the EDA tools (ngspice,
+# the kit) are part of this kind of machine and are checked, not installed, here.
+setup:
+	$(PY) -m pip install --quiet --disable-pip-version-check -e .
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no SG13G2 kit under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@test -x $(PYTHON_EXE) || { echo "PYTHON_EXE=$(PYTHON_EXE) (the kit decks' python) missing"; exit 1; }
+
+build:
+	$(PY) -m ixshift.cli build --out $(OUT)
+
+drc: build
+	$(PY) -m ixshift.cli drc --out $(OUT)
+
+lvs: build
+	$(PY) -m ixshift.cli lvs --out $(OUT)
+
+test:
+	$(PY) -m pytest -ra tests
+
+clean:
+	rm -rf $(OUT)

@@ -1,0 +1,102 @@
+"""The LEF: every signal pin on Metal1 with at least two on-grid Metal2 access points, and
+the committed LEF equals what the build writes."""
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ixshift import template as T
+
+from .lefparse import parse
+
+ROOT = Path(__file__).resolve().parents[1]
+M2_SPACE = 210   # Metal2 space (Mn.b 0.21)
+
+
+def _region(rects):
+    r = db.Region()
+    for x0, y0, x1, y1 in rects:
+        r.insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    return r.merged()
+
+
+def access_points(macro, pin):
+    """Via1 sites (x on a Metal2 track, y on a Metal1 track) whose Metal1 enclosure lies in
+    the pin and whose Metal2 landing keeps Metal2 space to every other Metal2 shape."""
+    w, h = (round(v * 1000) for v in macro["size"])
+    shape = _region(macro["pins"][pin].get("Metal1", []))
+    m2_other = _region(macro["obs"].get("Metal2", []))
+    for p, layers in macro["pins"].items():
+        if p != pin:
+            m2_other += _region(layers.get("Metal2", []))
+    pts = []
+    for k in range(w // T.M2_PITCH + 1):
+        x = T.M2_OFFSET + k * T.M2_PITCH
+        if x >= w:
+            break
+        for j in range(1, h // T.M1_PITCH):
+            y = j * T.M1_PITCH
+            encl = [db.Box(x - 105, y - 145, x + 105, y + 145), db.Box(x - 145, y - 105, x + 145, y + 105)]
+            if not any((db.Region(b) - shape).is_empty() for b in encl):
+                continue
+            m2 = db.Region(db.Box(x - 100, y - 145, x + 100, y + 145))
+            if not (m2.sized(M2_SPACE - 1) & m2_other).is_empty():
+                continue
+            pts.append((x, y))
+    return pts
+
+
+@pytest.fixture(scope="module")
+def lef(lib_designs):
+    _, repo = lib_designs
+    return parse((repo / "lef" / "ixshift.lef").read_text())
+
+
+def test_every_signal_pin_has_two_access_points(lef):
+    n = 0
+    for name, m in lef.items():
+        assert m["site"] == T.SITE_NAME, name
+        for pin, layers in m["pins"].items():
+            if m["use"].get(pin) != "SIGNAL":
+                continue
+            assert set(layers) == {"Metal1"}, (name, pin, "signal pins are Metal1 only")
+            pts = access_points(m, pin)
+            assert len(pts) >= 2, (name, pin, pts)
+            n += 1
+    assert n > 0
+
+
+def test_access_check_rejects_off_grid_pin(lef):
+    """The check can fail: the same pin moved half a Metal2 track loses its access points."""
+    m = dict(lef["ixs_lv_inv_1"])
+    pins = {p: dict(v) for p, v in m["pins"].items()}
+    pins["A"] = {"Metal1": [(x0 + 0.24, y0, x1 + 0.24, y1) for x0, y0, x1, y1 in pins["A"]["Metal1"]]}
+    m["pins"] = pins
+    assert len(access_points(lef["ixs_lv_inv_1"], "A")) >= 2
+    assert len(access_points(m, "A")) < 2
+
+
+def test_classes_and_power(lef):
+    for name, m in lef.items():
+        if "_tap" in name:
+            assert m["class"] == "CORE WELLTAP", name
+        elif "_fill" in name or "_decap" in name:
+            assert m["class"] == "CORE SPACER", name
+        assert m["use"].get("VSS") == "GROUND" and m["use"].get("VDD") == "POWER", name
+        if "_hv_" in name or "iso" in name or "lsup" in name:
+            assert m["use"].get("VDDH") == "POWER", name
+            assert set(m["pins"]["VDDH"]) == {"Metal2"}, name
+
+
+def test_committed_views_equal_build(lib_designs):
+    """cells/<name>/<name>.{cdl,lef} and lef/ixshift.lef in git are what the build writes."""
+    ds, repo = lib_designs
+    files = [Path("lef/ixshift.lef")]
+    for d in ds:
+        n = d.circuit.name
+        files += [Path("cells") / n / f"{n}.cdl", Path("cells") / n / f"{n}.lef"]
+    for f in files:
+        assert (ROOT / f).exists(), f"{f} is not committed; run the build"
+        assert (ROOT / f).read_text() == (repo / f).read_text(), f"{f} differs from the build"
+    committed = {p.name for p in (ROOT / "cells").iterdir()}
+    assert committed == {d.circuit.name for d in ds}

@@ -1,0 +1,89 @@
+"""Every generated GDS keeps the row template's offsets (ixshift/template.py)."""
+import klayout.db as db
+import pytest
+
+from ixshift import template as T
+
+
+def bands(cell_h, supply):
+    """(supply, flip, yoff) of each band of a cell, as the template defines them."""
+    if cell_h == T.ROW_H:
+        return [(supply, False, 0)]
+    assert cell_h == 2 * T.ROW_H
+    return [("lv", True, 0), ("hv", False, T.ROW_H)]
+
+
+def box(flip, yoff, x0, y0, x1, y1):
+    f = (lambda y: yoff + T.ROW_H - y) if flip else (lambda y: yoff + y)
+    a, b = sorted((f(y0), f(y1)))
+    return db.Region(db.Box(x0, a, x1, b))
+
+
+def layer(ly, c, name):
+    return db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS[name]))).merged()
+
+
+def test_offsets_of_every_cell(lib_designs, out):
+    ds, _ = lib_designs
+    checked = 0
+    for d in ds:
+        n = d.circuit.name
+        ly = db.Layout()
+        ly.read(str(out / "cells" / n / f"{n}.gds"))
+        c = ly.cell(n)
+        w, h = d.canvas.width, d.canvas.height
+        assert w % T.SITE_W == 0, n
+        pr = layer(ly, c, "prBoundary")
+        assert pr.bbox() == db.Box(0, 0, w, h), n
+        m1, m2 = layer(ly, c, "Metal1"), layer(ly, c, "Metal2")
+        nw, psd, tgo = layer(ly, c, "NWell"), layer(ly, c, "pSD"), layer(ly, c, "ThickGateOx")
+        cellbox = db.Region(db.Box(0, 0, w, h))
+        for supply, flip, yoff in bands(h, d.req.supply):
+            band = box(flip, yoff, 0, 0, w, T.ROW_H)
+            # rails on Metal1, centred on the row edges
+            for y in (0, T.ROW_H):
+                rail = box(flip, yoff, 0, y - T.RAIL_HW, w, y + T.RAIL_HW)
+                assert (rail - m1).is_empty(), (n, "rail", y)
+            # NWell edge and pSD edge at their fixed offsets, across the whole width
+            want_nw = box(flip, yoff, 0, T.NWELL_Y0, w, T.ROW_H)
+            assert ((nw & band) ^ want_nw).is_empty(), (n, "NWell")
+            psd_y0 = T.TAP_PSD_Y0[supply] if d.kind == "WELLTAP" else T.PSD_Y0
+            want_psd = box(flip, yoff, 0, psd_y0, w, T.PSD_Y1)
+            assert (want_psd - psd).is_empty(), (n, "pSD band")
+            below = box(flip, yoff, 0, T.N_ACT_Y0, w, T.PSD_Y0) - (box(flip, yoff, 0, 0, w, 700) if d.kind == "WELLTAP" else db.Region())
+            assert (psd & below).is_empty(), (n, "pSD below its edge")
+            if supply == "hv":
+                assert (box(flip, yoff, 0, T.TGO_Y0, w, T.ROW_H) - tgo).is_empty(), (n, "TGO")
+                vddh = box(flip, yoff, 0, T.VDDH_Y0, w, T.VDDH_Y1)
+                assert (vddh - m2).is_empty(), (n, "VDDH track")
+            else:
+                assert (tgo & band & cellbox).is_empty(), (n, "thick oxide in a 1.2 V band")
+        checked += 1
+    assert checked == len(ds)
+
+
+def test_vddh_never_on_a_metal1_rail(lib_designs, out):
+    """VDDH is only on Metal2: no VDDH label on Metal1, and the Metal2 track is its own net."""
+    ds, _ = lib_designs
+    for d in ds:
+        m1_texts = [t for (lay, t, _, _) in d.canvas.labels if lay == "Metal1.text"]
+        assert "VDDH" not in m1_texts
+        rails = d.canvas.region("Metal1", "VDDH") & db.Region(db.Box(0, T.ROW_H - T.RAIL_HW, d.canvas.width, T.ROW_H + T.RAIL_HW))
+        assert rails.is_empty(), d.circuit.name
+
+
+def test_nw_b1_check_catches_close_wells():
+    """Our own NW.b1 check (the kit's deck missed it): a 3.3 V NWell 1.0 um from a 1.2 V one."""
+    from ixshift.verify import check_nw_b1
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    top = ly.create_cell("T")
+    nw = ly.layer(*T.LAYERS["NWell"])
+    top.shapes(nw).insert(db.Box(0, 0, 2000, 2000))
+    top.shapes(nw).insert(db.Box(3000, 0, 5000, 2000))
+    top.shapes(ly.layer(*T.LAYERS["ThickGateOx"])).insert(db.Box(2900, -100, 5100, 2100))
+    assert check_nw_b1(ly, top) == 1
+    top.shapes(nw).clear()
+    top.shapes(nw).insert(db.Box(0, 0, 2000, 2000))
+    top.shapes(nw).insert(db.Box(3800, 0, 5000, 2000))
+    assert check_nw_b1(ly, top) == 0
