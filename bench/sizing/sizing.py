@@ -38,10 +38,19 @@ TSTOP = T0 + 4 * TH
 #  nl  : parallel HV nmos per latch pull-down
 #  kp  : series HV pmos per cross-coupled pull-up stack
 #  non/nop : parallel HV nmos / HV pmos in the output inverter
+#  nl1/nl2 : parallel HV nmos pulling N1 (gate A) / N2 (gate AN)
+#  nan : HV nmos X->VSS gated by AN (split-gate output pull-down); non=0 makes the
+#        output stage "HV pmos gated by N1 + HV nmos gated by AN"
 CANDIDATES = {
-    "A": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.8, ni=1, buf=0, nl=2, kp=2, non=1, nop=2),
-    "B": dict(wln=0.9, wlp=1.3, whn=1.3, whp=1.0, ni=1, buf=0, nl=3, kp=2, non=1, nop=2),
-    "C": dict(wln=0.9, wlp=1.3, whn=1.3, whp=1.3, ni=1, buf=0, nl=3, kp=3, non=2, nop=2),
+    # split-gate output stage (pull-up from latch node N1, pull-down from LV node AN)
+    "C1": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=2, nl2=2, kp=1, non=0, nan=2, nop=1),
+    "C2": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=3, nl2=2, kp=1, non=0, nan=2, nop=1),
+    "C3": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=4, nl2=2, kp=1, non=0, nan=2, nop=1),
+    "C2i2": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=2, buf=0, nl=0, nl1=3, nl2=2, kp=1, non=0, nan=2, nop=1),
+    # plain HV output inverter on N1 (the brief's literal topology), best of the sweep
+    "R1": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=3, nl2=4, kp=1, non=1, nan=0, nop=1),
+    # stacked-pull-up variant (first guess, kept for comparison)
+    "R2": dict(wln=0.9, wlp=1.3, whn=1.3, whp=1.0, ni=1, buf=0, nl=3, kp=2, non=1, nop=2),
 }
 
 

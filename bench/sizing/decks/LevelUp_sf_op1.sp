@@ -1,0 +1,15 @@
+* Ixshift static current: LevelUp @ sf, A=1
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_sf
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_sf
+.include LevelUp.inc
+.temp 125
+VVDD VDD 0 1.08
+VVDDH VDDH 0 3.0
+VVSS VSS 0 0
+VA A 0 1.08
+Xdut A VDDH X VDD VSS sg13g2_LevelUp
+CL X VSS 4e-15
+.nodeset v(xdut.net4)=0 v(xdut.net3)=3.0 v(X)=3.0
+.op
+.print op v(X) i(VVDDH) i(VVDD)
+.end

@@ -1,3 +1,6 @@
-| cand | corner | tpLH ps | tpHL ps | Q(VDDH)/cyc fC | Q(VDD)/cyc fC | I(VDDH) A=1 | I(VDDH) A=0 | I(VDD) A=1 | I(VDD) A=0 | X ok | HVn/HVp/LVn/LVp |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt | 455 | 617 | 198.7 | 11.5 | FAIL | FAIL | FAIL | FAIL | yes | 5/6/1/1 |
+| cand | corner | tpLH ps | tpHL ps | tr/tf X 20-80 ps | Q(VDDH)/cyc fC | Q(VDD)/cyc fC | I(VDDH) A=1 | I(VDDH) A=0 | I(VDD) A=1 | I(VDD) A=0 | X ok | HVn/HVp/LVn/LVp |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| LevelUp | tt | 519 | 607 | 95/106 | 226.2 | 15.5 | 6.58e-13 | 1.31e-12 | 1.71e-10 | 1.80e-10 | yes | kit |
+| LevelUp | ss | 1283 | 1208 | 175/162 | 230.9 | 14.1 | 4.12e-11 | 9.18e-11 | 1.76e-09 | 7.13e-10 | yes | kit |
+| A | tt | 455 | 617 | 108/77 | 198.7 | 11.5 | 7.06e-13 | 9.58e-13 | 5.61e-11 | 4.40e-11 | yes | 5/6/1/1 |
+| A | ss | 1309 | 1406 | 193/118 | 222.9 | 10.2 | 4.30e-11 | 6.43e-11 | 5.04e-10 | 1.60e-10 | yes | 5/6/1/1 |

@@ -1,0 +1,76 @@
+# Ixshift
+
+A parameterised Python generator of 1.2 V to 3.3 V level shifters, isolation clamps and the
+support cells a place-and-route flow needs, for the IHP SG13G2 130 nm open process, on a row
+template of its own (12 Metal1 tracks, 5.04 um rows, site `IxshiftSite` 0.48 um, VDDH on its own
+Metal2 track). See [docs/template.md](docs/template.md) for the template and its pictures.
+
+## Two commands
+
+On a fresh machine of this kind (SG13G2 kit under `$PDK_ROOT`, KLayout's decks run with
+`$PYTHON_EXE`, ngspice/Magic/OpenROAD installed as the machine image ships them):
+
+```
+make            # installs the Python packages (pip, from pyproject.toml) and builds the library into build/
+make test       # every check: requests, template offsets, LEF access, XOR vs kit, kit DRC, kit LVS
+```
+
+`.ci/run` runs `make setup` and `make test`.
+
+Other targets: `make drc`, `make lvs` (the kit's decks on the library, with a per-cell report),
+`make clean`.  One cell from the command line:
+
+```
+ixshift cell --function inv --supply hv --drive 2 --out build
+ixshift cell --function isolate-to-1 --drive 4 --hv-units 7
+```
+
+A bad request prints one line naming the field and the allowed values, exits 2 and writes
+nothing.
+
+## What a request names
+
+`function` (first release: `up-shift`, `isolate-to-0`, `isolate-to-1`, and the support kinds
+`inv`, `buf`, `tiehi`, `tielo`, `tap`, `fill`, `decap`; `down-shift`, `enable-gated-up-shift` and
+`dff` are refused as not yet released), `supply` (`lv` 1.2 V, `hv` 3.3 V, `mixed` for shifters),
+`drive` (1, 2, 4), `lv_units`/`hv_units` (unit count per side; the default per drive is what the
+library ships, more units go to the output stage), `guard_ring` (only cells with both wells),
+`corners` (`typ`, `slow`, `fast`), `sites` (width of fill and decap). The library's own cell list
+is [library.yaml](library.yaml).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `ixshift/template.py` | every offset of the row template, each with the rule that sets it |
+| `ixshift/unit.py` | the fixed four-transistor unit (lv pair + hv pair) and the band drawing that tiles it |
+| `ixshift/cells.py` | per function a netlist method (the CDL, from the request) and a layout method |
+| `ixshift/request.py` | request fields, validation, YAML loading |
+| `ixshift/views/lef.py` | SITE and MACRO writer |
+| `ixshift/arrays.py` | tap harnesses and abutment arrays for the kit's checks |
+| `ixshift/verify.py` | runs the kit's `run_drc.py`/`run_lvs.py`, our NW.b1 check, the XOR against kit cells |
+| `cells/<name>/` | the committed views of each cell (CDL, LEF); GDS is built into `build/` |
+| `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |
+| `bench/` | ngspice benches (sizing study of the shifter) |
+
+## Where the requested base falls short
+
+The requested base was PDKMaster, c4m-flexcell and c4m-pdk-ihpsg13g2. The layout is drawn with
+`klayout.db` instead, for reasons measured before this project started
+(../shared/notes/toolchain.md, "PDKMaster stack"): flexcell's canvas holds one oxide per cell, so
+the shifters (sg13_lv and sg13_hv devices in one cell) cannot be made with it; at 5.04 um it
+produced DRC errors unless the rails were 1.22 um wide; its export leaves out prBoundary; and
+NW.b1 is not encoded in c4m-pdk-ihpsg13g2. The rule values our template uses are copied by
+hand from the kit's layout-rule document, named beside each constant, and checked by the kit's
+own DRC deck on every cell and abutment.
+
+## Checks and their limits
+
+- DRC: the kit's `run_drc.py --no_density --run_mode=flat` on one merged layout: every cell
+  between tap cells, plus an abutment array where every single-height cell stands beside every
+  cell of its supply in the four mirror pairs, rows alternating R0/MX.
+- LVS: the kit's `run_lvs.py` on each cell between taps against its request CDL; the verdict is
+  read from the `.lvsdb` (every circuit pair must be `Match`) because the script exits 0 on a
+  mismatch. Cells without devices (fills) stand between two inverters whose supplies are
+  labelled on one side only, so a broken rail shows as a mismatch.
+- Taps carry no Substrate marker, so the kit's LVS makes no `ptap1` device; see docs/template.md.
