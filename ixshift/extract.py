@@ -1,0 +1,204 @@
+"""Parasitic extraction of every cell with Magic (C-only, with net-to-net coupling).
+
+For each cell: build/cells/<name>/<name>.gds -> build/cells/<name>/<name>.pex.spice.
+
+Magic reads the GDS, takes the port order from the cell's request CDL (``readspice``), extracts
+devices and capacitance including coupling (``extract do coupling``) and writes the netlist with
+``ext2spice lvs; ext2spice cthresh 0``.  The C-only netlist keeps the net-to-net coupling the
+RC one drops, so it is the pessimistic one (../shared/notes/toolchain.md, "Magic + Netgen").
+
+Magic's raw output is kept as <name>.magic.spice.  The .pex.spice beside it differs in one
+respect only: a cell has no taps of its own (the tap cells give its wells their potential by
+abutment, docs/template.md "Rows and where cells may stand"), so Magic leaves the substrate
+(``sub``) and each NWell (``w_...``) as nets of their own.  The .pex.spice merges them into the
+supply the request CDL gives the bodies of the devices in them (nMOS bodies on VSS, pMOS bodies
+on VDD or VDDH), which is what the tap cells do in a placed row.  A well without devices (fills)
+is merged into the supply of its row.  Capacitors between two merged nets and of value 0 are
+dropped.  Everything else (devices, their ad/as/pd/ps, every coupling capacitor) is copied.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .cells import Design, generate
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+SCRIPT = """\
+gds read {gds}
+load {name}
+readspice {cdl}
+select top cell
+extract do capacitance
+extract do coupling
+extract no resistance
+extract do local
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {spice}
+quit -noprompt
+"""
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def paths(name: str, out: Path) -> dict[str, Path]:
+    c = Path(out) / "cells" / name
+    return {"dir": c, "gds": c / f"{name}.gds", "cdl": c / f"{name}.cdl",
+            "raw": c / f"{name}.magic.spice", "pex": c / f"{name}.pex.spice"}
+
+
+def ensure_views(d: Design, out: Path):
+    """The GDS and CDL the build writes; written here (build/ only) when missing."""
+    p = paths(d.circuit.name, out)
+    if not p["gds"].exists() or not p["cdl"].exists():
+        from .build import build_cell
+        build_cell(d.req, Path(out))
+
+
+def run_magic(name: str, gds: Path, cdl: Path, spice: Path) -> str:
+    with tempfile.TemporaryDirectory(prefix=f"pex-{name}-") as tmp:
+        t = Path(tmp)
+        shutil.copy(gds, t / gds.name)
+        # readspice wants a SPICE-looking name; the CDL is plain SPICE
+        shutil.copy(cdl, t / f"{name}.spice")
+        (t / "x.tcl").write_text(SCRIPT.format(gds=gds.name, name=name, cdl=f"{name}.spice",
+                                               spice="out.spice"))
+        r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "x.tcl"],
+                           cwd=t, capture_output=True, text=True, timeout=300)
+        if not (t / "out.spice").exists():
+            raise ExtractError(f"{name}: Magic wrote no netlist\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
+        shutil.copy(t / "out.spice", spice)
+        return r.stdout + r.stderr
+
+
+def _body_supply(d: Design) -> dict[str, str]:
+    """model -> the one body net the request CDL gives devices of that model."""
+    out: dict[str, set] = {}
+    for dev in d.circuit.devices:
+        out.setdefault(dev.model, set()).add(dev.b)
+    return {m: next(iter(b)) for m, b in out.items() if len(b) == 1}
+
+
+def row_supply(d: Design) -> str:
+    return "VDD" if d.req.supply == "lv" else "VDDH"
+
+
+def tie_wells(d: Design, raw: str) -> str:
+    """The .pex.spice text from Magic's raw netlist (see the module docstring)."""
+    name, pins = d.circuit.name, d.circuit.pins
+    lines = [ln for ln in raw.splitlines()]
+    sub = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt"))
+    head = lines[sub].split()
+    if head[1] != name or head[2:] != pins:
+        raise ExtractError(f"{name}: Magic ports {head[2:]} differ from the CDL {pins}")
+    body_of = _body_supply(d)
+    devs, caps, other = [], [], []
+    for ln in lines[sub + 1:]:
+        ln = ln.split(" $ ")[0].rstrip()          # Magic's "$ **FLOATING" remarks
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.lower().startswith(".ends"):
+            break
+        tok = ln.split()
+        if tok[0][0] in "Xx":
+            devs.append(tok)
+        elif tok[0][0] in "Cc":
+            caps.append(tok)
+        else:
+            raise ExtractError(f"{name}: unexpected line in Magic's netlist: {ln}")
+    merge: dict[str, str] = {}
+    for tok in devs:
+        b, model = tok[4], tok[5]
+        if b in pins:
+            continue
+        if model not in body_of:
+            raise ExtractError(f"{name}: body net {b} of a {model} has no body supply in the CDL")
+        if merge.setdefault(b, body_of[model]) != body_of[model]:
+            raise ExtractError(f"{name}: well {b} holds devices of two body supplies")
+    nets = {t for c in caps for t in c[1:3]}
+    for n in sorted(nets - set(pins) - set(merge)):
+        if n == "sub":
+            merge[n] = "VSS"
+        elif n.startswith("w_") and not devs:
+            merge[n] = row_supply(d)
+    m = lambda n: merge.get(n, n)
+    out = [f"* {name}: Magic C extraction with coupling (ixshift/extract.py)",
+           "* wells and substrate merged into their supplies: "
+           + (", ".join(f"{k}->{v}" for k, v in sorted(merge.items())) or "none"),
+           f".subckt {name} {' '.join(pins)}"]
+    for tok in devs:
+        tok = [tok[0]] + [m(t) for t in tok[1:5]] + tok[5:]
+        out.append(" ".join(tok))
+    k = 0
+    for c in caps:
+        a, b, v = m(c[1]), m(c[2]), c[3]
+        if a == b or float(re.sub(r"[a-zA-Z]+$", "", v) or 0) == 0:
+            continue
+        out.append(f"C{k} {a} {b} {v}")
+        k += 1
+    out.append(".ends")
+    return "\n".join(out) + "\n"
+
+
+def extract_cell(d: Design, out: Path) -> tuple[str, float]:
+    t = time.time()
+    name = d.circuit.name
+    ensure_views(d, out)
+    p = paths(name, out)
+    run_magic(name, p["gds"], p["cdl"], p["raw"])
+    text = tie_wells(d, p["raw"].read_text())
+    tmp = p["pex"].with_suffix(".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, p["pex"])
+    return name, time.time() - t
+
+
+def extract_library(designs: list[Design], out: Path, jobs: int | None = None) -> dict[str, float]:
+    """Extract every cell, in parallel (one Magic process per cell)."""
+    t = time.time()
+    jobs = jobs or os.cpu_count() or 2
+    res = {}
+    with ThreadPoolExecutor(jobs) as ex:
+        for name, secs in ex.map(lambda d: extract_cell(d, out), designs):
+            res[name] = secs
+    print(f"extracted {len(res)} cells into {out}/cells/*/ in {time.time() - t:.1f} s "
+          f"({jobs} jobs)", flush=True)
+    return res
+
+
+def main(argv=None) -> int:
+    import argparse
+    from .request import load
+    ap = argparse.ArgumentParser(prog="python -m ixshift.extract", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lib", default="library.yaml")
+    ap.add_argument("--out", default="build")
+    ap.add_argument("-j", "--jobs", type=int)
+    ap.add_argument("cells", nargs="*", help="only these cells (default: all)")
+    a = ap.parse_args(argv)
+    ds = [generate(r) for r in load(a.lib)]
+    if a.cells:
+        ds = [d for d in ds if d.circuit.name in a.cells]
+    try:
+        extract_library(ds, Path(a.out), a.jobs)
+    except ExtractError as e:
+        print(f"extract: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
