@@ -186,7 +186,8 @@ def abutment_array(lib: Lib, top_name: str = "ABUT") -> db.Cell:
             y += T.ROW_H
     shifters = [n for n, d in lib.d.items() if d.canvas.height == 2 * T.ROW_H]
     if shifters:
-        _shifter_rows(lib, top, shifters, y)
+        # two empty rows keep the shifter block's flipped 1.2 V row off the 3.3 V region's VSS edge
+        _shifter_rows(lib, top, shifters, y + 2 * T.ROW_H)
     return top
 
 

@@ -55,7 +55,9 @@ def min_units(req: Request) -> dict:
     if f == "buf":
         return {f"{req.supply}_units": req.drive + max(1, req.drive // 2)}
     if f == "up-shift":
-        return {"lv_units": 2, "hv_units": 4 + 2 * req.drive}
+        from .shifters import SIZES
+        z = SIZES[req.drive]
+        return {"lv_units": z["lv"], "hv_units": z["n1"] + z["n2"] + z["xn"]}
     if f in ("isolate-to-0", "isolate-to-1"):
         return {"hv_units": ISO_BASE[f] + req.drive}
     return {}
@@ -115,7 +117,7 @@ def _out_bar(cv, bd, net):
     """Output pins: the vertical between the joiners, widened onto the Metal2 grid."""
     ns = [c for c in bd.contacts if c.net == net and c.kind == "n"]
     x = ns[0].x
-    on_grid_bar(cv, bd.band, x, T.Y_NJOIN - 80, T.Y_PJOIN + 80, net)
+    on_grid_bar(cv, bd.band, x, T.Y_NJOIN[bd.band.ox] - 80, T.Y_PJOIN + 80, net)
 
 
 def buf_netlist(req):
@@ -157,8 +159,9 @@ def tie_netlist(req):
     return devs, {pin: "O"}
 
 
-NPAD = {"lv": 1620, "hv": 1840}    # split-gate poly contacts: >= Activ + 0.22 (Cnt.e 0.14)
+NPAD = {"lv": 1620, "hv": 2000}    # split-gate poly contacts: >= Activ + 0.22 (Cnt.e 0.14)
 PPAD = {"lv": 3000, "hv": 3000}
+TIE_LO_Y = {"lv": 2310, "hv": 2520}   # M1.b 0.18 above the HI strap at NPAD
 
 
 def tie_layout(req, cv, bands):
@@ -171,16 +174,17 @@ def tie_layout(req, cv, bands):
         band = bd.band
         lo = next(c for c in bd.contacts if c.net == "LO")
         hic = next(c for c in bd.contacts if c.net == "HI")
-        strip(cv, band, lo, T.Y_GATE)
-        m1(cv, band, lo.x, T.Y_GATE, xs[1], T.Y_GATE, "LO")
-        m1(cv, band, xs[1], T.Y_GATE, xs[1], PPAD[ox], "LO")
+        ylo = TIE_LO_Y[ox]
+        strip(cv, band, lo, ylo)
+        m1(cv, band, lo.x, ylo, xs[1], ylo, "LO")
+        m1(cv, band, xs[1], ylo, xs[1], PPAD[ox], "LO")
         strip(cv, band, hic, NPAD[ox])
         m1(cv, band, hic.x, NPAD[ox], xs[0], NPAD[ox], "HI")
         # the output pin: a bar long enough for two Via1 access points on Metal1 tracks
         if req.function == "tiehi":
             on_grid_bar(cv, band, hic.x, NPAD[ox] - 80, hic.y1, "HI")
         else:
-            on_grid_bar(cv, band, lo.x, lo.y0, T.Y_GATE + 80, "LO")
+            on_grid_bar(cv, band, lo.x, lo.y0, ylo + 80, "LO")
     return units, route
 
 

@@ -169,7 +169,7 @@ def extract_cell(d: Design, out: Path) -> tuple[str, float]:
 def extract_library(designs: list[Design], out: Path, jobs: int | None = None) -> dict[str, float]:
     """Extract every cell, in parallel (one Magic process per cell)."""
     t = time.time()
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or len(os.sched_getaffinity(0))
     res = {}
     with ThreadPoolExecutor(jobs) as ex:
         for name, secs in ex.map(lambda d: extract_cell(d, out), designs):

@@ -28,26 +28,28 @@ N_ACT_Y0 = 400        # nMOS Activ starts 0.40 above the VSS edge (TGO.b 0.27 to
 P_ACT_Y1 = 4600       # pMOS Activ ends 0.44 below the VDD edge: pSD.i1 0.40 enclosure of the
                       # thick gate by the pSD band that ends on the edge
 # Metal1 levels of the middle channel, all on Metal1 tracks
-Y_NJOIN = 1680        # joins nMOS drains (track 4); nMOS source strips end >= 0.18 below it
+# joins nMOS drains; nMOS source strips end >= 0.18 below it.  1.2 V: track 4; 3.3 V: above
+# the 1.30 um thick-oxide nMOS, whose contact column ends at 1.52
+Y_NJOIN = {"lv": 1680, "hv": 1960}
 Y_GATE = 2310         # poly contacts of shared gates (between tracks 5 and 6, so a gate pin bar
                       # from 1.955 to 2.665 holds Via1 access points on tracks 2.10 and 2.52)
 Y_PJOIN = 2940        # joins pMOS drains (track 7)
 # Largest unit widths the band can hold (pMOS Activ must start >= 0.24 above Y_PJOIN so source
-# strips keep M1.b 0.18 from the joiner; nMOS contacts must end 0.18 + 0.05 below Y_NJOIN)
-WN_MAX = 1000
+# strips keep M1.b 0.18 from the joiner; thick nMOS Activ must end NW.d1 0.62 below the NWell)
+WN_MAX = 1300
 WP_MAX = 1400
 
 # ---- wells and implants --------------------------------------------------------
 # One NWell edge and one pSD edge for every row, thin or thick oxide:
-#  thick: NW.c1 0.62 from pMOS Activ (>= 3.20) and NW.d1 0.62 from nMOS Activ (<= 1.40) -> 2.02..2.58
+#  thick: NW.c1 0.62 from pMOS Activ (>= 3.20) and NW.d1 0.62 from nMOS Activ (<= 1.70) -> 2.32..2.58
 #  thin : NW.c 0.31 / NW.d 0.31 hold inside that window too
 #  pSD  : pSD.j1 0.40 from the thick nMOS gate, pSD.i1 0.40 enclosure of the thick pMOS gate
-NWELL_Y0 = 2310
+NWELL_Y0 = 2340
 NWELL_Y1 = ROW_H + 310  # runs 0.31 over the VDD edge so flipped neighbours merge (NW.b 0.62)
-PSD_Y0 = 2310
+PSD_Y0 = 2340
 PSD_Y1 = ROW_H          # ends on the VDD edge; the flipped neighbour's band continues it
 # Two NWells of different nets only meet across a VSS edge: their distance is 2 * NWELL_Y0
-# = 4.62 um >= NW.b1 1.80 (the kit's deck does not flag NW.b1; verify.check_nw_b1 does).
+# = 4.68 um >= NW.b1 1.80 (the kit's deck does not flag NW.b1; verify.check_nw_b1 does).
 NW_B1 = 1800
 
 # ThickGateOx band of 3.3 V rows: from the VSS edge (TGO.b 0.27 to the thin nMOS Activ of a
@@ -59,10 +61,10 @@ TGO_X_OVER = 300      # past the left/right cell edges: Activ sits 0.13 inside, 
                       # (only 3.3 V cells stand beside a 3.3 V cell; docs/template.md)
 
 # Tap cells: the NWell tie sits low in the NWell band, the pSD band is cut below it.
-NTAP_Y0 = {"lv": 2600, "hv": 2930}   # NW.e 0.24 / NW.e1 0.62 above the NWell edge
+NTAP_Y0 = {"lv": 2600, "hv": 2960}   # NW.e 0.24 / NW.e1 0.62 above the NWell edge
 NTAP_H = 300
-TAP_PSD_Y0 = {"lv": 2960, "hv": 3260}  # pSD.d1 0.03 above the tie; still pSD.c 0.18 below the
-                                      # neighbours' pMOS Activ (>= 3.40 / 3.60)
+TAP_PSD_Y0 = {"lv": 2960, "hv": 3300}  # pSD.d1 0.03 above the tie; still pSD.c 0.18 below the
+                                      # neighbours' pMOS Activ (>= 3.30 / 4.30)
 TAP_SITES = {"lv": 2, "hv": 4}       # NW.e1 0.62 tie enclosure also at a row end
 
 # ---- horizontal grid of devices --------------------------------------------------

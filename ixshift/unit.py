@@ -18,9 +18,10 @@ from . import template as T
 from .canvas import Canvas
 from .circuit import MODELS, Device
 
-# The unit's fixed widths (nm).  1.2 V pair near sg13g2_inv_1 (0.74/1.12); the 3.3 V pair
-# sized by the shifter study (bench/sizing/RESULTS.md).
-UNIT_W = {("lv", "n"): 800, ("lv", "p"): 1200, ("hv", "n"): 1000, ("hv", "p"): 1000}
+# The unit's fixed widths (nm), from the shifter sizing study (bench/sizing/RESULTS.md): a
+# wide thick nMOS and a narrow thick pMOS let a 1.2 V gate overpower the cross-coupled pull-up
+# at the slow corner (with equal 1.0 um widths the latch never flipped, even at typical).
+UNIT_W = {("lv", "n"): 900, ("lv", "p"): 1300, ("hv", "n"): 1300, ("hv", "p"): 300}
 
 CONT = 160
 CONT_SP = 180
@@ -34,6 +35,7 @@ V1_ENC = 10            # V1.c
 V1_END = 50            # V1.c1
 M2_END = 50            # Vn.c1 (Metal2 endcap of Via1)
 M2_ENC = 5             # Vn.c
+M1_MIN_LEN = 580       # a 0.16 wide strip this long holds M1.d 0.09 um2
 
 
 @dataclass
@@ -222,6 +224,11 @@ def m1(cv: Canvas, band: Band, x0, y0, x1, y1, net):
 def strip(cv: Canvas, band: Band, c: Contact, y_to: int | None = None):
     """The Metal1 strip over a contact column, optionally stretched to y_to."""
     y0, y1 = c.y0, c.y1
+    if y1 - y0 < M1_MIN_LEN:        # M1.d 0.09 um2: grow a short strip toward the channel
+        if c.kind == "p":
+            y0 = y1 - M1_MIN_LEN
+        else:
+            y1 = y0 + M1_MIN_LEN
     if y_to is not None:
         y0, y1 = min(y0, y_to - M1_W // 2), max(y1, y_to + M1_W // 2)
     band.box(cv, "Metal1", c.x - CONT // 2, y0, c.x + CONT // 2, y1, c.net)
@@ -241,11 +248,12 @@ def connect_supplies(cv: Canvas, bd: BandDraw):
             via1(cv, band, c.x, vddh_y, "VDDH", m2_vertical=False)
 
 
-def join_net(cv: Canvas, bd: BandDraw, net: str, ny: int = T.Y_NJOIN, py: int = T.Y_PJOIN,
+def join_net(cv: Canvas, bd: BandDraw, net: str, ny: int | None = None, py: int = T.Y_PJOIN,
              vx: int | None = None):
     """Join every diffusion contact of a net: nMOS drains at ny, pMOS drains at py, and one
     vertical between them (at vx, default the first nMOS contact)."""
     band = bd.band
+    ny = T.Y_NJOIN[band.ox] if ny is None else ny
     ns = [c for c in bd.contacts if c.net == net and c.kind == "n"]
     ps = [c for c in bd.contacts if c.net == net and c.kind == "p"]
     for c in ns:

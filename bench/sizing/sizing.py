@@ -47,6 +47,15 @@ CANDIDATES = {
     "C2": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=3, nl2=2, kp=1, non=0, nan=2, nop=1),
     "C3": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=4, nl2=2, kp=1, non=0, nan=2, nop=1),
     "C2i2": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=2, buf=0, nl=0, nl1=3, nl2=2, kp=1, non=0, nan=2, nop=1),
+    # output-balance variants of C3
+    "V1": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=3, nl2=2, kp=1, non=0, nan=3, nop=2),
+    "V2": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=4, nl2=2, kp=1, non=0, nan=2, nop=2),
+    "V3": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=3, nl2=2, kp=1, non=0, nan=3, nop=1),
+    "V4": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=2, buf=0, nl=0, nl1=4, nl2=2, kp=1, non=0, nan=2, nop=1),
+    "V5": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=2, buf=0, nl=0, nl1=3, nl2=2, kp=1, non=0, nan=3, nop=2),
+    "V6": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.4, ni=2, buf=0, nl=0, nl1=4, nl2=2, kp=1, non=0, nan=2, nop=2),
+    # drive-2 sketch of V5: output units doubled, LV inverter grown for the extra AN load
+    "D2": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=3, buf=0, nl=0, nl1=4, nl2=2, kp=1, non=0, nan=6, nop=4),
     # plain HV output inverter on N1 (the brief's literal topology), best of the sweep
     "R1": dict(wln=0.9, wlp=1.3, whn=1.3, whp=0.3, ni=1, buf=0, nl=0, nl1=3, nl2=4, kp=1, non=1, nan=0, nop=1),
     # stacked-pull-up variant (first guess, kept for comparison)

@@ -20,9 +20,9 @@ MACRO ixs_hv_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.080 0.430 2.240 1.600 ;
-        RECT 2.055 1.600 2.265 3.020 ;
-        RECT 2.080 3.020 2.240 4.570 ;
+        RECT 2.080 0.580 2.240 1.880 ;
+        RECT 2.055 1.880 2.265 3.020 ;
+        RECT 2.080 3.020 2.240 4.580 ;
     END
   END X
   PIN VDD
@@ -50,22 +50,22 @@ MACRO ixs_hv_buf_2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 3.360 0.200 ;
-        RECT 1.120 0.200 1.280 1.370 ;
-        RECT 3.000 0.200 3.160 1.370 ;
+        RECT 1.120 0.200 1.280 1.520 ;
+        RECT 3.000 0.200 3.160 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.550 2.230 1.810 2.390 ;
-      RECT 0.200 0.430 0.360 2.860 ;
+      RECT 0.200 0.580 0.360 2.860 ;
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
-      RECT 0.200 3.020 0.360 4.570 ;
-      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 0.200 3.020 0.360 4.580 ;
+      RECT 1.120 4.000 1.280 4.265 ;
       RECT 1.095 4.265 1.305 4.555 ;
-      RECT 1.120 4.555 1.280 4.570 ;
-      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 1.120 4.555 1.280 4.580 ;
+      RECT 3.000 4.000 3.160 4.265 ;
       RECT 2.975 4.265 3.185 4.555 ;
-      RECT 3.000 4.555 3.160 4.570 ;
+      RECT 3.000 4.555 3.160 4.580 ;
   END
 END ixs_hv_buf_2

@@ -30,14 +30,14 @@ MACRO ixs_hv_decap_4
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 1.920 0.200 ;
-        RECT 0.200 0.200 0.360 1.370 ;
-        RECT 1.080 0.200 1.240 1.370 ;
+        RECT 0.200 0.200 0.360 1.520 ;
+        RECT 1.080 0.200 1.240 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.590 1.760 0.850 1.920 ;
-      RECT 0.640 1.920 0.800 4.265 ;
+      RECT 0.590 1.920 0.850 2.080 ;
+      RECT 0.640 2.080 0.800 4.265 ;
       RECT 0.615 4.265 0.825 4.555 ;
   END
 END ixs_hv_decap_4

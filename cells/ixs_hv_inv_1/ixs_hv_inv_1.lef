@@ -20,9 +20,9 @@ MACRO ixs_hv_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.080 0.430 1.240 1.600 ;
-        RECT 1.080 1.600 1.305 3.020 ;
-        RECT 1.080 3.020 1.240 4.570 ;
+        RECT 1.080 0.580 1.240 1.880 ;
+        RECT 1.080 1.880 1.305 3.020 ;
+        RECT 1.080 3.020 1.240 4.580 ;
     END
   END Y
   PIN VDD
@@ -50,13 +50,13 @@ MACRO ixs_hv_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 1.440 0.200 ;
-        RECT 0.200 0.200 0.360 1.370 ;
+        RECT 0.200 0.200 0.360 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.200 4.000 0.360 4.265 ;
       RECT 0.175 4.265 0.385 4.555 ;
-      RECT 0.200 4.555 0.360 4.570 ;
+      RECT 0.200 4.555 0.360 4.580 ;
   END
 END ixs_hv_inv_1

@@ -20,9 +20,9 @@ MACRO ixs_hv_inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.120 0.430 1.280 1.600 ;
-        RECT 1.095 1.600 1.305 3.020 ;
-        RECT 1.120 3.020 1.280 4.570 ;
+        RECT 1.120 0.580 1.280 1.880 ;
+        RECT 1.095 1.880 1.305 3.020 ;
+        RECT 1.120 3.020 1.280 4.580 ;
     END
   END Y
   PIN VDD
@@ -50,17 +50,17 @@ MACRO ixs_hv_inv_2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 2.400 0.200 ;
-        RECT 0.200 0.200 0.360 1.370 ;
-        RECT 2.040 0.200 2.200 1.370 ;
+        RECT 0.200 0.200 0.360 1.520 ;
+        RECT 2.040 0.200 2.200 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.200 4.000 0.360 4.265 ;
       RECT 0.175 4.265 0.385 4.555 ;
-      RECT 0.200 4.555 0.360 4.570 ;
-      RECT 2.040 3.630 2.200 4.265 ;
+      RECT 0.200 4.555 0.360 4.580 ;
+      RECT 2.040 4.000 2.200 4.265 ;
       RECT 2.015 4.265 2.225 4.555 ;
-      RECT 2.040 4.555 2.200 4.570 ;
+      RECT 2.040 4.555 2.200 4.580 ;
   END
 END ixs_hv_inv_2

@@ -20,13 +20,13 @@ MACRO ixs_hv_inv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.120 0.430 1.280 1.600 ;
-        RECT 3.040 0.430 3.200 1.600 ;
-        RECT 1.095 1.600 3.200 1.760 ;
-        RECT 1.095 1.760 1.305 2.860 ;
+        RECT 1.120 0.580 1.280 1.880 ;
+        RECT 3.040 0.580 3.200 1.880 ;
+        RECT 1.095 1.880 3.200 2.040 ;
+        RECT 1.095 2.040 1.305 2.860 ;
         RECT 1.095 2.860 3.200 3.020 ;
-        RECT 1.120 3.020 1.280 4.570 ;
-        RECT 3.040 3.020 3.200 4.570 ;
+        RECT 1.120 3.020 1.280 4.580 ;
+        RECT 3.040 3.020 3.200 4.580 ;
     END
   END Y
   PIN VDD
@@ -54,21 +54,21 @@ MACRO ixs_hv_inv_4
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 4.320 0.200 ;
-        RECT 0.200 0.200 0.360 1.370 ;
-        RECT 2.080 0.200 2.240 1.370 ;
-        RECT 3.960 0.200 4.120 1.370 ;
+        RECT 0.200 0.200 0.360 1.520 ;
+        RECT 2.080 0.200 2.240 1.520 ;
+        RECT 3.960 0.200 4.120 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.200 3.630 0.360 4.265 ;
+      RECT 0.200 4.000 0.360 4.265 ;
       RECT 0.175 4.265 0.385 4.555 ;
-      RECT 0.200 4.555 0.360 4.570 ;
-      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 0.200 4.555 0.360 4.580 ;
+      RECT 2.080 4.000 2.240 4.265 ;
       RECT 2.055 4.265 2.265 4.555 ;
-      RECT 2.080 4.555 2.240 4.570 ;
-      RECT 3.960 3.630 4.120 4.265 ;
+      RECT 2.080 4.555 2.240 4.580 ;
+      RECT 3.960 4.000 4.120 4.265 ;
       RECT 3.935 4.265 4.145 4.555 ;
-      RECT 3.960 4.555 4.120 4.570 ;
+      RECT 3.960 4.555 4.120 4.580 ;
   END
 END ixs_hv_inv_4

@@ -35,7 +35,7 @@ MACRO ixs_hv_tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.880 2.950 1.040 4.265 ;
+      RECT 0.880 2.980 1.040 4.265 ;
       RECT 0.855 4.265 1.065 4.555 ;
   END
 END ixs_hv_tap

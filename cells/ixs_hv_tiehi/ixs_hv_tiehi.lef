@@ -10,8 +10,8 @@ MACRO ixs_hv_tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.590 1.760 2.265 1.920 ;
-        RECT 2.040 1.920 2.265 4.570 ;
+        RECT 0.590 1.920 2.265 2.080 ;
+        RECT 2.040 2.080 2.265 4.580 ;
     END
   END HI
   PIN VDD
@@ -39,17 +39,17 @@ MACRO ixs_hv_tiehi
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 2.400 0.200 ;
-        RECT 1.080 0.200 1.240 1.370 ;
+        RECT 1.080 0.200 1.240 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.200 0.430 0.360 2.230 ;
-      RECT 0.200 2.230 1.760 2.390 ;
-      RECT 1.600 2.390 1.760 2.920 ;
+      RECT 0.200 0.580 0.360 2.440 ;
+      RECT 0.200 2.440 1.760 2.600 ;
+      RECT 1.600 2.600 1.760 2.920 ;
       RECT 1.550 2.920 1.810 3.080 ;
-      RECT 1.160 3.630 1.320 4.265 ;
+      RECT 1.160 4.000 1.320 4.265 ;
       RECT 1.135 4.265 1.345 4.555 ;
-      RECT 1.160 4.555 1.320 4.570 ;
+      RECT 1.160 4.555 1.320 4.580 ;
   END
 END ixs_hv_tiehi

@@ -30,9 +30,9 @@ MACRO ixs_iso0_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.480 0.430 4.640 1.600 ;
-        RECT 4.455 1.600 4.665 3.020 ;
-        RECT 4.480 3.020 4.640 4.570 ;
+        RECT 4.480 0.580 4.640 1.880 ;
+        RECT 4.455 1.880 4.665 3.020 ;
+        RECT 4.480 3.020 4.640 4.580 ;
     END
   END X
   PIN VDD
@@ -60,35 +60,35 @@ MACRO ixs_iso0_2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 5.760 0.200 ;
-        RECT 1.120 0.200 1.280 1.370 ;
-        RECT 3.560 0.200 3.720 1.370 ;
-        RECT 5.400 0.200 5.560 1.370 ;
+        RECT 1.120 0.200 1.280 1.520 ;
+        RECT 3.560 0.200 3.720 1.520 ;
+        RECT 5.400 0.200 5.560 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.080 0.430 2.240 1.370 ;
+      RECT 2.080 0.580 2.240 1.520 ;
       RECT 1.550 2.230 1.810 2.390 ;
-      RECT 0.200 0.430 0.360 2.860 ;
+      RECT 0.200 0.580 0.360 2.860 ;
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
-      RECT 0.200 3.020 0.360 4.570 ;
-      RECT 1.120 3.630 1.280 4.265 ;
+      RECT 0.200 3.020 0.360 4.580 ;
+      RECT 1.120 4.000 1.280 4.265 ;
       RECT 1.095 4.265 1.305 4.555 ;
-      RECT 1.120 4.555 1.280 4.570 ;
-      RECT 3.000 0.430 3.160 2.230 ;
+      RECT 1.120 4.555 1.280 4.580 ;
+      RECT 3.000 0.580 3.160 2.230 ;
       RECT 3.000 2.230 4.210 2.390 ;
       RECT 3.000 2.390 3.160 2.860 ;
       RECT 2.080 2.860 3.160 3.020 ;
-      RECT 2.080 3.020 2.240 4.570 ;
-      RECT 3.000 3.630 3.160 4.265 ;
+      RECT 2.080 3.020 2.240 4.580 ;
+      RECT 3.000 4.000 3.160 4.265 ;
       RECT 2.975 4.265 3.185 4.555 ;
-      RECT 3.000 4.555 3.160 4.570 ;
-      RECT 3.560 3.630 3.720 4.265 ;
+      RECT 3.000 4.555 3.160 4.580 ;
+      RECT 3.560 4.000 3.720 4.265 ;
       RECT 3.535 4.265 3.745 4.555 ;
-      RECT 3.560 4.555 3.720 4.570 ;
-      RECT 5.400 3.630 5.560 4.265 ;
+      RECT 3.560 4.555 3.720 4.580 ;
+      RECT 5.400 4.000 5.560 4.265 ;
       RECT 5.375 4.265 5.585 4.555 ;
-      RECT 5.400 4.555 5.560 4.570 ;
+      RECT 5.400 4.555 5.560 4.580 ;
   END
 END ixs_iso0_2

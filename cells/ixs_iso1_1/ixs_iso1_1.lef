@@ -30,9 +30,9 @@ MACRO ixs_iso1_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.000 0.430 3.160 1.600 ;
-        RECT 3.000 1.600 3.225 3.020 ;
-        RECT 3.000 3.020 3.160 4.570 ;
+        RECT 3.000 0.580 3.160 1.880 ;
+        RECT 3.000 1.880 3.225 3.020 ;
+        RECT 3.000 3.020 3.160 4.580 ;
     END
   END X
   PIN VDD
@@ -60,20 +60,20 @@ MACRO ixs_iso1_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 3.360 0.200 ;
-        RECT 0.200 0.200 0.360 1.370 ;
-        RECT 2.080 0.200 2.240 1.370 ;
+        RECT 0.200 0.200 0.360 1.520 ;
+        RECT 2.080 0.200 2.240 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 2.510 2.230 2.770 2.390 ;
-      RECT 1.120 0.430 1.280 2.860 ;
+      RECT 1.120 0.580 1.280 2.860 ;
       RECT 2.560 2.390 2.720 2.860 ;
       RECT 0.200 2.860 2.720 3.020 ;
-      RECT 0.200 3.020 0.360 4.570 ;
-      RECT 1.120 3.630 1.280 4.570 ;
-      RECT 2.080 3.630 2.240 4.265 ;
+      RECT 0.200 3.020 0.360 4.580 ;
+      RECT 1.120 4.000 1.280 4.580 ;
+      RECT 2.080 4.000 2.240 4.265 ;
       RECT 2.055 4.265 2.265 4.555 ;
-      RECT 2.080 4.555 2.240 4.570 ;
+      RECT 2.080 4.555 2.240 4.580 ;
   END
 END ixs_iso1_1

@@ -20,9 +20,9 @@ MACRO ixs_lv_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.040 0.500 2.200 1.600 ;
+        RECT 2.040 0.550 2.200 1.600 ;
         RECT 2.040 1.600 2.265 3.020 ;
-        RECT 2.040 3.020 2.200 4.470 ;
+        RECT 2.040 3.020 2.200 4.420 ;
     END
   END X
   PIN VDD
@@ -31,7 +31,7 @@ MACRO ixs_lv_buf_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.120 3.530 1.280 4.840 ;
+        RECT 1.120 3.480 1.280 4.840 ;
         RECT 0.000 4.840 2.400 5.240 ;
     END
   END VDD
@@ -42,15 +42,15 @@ MACRO ixs_lv_buf_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 2.400 0.200 ;
-        RECT 1.120 0.200 1.280 1.100 ;
+        RECT 1.120 0.200 1.280 1.150 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 1.550 2.230 1.810 2.390 ;
-      RECT 0.200 0.500 0.360 2.860 ;
+      RECT 0.200 0.550 0.360 2.860 ;
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
-      RECT 0.200 3.020 0.360 4.470 ;
+      RECT 0.200 3.020 0.360 4.420 ;
   END
 END ixs_lv_buf_1

@@ -20,13 +20,13 @@ MACRO ixs_lv_buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.040 0.500 3.200 1.600 ;
-        RECT 4.960 0.500 5.120 1.600 ;
+        RECT 3.040 0.550 3.200 1.600 ;
+        RECT 4.960 0.550 5.120 1.600 ;
         RECT 3.015 1.600 5.120 1.760 ;
         RECT 3.015 1.760 3.225 2.860 ;
         RECT 3.015 2.860 5.120 3.020 ;
-        RECT 3.040 3.020 3.200 4.470 ;
-        RECT 4.960 3.020 5.120 4.470 ;
+        RECT 3.040 3.020 3.200 4.420 ;
+        RECT 4.960 3.020 5.120 4.420 ;
     END
   END X
   PIN VDD
@@ -35,10 +35,10 @@ MACRO ixs_lv_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.200 3.530 0.360 4.840 ;
-        RECT 2.080 3.530 2.240 4.840 ;
-        RECT 4.000 3.530 4.160 4.840 ;
-        RECT 5.880 3.530 6.040 4.840 ;
+        RECT 0.200 3.480 0.360 4.840 ;
+        RECT 2.080 3.480 2.240 4.840 ;
+        RECT 4.000 3.480 4.160 4.840 ;
+        RECT 5.880 3.480 6.040 4.840 ;
         RECT 0.000 4.840 6.240 5.240 ;
     END
   END VDD
@@ -49,18 +49,18 @@ MACRO ixs_lv_buf_4
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 6.240 0.200 ;
-        RECT 0.200 0.200 0.360 1.100 ;
-        RECT 2.080 0.200 2.240 1.100 ;
-        RECT 4.000 0.200 4.160 1.100 ;
-        RECT 5.880 0.200 6.040 1.100 ;
+        RECT 0.200 0.200 0.360 1.150 ;
+        RECT 2.080 0.200 2.240 1.150 ;
+        RECT 4.000 0.200 4.160 1.150 ;
+        RECT 5.880 0.200 6.040 1.150 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 2.510 2.230 2.770 2.390 ;
-      RECT 1.120 0.500 1.280 2.860 ;
+      RECT 1.120 0.550 1.280 2.860 ;
       RECT 2.560 2.390 2.720 2.860 ;
       RECT 1.120 2.860 2.720 3.020 ;
-      RECT 1.120 3.020 1.280 4.470 ;
+      RECT 1.120 3.020 1.280 4.420 ;
   END
 END ixs_lv_buf_4

@@ -23,8 +23,8 @@ MACRO ixs_lv_decap_4
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 1.920 0.200 ;
-        RECT 0.200 0.200 0.360 1.100 ;
-        RECT 1.080 0.200 1.240 1.100 ;
+        RECT 0.200 0.200 0.360 1.150 ;
+        RECT 1.080 0.200 1.240 1.150 ;
     END
   END VSS
   OBS

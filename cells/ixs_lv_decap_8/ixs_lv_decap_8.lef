@@ -14,8 +14,8 @@ MACRO ixs_lv_decap_8
         RECT 0.590 1.540 0.850 1.700 ;
         RECT 2.510 1.540 2.770 1.700 ;
         RECT 0.640 1.700 0.800 4.840 ;
-        RECT 1.160 3.530 1.320 4.840 ;
-        RECT 2.040 3.530 2.200 4.840 ;
+        RECT 1.160 3.480 1.320 4.840 ;
+        RECT 2.040 3.480 2.200 4.840 ;
         RECT 2.560 1.700 2.720 4.840 ;
         RECT 0.000 4.840 3.840 5.240 ;
     END
@@ -27,10 +27,10 @@ MACRO ixs_lv_decap_8
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 3.840 0.200 ;
-        RECT 0.200 0.200 0.360 1.100 ;
-        RECT 1.080 0.200 1.240 1.100 ;
-        RECT 2.120 0.200 2.280 1.100 ;
-        RECT 3.000 0.200 3.160 1.100 ;
+        RECT 0.200 0.200 0.360 1.150 ;
+        RECT 1.080 0.200 1.240 1.150 ;
+        RECT 2.120 0.200 2.280 1.150 ;
+        RECT 3.000 0.200 3.160 1.150 ;
         RECT 1.600 0.200 1.760 2.920 ;
         RECT 1.550 2.920 1.810 3.080 ;
     END

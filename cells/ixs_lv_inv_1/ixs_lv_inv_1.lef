@@ -20,9 +20,9 @@ MACRO ixs_lv_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.080 0.500 1.240 1.600 ;
+        RECT 1.080 0.550 1.240 1.600 ;
         RECT 1.080 1.600 1.305 3.020 ;
-        RECT 1.080 3.020 1.240 4.470 ;
+        RECT 1.080 3.020 1.240 4.420 ;
     END
   END Y
   PIN VDD
@@ -31,7 +31,7 @@ MACRO ixs_lv_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.200 3.530 0.360 4.840 ;
+        RECT 0.200 3.480 0.360 4.840 ;
         RECT 0.000 4.840 1.440 5.240 ;
     END
   END VDD
@@ -42,7 +42,7 @@ MACRO ixs_lv_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 1.440 0.200 ;
-        RECT 0.200 0.200 0.360 1.100 ;
+        RECT 0.200 0.200 0.360 1.150 ;
     END
   END VSS
   OBS

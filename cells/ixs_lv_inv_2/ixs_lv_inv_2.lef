@@ -20,9 +20,9 @@ MACRO ixs_lv_inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.120 0.500 1.280 1.600 ;
+        RECT 1.120 0.550 1.280 1.600 ;
         RECT 1.095 1.600 1.305 3.020 ;
-        RECT 1.120 3.020 1.280 4.470 ;
+        RECT 1.120 3.020 1.280 4.420 ;
     END
   END Y
   PIN VDD
@@ -31,8 +31,8 @@ MACRO ixs_lv_inv_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.200 3.530 0.360 4.840 ;
-        RECT 2.040 3.530 2.200 4.840 ;
+        RECT 0.200 3.480 0.360 4.840 ;
+        RECT 2.040 3.480 2.200 4.840 ;
         RECT 0.000 4.840 2.400 5.240 ;
     END
   END VDD
@@ -43,8 +43,8 @@ MACRO ixs_lv_inv_2
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 2.400 0.200 ;
-        RECT 0.200 0.200 0.360 1.100 ;
-        RECT 2.040 0.200 2.200 1.100 ;
+        RECT 0.200 0.200 0.360 1.150 ;
+        RECT 2.040 0.200 2.200 1.150 ;
     END
   END VSS
   OBS

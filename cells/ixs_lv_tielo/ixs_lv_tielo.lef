@@ -10,7 +10,7 @@ MACRO ixs_lv_tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 0.500 0.360 2.230 ;
+        RECT 0.135 0.550 0.360 2.230 ;
         RECT 0.135 2.230 1.760 2.390 ;
         RECT 1.600 2.390 1.760 2.920 ;
         RECT 1.550 2.920 1.810 3.080 ;
@@ -22,7 +22,7 @@ MACRO ixs_lv_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.160 3.530 1.320 4.840 ;
+        RECT 1.160 3.480 1.320 4.840 ;
         RECT 0.000 4.840 2.400 5.240 ;
     END
   END VDD
@@ -33,12 +33,12 @@ MACRO ixs_lv_tielo
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.200 2.400 0.200 ;
-        RECT 1.080 0.200 1.240 1.100 ;
+        RECT 1.080 0.200 1.240 1.150 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.590 1.540 2.200 1.700 ;
-      RECT 2.040 1.700 2.200 4.470 ;
+      RECT 2.040 1.700 2.200 4.420 ;
   END
 END ixs_lv_tielo

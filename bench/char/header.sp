@@ -1,0 +1,8 @@
+* Ixshift characterization deck: {title}
+* corner {corner}: {section}, VDD {vdd} V, VDDH {vddh} V, {temp} C
+* written by ixshift/characterize.py from bench/char/header.sp; extracted netlist {pex}
+.lib {models}/cornerMOSlv.lib {section}
+.lib {models}/cornerMOShv.lib {section}
+.include {pex}
+.temp {temp}
+.option {options}

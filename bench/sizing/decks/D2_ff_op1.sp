@@ -1,0 +1,15 @@
+* Ixshift static current: D2 @ ff, A=1
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff
+.include D2.inc
+.temp -40
+VVDD VDD 0 1.32
+VVDDH VDDH 0 3.6
+VVSS VSS 0 0
+VA A 0 1.32
+Xdut A X VDD VDDH VSS ixshift_cand
+CL X VSS 4e-15
+.nodeset v(xdut.N1)=0 v(xdut.N2)=3.6 v(X)=3.6
+.op
+.print op v(X) i(VVDDH) i(VVDD)
+.end
