@@ -17,8 +17,6 @@ MACRO ixs_lsup_1
         RECT 0.615 2.810 0.825 3.085 ;
         RECT 1.550 7.270 1.810 7.430 ;
         RECT 1.575 7.430 1.785 7.705 ;
-      LAYER Metal2 ;
-        RECT 1.580 2.585 1.780 7.705 ;
     END
   END A
   PIN X
@@ -104,6 +102,7 @@ MACRO ixs_lsup_1
       RECT 6.815 9.305 7.025 9.595 ;
       RECT 6.840 9.595 7.000 9.620 ;
     LAYER Metal2 ;
+      RECT 1.580 2.585 1.780 7.705 ;
       RECT 3.500 3.215 3.700 7.705 ;
       RECT 2.060 8.255 2.260 8.300 ;
       RECT 4.460 8.255 4.660 8.300 ;

@@ -17,8 +17,6 @@ MACRO ixs_lsup_2
         RECT 0.615 2.810 0.825 3.085 ;
         RECT 1.550 7.270 1.810 7.430 ;
         RECT 1.575 7.430 1.785 7.705 ;
-      LAYER Metal2 ;
-        RECT 1.580 2.585 1.780 7.705 ;
     END
   END A
   PIN X
@@ -115,6 +113,7 @@ MACRO ixs_lsup_2
       RECT 9.695 9.305 9.905 9.595 ;
       RECT 9.720 9.595 9.880 9.620 ;
     LAYER Metal2 ;
+      RECT 1.580 2.585 1.780 7.705 ;
       RECT 4.460 3.215 4.660 7.705 ;
       RECT 3.020 8.255 3.220 8.300 ;
       RECT 5.420 8.255 5.620 8.300 ;

@@ -17,8 +17,6 @@ MACRO ixs_lsup_4
         RECT 0.615 2.810 0.825 3.085 ;
         RECT 1.550 7.270 1.810 7.430 ;
         RECT 1.575 7.430 1.785 7.705 ;
-      LAYER Metal2 ;
-        RECT 1.580 2.585 1.780 7.705 ;
     END
   END A
   PIN X
@@ -132,6 +130,7 @@ MACRO ixs_lsup_4
       RECT 14.495 9.305 14.705 9.595 ;
       RECT 14.520 9.595 14.680 9.620 ;
     LAYER Metal2 ;
+      RECT 1.580 2.585 1.780 7.705 ;
       RECT 5.420 3.215 5.620 7.705 ;
       RECT 3.980 8.255 4.180 8.300 ;
       RECT 6.380 8.255 6.580 8.300 ;

@@ -6,8 +6,10 @@ import klayout.db as db
 from .. import template as T
 
 U = T.DBU
-# VDDH is a pin on its Metal2 track only; its Metal1 straps inside the cell are obstructions.
+# VDDH is a pin on its Metal2 track only; every other pin on Metal1 only.  A pin net's shapes
+# on the other layer (VDDH straps, the Metal2 of an input crossing the VSS rail) are OBS.
 PIN_LAYERS = {"VDDH": ("Metal2",)}
+DEFAULT_PIN_LAYERS = ("Metal1",)
 
 
 def rects(region: db.Region) -> list[db.Box]:
@@ -48,7 +50,7 @@ def macro_lef(d) -> str:
         if use != "SIGNAL":
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
-        for layer in PIN_LAYERS.get(p, ("Metal1", "Metal2")):
+        for layer in PIN_LAYERS.get(p, DEFAULT_PIN_LAYERS):
             bs = rects(cv.region(layer, p))
             if bs:
                 L.append(f"      LAYER {layer} ;")
@@ -59,7 +61,7 @@ def macro_lef(d) -> str:
     for layer in ("Metal1", "Metal2"):
         r = db.Region()
         for (lay, net), boxes in cv.shapes.items():
-            if lay == layer and (net not in pin_nets or layer not in PIN_LAYERS.get(net, (layer,))):
+            if lay == layer and (net not in pin_nets or layer not in PIN_LAYERS.get(net, DEFAULT_PIN_LAYERS)):
                 for b in boxes:
                     r.insert(b)
         bs = rects(r)
