@@ -213,19 +213,19 @@ def _shifter_rows(lib: Lib, top, shifters, y0):
             for so in os_:
                 for i in range(n):
                     for mirror in (False, True):
-                        x = lib.place(top, s, x, y0 + pair * 2 * T.ROW_H, so)
                         a, b = lv[i % len(lv)], hv[i % len(hv)]
+                        w = max(lib.width(a), lib.width(b))
+                        if since + lib.width(s) + w > TAP_EVERY:
+                            x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
+                            since = 0
+                        x = lib.place(top, s, x, y0 + pair * 2 * T.ROW_H, so)
                         wa, wb = lib.width(a), lib.width(b)
-                        w = max(wa, wb)
                         lib.place(top, a, x, ylv, _o(olv, "MY" if mirror else "R0"))
                         _pad(lib, top, "lv", x + wa, x + w, ylv, olv)
                         lib.place(top, b, x, yhv, _o(ohv, "MY" if mirror else "R0"))
                         _pad(lib, top, "hv", x + wb, x + w, yhv, ohv)
                         x += w
                         since += w + lib.width(s)
-                        if since > TAP_EVERY - 8000:
-                            x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
-                            since = 0
         x = lib.place(top, shifters[0], x, y0 + pair * 2 * T.ROW_H, os_[0])
         _column_taps(lib, top, x, ylv, yhv, olv, ohv)
 

@@ -23,13 +23,14 @@ FUNCTIONS = {
     "tap": (("lv", "hv"), True),
     "fill": (("lv", "hv"), True),
     "decap": (("lv", "hv"), True),
-    "dff": (("lv", "hv"), False),
+    "dff": (("lv", "hv"), True),
 }
 DRIVES = (1, 2, 4)
 CORNERS = ("typ", "slow", "fast")
 # functions whose drive is meaningful; the others take drive 1 and a width in sites
 DRIVEN = {"up-shift", "inv", "buf", "isolate-to-0", "isolate-to-1", "down-shift",
           "enable-gated-up-shift", "dff"}
+DRIVES_OF = {"dff": (1,)}   # functions built in fewer drives than DRIVES so far
 SIZED = {"fill": (1, 2, 4, 8), "decap": (4, 8)}   # allowed widths in sites
 # a p+ guard ring (thesis ch. 5.6) only makes sense around the cells that hold both wells
 RING_OK = {"up-shift", "down-shift", "enable-gated-up-shift"}
@@ -88,7 +89,7 @@ def make(d: dict) -> Request:
     _choice("supply", supply, supplies)
     drive = d.get("drive", 1)
     if f in DRIVEN:
-        _choice("drive", drive, DRIVES)
+        _choice("drive", drive, DRIVES_OF.get(f, DRIVES))
     elif drive != 1:
         raise RequestError(f"drive: {f} takes no drive (only 1)")
     corners = d.get("corners", CORNERS)

@@ -204,11 +204,14 @@ def poly_bar(cv: Canvas, band: Band, x0: int, x1: int, y: int, net: str):
     band.box(cv, "GatPoly", x0, y - 150, x1, y + 150, net)
 
 
-def via1(cv: Canvas, band: Band, x: int, y: int, net: str, m2_vertical: bool = True):
-    """Via1 with Metal1 endcaps vertical and Metal2 endcaps along the Metal2 direction."""
+def via1(cv: Canvas, band: Band, x: int, y: int, net: str, m2_vertical: bool = True,
+         m1: bool = True):
+    """Via1 with Metal1 endcaps vertical (m1=False: the caller draws the landing) and Metal2
+    endcaps along the Metal2 direction."""
     band.box(cv, "Via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
-    band.box(cv, "Metal1", x - VIA // 2 - V1_ENC, y - VIA // 2 - V1_END,
-             x + VIA // 2 + V1_ENC, y + VIA // 2 + V1_END, net)
+    if m1:
+        band.box(cv, "Metal1", x - VIA // 2 - V1_ENC, y - VIA // 2 - V1_END,
+                 x + VIA // 2 + V1_ENC, y + VIA // 2 + V1_END, net)
     if m2_vertical:
         band.box(cv, "Metal2", x - 100, y - VIA // 2 - M2_END, x + 100, y + VIA // 2 + M2_END, net)
     else:
