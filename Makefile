@@ -4,7 +4,7 @@ OUT     ?= build
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build cells drc lvs test bench clean
+.PHONY: all setup build cells drc lvs test bench proof clean
 
 all: setup build
 
@@ -29,3 +29,11 @@ test:
 
 clean:
 	rm -rf $(OUT)
+
+# ngspice proof benches of shifters and clamps (schematic + extracted) -> reports/proof.md
+proof: build
+	$(PY) -m ixshift.proof
+
+# our up-shifter beside the kit's sg13g2_LevelUp on the same bench -> reports/bench.md
+bench: build
+	$(PY) -m ixshift.benchmark

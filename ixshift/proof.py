@@ -1,0 +1,177 @@
+"""Proof benches of the shifters and clamps (ngspice, the kit's models), on the request CDL
+(schematic) and on the Magic-extracted netlist with coupling capacitance.
+
+  up-shift : both edges switch, at typ (mos_tt, 1.20/3.30 V, 27 C) and slow (mos_ss, 1.08/3.00 V,
+             125 C); delays, VDDH charge per cycle and static currents are measured.
+  clamps   : VDD = 0 V (source domain off) for 1.2 us with SLEEP high and the data input at 0 V,
+             at VDDH or floating: the output must hold its clamp value; then SLEEP falls and the
+             output must follow a driven data input.
+
+Decks are filled from bench/proof/*.sp; runs go to build/proof/.  `make proof` writes
+reports/proof.md.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .cells import Design, generate
+import shutil
+
+from .characterize import SPICEINIT, parse_meas, run_spice
+from .request import Request, load
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench" / "proof"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+OPTIONS = "method=gear"
+CORNERS = {"typ": ("mos_tt", 1.20, 3.30, 27), "slow": ("mos_ss", 1.08, 3.00, 125)}
+HOLD_TOL = 0.10          # a held output stays within 10 % of VDDH of its clamp value
+
+
+def spice_of_cdl(cdl: str) -> str:
+    """The request CDL as an ngspice netlist: the kit's MOS models are subcircuits."""
+    out = []
+    for ln in cdl.splitlines():
+        if ln.startswith("M"):
+            ln = "X" + ln
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def netfile(d: Design, netlist: str, out: Path) -> Path:
+    """The netlist file a bench includes: 'schematic' (request CDL) or 'extracted' (Magic)."""
+    name = d.circuit.name
+    if netlist == "schematic":
+        p = out / "proof" / "netlists" / f"{name}.sch.spice"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(spice_of_cdl(d.circuit.cdl()))
+        return p
+    from .extract import extract_cell, paths
+    pex = paths(name, out)["pex"]
+    if not pex.exists():
+        extract_cell(d, out)
+    return pex
+
+
+def _fill(template: str, **kw) -> str:
+    return (BENCH / template).read_text().format(models=MODELS, options=OPTIONS, **kw)
+
+
+def upshift_run(d: Design, netlist: str, corner: str, out: Path) -> dict:
+    section, vdd, vddh, temp = CORNERS[corner]
+    name = d.circuit.name
+    deck = _fill("upshift.sp", cell=name, netlist=netlist, corner=corner, section=section,
+                 netfile=netfile(d, netlist, out), temp=temp, vdd=vdd, vddh=vddh,
+                 vdd_half=vdd / 2, vddh_half=vddh / 2,
+                 inst=f"XDUT {' '.join(d.circuit.pins)} {name}")
+    m = parse_meas(run_spice(deck, out / "proof" / name, f"{netlist}_{corner}"))
+    ok = (m.get("x_hi", 0) > 0.9 * vddh and m.get("x_lo", vddh) < 0.1 * vddh
+          and "tplh" in m and "tphl" in m)
+    return {"cell": name, "netlist": netlist, "corner": corner, "ok": ok,
+            "tplh_ps": round(m["tplh"] * 1e12) if "tplh" in m else None,
+            "tphl_ps": round(m["tphl"] * 1e12) if "tphl" in m else None,
+            "q_vddh_fC": round(-m["q_vddh"] * 1e15, 1) if "q_vddh" in m else None,
+            "i_vddh_nA": [round(-m[k] * 1e9, 3) for k in ("i_vddh_hi", "i_vddh_lo") if k in m],
+            "i_vdd_nA": [round(-m[k] * 1e9, 3) for k in ("i_vdd_hi", "i_vdd_lo") if k in m]}
+
+
+DATA = {"0": ("VA A 0 0", ""), "vddh": ("VA A 0 {vddh}", ""),
+        "float": ("RA A 0 1e12\nCA A 0 1f", ".ic v(A)={half}")}
+
+
+def clamp_run(d: Design, netlist: str, corner: str, data: str, out: Path) -> dict:
+    section, vdd, vddh, temp = CORNERS[corner]
+    name = d.circuit.name
+    src, ic = DATA[data]
+    deck = _fill("clamp.sp", cell=name, netlist=netlist, corner=corner, section=section, data=data,
+                 netfile=netfile(d, netlist, out), temp=temp, vddh=vddh,
+                 data_source=src.format(vddh=vddh), ic=ic.format(half=vddh / 2),
+                 inst=f"XDUT {' '.join(d.circuit.pins)} {name}")
+    m = parse_meas(run_spice(deck, out / "proof" / name, f"{netlist}_{corner}_{data}"))
+    clamp = 0.0 if d.req.function == "isolate-to-0" else vddh
+    held = (abs(m["x_min_hold"] - clamp) < HOLD_TOL * vddh and abs(m["x_max_hold"] - clamp) < HOLD_TOL * vddh)
+    if data == "float":
+        released = None                 # the output follows an undriven input: nothing to expect
+    else:
+        released = abs(m["x_release"] - m["a_release"]) < HOLD_TOL * vddh
+    return {"cell": name, "netlist": netlist, "corner": corner, "data": data,
+            "ok": held and released is not False, "held": held, "released": released,
+            "x_hold_min": round(m["x_min_hold"], 3), "x_hold_max": round(m["x_max_hold"], 3)}
+
+
+def jobs_for(designs: list[Design]) -> list[tuple]:
+    jobs = []
+    for d in designs:
+        for netlist in ("schematic", "extracted"):
+            for corner in CORNERS:
+                if d.req.function == "up-shift":
+                    jobs.append((upshift_run, d, netlist, corner))
+                elif d.req.function in ("isolate-to-0", "isolate-to-1"):
+                    for data in DATA:
+                        jobs.append((clamp_run, d, netlist, corner, data))
+    return jobs
+
+
+def run_all(designs: list[Design], out: Path, workers: int | None = None) -> list[dict]:
+    # extract first (each cell once), then the benches in parallel
+    for d in designs:
+        if d.req.function in ("up-shift", "isolate-to-0", "isolate-to-1"):
+            netfile(d, "extracted", out)
+    jobs = jobs_for(designs)
+    for d in designs:            # .spiceinit in place before parallel runs read it
+        run = out / "proof" / d.circuit.name
+        run.mkdir(parents=True, exist_ok=True)
+        shutil.copy(SPICEINIT, run / ".spiceinit")
+    with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
+        res = list(ex.map(lambda j: j[0](*j[1:], out), jobs))
+    (out / "proof").mkdir(parents=True, exist_ok=True)
+    (out / "proof" / "proof.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def report(res: list[dict]) -> str:
+    L = ["# Proof benches (generated by `make proof`, ixshift/proof.py)", "",
+         "ngspice with the kit's models; schematic = request CDL, extracted = Magic with coupling C.",
+         "Corners: typ mos_tt 1.20/3.30 V 27 C; slow mos_ss 1.08/3.00 V 125 C. Load 4 fF, input slew 50 ps.", "",
+         "## Up-shifters", "",
+         "| cell | netlist | corner | switches | tpLH ps | tpHL ps | VDDH charge/cycle fC | I(VDDH) X=1 / X=0 nA | I(VDD) nA |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for r in res:
+        if "tplh_ps" in r:
+            L.append(f"| {r['cell']} | {r['netlist']} | {r['corner']} | {'yes' if r['ok'] else 'NO'} | "
+                     f"{r['tplh_ps']} | {r['tphl_ps']} | {r['q_vddh_fC']} | "
+                     f"{' / '.join(map(str, r['i_vddh_nA']))} | {' / '.join(map(str, r['i_vdd_nA']))} |")
+    L += ["", "## Isolation clamps (VDD = 0 V, SLEEP high for 1.2 us, then released)", "",
+          "| cell | netlist | corner | data input | held | X min..max while held (V) | follows A after release |",
+          "|---|---|---|---|---|---|---|"]
+    for r in res:
+        if "data" in r:
+            rel = {None: "n/a (floating)", True: "yes", False: "NO"}[r["released"]]
+            L.append(f"| {r['cell']} | {r['netlist']} | {r['corner']} | {r['data']} | "
+                     f"{'yes' if r['held'] else 'NO'} | {r['x_hold_min']}..{r['x_hold_max']} | {rel} |")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    out = Path(os.environ.get("IXSHIFT_BUILD", ROOT / "build"))
+    reqs = [r for r in load(ROOT / "library.yaml")
+            if r.function in ("up-shift", "isolate-to-0", "isolate-to-1")]
+    ds = [generate(r) for r in reqs]
+    from .build import build_cell
+    for r in reqs:
+        build_cell(r, out)
+    res = run_all(ds, out)
+    (ROOT / "reports").mkdir(exist_ok=True)
+    (ROOT / "reports" / "proof.md").write_text(report(res))
+    bad = [r for r in res if not r["ok"]]
+    print(f"proof: {len(res) - len(bad)}/{len(res)} pass")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
