@@ -56,7 +56,7 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict[str, str]:
     for f in run_dir.glob("*.lvsdb"):
         f.unlink()
     p = subprocess.run([PYEXE, str(LVS), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
-                        f"--run_dir={run_dir}", "--run_mode=flat"], capture_output=True, text=True)
+                        f"--run_dir={run_dir}", "--run_mode=flat", "--top_lvl_pins"], capture_output=True, text=True)
     dbs = list(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise RuntimeError(f"LVS produced no database (exit {p.returncode}):\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
@@ -68,9 +68,31 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict[str, str]:
         a, b = cp.first(), cp.second()
         name = (a.name if a else "-") + "/" + (b.name if b else "-")
         res[name] = str(cp.status()).split(".")[-1]
+        if a and b and a.name.upper() == top.upper() and res[name] == "Match":
+            res[name] = _pin_names(xref, cp, b)
     if not res:
         res["<none>"] = "NoComparison"
     return res
+
+
+def _pin_names(xref, cp, sch_circuit) -> str:
+    """The kit's comparison pairs nets by topology only: two inputs of a cell exchanged, or a
+    pin cut off from the gates it drives, can still 'Match'.  Require each pin net of the
+    schematic top to pair with the layout net carrying the same label."""
+    pins = {sch_circuit.net_for_pin(p).name.upper() for p in sch_circuit.each_pin()
+            if sch_circuit.net_for_pin(p)}
+    seen = set()
+    for np_ in xref.each_net_pair(cp):
+        a, b = np_.first(), np_.second()
+        if b is None or b.name.upper() not in pins:
+            continue
+        seen.add(b.name.upper())
+        # a net may carry several labels ("A,A1": the cell's own and the harness's)
+        if a is None or b.name.upper() not in a.expanded_name().upper().split(","):
+            return f"PinNetMismatch({b.name}->{a.expanded_name() if a else None})"
+    if seen != pins:
+        return f"PinNetMissing({sorted(pins - seen)})"
+    return "Match"
 
 
 def check_nw_b1(layout: db.Layout, top: db.Cell) -> int:
