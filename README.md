@@ -18,7 +18,8 @@ make test       # every check: requests, template offsets, LEF access, XOR vs ki
 `.ci/run` runs `make setup` and `make test`.
 
 Other targets: `make drc`, `make lvs` (the kit's decks on the library, with a per-cell report),
-`make clean`.  One cell from the command line:
+`make proof` (ngspice proof benches of shifters and clamps -> reports/proof.md), `make bench`
+(our up-shifter beside the kit's sg13g2_LevelUp -> reports/bench.md), `make clean`.  One cell from the command line:
 
 ```
 ixshift cell --function inv --supply hv --drive 2 --out build
@@ -31,12 +32,30 @@ nothing.
 ## What a request names
 
 `function` (first release: `up-shift`, `isolate-to-0`, `isolate-to-1`, and the support kinds
-`inv`, `buf`, `tiehi`, `tielo`, `tap`, `fill`, `decap`; `down-shift`, `enable-gated-up-shift` and
-`dff` are refused as not yet released), `supply` (`lv` 1.2 V, `hv` 3.3 V, `mixed` for shifters),
+`inv`, `buf`, `tiehi`, `tielo`, `tap`, `fill`, `decap`, `dff` (drive 1); `down-shift` and
+`enable-gated-up-shift` are refused as not yet released), `supply` (`lv` 1.2 V, `hv` 3.3 V, `mixed` for shifters),
 `drive` (1, 2, 4), `lv_units`/`hv_units` (unit count per side; the default per drive is what the
 library ships, more units go to the output stage), `guard_ring` (only cells with both wells),
 `corners` (`typ`, `slow`, `fast`), `sites` (width of fill and decap). The library's own cell list
 is [library.yaml](library.yaml).
+
+## The cells
+
+| cell | what | size (um) |
+|---|---|---|
+| `ixs_lsup_{1,2,4}` | 1.2 V -> 3.3 V up-shifter, double height across a 1.2 V / 3.3 V row boundary | 8.16 / 12.00 / 18.72 x 10.08 |
+| `ixs_iso0_{1,2,4}` | isolate-to-0 clamp, X = A & !SLEEP, on VDDH (SLEEP active high) | 4.80 / 5.76 / 7.68 x 5.04 |
+| `ixs_iso1_{1,2,4}` | isolate-to-1 clamp, X = A \| SLEEP, on VDDH | 3.36 / 4.32 / 6.24 x 5.04 |
+| `ixs_{lv,hv}_inv_{1,2,4}`, `_buf_{1,2,4}` | inverters, buffers (1.2 V on VDD, 3.3 V on VDDH) | inv_1 1.44, buf_1 2.40 wide |
+| `ixs_{lv,hv}_dff_1` | positive-edge static master-slave D flip-flop | 10.56 x 5.04 |
+| `ixs_{lv,hv}_tiehi`, `_tielo`, `_tap`, `_fill_{1,2,4,8}`, `_decap_{4,8}` | support cells | tap 0.96 (1.2 V) / 1.92 (3.3 V) |
+
+Every cell is tiled from the four-transistor unit (sg13_lv pair 0.9/1.3 um at L 0.13, sg13_hv
+pair 1.3/0.3 um at L 0.45); the widths come from the shifter sizing study in
+bench/sizing/RESULTS.md. The up-shifter is that study's candidate V5: its output is pulled
+down by thick nMOS gated by the 1.2 V complement AN, so the falling edge does not wait for the
+latch. The narrow thick pMOS makes the 3.3 V support cells' rising edges slow (one pMOS of 0.3 um
+per 1.3 um nMOS); that is the price of one fixed unit, and the Liberty files show it.
 
 ## Layout of the repository
 
@@ -73,4 +92,13 @@ own DRC deck on every cell and abutment.
   read from the `.lvsdb` (every circuit pair must be `Match`) because the script exits 0 on a
   mismatch. Cells without devices (fills) stand between two inverters whose supplies are
   labelled on one side only, so a broken rail shows as a mismatch.
+- The kit's LVS comparison pairs nets by topology only: with two inputs of a cell exchanged, or
+  an input cut off from the gates it drives, it still reported `Match` (tests/test_faults.py
+  found this). `ixshift.verify.run_lvs` therefore also requires every pin net of the schematic
+  top to pair with the layout net carrying the same label.
 - Taps carry no Substrate marker, so the kit's LVS makes no `ptap1` device; see docs/template.md.
+- Planted faults (tests/test_faults.py) damage copies and assert that the named check catches
+  them: swapped shifter inputs (LVS and the switching bench), the enable contact removed (LVS),
+  a thick-oxide device emitted as thin (LVS), a pin half a track off grid (LEF access check), a
+  Metal1 spacing cut (DRC), an inner node cut (LVS and the clamp bench), two clamp inputs
+  swapped (LVS).
