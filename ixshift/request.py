@@ -32,8 +32,10 @@ DRIVEN = {"up-shift", "inv", "buf", "isolate-to-0", "isolate-to-1", "down-shift"
           "enable-gated-up-shift", "dff"}
 DRIVES_OF = {"dff": (1,)}   # functions built in fewer drives than DRIVES so far
 SIZED = {"fill": (1, 2, 4, 8), "decap": (4, 8)}   # allowed widths in sites
-# a p+ guard ring (thesis ch. 5.6) only makes sense around the cells that hold both wells
-RING_OK = {"up-shift", "down-shift", "enable-gated-up-shift"}
+# A p+ guard ring (../shared/refs/000_c247dd7cd39137d8.txt, section 5.6 from line 1096) would
+# only make sense around cells that hold both wells; no first-release cell is built with one yet,
+# so every request for a ring is refused rather than silently ignored.
+RING_OK: set[str] = set()
 
 
 class RequestError(ValueError):
@@ -99,7 +101,8 @@ def make(d: dict) -> Request:
         _choice("corners", c, CORNERS)
     ring = bool(d.get("guard_ring", False))
     if ring and f not in RING_OK:
-        raise RequestError(f"guard_ring: {f} cannot take a guard ring (only {', '.join(sorted(RING_OK))})")
+        raise RequestError(f"guard_ring: {f} cannot take a guard ring in the first release "
+                           f"(no cell is built with one yet)")
     sites = d.get("sites")
     if f in SIZED:
         sites = sites if sites is not None else SIZED[f][0]

@@ -52,3 +52,8 @@ def test_cli_good_request_builds(tmp_path):
 
 def test_library_file_loads(reqs):
     assert len({r.name for r in reqs}) == len(reqs)
+
+
+def test_guard_ring_is_refused_not_ignored():
+    with pytest.raises(RequestError, match="^guard_ring:"):
+        make({"function": "up-shift", "drive": 1, "guard_ring": True})
