@@ -67,3 +67,7 @@ single-height cell uses the slots of one half only and its CDL lists the slots l
 | 1.2 V buffer (ixs_lv_buf_1) | 3.3 V buffer (ixs_hv_buf_1) | isolate-to-0 clamp (ixs_iso0_1) |
 |---|---|---|
 | ![](img/ixs_lv_buf_1.png) | ![](img/ixs_hv_buf_1.png) | ![](img/ixs_iso0_1.png) |
+
+| up-shifter (ixs_lsup_1): 1.2 V half below, 3.3 V half above | D flip-flop (ixs_lv_dff_1): clocks on Metal2 |
+|---|---|
+| ![](img/ixs_lsup_1.png) | ![](img/ixs_lv_dff_1.png) |
