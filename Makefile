@@ -37,3 +37,22 @@ proof: build
 # our up-shifter beside the kit's sg13g2_LevelUp on the same bench -> reports/bench.md
 bench: build
 	$(PY) -m ixshift.benchmark
+
+# ---- views from simulation (extraction, characterization, Liberty, Verilog)
+.PHONY: extract characterize liberty verilog views
+extract: build
+	$(PY) -m ixshift.extract --out $(OUT)
+
+characterize: extract
+	$(PY) -m ixshift.characterize --out $(OUT)
+
+# lib/ixshift_{typ,slow,fast}.lib (committed) from $(OUT)/char/*.json
+liberty: characterize
+	$(PY) -m ixshift.views.liberty --out $(OUT) --lib-dir lib
+
+# verilog/ixshift.v (committed); path delays from the committed typical Liberty
+verilog:
+	$(PY) -m ixshift.views.verilog --liberty lib/ixshift_typ.lib --out verilog/ixshift.v
+
+views: liberty
+	$(MAKE) verilog

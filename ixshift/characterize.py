@@ -62,8 +62,8 @@ TSTEP_DIV = 10                        # .tran step = fastest input ramp / TSTEP_
 TMAX = 10e-12                         # .tran maximum step
 # first guess of the time an output needs after the input ramp to reach its rail (98 %),
 # ns per pF per unit of drive; doubled and rerun when a copy has not settled
-SETTLE = {"VDD": 8.0, "VDDH": 25.0}
-SETTLE_CORNER = {"typ": 1.0, "slow": 1.8, "fast": 0.8}
+SETTLE = {"VDD": 15.0, "VDDH": 70.0}
+SETTLE_CORNER = {"typ": 1.0, "slow": 2.0, "fast": 0.7}
 # ngspice options: the default tolerances; the step is capped at TMAX so that 20-80 %
 # transitions of 30 ps are resolved (measured on ixs_iso0_1 against reltol=1e-4 with a 1 ps
 # step: transitions within 4 %, delays within 1 %; tests/test_agreement.py rechecks a point)
@@ -73,7 +73,9 @@ OPTIONS = "reltol=1e-3"
 # (pF) scale with the drive.  Spacing is geometric so that bilinear interpolation between
 # points stays within a few per cent (tests/test_agreement.py re-simulates an off-grid point).
 SLEWS = {"VDD": (0.02, 0.05, 0.12, 0.3, 0.75), "VDDH": (0.03, 0.08, 0.2, 0.5, 1.25)}
-LOADS = (0.002, 0.005, 0.012, 0.03, 0.075)
+# (pF per unit of drive) by the output's supply: the thick-oxide pMOS are narrow (0.3 um) and
+# slow, so 3.3 V outputs get half the range (slow corner rise transition about 2 ns at the top)
+LOADS = {"VDD": (0.002, 0.005, 0.012, 0.03, 0.075), "VDDH": (0.001, 0.0025, 0.006, 0.015, 0.035)}
 
 # function -> {output: Liberty boolean expression over the input pins}
 LOGIC = {
@@ -190,8 +192,8 @@ def slews(ci: CellInfo, pin: str) -> tuple:
     return SLEWS[ci.pin_supply[pin]]
 
 
-def loads(ci: CellInfo) -> tuple:
-    return tuple(sig(x * ci.drive) for x in LOADS)
+def loads(ci: CellInfo, out: str) -> tuple:
+    return tuple(sig(x * ci.drive) for x in LOADS[ci.pin_supply[out]])
 
 
 # ---------------------------------------------------------------- running ngspice
@@ -207,7 +209,10 @@ def run_spice(deck: str, run: Path, stem: str, timeout: float = 600) -> str:
     if not (run / ".spiceinit").exists():
         shutil.copy(SPICEINIT, run / ".spiceinit")
     (run / f"{stem}.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    # ngspice links libgomp; its spinning threads, with more processes than cores, made
+    # decks 40x slower (0.6 s -> 24 s measured with 3 decks on 2 cores): wait passively
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1",
+               OMP_WAIT_POLICY="passive")
     r = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=run, capture_output=True, text=True,
                        env=env, timeout=timeout)
     log = r.stdout + r.stderr
@@ -245,7 +250,8 @@ def supply_sources(ci: CellInfo, k, v: dict[str, float]) -> tuple[list[str], dic
 
 
 # ---------------------------------------------------------------- procedure: one timing arc
-def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: float) -> tuple[str, float]:
+def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: float,
+             nudge: float = 1.37e-12) -> tuple[str, float]:
     """points: list of (k, slew ns, load pF).  settle: ns per pF after an input edge."""
     v = volts(corner)
     vin, vout = v[ci.pin_supply[arc.pin]], v[ci.pin_supply[arc.out]]
@@ -285,7 +291,9 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
             meas.append(f".meas tran qin_{half}_{k} INTEG i(VIN_{k}) FROM={t1:.6g} TO={t2:.6g}")
             meas.append(f".meas tran vend_{half}_{k} FIND v(out_{k}) AT={t2 - 1e-12:.6g}")
         meas.append(f".meas tran tset_{k} WHEN v(out_{k})={0.98 * vout} RISE=1")
-    tstop = T0 + 2 * hmax
+    # margin past the last window; ngspice-45 stopped with "Timestep too small" exactly at
+    # tstop for some round values (7.35 ns, 7.45 ns; 7.4513 ns ran), hence the odd offset
+    tstop = T0 + 2 * hmax + 0.1e-9 + nudge
     text = header(f"{ci.name} {arc.pin}->{arc.out} {corner}", corner, pex) + \
         (BENCH / "arc.sp").read_text().format(
             cell=ci.name, pin=arc.pin, out=arc.out, unate=arc.unate,
@@ -307,8 +315,16 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
     pos = arc.unate == "positive_unate"
     stem = stem or f"arc_{arc.pin}_{arc.out}"
     for attempt in range(6):
-        deck, tstop = arc_deck(ci, arc, corner, pex, points, settle)
-        m = parse_meas(run_spice(deck, run, stem))
+        for nudge in (1.37e-12, 7.3e-12, 23.1e-12):
+            deck, tstop = arc_deck(ci, arc, corner, pex, points, settle, nudge)
+            try:
+                m = parse_meas(run_spice(deck, run, stem))
+                break
+            except CharError as e:
+                if "Timestep too small" not in str(e):
+                    raise
+        else:
+            raise CharError(f"{ci.name} {arc.pin}->{arc.out} {corner}: time step too small ({run}/{stem}.log)")
         bad = []
         res = {}
         for k, s, c in points:
@@ -325,7 +341,7 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
                             for p in ci.used_supplies if p != GROUND},
                       "qin": (m[f"qin_0_{k}"], m[f"qin_1_{k}"]),
                       # for tuning SETTLE: the half period used and when the output rose to 98 %
-                      "h": (tstop - T0) / 2, "tset": m.get(f"tset_{k}"), "attempts": attempt + 1}
+                      "h": (tstop - 0.1e-9 - nudge - T0) / 2, "tset": m.get(f"tset_{k}"), "attempts": attempt + 1}
         if not bad:
             return res
         settle *= 2
@@ -334,7 +350,7 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
 
 def arc_points(ci: CellInfo, arc: Arc) -> list[list[tuple]]:
     """The table points (k, slew, load) of an arc, one deck per input slew."""
-    S, L = slews(ci, arc.pin), loads(ci)
+    S, L = slews(ci, arc.pin), loads(ci, arc.out)
     return [[(i * len(L) + j, s, c) for j, c in enumerate(L)] for i, s in enumerate(S)]
 
 
@@ -346,7 +362,7 @@ def char_arc_part(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, i: 
 def char_arc(ci: CellInfo, arc: Arc, corner: str, res: dict) -> dict:
     """The tables of an arc from the per-copy results of its decks."""
     v = volts(corner)
-    S, L = slews(ci, arc.pin), loads(ci)
+    S, L = slews(ci, arc.pin), loads(ci, arc.out)
     pos = arc.unate == "positive_unate"
     rise_half = 0 if pos else 1           # half period holding the output's rising edge
     vin, vout = v[ci.pin_supply[arc.pin]], v[ci.pin_supply[arc.out]]
@@ -397,7 +413,10 @@ def char_leakage(ci: CellInfo, corner: str, pex: Path, run: Path) -> list[dict]:
         vecs += [f"i(V{p}_{k})" for p in ci.pg if p != GROUND]
     deck = header(f"{ci.name} leakage {corner}", corner, pex) + (BENCH / "leak.sp").read_text().format(
         cell=ci.name, copies="\n".join(copies), vectors=" ".join(vecs))
-    m = parse_meas(run_spice(deck, run, "leak").replace("i(v", "i_v").replace(")", ""))
+    log = run_spice(deck, run, "leak")
+    if re.search(r"singular matrix|stepping failed", log):
+        raise CharError(f"{ci.name} leakage {corner}: no clean operating point ({run}/leak.log)")
+    m = parse_meas(log.replace("i(v", "i_v").replace(")", ""))
     out = []
     for k, st in enumerate(states):
         by = {}
@@ -444,11 +463,20 @@ def default_jobs() -> int:
         return os.cpu_count() or 2
 
 
-def characterize(designs: list[Design], corners, out: Path, jobs: int | None = None) -> dict:
+def characterize(designs: list[Design], corners, out: Path, jobs: int | None = None,
+                 merge: bool = False) -> dict:
     """Characterize every cell at every corner; writes build/char/<corner>.json; returns them."""
     out = Path(out)
     jobs = jobs or default_jobs()
-    cis = [info(d) for d in designs]
+    cis, skipped = [], []
+    for d in designs:
+        if d.req.function in SEQUENTIAL:
+            skipped.append(d.circuit.name)
+        else:
+            cis.append(info(d))
+    if skipped:
+        print(f"characterize: NOT characterized (sequential, no procedure yet): {', '.join(skipped)}",
+              file=sys.stderr, flush=True)
     tasks = []     # (corner, cell, arc index or None for leakage, slew index)
     for corner in corners:
         for ci in cis:
@@ -495,13 +523,21 @@ def characterize(designs: list[Design], corners, out: Path, jobs: int | None = N
         section, vdd, vddh, temp = CORNERS[corner]
         lib = {"corner": corner, "section": section, "voltages": volts(corner), "temperature": temp,
                "thresholds": {"delay_pct": 50.0, "slew_lower_pct": LO_PCT, "slew_upper_pct": HI_PCT},
-               "cells": cells}
+               "cells": cells, "not_characterized": skipped}
         path = out / "char" / f"{corner}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
+        if merge and path.exists():      # a subset of cells: keep the others' records
+            old = json.loads(path.read_text())
+            mine = {c["name"] for c in cells}
+            cells += [c for c in old["cells"] if c["name"] not in mine]
+            cells.sort(key=lambda c: c["name"])
+            lib["not_characterized"] = sorted(set(skipped) | set(old.get("not_characterized", [])) - mine)
         path.write_text(json.dumps(lib, indent=1, sort_keys=True) + "\n")
         libs[corner] = lib
-    print(f"characterized {len(cis)} cells x {len(corners)} corners ({len(tasks)} decks) "
-          f"in {time.time() - t:.1f} s on {jobs} jobs", flush=True)
+    reruns = sum(1 for i, tk in enumerate(tasks) if tk[2] is not None
+                 and max(v["attempts"] for v in results[i].values()) > 1)
+    print(f"characterized {len(cis)} cells x {len(corners)} corners ({len(tasks)} decks, "
+          f"{reruns} rerun with a longer window) in {time.time() - t:.1f} s on {jobs} jobs", flush=True)
     return libs
 
 
@@ -537,7 +573,7 @@ def main(argv=None) -> int:
     if a.cells:
         ds = [d for d in ds if d.circuit.name in a.cells]
     try:
-        characterize(ds, [c for c in a.corners.split(",") if c], Path(a.out), a.jobs)
+        characterize(ds, [c for c in a.corners.split(",") if c], Path(a.out), a.jobs, merge=bool(a.cells))
     except CharError as e:
         print(f"characterize: {e}", file=sys.stderr)
         return 1

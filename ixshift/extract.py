@@ -13,8 +13,10 @@ abutment, docs/template.md "Rows and where cells may stand"), so Magic leaves th
 (``sub``) and each NWell (``w_...``) as nets of their own.  The .pex.spice merges them into the
 supply the request CDL gives the bodies of the devices in them (nMOS bodies on VSS, pMOS bodies
 on VDD or VDDH), which is what the tap cells do in a placed row.  A well without devices (fills)
-is merged into the supply of its row.  Capacitors between two merged nets and of value 0 are
-dropped.  Everything else (devices, their ad/as/pd/ps, every coupling capacitor) is copied.
+is merged into the supply of its row (single-height cells only).  Capacitors between two merged nets and of value 0 are
+dropped.  A metal net without devices or label (the unused VDD rail on top of a double-height
+cell, which abutment joins to VDD) is merged into the net the generator drew it as.
+Everything else (devices, their ad/as/pd/ps, every coupling capacitor) is copied.
 """
 from __future__ import annotations
 
@@ -27,6 +29,8 @@ import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import klayout.db as db
 
 from .cells import Design, generate
 
@@ -81,6 +85,7 @@ def run_magic(name: str, gds: Path, cdl: Path, spice: Path) -> str:
         if not (t / "out.spice").exists():
             raise ExtractError(f"{name}: Magic wrote no netlist\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
         shutil.copy(t / "out.spice", spice)
+        shutil.copy(t / f"{name}.ext", spice.with_name(f"{name}.ext"))
         return r.stdout + r.stderr
 
 
@@ -96,7 +101,29 @@ def row_supply(d: Design) -> str:
     return "VDD" if d.req.supply == "lv" else "VDDH"
 
 
-def tie_wells(d: Design, raw: str) -> str:
+def ext_scale(ext: str) -> float:
+    """nm per Magic unit, from the .ext file's `scale` line (e.g. "scale 1000 1 0.5" = 5 nm)."""
+    m = re.search(r"^scale\s+(\S+)\s+(\S+)\s+(\S+)", ext, re.M)
+    return float(m.group(3)) * 10 if m else 5.0
+
+
+def metal_owner(d: Design, node: str, scale: float) -> str:
+    """A metal net Magic found without devices or a label (a rail that only abutment joins
+    to its supply, e.g. the unused VDD rail at the top of a double-height cell): the net the
+    generator drew that shape as, found at the node's lower-left point in the canvas."""
+    m = re.match(r"m(\d+)_(n?\d+)_(n?\d+)#", node)
+    layer = f"Metal{m.group(1)}"
+    x, y = (int(v.replace("n", "-")) * scale for v in m.group(2, 3))
+    probe = d.canvas.region(layer, "*") & db.Region(db.Box(int(x), int(y), int(x) + 2, int(y) + 2))
+    owners = [n for n in sorted(d.canvas.nets(layer))
+              if not (d.canvas.region(layer, n) & probe).is_empty()]
+    if len(owners) != 1 or owners[0] not in d.circuit.pins:
+        raise ExtractError(f"{d.circuit.name}: floating {layer} net {node} at ({x:.0f}, {y:.0f}) nm "
+                           f"belongs to {owners or 'no net'} in the generator's drawing")
+    return owners[0]
+
+
+def tie_wells(d: Design, raw: str, scale: float = 5.0) -> str:
     """The .pex.spice text from Magic's raw netlist (see the module docstring)."""
     name, pins = d.circuit.name, d.circuit.pins
     lines = [ln for ln in raw.splitlines()]
@@ -132,11 +159,13 @@ def tie_wells(d: Design, raw: str) -> str:
     for n in sorted(nets - set(pins) - set(merge)):
         if n == "sub":
             merge[n] = "VSS"
-        elif n.startswith("w_") and not devs:
-            merge[n] = row_supply(d)
+        elif n.startswith("w_") and d.req.supply != "mixed":
+            merge[n] = row_supply(d)       # an NWell without devices: the row's well
+        elif re.match(r"m\d+_", n):
+            merge[n] = metal_owner(d, n, scale)
     m = lambda n: merge.get(n, n)
     out = [f"* {name}: Magic C extraction with coupling (ixshift/extract.py)",
-           "* wells and substrate merged into their supplies: "
+           "* wells, substrate and unlabelled rails merged into their supplies: "
            + (", ".join(f"{k}->{v}" for k, v in sorted(merge.items())) or "none"),
            f".subckt {name} {' '.join(pins)}"]
     for tok in devs:
@@ -159,7 +188,8 @@ def extract_cell(d: Design, out: Path) -> tuple[str, float]:
     ensure_views(d, out)
     p = paths(name, out)
     run_magic(name, p["gds"], p["cdl"], p["raw"])
-    text = tie_wells(d, p["raw"].read_text())
+    ext = p["raw"].with_name(f"{name}.ext")
+    text = tie_wells(d, p["raw"].read_text(), ext_scale(ext.read_text()))
     tmp = p["pex"].with_suffix(".tmp")
     tmp.write_text(text)
     os.replace(tmp, p["pex"])

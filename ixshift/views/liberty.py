@@ -1,0 +1,285 @@
+"""Liberty writer: one file per corner (lib/ixshift_<corner>.lib) from the characterization data
+(build/char/<corner>.json, written by ixshift/characterize.py).  It only formats data; every
+number comes from a simulation.  The output is a pure function of the JSON, so a rebuild from
+the same data gives the same bytes.
+
+  python -m ixshift.views.liberty [--out build] [--lib-dir lib] [--corners typ,slow,fast]
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from ..characterize import CORNERS
+
+LIB_NAME = "ixshift"
+# the supply range a shifter's input and output are characterized over (slow .. fast)
+RANGES = {p: (min(CORNERS[c][i] for c in CORNERS), max(CORNERS[c][i] for c in CORNERS))
+          for p, i in (("VDD", 1), ("VDDH", 2))}
+
+
+def num(x) -> str:
+    return f"{x:.4g}"
+
+
+def qlist(xs) -> str:
+    return '"' + ", ".join(num(x) for x in xs) + '"'
+
+
+class W:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.ind = 0
+
+    def __call__(self, s: str):
+        self.lines.append("  " * self.ind + s)
+
+    def open(self, s: str):
+        self(s + " {")
+        self.ind += 1
+
+    def close(self):
+        self.ind -= 1
+        self("}")
+
+    def attr(self, k, v):
+        self(f"{k} : {v};")
+
+    def table(self, name, tmpl, arc, values):
+        self.open(f"{name} ({tmpl})")
+        self(f"index_1 ({qlist(arc['slews'])});")
+        self(f"index_2 ({qlist(arc['loads'])});")
+        rows = [qlist(r) for r in values]
+        self("values ( \\")
+        for i, r in enumerate(rows):
+            self("  " + r + (", \\" if i < len(rows) - 1 else " \\"))
+        self(");")
+        self.close()
+
+
+def when(state: dict) -> str:
+    return " & ".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def templates(cells) -> dict:
+    keys = sorted({(tuple(a["slews"]), tuple(a["loads"])) for c in cells for a in c["arcs"]})
+    return {k: f"tmpl_{i}" for i, k in enumerate(keys)}
+
+
+def liberty(data: dict) -> str:
+    corner, v, temp = data["corner"], data["voltages"], data["temperature"]
+    th = data["thresholds"]
+    cells = sorted(data["cells"], key=lambda c: c["name"])
+    tm = templates(cells)
+    w = W()
+    w(f"/* Ixshift standard cells for IHP SG13G2, corner {corner}: {data['section']}, "
+      f"VDD {num(v['VDD'])} V, VDDH {num(v['VDDH'])} V, {num(temp)} C.")
+    w("   Characterized with ngspice on Magic-extracted netlists (C with coupling) by")
+    w("   ixshift/characterize.py; written by ixshift/views/liberty.py. */")
+    if data.get("not_characterized"):
+        w(f"/* not characterized yet, so not in this file: {', '.join(data['not_characterized'])} */")
+    w.open(f"library ({LIB_NAME}_{corner})")
+    for k, val in (("delay_model", "table_lookup"), ("technology (cmos)", None),
+                   ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'), ("current_unit", '"1uA"'),
+                   ("pulling_resistance_unit", '"1kohm"'), ("leakage_power_unit", '"1nW"')):
+        w(f"{k};" if val is None else f"{k} : {val};")
+    w("capacitive_load_unit (1, pf);")
+    w.attr("nom_process", 1)
+    w.attr("nom_voltage", num(v["VDD"]))
+    w.attr("nom_temperature", num(temp))
+    w.open(f"operating_conditions ({corner})")
+    w.attr("process", 1)
+    w.attr("voltage", num(v["VDD"]))
+    w.attr("temperature", num(temp))
+    w.close()
+    w.attr("default_operating_conditions", corner)
+    for e in ("rise", "fall"):
+        w.attr(f"input_threshold_pct_{e}", num(th["delay_pct"]))
+        w.attr(f"output_threshold_pct_{e}", num(th["delay_pct"]))
+        w.attr(f"slew_lower_threshold_pct_{e}", num(th["slew_lower_pct"]))
+        w.attr(f"slew_upper_threshold_pct_{e}", num(th["slew_upper_pct"]))
+    w.attr("slew_derate_from_library", 1)
+    w.attr("default_cell_leakage_power", 0)
+    w.attr("default_fanout_load", 1)
+    w.attr("default_inout_pin_cap", 0)
+    w.attr("default_input_pin_cap", 0)
+    w.attr("default_output_pin_cap", 0)
+    w.attr("default_leakage_power_density", 0)
+    for p in ("VDD", "VDDH", "VSS"):
+        w(f"voltage_map ({p}, {num(v[p])});")
+    for (s, l), name in sorted(tm.items(), key=lambda x: x[1]):
+        for kind in ("lu_table_template", "power_lut_template"):
+            w.open(f"{kind} ({name if kind == 'lu_table_template' else 'p' + name})")
+            w.attr("variable_1", "input_transition_time" if kind == "power_lut_template" else "input_net_transition")
+            w.attr("variable_2", "total_output_net_capacitance")
+            w(f"index_1 ({qlist(s)});")
+            w(f"index_2 ({qlist(l)});")
+            w.close()
+    for c in cells:
+        cell(w, c, tm, v)
+    w.close()
+    return "\n".join(w.lines) + "\n"
+
+
+def cell(w: W, c: dict, tm: dict, v: dict):
+    f = c["function"]
+    w.open(f"cell ({c['name']})")
+    w.attr("area", num(c["area"]))
+    if c["kind"] in ("WELLTAP", "SPACER") or f == "decap":
+        w.attr("dont_touch", "true")
+        w.attr("dont_use", "true")
+    if f in ("isolate-to-0", "isolate-to-1"):
+        w.attr("is_isolation_cell", "true")
+    if f == "up-shift":
+        w.attr("is_level_shifter", "true")
+        w.attr("level_shifter_type", "LH")
+        ins = {c["pins"][p]["supply"] for p in c["inputs"]}
+        outs = {c["pins"][p]["supply"] for p in c["outputs"]}
+        (si,), (so,) = ins, outs
+        w(f"input_voltage_range ({num(RANGES[si][0])}, {num(RANGES[si][1])});")
+        w(f"output_voltage_range ({num(RANGES[so][0])}, {num(RANGES[so][1])});")
+    leak = c["leakage"]
+    w.attr("cell_leakage_power", num(sum(x["power"] for x in leak) / len(leak)))
+    if c["inputs"]:
+        for x in leak:
+            w.open("leakage_power ()")
+            w.attr("when", f'"{when(x["state"])}"')
+            w.attr("value", num(x["power"]))
+            w.close()
+    for p in c["pg"]:
+        w.open(f"pg_pin ({p})")
+        w.attr("voltage_name", p)
+        w.attr("pg_type", "primary_ground" if p == "VSS" else "primary_power")
+        w.close()
+    for p in c["inputs"]:
+        pin = c["pins"][p]
+        w.open(f"pin ({p})")
+        w.attr("direction", "input")
+        w.attr("related_power_pin", pin["supply"])
+        w.attr("related_ground_pin", "VSS")
+        if pin["cap_rise"] is not None:
+            w.attr("capacitance", num((pin["cap_rise"] + pin["cap_fall"]) / 2))
+            w.attr("rise_capacitance", num(pin["cap_rise"]))
+            w.attr("fall_capacitance", num(pin["cap_fall"]))
+            w.attr("max_transition", num(pin["max_transition"]))
+        if f in ("isolate-to-0", "isolate-to-1"):
+            w.attr("isolation_cell_enable_pin" if p == "SLEEP" else "isolation_cell_data_pin", "true")
+        if f == "up-shift":
+            w.attr("level_shifter_data_pin", "true")
+            w.attr("input_signal_level", pin["supply"])
+        w.close()
+    for o in c["outputs"]:
+        pin = c["pins"][o]
+        w.open(f"pin ({o})")
+        w.attr("direction", "output")
+        w.attr("function", f'"{pin["function"]}"')
+        w.attr("related_power_pin", pin["supply"])
+        w.attr("related_ground_pin", "VSS")
+        w.attr("power_down_function", f'"!{pin["supply"]} + VSS"')
+        if pin["max_capacitance"] is not None:
+            w.attr("max_capacitance", num(pin["max_capacitance"]))
+        for a in (a for a in c["arcs"] if a["out"] == o):
+            t = tm[(tuple(a["slews"]), tuple(a["loads"]))]
+            w.open("timing ()")
+            w.attr("related_pin", f'"{a["pin"]}"')
+            w.attr("timing_sense", a["unate"])
+            w.attr("timing_type", "combinational")
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                w.table(k, t, a, a[k])
+            w.close()
+        for a in (a for a in c["arcs"] if a["out"] == o):
+            t = "p" + tm[(tuple(a["slews"]), tuple(a["loads"]))]
+            for pg, tables in sorted(a["power"].items()):
+                w.open("internal_power ()")
+                w.attr("related_pin", f'"{a["pin"]}"')
+                w.attr("related_pg_pin", pg)
+                w.table("rise_power", t, a, tables["rise"])
+                w.table("fall_power", t, a, tables["fall"])
+                w.close()
+        w.close()
+    w.close()
+
+
+def write_libs(out: Path, lib_dir: Path, corners) -> list[Path]:
+    paths = []
+    for corner in corners:
+        data = json.loads((Path(out) / "char" / f"{corner}.json").read_text())
+        p = Path(lib_dir) / f"{LIB_NAME}_{corner}.lib"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(liberty(data))
+        paths.append(p)
+    return paths
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m ixshift.views.liberty", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", default="build")
+    ap.add_argument("--lib-dir", default="lib")
+    ap.add_argument("--corners", default="typ,slow,fast")
+    a = ap.parse_args(argv)
+    for p in write_libs(Path(a.out), Path(a.lib_dir), [c for c in a.corners.split(",") if c]):
+        print(f"wrote {p}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+# ---------------------------------------------------------------- a small reader (tests, Verilog)
+class Group:
+    def __init__(self, name: str, args: list[str]):
+        self.name, self.args = name, args
+        self.attrs: dict[str, str] = {}
+        self.complex: dict[str, list[str]] = {}
+        self.groups: list[Group] = []
+
+    def find(self, name: str, arg: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.name == name and (arg is None or g.args[:1] == [arg])]
+
+    def one(self, name: str, arg: str | None = None) -> "Group":
+        (g,) = self.find(name, arg)
+        return g
+
+
+def parse(text: str) -> Group:
+    """Enough of Liberty for the files this module writes: groups, simple and complex
+    attributes, quoted strings, comments and line continuations."""
+    import re
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
+    tok = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
+    root = Group("<root>", [])
+    stack = [root]
+    i = 0
+    while i < len(tok):
+        t = tok[i]
+        if t == "}":
+            stack.pop()
+            i += 1
+            continue
+        if tok[i + 1] == ":":
+            j = tok.index(";", i)
+            stack[-1].attrs[t] = " ".join(tok[i + 2:j]).strip('"')
+            i = j + 1
+            continue
+        if tok[i + 1] == "(":
+            j = tok.index(")", i)
+            args = [a.strip('"') for a in tok[i + 2:j] if a != ","]
+            if tok[j + 1] == "{":
+                g = Group(t, args)
+                stack[-1].groups.append(g)
+                stack.append(g)
+                i = j + 2
+            else:
+                stack[-1].complex[t] = args
+                i = j + 2 if tok[j + 1] == ";" else j + 1
+            continue
+        raise ValueError(f"liberty parse: unexpected {t!r} near token {i}")
+    return root.groups[0]
+
+
+def floats(s: str) -> list[float]:
+    return [float(x) for x in s.replace('"', "").split(",") if x.strip()]

@@ -1,0 +1,115 @@
+"""Verilog models of every cell (verilog/ixshift.v): the function of the request (ixshift/
+characterize.py LOGIC, the same expressions the Liberty carries), power pins under
+`ifdef USE_POWER_PINS, and a specify block whose path delays are read from the typical Liberty
+(lib/ixshift_typ.lib) at the middle point of each table (input slew index 2, load index 2).
+
+Clamp behaviour follows from the expressions: isolate-to-0 is X = A & ~SLEEP, so SLEEP=1 gives
+0 even for an unknown or floating A (0 & x = 0 in Verilog); isolate-to-1 gives 1 likewise.
+A cell whose function has no Liberty timing (not characterized) gets its function and no
+specify block; the file says so beside the module.
+
+  python -m ixshift.views.verilog [--lib library.yaml] [--liberty lib/ixshift_typ.lib] [--out verilog/ixshift.v]
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+from ..cells import Design, generate
+from ..characterize import LOGIC
+from .liberty import floats, parse
+
+MID = 2
+
+
+def vexpr(expr: str) -> str:
+    e = expr.replace("!", "~")
+    return {"1": "1'b1", "0": "1'b0"}.get(e.strip(), e)
+
+
+def delays_from(liberty_text: str) -> dict[str, list[tuple[str, str, float, float]]]:
+    """cell -> [(input, output, rise ns, fall ns)] at the middle table point."""
+    lib = parse(liberty_text)
+    out = {}
+    for c in lib.find("cell"):
+        arcs = []
+        for pin in c.find("pin"):
+            for t in pin.find("timing"):
+                r = t.one("cell_rise").complex["values"]
+                f = t.one("cell_fall").complex["values"]
+                arcs.append((t.attrs["related_pin"], pin.args[0],
+                             floats(r[MID])[MID], floats(f[MID])[MID]))
+        out[c.args[0]] = arcs
+    return out
+
+
+def module(d: Design, arcs: list | None) -> str:
+    c = d.circuit
+    sig = [p for p in c.pins if c.pininfo[p] != "B"]
+    pg = [p for p in c.pins if c.pininfo[p] == "B"]
+    L = ["`celldefine"]
+    head = f"module {c.name} ("
+    if sig:
+        L.append(head + ", ".join(sig))
+        L.append("`ifdef USE_POWER_PINS")
+        L.append("  , " + ", ".join(pg))
+    else:
+        L.append(head)
+        L.append("`ifdef USE_POWER_PINS")
+        L.append("  " + ", ".join(pg))
+    L += ["`endif", ");"]
+    for p in sig:
+        L.append(f"  {'input' if c.pininfo[p] == 'I' else 'output'} {p};")
+    L.append("`ifdef USE_POWER_PINS")
+    L += [f"  inout {p};" for p in pg]
+    L.append("`endif")
+    f = d.req.function
+    if f == "dff":
+        L += ["  reg Q_r;", "  always @(posedge CLK) Q_r <= D;", "  assign Q = Q_r;"]
+    elif f in LOGIC:
+        for o, e in LOGIC[f].items():
+            L.append(f"  assign {o} = {vexpr(e)};")
+    elif [p for p in sig if c.pininfo[p] == "O"]:
+        raise ValueError(f"{c.name}: no Verilog function for {f}")
+    if arcs:
+        L.append("  specify")
+        for i, o, r, fl in arcs:
+            L.append(f"    ({i} => {o}) = ({r:.4g}, {fl:.4g});")
+        L.append("  endspecify")
+    elif arcs is None and any(c.pininfo[p] == "I" for p in sig):
+        L.append("  // no specify block: this cell is not in the typical Liberty (not characterized)")
+    L += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(L)
+
+
+def verilog(designs: list[Design], liberty_text: str) -> str:
+    dl = delays_from(liberty_text)
+    out = ["// Ixshift cell models for IHP SG13G2, written by ixshift/views/verilog.py.",
+           "// Path delays (ns): typical Liberty, middle table point (input slew and load index 2).",
+           "`timescale 1ns/1ps", ""]
+    for d in designs:
+        out.append(module(d, dl.get(d.circuit.name)))
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    import argparse
+    from ..request import load
+    ap = argparse.ArgumentParser(prog="python -m ixshift.views.verilog", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lib", default="library.yaml")
+    ap.add_argument("--liberty", default="lib/ixshift_typ.lib")
+    ap.add_argument("--out", default="verilog/ixshift.v")
+    a = ap.parse_args(argv)
+    ds = [generate(r) for r in load(a.lib)]
+    text = verilog(ds, Path(a.liberty).read_text())
+    p = Path(a.out)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    print(f"wrote {p} ({len(ds)} modules)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
