@@ -26,3 +26,20 @@ def lib_designs(reqs, tmp_path_factory):
 @pytest.fixture(scope="session")
 def out():
     return OUT
+
+
+_STAGE_TIMES: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report):
+    stage = report.nodeid.split("::")[0].replace("tests/", "").replace(".py", "")
+    _STAGE_TIMES[stage] = _STAGE_TIMES.get(stage, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Time per stage (test file), for CI's closing summary."""
+    tr = terminalreporter
+    tr.section("time per stage")
+    for stage, secs in sorted(_STAGE_TIMES.items(), key=lambda kv: -kv[1]):
+        tr.write_line(f"{stage:28s} {secs:8.1f} s")
+    tr.write_line(f"{'total':28s} {sum(_STAGE_TIMES.values()):8.1f} s")
