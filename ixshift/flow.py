@@ -1,0 +1,372 @@
+"""Demonstration block (issue 5): flow/demo.v through OpenROAD (flow/demo.tcl), then merged GDS,
+the kit's DRC and LVS, OpenSTA, an Icarus simulation, a picture and reports/demo.md.
+
+  python -m ixshift.flow [--out build/demo] [--steps openroad,gds,drc,lvs,sta,sim,png,report]
+
+Everything is built into build/demo/ (ignored); only reports/demo.md and reports/demo.png are
+written into the tree.  Counts are read from OpenROAD's own log (build/demo/openroad.log).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = PDK_ROOT / "ihp-sg13g2"
+TECH_LEF = PDK / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+LAYER_MAP = PDK / "libs.tech/klayout/tech/sg13g2.map"
+IXS_LEF = ROOT / "lef/ixshift.lef"
+FLOW = ROOT / "flow"
+TOP = "ixs_demo"
+CORNERS = ("typ", "slow")
+
+
+# ------------------------------------------------------------------ OpenROAD
+def run_openroad(out: Path, libs: list[Path] | None = None) -> Path:
+    """Floorplan to routed DEF; returns the log path.  Raises if OpenROAD fails."""
+    out.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, TECH_LEF=str(TECH_LEF), IXS_LEF=str(IXS_LEF),
+               NETLIST=str(FLOW / "demo.v"), OUT=str(out.resolve()),
+               LIBS=" ".join(str(p) for p in libs or []))
+    log = out / "openroad.log"
+    with open(log, "w") as f:
+        p = subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", str(FLOW / "demo.tcl")],
+                           cwd=out, env=env, stdout=f, stderr=subprocess.STDOUT)
+    if p.returncode != 0:
+        tail = log.read_text().splitlines()[-30:]
+        raise RuntimeError(f"openroad exited {p.returncode}; log {log}:\n" + "\n".join(tail))
+    return log
+
+
+def parse_openroad_log(text: str) -> dict:
+    """The counts OpenROAD printed: pin access (pin_access statistics and our per-pin listing of
+    connected pins without a preferred access point), detailed-route violations (the last
+    'Number of violations' of detailed_route), check_power_grid per net."""
+    def last_int(pattern):
+        m = re.findall(pattern, text, re.M)
+        return int(m[-1]) if m else None
+
+    res = {
+        "pin_no_ap": last_int(r"^#stdCellPinNoAp\s*=\s*(\d+)"),
+        "pin_count": last_int(r"^#stdCellPinCnt\s*=\s*(\d+)"),
+        "macro_no_ap": last_int(r"^#macroNoAp\s*=\s*(\d+)"),
+        "iterm_no_ap": len(re.findall(r"^IXS: no access point ", text, re.M)),
+        "iterm_checked": last_int(r"^IXS: connected signal pins checked for access: (\d+)"),
+        "drt_violations": last_int(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)"),
+        "power_grid": dict(re.findall(r"^IXS: final check_power_grid (\w+) (\w+)", text, re.M)),
+        "domain_check": bool(re.search(r"^IXS: domain check clean", text, re.M)),
+    }
+    for k in ("pin_no_ap", "pin_count", "drt_violations", "iterm_checked"):
+        if res[k] is None:
+            raise ValueError(f"OpenROAD log has no {k} line")
+    return res
+
+
+def drc_report_count(path: Path) -> int:
+    """Violations listed in detailed_route -output_drc (one 'violation type' line each)."""
+    if not path.exists():
+        return 0
+    return len(re.findall(r"^\s*violation type:", path.read_text(), re.M))
+
+
+def read_conn(out: Path) -> list[tuple[str, str, dict[str, str]]]:
+    rows = []
+    for line in (out / f"{TOP}.conn").read_text().splitlines():
+        parts = line.split()
+        pins = dict(p.split("=", 1) for p in parts[2:])
+        rows.append((parts[0], parts[1], pins))
+    return rows
+
+
+def read_ports(out: Path) -> list[tuple[str, str]]:
+    return [tuple(l.split()[::2]) for l in (out / f"{TOP}.ports").read_text().splitlines()]
+
+
+# ------------------------------------------------------------------ GDS
+def merge_gds(out: Path, cells_gds: Path) -> Path:
+    """Routed DEF + our cell GDS: the DEF is read with the kit's layer map, every macro is
+    resolved to its GDS cell (macro_resolution_mode 2: always the foreign layout)."""
+    import klayout.db as db
+    lib = db.Layout()
+    lib.read(str(cells_gds))
+    cfg = db.LEFDEFReaderConfiguration()
+    cfg.map_file = str(LAYER_MAP)
+    cfg.lef_files = [str(TECH_LEF), str(IXS_LEF)]
+    cfg.read_lef_with_def = False
+    cfg.macro_layouts = [lib]
+    cfg.macro_resolution_mode = 2
+    cfg.produce_lef_pins = False
+    opt = db.LoadLayoutOptions()
+    opt.lefdef_config = cfg
+    ly = db.Layout()
+    ly.read(str(out / f"{TOP}.def"), opt)
+    top = ly.cell(TOP)
+    if top is None:
+        raise RuntimeError("DEF read produced no top cell")
+    # every placed macro must have come with its GDS (not an empty abstract)
+    missing = [c.name for c in ly.each_cell() if c.name != TOP and c.is_empty()
+               and lib.cell(c.name) is not None and not lib.cell(c.name).is_empty()]
+    if missing:
+        raise RuntimeError(f"cells without their GDS after the merge: {missing}")
+    gds = out / f"{TOP}.gds"
+    ly.write(str(gds))
+    return gds
+
+
+# ------------------------------------------------------------------ LVS netlist
+def cdl_subckts(cells_dir: Path, masters: set[str]) -> tuple[str, dict[str, list[str]]]:
+    text, pins = [], {}
+    for m in sorted(masters):
+        t = (cells_dir / m / f"{m}.cdl").read_text()
+        hdr = re.search(rf"^\.SUBCKT\s+{m}\s+(.*)$", t, re.M | re.I)
+        pins[m] = hdr.group(1).split()
+        text.append(t.strip())
+    return "\n\n".join(text), pins
+
+
+def write_spice(out: Path, cells_dir: Path) -> Path:
+    """The routed netlist (from the ODB after fillers) as SPICE over the request CDLs."""
+    conn = read_conn(out)
+    ports = [n for n, _ in read_ports(out)]
+    body, pins = cdl_subckts(cells_dir, {m for _, m, _ in conn})
+    L = ["* ixs_demo routed netlist (OpenROAD ODB after fillers) over the cells' request CDLs",
+         body, "", f".SUBCKT {TOP} " + " ".join(ports)]
+    for inst, master, pm in conn:
+        nets = []
+        for p in pins[master]:
+            n = pm.get(p, "-")
+            nets.append(f"nc_{inst}_{p}" if n == "-" else n)
+        L.append(f"X{inst} " + " ".join(nets) + f" {master}")
+    L.append(".ENDS")
+    sp = out / f"{TOP}.cdl"
+    sp.write_text("\n".join(L) + "\n")
+    return sp
+
+
+# ------------------------------------------------------------------ STA
+def run_sta(out: Path, corner: str, lib: Path) -> dict:
+    """OpenSTA on the routed netlist with parasitics estimated by OpenROAD from the placement
+    and global-route guides is not available to plain sta; we run it inside OpenROAD on the
+    routed ODB with estimate_parasitics -global_routing."""
+    tcl = out / f"sta_{corner}.tcl"
+    rpt = out / f"sta_{corner}.rpt"
+    tcl.write_text(f"""read_lef {TECH_LEF}
+read_lef {IXS_LEF}
+read_liberty {lib}
+read_db {out / (TOP + '.odb')}
+read_sdc {FLOW / 'demo.sdc'}
+source {FLOW / 'rc.tcl'}
+estimate_parasitics -placement
+report_checks -path_delay max -format full_clock_expanded -digits 3 > {rpt}
+report_checks -path_delay min -format full_clock_expanded -digits 3 >> {rpt}
+puts "IXS_WNS_SETUP [sta::worst_slack_cmd max]"
+puts "IXS_WNS_HOLD [sta::worst_slack_cmd min]"
+report_check_types -max_slew -max_capacitance -violators >> {rpt}
+exit
+""")
+    p = subprocess.run(["openroad", "-no_splash", "-no_init", "-exit", str(tcl)], cwd=out,
+                       capture_output=True, text=True)
+    (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"sta {corner} failed:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    s = re.search(r"IXS_WNS_SETUP (\S+)", p.stdout)
+    h = re.search(r"IXS_WNS_HOLD (\S+)", p.stdout)
+    return {"setup_ns": float(s.group(1)), "hold_ns": float(h.group(1)), "report": str(rpt)}
+
+
+# ------------------------------------------------------------------ simulation
+def run_sim(out: Path, models: Path) -> dict:
+    sim = out / "sim"
+    sim.mkdir(exist_ok=True)
+    exe = sim / "tb.vvp"
+    cmd = ["iverilog", "-g2005", "-o", str(exe), "-s", "tb_demo", str(FLOW / "tb_demo.v"),
+           str(out / f"{TOP}.sim.v"), str(models)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{p.stdout}{p.stderr}")
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, cwd=sim)
+    (sim / "vvp.log").write_text(p.stdout + p.stderr)
+    checks = re.findall(r"^CHECK (\w+) (.*)$", p.stdout, re.M)
+    fails = [c for c in checks if c[0] != "PASS"]
+    return {"checks": len(checks), "fails": len(fails), "fail_lines": [c[1] for c in fails][:10],
+            "models": str(models), "log": str(sim / "vvp.log")}
+
+
+# ------------------------------------------------------------------ main
+def cell_kinds(conn) -> dict:
+    kinds = Counter()
+    for _, m, _ in conn:
+        k = re.sub(r"^ixs_(lv_|hv_)?", "", m)
+        k = re.sub(r"_\d+$", "", k)
+        dom = "1.2 V" if m.startswith("ixs_lv_") else ("shifter" if m.startswith("ixs_lsup") else "3.3 V")
+        kinds[(dom, k)] += 1
+    return {f"{d} {k}": n for (d, k), n in sorted(kinds.items())}
+
+
+def library_row_cells() -> list[str]:
+    return re.findall(r"^MACRO (\S+)", IXS_LEF.read_text(), re.M)
+
+
+def area_of(conn) -> tuple[float, float, float]:
+    """(instance area without fillers/taps, with them, core area) from LEF sizes."""
+    sizes = dict((m, float(w) * float(h)) for m, w, h in
+                 re.findall(r"^MACRO (\S+)\n(?:.*\n)*?  SIZE ([\d.]+) BY ([\d.]+)", IXS_LEF.read_text(), re.M))
+    phys = re.compile(r"_(fill|decap)_\d+$|_tap$")
+    logic = sum(sizes[m] for i, m, _ in conn if not (phys.search(m) and i.startswith(("FILL_", "TAP", "BTAP"))))
+    total = sum(sizes[m] for _, m, _ in conn)
+    return logic, total
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", default="build/demo")
+    ap.add_argument("--steps", default="openroad,gds,drc,lvs,sta,sim,png,report")
+    a = ap.parse_args(argv)
+    out = (ROOT / a.out) if not Path(a.out).is_absolute() else Path(a.out)
+    steps = a.steps.split(",")
+    out.mkdir(parents=True, exist_ok=True)
+    summ_path = out / "summary.json"
+    S = json.loads(summ_path.read_text()) if summ_path.exists() and "openroad" not in steps else {}
+    t0 = time.time()
+    cells_dir = ROOT / "build/cells"
+    libs = {c: ROOT / f"lib/ixshift_{c}.lib" for c in CORNERS}
+
+    def stamp(name):
+        S.setdefault("seconds", {})[name] = round(time.time() - t0, 1)
+        summ_path.write_text(json.dumps(S, indent=1))
+        print(f"[demo] {name} done at {S['seconds'][name]} s", flush=True)
+
+    if "openroad" in steps:
+        log = run_openroad(out)
+        S["openroad"] = parse_openroad_log(log.read_text())
+        S["openroad"]["drt_report_violations"] = drc_report_count(out / "drt_violations.rpt")
+        geo = dict(re.findall(r"^IXS: (core|die) ([\d.]+ x [\d.]+) um", log.read_text(), re.M))
+        S["geometry"] = {k: " x ".join(f"{float(v):.2f}" for v in g.split(" x ")) for k, g in geo.items()}
+        conn = read_conn(out)
+        S["cells"] = cell_kinds(conn)
+        S["instances"] = len(conn)
+        used = {m for _, m, _ in conn}
+        S["library_cells_unused"] = sorted(set(library_row_cells()) - used)
+        logic, total = area_of(conn)
+        cw, ch = (float(v) for v in S["geometry"]["core"].split(" x "))
+        S["utilization"] = {"cells_without_fill_tap": round(logic / (cw * ch), 3),
+                            "with_fill_tap": round(total / (cw * ch), 3)}
+        stamp("openroad")
+    if "gds" in steps:
+        merge_gds(out, ROOT / "build/ixshift.gds")
+        stamp("gds")
+    if "drc" in steps:
+        from .verify import run_drc, check_nw_b1
+        import klayout.db as db
+        res = run_drc(out / f"{TOP}.gds", TOP, out / "drc")
+        ly = db.Layout()
+        ly.read(str(out / f"{TOP}.gds"))
+        S["drc"] = {r: len(v) for r, v in res.items() if v}
+        S["drc_total"] = sum(S["drc"].values())
+        S["nw_b1"] = check_nw_b1(ly, ly.cell(TOP))
+        stamp("drc")
+    if "lvs" in steps:
+        from .verify import run_lvs
+        cdl = write_spice(out, cells_dir)
+        res = run_lvs(out / f"{TOP}.gds", cdl, TOP, out / "lvs")
+        S["lvs"] = res
+        S["lvs_ok"] = bool(res) and all(v == "Match" for v in res.values())
+        stamp("lvs")
+    if "sta" in steps:
+        S["sta"] = {}
+        for c in CORNERS:
+            if libs[c].exists():
+                try:
+                    S["sta"][c] = run_sta(out, c, libs[c])
+                except RuntimeError as e:
+                    S["sta"][c] = {"error": str(e)[:500]}
+            else:
+                S["sta"][c] = {"error": f"{libs[c].relative_to(ROOT)} missing"}
+        stamp("sta")
+    if "sim" in steps:
+        models = ROOT / "verilog/ixshift.v"
+        standin = out / "sim/standin_models.v"
+        if models.exists():
+            S["sim"] = run_sim(out, models)
+            S["sim"]["standin"] = False
+        elif standin.exists():
+            S["sim"] = run_sim(out, standin)
+            S["sim"]["standin"] = True
+        else:
+            S["sim"] = {"error": "no Verilog models (verilog/ixshift.v) and no stand-in under build/"}
+        stamp("sim")
+    if "png" in steps:
+        from .render import png
+        png(str(out / f"{TOP}.gds"), TOP, str(ROOT / "reports/demo.png"), 1200, 700)
+        stamp("png")
+    if "report" in steps:
+        (ROOT / "reports/demo.md").write_text(report(S))
+        stamp("report")
+    summ_path.write_text(json.dumps(S, indent=1))
+    bad = []
+    o = S.get("openroad", {})
+    if o.get("pin_no_ap") or o.get("iterm_no_ap") or o.get("drt_violations"):
+        bad.append("pin access / route violations")
+    if S.get("drc_total"):
+        bad.append("DRC")
+    if "lvs_ok" in S and not S["lvs_ok"]:
+        bad.append("LVS")
+    if S.get("sim", {}).get("fails"):
+        bad.append("simulation")
+    if bad:
+        print("[demo] FAILED: " + ", ".join(bad))
+        return 1
+    return 0
+
+
+def report(S: dict) -> str:
+    o = S.get("openroad", {})
+    L = ["# Demonstration block (generated by `make demo`, ixshift/flow.py)", "",
+         "8-bit ripple counter in the 1.2 V domain -> 8 up-shifters -> 8 isolation clamps -> 8-bit "
+         "register in the 3.3 V domain (flow/demo.v), placed and routed by OpenROAD "
+         "(flow/demo.tcl), merged and checked with the kit's KLayout decks.", "",
+         "![routed block](demo.png)", "",
+         "| what | value |", "|---|---|",
+         f"| die | {S.get('geometry', {}).get('die', '?')} um |",
+         f"| core | {S.get('geometry', {}).get('core', '?')} um (4 rows 1.2 V, 4 rows 3.3 V) |",
+         f"| utilization | {S.get('utilization', {}).get('cells_without_fill_tap', '?')} without fillers and taps, "
+         f"{S.get('utilization', {}).get('with_fill_tap', '?')} with them |",
+         f"| instances | {S.get('instances', '?')} |",
+         f"| library row cells not used | {', '.join(S.get('library_cells_unused', [])) or 'none'} |",
+         f"| pins without access (pin_access, #stdCellPinNoAp) | {o.get('pin_no_ap')} of {o.get('pin_count')} |",
+         f"| connected pins without a preferred access point | {o.get('iterm_no_ap')} of {o.get('iterm_checked')} |",
+         f"| detailed-route violations (last DRT-0199) | {o.get('drt_violations')} |",
+         f"| check_power_grid (after fillers) | {', '.join(f'{k} {v}' for k, v in o.get('power_grid', {}).items())} |",
+         f"| kit DRC (run_drc.py --no_density, flat) | {S.get('drc_total', '?')} errors |",
+         f"| NW.b1 (our check) | {S.get('nw_b1', '?')} |",
+         f"| kit LVS vs routed netlist | {'all Match' if S.get('lvs_ok') else S.get('lvs', '?')} |"]
+    for c, r in S.get("sta", {}).items():
+        if "error" in r:
+            L.append(f"| STA {c} | not run: {r['error'][:120]} |")
+        else:
+            L.append(f"| STA {c}: worst setup / hold slack | {r['setup_ns']:.3f} / {r['hold_ns']:.3f} ns |")
+    sim = S.get("sim", {})
+    if "error" in sim:
+        L.append(f"| simulation | not run: {sim['error']} |")
+    elif sim:
+        src = "STAND-IN models under build/ (not committed)" if sim.get("standin") else "verilog/ixshift.v"
+        L.append(f"| Icarus gate-level simulation ({src}) | {sim['checks'] - sim['fails']} of {sim['checks']} checks pass |")
+    L += ["", "## Cells by kind", "", "| kind | count |", "|---|---|"]
+    L += [f"| {k} | {n} |" for k, n in S.get("cells", {}).items()]
+    if S.get("drc"):
+        L += ["", "## DRC errors by rule", ""] + [f"- {r}: {n}" for r, n in S["drc"].items()]
+    L += ["", "Run times (cumulative, s): " + ", ".join(f"{k} {v}" for k, v in S.get("seconds", {}).items()), ""]
+    return "\n".join(L)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
