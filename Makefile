@@ -56,3 +56,9 @@ verilog:
 
 views: liberty
 	$(MAKE) verilog
+
+# demonstration block (issue 5): flow/demo.v through OpenROAD, merged GDS, kit DRC/LVS, STA,
+# Icarus simulation -> build/demo/, reports/demo.md, reports/demo.png
+.PHONY: demo
+demo: build
+	$(PY) -m ixshift.flow --out $(OUT)/demo

@@ -154,9 +154,9 @@ def write_spice(out: Path, cells_dir: Path) -> Path:
 
 # ------------------------------------------------------------------ STA
 def run_sta(out: Path, corner: str, lib: Path) -> dict:
-    """OpenSTA on the routed netlist with parasitics estimated by OpenROAD from the placement
-    and global-route guides is not available to plain sta; we run it inside OpenROAD on the
-    routed ODB with estimate_parasitics -global_routing."""
+    """OpenSTA (inside OpenROAD) on the routed ODB, wire parasitics estimated from the
+    placement with the tech LEF's per-layer resistance and capacitance (Metal3 for signals,
+    Metal4 for clocks).  Worst slack is 'INF' when no path is constrained."""
     tcl = out / f"sta_{corner}.tcl"
     rpt = out / f"sta_{corner}.rpt"
     tcl.write_text(f"""read_lef {TECH_LEF}
@@ -164,8 +164,10 @@ read_lef {IXS_LEF}
 read_liberty {lib}
 read_db {out / (TOP + '.odb')}
 read_sdc {FLOW / 'demo.sdc'}
-source {FLOW / 'rc.tcl'}
+set_wire_rc -signal -layer Metal3
+set_wire_rc -clock -layer Metal4
 estimate_parasitics -placement
+report_checks -unconstrained -path_delay max -group_path_count 3 > {out / ('sta_' + corner + '_unconstrained.rpt')}
 report_checks -path_delay max -format full_clock_expanded -digits 3 > {rpt}
 report_checks -path_delay min -format full_clock_expanded -digits 3 >> {rpt}
 puts "IXS_WNS_SETUP [sta::worst_slack_cmd max]"
@@ -180,7 +182,12 @@ exit
         raise RuntimeError(f"sta {corner} failed:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
     s = re.search(r"IXS_WNS_SETUP (\S+)", p.stdout)
     h = re.search(r"IXS_WNS_HOLD (\S+)", p.stdout)
-    return {"setup_ns": float(s.group(1)), "hold_ns": float(h.group(1)), "report": str(rpt)}
+    def num(m):
+        v = m.group(1) if m else "nan"
+        return None if v.upper().startswith("INF") or v == "nan" or abs(float(v)) > 1e29 else float(v)
+    in_lib = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M))
+    nolib = sorted({m for _, m, _ in read_conn(out)} - in_lib)
+    return {"setup_ns": num(s), "hold_ns": num(h), "report": str(rpt), "cells_without_liberty": nolib}
 
 
 # ------------------------------------------------------------------ simulation
@@ -197,6 +204,8 @@ def run_sim(out: Path, models: Path) -> dict:
     (sim / "vvp.log").write_text(p.stdout + p.stderr)
     checks = re.findall(r"^CHECK (\w+) (.*)$", p.stdout, re.M)
     fails = [c for c in checks if c[0] != "PASS"]
+    if not checks or "DONE" not in p.stdout:
+        fails.append(("FAIL", "testbench did not finish"))
     return {"checks": len(checks), "fails": len(fails), "fail_lines": [c[1] for c in fails][:10],
             "models": str(models), "log": str(sim / "vvp.log")}
 
@@ -298,6 +307,9 @@ def main(argv=None):
         if models.exists():
             S["sim"] = run_sim(out, models)
             S["sim"]["standin"] = False
+            S["sim"]["models_committed"] = subprocess.run(
+                ["git", "ls-files", "--error-unmatch", "verilog/ixshift.v"], cwd=ROOT,
+                capture_output=True).returncode == 0
         elif standin.exists():
             S["sim"] = run_sim(out, standin)
             S["sim"]["standin"] = True
@@ -338,8 +350,8 @@ def report(S: dict) -> str:
          "| what | value |", "|---|---|",
          f"| die | {S.get('geometry', {}).get('die', '?')} um |",
          f"| core | {S.get('geometry', {}).get('core', '?')} um (4 rows 1.2 V, 4 rows 3.3 V) |",
-         f"| utilization | {S.get('utilization', {}).get('cells_without_fill_tap', '?')} without fillers and taps, "
-         f"{S.get('utilization', {}).get('with_fill_tap', '?')} with them |",
+         f"| utilization | {S.get('utilization', {}).get('cells_without_fill_tap', '?')} of netlist cells (spare and physical group included), "
+         f"{S.get('utilization', {}).get('with_fill_tap', '?')} with taps and fillers |",
          f"| instances | {S.get('instances', '?')} |",
          f"| library row cells not used | {', '.join(S.get('library_cells_unused', [])) or 'none'} |",
          f"| pins without access (pin_access, #stdCellPinNoAp) | {o.get('pin_no_ap')} of {o.get('pin_count')} |",
@@ -353,12 +365,16 @@ def report(S: dict) -> str:
         if "error" in r:
             L.append(f"| STA {c} | not run: {r['error'][:120]} |")
         else:
-            L.append(f"| STA {c}: worst setup / hold slack | {r['setup_ns']:.3f} / {r['hold_ns']:.3f} ns |")
+            f = lambda v: "no constrained path" if v is None else f"{v:.3f} ns"
+            miss = [m for m in r.get("cells_without_liberty", []) if not re.search(r"_(fill|decap)_\d+$|_tap$", m)]
+            note = f" (no Liberty for {', '.join(miss)})" if miss else ""
+            L.append(f"| STA {c}: worst setup / hold slack | {f(r['setup_ns'])} / {f(r['hold_ns'])}{note} |")
     sim = S.get("sim", {})
     if "error" in sim:
         L.append(f"| simulation | not run: {sim['error']} |")
     elif sim:
-        src = "STAND-IN models under build/ (not committed)" if sim.get("standin") else "verilog/ixshift.v"
+        src = ("STAND-IN models under build/ (not committed)" if sim.get("standin") else
+               "verilog/ixshift.v" + ("" if sim.get("models_committed") else ", not yet committed"))
         L.append(f"| Icarus gate-level simulation ({src}) | {sim['checks'] - sim['fails']} of {sim['checks']} checks pass |")
     L += ["", "## Cells by kind", "", "| kind | count |", "|---|---|"]
     L += [f"| {k} | {n} |" for k, n in S.get("cells", {}).items()]
