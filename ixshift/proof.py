@@ -49,7 +49,9 @@ def netfile(d: Design, netlist: str, out: Path) -> Path:
     if netlist == "schematic":
         p = out / "proof" / "netlists" / f"{name}.sch.spice"
         p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(spice_of_cdl(d.circuit.cdl()))
+        text = spice_of_cdl(d.circuit.cdl())
+        if not p.exists() or p.read_text() != text:   # benches run in parallel: never rewrite
+            p.write_text(text)                          # a file another run may be reading
         return p
     from .extract import extract_cell, paths
     pex = paths(name, out)["pex"]
@@ -121,6 +123,7 @@ def run_all(designs: list[Design], out: Path, workers: int | None = None) -> lis
     # extract first (each cell once), then the benches in parallel
     for d in designs:
         if d.req.function in ("up-shift", "isolate-to-0", "isolate-to-1"):
+            netfile(d, "schematic", out)
             netfile(d, "extracted", out)
     jobs = jobs_for(designs)
     for d in designs:            # .spiceinit in place before parallel runs read it

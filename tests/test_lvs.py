@@ -1,5 +1,7 @@
 """The kit's LVS of every cell (between tap cells) against its request CDL.  run_lvs.py exits 0
 on a mismatch, so the verdict is read from the .lvsdb: every circuit pair must be 'Match'."""
+import re
+
 from ixshift.library import lvs_library, lvs_one
 from ixshift.verify import run_lvs
 
@@ -14,7 +16,9 @@ def test_lvs_reads_a_mismatch(reqs, lib_designs, out):
     name, res, _ = lvs_one(("ixs_lv_inv_2", reqs, out))
     assert set(res.values()) == {"Match"}
     run = out / "verify" / "lvs" / name
-    cdl = (run / f"H_{name}.cdl").read_text().replace("w=0.8u", "w=0.7u", 1)
+    good = (run / f"H_{name}.cdl").read_text()
+    cdl = re.sub(r"w=([0-9.]+)u", lambda m: f"w={float(m.group(1)) - 0.1:g}u", good, count=1)
+    assert cdl != good
     bad = run / "bad.cdl"
     bad.write_text(cdl)
     res = run_lvs(run / f"H_{name}.gds", bad, f"H_{name}", run / "bad")
