@@ -62,3 +62,7 @@ views: liberty
 .PHONY: demo
 demo: build
 	$(PY) -m ixshift.flow --out $(OUT)/demo
+
+# cell sizes beside the kit's nearest cells, with the last DRC/LVS results -> reports/library.md
+report:
+	$(PY) -m ixshift.summary
