@@ -4,7 +4,7 @@
 #   NETLIST   flow/demo.v             OUT      build/demo
 #   LIBS      optional Liberty files (space separated); without them no timing is run here
 #
-# Floorplan (see flow/README.md): 8 rows of IxshiftSite.  Rows 0-3 are the 1.2 V region
+# Floorplan (flow/README.md has the reasons): 8 rows of IxshiftSite.  Rows 0-3 are the 1.2 V region
 # (row 3 is flipped, its top a VSS edge), rows 4-7 the 3.3 V region (starts unflipped, ends
 # flipped, so both of its edges are VSS).  The double-height up-shifters stand unflipped across
 # rows 3/4 at fixed places between tap columns; everything else is placed by gpl/dpl inside

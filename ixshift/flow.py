@@ -170,6 +170,8 @@ estimate_parasitics -placement
 report_checks -unconstrained -path_delay max -group_path_count 3 > {out / ('sta_' + corner + '_unconstrained.rpt')}
 report_checks -path_delay max -format full_clock_expanded -digits 3 > {rpt}
 report_checks -path_delay min -format full_clock_expanded -digits 3 >> {rpt}
+report_checks -unconstrained -from [get_ports SLEEP] -to [get_pins reg*/D] -path_delay max -digits 3 > {out / ('sta_' + corner + '_sleep.rpt')}
+report_checks -unconstrained -through [get_pins ls*/X] -to [get_pins reg*/D] -path_delay max -digits 3 >> {out / ('sta_' + corner + '_sleep.rpt')}
 puts "IXS_WNS_SETUP [sta::worst_slack_cmd max]"
 puts "IXS_WNS_HOLD [sta::worst_slack_cmd min]"
 report_check_types -max_slew -max_capacitance -violators >> {rpt}
@@ -187,7 +189,14 @@ exit
         return None if v.upper().startswith("INF") or v == "nan" or abs(float(v)) > 1e29 else float(v)
     in_lib = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M))
     nolib = sorted({m for _, m, _ in read_conn(out)} - in_lib)
-    return {"setup_ns": num(s), "hold_ns": num(h), "report": str(rpt), "cells_without_liberty": nolib}
+    # informative, unconstrained: SLEEP pin -> register D, and shifter -> clamp -> register D
+    paths = []
+    for block in (out / f"sta_{corner}_sleep.rpt").read_text().split("Startpoint:")[1:]:
+        rows = re.findall(r"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+[\^v]\s+(\S+)", block, re.M)
+        if rows:
+            paths.append((block.split()[0], rows[-1][2], round(float(rows[-1][1]) - float(rows[0][1]), 3)))
+    return {"setup_ns": num(s), "hold_ns": num(h), "report": str(rpt), "cells_without_liberty": nolib,
+            "paths": paths}
 
 
 # ------------------------------------------------------------------ simulation
@@ -296,6 +305,9 @@ def main(argv=None):
             if libs[c].exists():
                 try:
                     S["sta"][c] = run_sta(out, c, libs[c])
+                    S["sta"][c]["lib_committed"] = subprocess.run(
+                        ["git", "ls-files", "--error-unmatch", str(libs[c].relative_to(ROOT))],
+                        cwd=ROOT, capture_output=True).returncode == 0
                 except RuntimeError as e:
                     S["sta"][c] = {"error": str(e)[:500]}
             else:
@@ -358,6 +370,8 @@ def report(S: dict) -> str:
          f"| connected pins without a preferred access point | {o.get('iterm_no_ap')} of {o.get('iterm_checked')} |",
          f"| detailed-route violations (last DRT-0199) | {o.get('drt_violations')} |",
          f"| check_power_grid (after fillers) | {', '.join(f'{k} {v}' for k, v in o.get('power_grid', {}).items())} |",
+         "| clock tree | none: CLK_LV drives one flip-flop (ripple counter), CLK_HV eight through one "
+         "ixs_hv_buf_2; clock_tree_synthesis knows no voltage domains |",
          f"| kit DRC (run_drc.py --no_density, flat) | {S.get('drc_total', '?')} errors |",
          f"| NW.b1 (our check) | {S.get('nw_b1', '?')} |",
          f"| kit LVS vs routed netlist | {'all Match' if S.get('lvs_ok') else S.get('lvs', '?')} |"]
@@ -368,7 +382,11 @@ def report(S: dict) -> str:
             f = lambda v: "no constrained path" if v is None else f"{v:.3f} ns"
             miss = [m for m in r.get("cells_without_liberty", []) if not re.search(r"_(fill|decap)_\d+$|_tap$", m)]
             note = f" (no Liberty for {', '.join(miss)})" if miss else ""
+            if not r.get("lib_committed", True):
+                note += f" [lib/ixshift_{c}.lib not yet committed]"
             L.append(f"| STA {c}: worst setup / hold slack | {f(r['setup_ns'])} / {f(r['hold_ns'])}{note} |")
+            for a, b, d in r.get("paths", []):
+                L.append(f"| STA {c}: longest {a} -> {b} (unconstrained) | {d:.3f} ns |")
     sim = S.get("sim", {})
     if "error" in sim:
         L.append(f"| simulation | not run: {sim['error']} |")

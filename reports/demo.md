@@ -15,11 +15,16 @@
 | connected pins without a preferred access point | 0 of 124 |
 | detailed-route violations (last DRT-0199) | 0 |
 | check_power_grid (after fillers) | VDD clean, VSS clean, VDDH clean |
+| clock tree | none: CLK_LV drives one flip-flop (ripple counter), CLK_HV eight through one ixs_hv_buf_2; clock_tree_synthesis knows no voltage domains |
 | kit DRC (run_drc.py --no_density, flat) | 0 errors |
 | NW.b1 (our check) | 0 |
 | kit LVS vs routed netlist | all Match |
-| STA typ: worst setup / hold slack | no constrained path / no constrained path (no Liberty for ixs_hv_dff_1, ixs_lv_dff_1) |
-| STA slow: worst setup / hold slack | no constrained path / no constrained path (no Liberty for ixs_hv_dff_1, ixs_lv_dff_1) |
+| STA typ: worst setup / hold slack | no constrained path / no constrained path (no Liberty for ixs_hv_dff_1, ixs_lv_dff_1) [lib/ixshift_typ.lib not yet committed] |
+| STA typ: longest SLEEP -> reg6/D (unconstrained) | 1.068 ns |
+| STA typ: longest cnt6/Q -> reg6/D (unconstrained) | 1.082 ns |
+| STA slow: worst setup / hold slack | no constrained path / no constrained path (no Liberty for ixs_hv_dff_1, ixs_lv_dff_1) [lib/ixshift_slow.lib not yet committed] |
+| STA slow: longest SLEEP -> reg6/D (unconstrained) | 1.798 ns |
+| STA slow: longest cnt6/Q -> reg6/D (unconstrained) | 2.148 ns |
 | Icarus gate-level simulation (verilog/ixshift.v, not yet committed) | 12 of 12 checks pass |
 
 ## Cells by kind
@@ -46,4 +51,4 @@
 | 3.3 V tielo | 1 |
 | shifter lsup | 8 |
 
-Run times (cumulative, s): openroad 12.7, gds 13.3, drc 31.7, lvs 37.9, sta 38.5, sim 38.5, png 39.6
+Run times (cumulative, s): openroad 9.3, gds 9.4, drc 19.1, lvs 22.4, sta 22.6, sim 22.7, png 22.8
