@@ -51,4 +51,4 @@
 | 3.3 V tielo | 1 |
 | shifter lsup | 8 |
 
-Run times (cumulative, s): openroad 9.3, gds 9.4, drc 19.1, lvs 22.4, sta 22.6, sim 22.7, png 22.8
+Run times (cumulative, s): openroad 8.6, gds 8.8, drc 21.1, lvs 25.2, sta 25.5, sim 25.5, png 25.7
