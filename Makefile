@@ -66,3 +66,7 @@ demo: build
 # cell sizes beside the kit's nearest cells, with the last DRC/LVS results -> reports/library.md
 report:
 	$(PY) -m ixshift.summary
+
+# half-page datasheet per cell: cells/<name>/<name>.md + .png, from the characterization data
+datasheets:
+	$(PY) -m ixshift.views.datasheet --out $(OUT)

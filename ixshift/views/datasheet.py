@@ -1,0 +1,162 @@
+"""Half-page datasheet per cell: cells/<name>/<name>.md with a layout picture <name>.png.
+
+Everything is read from what the build made: the request and circuit (function, pins,
+supplies), the layout (size, picture) and the characterization data of the typical and slow
+corners (build/char/<corner>.json, written by ixshift/characterize.py).  Delays and energies
+are interpolated at one stated point (50 ps input slew, 5 fF load) from the same NLDM tables
+the Liberty files carry.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import os
+import sys
+from pathlib import Path
+
+from ..cells import Design, generate
+from ..characterize import evaluate
+from ..request import load
+
+ROOT = Path(__file__).resolve().parents[2]
+SLEW, LOAD = 0.05, 0.005           # ns, pF: the datasheet's operating point
+CORNERS = ("typ", "slow")
+CORNER_TEXT = {"typ": "typ (mos_tt, 1.20 / 3.30 V, 25 C)", "slow": "slow (mos_ss, 1.08 / 3.00 V, 125 C)"}
+
+
+def interp(xs, ys, table, x, y) -> float:
+    """Bilinear interpolation in a table indexed [x][y] (clamped to the grid's last cell)."""
+    def seg(v, grid):
+        i = max(0, min(len(grid) - 2, next((k for k in range(len(grid) - 1) if v <= grid[k + 1]), len(grid) - 2)))
+        return i, (v - grid[i]) / (grid[i + 1] - grid[i])
+    i, fx = seg(x, xs)
+    j, fy = seg(y, ys)
+    t = table
+    return ((1 - fx) * (1 - fy) * t[i][j] + fx * (1 - fy) * t[i + 1][j]
+            + (1 - fx) * fy * t[i][j + 1] + fx * fy * t[i + 1][j + 1])
+
+
+def _tbl(v):
+    return json.loads(v) if isinstance(v, str) else v
+
+
+def picture(d: Design, path: Path):
+    import klayout.db as db
+    from ..render import png
+    from .. import template as T
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    d.canvas.write(ly)
+    tmp = path.with_suffix(".gds")
+    ly.write(str(tmp))
+    w = 140 + int(520 * d.canvas.width / max(d.canvas.width, d.canvas.height))
+    h = 140 + int(520 * d.canvas.height / max(d.canvas.width, d.canvas.height))
+    png(str(tmp), d.canvas.name, str(path), w, h)
+    tmp.unlink()
+
+
+def truth_table(rec: dict | None) -> list[str]:
+    if not rec:
+        return []
+    ins = rec["inputs"]
+    outs = [o for o in rec["outputs"] if rec["pins"][o].get("function")]
+    if not outs or len(ins) > 3 or rec["function"] == "dff":
+        return []
+    L = ["| " + " | ".join(ins + outs) + " |", "|" + "---|" * (len(ins) + len(outs))]
+    for vals in itertools.product((0, 1), repeat=len(ins)):
+        v = dict(zip(ins, vals))
+        L.append("| " + " | ".join([str(x) for x in vals] +
+                                   [str(evaluate(rec["pins"][o]["function"], v)) for o in outs]) + " |")
+    return L
+
+
+def sheet(d: Design, recs: dict[str, dict]) -> str:
+    n = d.circuit.name
+    rec = recs.get("typ")
+    f = d.req.function
+    what = {"inv": "inverter", "buf": "buffer", "tiehi": "tie-high", "tielo": "tie-low",
+            "tap": "well tap (substrate to VSS, NWell to the row's supply)", "fill": "filler",
+            "decap": "decoupling capacitor", "dff": "positive-edge D flip-flop",
+            "up-shift": "1.2 V to 3.3 V level shifter (up-shift)",
+            "isolate-to-0": "isolation clamp to 0 (X = A & !SLEEP, SLEEP active high)",
+            "isolate-to-1": "isolation clamp to 1 (X = A | SLEEP, SLEEP active high)"}[f]
+    sup = {"lv": "1.2 V (VDD)", "hv": "3.3 V (VDDH)", "mixed": "input 1.2 V (VDD), output 3.3 V (VDDH)"}[d.req.supply]
+    L = [f"# {n}", "", f"{what}; supply {sup}; drive {d.req.drive}. "
+         f"Size {d.canvas.width / 1000:.2f} x {d.canvas.height / 1000:.2f} um "
+         f"({d.canvas.width * d.canvas.height / 1e6:.2f} um2, "
+         f"{'double' if d.canvas.height > 5040 else 'single'} height, site IxshiftSite).", "",
+         f"![{n}]({n}.png)", ""]
+    tt = truth_table(rec)
+    L += tt + ([""] if tt else [])
+    L += ["| pin | direction | supply | cap typ (fF) |", "|---|---|---|---|"]
+    for p in d.circuit.pins:
+        if p in ("VDD", "VDDH", "VSS"):
+            continue
+        info = (rec or {}).get("pins", {}).get(p, {})
+        cap = info.get("cap_rise")
+        L.append(f"| {p} | {d.pins.get(p, '').lower()} | {info.get('supply', '-')} | "
+                 f"{'-' if cap is None else f'{cap * 1000:.2f}'} |")
+    L.append(f"| {', '.join(x for x in d.circuit.pins if x in ('VDD', 'VDDH', 'VSS'))} | power | | |")
+    L.append("")
+    arcs_rows = []
+    for corner in CORNERS:
+        r = recs.get(corner)
+        if not r:
+            continue
+        for a in r["arcs"]:
+            if a.get("timing_type") in ("setup_rising", "hold_rising"):
+                continue
+            sl, ld = a["slews"], a["loads"]
+            cr = interp(sl, ld, _tbl(a["cell_rise"]), SLEW, LOAD)
+            cf = interp(sl, ld, _tbl(a["cell_fall"]), SLEW, LOAD)
+            e = sum(interp(sl, ld, _tbl(v["rise"]), SLEW, LOAD) + interp(sl, ld, _tbl(v["fall"]), SLEW, LOAD)
+                    for v in a.get("power", {}).values())
+            arcs_rows.append(f"| {corner} | {a['pin']} -> {a['out']} | {cr * 1000:.0f} | {cf * 1000:.0f} | "
+                             f"{e * 1000:.2f} |")
+    if arcs_rows:
+        L += [f"Delays and internal energy at {SLEW * 1000:.0f} ps input slew, {LOAD * 1000:.0f} fF load "
+              "(extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):", "",
+              "| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |", "|---|---|---|---|---|"] + arcs_rows + [""]
+    leak = []
+    for corner in CORNERS:
+        r = recs.get(corner)
+        if r and r["leakage"]:
+            vals = [x["power"] for x in r["leakage"]]
+            leak.append(f"{CORNER_TEXT[corner]}: {min(vals):.3g} .. {max(vals):.3g} nW over "
+                        f"{len(vals)} input state{'s' if len(vals) != 1 else ''}")
+    if leak:
+        L += ["Leakage: " + "; ".join(leak) + ".", ""]
+    if not recs:
+        L += ["Not characterized yet (no Liberty data for this cell).", ""]
+    if d.circuit.comment:
+        L += ["Unit use: " + d.circuit.comment.splitlines()[0] + ".", ""]
+    return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", default=os.environ.get("IXSHIFT_BUILD", str(ROOT / "build")))
+    ap.add_argument("--cells-dir", default=str(ROOT / "cells"))
+    a = ap.parse_args(argv)
+    data = {}
+    for corner in CORNERS:
+        p = Path(a.out) / "char" / f"{corner}.json"
+        if p.exists():
+            data[corner] = {c["name"]: c for c in json.loads(p.read_text())["cells"]}
+    n = 0
+    for r in load(ROOT / "library.yaml"):
+        d = generate(r)
+        name = d.circuit.name
+        recs = {c: data[c][name] for c in data if name in data[c]}
+        folder = Path(a.cells_dir) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.md").write_text(sheet(d, recs))
+        picture(d, folder / f"{name}.png")
+        n += 1
+    print(f"datasheets: {n} cells -> {a.cells_dir}/<cell>/<cell>.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

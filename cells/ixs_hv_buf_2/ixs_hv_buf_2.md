@@ -1,0 +1,27 @@
+# ixs_hv_buf_2
+
+buffer; supply 3.3 V (VDDH); drive 2. Size 3.36 x 5.04 um (16.93 um2, single height, site IxshiftSite).
+
+![ixs_hv_buf_2](ixs_hv_buf_2.png)
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDDH | 5.32 |
+| X | output | VDDH | - |
+| VDD, VDDH, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> X | 179 | 275 | 204.15 |
+| slow | A -> X | 281 | 460 | 163.15 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00127 .. 0.00139 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.0893 .. 0.0943 nW over 2 input states.
+
+Unit use: unit slots left empty: lv_n x3, lv_p x3 (of 3 units).

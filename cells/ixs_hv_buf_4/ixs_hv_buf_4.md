@@ -1,0 +1,27 @@
+# ixs_hv_buf_4
+
+buffer; supply 3.3 V (VDDH); drive 4. Size 6.24 x 5.04 um (31.45 um2, single height, site IxshiftSite).
+
+![ixs_hv_buf_4](ixs_hv_buf_4.png)
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDDH | 9.98 |
+| X | output | VDDH | - |
+| VDD, VDDH, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> X | 144 | 247 | 394.84 |
+| slow | A -> X | 222 | 410 | 313.49 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00253 .. 0.00278 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.178 .. 0.188 nW over 2 input states.
+
+Unit use: unit slots left empty: lv_n x6, lv_p x6 (of 6 units).

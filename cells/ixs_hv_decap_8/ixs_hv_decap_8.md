@@ -1,0 +1,13 @@
+# ixs_hv_decap_8
+
+decoupling capacitor; supply 3.3 V (VDDH); drive 1. Size 3.84 x 5.04 um (19.35 um2, single height, site IxshiftSite).
+
+![ixs_hv_decap_8](ixs_hv_decap_8.png)
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| VDD, VDDH, VSS | power | | |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): -1.83e-07 .. -1.83e-07 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0 .. 0 nW over 1 input state.
+
+Unit use: unit slots left empty: hv_n x1, hv_p x2, lv_n x3, lv_p x3 (of 3 units).

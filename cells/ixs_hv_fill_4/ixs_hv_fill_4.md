@@ -1,0 +1,11 @@
+# ixs_hv_fill_4
+
+filler; supply 3.3 V (VDDH); drive 1. Size 1.92 x 5.04 um (9.68 um2, single height, site IxshiftSite).
+
+![ixs_hv_fill_4](ixs_hv_fill_4.png)
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| VDD, VDDH, VSS | power | | |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0 .. 0 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0 .. 0 nW over 1 input state.

@@ -1,0 +1,27 @@
+# ixs_hv_inv_1
+
+inverter; supply 3.3 V (VDDH); drive 1. Size 1.44 x 5.04 um (7.26 um2, single height, site IxshiftSite).
+
+![ixs_hv_inv_1](ixs_hv_inv_1.png)
+
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDDH | 5.09 |
+| Y | output | VDDH | - |
+| VDD, VDDH, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> Y | 213 | 32 | 26.54 |
+| slow | A -> Y | 348 | 46 | 22.96 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00038 .. 0.000514 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.0282 .. 0.0333 nW over 2 input states.
+
+Unit use: unit slots left empty: lv_n x1, lv_p x1 (of 1 units).

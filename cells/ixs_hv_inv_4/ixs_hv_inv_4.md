@@ -1,0 +1,27 @@
+# ixs_hv_inv_4
+
+inverter; supply 3.3 V (VDDH); drive 4. Size 4.32 x 5.04 um (21.77 um2, single height, site IxshiftSite).
+
+![ixs_hv_inv_4](ixs_hv_inv_4.png)
+
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDDH | 19.74 |
+| Y | output | VDDH | - |
+| VDD, VDDH, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> Y | 104 | 16 | 79.81 |
+| slow | A -> Y | 163 | 27 | 66.17 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00152 .. 0.00202 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.112 .. 0.132 nW over 2 input states.
+
+Unit use: unit slots left empty: lv_n x4, lv_p x4 (of 4 units).

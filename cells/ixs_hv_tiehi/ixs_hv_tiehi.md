@@ -1,0 +1,18 @@
+# ixs_hv_tiehi
+
+tie-high; supply 3.3 V (VDDH); drive 1. Size 2.40 x 5.04 um (12.10 um2, single height, site IxshiftSite).
+
+![ixs_hv_tiehi](ixs_hv_tiehi.png)
+
+| HI |
+|---|
+| 1 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| HI | output | VDDH | - |
+| VDD, VDDH, VSS | power | | |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): -8.05e-09 .. -8.05e-09 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): -2.28e-09 .. -2.28e-09 nW over 1 input state.
+
+Unit use: unit slots left empty: hv_n x1, hv_p x1, lv_n x2, lv_p x2 (of 2 units).

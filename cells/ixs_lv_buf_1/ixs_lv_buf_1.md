@@ -1,0 +1,27 @@
+# ixs_lv_buf_1
+
+buffer; supply 1.2 V (VDD); drive 1. Size 2.40 x 5.04 um (12.10 um2, single height, site IxshiftSite).
+
+![ixs_lv_buf_1](ixs_lv_buf_1.png)
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDD | 5.21 |
+| X | output | VDD | - |
+| VDD, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> X | 72 | 76 | 17.63 |
+| slow | A -> X | 104 | 110 | 14.64 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.111 .. 0.143 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.717 .. 0.723 nW over 2 input states.
+
+Unit use: unit slots left empty: hv_n x2, hv_p x2 (of 2 units).

@@ -1,0 +1,27 @@
+# ixs_lv_buf_2
+
+buffer; supply 1.2 V (VDD); drive 2. Size 3.36 x 5.04 um (16.93 um2, single height, site IxshiftSite).
+
+![ixs_lv_buf_2](ixs_lv_buf_2.png)
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDD | 5.23 |
+| X | output | VDD | - |
+| VDD, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> X | 75 | 84 | 27.99 |
+| slow | A -> X | 108 | 121 | 22.68 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.161 .. 0.237 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.89 .. 1.27 nW over 2 input states.
+
+Unit use: unit slots left empty: hv_n x3, hv_p x3 (of 3 units).

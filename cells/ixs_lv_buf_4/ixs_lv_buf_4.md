@@ -1,0 +1,27 @@
+# ixs_lv_buf_4
+
+buffer; supply 1.2 V (VDD); drive 4. Size 6.24 x 5.04 um (31.45 um2, single height, site IxshiftSite).
+
+![ixs_lv_buf_4](ixs_lv_buf_4.png)
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDD | 9.93 |
+| X | output | VDD | - |
+| VDD, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> X | 70 | 78 | 53.44 |
+| slow | A -> X | 99 | 111 | 43.26 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.322 .. 0.473 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 1.78 .. 2.55 nW over 2 input states.
+
+Unit use: unit slots left empty: hv_n x6, hv_p x6 (of 6 units).

@@ -1,0 +1,13 @@
+# ixs_lv_decap_8
+
+decoupling capacitor; supply 1.2 V (VDD); drive 1. Size 3.84 x 5.04 um (19.35 um2, single height, site IxshiftSite).
+
+![ixs_lv_decap_8](ixs_lv_decap_8.png)
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| VDD, VSS | power | | |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0869 .. 0.0869 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.0179 .. 0.0179 nW over 1 input state.
+
+Unit use: unit slots left empty: hv_n x3, hv_p x3, lv_n x1, lv_p x2 (of 3 units).

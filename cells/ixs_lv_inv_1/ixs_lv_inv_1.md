@@ -1,0 +1,27 @@
+# ixs_lv_inv_1
+
+inverter; supply 1.2 V (VDD); drive 1. Size 1.44 x 5.04 um (7.26 um2, single height, site IxshiftSite).
+
+![ixs_lv_inv_1](ixs_lv_inv_1.png)
+
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDD | 5.04 |
+| Y | output | VDD | - |
+| VDD, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> Y | 45 | 40 | 4.83 |
+| slow | A -> Y | 60 | 53 | 4.27 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0499 .. 0.061 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.173 .. 0.545 nW over 2 input states.
+
+Unit use: unit slots left empty: hv_n x1, hv_p x1 (of 1 units).

@@ -1,0 +1,27 @@
+# ixs_lv_inv_2
+
+inverter; supply 1.2 V (VDD); drive 2. Size 2.40 x 5.04 um (12.10 um2, single height, site IxshiftSite).
+
+![ixs_lv_inv_2](ixs_lv_inv_2.png)
+
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDD | 9.82 |
+| Y | output | VDD | - |
+| VDD, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> Y | 36 | 33 | 7.91 |
+| slow | A -> Y | 48 | 44 | 6.77 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0999 .. 0.122 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.345 .. 1.09 nW over 2 input states.
+
+Unit use: unit slots left empty: hv_n x2, hv_p x2 (of 2 units).

@@ -1,0 +1,27 @@
+# ixs_lv_inv_4
+
+inverter; supply 1.2 V (VDD); drive 4. Size 4.32 x 5.04 um (21.77 um2, single height, site IxshiftSite).
+
+![ixs_lv_inv_4](ixs_lv_inv_4.png)
+
+| A | Y |
+|---|---|
+| 0 | 1 |
+| 1 | 0 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| A | input | VDD | 19.53 |
+| Y | output | VDD | - |
+| VDD, VSS | power | | |
+
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | A -> Y | 33 | 30 | 15.59 |
+| slow | A -> Y | 43 | 40 | 13.10 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.2 .. 0.244 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.69 .. 2.18 nW over 2 input states.
+
+Unit use: unit slots left empty: hv_n x4, hv_p x4 (of 4 units).

@@ -1,0 +1,11 @@
+# ixs_lv_tap
+
+well tap (substrate to VSS, NWell to the row's supply); supply 1.2 V (VDD); drive 1. Size 0.96 x 5.04 um (4.84 um2, single height, site IxshiftSite).
+
+![ixs_lv_tap](ixs_lv_tap.png)
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| VDD, VSS | power | | |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0 .. 0 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0 .. 0 nW over 1 input state.

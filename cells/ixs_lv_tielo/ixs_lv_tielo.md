@@ -1,0 +1,18 @@
+# ixs_lv_tielo
+
+tie-low; supply 1.2 V (VDD); drive 1. Size 2.40 x 5.04 um (12.10 um2, single height, site IxshiftSite).
+
+![ixs_lv_tielo](ixs_lv_tielo.png)
+
+| LO |
+|---|
+| 0 |
+
+| pin | direction | supply | cap typ (fF) |
+|---|---|---|---|
+| LO | output | VDD | - |
+| VDD, VSS | power | | |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0559 .. 0.0559 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.0126 .. 0.0126 nW over 1 input state.
+
+Unit use: unit slots left empty: hv_n x2, hv_p x2, lv_n x1, lv_p x1 (of 2 units).
