@@ -120,10 +120,15 @@ def _out_bar(cv, bd, net):
     on_grid_bar(cv, bd.band, x, T.Y_NJOIN[bd.band.ox] - 80, T.Y_PJOIN + 80, net)
 
 
+def _buf_stages(req):
+    """Input-stage and output-stage fingers; units beyond the default go to the output."""
+    k1 = max(1, req.drive // 2)
+    return k1, _units(req) - k1
+
+
 def buf_netlist(req):
     ox = req.supply
-    k = req.drive
-    k1 = max(1, k // 2)
+    k1, k = _buf_stages(req)
     devs = []
     for i in range(k1):
         devs += [_dev(f"N1_{i}", ox, "n", "AN", "A", "VSS"), _dev(f"P1_{i}", ox, "p", "AN", "A", hi(ox))]
@@ -133,8 +138,8 @@ def buf_netlist(req):
 
 
 def buf_layout(req, cv, bands):
-    ox, k = req.supply, req.drive
-    k1 = max(1, k // 2)
+    ox = req.supply
+    k1, k = _buf_stages(req)
     u1 = fingers(ox, "A", "AN", k1, first_left="VSS" if k1 % 2 == 0 else "AN")
     u2 = fingers(ox, "AN", "X", k)
     units = u1 + u2

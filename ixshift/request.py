@@ -55,6 +55,12 @@ class Request:
 
     @property
     def name(self) -> str:
+        """Cell name; a unit count other than the library default is part of the name."""
+        units = "".join(f"_{side[:2]}{n}" for side, n in (("lv", self.lv_units), ("hv", self.hv_units))
+                        if n is not None)
+        return self._base_name() + units
+
+    def _base_name(self) -> str:
         f = self.function
         if f == "up-shift":
             return f"ixs_lsup_{self.drive}"
