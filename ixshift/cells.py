@@ -269,7 +269,7 @@ def iso_layout(req, cv, bands):
 
     def route(bd, xs):
         band = bd.band
-        n_out0 = 3 if req.function == "isolate-to-0" else 2
+        n_out0 = ISO_BASE[req.function]
         if req.function == "isolate-to-0":
             gate_group(cv, band, xs, [0], "SLEEP", pin=True)
             gate_group(cv, band, xs, [2], "A", pin=True)
@@ -277,21 +277,14 @@ def iso_layout(req, cv, bands):
             sb = [c.x for c in bd.contacts if c.net == "SB" and c.kind == "p"]
             m1(cv, band, max(sb), T.Y_PJOIN, xs[1], T.Y_PJOIN, "SB")
             m1(cv, band, xs[1], T.Y_PJOIN, xs[1], T.Y_GATE, "SB")
-            zn = next(c for c in bd.contacts if c.net == "Z" and c.kind == "n")
-            join_net(cv, bd, "Z", vx=zn.x)
-            for c in bd.contacts:
-                if c.net == "mid":
-                    strip(cv, band, c)
-            zx = zn.x
         else:
             gate_group(cv, band, xs, [0], "A", pin=True)
             gate_group(cv, band, xs, [1], "SLEEP", pin=True)
-            zn = next(c for c in bd.contacts if c.net == "Z" and c.kind == "n")
-            join_net(cv, bd, "Z", vx=zn.x)
-            for c in bd.contacts:
-                if c.net == "mid":
-                    strip(cv, band, c)
-            zx = zn.x
+        zx = next(c.x for c in bd.contacts if c.net == "Z" and c.kind == "n")
+        join_net(cv, bd, "Z", vx=zx)
+        for c in bd.contacts:
+            if c.net == "mid":
+                strip(cv, band, c)
         gate_group(cv, band, xs, list(range(n_out0, n_out0 + k)), "Z")
         if req.function == "isolate-to-0":
             m1(cv, band, zx, T.Y_GATE, xs[n_out0], T.Y_GATE, "Z")
