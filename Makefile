@@ -70,3 +70,9 @@ report:
 # half-page datasheet per cell: cells/<name>/<name>.md + .png, from the characterization data
 datasheets:
 	$(PY) -m ixshift.views.datasheet --out $(OUT)
+
+# our logic cells (extracted) beside the kit's nearest buffer/inverter on one bench, typ and slow
+# -> reports/compare.md (decks and logs in $(OUT)/compare/)
+.PHONY: compare
+compare: extract
+	$(PY) -m ixshift.compare --out $(OUT)
