@@ -147,8 +147,6 @@ class CellInfo:
 def info(d: Design) -> CellInfo:
     c = d.circuit
     f = d.req.function
-    if f in SEQUENTIAL:
-        raise CharError(f"{c.name}: sequential cells ({f}) are not characterized yet")
     row = "VDD" if d.req.supply == "lv" else "VDDH"
     pg = [p for p in c.pins if c.pininfo[p] == "B"]
     ins = [p for p in c.pins if c.pininfo[p] == "I"]
@@ -164,6 +162,8 @@ def info(d: Design) -> CellInfo:
     used = [p for p in pg if any(p in (dv.d, dv.s, dv.b) for dv in c.devices)]
     ci = CellInfo(c.name, f, d.kind, d.req.drive, d.canvas.width / 1000, d.canvas.height / 1000,
                   ins, outs, pg, list(c.pins), sup, used)
+    if f in SEQUENTIAL:      # pins and supplies only: no combinational arcs
+        return ci
     if outs:
         if f not in LOGIC:
             raise CharError(f"{c.name}: no logic function known for {f}")
@@ -582,3 +582,17 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ---------------------------------------------------------------- for the tests: once per process
+_LIBRARY_CHAR: dict = {}
+
+
+def library_char(designs: list[Design], out: Path, corners=tuple(CORNERS)) -> dict:
+    """Extract and characterize the library into out/ once per process (tests share it)."""
+    key = (str(Path(out).resolve()), tuple(corners))
+    if key not in _LIBRARY_CHAR:
+        from .extract import extract_library
+        extract_library(designs, Path(out))
+        _LIBRARY_CHAR[key] = characterize(designs, list(corners), Path(out))
+    return _LIBRARY_CHAR[key]

@@ -1,0 +1,288 @@
+"""Simulation against the views, on the extracted netlists:
+
+- every cell with inputs and outputs: ngspice driven with a vector sequence that takes every
+  single-input change from every input state (an Euler circuit of the input hypercube, so it
+  covers the truth table and, for a flip-flop, both captured values) samples the same outputs
+  as the Verilog model driven with the same vectors, at typ and slow;
+- tie cells: DC output level at every corner;
+- decaps: capacitance (AC, 1 MHz) and leakage, stated in build/test/char/decap.json, and checked
+  against the gate area;
+- taps: Magic's extraction of the tap leaves no NWell or substrate node of its own (both are
+  on the tap's supply nets: DC continuity from the wells to the pins); fills: every rail is one
+  shape spanning the full cell width (abutment continuity; fills have no devices to simulate);
+- one arc per cell re-simulated at an off-grid (slew, load) point agrees with the bilinear
+  interpolation of the typical Liberty within 10 %.
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ixshift import template as T
+from ixshift.characterize import (CORNERS, SEQUENTIAL, SLEW_FULL, default_jobs, header, info, library_char,
+                                  pex_of, run_spice, simulate_arc, volts)
+from ixshift.views.liberty import floats, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench" / "char"
+VFILE = ROOT / "verilog" / "ixshift.v"
+PERIOD = 5e-9            # one vector per 5 ns (slowest arc at the slow corner: about 2 ns)
+SLEW = 0.1e-9            # 20-80 % input slew of the vectors
+SAMPLE = 0.1e-9          # outputs sampled this long before the next vector
+
+
+@pytest.fixture(scope="session")
+def char(lib_designs, out):
+    ds, _ = lib_designs
+    return library_char(ds, out)
+
+
+def euler_vectors(n: int) -> list[tuple[int, ...]]:
+    """Every directed single-bit change of the n-cube once (Hierholzer), from all-zero."""
+    if n == 0:
+        return [()]
+    edges = {s: [s ^ (1 << b) for b in range(n)] for s in range(2 ** n)}
+    stack, path = [0], []
+    while stack:
+        v = stack[-1]
+        if edges[v]:
+            stack.append(edges[v].pop())
+        else:
+            path.append(stack.pop())
+    path.reverse()
+    return [tuple((s >> (n - 1 - b)) & 1 for b in range(n)) for s in path]
+
+
+def logic_cells(ds):
+    return [d for d in ds if any(v == "I" for v in d.circuit.pininfo.values())
+            and any(v == "O" for v in d.circuit.pininfo.values())]
+
+
+def spice_vectors(d, corner, out) -> list[str]:
+    ci = info(d)
+    v = volts(corner)
+    vecs = euler_vectors(len(ci.inputs))
+    full = SLEW / SLEW_FULL
+    src = []
+    for p in ci.pg:
+        src.append(f"V{p} {p} 0 {v[p]}" if p != "VSS" else "")
+    for b, p in enumerate(ci.inputs):
+        hi = v[ci.pin_supply[p]]
+        pts = [f"0 {vecs[0][b] * hi}"]
+        for k in range(1, len(vecs)):
+            t = k * PERIOD
+            pts.append(f"{t:.6g} {vecs[k - 1][b] * hi} {t + full:.6g} {vecs[k][b] * hi}")
+        src.append(f"VIN_{p} {p}_n 0 PWL({' '.join(pts)})")
+    conn = {p: ("0" if p == "VSS" else p) for p in ci.pg}
+    conn.update({p: f"{p}_n" for p in ci.inputs + ci.outputs})
+    dut = "XDUT " + " ".join(conn[p] for p in ci.ports) + f" {ci.name}\n" + \
+        "\n".join(f"CL_{o} {o}_n 0 {5 * ci.drive}f" for o in ci.outputs)
+    meas = [f".meas tran s_{o.lower()}_{k} FIND v({o}_n) AT={(k + 1) * PERIOD - SAMPLE:.6g}"
+            for k in range(len(vecs)) for o in ci.outputs]
+    tstop = len(vecs) * PERIOD + 1.37e-12
+    deck = header(f"{ci.name} vectors {corner}", corner, pex_of(ci.name, out)) + \
+        (BENCH / "vectors.sp").read_text().format(
+            cell=ci.name, period=PERIOD, load=f"{5 * ci.drive}f", sources="\n".join(s for s in src if s),
+            dut=dut, tstep=f"{full / 5:.4g}", tstop=f"{tstop:.6g}", meas="\n".join(meas))
+    log = run_spice(deck, out.resolve() / "agree" / corner / ci.name, "vectors")
+    m = {k: float(x) for k, x in re.findall(r"^(s_\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+    res = []
+    for k in range(len(vecs)):
+        bits = ""
+        for o in ci.outputs:
+            x, vo = m[f"s_{o.lower()}_{k}"], v[ci.pin_supply[o]]
+            bits += "1" if x > 0.9 * vo else "0" if x < 0.1 * vo else "?"
+        res.append(bits)
+    return res
+
+
+def verilog_vectors(d, tmp: Path) -> list[str]:
+    ci = info(d)
+    vecs = euler_vectors(len(ci.inputs))
+    ns = PERIOD * 1e9
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    tb += [f"  reg {p};" for p in ci.inputs] + [f"  wire {o};" for o in ci.outputs]
+    tb.append(f"  {ci.name} dut (" + ", ".join(f".{p}({p})" for p in ci.inputs + ci.outputs) + ");")
+    tb.append("  initial begin")
+    for k, vec in enumerate(vecs):
+        tb.append("    " + " ".join(f"{p} = {b};" for p, b in zip(ci.inputs, vec))
+                  + f" #{ns - SAMPLE * 1e9:g} $display(\"%b\", {{{', '.join(ci.outputs)}}}); #{SAMPLE * 1e9:g};")
+    tb += ["  end", "endmodule"]
+    (tmp / "tb.v").write_text("\n".join(tb) + "\n")
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp / "a.out"), str(VFILE),
+                        str(tmp / "tb.v")], capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stderr
+    return subprocess.run(["vvp", "-n", str(tmp / "a.out")], capture_output=True, text=True,
+                          timeout=60).stdout.split()
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_spice_equals_verilog(char, lib_designs, out, tmp_path, corner):
+    ds, _ = lib_designs
+    cells = logic_cells(ds)
+    assert cells
+    with ThreadPoolExecutor(default_jobs()) as ex:
+        spice = dict(zip([d.circuit.name for d in cells],
+                         ex.map(lambda d: spice_vectors(d, corner, out), cells)))
+    bad = {}
+    for d in cells:
+        tmp = tmp_path / d.circuit.name
+        tmp.mkdir()
+        ver = verilog_vectors(d, tmp)
+        sp = spice[d.circuit.name]
+        assert len(ver) == len(sp)
+        # a flip-flop's model is x until its first clock edge; everything else must be 0/1
+        same = all(a == b or (d.req.function in SEQUENTIAL and set(a) == {"x"}) for a, b in zip(ver, sp))
+        if not same or any("?" in b for b in sp):
+            bad[d.circuit.name] = {"verilog": ver, "spice": sp}
+    assert not bad, json.dumps(bad, indent=1)
+
+
+def test_vectors_cover_truth_table():
+    for n in range(4):
+        v = euler_vectors(n)
+        assert set(v) == set(__import__("itertools").product((0, 1), repeat=n))
+        steps = {(a, b) for a, b in zip(v, v[1:])}
+        assert len(steps) == n * 2 ** n == len(v) - 1     # every single-bit change, once
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_tie_levels(char, lib_designs, out, corner):
+    ds, _ = lib_designs
+    ties = [d for d in ds if d.req.function in ("tiehi", "tielo")]
+    assert ties
+    v = volts(corner)
+    for d in ties:
+        ci = info(d)
+        (o,) = ci.outputs
+        lines = [f"V{p} {p} 0 {v[p]}" for p in ci.pg if p != "VSS"]
+        conn = {p: ("0" if p == "VSS" else p) for p in ci.pg}
+        conn[o] = "o"
+        lines.append("XT " + " ".join(conn[p] for p in ci.ports) + f" {ci.name}")
+        deck = header(f"{ci.name} DC {corner}", corner, pex_of(ci.name, out)) + "\n".join(lines) + \
+            "\n.control\nop\nprint v(o)\n.endc\n.end\n"
+        log = run_spice(deck, out.resolve() / "agree" / corner / ci.name, "dc")
+        vo = float(re.search(r"^v\(o\)\s*=\s*([-+0-9.eE]+)", log, re.M).group(1))
+        want = v[ci.pin_supply[o]] if d.req.function == "tiehi" else 0.0
+        assert abs(vo - want) < 1e-3 * v[ci.pin_supply[o]], (ci.name, corner, vo)
+
+
+def test_decap_capacitance_and_leakage(char, lib_designs, out):
+    ds, _ = lib_designs
+    decaps = [d for d in ds if d.req.function == "decap"]
+    assert decaps
+    report = {}
+    for d in decaps:
+        ci = info(d)
+        h = "VDD" if d.req.supply == "lv" else "VDDH"
+        for corner in CORNERS:
+            v = volts(corner)
+            lines = [f"V{p} {p} 0 {v[p]}" + (" AC 1" if p == h else "") for p in ci.pg if p != "VSS"]
+            lines.append("XD " + " ".join("0" if p == "VSS" else p for p in ci.ports) + f" {ci.name}")
+            deck = header(f"{ci.name} AC {corner}", corner, pex_of(ci.name, out)) + "\n".join(lines) + \
+                f"\n.control\nac lin 1 1e6 1e6\nprint imag(i(V{h}))\n.endc\n.end\n"
+            log = run_spice(deck, out.resolve() / "agree" / corner / ci.name, "ac")
+            im = float(re.search(r"imag\(i\(v\w+\)\)\s*=\s*([-+0-9.eE]+)", log, re.I).group(1))
+            cap = abs(im) / (2 * 3.141592653589793 * 1e6) * 1e15            # fF
+            leak = next(c for c in char[corner]["cells"] if c["name"] == ci.name)["leakage"][0]["power"]
+            report.setdefault(ci.name, {})[corner] = {"capacitance_fF": round(cap, 3), "leakage_nW": leak}
+            # at least the gate area times 2 fF/um2 (thick oxide is about 2.3 fF/um2, thin more)
+            area = sum(dv.w * dv.l for dv in d.circuit.devices) * 1e-6          # um2
+            assert cap > 2.0 * area, (ci.name, corner, cap, area)
+    p = out / "char" / "decap.json"
+    p.write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    print(json.dumps(report, indent=1, sort_keys=True))
+
+
+def test_tap_wells_tied(char, lib_designs, out):
+    ds, _ = lib_designs
+    taps = [d for d in ds if d.kind == "WELLTAP"]
+    assert taps
+    for d in taps:
+        raw = (out / "cells" / d.circuit.name / f"{d.circuit.name}.magic.spice").read_text()
+        ext = (out / "cells" / d.circuit.name / f"{d.circuit.name}.ext").read_text()
+        nodes = re.findall(r'^node "([^"]+)"', ext, re.M)
+        assert set(nodes) <= set(d.circuit.pins), (d.circuit.name, nodes)
+        assert not re.search(r"\b(sub|w_\S+)\b", raw), d.circuit.name
+    # and the check can fail: a cell that is not a tap does have a well node of its own
+    inv = next(d for d in ds if d.req.function == "inv")
+    ext = (out / "cells" / inv.circuit.name / f"{inv.circuit.name}.ext").read_text()
+    assert any(n.startswith("w_") for n in re.findall(r'^node "([^"]+)"', ext, re.M))
+
+
+def test_fill_rails_continuous(lib_designs, out):
+    ds, _ = lib_designs
+    fills = [d for d in ds if d.kind == "SPACER"]
+    assert fills
+    for d in fills:
+        ly = db.Layout()
+        ly.read(str(out / "cells" / d.circuit.name / f"{d.circuit.name}.gds"))
+        top = ly.top_cell()
+        w = d.canvas.width
+        rails = {"VSS": ("Metal1", 0), "VDD": ("Metal1", T.ROW_H)}
+        if d.req.supply == "hv":
+            rails["VDDH"] = ("Metal2", (T.VDDH_Y0 + T.VDDH_Y1) // 2)
+        for net, (layer, y) in rails.items():
+            r = db.Region(top.begin_shapes_rec(ly.layer(*T.LAYERS[layer]))).merged()
+            line = db.Region(db.Box(0, y - 1, w, y + 1))
+            pieces = [p for p in r.each() if not (db.Region(p) & line).is_empty()]
+            assert len(pieces) == 1, (d.circuit.name, net, len(pieces))
+            b = pieces[0].bbox()
+            assert b.left <= 0 and b.right >= w, (d.circuit.name, net, b)
+
+
+def bilinear(xs, ys, table, x, y) -> float:
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= y)
+    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - tx) * (1 - ty) * table[i][j] + tx * (1 - ty) * table[i + 1][j]
+            + (1 - tx) * ty * table[i][j + 1] + tx * ty * table[i + 1][j + 1])
+
+
+def test_off_grid_point_matches_liberty(char, lib_designs, out):
+    ds, _ = lib_designs
+    lib = parse((ROOT / "lib" / "ixshift_typ.lib").read_text())
+    cells = {c.args[0]: c for c in lib.find("cell")}
+    jobs = []
+    for d in logic_cells(ds):
+        if d.req.function in SEQUENTIAL:
+            continue
+        ci = info(d)
+        arc = ci.arcs[0]
+        t = next(t for t in cells[ci.name].one("pin", arc.out).find("timing")
+                 if t.attrs["related_pin"] == arc.pin)
+        tab = {k: t.one(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        xs, ys = floats(tab["cell_rise"].complex["index_1"][0]), floats(tab["cell_rise"].complex["index_2"][0])
+        # between the 2nd and 3rd slew and the 3rd and 4th load, off every grid line
+        s = (xs[1] * xs[2]) ** 0.5
+        c = (ys[2] * ys[3]) ** 0.5
+        jobs.append((ci, arc, tab, xs, ys, s, c))
+
+    def sim(job):
+        ci, arc, tab, xs, ys, s, c = job
+        r = simulate_arc(ci, arc, "typ", pex_of(ci.name, out), out.resolve() / "agree" / "offgrid" / ci.name,
+                         [(0, s, c)])[0]
+        got = {"cell_rise": r["drise"], "cell_fall": r["dfall"],
+               "rise_transition": r["trise"], "fall_transition": r["tfall"]}
+        errs = {}
+        for k, g in tab.items():
+            want = bilinear(xs, ys, [floats(row) for row in g.complex["values"]], s, c)
+            errs[k] = (got[k], want, abs(got[k] / want - 1))
+        return ci.name, f"{arc.pin}->{arc.out}", s, c, errs
+
+    with ThreadPoolExecutor(default_jobs()) as ex:
+        res = list(ex.map(sim, jobs))
+    bad = [(n, a, s, c, k, e) for n, a, s, c, errs in res for k, e in errs.items() if e[2] > 0.10]
+    assert not bad, "\n".join(f"{n} {a} slew {s:.3g} load {c:.3g}: {k} sim {e[0]:.4g} lib {e[1]:.4g} "
+                              f"({100 * e[2]:.1f} %)" for n, a, s, c, k, e in bad)
+    worst = max(e[2] for _, _, _, _, errs in res for e in errs.values())
+    print(f"off-grid: {len(res)} arcs, worst difference {100 * worst:.1f} %")

@@ -1,0 +1,129 @@
+"""Liberty: the committed lib/ixshift_<corner>.lib equal a rebuild from a fresh extraction and
+characterization, OpenSTA reads them without a warning, and the attributes the flow needs are
+there (pg pins, related pins, isolation and level-shifter attributes, no timing on physical
+cells)."""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ixshift.characterize import CORNERS, SEQUENTIAL, library_char
+from ixshift.views.liberty import floats, liberty, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBS = {c: ROOT / "lib" / f"ixshift_{c}.lib" for c in CORNERS}
+
+
+@pytest.fixture(scope="session")
+def char(lib_designs, out):
+    ds, _repo = lib_designs
+    return library_char(ds, out)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_committed_equals_rebuild(char, out, corner):
+    data = json.loads((out / "char" / f"{corner}.json").read_text())
+    assert liberty(data) == LIBS[corner].read_text(), \
+        f"lib/ixshift_{corner}.lib differs from a rebuild: run `make liberty` and commit"
+
+
+def sta_output(libs: list[Path], tmp: Path) -> str:
+    tcl = tmp / "read.tcl"
+    tcl.write_text("".join(f"read_liberty {p}\n" for p in libs))
+    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
+                       timeout=120)
+    # drop the banner (program name, licence lines) and keep everything else
+    body = [ln for ln in (r.stdout + r.stderr).splitlines()
+            if ln.strip() and not ln.startswith(("OpenSTA", "License", "This is free", "under certain",
+                                                  "This program comes"))]
+    return "\n".join(body) + (f"\nexit {r.returncode}" if r.returncode else "")
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not installed")
+def test_sta_reads_without_warnings(tmp_path):
+    text = sta_output(list(LIBS.values()), tmp_path)
+    assert text.strip() == "", f"OpenSTA said:\n{text}"
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not installed")
+def test_sta_check_can_fail(tmp_path):
+    """The check above fires on a broken file (a misspelt direction)."""
+    bad = tmp_path / "bad.lib"
+    bad.write_text(LIBS["typ"].read_text().replace("direction : input;", "direction : inptu;", 1))
+    assert "Warning" in sta_output([bad], tmp_path)
+
+
+@pytest.fixture(scope="module")
+def parsed():
+    return {c: parse(p.read_text()) for c, p in LIBS.items()}
+
+
+def test_every_cell_present(parsed, lib_designs):
+    ds, _ = lib_designs
+    for corner, lib in parsed.items():
+        names = {c.args[0] for c in lib.find("cell")}
+        missing = {d.circuit.name for d in ds} - names
+        # only cells without a characterization procedure may be missing, and the file says so
+        assert all(d.req.function in SEQUENTIAL for d in ds if d.circuit.name in missing), missing
+        for n in missing:
+            assert n in LIBS[corner].read_text().split("*/")[1], f"{n} missing without a note"
+
+
+def test_voltage_maps(parsed):
+    for corner, lib in parsed.items():
+        _, vdd, vddh, _ = CORNERS[corner]
+        vm = [g for g in []]  # complex attributes repeat: read from the text
+        text = LIBS[corner].read_text()
+        assert f"voltage_map (VDD, {vdd:g});" in text
+        assert f"voltage_map (VDDH, {vddh:g});" in text
+        assert "voltage_map (VSS, 0);" in text
+
+
+def test_pins_and_attributes(parsed, lib_designs):
+    ds, _ = lib_designs
+    by = {d.circuit.name: d for d in ds}
+    for corner, lib in parsed.items():
+        for c in lib.find("cell"):
+            d = by[c.args[0]]
+            circ = d.circuit
+            assert [g.args[0] for g in c.find("pg_pin")] == [p for p in circ.pins if circ.pininfo[p] == "B"]
+            for g in c.find("pg_pin"):
+                assert g.attrs["voltage_name"] == g.args[0]
+            sig = [p for p in circ.pins if circ.pininfo[p] != "B"]
+            assert [g.args[0] for g in c.find("pin")] == \
+                [p for p in sig if circ.pininfo[p] == "I"] + [p for p in sig if circ.pininfo[p] == "O"]
+            for pin in c.find("pin"):
+                assert pin.attrs["related_power_pin"] in ("VDD", "VDDH")
+                assert pin.attrs["related_ground_pin"] == "VSS"
+            f = d.req.function
+            if f.startswith("isolate-to"):
+                assert c.attrs["is_isolation_cell"] == "true"
+                assert c.one("pin", "SLEEP").attrs["isolation_cell_enable_pin"] == "true"
+                assert c.one("pin", "A").attrs["isolation_cell_data_pin"] == "true"
+                assert c.one("pin", "SLEEP").attrs["related_power_pin"] == "VDDH"
+            if f == "up-shift":
+                assert c.attrs["is_level_shifter"] == "true"
+                assert c.attrs["level_shifter_type"] == "LH"
+                assert c.complex["input_voltage_range"] == ["1.08", "1.32"]
+                assert c.complex["output_voltage_range"] == ["3", "3.6"]
+                a = c.one("pin", "A")
+                assert a.attrs["level_shifter_data_pin"] == "true"
+                assert a.attrs["input_signal_level"] == "VDD" == a.attrs["related_power_pin"]
+                assert c.one("pin", "X").attrs["related_power_pin"] == "VDDH"
+                assert c.one("pin", "X").attrs["power_down_function"] == "!VDDH + VSS"
+            if d.kind in ("WELLTAP", "SPACER") or f == "decap":
+                assert c.attrs["dont_touch"] == c.attrs["dont_use"] == "true"
+                assert not c.find("pin") and float(c.attrs["area"]) > 0
+            for pin in c.find("pin"):
+                for t in pin.find("timing"):
+                    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        tab = t.one(k)
+                        rows = [floats(r) for r in tab.complex["values"]]
+                        assert len(rows) == 5 and all(len(r) == 5 for r in rows)
+                        # more load, more delay and transition (each row, every corner)
+                        for r in rows:
+                            assert all(b > a for a, b in zip(r, r[1:])), (c.args[0], k, r)
