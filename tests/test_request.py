@@ -45,8 +45,9 @@ def test_cli_good_request_builds(tmp_path):
                         "--supply", "hv", "--drive", "2", "--hv-units", "3", "--out", str(tmp_path)],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    files = sorted(f.name for f in (tmp_path / "cells" / "ixs_hv_inv_2").iterdir())
-    assert files == ["ixs_hv_inv_2.cdl", "ixs_hv_inv_2.gds", "ixs_hv_inv_2.lef"]
+    n = "ixs_hv_inv_2_hv3"          # a unit count other than the default is in the name
+    files = sorted(f.name for f in (tmp_path / "cells" / n).iterdir())
+    assert files == [f"{n}.cdl", f"{n}.gds", f"{n}.lef"]
     assert not [f for f in tmp_path.rglob(".tmp-*")]
 
 
