@@ -19,8 +19,8 @@ Conventions (stated once, used by the Liberty writer too):
   transitions between 20 % and 80 % of the output supply; the input ramps are linear with a
   20-80 % time equal to the table's input slew (0-100 % = slew / 0.6);
   internal energy of an output edge = energy drawn from each supply pin during the half period
-  that holds the edge, less C_load * V^2 on the output's supply for a rising output (the charge
-  the load takes, which the tools count as switching power); leakage over the window is not
+  that holds the edge, less V * C_load * dV_out on the output's supply for a rising output (the
+  charge the load takes, which the tools count as switching power); leakage over the window is not
   subtracted (pA to nA over a few ns: below 1e-4 of the edge energies measured).
 """
 from __future__ import annotations
@@ -291,6 +291,7 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
             meas.append(f".meas tran qin_{half}_{k} INTEG i(VIN_{k}) FROM={t1:.6g} TO={t2:.6g}")
             meas.append(f".meas tran vend_{half}_{k} FIND v(out_{k}) AT={t2 - 1e-12:.6g}")
         meas.append(f".meas tran tset_{k} WHEN v(out_{k})={0.98 * vout} RISE=1")
+        meas.append(f".meas tran vstart_{k} FIND v(out_{k}) AT={T0:.6g}")
     # margin past the last window; ngspice-45 stopped with "Timestep too small" exactly at
     # tstop for some round values (7.35 ns, 7.45 ns; 7.4513 ns ran), hence the odd offset
     tstop = T0 + 2 * hmax + 0.1e-9 + nudge
@@ -330,7 +331,7 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
         for k, s, c in points:
             want0 = vout if pos else 0.0      # output after the input's rising edge
             want1 = vout - want0
-            keys = [f"{q}_{k}" for q in ("drise", "dfall", "trise", "tfall", "vend_0", "vend_1")]
+            keys = [f"{q}_{k}" for q in ("drise", "dfall", "trise", "tfall", "vend_0", "vend_1", "vstart")]
             if any(x not in m for x in keys) or abs(m[f"vend_0_{k}"] - want0) > 0.02 * vout \
                     or abs(m[f"vend_1_{k}"] - want1) > 0.02 * vout:
                 bad.append(k)
@@ -340,6 +341,8 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
                       "q": {p: (m[f"q{p.lower()}_0_{k}"], m[f"q{p.lower()}_1_{k}"])
                             for p in ci.used_supplies if p != GROUND},
                       "qin": (m[f"qin_0_{k}"], m[f"qin_1_{k}"]),
+                      # output voltage at the start and end of each half period
+                      "vout": (m[f"vstart_{k}"], m[f"vend_0_{k}"], m[f"vend_1_{k}"]),
                       # for tuning SETTLE: the half period used and when the output rose to 98 %
                       "h": (tstop - 0.1e-9 - nudge - T0) / 2, "tset": m.get(f"tset_{k}"), "attempts": attempt + 1}
         if not bad:
@@ -379,7 +382,10 @@ def char_arc(ci: CellInfo, arc: Arc, corner: str, res: dict) -> dict:
         def energy(r, c, half, p=p):     # pJ
             e = -v[p] * r["q"][p][half]
             if p == osup and half == rise_half:
-                e -= c * 1e-12 * vout ** 2
+                # the charge the load took from this supply over the half period (C dV with
+                # the output's own start and end voltages, not a full swing: the output is
+                # within 2 % of its rail at the end, and the rest arrives in the next half)
+                e -= c * 1e-12 * (r["vout"][half + 1] - r["vout"][half]) * v[p]
             return e * 1e12
         power[p] = {"rise": table(lambda r, c: energy(r, c, rise_half)),
                     "fall": table(lambda r, c: energy(r, c, 1 - rise_half))}

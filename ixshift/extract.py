@@ -14,8 +14,8 @@ abutment, docs/template.md "Rows and where cells may stand"), so Magic leaves th
 supply the request CDL gives the bodies of the devices in them (nMOS bodies on VSS, pMOS bodies
 on VDD or VDDH), which is what the tap cells do in a placed row.  A well without devices (fills)
 is merged into the supply of its row (single-height cells only).  Capacitors between two merged nets and of value 0 are
-dropped.  A metal net without devices or label (the unused VDD rail on top of a double-height
-cell, which abutment joins to VDD) is merged into the net the generator drew it as.
+dropped, parallel ones summed, and the netlist sorted (Magic's order changes between runs).
+A metal net without devices or label (the unused VDD rail on top of a double-height cell, which abutment joins to VDD) is merged into the net the generator drew it as.
 Everything else (devices, their ad/as/pd/ps, every coupling capacitor) is copied.
 """
 from __future__ import annotations
@@ -168,15 +168,23 @@ def tie_wells(d: Design, raw: str, scale: float = 5.0) -> str:
            "* wells, substrate and unlabelled rails merged into their supplies: "
            + (", ".join(f"{k}->{v}" for k, v in sorted(merge.items())) or "none"),
            f".subckt {name} {' '.join(pins)}"]
-    for tok in devs:
-        tok = [tok[0]] + [m(t) for t in tok[1:5]] + tok[5:]
-        out.append(" ".join(tok))
-    k = 0
+    # Magic writes devices and capacitors in a different order on every run (and either
+    # terminal first); a different order changes ngspice's sums in the last digits.  So the
+    # netlist is made canonical: devices sorted, capacitors summed per net pair, pairs sorted.
+    lines = sorted(" ".join([m(t) for t in tok[1:5]] + tok[5:]) for tok in devs)
+    out += [f"X{k} {ln}" for k, ln in enumerate(lines)]
+    unit = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
+    pair: dict[tuple[str, str], float] = {}
     for c in caps:
-        a, b, v = m(c[1]), m(c[2]), c[3]
-        if a == b or float(re.sub(r"[a-zA-Z]+$", "", v) or 0) == 0:
+        a, b = sorted((m(c[1]), m(c[2])))
+        num, suf = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", c[3]).groups()
+        if a != b:
+            pair[(a, b)] = pair.get((a, b), 0.0) + float(num) * unit[suf.lower()[:1]]
+    k = 0
+    for (a, b), f in sorted(pair.items()):
+        if f == 0:
             continue
-        out.append(f"C{k} {a} {b} {v}")
+        out.append(f"C{k} {a} {b} {f * 1e15:.6g}f")
         k += 1
     out.append(".ends")
     return "\n".join(out) + "\n"
