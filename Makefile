@@ -6,7 +6,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all setup build cells drc lvs test bench proof clean
 
-all: setup build
+all: setup build views datasheets
 
 # Python packages from pyproject.toml (klayout, PyYAML, pytest); the EDA tools (ngspice,
 # the kit) are part of this kind of machine and are checked, not installed, here.

@@ -11,15 +11,23 @@ On a fresh machine of this kind (SG13G2 kit under `$PDK_ROOT`, KLayout's decks r
 `$PYTHON_EXE`, ngspice/Magic/OpenROAD installed as the machine image ships them):
 
 ```
-make            # installs the Python packages (pip, from pyproject.toml) and builds the library into build/
-make test       # every check: requests, template offsets, LEF access, XOR vs kit, kit DRC, kit LVS
+make            # installs the Python packages (pip, from pyproject.toml), builds every cell (CDL, GDS,
+                # LEF) into build/, extracts them with Magic, characterizes them with ngspice (3 corners)
+                # and writes the Liberty, Verilog and datasheet views (about 5 min on 2 cores)
+make test       # every check (about 7-10 min on 2 cores): requests, template offsets, LEF access and
+                # LEF-vs-layout, XOR vs kit cells, kit DRC and LVS, planted faults, proof benches,
+                # Liberty rebuild/OpenSTA/Icarus, SPICE-vs-Verilog agreement, the routed demo block
 ```
 
 `.ci/run` runs `make setup` and `make test`.
 
 Other targets: `make drc`, `make lvs` (the kit's decks on the library, with a per-cell report),
 `make proof` (ngspice proof benches of shifters and clamps -> reports/proof.md), `make bench`
-(our up-shifter beside the kit's sg13g2_LevelUp -> reports/bench.md), `make clean`.  One cell from the command line:
+(our up-shifter beside the kit's sg13g2_LevelUp -> reports/bench.md), `make compare` (every
+logic cell beside the kit's nearest inverter/buffer -> reports/compare.md), `make demo` (the
+demonstration block through OpenROAD -> reports/demo.md, flow/README.md), `make report` (sizes
+beside the kit's cells with DRC/LVS per cell -> reports/library.md), `make views` (extraction,
+characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`.  One cell from the command line:
 
 ```
 ixshift cell --function inv --supply hv --drive 2 --out build
@@ -68,9 +76,15 @@ per 1.3 um nMOS); that is the price of one fixed unit, and the Liberty files sho
 | `ixshift/views/lef.py` | SITE and MACRO writer |
 | `ixshift/arrays.py` | tap harnesses and abutment arrays for the kit's checks |
 | `ixshift/verify.py` | runs the kit's `run_drc.py`/`run_lvs.py`, our NW.b1 check, the XOR against kit cells |
-| `cells/<name>/` | the committed views of each cell (CDL, LEF); GDS is built into `build/` |
+| `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |
-| `bench/` | ngspice benches (sizing study of the shifter) |
+| `lib/ixshift_{typ,slow,fast}.lib` | Liberty per corner from our ngspice runs on the Magic-extracted netlists |
+| `verilog/ixshift.v` | Verilog models with specify blocks |
+| `ixshift/extract.py`, `characterize.py`, `views/liberty.py`, `views/verilog.py`, `views/datasheet.py` | the simulation views |
+| `ixshift/proof.py`, `benchmark.py`, `compare.py`, `summary.py` | benches and generated reports |
+| `flow/`, `ixshift/flow.py` | the demonstration block: netlist, OpenROAD Tcl, SDC, testbench |
+| `bench/` | SPICE bench templates (sizing study, proof, characterization, comparison) |
+| `reports/` | generated short reports (proof, bench, compare, library, demo) |
 
 ## Where the requested base falls short
 
