@@ -9,16 +9,16 @@ Corners: typ mos_tt 1.20/3.30 V 27 C; slow mos_ss 1.08/3.00 V 125 C. Load 4 fF, 
 |---|---|---|---|---|---|---|---|---|
 | ixs_lsup_1 | schematic | typ | yes | 208 | 179 | 103.7 | 0.001 / 0.001 | 0.112 / 0.088 |
 | ixs_lsup_1 | schematic | slow | yes | 388 | 453 | 105.4 | 0.065 / 0.061 | 1.008 / 0.32 |
-| ixs_lsup_1 | extracted | typ | yes | 246 | 204 | 138.2 | 0.065 / 0.068 | 0.112 / 0.095 |
-| ixs_lsup_1 | extracted | slow | yes | 481 | 536 | 140.5 | 0.123 / 0.122 | 1.008 / 0.326 |
+| ixs_lsup_1 | extracted | typ | yes | 246 | 204 | 138.2 | 0.001 / 0.001 | 0.112 / 0.088 |
+| ixs_lsup_1 | extracted | slow | yes | 482 | 536 | 140.5 | 0.065 / 0.061 | 1.008 / 0.32 |
 | ixs_lsup_2 | schematic | typ | yes | 178 | 155 | 175.7 | 0.002 / 0.001 | 0.168 / 0.132 |
 | ixs_lsup_2 | schematic | slow | yes | 331 | 421 | 178.1 | 0.098 / 0.091 | 1.513 / 0.48 |
-| ixs_lsup_2 | extracted | typ | yes | 209 | 173 | 228.9 | 0.092 / 0.101 | 0.168 / 0.143 |
-| ixs_lsup_2 | extracted | slow | yes | 402 | 485 | 231.6 | 0.18 / 0.182 | 1.513 / 0.489 |
+| ixs_lsup_2 | extracted | typ | yes | 209 | 173 | 228.8 | 0.002 / 0.001 | 0.168 / 0.132 |
+| ixs_lsup_2 | extracted | slow | yes | 402 | 484 | 231.5 | 0.098 / 0.091 | 1.513 / 0.479 |
 | ixs_lsup_4 | schematic | typ | yes | 169 | 156 | 356.8 | 0.003 / 0.002 | 0.224 / 0.176 |
 | ixs_lsup_4 | schematic | slow | yes | 318 | 430 | 358.2 | 0.165 / 0.14 | 2.017 / 0.639 |
-| ixs_lsup_4 | extracted | typ | yes | 206 | 177 | 475.3 | 0.146 / 0.168 | 0.224 / 0.194 |
-| ixs_lsup_4 | extracted | slow | yes | 400 | 493 | 474.8 | 0.294 / 0.29 | 2.017 / 0.656 |
+| ixs_lsup_4 | extracted | typ | yes | 206 | 177 | 475.1 | 0.003 / 0.002 | 0.224 / 0.176 |
+| ixs_lsup_4 | extracted | slow | yes | 400 | 492 | 474.4 | 0.164 / 0.139 | 2.017 / 0.639 |
 
 ## Isolation clamps (VDD = 0 V, SLEEP high for 1.2 us, then released)
 
