@@ -116,3 +116,16 @@ own DRC deck on every cell and abutment.
   a thick-oxide device emitted as thin (LVS), a pin half a track off grid (LEF access check), a
   Metal1 spacing cut (DRC), an inner node cut (LVS and the clamp bench), two clamp inputs
   swapped (LVS).
+
+## Known limits (measured, left for later issues)
+
+- Up-shifter area: 82.3 um2 for drive 1 against the 40 um2 target (sg13g2_LevelUp's bounding
+  box is 100 um2). The delay and charge targets are met (reports/bench.md); with one HV device
+  pair per 0.96 um column the eight thick nMOS that make it fast need eight columns.
+- Clamps at drives 2 and 4 keep a drive-1 NAND/NOR stage, so their output edge driven through
+  that stage gets slower as the output stage grows (reports/compare.md: ixs_iso1_4 tpHL 701 ps
+  against 369 ps for ixs_iso1_1 at typ, 4 fF). The first stage should scale with the drive.
+- 3.3 V cells rise slowly (one 0.3 um thick pMOS per 1.3 um thick nMOS in the fixed unit): e.g.
+  ixs_hv_inv_1 199/29 ps at typ, 4 fF.
+- No p+ guard ring option yet: requests for one are refused.
+- Down-shift and enable-gated up-shift are not in the first release (requests refused).
