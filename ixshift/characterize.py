@@ -87,7 +87,7 @@ LOGIC = {
     "tiehi": {"HI": "1"},
     "tielo": {"LO": "0"},
 }
-SEQUENTIAL = {"dff"}     # not characterized yet: refused by name, never skipped silently
+SEQUENTIAL = {"dff"}     # characterized by ixshift/flop.py (CLK->Q, setup/hold, leakage per state)
 
 
 class CharError(RuntimeError):
@@ -162,7 +162,7 @@ def info(d: Design) -> CellInfo:
     used = [p for p in pg if any(p in (dv.d, dv.s, dv.b) for dv in c.devices)]
     ci = CellInfo(c.name, f, d.kind, d.req.drive, d.canvas.width / 1000, d.canvas.height / 1000,
                   ins, outs, pg, list(c.pins), sup, used)
-    if f in SEQUENTIAL:      # pins and supplies only: no combinational arcs
+    if f in SEQUENTIAL:      # pins and supplies only: the CLK->Q arc is ixshift/flop.py's
         return ci
     if outs:
         if f not in LOGIC:
@@ -474,37 +474,45 @@ def characterize(designs: list[Design], corners, out: Path, jobs: int | None = N
     """Characterize every cell at every corner; writes build/char/<corner>.json; returns them."""
     out = Path(out)
     jobs = jobs or default_jobs()
-    cis, skipped = [], []
-    for d in designs:
-        if d.req.function in SEQUENTIAL:
-            skipped.append(d.circuit.name)
-        else:
-            cis.append(info(d))
-    if skipped:
-        print(f"characterize: NOT characterized (sequential, no procedure yet): {', '.join(skipped)}",
-              file=sys.stderr, flush=True)
-    tasks = []     # (corner, cell, arc index or None for leakage, slew index)
+    cis = [info(d) for d in designs]
+    tasks = []     # (corner, cell, what, argument)
     for corner in corners:
         for ci in cis:
-            tasks.append((corner, ci, None, None))
+            tasks.append((corner, ci, "leak", None))
+            if ci.function in SEQUENTIAL:
+                tasks += [(corner, ci, "clkq", i) for i in range(len(slews(ci, "CLK")))]
+                tasks += [(corner, ci, "con", (k, e, r)) for k, e in flop.KINDS
+                          for r in range(len(flop.CON_SLEW_IDX))]
             for n, a in enumerate(ci.arcs):
-                tasks += [(corner, ci, n, i) for i in range(len(slews(ci, a.pin)))]
-    # slowest first (slow slews of the slow corner), leakage points last
-    order = sorted(range(len(tasks)), key=lambda i: (tasks[i][2] is None, -(tasks[i][3] or 0),
-                                                     tasks[i][0] != "slow"))
+                tasks += [(corner, ci, "arc", (n, i)) for i in range(len(slews(ci, a.pin)))]
+    # longest first: constraint searches, then slow slews of the slow corner; leakage last
+    rank = {"con": 0, "clkq": 1, "arc": 1, "leak": 2}
+
+    def slew_index(tk):
+        return tk[3] if tk[2] == "clkq" else tk[3][1] if tk[2] == "arc" else 0
+    order = sorted(range(len(tasks)), key=lambda i: (rank[tasks[i][2]], tasks[i][1].pin_supply.get("CLK") != "VDDH",
+                                                     -slew_index(tasks[i]), tasks[i][0] != "slow"))
     prog = Progress(len(tasks), f"characterize {','.join(corners)} on {jobs} jobs")
 
     def one(i):
-        corner, ci, n, si = tasks[i]
+        corner, ci, what, arg = tasks[i]
         pex, run = pex_of(ci.name, out), out.resolve() / "char" / corner / ci.name
-        if n is None:
-            r = char_leakage(ci, corner, pex, run)
-            what = "leakage"
+        if what == "leak":
+            r = flop.char_leakage(ci, corner, pex, run) if ci.function in SEQUENTIAL \
+                else char_leakage(ci, corner, pex, run)
+            label = "leakage"
+        elif what == "clkq":
+            r = flop.char_clkq_part(ci, corner, pex, run, arg)
+            label = f"CLK->Q slew {arg}"
+        elif what == "con":
+            r = flop.char_constraint(ci, corner, pex, run, *arg)
+            label = f"{arg[0]} D {arg[1]} row {arg[2]}"
         else:
+            n, si = arg
             a = ci.arcs[n]
             r = char_arc_part(ci, a, corner, pex, run, si)
-            what = f"{a.pin}->{a.out} slew {si}"
-        prog.step(f"{corner} {ci.name} {what}")
+            label = f"{a.pin}->{a.out} slew {si}"
+        prog.step(f"{corner} {ci.name} {label}")
         return i, r
 
     results: dict = {}
@@ -517,19 +525,30 @@ def characterize(designs: list[Design], corners, out: Path, jobs: int | None = N
         cells = []
         for ci in cis:
             idx = [i for i, tk in enumerate(tasks) if tk[0] == corner and tk[1] is ci]
-            leak = next(results[i] for i in idx if tasks[i][2] is None)
+            leak = next(results[i] for i in idx if tasks[i][2] == "leak")
             arcs = []
             for n, a in enumerate(ci.arcs):
                 res = {}
                 for i in idx:
-                    if tasks[i][2] == n:
+                    if tasks[i][2] == "arc" and tasks[i][3][0] == n:
                         res.update(results[i])
                 arcs.append(char_arc(ci, a, corner, res))
-            cells.append(cell_record(ci, leak, arcs))
+            if ci.function in SEQUENTIAL:
+                res = {}
+                for i in idx:
+                    if tasks[i][2] == "clkq":
+                        res.update(results[i])
+                arcs.append(flop.clkq_arc(ci, corner, res))
+                cons = [flop.constraint_table(ci, corner, k, e, [results[i] for i in idx if tasks[i][2] == "con"
+                                                                 and tasks[i][3][:2] == (k, e)])
+                        for k, e in flop.KINDS]
+                cells.append(cell_record(ci, leak, arcs, cons))
+            else:
+                cells.append(cell_record(ci, leak, arcs))
         section, vdd, vddh, temp = CORNERS[corner]
         lib = {"corner": corner, "section": section, "voltages": volts(corner), "temperature": temp,
                "thresholds": {"delay_pct": 50.0, "slew_lower_pct": LO_PCT, "slew_upper_pct": HI_PCT},
-               "cells": cells, "not_characterized": skipped}
+               "cells": cells}
         path = out / "char" / f"{corner}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         if merge and path.exists():      # a subset of cells: keep the others' records
@@ -537,31 +556,36 @@ def characterize(designs: list[Design], corners, out: Path, jobs: int | None = N
             mine = {c["name"] for c in cells}
             cells += [c for c in old["cells"] if c["name"] not in mine]
             cells.sort(key=lambda c: c["name"])
-            lib["not_characterized"] = sorted(set(skipped) | set(old.get("not_characterized", [])) - mine)
         path.write_text(json.dumps(lib, indent=1, sort_keys=True) + "\n")
         libs[corner] = lib
-    reruns = sum(1 for i, tk in enumerate(tasks) if tk[2] is not None
+    reruns = sum(1 for i, tk in enumerate(tasks) if tk[2] in ("arc", "clkq")
                  and max(v["attempts"] for v in results[i].values()) > 1)
     print(f"characterized {len(cis)} cells x {len(corners)} corners ({len(tasks)} decks, "
           f"{reruns} rerun with a longer window) in {time.time() - t:.1f} s on {jobs} jobs", flush=True)
     return libs
 
 
-def cell_record(ci: CellInfo, leak: list[dict], arcs: list[dict]) -> dict:
+def cell_record(ci: CellInfo, leak: list[dict], arcs: list[dict], constraints=None) -> dict:
     pins = {}
     for p in ci.inputs:
         a = next((x for x in arcs if x["pin"] == p), None)
         pins[p] = {"direction": "input", "supply": ci.pin_supply[p],
                    "cap_rise": a["cap_rise"] if a else None, "cap_fall": a["cap_fall"] if a else None,
                    "max_transition": max(a["slews"]) if a else None}
+        if constraints is not None and p == "D":      # flip-flop: D's capacitance from the CLK->Q decks
+            a = arcs[0]
+            pins[p].update(cap_rise=a["d_cap_rise"], cap_fall=a["d_cap_fall"], max_transition=max(slews(ci, p)))
     for o in ci.outputs:
         a = next((x for x in arcs if x["out"] == o), None)
-        pins[o] = {"direction": "output", "supply": ci.pin_supply[o], "function": ci.logic[o],
+        pins[o] = {"direction": "output", "supply": ci.pin_supply[o],
+                   "function": "IQ" if constraints is not None else ci.logic[o],
                    "max_capacitance": max(a["loads"]) if a else None}
     return {"name": ci.name, "function": ci.function, "kind": ci.kind, "drive": ci.drive,
             "area": ci.area, "width": ci.width, "height": ci.height, "ports": ci.ports, "pg": ci.pg,
             "used_supplies": ci.used_supplies, "inputs": ci.inputs, "outputs": ci.outputs,
-            "pins": pins, "arcs": arcs, "leakage": leak}
+            "pins": pins, "arcs": arcs, "leakage": leak,
+            **({"ff": {"next_state": "D", "clocked_on": "CLK"}, "constraints": constraints}
+               if constraints is not None else {})}
 
 
 def main(argv=None) -> int:
@@ -585,6 +609,8 @@ def main(argv=None) -> int:
         return 1
     return 0
 
+
+from . import flop  # noqa: E402  (flop uses this module's procedures)
 
 if __name__ == "__main__":
     sys.exit(main())

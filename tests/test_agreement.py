@@ -10,8 +10,8 @@
 - taps: Magic's extraction of the tap leaves no NWell or substrate node of its own (both are
   on the tap's supply nets: DC continuity from the wells to the pins); fills: every rail is one
   shape spanning the full cell width (abutment continuity; fills have no devices to simulate);
-- one arc per cell re-simulated at an off-grid (slew, load) point agrees with the bilinear
-  interpolation of the typical Liberty within 10 %.
+- one arc per cell (a flip-flop's CLK->Q) re-simulated at an off-grid (slew, load) point agrees
+  with the bilinear interpolation of the typical Liberty within 10 %.
 """
 from __future__ import annotations
 
@@ -26,6 +26,7 @@ import klayout.db as db
 import pytest
 
 from ixshift import template as T
+from ixshift import flop
 from ixshift.characterize import (CORNERS, SEQUENTIAL, SLEW_FULL, default_jobs, header, info, library_char,
                                   pex_of, run_spice, simulate_arc, volts)
 from ixshift.views.liberty import floats, parse
@@ -60,6 +61,13 @@ def euler_vectors(n: int) -> list[tuple[int, ...]]:
     return [tuple((s >> (n - 1 - b)) & 1 for b in range(n)) for s in path]
 
 
+def cell_vectors(d) -> list[tuple[int, ...]]:
+    """The Euler circuit of the inputs; a flip-flop's twice over, so that its two rising clock
+    edges per circuit (D 0 and D 1) capture a change of Q both ways."""
+    v = euler_vectors(len(info(d).inputs))
+    return v + v[1:] if d.req.function in SEQUENTIAL else v
+
+
 def logic_cells(ds):
     return [d for d in ds if any(v == "I" for v in d.circuit.pininfo.values())
             and any(v == "O" for v in d.circuit.pininfo.values())]
@@ -68,7 +76,7 @@ def logic_cells(ds):
 def spice_vectors(d, corner, out) -> list[str]:
     ci = info(d)
     v = volts(corner)
-    vecs = euler_vectors(len(ci.inputs))
+    vecs = cell_vectors(d)
     full = SLEW / SLEW_FULL
     src = []
     for p in ci.pg:
@@ -105,7 +113,7 @@ def spice_vectors(d, corner, out) -> list[str]:
 
 def verilog_vectors(d, tmp: Path) -> list[str]:
     ci = info(d)
-    vecs = euler_vectors(len(ci.inputs))
+    vecs = cell_vectors(d)
     ns = PERIOD * 1e9
     tb = ["`timescale 1ns/1ps", "module tb;"]
     tb += [f"  reg {p};" for p in ci.inputs] + [f"  wire {o};" for o in ci.outputs]
@@ -144,6 +152,31 @@ def test_spice_equals_verilog(char, lib_designs, out, tmp_path, corner):
         if not same or any("?" in b for b in sp):
             bad[d.circuit.name] = {"verilog": ver, "spice": sp}
     assert not bad, json.dumps(bad, indent=1)
+
+
+def test_flop_vectors_cover_clock_data_orders(lib_designs):
+    """The flip-flops' vectors (inputs D, CLK) take every order of clock and data: a rising
+    clock edge with D at 0 and at 1 (capturing 0 and 1, Q changing both ways), D changing while
+    CLK is low and while it is high (Q must not follow), and a falling clock edge."""
+    ds, _ = lib_designs
+    flops = [d for d in ds if d.req.function in SEQUENTIAL]
+    assert flops
+    for d in flops:
+        ci = info(d)
+        assert ci.inputs == ["D", "CLK"]
+        v = cell_vectors(d)
+        steps = {(a, b) for a, b in zip(v, v[1:])}
+        rising = {a[0] for a, b in steps if a[1] == 0 and b[1] == 1}
+        d_moves = {(a[1], a[0]) for a, b in steps if a[0] != b[0]}
+        falling = [1 for a, b in steps if a[1] == 1 and b[1] == 0]
+        assert rising == {0, 1} and d_moves == {(0, 0), (0, 1), (1, 0), (1, 1)} and falling
+        # captured values in sequence: Q changes both ways across the rising edges
+        q, seen = None, []
+        for a, b in zip(v, v[1:]):
+            if a[1] == 0 and b[1] == 1:
+                seen.append((q, b[0]))
+                q = b[0]
+        assert (0, 1) in seen and (1, 0) in seen, seen
 
 
 def test_vectors_cover_truth_table():
@@ -254,10 +287,9 @@ def test_off_grid_point_matches_liberty(char, lib_designs, out):
     cells = {c.args[0]: c for c in lib.find("cell")}
     jobs = []
     for d in logic_cells(ds):
-        if d.req.function in SEQUENTIAL:
-            continue
         ci = info(d)
-        arc = ci.arcs[0]
+        arc = ci.arcs[0] if d.req.function not in SEQUENTIAL else \
+            type("FlopArc", (), {"pin": "CLK", "out": "Q"})()
         t = next(t for t in cells[ci.name].one("pin", arc.out).find("timing")
                  if t.attrs["related_pin"] == arc.pin)
         tab = {k: t.one(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
@@ -269,8 +301,11 @@ def test_off_grid_point_matches_liberty(char, lib_designs, out):
 
     def sim(job):
         ci, arc, tab, xs, ys, s, c = job
-        r = simulate_arc(ci, arc, "typ", pex_of(ci.name, out), out.resolve() / "agree" / "offgrid" / ci.name,
-                         [(0, s, c)])[0]
+        run = out.resolve() / "agree" / "offgrid" / ci.name
+        if ci.function in SEQUENTIAL:
+            r = flop.simulate_clkq(ci, "typ", pex_of(ci.name, out), run, [(0, s, c)])[0]
+        else:
+            r = simulate_arc(ci, arc, "typ", pex_of(ci.name, out), run, [(0, s, c)])[0]
         got = {"cell_rise": r["drise"], "cell_fall": r["dfall"],
                "rise_transition": r["trise"], "fall_transition": r["tfall"]}
         errs = {}

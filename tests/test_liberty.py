@@ -66,11 +66,43 @@ def test_every_cell_present(parsed, lib_designs):
     ds, _ = lib_designs
     for corner, lib in parsed.items():
         names = {c.args[0] for c in lib.find("cell")}
-        missing = {d.circuit.name for d in ds} - names
-        # only cells without a characterization procedure may be missing, and the file says so
-        assert all(d.req.function in SEQUENTIAL for d in ds if d.circuit.name in missing), missing
-        for n in missing:
-            assert n in LIBS[corner].read_text().split("*/")[1], f"{n} missing without a note"
+        assert {d.circuit.name for d in ds} - names == set()
+        assert "not characterized" not in LIBS[corner].read_text()
+
+
+def test_flip_flops(parsed, lib_designs):
+    """ff group, clock pin, CLK->Q rising_edge arc (5x5), setup/hold tables on D against CLK,
+    pin capacitances, leakage per state; the setup + hold window of each D edge is not negative."""
+    ds, _ = lib_designs
+    flops = [d.circuit.name for d in ds if d.req.function in SEQUENTIAL]
+    assert flops
+    for corner, lib in parsed.items():
+        for n in flops:
+            c = lib.one("cell", n)
+            ff = c.one("ff")
+            assert ff.args == ["IQ", "IQN"] and ff.attrs == {"next_state": "D", "clocked_on": "CLK"}
+            assert c.one("pin", "Q").attrs["function"] == "IQ"
+            assert c.one("pin", "CLK").attrs["clock"] == "true"
+            for p in ("D", "CLK"):
+                assert float(c.one("pin", p).attrs["capacitance"]) > 0
+            (t,) = c.one("pin", "Q").find("timing")
+            assert t.attrs["related_pin"] == "CLK" and t.attrs["timing_type"] == "rising_edge"
+            assert {g.attrs["related_pin"] for g in c.one("pin", "Q").find("internal_power")} == {"CLK"}
+            whens = {g.attrs["when"] for g in c.find("leakage_power")}
+            assert whens == {"!CLK & !D & !Q", "!CLK & D & Q", "CLK & !D & !Q", "CLK & D & Q"}
+            tabs = {}
+            for t in c.one("pin", "D").find("timing"):
+                assert t.attrs["related_pin"] == "CLK"
+                for e in ("rise", "fall"):
+                    rows = [floats(r) for r in t.one(f"{e}_constraint").complex["values"]]
+                    assert len(rows) >= 3 and all(len(r) == len(rows) for r in rows)
+                    tabs[(t.attrs["timing_type"], e)] = rows
+            assert set(tabs) == {(k, e) for k in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
+            for e in ("rise", "fall"):
+                s, h = tabs[("setup_rising", e)], tabs[("hold_rising", e)]
+                for i in range(len(s)):
+                    for j in range(len(s)):
+                        assert s[i][j] + h[i][j] >= 0, (corner, n, e, i, j, s[i][j], h[i][j])
 
 
 def test_voltage_maps(parsed):
@@ -120,6 +152,8 @@ def test_pins_and_attributes(parsed, lib_designs):
                 assert not c.find("pin") and float(c.attrs["area"]) > 0
             for pin in c.find("pin"):
                 for t in pin.find("timing"):
+                    if t.attrs["timing_type"] in ("setup_rising", "hold_rising"):
+                        continue      # constraint tables: test_flip_flops
                     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                         tab = t.one(k)
                         rows = [floats(r) for r in tab.complex["values"]]

@@ -253,7 +253,13 @@ module ixs_lv_dff_1 (D, CLK, Q
   reg Q_r;
   always @(posedge CLK) Q_r <= D;
   assign Q = Q_r;
-  // no specify block: this cell is not in the typical Liberty (not characterized)
+  specify
+    (posedge CLK => (Q +: D)) = (0.2797, 0.2495);
+`ifndef __ICARUS__
+    $setup(D, posedge CLK, 0.05625);
+    $hold(posedge CLK, D, 0.09375);
+`endif
+  endspecify
 endmodule
 `endcelldefine
 
@@ -524,7 +530,13 @@ module ixs_hv_dff_1 (D, CLK, Q
   reg Q_r;
   always @(posedge CLK) Q_r <= D;
   assign Q = Q_r;
-  // no specify block: this cell is not in the typical Liberty (not characterized)
+  specify
+    (posedge CLK => (Q +: D)) = (0.8646, 0.6377);
+`ifndef __ICARUS__
+    $setup(D, posedge CLK, 0.3125);
+    $hold(posedge CLK, D, 0.1562);
+`endif
+  endspecify
 endmodule
 `endcelldefine
 

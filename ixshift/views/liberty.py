@@ -46,10 +46,10 @@ class W:
     def attr(self, k, v):
         self(f"{k} : {v};")
 
-    def table(self, name, tmpl, arc, values):
+    def table(self, name, tmpl, arc, values, index=("slews", "loads")):
         self.open(f"{name} ({tmpl})")
-        self(f"index_1 ({qlist(arc['slews'])});")
-        self(f"index_2 ({qlist(arc['loads'])});")
+        self(f"index_1 ({qlist(arc[index[0]])});")
+        self(f"index_2 ({qlist(arc[index[1]])});")
         rows = [qlist(r) for r in values]
         self("values ( \\")
         for i, r in enumerate(rows):
@@ -65,6 +65,12 @@ def when(state: dict) -> str:
 def templates(cells) -> dict:
     keys = sorted({(tuple(a["slews"]), tuple(a["loads"])) for c in cells for a in c["arcs"]})
     return {k: f"tmpl_{i}" for i, k in enumerate(keys)}
+
+
+def con_templates(cells) -> dict:
+    """setup/hold tables: constrained pin (D) transition x related pin (CLK) transition."""
+    keys = sorted({(tuple(t["d_slews"]), tuple(t["clk_slews"])) for c in cells for t in c.get("constraints", [])})
+    return {k: f"ctmpl_{i}" for i, k in enumerate(keys)}
 
 
 def liberty(data: dict) -> str:
@@ -116,13 +122,21 @@ def liberty(data: dict) -> str:
             w(f"index_1 ({qlist(s)});")
             w(f"index_2 ({qlist(l)});")
             w.close()
+    ctm = con_templates(cells)
+    for (d, k), name in sorted(ctm.items(), key=lambda x: x[1]):
+        w.open(f"lu_table_template ({name})")
+        w.attr("variable_1", "constrained_pin_transition")
+        w.attr("variable_2", "related_pin_transition")
+        w(f"index_1 ({qlist(d)});")
+        w(f"index_2 ({qlist(k)});")
+        w.close()
     for c in cells:
-        cell(w, c, tm, v)
+        cell(w, c, tm, v, ctm)
     w.close()
     return "\n".join(w.lines) + "\n"
 
 
-def cell(w: W, c: dict, tm: dict, v: dict):
+def cell(w: W, c: dict, tm: dict, v: dict, ctm: dict | None = None):
     f = c["function"]
     w.open(f"cell ({c['name']})")
     w.attr("area", num(c["area"]))
@@ -147,6 +161,11 @@ def cell(w: W, c: dict, tm: dict, v: dict):
             w.attr("when", f'"{when(x["state"])}"')
             w.attr("value", num(x["power"]))
             w.close()
+    if "ff" in c:
+        w.open("ff (IQ, IQN)")
+        w.attr("next_state", f'"{c["ff"]["next_state"]}"')
+        w.attr("clocked_on", f'"{c["ff"]["clocked_on"]}"')
+        w.close()
     for p in c["pg"]:
         w.open(f"pg_pin ({p})")
         w.attr("voltage_name", p)
@@ -168,6 +187,20 @@ def cell(w: W, c: dict, tm: dict, v: dict):
         if f == "up-shift":
             w.attr("level_shifter_data_pin", "true")
             w.attr("input_signal_level", pin["supply"])
+        if "ff" in c and p == c["ff"]["clocked_on"]:
+            w.attr("clock", "true")
+        for kind in ("setup", "hold"):
+            tabs = {t["edge"]: t for t in c.get("constraints", []) if t["kind"] == kind}
+            if p != c.get("ff", {}).get("next_state") or not tabs:
+                continue
+            w.open("timing ()")
+            w.attr("related_pin", f'"{c["ff"]["clocked_on"]}"')
+            w.attr("timing_type", f"{kind}_rising")
+            for e in ("rise", "fall"):
+                t = tabs[e]
+                w.table(f"{e}_constraint", ctm[(tuple(t["d_slews"]), tuple(t["clk_slews"]))], t, t["values"],
+                        index=("d_slews", "clk_slews"))
+            w.close()
         w.close()
     for o in c["outputs"]:
         pin = c["pins"][o]
@@ -183,8 +216,9 @@ def cell(w: W, c: dict, tm: dict, v: dict):
             t = tm[(tuple(a["slews"]), tuple(a["loads"]))]
             w.open("timing ()")
             w.attr("related_pin", f'"{a["pin"]}"')
-            w.attr("timing_sense", a["unate"])
-            w.attr("timing_type", "combinational")
+            if a.get("timing_type", "combinational") == "combinational":
+                w.attr("timing_sense", a["unate"])
+            w.attr("timing_type", a.get("timing_type", "combinational"))
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 w.table(k, t, a, a[k])
             w.close()

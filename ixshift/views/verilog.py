@@ -1,7 +1,9 @@
 """Verilog models of every cell (verilog/ixshift.v): the function of the request (ixshift/
 characterize.py LOGIC, the same expressions the Liberty carries), power pins under
 `ifdef USE_POWER_PINS, and a specify block whose path delays are read from the typical Liberty
-(lib/ixshift_typ.lib) at the middle point of each table (input slew index 2, load index 2).
+(lib/ixshift_typ.lib) at the middle point of each table (input slew index 2, load index 2);
+flip-flops get an edge-sensitive CLK->Q path and $setup/$hold checks from the middle point of
+the typical setup_rising/hold_rising tables (the larger of D rising and falling).
 
 Clamp behaviour follows from the expressions: isolate-to-0 is X = A & ~SLEEP, so SLEEP=1 gives
 0 even for an unknown or floating A (0 & x = 0 in Verilog); isolate-to-1 gives 1 likewise.
@@ -36,6 +38,8 @@ def delays_from(liberty_text: str) -> dict[str, list[tuple[str, str, float, floa
         arcs = []
         for pin in c.find("pin"):
             for t in pin.find("timing"):
+                if not t.find("cell_rise"):
+                    continue        # setup/hold: read by checks_from
                 r = t.one("cell_rise").complex["values"]
                 f = t.one("cell_fall").complex["values"]
                 arcs.append((t.attrs["related_pin"], pin.args[0],
@@ -44,7 +48,30 @@ def delays_from(liberty_text: str) -> dict[str, list[tuple[str, str, float, floa
     return out
 
 
-def module(d: Design, arcs: list | None) -> str:
+def checks_from(liberty_text: str) -> dict[str, list[tuple[str, str, str, float]]]:
+    """cell -> [(check, data pin, clock pin, limit ns)]: setup/hold at the middle point of the
+    constraint tables, the larger of D rising and falling; a negative limit is written as 0
+    ($setup/$hold take non-negative limits), which is the safe side."""
+    lib = parse(liberty_text)
+    out = {}
+    for c in lib.find("cell"):
+        checks = []
+        for pin in c.find("pin"):
+            for t in pin.find("timing"):
+                tt = t.attrs.get("timing_type", "")
+                if tt not in ("setup_rising", "hold_rising"):
+                    continue
+                vals = []
+                for k in ("rise_constraint", "fall_constraint"):
+                    rows = [floats(r) for r in t.one(k).complex["values"]]
+                    vals.append(rows[len(rows) // 2][len(rows[0]) // 2])
+                checks.append((tt.split("_")[0], pin.args[0], t.attrs["related_pin"], max(0.0, max(vals))))
+        if checks:
+            out[c.args[0]] = checks
+    return out
+
+
+def module(d: Design, arcs: list | None, checks: list | None = None) -> str:
     c = d.circuit
     sig = [p for p in c.pins if c.pininfo[p] != "B"]
     pg = [p for p in c.pins if c.pininfo[p] == "B"]
@@ -75,7 +102,21 @@ def module(d: Design, arcs: list | None) -> str:
     if arcs:
         L.append("  specify")
         for i, o, r, fl in arcs:
-            L.append(f"    ({i} => {o}) = ({r:.4g}, {fl:.4g});")
+            if f == "dff":
+                L.append(f"    (posedge {i} => ({o} +: D)) = ({r:.4g}, {fl:.4g});")
+            else:
+                L.append(f"    ({i} => {o}) = ({r:.4g}, {fl:.4g});")
+        if checks:
+            # Icarus (13.0) parses timing checks, ignores them and warns "Timing checks are not
+            # supported"; other simulators get them
+            L.append("`ifndef __ICARUS__")
+        for kind, data, clk, lim in checks or []:
+            if kind == "setup":
+                L.append(f"    $setup({data}, posedge {clk}, {lim:.4g});")
+            else:
+                L.append(f"    $hold(posedge {clk}, {data}, {lim:.4g});")
+        if checks:
+            L.append("`endif")
         L.append("  endspecify")
     elif arcs is None and any(c.pininfo[p] == "I" for p in sig):
         L.append("  // no specify block: this cell is not in the typical Liberty (not characterized)")
@@ -85,11 +126,12 @@ def module(d: Design, arcs: list | None) -> str:
 
 def verilog(designs: list[Design], liberty_text: str) -> str:
     dl = delays_from(liberty_text)
+    ck = checks_from(liberty_text)
     out = ["// Ixshift cell models for IHP SG13G2, written by ixshift/views/verilog.py.",
            "// Path delays (ns): typical Liberty, middle table point (input slew and load index 2).",
            "`timescale 1ns/1ps", ""]
     for d in designs:
-        out.append(module(d, dl.get(d.circuit.name)))
+        out.append(module(d, dl.get(d.circuit.name), ck.get(d.circuit.name)))
     return "\n".join(out)
 
 

@@ -1,0 +1,6 @@
+* Flip-flop {cell}: {what}.
+* Every copy has its own supply, clock and data sources (ixshift/flop.py sets the times).
+{copies}
+.tran {tstep} {tstop} 0 {tmax}
+{meas}
+.end
