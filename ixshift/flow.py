@@ -186,7 +186,9 @@ exit
     h = re.search(r"IXS_WNS_HOLD (\S+)", p.stdout)
     def num(m):
         v = m.group(1) if m else "nan"
-        return None if v.upper().startswith("INF") or v == "nan" or abs(float(v)) > 1e29 else float(v)
+        # sta::worst_slack_cmd answers in seconds (OpenSTA's internal unit), not in the
+        # Liberty's ns: the report printed 6.44e-9 s as "0.000 ns" before the flip-flops had timing
+        return None if v.upper().startswith("INF") or v == "nan" or abs(float(v)) > 1e29 else float(v) * 1e9
     in_lib = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M))
     nolib = sorted({m for _, m, _ in read_conn(out)} - in_lib)
     # informative, unconstrained: SLEEP pin -> register D, and shifter -> clamp -> register D

@@ -19,13 +19,13 @@
 | kit DRC (run_drc.py --no_density, flat) | 0 errors |
 | NW.b1 (our check) | 0 |
 | kit LVS vs routed netlist | all Match |
-| STA typ: worst setup / hold slack | no constrained path / no constrained path (no Liberty for ixs_hv_dff_1, ixs_lv_dff_1) [lib/ixshift_typ.lib not yet committed] |
-| STA typ: longest SLEEP -> reg6/D (unconstrained) | 1.068 ns |
-| STA typ: longest cnt6/Q -> reg6/D (unconstrained) | 1.082 ns |
-| STA slow: worst setup / hold slack | no constrained path / no constrained path (no Liberty for ixs_hv_dff_1, ixs_lv_dff_1) [lib/ixshift_slow.lib not yet committed] |
-| STA slow: longest SLEEP -> reg6/D (unconstrained) | 1.798 ns |
-| STA slow: longest cnt6/Q -> reg6/D (unconstrained) | 2.148 ns |
-| Icarus gate-level simulation (verilog/ixshift.v, not yet committed) | 12 of 12 checks pass |
+| STA typ: worst setup / hold slack | 6.440 ns / 0.225 ns |
+| STA typ: longest SLEEP -> reg6/D (unconstrained) | 1.134 ns |
+| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.176 ns |
+| STA slow: worst setup / hold slack | 5.377 ns / 0.348 ns |
+| STA slow: longest SLEEP -> reg6/D (unconstrained) | 1.904 ns |
+| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.087 ns |
+| Icarus gate-level simulation (verilog/ixshift.v) | 12 of 12 checks pass |
 
 ## Cells by kind
 
@@ -51,4 +51,4 @@
 | 3.3 V tielo | 1 |
 | shifter lsup | 8 |
 
-Run times (cumulative, s): openroad 8.6, gds 8.8, drc 21.1, lvs 25.2, sta 25.5, sim 25.5, png 25.7
+Run times (cumulative, s): openroad 10.2, gds 10.4, drc 25.8, lvs 31.2, sta 31.5, sim 31.5, png 31.7
