@@ -11,23 +11,22 @@ Procedures (each writes plain data; ixshift/views/liberty.py formats it):
                             energy of a Q edge is the supply charge over the slot of its clock
                             edge (internal power, related pin CLK), and the CLK and D pin
                             capacitances are the charge their sources give over their edges' slots.
-  constraint(cell, corner, kind, edge)
-                            setup_rising / hold_rising for D rising or falling, at every
-                            (D slew, CLK slew) point of CON_SLEWS, found by a parallel search on
-                            the offset x between the 50 % points of D and CLK (setup: D changes x
-                            before the edge, hold: x after).  Pass criterion, stated once: after
-                            the clock edge Q reaches the new value's 50 % no later than 1.1 times
-                            the clock-to-Q delay of the same point with D changed RANGE before
-                            (setup) or after (hold) the edge, and is within 10 % of that value's
-                            rail at the end of the window (no recovery to the old value).  A search
-                            deck holds CANDIDATES offsets per point, evenly inside the bracket
-                            (the first one over [-RANGE, RANGE], whose top is the reference);
-                            the bracket shrinks by CANDIDATES+1 per deck until it is below
-                            RANGE/500.  The constraint is the smallest passing offset (the top of
-                            the final bracket), so it is on the safe side by less than the
-                            resolution.  Q carries the table's second load.
-  leakage(cell, corner)     an operating point with a copy per state (D, CLK, Q), Q set with a
-                            .nodeset and checked at its rail after the solve.
+  constraint(cell, corner, kind, edge, row)
+                            setup_rising / hold_rising for D rising or falling, one row (D slew)
+                            of the CON_SLEW_IDX x CON_SLEW_IDX table (D slew x CLK slew), found
+                            by a search on the offset x between the 50 % points of D and CLK
+                            (setup: D changes x before the edge, hold: x after).  Pass criterion,
+                            stated once: after the clock edge Q reaches the new value's 50 % no
+                            later than 1.1 times the clock-to-Q delay of the same point with D
+                            changed RANGE before (setup) or after (hold) the edge, and is within
+                            10 % of that value's rail at the end of the window (no recovery to
+                            the old value).  The first deck holds the reference and FIRST offsets
+                            evenly over [-RANGE, RANGE]; then one offset per point and deck halves
+                            the bracket until it is 2 RANGE / RESOLUTION wide.  The constraint is
+                            the smallest passing offset (the top of the final bracket): on the
+                            safe side by less than that resolution.  Q carries the table's
+                            second load.
+  leakage(cell, corner)     the four states D = Q = 0/1 with CLK low/high (see char_leakage).
 """
 from __future__ import annotations
 
