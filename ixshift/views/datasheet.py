@@ -118,6 +118,16 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
         L += [f"Delays and internal energy at {SLEW * 1000:.0f} ps input slew, {LOAD * 1000:.0f} fF load "
               "(extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):", "",
               "| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |", "|---|---|---|---|---|"] + arcs_rows + [""]
+    cons = []
+    for corner in CORNERS:
+        r = recs.get(corner)
+        for c in (r or {}).get("constraints", []):
+            v = interp(c["d_slews"], c["clk_slews"], c["values"], SLEW, SLEW)
+            cons.append(f"| {corner} | {c['kind']} | D {c['edge']} | {v * 1000:.0f} |")
+    if cons:
+        L += [f"Setup and hold of D to the rising CLK at {SLEW * 1000:.0f} ps slews "
+              "(criterion in the Liberty header):", "",
+              "| corner | check | D edge | ps |", "|---|---|---|---|"] + cons + [""]
     leak = []
     for corner in CORNERS:
         r = recs.get(corner)

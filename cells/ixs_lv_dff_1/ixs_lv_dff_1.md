@@ -6,11 +6,31 @@ positive-edge D flip-flop; supply 1.2 V (VDD); drive 1. Size 10.56 x 5.04 um (53
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| D | input | - | - |
-| CLK | input | - | - |
-| Q | output | - | - |
+| D | input | VDD | 17.15 |
+| CLK | input | VDD | 5.09 |
+| Q | output | VDD | - |
 | VDD, VSS | power | | |
 
-Not characterized yet (no Liberty data for this cell).
+Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):
+
+| corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
+|---|---|---|---|---|
+| typ | CLK -> Q | 230 | 200 | 79.00 |
+| slow | CLK -> Q | 356 | 309 | 63.38 |
+
+Setup and hold of D to the rising CLK at 50 ps slews (criterion in the Liberty header):
+
+| corner | check | D edge | ps |
+|---|---|---|---|
+| typ | setup | D rise | -19 |
+| typ | setup | D fall | 56 |
+| typ | hold | D rise | 75 |
+| typ | hold | D fall | 4 |
+| slow | setup | D rise | -19 |
+| slow | setup | D fall | 75 |
+| slow | hold | D rise | 124 |
+| slow | hold | D fall | 11 |
+
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.365 .. 0.474 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 2.08 .. 2.34 nW over 4 input states.
 
 Unit use: unit slots left empty: hv_n x10, hv_p x10 (of 10 units).
