@@ -321,3 +321,24 @@ def test_off_grid_point_matches_liberty(char, lib_designs, out):
                               f"({100 * e[2]:.1f} %)" for n, a, s, c, k, e in bad)
     worst = max(e[2] for _, _, _, _, errs in res for e in errs.values())
     print(f"off-grid: {len(res)} arcs, worst difference {100 * worst:.1f} %")
+
+
+def test_halved_liberty_delay_is_caught(char, lib_designs, out):
+    """Issue 6 damage: one Liberty delay table halved in a copy; the re-simulation at the
+    off-grid point must then disagree by more than the 10 % the check allows."""
+    ds, _ = lib_designs
+    d = next(x for x in ds if x.circuit.name == "ixs_lv_inv_1")
+    lib = parse((ROOT / "lib" / "ixshift_typ.lib").read_text())
+    cell = next(c for c in lib.find("cell") if c.args[0] == d.circuit.name)
+    ci = info(d)
+    arc = ci.arcs[0]
+    t = next(t for t in cell.one("pin", arc.out).find("timing") if t.attrs["related_pin"] == arc.pin)
+    g = t.one("cell_rise")
+    xs, ys = floats(g.complex["index_1"][0]), floats(g.complex["index_2"][0])
+    table = [floats(row) for row in g.complex["values"]]
+    halved = [[v / 2 for v in row] for row in table]
+    s, c = (xs[1] * xs[2]) ** 0.5, (ys[2] * ys[3]) ** 0.5
+    r = simulate_arc(ci, arc, "typ", pex_of(ci.name, out), out.resolve() / "agree" / "halved", [(0, s, c)])[0]
+    err = lambda tab: abs(r["drise"] / bilinear(xs, ys, tab, s, c) - 1)
+    assert err(table) <= 0.10          # the committed table passes
+    assert err(halved) > 0.10          # the damaged copy is caught
