@@ -478,15 +478,15 @@ def _single_band(req: Request) -> Design:
     sup = supplies_of(req)
     allpins = list(pins) + sup
     circ = Circuit(req.name, allpins, {**pins, **{p: "B" for p in sup}}, devs,
-                   comment=_unused_comment(units, ox))
+                   comment=_unused_comment(units))
     d = Design(req, circ, "TIE" if req.function.startswith("tie") else "CORE", cv, units, bd.devices)
     d.pins = {p: {"I": "INPUT", "O": "OUTPUT"}[v] for p, v in pins.items()}
     check_devices(d)
     return d
 
 
-def _unused_comment(units, ox_used):
-    un = Counter(s for u in units for s in u.unused() if s.startswith(tuple(ox_used)) or True)
+def _unused_comment(units):
+    un = Counter(s for u in units for s in u.unused())
     return ("unit slots left empty: " + ", ".join(f"{k} x{v}" for k, v in sorted(un.items()))
             + f" (of {len(units)} units)")
 

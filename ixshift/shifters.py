@@ -161,7 +161,7 @@ def generate_mixed(req: Request) -> Design:
 
     sup = ["VDD", "VDDH", "VSS"]
     circ = Circuit(req.name, ["A", "X"] + sup, {**pins, **{p: "B" for p in sup}}, devs,
-                   comment=_unused_comment(units, "") + "\n1.2 V input A, 3.3 V output X = A")
+                   comment=_unused_comment(units) + "\n1.2 V input A, 3.3 V output X = A")
     d = Design(req, circ, "CORE", cv, units, bl.devices + bh.devices)
     d.pins = {"A": "INPUT", "X": "OUTPUT"}
     check_devices(d)
