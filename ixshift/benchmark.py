@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .cells import generate
-from .characterize import SPICEINIT, parse_meas, run_spice
+from .characterize import place_spiceinit, parse_meas, run_spice
 from .proof import BENCH, CORNERS, MODELS, OPTIONS, ROOT, netfile
 from .request import make
 
@@ -78,8 +77,7 @@ def main() -> int:
     from .build import build_cell
     build_cell(d.req, out)
     ref = ref_netlists(out)
-    (out / "bench" / "runs").mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, out / "bench" / "runs" / ".spiceinit")
+    place_spiceinit(out / "bench" / "runs")
     ours_inst = f"XDUT {' '.join(d.circuit.pins)} {d.circuit.name}"
     ref_inst = f"XDUT {' '.join(REF_PINS[p] for p in ref['pins'])} {REF}"
     jobs = []

@@ -204,10 +204,23 @@ def header(title: str, corner: str, pex: Path) -> str:
         models=MODELS, options=OPTIONS)
 
 
-def run_spice(deck: str, run: Path, stem: str, timeout: float = 600) -> str:
+def place_spiceinit(run: Path) -> None:
+    """Put the kit's .spiceinit (it loads the PSP OSDI model) into run, atomically.
+
+    Threads share run folders: a plain copy let one ngspice read the file while another
+    thread was still writing it, and the run failed with 'Unknown model type psp103va'
+    (CI, stop 7).  Copy to a private name, then rename, so a reader sees all or nothing."""
     run.mkdir(parents=True, exist_ok=True)
-    if not (run / ".spiceinit").exists():
-        shutil.copy(SPICEINIT, run / ".spiceinit")
+    dst = run / ".spiceinit"
+    if dst.exists():
+        return
+    tmp = run / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy(SPICEINIT, tmp)
+    os.replace(tmp, dst)
+
+
+def run_spice(deck: str, run: Path, stem: str, timeout: float = 600) -> str:
+    place_spiceinit(run)
     (run / f"{stem}.sp").write_text(deck)
     # ngspice links libgomp; its spinning threads, with more processes than cores, made
     # decks 40x slower (0.6 s -> 24 s measured with 3 decks on 2 cores): wait passively

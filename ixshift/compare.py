@@ -32,14 +32,13 @@ import json
 import math
 import os
 import re
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import SPICEINIT, parse_meas, run_spice
+from .characterize import place_spiceinit, parse_meas, run_spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "compare"
@@ -376,9 +375,8 @@ def compare(designs, corners=("typ", "slow"), out: Path = ROOT / "build", jobs: 
     pairs = {d.circuit.name: kit_match(d) for d in designs}
     kits = {n: kit_dut(n) for n in sorted(set(pairs.values()) | {CIN_REF})}
     runs = {c: out / "compare" / c for c in corners}
-    for r in runs.values():                     # before the parallel runs (copy race)
-        r.mkdir(parents=True, exist_ok=True)
-        shutil.copy(SPICEINIT, r / ".spiceinit")
+    for r in runs.values():
+        place_spiceinit(r)
     with ThreadPoolExecutor(jobs) as ex:
         cin = dict(zip(corners, ex.map(lambda c: measure_cin(kits[CIN_REF], c, runs[c]), corners)))
         t1 = time.time()

@@ -20,9 +20,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .cells import Design, generate
-import shutil
 
-from .characterize import SPICEINIT, parse_meas, run_spice
+from .characterize import place_spiceinit, parse_meas, run_spice
 from .request import Request, load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,10 +125,8 @@ def run_all(designs: list[Design], out: Path, workers: int | None = None) -> lis
             netfile(d, "schematic", out)
             netfile(d, "extracted", out)
     jobs = jobs_for(designs)
-    for d in designs:            # .spiceinit in place before parallel runs read it
-        run = out / "proof" / d.circuit.name
-        run.mkdir(parents=True, exist_ok=True)
-        shutil.copy(SPICEINIT, run / ".spiceinit")
+    for d in designs:
+        place_spiceinit(out / "proof" / d.circuit.name)
     with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
         res = list(ex.map(lambda j: j[0](*j[1:], out), jobs))
     (out / "proof").mkdir(parents=True, exist_ok=True)
