@@ -8,14 +8,13 @@ from __future__ import annotations
 
 from collections import Counter
 from dataclasses import dataclass, field
-from typing import Callable
 
 from . import template as T
 from .canvas import Canvas
 from .circuit import Circuit, Device
 from .request import Request
-from .unit import (UNIT_W, Band, BandDraw, Slot, Unit, cell_width, column_x, connect_supplies,
-                   draw_band, gate_contact, join_net, m1, poly_bar, rails, strip, via1)
+from .unit import (UNIT_W, Band, Slot, Unit, cell_width, column_x, connect_supplies,
+                   draw_band, join_net, m1, poly_bar, rails, strip, via1)
 
 PIN_LO, PIN_HI = 1955, 2665   # gate pin bar span: Via1 access on Metal1 tracks 2.10 and 2.52
 
@@ -513,8 +512,7 @@ def _label_pins(d: Design):
             continue
         # a point well inside the largest piece of the net
         poly = max(r.each(), key=lambda q: q.area())
-        b = poly.bbox()
-        box = max(poly.decompose_trapezoids(), key=lambda q: q.area()).bbox() if hasattr(poly, "decompose_trapezoids") else b
+        box = max(poly.decompose_trapezoids(), key=lambda q: q.area()).bbox()
         cv.label(layer + ".text", p, box.center().x, box.center().y)
         if p not in d.use:
             d.use[p] = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}.get(p, "SIGNAL")

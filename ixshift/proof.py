@@ -14,7 +14,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,7 +21,7 @@ from pathlib import Path
 from .cells import Design, generate
 
 from .characterize import place_spiceinit, parse_meas, run_spice
-from .request import Request, load
+from .request import load
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "proof"
@@ -63,13 +62,19 @@ def _fill(template: str, **kw) -> str:
     return (BENCH / template).read_text().format(models=MODELS, options=OPTIONS, **kw)
 
 
-def upshift_run(d: Design, netlist: str, corner: str, out: Path) -> dict:
+def upshift_deck(netfile_: Path, inst: str, name: str, netlist: str, corner: str) -> str:
+    """bench/proof/upshift.sp for one netlist and corner (the proof and `make bench` share it)."""
     section, vdd, vddh, temp = CORNERS[corner]
+    return _fill("upshift.sp", cell=name, netlist=netlist, corner=corner, section=section,
+                 netfile=netfile_, temp=temp, vdd=vdd, vddh=vddh, vdd_half=vdd / 2,
+                 vddh_half=vddh / 2, inst=inst)
+
+
+def upshift_run(d: Design, netlist: str, corner: str, out: Path) -> dict:
+    vddh = CORNERS[corner][2]
     name = d.circuit.name
-    deck = _fill("upshift.sp", cell=name, netlist=netlist, corner=corner, section=section,
-                 netfile=netfile(d, netlist, out), temp=temp, vdd=vdd, vddh=vddh,
-                 vdd_half=vdd / 2, vddh_half=vddh / 2,
-                 inst=f"XDUT {' '.join(d.circuit.pins)} {name}")
+    deck = upshift_deck(netfile(d, netlist, out), f"XDUT {' '.join(d.circuit.pins)} {name}",
+                        name, netlist, corner)
     m = parse_meas(run_spice(deck, out / "proof" / name, f"{netlist}_{corner}"))
     ok = (m.get("x_hi", 0) > 0.9 * vddh and m.get("x_lo", vddh) < 0.1 * vddh
           and "tplh" in m and "tphl" in m)
