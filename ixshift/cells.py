@@ -44,7 +44,23 @@ def _dev(name, ox, kind, d, g, s, w=None):
     return Device(name, ox, kind, d, g, s, b, w or UNIT_W[(ox, kind)])
 
 
-ISO_BASE = {"isolate-to-0": 3, "isolate-to-1": 2}   # units before the output stage
+def nor_copies(req: Request) -> int:
+    """Parallel copies of the isolate-to-1 NOR stage.  Its pull-up is two 0.3 um thick pMOS in
+    series; one copy driving the 4-unit output stage made X fall slower at drive 4 than at
+    drive 1 (712 vs 375 ps, typ, 4 fF, datasheets before this change): drives 2 and 4 get two."""
+    return 1 if req.drive == 1 else 2
+
+
+def iso_base(req: Request) -> int:
+    """Units before the output stage: SLEEP inverter + NAND2 (isolate-to-0), NOR2 copies
+    (isolate-to-1)."""
+    return 3 if req.function == "isolate-to-0" else 2 * nor_copies(req)
+
+
+# Metal2 strap joining the three contacts of the shared series node of two NOR copies (band-
+# local y, Metal1 track 8, as the up-shifter's N1 strap): above the pin bars, so their Via1
+# access points stay free and the router leaves them downward
+MID_STRAP_Y = 3360
 
 
 def min_units(req: Request) -> dict:
@@ -58,7 +74,7 @@ def min_units(req: Request) -> dict:
         z = SIZES[req.drive]
         return {"lv_units": z["lv"], "hv_units": z["n1"] + z["n2"] + z["xn"]}
     if f in ("isolate-to-0", "isolate-to-1"):
-        return {"hv_units": ISO_BASE[f] + req.drive}
+        return {"hv_units": iso_base(req) + req.drive}
     return {}
 
 
@@ -237,27 +253,38 @@ def iso_netlist(req):
     """isolate-to-0: X = A & !SLEEP (NAND + inverters); isolate-to-1: X = A | SLEEP (NOR +
     inverter).  SLEEP is active high on the always-on 3.3 V supply; with SLEEP high the
     gate of A is in series with an off device, so a floating A draws no crowbar current."""
-    k = _units(req) - ISO_BASE[req.function]
+    k = _units(req) - iso_base(req)
     h = "VDDH"
     if req.function == "isolate-to-0":
         devs = [_dev("NS", "hv", "n", "SB", "SLEEP", "VSS"), _dev("PS", "hv", "p", "SB", "SLEEP", h),
                 _dev("NA1", "hv", "n", "mid", "SB", "VSS"), _dev("NA2", "hv", "n", "Z", "A", "mid"),
                 _dev("PA1", "hv", "p", "Z", "SB", h), _dev("PA2", "hv", "p", "Z", "A", h)]
-    else:
-        devs = [_dev("NO1", "hv", "n", "Z", "A", "VSS"), _dev("NO2", "hv", "n", "Z", "SLEEP", "VSS"),
-                _dev("PO1", "hv", "p", "Z", "A", "mid"), _dev("PO2", "hv", "p", "mid", "SLEEP", h)]
+    else:                       # copies share the series node: a 2x wide NOR
+        devs = []
+        for j in range(nor_copies(req)):
+            devs += [_dev(f"NO1_{j}", "hv", "n", "Z", "A", "VSS"), _dev(f"NO2_{j}", "hv", "n", "Z", "SLEEP", "VSS"),
+                     _dev(f"PO1_{j}", "hv", "p", "Z", "A", "mid"), _dev(f"PO2_{j}", "hv", "p", "mid", "SLEEP", h)]
     for i in range(k):
         devs += [_dev(f"NX{i}", "hv", "n", "X", "Z", "VSS"), _dev(f"PX{i}", "hv", "p", "X", "Z", h)]
     return devs, {"A": "I", "SLEEP": "I", "X": "O"}
 
 
 def iso_layout(req, cv, bands):
-    k = _units(req) - ISO_BASE[req.function]
+    k = _units(req) - iso_base(req)
+    two = req.function == "isolate-to-1" and nor_copies(req) == 2
     S = Slot
     if req.function == "isolate-to-0":
         units = [Unit(hv_n=S("SLEEP", "SB", "VSS"), hv_p=S("SLEEP", "SB", "VDDH")),
                  Unit(hv_n=S("SB", "VSS", "mid"), hv_p=S("SB", "VDDH", "Z")),
                  Unit(hv_n=S("A", "mid", "Z"), hv_p=S("A", "Z", "VDDH"))]
+        out = fingers("hv", "Z", "X", k)
+        out[0].gap_before = True
+    elif two:
+        # columns A A SLEEP SLEEP; pMOS diffusion mid|Z|mid|VDDH|mid, the three mids on a strap
+        units = [Unit(hv_n=S("A", "VSS", "Z"), hv_p=S("A", "mid", "Z")),
+                 Unit(hv_n=S("A", "Z", "VSS", contact=False), hv_p=S("A", "Z", "mid")),
+                 Unit(hv_n=S("SLEEP", "VSS", "Z", contact=False), hv_p=S("SLEEP", "mid", "VDDH")),
+                 Unit(hv_n=S("SLEEP", "Z", "VSS"), hv_p=S("SLEEP", "VDDH", "mid"))]
         out = fingers("hv", "Z", "X", k)
         out[0].gap_before = True
     else:
@@ -268,7 +295,7 @@ def iso_layout(req, cv, bands):
 
     def route(bd, xs):
         band = bd.band
-        n_out0 = ISO_BASE[req.function]
+        n_out0 = iso_base(req)
         if req.function == "isolate-to-0":
             gate_group(cv, band, xs, [0], "SLEEP", pin=True)
             gate_group(cv, band, xs, [2], "A", pin=True)
@@ -276,14 +303,24 @@ def iso_layout(req, cv, bands):
             sb = [c.x for c in bd.contacts if c.net == "SB" and c.kind == "p"]
             m1(cv, band, max(sb), T.Y_PJOIN, xs[1], T.Y_PJOIN, "SB")
             m1(cv, band, xs[1], T.Y_PJOIN, xs[1], T.Y_GATE, "SB")
+        elif two:
+            gate_group(cv, band, xs, [0, 1], "A", pin=True)
+            # SLEEP's pin on the last column: the Z joiner passes the third at the pin bar's level
+            gate_group(cv, band, xs, [2, 3], "SLEEP")
+            gate_group(cv, band, xs, [3], "SLEEP", pin=True)
         else:
             gate_group(cv, band, xs, [0], "A", pin=True)
             gate_group(cv, band, xs, [1], "SLEEP", pin=True)
         zx = next(c.x for c in bd.contacts if c.net == "Z" and c.kind == "n")
         join_net(cv, bd, "Z", vx=zx)
-        for c in bd.contacts:
-            if c.net == "mid":
-                strip(cv, band, c)
+        mids = [c for c in bd.contacts if c.net == "mid"]
+        for c in mids:
+            strip(cv, band, c, MID_STRAP_Y if len(mids) > 1 else None)
+        if len(mids) > 1:
+            for c in mids:
+                via1(cv, band, c.x, MID_STRAP_Y, "mid", m2_vertical=False)
+            band.box(cv, "Metal2", mids[0].x - 100, MID_STRAP_Y - 100, mids[-1].x + 100,
+                     MID_STRAP_Y + 100, "mid")
         gate_group(cv, band, xs, list(range(n_out0, n_out0 + k)), "Z")
         if req.function == "isolate-to-0":
             m1(cv, band, zx, T.Y_GATE, xs[n_out0], T.Y_GATE, "Z")

@@ -644,8 +644,8 @@ module ixs_iso1_2 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.2872, 0.5539);
-    (SLEEP => X) = (0.2904, 0.5552);
+    (A => X) = (0.2555, 0.4067);
+    (SLEEP => X) = (0.2594, 0.4142);
   endspecify
 endmodule
 `endcelldefine
@@ -666,8 +666,8 @@ module ixs_iso1_4 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.3346, 0.8115);
-    (SLEEP => X) = (0.3373, 0.8144);
+    (A => X) = (0.2857, 0.5411);
+    (SLEEP => X) = (0.2892, 0.5501);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@
 |---|---|
 | die | 115.20 x 60.48 um |
 | core | 96.00 x 40.32 um (4 rows 1.2 V, 4 rows 3.3 V) |
-| utilization | 0.593 of netlist cells (spare and physical group included), 1.0 with taps and fillers |
-| instances | 229 |
+| utilization | 0.599 of netlist cells (spare and physical group included), 1.0 with taps and fillers |
+| instances | 226 |
 | library row cells not used | none |
 | pins without access (pin_access, #stdCellPinNoAp) | 0 of 120 |
 | connected pins without a preferred access point | 0 of 124 |
@@ -19,12 +19,12 @@
 | kit DRC (run_drc.py --no_density, flat) | 0 errors |
 | NW.b1 (our check) | 0 |
 | kit LVS vs routed netlist | all Match |
-| STA typ: worst setup / hold slack | 6.440 ns / 0.225 ns |
-| STA typ: longest SLEEP -> reg6/D (unconstrained) | 1.134 ns |
-| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.176 ns |
-| STA slow: worst setup / hold slack | 5.377 ns / 0.348 ns |
-| STA slow: longest SLEEP -> reg6/D (unconstrained) | 1.904 ns |
-| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.087 ns |
+| STA typ: worst setup / hold slack | 6.639 ns / 0.225 ns |
+| STA typ: longest SLEEP -> reg2/D (unconstrained) | 0.977 ns |
+| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.189 ns |
+| STA slow: worst setup / hold slack | 5.730 ns / 0.348 ns |
+| STA slow: longest SLEEP -> reg2/D (unconstrained) | 1.620 ns |
+| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.102 ns |
 | Icarus gate-level simulation (verilog/ixshift.v) | 12 of 12 checks pass |
 
 ## Cells by kind
@@ -34,15 +34,15 @@
 | 1.2 V buf | 4 |
 | 1.2 V decap | 37 |
 | 1.2 V dff | 8 |
-| 1.2 V fill | 42 |
+| 1.2 V fill | 43 |
 | 1.2 V inv | 9 |
 | 1.2 V tap | 22 |
 | 1.2 V tiehi | 1 |
 | 1.2 V tielo | 1 |
 | 3.3 V buf | 3 |
-| 3.3 V decap | 27 |
+| 3.3 V decap | 26 |
 | 3.3 V dff | 8 |
-| 3.3 V fill | 23 |
+| 3.3 V fill | 20 |
 | 3.3 V inv | 3 |
 | 3.3 V iso0 | 4 |
 | 3.3 V iso1 | 4 |
@@ -51,4 +51,4 @@
 | 3.3 V tielo | 1 |
 | shifter lsup | 8 |
 
-Run times (cumulative, s): openroad 10.2, gds 10.4, drc 25.8, lvs 31.2, sta 31.5, sim 31.5, png 31.7
+Run times (cumulative, s): openroad 9.7, gds 9.9, drc 26.7, lvs 32.7, sta 33.2, sim 33.2, png 33.4

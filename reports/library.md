@@ -40,10 +40,10 @@ DRC: the kit's run_drc.py --no_density on each cell between tap cells (taps are 
 | ixs_iso0_2 | 5.76 x 5.04 | 29.03 | sg13g2_and2_2 | 2.88 x 3.78 | 2.67 | clean | match |
 | ixs_iso0_4 | 7.68 x 5.04 | 38.71 | sg13g2_and2_2 | 2.88 x 3.78 | 3.56 | clean | match |
 | ixs_iso1_1 | 3.36 x 5.04 | 16.93 | sg13g2_or2_1 | 2.40 x 3.78 | 1.87 | clean | match |
-| ixs_iso1_2 | 4.32 x 5.04 | 21.77 | sg13g2_or2_2 | 2.88 x 3.78 | 2.00 | clean | match |
-| ixs_iso1_4 | 6.24 x 5.04 | 31.45 | sg13g2_or2_2 | 2.88 x 3.78 | 2.89 | clean | match |
+| ixs_iso1_2 | 6.72 x 5.04 | 33.87 | sg13g2_or2_2 | 2.88 x 3.78 | 3.11 | clean | match |
+| ixs_iso1_4 | 8.64 x 5.04 | 43.55 | sg13g2_or2_2 | 2.88 x 3.78 | 4.00 | clean | match |
 | ixs_lsup_1 | 8.16 x 10.08 | 82.25 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 0.82 | clean | match |
 | ixs_lsup_2 | 12.00 x 10.08 | 120.96 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 1.21 | clean | match |
 | ixs_lsup_4 | 18.72 x 10.08 | 188.70 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 1.89 | clean | match |
 
-Abutment array: clean; DRC run 195.7 s.
+Abutment array: clean; DRC run 183.6 s.

@@ -1,6 +1,6 @@
 # ixs_iso1_4
 
-isolation clamp to 1 (X = A | SLEEP, SLEEP active high); supply 3.3 V (VDDH); drive 4. Size 6.24 x 5.04 um (31.45 um2, single height, site IxshiftSite).
+isolation clamp to 1 (X = A | SLEEP, SLEEP active high); supply 3.3 V (VDDH); drive 4. Size 8.64 x 5.04 um (43.55 um2, single height, site IxshiftSite).
 
 ![ixs_iso1_4](ixs_iso1_4.png)
 
@@ -13,8 +13,8 @@ isolation clamp to 1 (X = A | SLEEP, SLEEP active high); supply 3.3 V (VDDH); dr
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 5.19 |
-| SLEEP | input | VDDH | 5.24 |
+| A | input | VDDH | 10.03 |
+| SLEEP | input | VDDH | 9.99 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -22,11 +22,11 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 184 | 712 | 607.87 |
-| typ | SLEEP -> X | 186 | 737 | 614.45 |
-| slow | A -> X | 274 | 1255 | 464.31 |
-| slow | SLEEP -> X | 278 | 1298 | 469.66 |
+| typ | A -> X | 148 | 442 | 495.73 |
+| typ | SLEEP -> X | 150 | 474 | 511.99 |
+| slow | A -> X | 227 | 781 | 391.98 |
+| slow | SLEEP -> X | 230 | 834 | 405.62 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0022 .. 0.00253 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.146 .. 0.178 nW over 4 input states.
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00238 .. 0.00354 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.16 .. 0.244 nW over 4 input states.
 
-Unit use: unit slots left empty: lv_n x6, lv_p x6 (of 6 units).
+Unit use: unit slots left empty: lv_n x8, lv_p x8 (of 8 units).
