@@ -4,7 +4,7 @@ cells:
   - {function: up-shift, drive: 1, hv_units: 10}
   - {function: up-shift, drive: 2, lv_units: 4}
   - {function: isolate-to-0, drive: 1, hv_units: 6}
-  - {function: isolate-to-1, drive: 2, hv_units: 5}
+  - {function: isolate-to-1, drive: 2, hv_units: 7}   # default 6: two NOR copies + 2
   - {function: inv, supply: lv, drive: 2, lv_units: 3}
   - {function: buf, supply: hv, drive: 1, hv_units: 3}
   # the cells the harnesses need
