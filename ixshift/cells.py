@@ -44,23 +44,25 @@ def _dev(name, ox, kind, d, g, s, w=None):
     return Device(name, ox, kind, d, g, s, b, w or UNIT_W[(ox, kind)])
 
 
-def nor_copies(req: Request) -> int:
-    """Parallel copies of the isolate-to-1 NOR stage.  Its pull-up is two 0.3 um thick pMOS in
-    series; one copy driving the 4-unit output stage made X fall slower at drive 4 than at
-    drive 1 (712 vs 375 ps, typ, 4 fF, datasheets before this change): drives 2 and 4 get two."""
+def gate_copies(req: Request) -> int:
+    """Parallel copies of the clamps' NAND2 / NOR2 stage.  Each drives Z through one 0.3 um
+    thick pMOS (NAND) or two in series (NOR); one copy driving the 4-unit output stage made X
+    fall slower at drive 4 than at drive 1 (typ, 4 fF, reports/compare.md before this change:
+    iso1 701 vs 369 ps, iso0 414 vs 233 ps): drives 2 and 4 get two."""
     return 1 if req.drive == 1 else 2
 
 
 def iso_base(req: Request) -> int:
-    """Units before the output stage: SLEEP inverter + NAND2 (isolate-to-0), NOR2 copies
-    (isolate-to-1)."""
-    return 3 if req.function == "isolate-to-0" else 2 * nor_copies(req)
+    """Units before the output stage: SLEEP inverter + NAND2 copies (isolate-to-0), NOR2
+    copies (isolate-to-1)."""
+    return (1 if req.function == "isolate-to-0" else 0) + 2 * gate_copies(req)
 
 
-# Metal2 strap joining the three contacts of the shared series node of two NOR copies (band-
-# local y, Metal1 track 8, as the up-shifter's N1 strap): above the pin bars, so their Via1
-# access points stay free and the router leaves them downward
-MID_STRAP_Y = 3360
+# Metal2 strap (band-local y, Metal1 track 8, as the up-shifter's N1 strap) joining what two
+# copies of the NAND/NOR stage share but cannot reach on Metal1: the NOR's series node, the
+# NAND's SB gates.  It lies above the pin bars, so their Via1 access points stay free and the
+# router leaves them downward.
+STRAP_Y = 3360
 
 
 def min_units(req: Request) -> dict:
@@ -255,13 +257,15 @@ def iso_netlist(req):
     gate of A is in series with an off device, so a floating A draws no crowbar current."""
     k = _units(req) - iso_base(req)
     h = "VDDH"
-    if req.function == "isolate-to-0":
-        devs = [_dev("NS", "hv", "n", "SB", "SLEEP", "VSS"), _dev("PS", "hv", "p", "SB", "SLEEP", h),
-                _dev("NA1", "hv", "n", "mid", "SB", "VSS"), _dev("NA2", "hv", "n", "Z", "A", "mid"),
-                _dev("PA1", "hv", "p", "Z", "SB", h), _dev("PA2", "hv", "p", "Z", "A", h)]
+    if req.function == "isolate-to-0":       # each NAND copy has its own series node
+        devs = [_dev("NS", "hv", "n", "SB", "SLEEP", "VSS"), _dev("PS", "hv", "p", "SB", "SLEEP", h)]
+        for j in range(gate_copies(req)):
+            mid = "mid" if j == 0 else f"mid{j}"
+            devs += [_dev(f"NA1_{j}", "hv", "n", mid, "SB", "VSS"), _dev(f"NA2_{j}", "hv", "n", "Z", "A", mid),
+                     _dev(f"PA1_{j}", "hv", "p", "Z", "SB", h), _dev(f"PA2_{j}", "hv", "p", "Z", "A", h)]
     else:                       # copies share the series node: a 2x wide NOR
         devs = []
-        for j in range(nor_copies(req)):
+        for j in range(gate_copies(req)):
             devs += [_dev(f"NO1_{j}", "hv", "n", "Z", "A", "VSS"), _dev(f"NO2_{j}", "hv", "n", "Z", "SLEEP", "VSS"),
                      _dev(f"PO1_{j}", "hv", "p", "Z", "A", "mid"), _dev(f"PO2_{j}", "hv", "p", "mid", "SLEEP", h)]
     for i in range(k):
@@ -271,9 +275,17 @@ def iso_netlist(req):
 
 def iso_layout(req, cv, bands):
     k = _units(req) - iso_base(req)
-    two = req.function == "isolate-to-1" and nor_copies(req) == 2
+    two = gate_copies(req) == 2
     S = Slot
-    if req.function == "isolate-to-0":
+    if req.function == "isolate-to-0" and two:
+        # columns SLEEP SB A A SB; nMOS diffusion SB|VSS|mid|Z|mid1|VSS, pMOS SB|VDDH|Z|VDDH|Z|VDDH
+        units = [Unit(hv_n=S("SLEEP", "SB", "VSS"), hv_p=S("SLEEP", "SB", "VDDH")),
+                 Unit(hv_n=S("SB", "VSS", "mid"), hv_p=S("SB", "VDDH", "Z")),
+                 Unit(hv_n=S("A", "mid", "Z"), hv_p=S("A", "Z", "VDDH")),
+                 Unit(hv_n=S("A", "Z", "mid1", contact=False), hv_p=S("A", "VDDH", "Z")),
+                 Unit(hv_n=S("SB", "mid1", "VSS"), hv_p=S("SB", "Z", "VDDH"))]
+        out = fingers("hv", "Z", "X", k)
+    elif req.function == "isolate-to-0":
         units = [Unit(hv_n=S("SLEEP", "SB", "VSS"), hv_p=S("SLEEP", "SB", "VDDH")),
                  Unit(hv_n=S("SB", "VSS", "mid"), hv_p=S("SB", "VDDH", "Z")),
                  Unit(hv_n=S("A", "mid", "Z"), hv_p=S("A", "Z", "VDDH"))]
@@ -298,11 +310,16 @@ def iso_layout(req, cv, bands):
         n_out0 = iso_base(req)
         if req.function == "isolate-to-0":
             gate_group(cv, band, xs, [0], "SLEEP", pin=True)
-            gate_group(cv, band, xs, [2], "A", pin=True)
+            gate_group(cv, band, xs, [2, 3] if two else [2], "A", pin=True)
             join_net(cv, bd, "SB")
             sb = [c.x for c in bd.contacts if c.net == "SB" and c.kind == "p"]
             m1(cv, band, max(sb), T.Y_PJOIN, xs[1], T.Y_PJOIN, "SB")
             m1(cv, band, xs[1], T.Y_PJOIN, xs[1], T.Y_GATE, "SB")
+            if two:             # the second copy's SB gate, over the Z joiner on Metal2
+                for x in (xs[1], xs[4]):
+                    m1(cv, band, x, T.Y_GATE, x, STRAP_Y, "SB")
+                    via1(cv, band, x, STRAP_Y, "SB", m2_vertical=False)
+                band.box(cv, "Metal2", xs[1] - 100, STRAP_Y - 100, xs[4] + 100, STRAP_Y + 100, "SB")
         elif two:
             gate_group(cv, band, xs, [0, 1], "A", pin=True)
             # SLEEP's pin on the last column: the Z joiner passes the third at the pin bar's level
@@ -313,16 +330,22 @@ def iso_layout(req, cv, bands):
             gate_group(cv, band, xs, [1], "SLEEP", pin=True)
         zx = next(c.x for c in bd.contacts if c.net == "Z" and c.kind == "n")
         join_net(cv, bd, "Z", vx=zx)
-        mids = [c for c in bd.contacts if c.net == "mid"]
-        for c in mids:
-            strip(cv, band, c, MID_STRAP_Y if len(mids) > 1 else None)
-        if len(mids) > 1:
+        for c in bd.contacts:
+            if c.net.startswith("mid") and not (two and req.function == "isolate-to-1"):
+                strip(cv, band, c)
+        if two and req.function == "isolate-to-1":
+            mids = [c for c in bd.contacts if c.net == "mid"]
             for c in mids:
-                via1(cv, band, c.x, MID_STRAP_Y, "mid", m2_vertical=False)
-            band.box(cv, "Metal2", mids[0].x - 100, MID_STRAP_Y - 100, mids[-1].x + 100,
-                     MID_STRAP_Y + 100, "mid")
+                strip(cv, band, c, STRAP_Y)
+                via1(cv, band, c.x, STRAP_Y, "mid", m2_vertical=False)
+            band.box(cv, "Metal2", mids[0].x - 100, STRAP_Y - 100, mids[-1].x + 100,
+                     STRAP_Y + 100, "mid")
         gate_group(cv, band, xs, list(range(n_out0, n_out0 + k)), "Z")
-        if req.function == "isolate-to-0":
+        if req.function == "isolate-to-0" and two:   # under the second SB gate contact
+            ny = T.Y_NJOIN["hv"]
+            m1(cv, band, zx, ny, xs[n_out0], ny, "Z")
+            m1(cv, band, xs[n_out0], ny, xs[n_out0], T.Y_GATE, "Z")
+        elif req.function == "isolate-to-0":
             m1(cv, band, zx, T.Y_GATE, xs[n_out0], T.Y_GATE, "Z")
         else:
             m1(cv, band, zx, T.Y_PJOIN, xs[n_out0], T.Y_PJOIN, "Z")

@@ -578,8 +578,8 @@ module ixs_iso0_2 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.3168, 0.3626);
-    (SLEEP => X) = (0.5665, 0.4092);
+    (A => X) = (0.2759, 0.2786);
+    (SLEEP => X) = (0.6373, 0.3668);
   endspecify
 endmodule
 `endcelldefine
@@ -600,8 +600,8 @@ module ixs_iso0_4 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.3823, 0.5104);
-    (SLEEP => X) = (0.6309, 0.5537);
+    (A => X) = (0.3159, 0.3576);
+    (SLEEP => X) = (0.6812, 0.4433);
   endspecify
 endmodule
 `endcelldefine

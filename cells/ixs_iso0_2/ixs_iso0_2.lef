@@ -2,7 +2,7 @@ MACRO ixs_iso0_2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ixs_iso0_2 0 0 ;
-  SIZE 5.760 BY 5.040 ;
+  SIZE 7.200 BY 5.040 ;
   SYMMETRY X Y ;
   SITE IxshiftSite ;
   PIN A
@@ -30,9 +30,9 @@ MACRO ixs_iso0_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.480 0.580 4.640 1.880 ;
-        RECT 4.455 1.880 4.665 3.020 ;
-        RECT 4.480 3.020 4.640 4.580 ;
+        RECT 5.920 0.580 6.080 1.880 ;
+        RECT 5.895 1.880 6.105 3.020 ;
+        RECT 5.920 3.020 6.080 4.580 ;
     END
   END X
   PIN VDD
@@ -41,7 +41,7 @@ MACRO ixs_iso0_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 5.760 5.240 ;
+        RECT 0.000 4.840 7.200 5.240 ;
     END
   END VDD
   PIN VDDH
@@ -50,7 +50,7 @@ MACRO ixs_iso0_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 4.200 5.760 4.620 ;
+        RECT 0.000 4.200 7.200 4.620 ;
     END
   END VDDH
   PIN VSS
@@ -59,36 +59,47 @@ MACRO ixs_iso0_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 5.760 0.200 ;
+        RECT 0.000 -0.200 7.200 0.200 ;
         RECT 1.120 0.200 1.280 1.520 ;
-        RECT 3.560 0.200 3.720 1.520 ;
-        RECT 5.400 0.200 5.560 1.520 ;
+        RECT 4.960 0.200 5.120 1.520 ;
+        RECT 6.840 0.200 7.000 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 2.080 0.580 2.240 1.520 ;
+      RECT 4.000 0.580 4.160 1.520 ;
+      RECT 4.430 2.230 4.690 2.390 ;
+      RECT 4.480 2.390 4.640 3.215 ;
+      RECT 4.455 3.215 4.665 3.505 ;
       RECT 1.550 2.230 1.810 2.390 ;
       RECT 0.200 0.580 0.360 2.860 ;
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
+      RECT 1.600 3.020 1.760 3.215 ;
+      RECT 1.575 3.215 1.785 3.505 ;
       RECT 0.200 3.020 0.360 4.580 ;
       RECT 1.120 4.000 1.280 4.265 ;
       RECT 1.095 4.265 1.305 4.555 ;
       RECT 1.120 4.555 1.280 4.580 ;
-      RECT 3.000 0.580 3.160 2.230 ;
-      RECT 3.000 2.230 4.210 2.390 ;
-      RECT 3.000 2.390 3.160 2.860 ;
-      RECT 2.080 2.860 3.160 3.020 ;
+      RECT 3.040 4.000 3.200 4.265 ;
+      RECT 3.015 4.265 3.225 4.555 ;
+      RECT 3.040 4.555 3.200 4.580 ;
+      RECT 3.040 0.580 3.200 1.880 ;
+      RECT 3.040 1.880 5.600 2.040 ;
+      RECT 5.440 2.040 5.600 2.230 ;
+      RECT 5.390 2.230 5.650 2.390 ;
+      RECT 3.040 2.040 3.200 2.860 ;
+      RECT 2.080 2.860 4.160 3.020 ;
       RECT 2.080 3.020 2.240 4.580 ;
-      RECT 3.000 4.000 3.160 4.265 ;
-      RECT 2.975 4.265 3.185 4.555 ;
-      RECT 3.000 4.555 3.160 4.580 ;
-      RECT 3.560 4.000 3.720 4.265 ;
-      RECT 3.535 4.265 3.745 4.555 ;
-      RECT 3.560 4.555 3.720 4.580 ;
-      RECT 5.400 4.000 5.560 4.265 ;
-      RECT 5.375 4.265 5.585 4.555 ;
-      RECT 5.400 4.555 5.560 4.580 ;
+      RECT 4.000 3.020 4.160 4.580 ;
+      RECT 4.960 4.000 5.120 4.265 ;
+      RECT 4.935 4.265 5.145 4.555 ;
+      RECT 4.960 4.555 5.120 4.580 ;
+      RECT 6.840 4.000 7.000 4.265 ;
+      RECT 6.815 4.265 7.025 4.555 ;
+      RECT 6.840 4.555 7.000 4.580 ;
+    LAYER Metal2 ;
+      RECT 1.535 3.260 4.705 3.460 ;
   END
 END ixs_iso0_2

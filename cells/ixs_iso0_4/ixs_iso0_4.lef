@@ -2,7 +2,7 @@ MACRO ixs_iso0_4
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ixs_iso0_4 0 0 ;
-  SIZE 7.680 BY 5.040 ;
+  SIZE 9.120 BY 5.040 ;
   SYMMETRY X Y ;
   SITE IxshiftSite ;
   PIN A
@@ -30,13 +30,13 @@ MACRO ixs_iso0_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.480 0.580 4.640 1.880 ;
-        RECT 6.400 0.580 6.560 1.880 ;
-        RECT 4.455 1.880 6.560 2.040 ;
-        RECT 4.455 2.040 4.665 2.860 ;
-        RECT 4.455 2.860 6.560 3.020 ;
-        RECT 4.480 3.020 4.640 4.580 ;
-        RECT 6.400 3.020 6.560 4.580 ;
+        RECT 5.920 0.580 6.080 1.880 ;
+        RECT 7.840 0.580 8.000 1.880 ;
+        RECT 5.895 1.880 8.000 2.040 ;
+        RECT 5.895 2.040 6.105 2.860 ;
+        RECT 5.895 2.860 8.000 3.020 ;
+        RECT 5.920 3.020 6.080 4.580 ;
+        RECT 7.840 3.020 8.000 4.580 ;
     END
   END X
   PIN VDD
@@ -45,7 +45,7 @@ MACRO ixs_iso0_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 7.680 5.240 ;
+        RECT 0.000 4.840 9.120 5.240 ;
     END
   END VDD
   PIN VDDH
@@ -54,7 +54,7 @@ MACRO ixs_iso0_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 4.200 7.680 4.620 ;
+        RECT 0.000 4.200 9.120 4.620 ;
     END
   END VDDH
   PIN VSS
@@ -63,40 +63,51 @@ MACRO ixs_iso0_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 7.680 0.200 ;
+        RECT 0.000 -0.200 9.120 0.200 ;
         RECT 1.120 0.200 1.280 1.520 ;
-        RECT 3.560 0.200 3.720 1.520 ;
-        RECT 5.440 0.200 5.600 1.520 ;
-        RECT 7.320 0.200 7.480 1.520 ;
+        RECT 4.960 0.200 5.120 1.520 ;
+        RECT 6.880 0.200 7.040 1.520 ;
+        RECT 8.760 0.200 8.920 1.520 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 2.080 0.580 2.240 1.520 ;
+      RECT 4.000 0.580 4.160 1.520 ;
+      RECT 4.430 2.230 4.690 2.390 ;
+      RECT 4.480 2.390 4.640 3.215 ;
+      RECT 4.455 3.215 4.665 3.505 ;
       RECT 1.550 2.230 1.810 2.390 ;
       RECT 0.200 0.580 0.360 2.860 ;
       RECT 1.600 2.390 1.760 2.860 ;
       RECT 0.200 2.860 1.760 3.020 ;
+      RECT 1.600 3.020 1.760 3.215 ;
+      RECT 1.575 3.215 1.785 3.505 ;
       RECT 0.200 3.020 0.360 4.580 ;
       RECT 1.120 4.000 1.280 4.265 ;
       RECT 1.095 4.265 1.305 4.555 ;
       RECT 1.120 4.555 1.280 4.580 ;
-      RECT 3.000 0.580 3.160 2.230 ;
-      RECT 3.000 2.230 4.210 2.390 ;
-      RECT 3.000 2.390 3.160 2.860 ;
-      RECT 2.080 2.860 3.160 3.020 ;
+      RECT 3.040 4.000 3.200 4.265 ;
+      RECT 3.015 4.265 3.225 4.555 ;
+      RECT 3.040 4.555 3.200 4.580 ;
+      RECT 3.040 0.580 3.200 1.880 ;
+      RECT 3.040 1.880 5.600 2.040 ;
+      RECT 5.440 2.040 5.600 2.230 ;
+      RECT 5.390 2.230 5.650 2.390 ;
+      RECT 3.040 2.040 3.200 2.860 ;
+      RECT 2.080 2.860 4.160 3.020 ;
       RECT 2.080 3.020 2.240 4.580 ;
-      RECT 3.000 4.000 3.160 4.265 ;
-      RECT 2.975 4.265 3.185 4.555 ;
-      RECT 3.000 4.555 3.160 4.580 ;
-      RECT 3.560 4.000 3.720 4.265 ;
-      RECT 3.535 4.265 3.745 4.555 ;
-      RECT 3.560 4.555 3.720 4.580 ;
-      RECT 5.440 4.000 5.600 4.265 ;
-      RECT 5.415 4.265 5.625 4.555 ;
-      RECT 5.440 4.555 5.600 4.580 ;
-      RECT 7.320 4.000 7.480 4.265 ;
-      RECT 7.295 4.265 7.505 4.555 ;
-      RECT 7.320 4.555 7.480 4.580 ;
+      RECT 4.000 3.020 4.160 4.580 ;
+      RECT 4.960 4.000 5.120 4.265 ;
+      RECT 4.935 4.265 5.145 4.555 ;
+      RECT 4.960 4.555 5.120 4.580 ;
+      RECT 6.880 4.000 7.040 4.265 ;
+      RECT 6.855 4.265 7.065 4.555 ;
+      RECT 6.880 4.555 7.040 4.580 ;
+      RECT 8.760 4.000 8.920 4.265 ;
+      RECT 8.735 4.265 8.945 4.555 ;
+      RECT 8.760 4.555 8.920 4.580 ;
+    LAYER Metal2 ;
+      RECT 1.535 3.260 4.705 3.460 ;
   END
 END ixs_iso0_4

@@ -122,12 +122,12 @@ own DRC deck on every cell and abutment.
 - Up-shifter area: 82.3 um2 for drive 1 against the 40 um2 target (sg13g2_LevelUp's bounding
   box is 100 um2). The delay and charge targets are met (reports/bench.md); with one HV device
   pair per 0.96 um column the eight thick nMOS that make it fast need eight columns.
-- isolate-to-1 at drives 2 and 4 has two NOR copies (its pull-up is two 0.3 um thick pMOS in
-  series); A->X falling at typ, 4 fF: 369 / 324 / 437 ps for drives 1 / 2 / 4 (reports/compare.md;
-  drive 4 had 701 ps with one copy). Drive 4 still fans out 2 from the NOR and is slower than
-  drive 1 at 4 fF. isolate-to-0 keeps a drive-1 NAND: 233 / 286 / 414 ps. Its series
-  stack is the nMOS side, where the band has no free Metal1 track for the strap that doubling
-  needs.
+- The clamps at drives 2 and 4 have two copies of their NAND2 / NOR2 stage (ixshift/cells.py,
+  gate_copies). A->X falling at typ, 4 fF (reports/compare.md), drives 1 / 2 / 4:
+  isolate-to-0 233 / 206 / 269 ps (414 ps at drive 4 with one copy), isolate-to-1
+  369 / 324 / 437 ps (701 ps with one copy). Drive 4 still fans out 2 from that stage and is
+  slower than drive 1 at 4 fF. The isolate-to-0 SLEEP inverter now drives both copies: SLEEP->X
+  rising at drive 4 went from 452 to 512 ps.
 - 3.3 V cells rise slowly (one 0.3 um thick pMOS per 1.3 um thick nMOS in the fixed unit): e.g.
   ixs_hv_inv_1 199/29 ps at typ, 4 fF.
 - No p+ guard ring option yet: requests for one are refused.

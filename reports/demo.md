@@ -8,8 +8,8 @@
 |---|---|
 | die | 115.20 x 60.48 um |
 | core | 96.00 x 40.32 um (4 rows 1.2 V, 4 rows 3.3 V) |
-| utilization | 0.599 of netlist cells (spare and physical group included), 1.0 with taps and fillers |
-| instances | 226 |
+| utilization | 0.603 of netlist cells (spare and physical group included), 1.0 with taps and fillers |
+| instances | 232 |
 | library row cells not used | none |
 | pins without access (pin_access, #stdCellPinNoAp) | 0 of 120 |
 | connected pins without a preferred access point | 0 of 124 |
@@ -19,12 +19,12 @@
 | kit DRC (run_drc.py --no_density, flat) | 0 errors |
 | NW.b1 (our check) | 0 |
 | kit LVS vs routed netlist | all Match |
-| STA typ: worst setup / hold slack | 6.639 ns / 0.225 ns |
-| STA typ: longest SLEEP -> reg2/D (unconstrained) | 0.977 ns |
-| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.189 ns |
-| STA slow: worst setup / hold slack | 5.730 ns / 0.348 ns |
-| STA slow: longest SLEEP -> reg2/D (unconstrained) | 1.620 ns |
-| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.102 ns |
+| STA typ: worst setup / hold slack | 6.736 ns / 0.225 ns |
+| STA typ: longest SLEEP -> reg6/D (unconstrained) | 0.887 ns |
+| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.188 ns |
+| STA slow: worst setup / hold slack | 5.888 ns / 0.348 ns |
+| STA slow: longest SLEEP -> reg6/D (unconstrained) | 1.467 ns |
+| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.073 ns |
 | Icarus gate-level simulation (verilog/ixshift.v) | 12 of 12 checks pass |
 
 ## Cells by kind
@@ -40,9 +40,9 @@
 | 1.2 V tiehi | 1 |
 | 1.2 V tielo | 1 |
 | 3.3 V buf | 3 |
-| 3.3 V decap | 26 |
+| 3.3 V decap | 25 |
 | 3.3 V dff | 8 |
-| 3.3 V fill | 20 |
+| 3.3 V fill | 27 |
 | 3.3 V inv | 3 |
 | 3.3 V iso0 | 4 |
 | 3.3 V iso1 | 4 |
@@ -51,4 +51,4 @@
 | 3.3 V tielo | 1 |
 | shifter lsup | 8 |
 
-Run times (cumulative, s): openroad 9.7, gds 9.9, drc 26.7, lvs 32.7, sta 33.2, sim 33.2, png 33.4
+Run times (cumulative, s): openroad 7.7, gds 7.8, drc 20.1, lvs 25.1, sta 25.5, sim 25.6, png 25.8

@@ -37,8 +37,8 @@ DRC: the kit's run_drc.py --no_density on each cell between tap cells (taps are 
 | ixs_hv_decap_8 | 3.84 x 5.04 | 19.35 | sg13g2_decap_8 | 3.36 x 3.78 | 1.52 | clean | match |
 | ixs_hv_dff_1 | 10.56 x 5.04 | 53.22 | sg13g2_dfrbpq_1 | 12.96 x 3.78 | 1.09 | clean | match |
 | ixs_iso0_1 | 4.80 x 5.04 | 24.19 | sg13g2_and2_1 | 2.40 x 3.78 | 2.67 | clean | match |
-| ixs_iso0_2 | 5.76 x 5.04 | 29.03 | sg13g2_and2_2 | 2.88 x 3.78 | 2.67 | clean | match |
-| ixs_iso0_4 | 7.68 x 5.04 | 38.71 | sg13g2_and2_2 | 2.88 x 3.78 | 3.56 | clean | match |
+| ixs_iso0_2 | 7.20 x 5.04 | 36.29 | sg13g2_and2_2 | 2.88 x 3.78 | 3.33 | clean | match |
+| ixs_iso0_4 | 9.12 x 5.04 | 45.96 | sg13g2_and2_2 | 2.88 x 3.78 | 4.22 | clean | match |
 | ixs_iso1_1 | 3.36 x 5.04 | 16.93 | sg13g2_or2_1 | 2.40 x 3.78 | 1.87 | clean | match |
 | ixs_iso1_2 | 6.72 x 5.04 | 33.87 | sg13g2_or2_2 | 2.88 x 3.78 | 3.11 | clean | match |
 | ixs_iso1_4 | 8.64 x 5.04 | 43.55 | sg13g2_or2_2 | 2.88 x 3.78 | 4.00 | clean | match |
@@ -46,4 +46,4 @@ DRC: the kit's run_drc.py --no_density on each cell between tap cells (taps are 
 | ixs_lsup_2 | 12.00 x 10.08 | 120.96 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 1.21 | clean | match |
 | ixs_lsup_4 | 18.72 x 10.08 | 188.70 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 1.89 | clean | match |
 
-Abutment array: clean; DRC run 183.6 s.
+Abutment array: clean; DRC run 186.4 s.

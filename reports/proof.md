@@ -36,29 +36,29 @@ Corners: typ mos_tt 1.20/3.30 V 27 C; slow mos_ss 1.08/3.00 V 125 C. Load 4 fF, 
 | ixs_iso0_1 | extracted | slow | 0 | yes | 0.0..0.0 | yes |
 | ixs_iso0_1 | extracted | slow | vddh | yes | 0.0..0.0 | yes |
 | ixs_iso0_1 | extracted | slow | float | yes | 0.0..0.0 | n/a (floating) |
-| ixs_iso0_2 | schematic | typ | 0 | yes | -0.0..0.0 | yes |
+| ixs_iso0_2 | schematic | typ | 0 | yes | 0.0..0.0 | yes |
 | ixs_iso0_2 | schematic | typ | vddh | yes | -0.0..0.0 | yes |
 | ixs_iso0_2 | schematic | typ | float | yes | 0.0..0.0 | n/a (floating) |
 | ixs_iso0_2 | schematic | slow | 0 | yes | 0.0..0.0 | yes |
 | ixs_iso0_2 | schematic | slow | vddh | yes | 0.0..0.0 | yes |
 | ixs_iso0_2 | schematic | slow | float | yes | 0.0..0.0 | n/a (floating) |
-| ixs_iso0_2 | extracted | typ | 0 | yes | -0.0..0.0 | yes |
-| ixs_iso0_2 | extracted | typ | vddh | yes | 0.0..0.0 | yes |
+| ixs_iso0_2 | extracted | typ | 0 | yes | 0.0..0.0 | yes |
+| ixs_iso0_2 | extracted | typ | vddh | yes | -0.0..0.0 | yes |
 | ixs_iso0_2 | extracted | typ | float | yes | 0.0..0.0 | n/a (floating) |
-| ixs_iso0_2 | extracted | slow | 0 | yes | -0.0..0.0 | yes |
+| ixs_iso0_2 | extracted | slow | 0 | yes | 0.0..0.0 | yes |
 | ixs_iso0_2 | extracted | slow | vddh | yes | 0.0..0.0 | yes |
 | ixs_iso0_2 | extracted | slow | float | yes | 0.0..0.0 | n/a (floating) |
 | ixs_iso0_4 | schematic | typ | 0 | yes | -0.0..0.0 | yes |
 | ixs_iso0_4 | schematic | typ | vddh | yes | -0.0..0.0 | yes |
-| ixs_iso0_4 | schematic | typ | float | yes | -0.0..0.0 | n/a (floating) |
-| ixs_iso0_4 | schematic | slow | 0 | yes | -0.0..0.0 | yes |
+| ixs_iso0_4 | schematic | typ | float | yes | 0.0..0.0 | n/a (floating) |
+| ixs_iso0_4 | schematic | slow | 0 | yes | 0.0..0.0 | yes |
 | ixs_iso0_4 | schematic | slow | vddh | yes | 0.0..0.0 | yes |
 | ixs_iso0_4 | schematic | slow | float | yes | 0.0..0.0 | n/a (floating) |
 | ixs_iso0_4 | extracted | typ | 0 | yes | -0.0..0.0 | yes |
-| ixs_iso0_4 | extracted | typ | vddh | yes | -0.0..0.0 | yes |
-| ixs_iso0_4 | extracted | typ | float | yes | -0.0..0.0 | n/a (floating) |
+| ixs_iso0_4 | extracted | typ | vddh | yes | 0.0..0.0 | yes |
+| ixs_iso0_4 | extracted | typ | float | yes | 0.0..0.0 | n/a (floating) |
 | ixs_iso0_4 | extracted | slow | 0 | yes | -0.0..0.0 | yes |
-| ixs_iso0_4 | extracted | slow | vddh | yes | -0.0..0.0 | yes |
+| ixs_iso0_4 | extracted | slow | vddh | yes | 0.0..0.0 | yes |
 | ixs_iso0_4 | extracted | slow | float | yes | 0.0..0.0 | n/a (floating) |
 | ixs_iso1_1 | schematic | typ | 0 | yes | 3.3..3.3 | yes |
 | ixs_iso1_1 | schematic | typ | vddh | yes | 3.3..3.3 | yes |

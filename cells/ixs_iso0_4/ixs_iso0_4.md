@@ -1,6 +1,6 @@
 # ixs_iso0_4
 
-isolation clamp to 0 (X = A & !SLEEP, SLEEP active high); supply 3.3 V (VDDH); drive 4. Size 7.68 x 5.04 um (38.71 um2, single height, site IxshiftSite).
+isolation clamp to 0 (X = A & !SLEEP, SLEEP active high); supply 3.3 V (VDDH); drive 4. Size 9.12 x 5.04 um (45.96 um2, single height, site IxshiftSite).
 
 ![ixs_iso0_4](ixs_iso0_4.png)
 
@@ -13,8 +13,8 @@ isolation clamp to 0 (X = A & !SLEEP, SLEEP active high); supply 3.3 V (VDDH); d
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 5.27 |
-| SLEEP | input | VDDH | 5.32 |
+| A | input | VDDH | 10.16 |
+| SLEEP | input | VDDH | 5.35 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -22,11 +22,11 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 230 | 417 | 464.68 |
-| typ | SLEEP -> X | 452 | 491 | 597.35 |
-| slow | A -> X | 351 | 699 | 358.71 |
-| slow | SLEEP -> X | 726 | 821 | 462.43 |
+| typ | A -> X | 173 | 267 | 412.18 |
+| typ | SLEEP -> X | 512 | 376 | 658.80 |
+| slow | A -> X | 268 | 447 | 327.48 |
+| slow | SLEEP -> X | 836 | 620 | 517.95 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00199 .. 0.0033 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.149 .. 0.222 nW over 4 input states.
+Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00207 .. 0.00405 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.158 .. 0.278 nW over 4 input states.
 
-Unit use: unit slots left empty: lv_n x7, lv_p x7 (of 7 units).
+Unit use: unit slots left empty: lv_n x9, lv_p x9 (of 9 units).
