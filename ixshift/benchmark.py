@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .cells import generate
-from .characterize import place_spiceinit, parse_meas, run_spice
+from .characterize import parse_meas, run_spice
 from .proof import CORNERS, ROOT, netfile, upshift_deck
 from .request import make
 
@@ -74,7 +74,6 @@ def main() -> int:
     from .build import build_cell
     build_cell(d.req, out)
     ref = ref_netlists(out)
-    place_spiceinit(out / "bench" / "runs")
     ours_inst = f"XDUT {' '.join(d.circuit.pins)} {d.circuit.name}"
     ref_inst = f"XDUT {' '.join(REF_PINS[p] for p in ref['pins'])} {REF}"
     jobs = []

@@ -65,6 +65,14 @@ def iso_base(req: Request) -> int:
 STRAP_Y = 3360
 
 
+def m2_strap(cv, band, xs, net):
+    """Via1 at each x on the strap level and one Metal2 bar across them (Metal1 reaches each
+    via from below: the caller's strips or verticals)."""
+    for x in xs:
+        via1(cv, band, x, STRAP_Y, net, m2_vertical=False)
+    band.box(cv, "Metal2", min(xs) - 100, STRAP_Y - 100, max(xs) + 100, STRAP_Y + 100, net)
+
+
 def min_units(req: Request) -> dict:
     f = req.function
     if f in ("inv",):
@@ -276,6 +284,7 @@ def iso_netlist(req):
 def iso_layout(req, cv, bands):
     k = _units(req) - iso_base(req)
     two = gate_copies(req) == 2
+    mid_strap = two and req.function == "isolate-to-1"     # the NOR copies' shared series node
     S = Slot
     if req.function == "isolate-to-0" and two:
         # columns SLEEP SB A A SB; nMOS diffusion SB|VSS|mid|Z|mid1|VSS, pMOS SB|VDDH|Z|VDDH|Z|VDDH
@@ -318,8 +327,7 @@ def iso_layout(req, cv, bands):
             if two:             # the second copy's SB gate, over the Z joiner on Metal2
                 for x in (xs[1], xs[4]):
                     m1(cv, band, x, T.Y_GATE, x, STRAP_Y, "SB")
-                    via1(cv, band, x, STRAP_Y, "SB", m2_vertical=False)
-                band.box(cv, "Metal2", xs[1] - 100, STRAP_Y - 100, xs[4] + 100, STRAP_Y + 100, "SB")
+                m2_strap(cv, band, (xs[1], xs[4]), "SB")
         elif two:
             gate_group(cv, band, xs, [0, 1], "A", pin=True)
             # SLEEP's pin on the last column: the Z joiner passes the third at the pin bar's level
@@ -330,16 +338,11 @@ def iso_layout(req, cv, bands):
             gate_group(cv, band, xs, [1], "SLEEP", pin=True)
         zx = next(c.x for c in bd.contacts if c.net == "Z" and c.kind == "n")
         join_net(cv, bd, "Z", vx=zx)
-        for c in bd.contacts:
-            if c.net.startswith("mid") and not (two and req.function == "isolate-to-1"):
-                strip(cv, band, c)
-        if two and req.function == "isolate-to-1":
-            mids = [c for c in bd.contacts if c.net == "mid"]
-            for c in mids:
-                strip(cv, band, c, STRAP_Y)
-                via1(cv, band, c.x, STRAP_Y, "mid", m2_vertical=False)
-            band.box(cv, "Metal2", mids[0].x - 100, STRAP_Y - 100, mids[-1].x + 100,
-                     STRAP_Y + 100, "mid")
+        mids = [c for c in bd.contacts if c.net.startswith("mid")]
+        for c in mids:
+            strip(cv, band, c, STRAP_Y if mid_strap else None)
+        if mid_strap:
+            m2_strap(cv, band, [c.x for c in mids], "mid")
         gate_group(cv, band, xs, list(range(n_out0, n_out0 + k)), "Z")
         if req.function == "isolate-to-0" and two:   # under the second SB gate contact
             ny = T.Y_NJOIN["hv"]

@@ -38,7 +38,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterize import place_spiceinit, parse_meas, run_spice
+from .characterize import parse_meas, run_spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "compare"
@@ -375,8 +375,6 @@ def compare(designs, corners=("typ", "slow"), out: Path = ROOT / "build", jobs: 
     pairs = {d.circuit.name: kit_match(d) for d in designs}
     kits = {n: kit_dut(n) for n in sorted(set(pairs.values()) | {CIN_REF})}
     runs = {c: out / "compare" / c for c in corners}
-    for r in runs.values():
-        place_spiceinit(r)
     with ThreadPoolExecutor(jobs) as ex:
         cin = dict(zip(corners, ex.map(lambda c: measure_cin(kits[CIN_REF], c, runs[c]), corners)))
         t1 = time.time()

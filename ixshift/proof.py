@@ -20,7 +20,7 @@ from pathlib import Path
 
 from .cells import Design, generate
 
-from .characterize import place_spiceinit, parse_meas, run_spice
+from .characterize import parse_meas, run_spice
 from .request import load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,8 +130,6 @@ def run_all(designs: list[Design], out: Path, workers: int | None = None) -> lis
             netfile(d, "schematic", out)
             netfile(d, "extracted", out)
     jobs = jobs_for(designs)
-    for d in designs:
-        place_spiceinit(out / "proof" / d.circuit.name)
     with ThreadPoolExecutor(workers or os.cpu_count() or 2) as ex:
         res = list(ex.map(lambda j: j[0](*j[1:], out), jobs))
     (out / "proof").mkdir(parents=True, exist_ok=True)
