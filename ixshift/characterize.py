@@ -406,13 +406,20 @@ def char_arc(ci: CellInfo, arc: Arc, corner: str, res: dict) -> dict:
     return {
         "pin": arc.pin, "out": arc.out, "unate": arc.unate, "side": arc.side,
         "slews": list(S), "loads": list(L),
-        "cell_rise": table(lambda r, c: r["drise"]), "cell_fall": table(lambda r, c: r["dfall"]),
-        "rise_transition": table(lambda r, c: r["trise"]),
-        "fall_transition": table(lambda r, c: r["tfall"]),
+        **delay_tables(table),
         "power": power,
         # pF: charge from the input source over its rising (falling) edge's half period / V
         "cap_rise": sig(-mid["qin"][0] / vin * 1e12), "cap_fall": sig(mid["qin"][1] / vin * 1e12),
     }
+
+
+
+def delay_tables(table) -> dict:
+    """The four NLDM tables of an arc from its simulated points (50 % delays, 20-80 %
+    transitions); `table(f)` maps f(result, load) over the slew x load grid."""
+    return {"cell_rise": table(lambda r, c: r["drise"]), "cell_fall": table(lambda r, c: r["dfall"]),
+            "rise_transition": table(lambda r, c: r["trise"]),
+            "fall_transition": table(lambda r, c: r["tfall"])}
 
 
 # ---------------------------------------------------------------- procedure: leakage

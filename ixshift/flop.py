@@ -202,9 +202,7 @@ def clkq_arc(ci, corner, res) -> dict:
     return {
         "pin": "CLK", "out": "Q", "unate": "non_unate", "timing_type": "rising_edge", "side": {},
         "slews": list(S), "loads": list(L),
-        "cell_rise": table(lambda r, c: r["drise"]), "cell_fall": table(lambda r, c: r["dfall"]),
-        "rise_transition": table(lambda r, c: r["trise"]),
-        "fall_transition": table(lambda r, c: r["tfall"]),
+        **C.delay_tables(table),
         "power": power,
         # pF: CLK over its rising (slot 3) and falling (slot 4) edges, D over slots 2 and 5
         "cap_rise": sig(-mid["qclk"][3] / vq * 1e12), "cap_fall": sig(mid["qclk"][4] / vq * 1e12),
