@@ -10,7 +10,7 @@ export JOBS ?= $(shell nproc)
 
 all: setup build views datasheets
 
-# Python packages from pyproject.toml (klayout, PyYAML, pytest); the EDA tools (ngspice,
+# Python packages from pyproject.toml (klayout, PyYAML, pytest, matplotlib); the EDA tools (ngspice,
 # the kit) are part of this kind of machine and are checked, not installed, here.
 setup:
 	$(PY) -m pip install --quiet --disable-pip-version-check -e .
@@ -86,6 +86,13 @@ datasheets:
 .PHONY: compare
 compare: extract
 	$(PY) -m ixshift.reports.compare --out $(OUT)
+
+# unit-count sweep (issue 12): up-shifter and clamps from the minimum to the minimum + 6 units per
+# side; area, LEF and routed pin access (flow/sweep.tcl), delay at 4 fF / FO4, kit DRC/LVS
+# -> build/sweep/, reports/sweep.md, reports/sweep.png
+.PHONY: sweep
+sweep:
+	$(PY) -m ixshift.reports.sweep --out $(OUT)
 
 # ---- figures (figures.yaml): every target and the ONE list of those not yet met
 .PHONY: unmet figures release lowvdd buf1bench

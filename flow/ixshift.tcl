@@ -233,7 +233,10 @@ proc ixs::place_shifters {} {
   set mlt [$db findMaster $lv_tap]
   set mht [$db findMaster $hv_tap]
   set tw [expr {max([$mlt getWidth], [$mht getWidth])}]
-  set pmax [ixs::um $tap_pitch_max]
+  # whole sites: a column pitch of tap_pitch_max itself (26.0 um, 54.17 sites) put the columns
+  # after the shifters off the site grid (DPL-0006 "Site aligned check failed")
+  set sw [[$lv getSite] getWidth]
+  set pmax [expr {int([ixs::um $tap_pitch_max] / $sw) * $sw}]
   set shifters {}
   foreach inst [$block getInsts] {
     if {[ixs::domain $inst] eq "SHIFT"} { lappend shifters $inst }

@@ -15,8 +15,7 @@ from ixshift.verify.arrays import harness
 from ixshift.verify.kit import run_drc
 from ixshift.verify.library import drc_library, lvs_one
 
-from .lefparse import parse
-from .test_lef import access_points
+from ixshift.views.lefread import access_points, parse
 
 
 def _build(reqs, tmp_path, *extra):

@@ -2,48 +2,13 @@
 the committed LEF equals what the build writes."""
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from ixshift import template as T
 
-from .lefparse import parse
+from ixshift.views.lefread import access_points, parse
 
 ROOT = Path(__file__).resolve().parents[1]
-M2_SPACE = 210   # Metal2 space (Mn.b 0.21)
-
-
-def _region(rects):
-    r = db.Region()
-    for x0, y0, x1, y1 in rects:
-        r.insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
-    return r.merged()
-
-
-def access_points(macro, pin, offset=T.M2_OFFSET):
-    """Via1 sites (x on a Metal2 track, y on a Metal1 track) whose Metal1 enclosure lies in
-    the pin and whose Metal2 landing keeps Metal2 space to every other Metal2 shape."""
-    w, h = (round(v * 1000) for v in macro["size"])
-    shape = _region(macro["pins"][pin].get("Metal1", []))
-    m2_other = _region(macro["obs"].get("Metal2", []))
-    for p, layers in macro["pins"].items():
-        if p != pin:
-            m2_other += _region(layers.get("Metal2", []))
-    pts = []
-    for k in range(w // T.M2_PITCH + 1):
-        x = offset + k * T.M2_PITCH
-        if x >= w:
-            break
-        for j in range(1, h // T.M1_PITCH):
-            y = j * T.M1_PITCH
-            encl = [db.Box(x - 105, y - 145, x + 105, y + 145), db.Box(x - 145, y - 105, x + 145, y + 105)]
-            if not any((db.Region(b) - shape).is_empty() for b in encl):
-                continue
-            m2 = db.Region(db.Box(x - 100, y - 145, x + 100, y + 145))
-            if not (m2.sized(M2_SPACE - 1) & m2_other).is_empty():
-                continue
-            pts.append((x, y))
-    return pts
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ixshift import template as T
 
-from .lefparse import parse
+from ixshift.views.lefread import parse
 
 LAYER = {"Metal1": T.LAYERS["Metal1"], "Metal2": T.LAYERS["Metal2"]}
 TEXT = {"Metal1": T.LAYERS["Metal1.text"], "Metal2": T.LAYERS["Metal2.text"]}

@@ -147,12 +147,15 @@ class RowBuilder:
         self.add(tap_name(self.supply))
 
 
-def abutment_array(lib: Lib, top_name: str = "ABUT") -> db.Cell:
+def abutment_array(lib: Lib, top_name: str = "ABUT", partners: set[str] | None = None) -> db.Cell:
     """1.2 V rows, then (on a VSS edge) 3.3 V rows; the shifters straddle both edges.
 
     In each single-height row, cell a is followed by every cell b with the four orientation
     pairs (R0|R0, R0|MY, MY|R0, MY|MY).  Rows alternate R0 / MX, so cells also meet the cells
-    of the rows above and below across VDD and VSS edges."""
+    of the rows above and below across VDD and VSS edges.  With `partners`, b is only a itself
+    or one of the partners (the unit-count sweep: its variants share their edges with the
+    library's cells, which the library's full array checks; all-against-all of 27 variants took
+    the kit deck 800 s)."""
     top = lib.layout.create_cell(top_name)
     y = 0
     for supply in ("lv", "hv"):
@@ -160,7 +163,7 @@ def abutment_array(lib: Lib, top_name: str = "ABUT") -> db.Cell:
         for i, a in enumerate(names):
             orient = "R0" if i % 2 == 0 else "MX"
             row = RowBuilder(lib, top, supply, y, orient)
-            for b in names:
+            for b in (names if partners is None else [n for n in names if n == a or n in partners]):
                 for oa, ob in (("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")):
                     row.add(a, _o(orient, oa))
                     row.add(b, _o(orient, ob))
@@ -174,7 +177,7 @@ def abutment_array(lib: Lib, top_name: str = "ABUT") -> db.Cell:
     shifters = [n for n in lib.d if lib.height(n) == 2 * T.ROW_H]
     if shifters:
         # two empty rows keep the shifter block's flipped 1.2 V row off the 3.3 V region's VSS edge
-        _shifter_rows(lib, top, shifters, y + 2 * T.ROW_H)
+        _shifter_rows(lib, top, shifters, y + 2 * T.ROW_H, partners)
     return top
 
 
@@ -185,10 +188,13 @@ def _o(row, cell):
     return "MX" if cell == "R0" else "R180"
 
 
-def _shifter_rows(lib: Lib, top, shifters, y0):
+def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None):
     """Two row pairs: 1.2 V below 3.3 V (shifters R0/MY) and 3.3 V below 1.2 V (MX/R180);
-    each shifter beside every single-height cell of both supplies, both sides, both mirrors."""
+    each shifter beside every single-height cell of both supplies (or every partner), both
+    sides, both mirrors."""
     lv, hv = lib.names("lv"), lib.names("hv")
+    if partners is not None:
+        lv, hv = [n for n in lv if n in partners], [n for n in hv if n in partners]
     n = max(len(lv), len(hv))
     for pair, (olv, ohv, os_) in enumerate((("MX", "R0", ("R0", "MY")), ("R0", "MX", ("MX", "R180")))):
         ylv = y0 + pair * 2 * T.ROW_H + (0 if pair == 0 else T.ROW_H)

@@ -21,7 +21,7 @@ HARNESS_GAP = 20000   # harness rows are 20 um apart in the DRC layout
 
 
 
-def _drc_layout(ds: list[Design], out: Path):
+def _drc_layout(ds: list[Design], out: Path, partners: set[str] | None = None):
     """One GDS: every cell between taps (one harness per row, 20 um apart) and the abutment
     array above them, each cell read from its GDS under out/cells.  Returns the path and the
     harness bounding boxes (um) by cell."""
@@ -36,7 +36,7 @@ def _drc_layout(ds: list[Design], out: Path):
         top.insert(db.CellInstArray(h.cell_index(), db.Trans(0, y)))
         boxes[d.circuit.name] = db.DBox(h.dbbox()).moved(db.DVector(0, y * T.DBU))
         y += h.bbox().height() + HARNESS_GAP
-    ab = abutment_array(lib)
+    ab = abutment_array(lib, partners=partners)
     top.insert(db.CellInstArray(ab.cell_index(), db.Trans(0, y + HARNESS_GAP)))
     boxes["<abutment array>"] = db.DBox(ab.dbbox()).moved(db.DVector(0, (y + HARNESS_GAP) * T.DBU))
     path = out / "verify" / "drc_all.gds"
@@ -45,11 +45,12 @@ def _drc_layout(ds: list[Design], out: Path):
                          "fused 1.2 V / 3.3 V NWell (ixshift check)": check_fused_wells(lib.layout, top)}
 
 
-def drc_library(reqs: list[Request], out: Path) -> dict[str, dict[str, int]]:
-    """Kit DRC (no density) over one merged layout; prints per cell and rule, returns errors."""
+def drc_library(reqs: list[Request], out: Path, partners: set[str] | None = None) -> dict[str, dict[str, int]]:
+    """Kit DRC (no density) over one merged layout; prints per cell and rule, returns errors.
+    `partners`: see verify.arrays.abutment_array (None: every cell beside every cell)."""
     t = time.time()
     ds = designs(reqs)
-    path, boxes, ours = _drc_layout(ds, out)
+    path, boxes, ours = _drc_layout(ds, out, partners)
     res = run_drc(path, "DRC_ALL", out / "verify" / "drc")
     per: dict[str, dict[str, int]] = {}
     for rule, marks in res.items():

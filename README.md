@@ -33,7 +33,9 @@ sg13g2_stdcell logic from RTL beside Ixshift rows through ORFS unchanged, with f
 the hooks in flow/orfs/ -> reports/mixed.md; flow/README.md says how to use it in your own ORFS
 design), `make lowvdd` (the
 up-shifters at low VDD, slow corner -> reports/lowvdd.md), `make buf1bench` (ixs_lsup_1 and
-sg13g2_LevelUp behind a kit buf_1 -> reports/buf1bench.md), `make report` (sizes
+sg13g2_LevelUp behind a kit buf_1 -> reports/buf1bench.md), `make sweep` (the up-shifter and both
+clamps from the minimum unit count to the minimum + 6 per side: area, LEF and routed pin access,
+delay at 4 fF and FO4, kit DRC/LVS -> reports/sweep.md, reports/sweep.png), `make report` (sizes
 beside the kit's cells with DRC/LVS per cell -> reports/library.md), `make views` (extraction,
 characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`.  One cell from the command line:
 
@@ -90,7 +92,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`), library DRC/LVS (`library.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
-| `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the library summary |
+| `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`) |
 | `ixshift/cli.py`, `ixshift/cmdline.py` | the `ixshift` command; the options the module command lines share |
 | `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |
