@@ -128,7 +128,10 @@ def route_block(r: Request, out: Path) -> dict:
     w = lef_figures(name, out)["width"]
     # the shifters in one row pair with a tap column between each pair (<= 26 um apart),
     # the clamps' block needs room for the ixs_lsup_1 beside them
-    shifters = BLOCK_N * (w if r.function == "up-shift" else 8.64)
+    if r.function != "up-shift":
+        from ..views.lefread import parse
+        w = parse(IXS_LEF.read_text())["ixs_lsup_1"]["size"][0]
+    shifters = BLOCK_N * w
     core_w = round((shifters + 6 * 1.92 + 40.0) / 0.48) * 0.48
     env = dict(os.environ, TECH_LEF=str(TECH_LEF), KIT_LEF=str(KIT_LEF), IXS_LEF=str(IXS_LEF),
                VAR_LEF=str((out / "cells" / name / f"{name}.lef").resolve()),
