@@ -39,6 +39,7 @@ def test_every_variant_builds_verifies_and_routes(out):
     S = SW.sweep(o, ["build", "verify", "route"])
     assert len(S["variants"]) == len(SW.variants())
     for name, v in S["variants"].items():
+        assert "build_error" not in v, (name, v.get("build_error"))
         assert (o / "cells" / name / f"{name}.gds").exists(), name
         assert v["drc"] == {}, (name, v["drc"])
         assert v["lvs"] == "match", (name, v["lvs"])

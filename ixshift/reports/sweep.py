@@ -203,34 +203,42 @@ def sweep(out: Path, steps: list[str], jobs: int | None = None, functions=FUNCTI
         res_path.write_text(json.dumps(S, indent=1) + "\n")
 
     if "build" in steps:
-        ds = pmap(lambda r: build_cell(r, out), reqs, "build", 1, what=lambda r: r.name)
+        # a variant the generator refuses is a row of the report (and a failure), not a lost sweep
+        ds = pmap(lambda r: _try(build_cell, r, out), reqs, "build", 1, what=lambda r: r.name)
         for r, d in zip(reqs, ds):
-            if r in vs:
+            if isinstance(d, dict):
+                if r not in vs:
+                    raise RuntimeError(f"{r.name}: {d['error']}")
+                V[r.name]["build_error"] = d["error"]
+            elif r in vs:
+                V[r.name].pop("build_error", None)
                 V[r.name]["devices"] = len(d.circuit.devices)
                 V[r.name].update(lef_figures(r.name, out))
         times["build"] = round(time.time() - t0, 1)
         save()
+    built = [r for r in vs if "build_error" not in V[r.name]]
+    reqs = built + support()
     if "verify" in steps:
         t = time.time()
         drc = drc_library(reqs, out, partners=ABUT_PARTNERS)
         lvs = lvs_library(reqs, out, jobs)
         S["drc_errors"] = drc
         S["lvs_bad"] = lvs
-        for r in vs:
+        for r in built:
             V[r.name]["drc"] = drc.get(r.name, {})
             V[r.name]["lvs"] = "match" if r.name not in lvs else lvs[r.name]
         times["verify"] = round(time.time() - t, 1)
         save()
     if "route" in steps:
         t = time.time()
-        got = pmap(lambda r: _try(route_block, r, out), vs, "route", jobs, what=lambda r: r.name)
-        for r, g in zip(vs, got):
+        got = pmap(lambda r: _try(route_block, r, out), built, "route", jobs, what=lambda r: r.name)
+        for r, g in zip(built, got):
             V[r.name]["route"] = g
         times["route"] = round(time.time() - t, 1)
         save()
     if "sim" in steps:
         t = time.time()
-        d = delays([generate(r) for r in vs], out, jobs)
+        d = delays([generate(r) for r in built], out, jobs)
         S["fo4_f"] = d["fo4_f"]
         for n, m in d["cells"].items():
             V[n]["delay"] = {k: m[k] for k in ("tplh_c4", "tphl_c4", "tplh_fo4", "tphl_fo4")}
@@ -254,6 +262,9 @@ def _try(fn, *a):
 def failures(S: dict) -> list[str]:
     bad = []
     for n, v in S["variants"].items():
+        if "build_error" in v:
+            bad.append(f"{n}: not built: {v['build_error']}")
+            continue
         if "drc" in v and v["drc"]:
             bad.append(f"{n}: DRC {v['drc']}")
         if "lvs" in v and v["lvs"] != "match":
@@ -276,7 +287,7 @@ def _series(S):
     for n, v in S["variants"].items():
         for side, m in v["min"].items():
             others = {k: x for k, x in v["min"].items() if k != side}
-            if all(v.get(k) == x for k, x in others.items()):
+            if "build_error" not in v and all(v.get(k) == x for k, x in others.items()):
                 out.setdefault((v["function"], side), []).append(n)
     for k in out:
         out[k].sort(key=lambda n: S["variants"][n][k[1]])
@@ -346,6 +357,10 @@ def report(S: dict) -> str:
          "| tpLH/tpHL 4 fF ps | tpLH/tpHL FO4 ps | DRC | LVS |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for n, v in S["variants"].items():
+        if "build_error" in v:
+            L.append(f"| {n} | {v.get('lv_units', '')} | {v.get('hv_units', '')} | not built: "
+                     f"{v['build_error'][-120:]} |" + " |" * 11)
+            continue
         rt = v.get("route", {})
         if "error" in rt:
             rcols = ["error", "error", "error", "error", "error"]

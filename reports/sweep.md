@@ -53,4 +53,4 @@ Where the units go: the clamps' extra hv units widen only the output inverter, w
 
 Every one of the 27 variants is kit-DRC clean, LVS-matched and routes with 0 violations and every pin accessed.
 
-Run times (s): build 1.4, verify 168.8, route 32.2, sim 20.4 on JOBS=2.
+Run times (s): build 1.0, verify 175.8, route 31.2, sim 18.3 on JOBS=2.
