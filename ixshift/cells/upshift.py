@@ -86,14 +86,24 @@ def min_units(req) -> dict:
 
 
 def sizes(req) -> dict:
-    """The drive's counts; units requested beyond the default go to the output inverter (hv)
-    and to the AB inverter (lv).  The enable-gated cell's NB fingers stay odd (the layout note
-    above), so an odd number of extra hv units is rounded up by one."""
+    """The drive's counts; 3.3 V units requested beyond the default go to the output inverter
+    and the mirror's MP2 in turn (never more output fingers than MP2), 1.2 V units to the AB
+    inverter.  The enable-gated cell's NB fingers stay odd (the layout note above), so an odd
+    number of extra hv units is rounded up by one."""
     s = _base(req)
     base = min_units(req)
-    if req.hv_units and req.hv_units > base["hv_units"]:
+    if req.hv_units and req.hv_units > base["hv_units"] and s["ns"]:
         extra = req.hv_units - base["hv_units"]
-        s["xo"] += extra + (extra % 2 if s["ns"] else 0)
+        s["xo"] += extra + extra % 2
+    elif req.hv_units and req.hv_units > base["hv_units"]:
+        # the mirror keeps at least as many MP2 as output fingers: after X falls MN3 cuts NM
+        # off and only MP2's weak tail finishes NB; with 8 output fingers on 2 MP2, X still sat
+        # at 70 mV 30 ns after its fall (sweep, lv2_hv9)
+        for _ in range(req.hv_units - base["hv_units"]):
+            if s["m2"] >= s["xo"] + 1:
+                s["xo"] += 1
+            else:
+                s["m2"] += 1
     if req.lv_units and req.lv_units > base["lv_units"]:
         s["lb"] += req.lv_units - base["lv_units"]
     return s
@@ -189,8 +199,9 @@ def upshift_units(req) -> tuple[list[Unit], dict]:
         units += fingers("hv", "NB", "X", s["xo"])
     units[M].gap_before = brk
     # 1.2 V row: A -> AN (column 0, AN on the left end), AN -> AB (columns 1..lb)
-    if 1 + s["lb"] > len(units):
-        raise ValueError("more 1.2 V units than columns")
+    # more 1.2 V units than 3.3 V columns: the cell grows by columns with only a 1.2 V pair
+    # (a unit count per side is the request's to choose, ch. 2's variable-size cell)
+    units += [Unit() for _ in range(1 + s["lb"] - len(units))]
     units[0].lv_n = Slot("A", "AN", "VSS", contact=True)
     units[0].lv_p = Slot("A", "AN", "VDD", contact=True)
     left = "VSS"

@@ -335,8 +335,8 @@ def report(S: dict) -> str:
          f"Drive {DRIVE} of the up-shifter and both clamps, each side from its minimum "
          "(`ixshift.cells.min_units`, the cell families' registry) to the minimum + "
          f"{S['span']}, the other side at its minimum. Extra hv units go to the output stage "
-         "(the up-shifter's X pull-down, the clamps' output inverter); extra lv units to the "
-         "up-shifter's input inverter.", "",
+         "(the up-shifter's output inverter and its mirror's MP2 in turn, ixshift.cells.upshift."
+         "sizes; the clamps' output inverter); extra lv units to the up-shifter's AB inverter.", "",
          "![sweep](sweep.png)", "",
          "Columns: area from the LEF SIZE; **LEF AP**: on-grid Via1 access points per signal pin "
          "counted from the LEF (ixshift.views.lefread.access_points, what tests/test_lef.py "
@@ -396,11 +396,14 @@ def report(S: dict) -> str:
             n = min(names, key=lambda n: S["variants"][n]["delay"][k])
             best.append(f"{lab} at {S['variants'][n][side]}")
         L.append(f"  Fastest {side.split('_')[0]} count per delay: " + ", ".join(best) + ".")
-    L += ["", "Where the units go: the clamps' extra hv units widen only the output inverter, while "
-          "the NAND2 / NOR2 stage driving it (0.3 um thick pMOS in its pull-up) keeps its size, so "
-          "that stage's rising edge, and X's falling edge after it, slow as the inverter grows. The "
-          "up-shifter's extra hv units go to the X pull-down, gated by AN: tpHL gains, AN carries "
-          "more gate. Extra lv units fit under the hv columns (no area).", ""]
+    L += ["", "Where the units go: at a fixed 4 fF or FO4 load a bigger output stage is mostly "
+          "self-load. The clamps' extra hv units widen only the output inverter, while the NAND2 / "
+          "NOR2 stage driving it (one copy of the 1.0 um thick pMOS at drive 1) keeps its size, so "
+          "that stage's edge, and X's after it, slow as the inverter grows. The up-shifter's extra "
+          "hv units share the output inverter and the mirror's MP2 (with 8 output fingers on 2 MP2 "
+          "X sat at 70 mV 30 ns after its fall); NB, driven by the mirror, now carries more gate, "
+          "so tpLH grows. Extra lv units widen the AB inverter, which AN drives: they fit under the "
+          "hv columns (no area) until there are more of them than hv columns.", ""]
     bad = failures(S)
     L += ["## Verdict", ""]
     L += [f"- {b}" for b in bad] or [f"Every one of the {len(S['variants'])} variants is kit-DRC clean, "
