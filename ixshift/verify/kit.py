@@ -14,6 +14,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from .. import template as T
+from ..progress import jobs
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 DRC = PDK / "libs.tech/klayout/tech/drc/run_drc.py"
@@ -21,14 +22,22 @@ LVS = PDK / "libs.tech/klayout/tech/lvs/run_lvs.py"
 PYEXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat") -> dict[str, list[db.DBox]]:
-    """Run the kit's deck (no density) in `mode` (flat or deep); {rule: [marker boxes in um]}."""
+def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat", parts: int | None = None) -> dict[str, list[db.DBox]]:
+    """Run the kit's deck (no density) in `mode` (flat or deep); {rule: [marker boxes in um]}.
+
+    `parts` (default: the JOBS knob): the deck's own --mp, its rule tables as parallel runs
+    merged into one report; the extra-rules deck is one of them.  That runner only logs a part
+    that raised, so such a log line fails the check here (a lost part would read as clean)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*.lyrdb"):
         f.unlink()
-    p = subprocess.run([PYEXE, str(DRC), f"--path={gds}", f"--topcell={top}", "--no_density",
-                        f"--run_mode={mode}", f"--run_dir={run_dir}"],
-                       capture_output=True, text=True)
+    parts = jobs(parts)
+    cmd = [PYEXE, str(DRC), f"--path={gds}", f"--topcell={top}", "--no_density",
+           f"--run_mode={mode}", f"--run_dir={run_dir}"] + ([f"--mp={parts}"] if parts > 1 else [])
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    if "generated an exception" in p.stdout + p.stderr:
+        raise RuntimeError(f"DRC: a part of the deck raised (exit {p.returncode}):\n"
+                           f"{p.stdout[-2000:]}{p.stderr[-2000:]}")
     dbs = list(run_dir.glob("*_full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC produced no report (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
