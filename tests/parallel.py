@@ -21,7 +21,7 @@ from ixshift.progress import jobs  # noqa: E402
 # the long steps of each group, chosen so the four take about as long
 GROUPS = {
     "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures"],
-    "flow": ["test_mixed", "test_demo", "test_readme", "test_faults", "test_sweep"],
+    "flow": ["test_mixed", "test_demo", "test_readme", "test_faults"],
     "arrays": ["test_flush", "test_unit_counts"],
 }
 REST = "checks"
