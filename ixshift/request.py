@@ -34,10 +34,12 @@ DRIVEN = {"up-shift", "inv", "buf", "isolate-to-0", "isolate-to-1", "down-shift"
           "enable-gated-up-shift", "dff"}
 DRIVES_OF = {"dff": (1,)}   # functions built in fewer drives than DRIVES so far
 SIZED = {"fill": (1, 2, 4, 8), "decap": (4, 8)}   # allowed widths in sites
-# A p+ guard ring (../shared/refs/000_c247dd7cd39137d8.txt, section 5.6 from line 1096) would
-# only make sense around cells that hold both wells; no first-release cell is built with one yet,
-# so every request for a ring is refused rather than silently ignored.
-RING_OK: set[str] = set()
+# The p+ guard ring (../shared/refs/000_c247dd7cd39137d8.txt, section 5.6 from line 1096;
+# ixshift/cells/ring.py) is built around the cells whose 3.3 V switching sits beside other
+# circuits' substrate: the three shifters and both clamps.  Any other request for a ring is
+# refused rather than silently ignored.
+RING_OK = {"up-shift", "down-shift", "enable-gated-up-shift", "isolate-to-0", "isolate-to-1"}
+RING_SUFFIX = "_gr"   # a ring cell's name: the plain cell's name + _gr (ixs_lsup_1_gr)
 
 
 class RequestError(ValueError):
@@ -60,7 +62,7 @@ class Request:
         """Cell name; a unit count other than the library default is part of the name."""
         units = "".join(f"_{side[:2]}{n}" for side, n in (("lv", self.lv_units), ("hv", self.hv_units))
                         if n is not None)
-        return self._base_name() + units
+        return self._base_name() + units + (RING_SUFFIX if self.guard_ring else "")
 
     def _base_name(self) -> str:
         f = self.function
@@ -113,8 +115,8 @@ def make(d: dict) -> Request:
         _choice("corners", c, CORNERS)
     ring = bool(d.get("guard_ring", False))
     if ring and f not in RING_OK:
-        raise RequestError(f"guard_ring: {f} cannot take a guard ring in the first release "
-                           f"(no cell is built with one yet)")
+        raise RequestError(f"guard_ring: {f} cannot take a guard ring; only "
+                           f"{', '.join(sorted(RING_OK))} do")
     sites = d.get("sites")
     if f in SIZED:
         sites = sites if sites is not None else SIZED[f][0]
@@ -131,6 +133,13 @@ def make(d: dict) -> Request:
                                f"(at least {need})")
         if v is not None and need == 0:
             raise RequestError(f"{side}: {f} ({supply}) has no units on that side")
+    if ring:
+        from .cells import ring_width
+        from .cells.ring import max_width
+        w = ring_width(req)
+        if w > max_width():
+            raise RequestError(f"guard_ring: {req.name} would be {w / 1000:g} um wide; its ring's bar "
+                               f"keeps LU.d1 (6 um to a contact) up to {max_width() / 1000:g} um")
     return req
 
 

@@ -107,12 +107,43 @@ END_CONT = 440        # end contact centre 0.44 from the outer gate: Activ edge 
                       # >= 0.105 from the cell edge (half of Act.b 0.21)
 BREAK = 480           # a diffusion break between columns costs one site
 
+# ---- p+ guard ring (guard_ring: true; ixshift/cells/ring.py) ------------------------
+# The ring lies in the substrate (PWell) only: p+ in an NWell is no substrate tie (the kit's
+# LVS takes ptap1_tie = pSD Activ NOT NWell, lvs/rule_decks/tap_derivations.lvs) and would
+# break NW.c/NW.f.  Its legs stand in columns of their own at both cell sides; a bar under the
+# VSS rail joins them (under the shared rail of a double-height cell, under the bottom rail of
+# a single-height one).  All x from the cell's own left edge (mirrored at the right edge).
+RING_DX = 1440        # the family's cell moves right by 3 sites (the Metal2 pin grid stays):
+                      # its first Activ (0.37 from its old edge) lands 1.81 from the new edge,
+                      # TGO.a 0.27 inside the ring cell's ThickGateOx (RING_TGO_X)
+RING_X0 = 570         # leg Activ 0.57 - 0.87: TGO.b 0.27 from a 3.3 V neighbour's ThickGateOx,
+RING_W = 300          # which reaches TGO_X_OVER 0.30 into this cell; 0.30 = Cont 0.16 + 2 Cnt.c
+RING_TGO_X = 1160     # the ring cell's ThickGateOx starts here below RING_TGO_Y: TGO.e 0.86 from
+                      # the neighbour's (0.30), TGO.b 0.29 from the leg
+RING_LEG_TOP = {"lv": 2100, "hv": 2520}   # leg Activ ends NW.f 0.24 below the NWell edge (2.34 /
+                      # 2.76): it stays outside ThickGateOx, so NW.f (not NW.f1 0.62) applies
+RING_TGO_Y = 2790     # above it ThickGateOx runs the whole width again: TGO.b 0.27 over the leg
+# The bar (Activ, uncontacted: the VSS rail's Metal1 lies on it), band-local y around a VSS edge:
+#  hv side: TGO.b 0.27 below TGO_Y0 0.43 -> Activ ends 0.16 above the edge;
+#  lv side (double height): pSD.j 0.30 from the 1.2 V nMOS gate at 0.48 -> pSD 0.18, Activ 0.15
+RING_BAR_HV = 160
+RING_BAR_LV = 150
+RING_PSD = 30         # pSD.c1 0.03 enclosure of the ring's P+Activ in PWell
+RING_BAR_PSD_OUT = 120  # a single-height cell's bar pSD reaches 0.12 below its VSS edge: pSD.a
+                      # 0.31 wide (-0.12 .. 0.19), still pSD.j 0.30 from a 1.2 V gate 0.48 below
+RING_M1_Y0 = 420      # leg Metal1 starts M1.e 0.22 from the 0.40 wide VSS rail
+RING_M1_HW = 100      # leg Metal1 0.20 wide over the 0.16 contacts
+RING_CONT_PITCH = 340 # Cont 0.16 + Cnt.b 0.18
+RING_LU_D1 = 6000     # LU.d1: no part of a substrate tie's Activ more than 6 um from a Cont:
+                      # the bar's middle limits a ring cell's width (ring.max_width)
+
 # ---- layer map (kit sg13g2.lyp) ------------------------------------------------
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "prBoundary": (189, 4),
+    "Substrate": (40, 0), "TEXT": (63, 0),   # the kit LVS's ptap1 marker and its sub! label
 }
 
 

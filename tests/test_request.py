@@ -77,5 +77,18 @@ def test_library_file_loads(reqs):
 
 
 def test_guard_ring_is_refused_not_ignored():
+    """A ring only where it is built (shifters, clamps) and only as wide as LU.d1 lets its bar
+    be (ixshift/cells/ring.py max_width); elsewhere refused, never dropped."""
     with pytest.raises(RequestError, match="^guard_ring:"):
-        make({"function": "up-shift", "drive": 1, "guard_ring": True})
+        make({"function": "tap", "supply": "hv", "guard_ring": True})
+    with pytest.raises(RequestError, match="^guard_ring: ixs_lseg_4_gr would be 21.12 um wide"):
+        make({"function": "enable-gated-up-shift", "drive": 4, "guard_ring": True})
+
+
+@pytest.mark.parametrize("f, name", [("up-shift", "ixs_lsup_1_gr"), ("down-shift", "ixs_lsdn_1_gr"),
+                                     ("enable-gated-up-shift", "ixs_lseg_1_gr"),
+                                     ("isolate-to-0", "ixs_iso0_1_gr"), ("isolate-to-1", "ixs_iso1_1_gr")])
+def test_guard_ring_request_names_the_ring_cell(f, name):
+    r = make({"function": f, "drive": 1, "guard_ring": True})
+    assert r.name == name and r.guard_ring
+    assert make({"function": f, "drive": 1}).name + "_gr" == name

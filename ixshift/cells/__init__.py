@@ -24,9 +24,18 @@ def min_units(req) -> dict:
     return family(req.function).min_units(req)
 
 
+def ring_width(req) -> int:
+    """Width of the cell a ring request asks for (the family's cell plus the ring's columns)."""
+    from .. import template as T
+    return family(req.function).generate(req).canvas.width + 2 * T.RING_DX
+
+
 def generate(req) -> Design:
+    from . import ring
     from .common import label_pins
     d = family(req.function).generate(req)
+    if req.guard_ring:
+        d = ring.apply(d)
     d.canvas.check_shorts()
     label_pins(d)
     return d
