@@ -339,6 +339,8 @@ proc ixs::pdn {} {
   add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
   add_global_connection -net {VSS} -pin_pattern {^VSSE$}
   add_global_connection -net {VDDH} -pin_pattern {^VDDH$} -power
+  # a guard ring cell's SUB (ixs_*_gr): tied to VSS in the block; ixs::tie_sub draws the wire
+  add_global_connection -net {VSS} -pin_pattern {^SUB$} -ground
   global_connect
 
   set core [$block getCoreArea]
@@ -378,6 +380,60 @@ proc ixs::pdn {} {
   add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
 }
 
+# A guard ring cell's SUB pin (Metal1 legs that stop M1.e short of the VSS rail, ixshift/cells/
+# ring.py) joined to the VSS rail by a Metal1 piece of the VSS special net in that gap: for every
+# SUB pin shape, a bridge as wide as the shape to the nearest VSS pin shape above or below it.
+# Run after routing (pre_fillcell): the gap is inside the cell, where no route fits (0.22 um
+# between two pin shapes), so nothing the router drew is touched.
+proc ixs::tie_sub {} {
+  set block [ixs::block]
+  set m1 [[[ord::get_db] getTech] findLayer Metal1]
+  set vss [$block findNet VSS]
+  set sw [odb::dbSWire_create $vss ROUTED]
+  set n 0
+  foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set st [$master findMTerm SUB]
+    if {$st eq "NULL"} { continue }
+    set it [$inst findITerm SUB]
+    if {[$it getNet] eq "NULL" || [[$it getNet] getName] ne "VSS"} {
+      error "IXS: [$inst getName]/SUB is not on VSS (global connect)"
+    }
+    set vboxes {}
+    foreach mp [[$master findMTerm VSS] getMPins] {
+      foreach g [$mp getGeometry] {
+        if {[[$g getTechLayer] getName] eq "Metal1"} { lappend vboxes [list [$g xMin] [$g yMin] [$g xMax] [$g yMax]] }
+      }
+    }
+    set bb [$inst getBBox]
+    set ox [$bb xMin]; set oy [$bb yMin]
+    set w [$master getWidth]; set h [$master getHeight]
+    set o [$inst getOrient]
+    foreach mp [$st getMPins] {
+      foreach g [$mp getGeometry] {
+        set x0 [$g xMin]; set y0 [$g yMin]; set x1 [$g xMax]; set y1 [$g yMax]
+        set best {}
+        foreach vb $vboxes {
+          lassign $vb a0 b0 a1 b1
+          if {$a1 < $x1 || $a0 > $x0} { continue }
+          if {$b1 <= $y0} { set gap [expr {$y0 - $b1}]; set br [list $x0 $b1 $x1 $y0] } \
+          elseif {$b0 >= $y1} { set gap [expr {$b0 - $y1}]; set br [list $x0 $y1 $x1 $b0] } else { continue }
+          if {$best eq {} || $gap < [lindex $best 0]} { set best [list $gap $br] }
+        }
+        if {$best eq {}} { error "IXS: [$inst getName]: no VSS rail beside a SUB shape" }
+        lassign [lindex $best 1] bx0 by0 bx1 by1
+        # the bridge overlaps both shapes by 0.05 um; master -> block coordinates by orientation
+        set by0 [expr {$by0 - 50}]; set by1 [expr {$by1 + 50}]
+        if {$o in {MY R180}} { lassign [list [expr {$w - $bx1}] [expr {$w - $bx0}]] bx0 bx1 }
+        if {$o in {MX R180}} { lassign [list [expr {$h - $by1}] [expr {$h - $by0}]] by0 by1 }
+        odb::dbSBox_create $sw $m1 [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx1}] [expr {$oy + $by1}] STRIPE
+        incr n
+      }
+    }
+  }
+  puts "IXS: $n SUB-to-VSS bridges on Metal1 (guard ring cells)"
+}
+
 # check_power_grid per net; prints "IXS: <tag> check_power_grid <net> clean|FAILED".  Beside
 # it, every supply pin of every instance must be on its own net (check_power_grid looks at
 # shapes, not at unconnected instance pins).
@@ -389,7 +445,8 @@ proc ixs::check_power {tag} {
       set mt [$it getMTerm]
       if {[$mt getSigType] ni {POWER GROUND}} { continue }
       set net [$it getNet]
-      if {$net eq "NULL" || [$net getName] ne [$mt getName]} {
+      set want [expr {[$mt getName] eq "SUB" ? "VSS" : [$mt getName]}]
+      if {$net eq "NULL" || [$net getName] ne $want} {
         puts "IXS: supply pin [$inst getName]/[$mt getName] on [expr {$net eq "NULL" ? "no net" : [$net getName]}]"
         incr open
       }

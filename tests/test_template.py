@@ -38,6 +38,10 @@ def test_offsets_of_every_cell(lib_designs, out):
         m1, m2 = layer(ly, c, "Metal1"), layer(ly, c, "Metal2")
         nw, psd, tgo = layer(ly, c, "NWell"), layer(ly, c, "pSD"), layer(ly, c, "ThickGateOx")
         cellbox = db.Region(db.Box(0, 0, w, h))
+        ring = ring_columns(w, h) if d.req.guard_ring else db.Region()
+        if d.req.guard_ring:
+            check_ring(ly, c, n, w, h, psd, tgo, ring)
+            psd = psd - ring
         for supply, flip, yoff in bands(h, d.req.supply):
             band = box(flip, yoff, 0, 0, w, T.ROW_H)
             # rails on Metal1, centred on the row edges
@@ -59,8 +63,13 @@ def test_offsets_of_every_cell(lib_designs, out):
             assert (psd & above).is_empty(), (n, "pSD above its edge")
             if d.kind == "WELLTAP":
                 assert (psd & box(flip, yoff, 0, 0, w, T.KIT_VSS_PSD + 310)).is_empty(), (n, "tap pSD at the VSS edge")
+            if supply == "hv" and d.req.guard_ring:
+                want = (box(flip, yoff, T.RING_TGO_X, T.TGO_Y0, w - T.RING_TGO_X, T.ROW_H)
+                        + box(flip, yoff, 0, T.RING_TGO_Y, w, T.ROW_H))
+                assert (want - tgo).is_empty(), (n, "TGO of a ring cell")
             if supply == "hv":
-                assert (box(flip, yoff, 0, T.TGO_Y0, w, T.ROW_H) - tgo).is_empty(), (n, "TGO")
+                if not d.req.guard_ring:
+                    assert (box(flip, yoff, 0, T.TGO_Y0, w, T.ROW_H) - tgo).is_empty(), (n, "TGO")
                 assert (tgo & box(flip, yoff, 0, 0, w, T.TGO_Y0)).is_empty(), (n, "TGO below its edge")
                 vddh = box(flip, yoff, 0, T.VDDH_Y0, w, T.VDDH_Y1)
                 assert (vddh - m2).is_empty(), (n, "VDDH track")
@@ -68,6 +77,36 @@ def test_offsets_of_every_cell(lib_designs, out):
                 assert (tgo & band & cellbox).is_empty(), (n, "thick oxide in a 1.2 V band")
         checked += 1
     assert checked == len(ds)
+
+
+def ring_columns(w, h):
+    """Where a ring cell's own pSD may be (besides its bands): the leg columns from the VSS edge
+    to the band's pSD edge, and the bar's strip around the VSS edge the ring lies under."""
+    r = db.Region()
+    x0, x1 = T.RING_X0 - T.RING_PSD, T.RING_X0 + T.RING_W + T.RING_PSD
+    for a, b in ((x0, x1), (w - x1, w - x0)):
+        for supply, flip, yoff in bands(h, "hv"):
+            r += box(flip, yoff, a, 0, b, T.PSD_Y0[supply])
+    if h == T.ROW_H:
+        r += db.Region(db.Box(x0, -T.RING_BAR_PSD_OUT, w - x0, T.RING_BAR_HV + T.RING_PSD))
+    else:
+        r += db.Region(db.Box(x0, T.ROW_H - T.RING_BAR_LV - T.RING_PSD, w - x0, T.ROW_H + T.RING_BAR_HV + T.RING_PSD))
+    return r.merged()
+
+
+def check_ring(ly, c, n, w, h, psd, tgo, cols):
+    """The ring: p+ Activ in its columns only, under the Substrate marker (exactly), in pSD, out
+    of ThickGateOx and NWell, with its own Metal1 pin net."""
+    act, sub = layer(ly, c, "Activ"), layer(ly, c, "Substrate")
+    ring = act & cols
+    assert not ring.is_empty(), (n, "no ring Activ")
+    assert (ring ^ sub).is_empty(), (n, "Substrate marker is not the ring")
+    assert (ring - psd).is_empty(), (n, "ring Activ outside pSD")
+    assert (ring & tgo).is_empty(), (n, "ring Activ under ThickGateOx")
+    assert (ring & layer(ly, c, "NWell")).is_empty(), (n, "ring Activ in an NWell")
+    assert len(list(ring.each())) == 1, (n, "ring Activ in one piece")
+    texts = [s.text.string for li in ly.layer_indexes() for s in c.shapes(li).each() if s.is_text()]
+    assert "sub!" in texts and "SUB" in texts, (n, texts)
 
 
 def test_vddh_never_on_a_metal1_rail(lib_designs, out):

@@ -67,7 +67,6 @@ MACRO ixs_iso1_1_gr
   PIN SUB
     DIRECTION INOUT ;
     USE GROUND ;
-    SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
         RECT 0.620 0.420 0.820 2.380 ;

@@ -74,7 +74,6 @@ MACRO ixs_lseg_1_gr
   PIN SUB
     DIRECTION INOUT ;
     USE GROUND ;
-    SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
         RECT 0.620 3.000 0.820 4.620 ;

@@ -6,7 +6,7 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
-from .spice import GROUND, CharError, sig
+from .spice import GROUND, GROUNDS, CharError, sig
 
 SLEWS = {"VDD": (0.02, 0.05, 0.12, 0.3, 0.75), "VDDH": (0.03, 0.08, 0.2, 0.5, 1.25)}
 # (pF per unit of drive) by the output's supply: 3.3 V outputs get half the range (set when the
@@ -128,7 +128,7 @@ def inst(ci: CellInfo, k, conn: dict[str, str]) -> str:
 def supply_sources(ci: CellInfo, k, v: dict[str, float]) -> tuple[list[str], dict[str, str]]:
     lines, conn = [], {}
     for p in ci.pg:
-        if p == GROUND:
+        if p in GROUNDS:
             conn[p] = "0"
         else:
             conn[p] = f"{p}_{k}"

@@ -25,6 +25,7 @@ CORNERS = {
     "fast": ("mos_ff", 1.32, 3.60, -40.0),
 }
 GROUND = "VSS"
+GROUNDS = (GROUND, "SUB")   # pins held at 0 V: VSS and a guard ring's SUB (tied to VSS in a block)
 LO_PCT, HI_PCT = 20.0, 80.0           # slew thresholds
 SLEW_FULL = (HI_PCT - LO_PCT) / 100   # 20-80 % of a linear ramp
 T0 = 0.1e-9                           # first input edge

@@ -47,7 +47,7 @@ def macro_lef(d) -> str:
         else:
             L.append("    DIRECTION INOUT ;")
         L.append(f"    USE {use} ;")
-        if use != "SIGNAL":
+        if p in ("VDD", "VSS", "VDDH"):      # rails and the VDDH track; not a ring's SUB legs
             L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
         for layer in PIN_LAYERS.get(p, DEFAULT_PIN_LAYERS):

@@ -142,6 +142,9 @@ def liberty(data: dict) -> str:
     return "\n".join(w.lines) + "\n"
 
 
+PG_TYPE = {"VSS": "primary_ground", "SUB": "pwell"}
+
+
 def cell(w: W, c: dict, tm: dict, v: dict, ctm: dict | None = None):
     f = c["function"]
     w.open(f"cell ({c['name']})")
@@ -174,8 +177,12 @@ def cell(w: W, c: dict, tm: dict, v: dict, ctm: dict | None = None):
         w.close()
     for p in c["pg"]:
         w.open(f"pg_pin ({p})")
-        w.attr("voltage_name", p)
-        w.attr("pg_type", "primary_ground" if p == "VSS" else "primary_power")
+        # a guard ring's SUB biases the substrate (the p-well) at VSS's voltage: pg_type pwell,
+        # a pin the router reaches (the block ties it to VSS, ixshift/cells/ring.py)
+        w.attr("voltage_name", "VSS" if p == "SUB" else p)
+        w.attr("pg_type", PG_TYPE.get(p, "primary_power"))
+        if p == "SUB":
+            w.attr("physical_connection", "routing_pin")
         w.close()
     for p in c["inputs"]:
         pin = c["pins"][p]

@@ -6,7 +6,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..cellinfo import Arc, CellInfo, inst, loads, slews, supply_sources
-from ..spice import (BENCH, GROUND, HI_PCT, LO_PCT, SETTLE, SETTLE_CORNER, SLEW_FULL, T0, TMAX,
+from ..spice import (BENCH, GROUND, GROUNDS, HI_PCT, LO_PCT, SETTLE, SETTLE_CORNER, SLEW_FULL, T0, TMAX,
                      TSTEP_DIV, CharError, delay_tables, header, parse_meas, run_spice, sig, volts)
 
 
@@ -46,7 +46,7 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
                         f"TARG v(out_{k}) VAL={vout * b / 100} {E}=1")
         for half, (t1, t2) in enumerate(((T0, T0 + h), (T0 + h, T0 + 2 * h))):
             for p in ci.used_supplies:
-                if p == GROUND:
+                if p in GROUNDS:
                     continue
                 meas.append(f".meas tran q{p.lower()}_{half}_{k} INTEG i(V{p}_{k}) FROM={t1:.6g} TO={t2:.6g}")
             meas.append(f".meas tran qin_{half}_{k} INTEG i(VIN_{k}) FROM={t1:.6g} TO={t2:.6g}")
@@ -100,7 +100,7 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
             res[k] = {"drise": m[f"drise_{k}"] * 1e9, "dfall": m[f"dfall_{k}"] * 1e9,
                       "trise": m[f"trise_{k}"] * 1e9, "tfall": m[f"tfall_{k}"] * 1e9,
                       "q": {p: (m[f"q{p.lower()}_0_{k}"], m[f"q{p.lower()}_1_{k}"])
-                            for p in ci.used_supplies if p != GROUND},
+                            for p in ci.used_supplies if p not in GROUNDS},
                       "qin": (m[f"qin_0_{k}"], m[f"qin_1_{k}"]),
                       # output voltage at the start and end of each half period
                       "vout": (m[f"vstart_{k}"], m[f"vend_0_{k}"], m[f"vend_1_{k}"]),
@@ -137,7 +137,7 @@ def char_arc(ci: CellInfo, arc: Arc, corner: str, res: dict) -> dict:
 
     power = {}
     for p in ci.used_supplies:
-        if p == GROUND:
+        if p in GROUNDS:
             continue
 
         def energy(r, c, half, p=p):     # pJ

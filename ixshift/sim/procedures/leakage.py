@@ -8,7 +8,7 @@ from pathlib import Path
 from ..cellinfo import CellInfo, inst, supply_sources
 from .. import cellinfo as CI
 from .. import spice as SP
-from ..spice import BENCH, GROUND, CharError, header, parse_meas, run_spice, sig, volts
+from ..spice import BENCH, GROUND, GROUNDS, CharError, header, parse_meas, run_spice, sig, volts
 from .sequential import supply
 
 
@@ -26,7 +26,7 @@ def char_leakage(ci: CellInfo, corner: str, pex: Path, run: Path) -> list[dict]:
             conn[o] = f"out_{k}_{o}"
         copies += [f"* copy {k}: " + (" ".join(f"{p}={x}" for p, x in st.items()) or "no inputs")] \
             + src + [inst(ci, k, conn)]
-        vecs += [f"i(V{p}_{k})" for p in ci.pg if p != GROUND]
+        vecs += [f"i(V{p}_{k})" for p in ci.pg if p not in GROUNDS]
     deck = header(f"{ci.name} leakage {corner}", corner, pex) + (BENCH / "leak.sp").read_text().format(
         cell=ci.name, copies="\n".join(copies), vectors=" ".join(vecs))
     log = run_spice(deck, run, "leak")
@@ -37,7 +37,7 @@ def char_leakage(ci: CellInfo, corner: str, pex: Path, run: Path) -> list[dict]:
     for k, st in enumerate(states):
         by = {}
         for p in ci.pg:
-            if p == GROUND:
+            if p in GROUNDS:
                 continue
             key = f"i_v{p.lower()}_{k}"
             if key not in m:
