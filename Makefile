@@ -116,3 +116,9 @@ lowvdd: build
 # ixs_lsup_1 and sg13g2_LevelUp behind a kit buf_1 (bench/figures/upshift_buf1.sp) -> reports/buf1bench.md
 buf1bench: build
 	$(PY) -m ixshift.reports.buf1bench --out $(OUT)
+
+# the guard ring cells (ixs_*_gr): substrate bounce with and without the ring on the kit's models,
+# substrate capacitance, ring DC current -> reports/ring.md, reports/ring.json, cells/<c>/<c>_ring.png
+.PHONY: ringbench
+ringbench: build
+	$(PY) -m ixshift.reports.ringbench --out $(OUT)

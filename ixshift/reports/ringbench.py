@@ -20,7 +20,8 @@ The taps are taken as if beside the cell with no substrate between (the kit has 
 resistance): that is the taps' best case, so the ring's measured gain is a lower bound.
 
 Run: python -m ixshift.reports.ringbench [--out build]  -> reports/ring.md, reports/ring.json,
-reports/ring.png (B with and without the ring, ixs_lsup_1_gr)
+cells/<cell>/<cell>_ring.png (B and the victim with and without the ring, per ring cell:
+the figure of its datasheet)
 """
 from __future__ import annotations
 
@@ -197,7 +198,7 @@ def report(rs: list[dict]) -> list[str]:
                  f"{r['noring']['bounce_mv']:.2f} / {r['ring']['bounce_mv']:.2f} | {r['gain']:.1f}x | "
                  f"{r['noring']['glitch_mv']:.3f} / {r['ring']['glitch_mv']:.3f} | "
                  f"total {r['cap_total_ff']:.2f}; {top} | {lk} |")
-    L += ["", "![B and the victim with and without the ring](ring.png)", "",
+    L += ["", "![B and the victim with and without the ring](../cells/ixs_lsup_1_gr/ixs_lsup_1_gr_ring.png)", "",
           "Tie SUB to VSS in the block (flow/ixshift.tcl does); a separate quiet ground for SUB, as "
           "the thesis's shield has (../shared/refs/000_c247dd7cd39137d8.txt line 1102), keeps "
           "the bounce of VSS off the ring as well."]
@@ -211,8 +212,8 @@ def main(argv=None) -> int:
     ds = chosen_designs(a, lambda d: d.req.guard_ring)
     out = Path(a.out).resolve()
     rs = [run_cell(d, out) for d in ds]
-    first = next((r for r in rs if r["cell"].startswith("ixs_lsup")), rs[0])
-    plot(first, ROOT / "reports" / "ring.png")
+    for r in rs:                 # the figure of each ring cell's datasheet
+        plot(r, ROOT / "cells" / r["cell"] / f"{r['cell']}_ring.png")
     keep = [{k: v for k, v in r.items() if k != "waves"} for r in rs]
     (ROOT / "reports" / "ring.json").write_text(json.dumps(keep, indent=1) + "\n")
     write_report("ring.md", report(rs))

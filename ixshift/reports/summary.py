@@ -71,6 +71,18 @@ def main() -> int:
         else:
             lv = "match" if all(v == "Match" for v in lvs.get(n, {}).get("result", {"-": "-"}).values()) else "MISMATCH"
         L.append(f"| {n} | {w:.2f} x {h:.2f} | {w * h:.2f} | {kn} | {ksz} | {ratio} | {dr} | {lv} |")
+    rings = [r for r in reqs if r.guard_ring]
+    if rings:
+        from dataclasses import replace
+        L += ["", "Guard ring cost (ixshift/cells/ring.py: a leg column of 1.44 um at each side, the "
+              "bar under the VSS rail; the height stays):", "",
+              "| ring cell | plain cell | W ring / plain um | area ring / plain um2 | added um2 | ratio |",
+              "|---|---|---|---|---|---|"]
+        for r in rings:
+            a, b = generate(r).canvas, generate(replace(r, guard_ring=False)).canvas
+            ar, ab_ = a.width * a.height / 1e6, b.width * b.height / 1e6
+            L.append(f"| {a.name} | {b.name} | {a.width / 1000:.2f} / {b.width / 1000:.2f} | "
+                     f"{ar:.2f} / {ab_:.2f} | {ar - ab_:.2f} | {ar / ab_:.2f} |")
     if drc:
         ab = drc["errors"].get("<abutment array>")
         L += ["", f"Abutment array: {'clean' if not ab else ab}; DRC run {drc['seconds']} s."]

@@ -104,13 +104,15 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
     L += tt + ([""] if tt else [])
     L += ["| pin | direction | supply | cap typ (fF) |", "|---|---|---|---|"]
     for p in d.circuit.pins:
-        if p in ("VDD", "VDDH", "VSS"):
+        if p in ("VDD", "VDDH", "VSS", "SUB"):
             continue
         info = (rec or {}).get("pins", {}).get(p, {})
         cap = info.get("cap_rise")
         L.append(f"| {p} | {d.pins.get(p, '').lower()} | {info.get('supply', '-')} | "
                  f"{'-' if cap is None else f'{cap * 1000:.2f}'} |")
     L.append(f"| {', '.join(x for x in d.circuit.pins if x in ('VDD', 'VDDH', 'VSS'))} | power | | |")
+    if "SUB" in d.circuit.pins:
+        L.append("| SUB | guard ring (ground: tie to VSS in the block) | | |")
     L.append("")
     arcs_rows = []
     for corner in CORNERS:
@@ -149,9 +151,38 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
         L += ["Leakage: " + "; ".join(leak) + ".", ""]
     if not recs:
         L += ["Not characterized yet (no Liberty data for this cell).", ""]
+    L += ring_section(d)
     if d.circuit.comment:
         L += ["Unit use: " + d.circuit.comment.splitlines()[0] + ".", ""]
     return "\n".join(L)
+
+
+def ring_section(d: Design) -> list[str]:
+    """The guard ring option: on a ring cell what it is and what the ring bench measured
+    (reports/ring.json, `make ringbench`); on a cell that could have one, how to ask for it."""
+    from ..request import RING_OK, RING_SUFFIX
+    if d.req.function not in RING_OK:
+        return []
+    if not d.req.guard_ring:
+        return [f"Guard ring option: request `guard_ring: true` for {d.circuit.name}{RING_SUFFIX}, "
+                "the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in "
+                "the block); size and bench in reports/library.md and reports/ring.md.", ""]
+    L = ["Guard ring: p+ (pSD, Activ, Cont, Metal1) in the substrate on pin SUB: a leg in a 1.44 um "
+         "column at each side, joined by a bar under the VSS rail (ixshift/cells/ring.py). The kit's "
+         "LVS extracts it as a ptap1 from SUB to the substrate, which the request CDL carries. Tie "
+         "SUB to VSS in the block (flow/ixshift.tcl: global connect and ixs::tie_sub).", ""]
+    p = ROOT / "reports" / "ring.json"
+    rec = next((r for r in json.loads(p.read_text()) if r["cell"] == d.circuit.name), None) if p.exists() else None
+    if rec:
+        L += [f"Ring bench (reports/ring.md; the kit's models have no substrate network, so a lumped "
+              f"substrate node with the kit's ptap1 values): ring ptap1 {rec['ring_r']:.1f} ohm beside "
+              f"{rec['taps_r']:.1f} ohm of the row's taps; substrate bounce from the cell's own switching "
+              f"{rec['noring']['bounce_mv']:.2f} mV without the ring, {rec['ring']['bounce_mv']:.2f} mV "
+              f"with it ({rec['gain']:.1f}x less), quiet 1.2 V victim glitch {rec['noring']['glitch_mv']:.3f} "
+              f"-> {rec['ring']['glitch_mv']:.3f} mV; substrate capacitance on the ring's node "
+              f"{rec['cap_total_ff']:.2f} fF.", "",
+              f"![ring bench]({d.circuit.name}_ring.png)", ""]
+    return L
 
 
 def main(argv=None) -> int:

@@ -41,7 +41,8 @@ demonstration block through OpenROAD -> reports/demo.md, flow/README.md), `make 
 sg13g2_stdcell logic from RTL beside Ixshift rows through ORFS unchanged, with flow/ixshift.tcl and
 the hooks in flow/orfs/ -> reports/mixed.md; flow/README.md says how to use it in your own ORFS
 design), `make lowvdd` (the
-up-shifters at low VDD, slow corner -> reports/lowvdd.md), `make buf1bench` (ixs_lsup_1 and
+up-shifters at low VDD, slow corner -> reports/lowvdd.md), `make ringbench` (the guard ring
+cells: substrate bounce with and without the ring on the kit's models -> reports/ring.md), `make buf1bench` (ixs_lsup_1 and
 sg13g2_LevelUp behind a kit buf_1 -> reports/buf1bench.md), `make report` (sizes
 beside the kit's cells with DRC/LVS per cell -> reports/library.md), `make views` (extraction,
 characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`.  One cell from the command line:
@@ -49,6 +50,7 @@ characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`
 ```
 ixshift cell --function inv --supply hv --drive 2 --out build
 ixshift cell --function isolate-to-1 --drive 4 --hv-units 9
+ixshift cell --function up-shift --drive 1 --guard-ring       # ixs_lsup_1_gr: inside a p+ ring on pin SUB
 ```
 
 A bad request prints one line naming the field and the allowed values, exits 2 and writes
@@ -61,7 +63,9 @@ and the support kinds `inv`, `buf`, `tiehi`, `tielo`, `tap`, `fill`, `decap`, `d
 `supply` (`lv` 1.2 V, `hv` 3.3 V, `mixed` for the double-height shifters; the down-shifter is
 `hv`: it stands in a 3.3 V row and takes VDD from that row's rail),
 `drive` (1, 2, 4), `lv_units`/`hv_units` (unit count per side; the default per drive is what the
-library ships, more units go to the output stage), `guard_ring` (only cells with both wells),
+library ships, more units go to the output stage), `guard_ring` (`true`: the cell inside a p+
+substrate ring on its own pin SUB, named `<cell>_gr`; shifters and clamps only, up to 12.96 um
+wide, see [docs/request.md](docs/request.md)),
 `corners` (`typ`, `slow`, `fast`), `sites` (width of fill and decap). The library's own cell list
 is [library.yaml](library.yaml).
 
@@ -74,6 +78,7 @@ is [library.yaml](library.yaml).
 | `ixs_lseg_{1,2,4}` | enable-gated 1.2 V -> 3.3 V up-shifter, X = A & !SLEEP (SLEEP on VDDH, active high), holds X = 0 with VDD off; double height | 6.24 / 10.08 / 18.24 x 10.08 |
 | `ixs_iso0_{1,2,4}` | isolate-to-0 clamp, X = A & !SLEEP, on VDDH (SLEEP active high) | 5.28 / 7.68 / 9.60 x 5.04 |
 | `ixs_iso1_{1,2,4}` | isolate-to-1 clamp, X = A \| SLEEP, on VDDH | 3.84 / 7.20 / 9.12 x 5.04 |
+| `ixs_{lsup,lsdn,lseg,iso0,iso1}_1_gr` | the drive-1 shifters and clamps inside a p+ guard ring on pin SUB (tie SUB to VSS in the block); 2.88 um wider | 8.16 / 9.60 / 9.12 / 8.16 / 6.72 wide |
 | `ixs_{lv,hv}_inv_{1,2,4}`, `_buf_{1,2,4}` | inverters, buffers (1.2 V on VDD, 3.3 V on VDDH) | inv_1 1.92, buf_1 2.88 wide |
 | `ixs_{lv,hv}_dff_1` | positive-edge static master-slave D flip-flop, clocked by CLK and one inverted clock | 10.08 x 5.04 |
 | `ixs_{lv,hv}_tiehi`, `_tielo`, `_tap`, `_fill_{1,2,4,8}`, `_decap_{4,8}` | support cells | tap 0.96 (1.2 V) / 1.92 (3.3 V) |
@@ -97,7 +102,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/request.py` | request fields, validation (unit counts asked of the cell family), YAML loading |
 | `ixshift/template.py` | every offset of the row template, each with the rule that sets it |
 | `ixshift/circuit.py` | devices and the CDL writer |
-| `ixshift/cells/` | one module per cell family, its netlist and layout side by side: `inv`, `buf`, `tie`, `tapfill`, `decap`, `dff`, `clamp` (isolation), `upshift`; `common.py` holds the Design record and the single-band builder; `__init__.py` is the registry (function -> family) |
+| `ixshift/cells/` | one module per cell family, its netlist and layout side by side: `inv`, `buf`, `tie`, `tapfill`, `decap`, `dff`, `clamp` (isolation), `upshift`, `downshift`; `ring.py` the guard ring option (its ptap1 and its layout, applied to a family's cell); `common.py` holds the Design record and the single-band builder; `__init__.py` is the registry (function -> family) |
 | `ixshift/layout/` | `canvas.py` (shapes by layer and net), `unit.py` (the fixed four-transistor unit and the band drawing that tiles it), `render.py` (PNG) |
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
@@ -105,7 +110,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`), library DRC/LVS (`library.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
-| `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the library summary |
+| `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary |
 | `ixshift/cli.py`, `ixshift/cmdline.py` | the `ixshift` command; the options the module command lines share |
 | `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |

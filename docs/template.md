@@ -97,6 +97,37 @@ must keep M1.b 0.18 from the pMOS joiner at Y_PJOIN, so the pMOS Activ can start
   gates with its only contact on the last column, where the pin bar rises to the tracks 2.94 /
   3.36 (X's joiner runs under it).
 
+## The guard ring (`guard_ring: true`, ixshift/cells/ring.py)
+
+![ixs_lsup_1_gr: the up-shifter inside its ring](img/ixs_lsup_1_gr.png)
+
+*ixs_lsup_1_gr: the legs at both sides, the bar under the shared VSS rail between the 1.2 V
+nMOS (below) and the 3.3 V nMOS (above); the ThickGateOx stops 1.16 um in from the sides below
+2.79 um of the 3.3 V band.*
+
+| what | value | set by |
+|---|---|---|
+| shift of the plain cell | 1.44 um (3 sites) each side | its first Activ 1.81 from the edge: TGO.a 0.27 inside the ring cell's ThickGateOx at 1.16 |
+| legs | Activ x 0.57 - 0.87 from each side, VSS edge to 0.24 below the NWell edge | TGO.b 0.27 from a 3.3 V neighbour's ThickGateOx (0.30 into the cell); NW.f 0.24 (outside ThickGateOx) |
+| bar | Activ 0.15 below to 0.16 above the VSS edge it lies under; uncontacted | pSD.j 0.30 from a 1.2 V gate 0.48 away; TGO.b 0.27 below TGO_Y0 0.43 |
+| ThickGateOx | x 1.16 from the sides up to 2.79, full width above | TGO.e 0.86 from the neighbour's; TGO.b 0.27 over the legs |
+| Metal1 | legs only, 0.42 from the VSS rail | M1.e 0.22 to the 0.40 rail: open where the rail crosses |
+| width | at most 12.96 um | LU.d1: the bar's middle within 6 um of a leg contact |
+
+- The ring is p+ in the substrate only. A closed rectangle cannot be drawn on this template: the
+  unit's gate poly crosses the channel from nMOS to pMOS (Activ across it would make
+  transistors), p+ in an NWell is no substrate tie (the kit's LVS: ptap1_tie = pSD Activ not
+  NWell) and breaks NW.c/NW.f at the well edge, and the NWell and ThickGateOx bands must run on
+  to the neighbours. So each PWell region holding nMOS is closed by the ring on three sides and
+  by the NWell edge on the fourth.
+- In a single-height cell the bar lies under the bottom VSS rail, 0 - 0.16 um: a kit row flush
+  on that edge puts its own p+ tie (0.15 past the edge) on the bar, joining SUB to VSS there, as
+  the block does anyway.
+- The ring carries the kit's Substrate marker (40/0, exactly its Activ) and a `sub!` label, so
+  the kit's LVS extracts one ptap1 (SUB to the substrate); without them it would merge the ring
+  into the substrate (connect(pwell, ptap)) and short SUB to VSS. Our tap cells keep no marker:
+  they are that short, and the CDL's ptap1 has its WELL on VSS.
+
 ## Pictures
 
 | 1.2 V buffer (ixs_lv_buf_1) | 3.3 V buffer (ixs_hv_buf_1) | isolate-to-0 clamp (ixs_iso0_1) |

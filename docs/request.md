@@ -1,0 +1,39 @@
+# Asking for a cell
+
+A request is one mapping, in [library.yaml](../library.yaml) (a list under `cells`) or on the
+command line (`ixshift cell --function ... --drive ...`). Its fields, their allowed values and
+the one-line error a bad value gives are in `ixshift/request.py`; README.md, "What a request
+names", lists them.
+
+## The p+ guard ring (`guard_ring: true`)
+
+```
+- {function: up-shift, supply: mixed, drive: 1, guard_ring: true}    # -> ixs_lsup_1_gr
+```
+```
+ixshift cell --function isolate-to-0 --drive 2 --guard-ring          # -> ixs_iso0_2_gr
+```
+
+- **Which cells**: `up-shift`, `down-shift`, `enable-gated-up-shift`, `isolate-to-0`,
+  `isolate-to-1`, any drive and unit count whose ring cell is at most 12.96 um wide (LU.d1: the
+  ring's bar under the VSS rail has no contact of its own, so its middle must lie within 6 um of
+  a leg's contacts). Today that is drive 1 and 2 of every one of them and drive 4 of both clamps.
+  Any other request with a ring is refused with one line naming `guard_ring`, never built without.
+- **Name**: the plain cell's name and `_gr` (`ixs_lsup_1_gr`). The library ships drive 1 of each.
+- **What you get**: the plain cell's circuit, moved 1.44 um (3 sites) right, in a cell 2.88 um
+  wider; same height, rails, VDDH track and pin grid, so it stands in the same rows and abuts the
+  same neighbours. Around its devices, in the substrate: a p+ leg in a column at each side and a
+  p+ bar under the VSS rail (between the 1.2 V and the 3.3 V devices of a double-height cell);
+  the NWell edges close it (why not a closed rectangle: `ixshift/cells/ring.py`,
+  docs/template.md "The guard ring"). Cost per cell: reports/library.md.
+- **Its pin SUB**: in the LEF (`USE GROUND`, Metal1 legs), the CDL, the Verilog (under
+  `USE_POWER_PINS`) and the Liberty (`pg_pin (SUB)`, `pg_type : pwell`). **Tie SUB to VSS** in
+  the block: flow/ixshift.tcl does with a global connection and a Metal1 bridge from each SUB
+  leg to the VSS rail (`ixs::tie_sub`, run before fillers). A separate quiet ground, as the
+  thesis's shield has (../shared/refs/000_c247dd7cd39137d8.txt line 1102), is the block's choice.
+- **Its CDL**: the plain cell's devices and one `ptap1` (TIE SUB, WELL VSS) with the ring's area
+  and perimeter, which is the device the kit's LVS extracts from it (the ring carries the kit's
+  Substrate marker and a `sub!` label; the tap cells do not, they are the substrate's short to
+  VSS).
+- **What it buys**: reports/ring.md (`make ringbench`) and each ring cell's datasheet. The kit's
+  models have no substrate network; the bench says what it can measure instead.
