@@ -857,3 +857,114 @@ module ixs_lseg_4 (A, SLEEP, X
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module ixs_lsup_1_gr (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDH, VSS, SUB
+`endif
+);
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDH;
+  inout VSS;
+  inout SUB;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (0.5864, 0.6082);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ixs_lsdn_1_gr (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDH, VSS, SUB
+`endif
+);
+  input A;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDH;
+  inout VSS;
+  inout SUB;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (0.2244, 0.2066);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ixs_lseg_1_gr (A, SLEEP, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDH, VSS, SUB
+`endif
+);
+  input A;
+  input SLEEP;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDH;
+  inout VSS;
+  inout SUB;
+`endif
+  assign X = A & ~SLEEP;
+  specify
+    (A => X) = (0.6673, 0.6165);
+    (SLEEP => X) = (0.2456, 0.1102);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ixs_iso0_1_gr (A, SLEEP, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDH, VSS, SUB
+`endif
+);
+  input A;
+  input SLEEP;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDH;
+  inout VSS;
+  inout SUB;
+`endif
+  assign X = A & ~SLEEP;
+  specify
+    (A => X) = (0.2051, 0.2013);
+    (SLEEP => X) = (0.315, 0.2418);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ixs_iso1_1_gr (A, SLEEP, X
+`ifdef USE_POWER_PINS
+  , VDD, VDDH, VSS, SUB
+`endif
+);
+  input A;
+  input SLEEP;
+  output X;
+`ifdef USE_POWER_PINS
+  inout VDD;
+  inout VDDH;
+  inout VSS;
+  inout SUB;
+`endif
+  assign X = A | SLEEP;
+  specify
+    (A => X) = (0.1721, 0.2724);
+    (SLEEP => X) = (0.1892, 0.2716);
+  endspecify
+endmodule
+`endcelldefine
