@@ -123,14 +123,21 @@ RING_TGO_X = 1160     # the ring cell's ThickGateOx starts here below RING_TGO_Y
 RING_LEG_TOP = {"lv": 2100, "hv": 2520}   # leg Activ ends NW.f 0.24 below the NWell edge (2.34 /
                       # 2.76): it stays outside ThickGateOx, so NW.f (not NW.f1 0.62) applies
 RING_TGO_Y = 2790     # above it ThickGateOx runs the whole width again: TGO.b 0.27 over the leg
-# The bar (Activ, uncontacted: the VSS rail's Metal1 lies on it), band-local y around a VSS edge:
-#  hv side: TGO.b 0.27 below TGO_Y0 0.43 -> Activ ends 0.16 above the edge;
-#  lv side (double height): pSD.j 0.30 from the 1.2 V nMOS gate at 0.48 -> pSD 0.18, Activ 0.15
-RING_BAR_HV = 160
+# The bar (Activ, uncontacted: the VSS rail's Metal1 lies on it), 0.15 each side of the VSS edge
+# it lies under (a single-height cell's: 0 - 0.15, its own side only):
+#  3.3 V side: TGO.b 0.27 below TGO_Y0 0.43 (0.28);
+#  1.2 V side (double height): pSD.j 0.30 from the 1.2 V nMOS gate at 0.48 -> pSD 0.18, Activ 0.15
+RING_BAR_HV = 150
 RING_BAR_LV = 150
 RING_PSD = 30         # pSD.c1 0.03 enclosure of the ring's P+Activ in PWell
-RING_BAR_PSD_OUT = 120  # a single-height cell's bar pSD reaches 0.12 below its VSS edge: pSD.a
-                      # 0.31 wide (-0.12 .. 0.19), still pSD.j 0.30 from a 1.2 V gate 0.48 below
+RING_BAR_X = 110      # the bar runs to 0.11 from the cell's sides: two bars that end at one cell
+                      # edge (the same row, or rows across a shared VSS edge, where the bars of
+                      # both touch at the edge) keep Act.b 0.21 between their ends; its pSD
+                      # runs the whole width, so such pSD merges instead (pSD.b)
+RING_BAR_PSD_OUT = 180  # the bar's pSD 0.18 both sides of the edge, also past a single-height
+                      # cell's VSS edge: pSD.a 0.31, pSD.j 0.30 from a 1.2 V gate 0.48 beyond it,
+                      # and the same strip as its mirror image across the edge (two ring cells
+                      # there meet corner to corner: no neck under pSD.a)
 RING_M1_Y0 = 420      # leg Metal1 starts M1.e 0.22 from the 0.40 wide VSS rail
 RING_M1_HW = 100      # leg Metal1 0.20 wide over the 0.16 contacts
 RING_CONT_PITCH = 340 # Cont 0.16 + Cnt.b 0.18

@@ -34,6 +34,10 @@ def test_kit_logic_from_rtl(run):
     # issue 11: the down-shifter and the enable-gated up-shifter, each used functionally
     assert any(m.startswith("ixs_lsdn_") for m in S["cells"]["ixs_masters"])
     assert any(m.startswith("ixs_lseg_") for m in S["cells"]["ixs_masters"])
+    # issue 12: one of each guard ring cell, SUB tied to VSS (one bridge per SUB leg shape)
+    rings = {"ixs_lsup_1_gr": 4, "ixs_lseg_1_gr": 4, "ixs_iso0_1_gr": 2, "ixs_iso1_1_gr": 2, "ixs_lsdn_1_gr": 2}
+    assert set(rings) <= set(S["cells"]["ixs_masters"])
+    assert S["orfs"]["sub_bridges"] == sum(rings.values())
 
 
 def test_clock_tree_on_the_1v2_clock(run):

@@ -88,9 +88,9 @@ def ring_columns(w, h):
         for supply, flip, yoff in bands(h, "hv"):
             r += box(flip, yoff, a, 0, b, T.PSD_Y0[supply])
     if h == T.ROW_H:
-        r += db.Region(db.Box(x0, -T.RING_BAR_PSD_OUT, w - x0, T.RING_BAR_HV + T.RING_PSD))
+        r += db.Region(db.Box(0, -T.RING_BAR_PSD_OUT, w, T.RING_BAR_PSD_OUT))
     else:
-        r += db.Region(db.Box(x0, T.ROW_H - T.RING_BAR_LV - T.RING_PSD, w - x0, T.ROW_H + T.RING_BAR_HV + T.RING_PSD))
+        r += db.Region(db.Box(0, T.ROW_H - T.RING_BAR_PSD_OUT, w, T.ROW_H + T.RING_BAR_PSD_OUT))
     return r.merged()
 
 

@@ -10,5 +10,5 @@ MPA1_0 Z SB VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MPA2_0 Z A VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MNX0 X Z VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
 MPX0 X Z VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
-RSUB SUB VSS ptap1 A=2.5392p P=23.8u
+RSUB SUB VSS ptap1 A=2.613p P=25.66u
 .ENDS

@@ -8,5 +8,5 @@ MPO1_0 Z A mid VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MPO2_0 mid SLEEP VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MNX0 X Z VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
 MPX0 X Z VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
-RSUB SUB VSS ptap1 A=2.3088p P=20.92u
+RSUB SUB VSS ptap1 A=2.397p P=22.78u
 .ENDS

@@ -10,5 +10,5 @@ MPB0 ABB AB VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MND0 X AB VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
 MNU0 X ABB VDD VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
 MNPD X VDD ABB VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
-RSUB SUB VSS ptap1 A=2.7696p P=26.68u
+RSUB SUB VSS ptap1 A=2.829p P=28.54u
 .ENDS

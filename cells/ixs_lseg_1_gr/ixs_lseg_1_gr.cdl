@@ -17,5 +17,5 @@ MNX0 X NB VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
 MPX0 X NB XM VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MPS0 XM SLEEP VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MNS0 X SLEEP VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
-RSUB SUB VSS ptap1 A=5.0598p P=33.82u
+RSUB SUB VSS ptap1 A=5.262p P=35.68u
 .ENDS

@@ -15,5 +15,5 @@ MMP2_1 NB NM VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
 MMN2_0 NB AB VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
 MNX0 X NB VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
 MPX0 X NB VDDH VDDH sg13_hv_pmos m=1 w=1u l=0.45u ng=1
-RSUB SUB VSS ptap1 A=4.7622p P=31.9u
+RSUB SUB VSS ptap1 A=4.974p P=33.76u
 .ENDS

@@ -74,7 +74,7 @@ def ring_activ(W: int, H: int) -> db.Region:
         for b in bands(H):
             r.insert(db.Box(x0, b.y(0), x0 + T.RING_W, b.y(T.RING_LEG_TOP[b.ox])))
     y0, y1 = bar_y(H)
-    r.insert(db.Box(T.RING_X0, y0, W - T.RING_X0, y1))
+    r.insert(db.Box(T.RING_BAR_X, y0, W - T.RING_BAR_X, y1))
     return r.merged()
 
 
@@ -96,9 +96,9 @@ def _draw_ring(cv: Canvas, W: int, H: int):
             bb = tr.bbox()
             cv.box("pSD", bb.left, bb.bottom, bb.right, bb.top)
     y0, y1 = bar_y(H)
-    if H == T.ROW_H:                        # pSD.a 0.31 for the bar of a single-height cell
-        cv.box("pSD", T.RING_X0 - T.RING_PSD, -T.RING_BAR_PSD_OUT, W - T.RING_X0 + T.RING_PSD,
-               y1 + T.RING_PSD)
+    # the bar's pSD across the whole width (RING_BAR_X), 0.18 both sides of the edge
+    edge = 0 if H == T.ROW_H else T.ROW_H
+    cv.box("pSD", 0, edge - T.RING_BAR_PSD_OUT, W, edge + T.RING_BAR_PSD_OUT)
     for x0 in (T.RING_X0, W - T.RING_X0 - T.RING_W):
         cx = x0 + T.RING_W // 2
         for b in bands(H):

@@ -134,12 +134,16 @@ def strip_cell_labels(ly, top) -> int:
     """Remove the pin labels inside the placed cells, so the layout carries only the block's own
     top pins.  With --top_lvl_pins the kit's LVS turns every label in the flattened layout into a
     top-level pin: hundreds of cell pins against the netlist's few, and the deck's own verdict
-    is FAIL although the circuit pair matches.  Returns the number of labels left on the top."""
+    is FAIL although the circuit pair matches.  A guard ring's `sub!` on TEXT (63/0) stays: it is
+    no pin but the kit's ptap1 recognition label (ixshift/cells/ring.py), on a layer no conductor
+    takes labels from.  Returns the number of labels left on the top."""
+    from .. import template as T
+    keep = ly.find_layer(*T.LAYERS["TEXT"])
     for c in ly.each_cell():
         if c.cell_index() == top.cell_index():
             continue
         for li in ly.layer_indexes():
-            texts = [s for s in c.shapes(li).each() if s.is_text()]
+            texts = [s for s in c.shapes(li).each() if s.is_text() and not (li == keep and s.text.string == "sub!")]
             for s in texts:
                 c.shapes(li).erase(s)
     n = sum(1 for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text())

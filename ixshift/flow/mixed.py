@@ -83,6 +83,8 @@ def parse_orfs(work: Path) -> dict:
     res["supply_open"] = int(m.group(1)) if m else None
     fill = (logs / "5_3_fillcell.log").read_text()
     res["domain_check"] = bool(re.search(r"^IXS: domain check clean", fill, re.M))
+    m = re.search(r"^IXS: (\d+) SUB-to-VSS bridges", fill, re.M)
+    res["sub_bridges"] = int(m.group(1)) if m else None
     stat = (reps / "synth_stat.txt").read_text()
     cells = dict((c, int(n)) for n, _, c in re.findall(r"^\s+(\d+)\s+([\d.E+]+)\s+(\w+)\s*$", stat, re.M))
     res["synth_kit_cells"] = sum(n for c, n in cells.items() if c.startswith("sg13g2_"))
@@ -220,6 +222,8 @@ def figures_missed(S: dict) -> list[str]:
         bad.append(f"supply pins not on their net {o.get('supply_open')}")
     if not o.get("domain_check"):
         bad.append("cells outside their rows")
+    if not o.get("sub_bridges"):
+        bad.append(f"guard ring SUB pins not tied to VSS ({o.get('sub_bridges')} bridges)")
     if o.get("cts_buffers", 0) < 1:
         bad.append("no clock tree on clk_lv")
     if S.get("drc_total") != 0:
@@ -348,7 +352,9 @@ def report(S: dict) -> str:
          "through `ixs_lsup_*` up-shifters and isolate-to-0 / isolate-to-1 clamps (bit 2 through one "
          "enable-gated up-shifter `ixs_lseg_1` instead) into eight `ixs_hv_dff_1`; register bit 0 "
          "comes back through a down-shifter `ixs_lsdn_1` as the 1.2 V output Y "
-         "(flow/mixed/mixed.v). SLEEP and CLK_HV are 3.3 V top pins. ORFS ran "
+         "(flow/mixed/mixed.v). One of each guard ring cell stands in (`ixs_lsup_1_gr`, "
+         "`ixs_lseg_1_gr`, `ixs_iso0_1_gr`, `ixs_iso1_1_gr`, `ixs_lsdn_1_gr`), their SUB tied to "
+         "VSS by flow/ixshift.tcl. SLEEP and CLK_HV are 3.3 V top pins. ORFS ran "
          "unchanged with flow/mixed/config.mk (its hooks call flow/ixshift.tcl; flow/README.md).", "",
          "![routed block](mixed.png)", "",
          "| figure | value |", "|---|---|",
@@ -356,6 +362,7 @@ def report(S: dict) -> str:
          f"| Ixshift cells instantiated | {sum(o.get('synth_ixs_cells', {}).values())} ({', '.join(f'{k} {v}' for k, v in o.get('synth_ixs_cells', {}).items())}) |",
          f"| routed instances | {c.get('instances')}: kit {c.get('kit_logic')} logic + {c.get('kit_physical')} fill/decap, "
          f"Ixshift {c.get('ixs_logic')} logic + {c.get('ixs_physical')} tap/fill/decap |",
+         f"| guard ring SUB pins tied to VSS (ixs::tie_sub Metal1 bridges) | {o.get('sub_bridges')} |",
          f"| clock tree on clk_lv (kit buffers) | {o.get('cts_buffers')} buffers; CLK_HV not buffered (dont_touch 3.3 V net) |",
          f"| pins without access (#stdCellPinNoAp, 5_2_route.log) | {o.get('pin_no_ap')} of {o.get('pin_count')} |",
          f"| detailed-route violations (last DRT-0199; 5_route_drc.rpt) | {o.get('drt_violations')}; {o.get('drt_report_violations')} |",
