@@ -154,9 +154,12 @@ def strip_cell_labels(ly, top) -> int:
 
 # ------------------------------------------------------------------ LVS netlist
 def cdl_subckts(cells_dir: Path, masters: set[str],
-                extra_cdl: Path | None = None) -> tuple[str, dict[str, list[str]]]:
+                extra_cdl: Path | None = None, sub_tied: set[str] = frozenset()) -> tuple[str, dict[str, list[str]]]:
     """The .SUBCKT of every master: ours from cells_dir/<m>/<m>.cdl, others (the kit's) from
-    extra_cdl, one library CDL."""
+    extra_cdl, one library CDL.  A guard ring cell whose every instance ties SUB to VSS
+    (sub_tied) is written without its ptap1: with both ends on one net it is a shorted device,
+    which the kit deck's simplify drops from the flat layout netlist (a kept one stood unmatched
+    in the mixed block); the per-cell LVS (tests/test_lvs.py, tests/test_ring.py) checks it."""
     text, pins = [], {}
     lib = extra_cdl.read_text() if extra_cdl else ""
     for m in sorted(masters):
@@ -168,6 +171,10 @@ def cdl_subckts(cells_dir: Path, masters: set[str],
             if not blk:
                 raise RuntimeError(f"no CDL for {m}")
             t = blk.group(0)
+        if m in sub_tied:
+            t, k = re.subn(r"^R\S* SUB VSS ptap1 .*\n", "* ptap1 SUB-VSS left out: SUB is tied to VSS in this block\n", t, flags=re.M)
+            if k != 1:
+                raise RuntimeError(f"{m}: no ptap1 from SUB to VSS in its CDL")
         hdr = re.search(rf"^\.SUBCKT\s+{m}\s+(.*)$", t, re.M | re.I)
         pins[m] = hdr.group(1).split()
         text.append(t.strip())
@@ -179,7 +186,10 @@ def write_spice(out: Path, cells_dir: Path, *, top: str = TOP, extra_cdl: Path |
     kit's library CDL for kit cells)."""
     conn = read_conn(out, top)
     ports = [n for n, _ in read_ports(out, top)]
-    body, pins = cdl_subckts(cells_dir, {m for _, m, _ in conn}, extra_cdl)
+    masters = {m for _, m, _ in conn}
+    tied = {m for m in masters if any(mm == m and "SUB" in pm for _, mm, pm in conn)
+            and all(pm.get("SUB") == pm.get("VSS") for _, mm, pm in conn if mm == m)}
+    body, pins = cdl_subckts(cells_dir, masters, extra_cdl, tied)
     L = [f"* {top} routed netlist (OpenROAD ODB after fillers) over the cells' CDLs",
          body, "", f".SUBCKT {top} " + " ".join(ports)]
     for inst, master, pm in conn:
