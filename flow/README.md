@@ -65,7 +65,7 @@ Copy `flow/mixed/config.mk` and change the design lines.  The Ixshift part is th
 | `ENABLE_DPO = 0` | | stage 3_5: `improve_placement` sees only the kit's rows and stops with `[ERROR DPL-0400] Detailed improvement internal error: Unable to assign single height cell to segment.` |
 | `GPL_TIMING_DRIVEN = 0` | | stage 3_3: with the resized unit's cells the timing-driven pass of global placement diverged (`[ERROR GPL-0307] RePlAce divergence detected: Current overflow is low and increasing relative to minimum,and the HPWL has significantly worsened. Consider re-running with a smaller max_phi_cof value.`), also with `GLOBAL_PLACEMENT_ARGS = -max_phi_coef 1.03` and `PLACE_DENSITY 0.65`; timing is still repaired and signed off after CTS and routing |
 | `CTS_ARGS` | `-sink_clustering_enable -repair_clock_nets -clk_nets <your 1.2 V clock>` | CTS on the 1.2 V clock only, with kit buffers |
-| `PRE_FILLCELL_TCL` | `flow/orfs/pre_fillcell.tcl` | `ixs::fillers`: our fillers in our rows (odb); the kit's `FILL_CELLS` then fill the kit rows |
+| `PRE_FILLCELL_TCL` | `flow/orfs/pre_fillcell.tcl` | `ixs::fillers`: our fillers in our rows (odb); the kit's `FILL_CELLS` then fill the kit rows. `ixs::tie_sub`: the SUB pin of every guard ring cell (`ixs_*_gr`, on VSS by `ixs::pdn`'s global connection) joined to its VSS rail by a Metal1 piece of the VSS special net in the 0.22 um gap between them (inside the cell, where no route fits) |
 | `POST_FILLCELL_TCL`, `POST_FINAL_REPORT_TCL` | `flow/orfs/post_fillcell.tcl`, `post_final_report.tcl` | `ixs::check_domains`; `ixs::check_power final` (check_power_grid on VDD, VSS, VDDH and every supply pin on its net), printed as `IXS: ...` lines in the logs |
 
 Where a stock stage could not do the job, the hook does it and the stock stage runs on:
@@ -115,7 +115,7 @@ Source `flow/ixshift.tcl` in an OpenROAD script and call, after reading the LEFs
 netlist: `ixs::floorplan -core {x0 y0 w} -kit_rows N -hv_rows H`, `ixs::tracks`,
 `ixs::dont_touch`, `ixs::place_shifters`, `ixs::place_taps`, `ixs::pdn`, `pdngen`,
 `ixs::regions`, pin placement, `global_placement`, `ixs::legalize`, `detailed_placement`, CTS,
-routing, `ixs::fillers`, `filler_placement <kit fillers>`, `ixs::check_domains`,
+routing, `ixs::fillers`, `ixs::tie_sub`, `filler_placement <kit fillers>`, `ixs::check_domains`,
 `ixs::check_power final`.
 
 ## The demonstration: `make mixed-demo`

@@ -29,4 +29,6 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00101 .. 0.00265 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.109 .. 0.2 nW over 4 input states.
 
+Guard ring option: request `guard_ring: true` for ixs_iso1_2_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
+
 Unit use: unit slots left empty: lv_n x6, lv_p x6 (of 6 units).

@@ -24,4 +24,6 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00217 .. 0.00219 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.161 .. 0.162 nW over 2 input states.
 
+Guard ring option: request `guard_ring: true` for ixs_lsdn_2_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
+
 Unit use: unit slots left empty: hv_p x5, lv_n x9, lv_p x9 (of 9 units).

@@ -24,4 +24,6 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00358 .. 0.00408 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.266 .. 0.303 nW over 2 input states.
 
+Guard ring option: none at this size (19.68 um with the ring; a ring's uncontacted bar keeps LU.d1 up to 12.96 um, docs/request.md).
+
 Unit use: unit slots left empty: hv_p x9, lv_n x16, lv_p x16 (of 16 units).

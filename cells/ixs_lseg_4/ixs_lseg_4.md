@@ -29,4 +29,6 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.13 .. 0.189 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 1.26 .. 1.51 nW over 4 input states.
 
+Guard ring option: none at this size (21.12 um with the ring; a ring's uncontacted bar keeps LU.d1 up to 12.96 um, docs/request.md).
+
 Unit use: unit slots left empty: hv_p x3, lv_n x15, lv_p x15 (of 18 units).

@@ -24,4 +24,6 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.135 .. 0.188 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 1.36 .. 1.43 nW over 2 input states.
 
+Guard ring option: none at this size (17.28 um with the ring; a ring's uncontacted bar keeps LU.d1 up to 12.96 um, docs/request.md).
+
 Unit use: unit slots left empty: hv_p x3, lv_n x11, lv_p x11 (of 14 units).
