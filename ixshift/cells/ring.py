@@ -9,9 +9,11 @@ Layout.  The family draws its cell as usual; the ring cell is that cell moved ri
 drawn again across the new width.  The ring itself is p+ (pSD + Activ) in the substrate only:
   - a leg at each side (Activ, Cont, Metal1 on SUB) through every PWell band of the cell, from
     the VSS edge to NW.f short of the NWell;
-  - a bar of Activ under the VSS rail joining the legs: under the shared rail of a
-    double-height cell, between its 1.2 V and its 3.3 V devices; under the bottom rail of a
-    single-height one.
+  - a bar of Activ under the VSS rail joining the legs and running on to 0.11 from the cell's
+    sides: under the shared rail of a double-height cell, between its 1.2 V and its 3.3 V
+    devices; under the bottom rail of a single-height one, where a ring cell of the row across
+    that edge puts its own bar against it (template.py RING_BAR_*: the two stay DRC-clean
+    together in any offset, and SUB of both meet, as they do in the block anyway).
 Why not a closed rectangle: the unit's gate poly runs from the nMOS through the channel to the
 pMOS, so an Activ leg across the channel would make transistors; p+ inside the NWell is no
 substrate tie (the kit's LVS takes ptap1_tie = pSD Activ NOT NWell, tap_derivations.lvs) and

@@ -109,7 +109,7 @@ nMOS (below) and the 3.3 V nMOS (above); the ThickGateOx stops 1.16 um in from t
 |---|---|---|
 | shift of the plain cell | 1.44 um (3 sites) each side | its first Activ 1.81 from the edge: TGO.a 0.27 inside the ring cell's ThickGateOx at 1.16 |
 | legs | Activ x 0.57 - 0.87 from each side, VSS edge to 0.24 below the NWell edge | TGO.b 0.27 from a 3.3 V neighbour's ThickGateOx (0.30 into the cell); NW.f 0.24 (outside ThickGateOx) |
-| bar | Activ 0.15 below to 0.16 above the VSS edge it lies under; uncontacted | pSD.j 0.30 from a 1.2 V gate 0.48 away; TGO.b 0.27 below TGO_Y0 0.43 |
+| bar | Activ 0.15 each side of the VSS edge it lies under (a single-height cell's: its own side), to 0.11 from the cell sides; uncontacted; its pSD 0.18 each side of the edge, the whole width | pSD.j 0.30 from a 1.2 V gate 0.48 away; TGO.b 0.27 below TGO_Y0 0.43; Act.b 0.21 between the ends of two bars meeting at a cell edge (same row, or rows flipped on one VSS edge, whose bars touch); pSD.b/pSD.a: their pSD merges edge to edge |
 | ThickGateOx | x 1.16 from the sides up to 2.79, full width above | TGO.e 0.86 from the neighbour's; TGO.b 0.27 over the legs |
 | Metal1 | legs only, 0.42 from the VSS rail | M1.e 0.22 to the 0.40 rail: open where the rail crosses |
 | width | at most 12.96 um | LU.d1: the bar's middle within 6 um of a leg contact |
@@ -120,7 +120,7 @@ nMOS (below) and the 3.3 V nMOS (above); the ThickGateOx stops 1.16 um in from t
   NWell) and breaks NW.c/NW.f at the well edge, and the NWell and ThickGateOx bands must run on
   to the neighbours. So each PWell region holding nMOS is closed by the ring on three sides and
   by the NWell edge on the fourth.
-- In a single-height cell the bar lies under the bottom VSS rail, 0 - 0.16 um: a kit row flush
+- In a single-height cell the bar lies under the bottom VSS rail, 0 - 0.15 um: a kit row flush
   on that edge puts its own p+ tie (0.15 past the edge) on the bar, joining SUB to VSS there, as
   the block does anyway.
 - The ring carries the kit's Substrate marker (40/0, exactly its Activ) and a `sub!` label, so
