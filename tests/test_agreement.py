@@ -30,7 +30,7 @@ from ixshift.sim.procedures import sequential as flop
 from ixshift.sim.cellinfo import SEQUENTIAL, info
 from ixshift.sim.characterize import default_jobs, library_char, pex_of
 from ixshift.sim.procedures.combinational import simulate_arc
-from ixshift.sim.spice import CORNERS, SLEW_FULL, header, run_spice, volts
+from ixshift.sim.spice import CORNERS, GROUNDS, SLEW_FULL, header, run_spice, volts
 from ixshift.views.liberty import floats, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,7 +82,7 @@ def spice_vectors(d, corner, out) -> list[str]:
     full = SLEW / SLEW_FULL
     src = []
     for p in ci.pg:
-        src.append(f"V{p} {p} 0 {v[p]}" if p != "VSS" else "")
+        src.append(f"V{p} {p} 0 {v[p]}" if p not in GROUNDS else "")
     for b, p in enumerate(ci.inputs):
         hi = v[ci.pin_supply[p]]
         pts = [f"0 {vecs[0][b] * hi}"]
@@ -90,7 +90,7 @@ def spice_vectors(d, corner, out) -> list[str]:
             t = k * PERIOD
             pts.append(f"{t:.6g} {vecs[k - 1][b] * hi} {t + full:.6g} {vecs[k][b] * hi}")
         src.append(f"VIN_{p} {p}_n 0 PWL({' '.join(pts)})")
-    conn = {p: ("0" if p == "VSS" else p) for p in ci.pg}
+    conn = {p: ("0" if p in GROUNDS else p) for p in ci.pg}
     conn.update({p: f"{p}_n" for p in ci.inputs + ci.outputs})
     dut = "XDUT " + " ".join(conn[p] for p in ci.ports) + f" {ci.name}\n" + \
         "\n".join(f"CL_{o} {o}_n 0 {5 * ci.drive}f" for o in ci.outputs)
@@ -198,8 +198,8 @@ def test_tie_levels(char, lib_designs, out, corner):
     for d in ties:
         ci = info(d)
         (o,) = ci.outputs
-        lines = [f"V{p} {p} 0 {v[p]}" for p in ci.pg if p != "VSS"]
-        conn = {p: ("0" if p == "VSS" else p) for p in ci.pg}
+        lines = [f"V{p} {p} 0 {v[p]}" for p in ci.pg if p not in GROUNDS]
+        conn = {p: ("0" if p in GROUNDS else p) for p in ci.pg}
         conn[o] = "o"
         lines.append("XT " + " ".join(conn[p] for p in ci.ports) + f" {ci.name}")
         deck = header(f"{ci.name} DC {corner}", corner, pex_of(ci.name, out)) + "\n".join(lines) + \
@@ -220,8 +220,8 @@ def test_decap_capacitance_and_leakage(char, lib_designs, out):
         h = "VDD" if d.req.supply == "lv" else "VDDH"
         for corner in CORNERS:
             v = volts(corner)
-            lines = [f"V{p} {p} 0 {v[p]}" + (" AC 1" if p == h else "") for p in ci.pg if p != "VSS"]
-            lines.append("XD " + " ".join("0" if p == "VSS" else p for p in ci.ports) + f" {ci.name}")
+            lines = [f"V{p} {p} 0 {v[p]}" + (" AC 1" if p == h else "") for p in ci.pg if p not in GROUNDS]
+            lines.append("XD " + " ".join("0" if p in GROUNDS else p for p in ci.ports) + f" {ci.name}")
             deck = header(f"{ci.name} AC {corner}", corner, pex_of(ci.name, out)) + "\n".join(lines) + \
                 f"\n.control\nac lin 1 1e6 1e6\nprint imag(i(V{h}))\n.endc\n.end\n"
             log = run_spice(deck, out.resolve() / "agree" / corner / ci.name, "ac")

@@ -8,7 +8,7 @@ from ixshift.reports.proof import PROVED, report, run_all
 
 
 def test_shifters_and_clamps(reqs, lib_designs, out):
-    ds = [generate(r) for r in reqs if r.function in PROVED]
+    ds = [generate(r) for r in reqs if r.function in PROVED and not r.guard_ring]
     assert {d.req.function for d in ds} == set(PROVED)
     res = run_all(ds, out)
     # 3 up-shifters x 2 netlists x 2 corners + 6 clamps x 2 x 2 x 3 data conditions

@@ -65,7 +65,8 @@ def lef_area(name: str, lef: Path) -> float:
 def designs(out: Path) -> dict:
     """The library's designs by name; the shifters, clamps, hv_inv_1 and hv_dff_1 built fresh
     into out (GDS, CDL, LEF), the ones simulated extracted."""
-    ds = {d.circuit.name: d for d in (generate(r) for r in load(ROOT / "library.yaml"))}
+    # the plain cells: a guard ring variant (same circuit, in a ring) is no figure of its own
+    ds = {d.circuit.name: d for d in (generate(r) for r in load(ROOT / "library.yaml") if not r.guard_ring)}
     need = [n for n, d in ds.items() if d.req.function in ("up-shift", "isolate-to-0", "isolate-to-1")]
     need += ["ixs_hv_inv_1", "ixs_hv_dff_1"]
     for n in need:

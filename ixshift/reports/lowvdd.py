@@ -116,7 +116,7 @@ def main(argv=None) -> int:
     from ..cmdline import chosen_designs, parser
     a = parser("ixshift.reports.lowvdd", __doc__, lib=str(ROOT / "library.yaml"), out=str(ROOT / "build"),
                jobs=True, cells=True).parse_args(argv)
-    ds = chosen_designs(a, lambda d: d.req.function == "up-shift")
+    ds = chosen_designs(a, lambda d: d.req.function == "up-shift" and not d.req.guard_ring)
     res = run_all(ds, Path(a.out), a.jobs or 3)
     write_report("lowvdd.md", report(res))
     return 0

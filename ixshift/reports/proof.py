@@ -313,8 +313,10 @@ def report(res: list[dict]) -> str:
 
 def main(argv=None) -> int:
     out = Path(os.environ.get("IXSHIFT_BUILD", ROOT / "build"))
+    # the plain cells; a guard ring variant is the same circuit (its extracted netlist is
+    # characterized and checked against its Verilog like every cell's)
     reqs = [r for r in load(ROOT / "library.yaml")
-            if r.function in PROVED]
+            if r.function in PROVED and not r.guard_ring]
     ds = [generate(r) for r in reqs]
     from ..build import build_cell
     for r in reqs:
