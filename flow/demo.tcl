@@ -150,6 +150,8 @@ foreach {n t} {VDD POWER VSS GROUND VDDH POWER} {
 add_global_connection -net VDD  -pin_pattern {^VDD$}  -power
 add_global_connection -net VSS  -pin_pattern {^VSS$}  -ground
 add_global_connection -net VDDH -pin_pattern {^VDDH$} -power
+# guard ring cells (ixs_*_gr): SUB on VSS; ixs::tie_sub (flow/ixshift.tcl) draws the tie below
+add_global_connection -net VSS  -pin_pattern {^SUB$}  -ground
 set_voltage_domain -name CORE -power VDD -ground VSS -secondary_power VDDH
 
 # ------------------------------------------------------------------ shifters and boundary taps
@@ -306,6 +308,8 @@ rows_keep $hv_rows
 filler_placement -prefix FILL_HV_ $hv_fill
 rows_keep [lseq_n [expr {$nlv + $nhv}]]
 global_connect
+if {![llength [info commands ixs::tie_sub]]} { source [file join [file dirname [info script]] ixshift.tcl] }
+ixs::tie_sub
 check_placement -verbose
 foreach n {VDD VSS VDDH} {
   if {[catch {check_power_grid -net $n} msg]} {

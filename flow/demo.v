@@ -6,7 +6,8 @@
 // Count bits 5-7 also cross through the enable-gated up-shifters ixs_lseg_* straight to the 3.3 V
 // outputs Z = q[7:5] & !SLEEP (one cell for an up-shifter plus an isolate-to-0 clamp), and the
 // down-shifters ixs_lsdn_* bring register bits 3-5 back as the 1.2 V outputs Y = R[5:3].
-// Power pins are connected by the flow (global connections), not in this netlist.
+// ls3, iso3, iso7 and the spares spare_eg, spare_dn are the guard ring variants (ixs_*_gr); their
+// SUB is tied to VSS by the flow.  Power pins are connected by the flow (global connections), not in this netlist.
 module ixs_demo (CLK_LV, CLK_HV, SLEEP, R, Z, Y);
   input CLK_LV;   // 1.2 V counter clock
   input CLK_HV;   // 3.3 V register clock
@@ -44,7 +45,7 @@ module ixs_demo (CLK_LV, CLK_HV, SLEEP, R, Z, Y);
   ixs_lsup_4 ls0 (.A(q[0]), .X(s[0]));
   ixs_lsup_2 ls1 (.A(q[1]), .X(s[1]));
   ixs_lsup_1 ls2 (.A(q[2]), .X(s[2]));
-  ixs_lsup_1 ls3 (.A(q[3]), .X(s[3]));
+  ixs_lsup_1_gr ls3 (.A(q[3]), .X(s[3]));
   ixs_lsup_1 ls4 (.A(q[4]), .X(s[4]));
   ixs_lsup_1 ls5 (.A(q[5]), .X(s[5]));
   ixs_lsup_1 ls6 (.A(qs[6]), .X(s[6]));
@@ -60,11 +61,11 @@ module ixs_demo (CLK_LV, CLK_HV, SLEEP, R, Z, Y);
   ixs_iso0_1 iso0 (.A(s[0]), .SLEEP(sleep_b), .X(c[0]));
   ixs_iso0_2 iso1 (.A(s[1]), .SLEEP(sleep_b), .X(c[1]));
   ixs_iso0_4 iso2 (.A(s[2]), .SLEEP(sleep_b), .X(c[2]));
-  ixs_iso0_1 iso3 (.A(s[3]), .SLEEP(sleep_b), .X(c[3]));
+  ixs_iso0_1_gr iso3 (.A(s[3]), .SLEEP(sleep_b), .X(c[3]));
   ixs_iso1_1 iso4 (.A(s[4]), .SLEEP(sleep_b), .X(c[4]));
   ixs_iso1_2 iso5 (.A(s[5]), .SLEEP(sleep_b), .X(c[5]));
   ixs_iso1_4 iso6 (.A(s[6]), .SLEEP(sleep_b), .X(c[6]));
-  ixs_iso1_1 iso7 (.A(s[7]), .SLEEP(sleep_b), .X(c[7]));
+  ixs_iso1_1_gr iso7 (.A(s[7]), .SLEEP(sleep_b), .X(c[7]));
   ixs_hv_dff_1 reg0 (.D(c[0]), .CLK(hck), .Q(R[0]));
   ixs_hv_dff_1 reg1 (.D(c[1]), .CLK(hck), .Q(R[1]));
   ixs_hv_dff_1 reg2 (.D(c[2]), .CLK(hck), .Q(R[2]));
@@ -92,6 +93,8 @@ module ixs_demo (CLK_LV, CLK_HV, SLEEP, R, Z, Y);
   ixs_hv_inv_2 spare_hv_inv2 (.A(hv_hi), .Y());
   ixs_hv_inv_4 spare_hv_inv4 (.A(hv_lo), .Y());
   ixs_hv_buf_1 spare_hv_buf (.A(hv_hi), .X());
+  ixs_lseg_1_gr spare_eg (.A(lv_lo), .SLEEP(hv_hi), .X());
+  ixs_lsdn_1_gr spare_dn (.A(hv_lo), .X());
   ixs_lv_decap_4 phys_lv_decap_4 ();
   ixs_lv_decap_8 phys_lv_decap_8 ();
   ixs_lv_fill_1 phys_lv_fill_1 ();

@@ -6,13 +6,13 @@
 
 | what | value |
 |---|---|
-| die | 118.56 x 60.48 um |
-| core | 99.36 x 40.32 um (4 rows 1.2 V, 4 rows 3.3 V) |
-| utilization | 0.659 of netlist cells (spare and physical group included), 1.0 with taps and fillers |
-| instances | 230 |
+| die | 130.56 x 60.48 um |
+| core | 111.36 x 40.32 um (4 rows 1.2 V, 4 rows 3.3 V) |
+| utilization | 0.633 of netlist cells (spare and physical group included), 1.0 with taps and fillers |
+| instances | 258 |
 | library row cells not used | none |
-| pins without access (pin_access, #stdCellPinNoAp) | 0 of 137 |
-| connected pins without a preferred access point | 0 of 141 |
+| pins without access (pin_access, #stdCellPinNoAp) | 0 of 140 |
+| connected pins without a preferred access point | 0 of 144 |
 | detailed-route violations (last DRT-0199) | 0 |
 | check_power_grid (after fillers) | VDD clean, VSS clean, VDDH clean |
 | clock tree | none: CLK_LV drives one flip-flop (ripple counter), CLK_HV eight through one ixs_hv_buf_2; clock_tree_synthesis knows no voltage domains |
@@ -20,16 +20,16 @@
 | NW.b1 (our check) | 0 |
 | fused 1.2 V / 3.3 V NWell (our check) | 0 |
 | kit LVS vs routed netlist | all Match |
-| STA typ: worst setup / hold slack | 6.974 ns / 0.189 ns |
-| STA typ: longest SLEEP -> reg3/D (unconstrained) | 0.688 ns |
-| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.224 ns |
-| STA typ: longest cnt6 -> Z[1] (unconstrained) | 1.026 ns |
-| STA typ: longest reg5 -> Y[2] (unconstrained) | 0.625 ns |
-| STA slow: worst setup / hold slack | 6.088 ns / 0.287 ns |
-| STA slow: longest SLEEP -> reg3/D (unconstrained) | 1.027 ns |
-| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.125 ns |
-| STA slow: longest cnt6 -> Z[1] (unconstrained) | 1.912 ns |
-| STA slow: longest reg5 -> Y[2] (unconstrained) | 0.941 ns |
+| STA typ: worst setup / hold slack | 6.976 ns / 0.187 ns |
+| STA typ: longest SLEEP -> reg0/D (unconstrained) | 0.668 ns |
+| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.210 ns |
+| STA typ: longest cnt6 -> Z[1] (unconstrained) | 1.024 ns |
+| STA typ: longest reg5 -> Y[2] (unconstrained) | 0.623 ns |
+| STA slow: worst setup / hold slack | 6.093 ns / 0.286 ns |
+| STA slow: longest SLEEP -> reg0/D (unconstrained) | 0.996 ns |
+| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.105 ns |
+| STA slow: longest cnt6 -> Z[1] (unconstrained) | 1.907 ns |
+| STA slow: longest reg5 -> Y[2] (unconstrained) | 0.937 ns |
 | Icarus gate-level simulation (verilog/ixshift.v) | 32 of 32 checks pass |
 
 ## Cells by kind
@@ -37,25 +37,30 @@
 | kind | count |
 |---|---|
 | 1.2 V buf | 5 |
-| 1.2 V decap | 40 |
+| 1.2 V decap | 47 |
 | 1.2 V dff | 8 |
-| 1.2 V fill | 36 |
+| 1.2 V fill | 44 |
 | 1.2 V inv | 9 |
-| 1.2 V tap | 23 |
+| 1.2 V tap | 25 |
 | 1.2 V tiehi | 1 |
 | 1.2 V tielo | 1 |
 | 3.3 V row buf | 3 |
-| 3.3 V row decap | 15 |
+| 3.3 V row decap | 18 |
 | 3.3 V row dff | 8 |
-| 3.3 V row fill | 30 |
+| 3.3 V row fill | 34 |
 | 3.3 V row inv | 3 |
-| 3.3 V row iso0 | 4 |
-| 3.3 V row iso1 | 4 |
+| 3.3 V row iso0 | 3 |
+| 3.3 V row iso0_1_gr | 1 |
+| 3.3 V row iso1 | 3 |
+| 3.3 V row iso1_1_gr | 1 |
 | 3.3 V row lsdn | 3 |
-| 3.3 V row tap | 24 |
+| 3.3 V row lsdn_1_gr | 1 |
+| 3.3 V row tap | 26 |
 | 3.3 V row tiehi | 1 |
 | 3.3 V row tielo | 1 |
 | shifter lseg | 3 |
-| shifter lsup | 8 |
+| shifter lseg_1_gr | 1 |
+| shifter lsup | 7 |
+| shifter lsup_1_gr | 1 |
 
-Run times (cumulative, s): openroad 13.9, gds 14.2, drc 34.8, lvs 41.8, sta 42.2, sim 42.3, png 42.5
+Run times (cumulative, s): openroad 19.1, gds 19.4, drc 45.0, lvs 57.9, sta 58.5, sim 58.6, png 58.9

@@ -24,8 +24,8 @@ RTL (flow/mixed/mixed_core.v: 24-bit counter, 16-bit LFSR, 4-state machine, accu
 | OpenSTA clk_hv: worst setup / hold slack | 3.266 ns / 1.364 ns |
 | crossings timed (clk_lv -> shifter -> clamp -> clk_hv register, 5 ns) | 8 of 8, worst setup slack 3.266 ns |
 | Icarus gate-level simulation (kit sg13g2_stdcell.v with its zero-delay specify blocks replaced by assigns + verilog/ixshift.v, RTL reference) | 5 of 5 checks pass |
-| ORFS stages (s) | 1_1_yosys_canonicalize 1.1, 1_2_yosys 4.3, 1_synth 1.9, 2_1_floorplan 1.0, 2_2_floorplan_macro 0.4, 2_3_floorplan_tapcell 0.5, 2_4_floorplan_pdn 0.8, 3_1_place_gp_skip_io 0.6, 3_2_place_iop 0.2, 3_3_place_gp 2.4, 3_4_place_resized 1.2, 3_5_place_dp 1.2, 4_1_cts 6.0, 5_1_grt 15.4, 5_2_route 82.1, 5_3_fillcell 0.6, 6_1_fill 0.6, 6_1_merge 4.0, 6_report 4.8 |
-| run time (cumulative, s) | orfs 196.9, final 197.5, gds 197.9, drc 265.4, lvs 22.1, sim 283.0, upf 283.7, png 284.0, report 284.0 |
+| ORFS stages (s) | 1_1_yosys_canonicalize 0.2, 1_2_yosys 2.0, 1_synth 0.4, 2_1_floorplan 0.7, 2_2_floorplan_macro 0.5, 2_3_floorplan_tapcell 0.4, 2_4_floorplan_pdn 0.5, 3_1_place_gp_skip_io 0.4, 3_2_place_iop 0.5, 3_3_place_gp 1.0, 3_4_place_resized 1.3, 3_5_place_dp 1.0, 4_1_cts 4.2, 5_1_grt 16.0, 5_2_route 73.0, 5_3_fillcell 1.8, 6_1_fill 0.4, 6_1_merge 3.1, 6_report 4.9 |
+| run time (cumulative, s) | orfs 153.8, final 154.4, gds 154.8, drc 234.0, lvs 260.6, sim 260.8, upf 261.5, png 262.0 |
 
 ## Crossings (setup, typ)
 
