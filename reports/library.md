@@ -51,5 +51,20 @@ DRC: the kit's run_drc.py --no_density on each cell between tap cells (taps are 
 | ixs_lseg_1 | 6.24 x 10.08 | 62.90 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 0.63 | clean | match |
 | ixs_lseg_2 | 10.08 x 10.08 | 101.61 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 1.02 | clean | match |
 | ixs_lseg_4 | 18.24 x 10.08 | 183.86 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 1.84 | clean | match |
+| ixs_lsup_1_gr | 8.16 x 10.08 | 82.25 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 0.82 | clean | match |
+| ixs_lsdn_1_gr | 9.60 x 5.04 | 48.38 | - | - | - | clean | match |
+| ixs_lseg_1_gr | 9.12 x 10.08 | 91.93 | sg13g2_LevelUp (IO library) | 5.00 x 20.00 | 0.92 | clean | match |
+| ixs_iso0_1_gr | 8.16 x 5.04 | 41.13 | sg13g2_and2_1 | 2.40 x 3.78 | 4.53 | clean | match |
+| ixs_iso1_1_gr | 6.72 x 5.04 | 33.87 | sg13g2_or2_1 | 2.40 x 3.78 | 3.73 | clean | match |
 
-Abutment array: clean; DRC run 969.7 s.
+Guard ring cost (ixshift/cells/ring.py: a leg column of 1.44 um at each side, the bar under the VSS rail; the height stays):
+
+| ring cell | plain cell | W ring / plain um | area ring / plain um2 | added um2 | ratio |
+|---|---|---|---|---|---|
+| ixs_lsup_1_gr | ixs_lsup_1 | 8.16 / 5.28 | 82.25 / 53.22 | 29.03 | 1.55 |
+| ixs_lsdn_1_gr | ixs_lsdn_1 | 9.60 / 6.72 | 48.38 / 33.87 | 14.52 | 1.43 |
+| ixs_lseg_1_gr | ixs_lseg_1 | 9.12 / 6.24 | 91.93 / 62.90 | 29.03 | 1.46 |
+| ixs_iso0_1_gr | ixs_iso0_1 | 8.16 / 5.28 | 41.13 / 26.61 | 14.52 | 1.55 |
+| ixs_iso1_1_gr | ixs_iso1_1 | 6.72 / 3.84 | 33.87 / 19.35 | 14.52 | 1.75 |
+
+Abutment array: clean; DRC run 1707.0 s.
