@@ -126,7 +126,11 @@ def test_pins_and_attributes(parsed, lib_designs):
             circ = d.circuit
             assert [g.args[0] for g in c.find("pg_pin")] == [p for p in circ.pins if circ.pininfo[p] == "B"]
             for g in c.find("pg_pin"):
-                assert g.attrs["voltage_name"] == g.args[0]
+                if g.args[0] == "SUB":      # a guard ring: the substrate bias, at VSS's voltage
+                    assert g.attrs["voltage_name"] == "VSS" and g.attrs["pg_type"] == "pwell"
+                    assert d.req.guard_ring
+                else:
+                    assert g.attrs["voltage_name"] == g.args[0]
             sig = [p for p in circ.pins if circ.pininfo[p] != "B"]
             assert [g.args[0] for g in c.find("pin")] == \
                 [p for p in sig if circ.pininfo[p] == "I"] + [p for p in sig if circ.pininfo[p] == "O"]
