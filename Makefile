@@ -49,13 +49,13 @@ extract: build
 characterize: extract
 	$(PY) -m ixshift.sim.characterize --out $(OUT)
 
-# lib/ixshift_{typ,slow,fast}.lib (committed) from $(OUT)/char/*.json
+# lib/ixshift_<corner>.lib (committed), every corner of ixshift/corners.py, from $(OUT)/char/*.json
 liberty: characterize
 	$(PY) -m ixshift.views.liberty --out $(OUT) --lib-dir lib
 
 # verilog/ixshift.v (committed); path delays from the committed typical Liberty
 verilog:
-	$(PY) -m ixshift.views.verilog --liberty lib/ixshift_typ.lib --out verilog/ixshift.v
+	$(PY) -m ixshift.views.verilog --liberty lib/ixshift_tt_025C_1v20_3v30.lib --out verilog/ixshift.v
 
 views: liberty
 	$(MAKE) verilog

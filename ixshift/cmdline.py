@@ -24,7 +24,13 @@ def parser(prog: str, doc: str | None, *, lib: str | None = "library.yaml", out:
 
 
 def corner_list(a) -> list[str]:
-    return [c for c in a.corners.split(",") if c]
+    """--corners: grid names or short names (typ, slow, fast), `ci` for the corners CI rebuilds,
+    `all` for the whole grid (ixshift/corners.py)."""
+    from .corners import CI_CORNERS, CORNERS, full
+    out = []
+    for c in (c for c in a.corners.split(",") if c):
+        out += list(CORNERS) if c == "all" else list(CI_CORNERS) if c == "ci" else [full(c)]
+    return list(dict.fromkeys(out))
 
 
 def chosen_designs(a, keep=lambda d: True) -> list:

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 import yaml
 
 from .cells import min_units   # each family knows how many units its drive needs
+from .corners import ALIASES, CORNERS as GRID
 
 # function -> (supplies it may be built for, first release?)
 FUNCTIONS = {
@@ -28,7 +29,8 @@ FUNCTIONS = {
     "dff": (("lv", "hv"), True),
 }
 DRIVES = (1, 2, 4)
-CORNERS = ("typ", "slow", "fast")
+# corner names of ixshift/corners.py (the grid), or their short names typ / slow / fast
+CORNERS = tuple(ALIASES) + tuple(GRID)
 # functions whose drive is meaningful; the others take drive 1 and a width in sites
 DRIVEN = {"up-shift", "inv", "buf", "isolate-to-0", "isolate-to-1", "down-shift",
           "enable-gated-up-shift", "dff"}
@@ -54,7 +56,7 @@ class Request:
     lv_units: int | None = None   # unit count per side; None = the library default
     hv_units: int | None = None
     guard_ring: bool = False
-    corners: tuple[str, ...] = field(default=("typ", "slow", "fast"))
+    corners: tuple[str, ...] = field(default=tuple(GRID))
     sites: int | None = None      # width of fill and decap cells
 
     @property
@@ -108,7 +110,7 @@ def make(d: dict) -> Request:
         _choice("drive", drive, DRIVES_OF.get(f, DRIVES))
     elif drive != 1:
         raise RequestError(f"drive: {f} takes no drive (only 1)")
-    corners = d.get("corners", CORNERS)
+    corners = d.get("corners", tuple(GRID))
     if isinstance(corners, str):
         corners = tuple(c for c in corners.split(",") if c)
     for c in corners:

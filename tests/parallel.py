@@ -22,7 +22,7 @@ from ixshift.progress import jobs  # noqa: E402
 GROUPS = {
     "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures"],
     "flow": ["test_mixed", "test_demo", "test_readme", "test_faults"],
-    "arrays": ["test_flush", "test_unit_counts"],
+    "arrays": ["test_flush", "test_unit_counts", "test_libdata", "test_driven"],
 }
 REST = "checks"
 

@@ -31,7 +31,8 @@ from ixshift.sim.cellinfo import SEQUENTIAL, info
 from ixshift.sim.characterize import default_jobs, library_char, pex_of
 from ixshift.sim.procedures.combinational import simulate_arc
 from ixshift.sim.spice import CORNERS, GROUNDS, SLEW_FULL, header, run_spice, volts
-from ixshift.views.liberty import floats, parse
+from ixshift.corners import CI_CORNERS, full
+from ixshift.views.liberty import bilinear, floats, lib_path, parse
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "char"
@@ -218,7 +219,7 @@ def test_decap_capacitance_and_leakage(char, lib_designs, out):
     for d in decaps:
         ci = info(d)
         h = "VDD" if d.req.supply == "lv" else "VDDH"
-        for corner in CORNERS:
+        for corner in CI_CORNERS:
             v = volts(corner)
             lines = [f"V{p} {p} 0 {v[p]}" + (" AC 1" if p == h else "") for p in ci.pg if p not in GROUNDS]
             lines.append("XD " + " ".join("0" if p in GROUNDS else p for p in ci.ports) + f" {ci.name}")
@@ -274,18 +275,9 @@ def test_fill_rails_continuous(lib_designs, out):
             assert b.left <= 0 and b.right >= w, (d.circuit.name, net, b)
 
 
-def bilinear(xs, ys, table, x, y) -> float:
-    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
-    j = max(k for k in range(len(ys) - 1) if ys[k] <= y)
-    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
-    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
-    return ((1 - tx) * (1 - ty) * table[i][j] + tx * (1 - ty) * table[i + 1][j]
-            + (1 - tx) * ty * table[i][j + 1] + tx * ty * table[i + 1][j + 1])
-
-
 def test_off_grid_point_matches_liberty(char, lib_designs, out):
     ds, _ = lib_designs
-    lib = parse((ROOT / "lib" / "ixshift_typ.lib").read_text())
+    lib = parse(lib_path(ROOT / "lib", full("typ")).read_text())
     cells = {c.args[0]: c for c in lib.find("cell")}
     jobs = []
     for d in logic_cells(ds):
@@ -330,7 +322,7 @@ def test_halved_liberty_delay_is_caught(char, lib_designs, out):
     off-grid point must then disagree by more than the 10 % the check allows."""
     ds, _ = lib_designs
     d = next(x for x in ds if x.circuit.name == "ixs_lv_inv_1")
-    lib = parse((ROOT / "lib" / "ixshift_typ.lib").read_text())
+    lib = parse(lib_path(ROOT / "lib", full("typ")).read_text())
     cell = next(c for c in lib.find("cell") if c.args[0] == d.circuit.name)
     ci = info(d)
     arc = ci.arcs[0]

@@ -1,10 +1,13 @@
-"""Liberty: the committed lib/ixshift_<corner>.lib equal a rebuild from a fresh extraction and
-characterization, OpenSTA reads them without a warning, and the attributes the flow needs are
-there (pg pins, related pins, isolation and level-shifter attributes, no timing on physical
-cells)."""
+"""Liberty: the committed lib/ixshift_<corner>.lib (every corner of ixshift/corners.py) equal a
+rebuild from a fresh extraction and characterization -- whole files at the corners CI rebuilds
+(CI_CORNERS), and the cells of SAMPLE group by group at every other corner --, OpenSTA reads them
+without a warning, each states the voltages, temperature and name of its corner, and the
+attributes the flow needs are there (pg pins, related pins, isolation and level-shifter
+attributes, no timing on physical cells).  Checks of the tables as data: tests/test_libdata.py."""
 from __future__ import annotations
 
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -12,12 +15,15 @@ import pytest
 
 from .tools import require
 from ixshift.sim.cellinfo import SEQUENTIAL
-from ixshift.sim.characterize import library_char
-from ixshift.sim.spice import CORNERS
-from ixshift.views.liberty import floats, liberty, parse
+from ixshift.corners import CI_CORNERS, CORNERS, full
+from ixshift.sim.characterize import characterize, library_char
+from ixshift.views.liberty import cell_groups, floats, lib_path, liberty, parse
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBS = {c: ROOT / "lib" / f"ixshift_{c}.lib" for c in CORNERS}
+LIBS = {c: lib_path(ROOT / "lib", c) for c in CORNERS}
+# rebuilt at every corner, not only CI's: a shifter (both supplies: a run per corner) and an
+# inverter of each supply
+SAMPLE = ("ixs_lsup_1", "ixs_lv_inv_1", "ixs_hv_inv_1")
 
 
 @pytest.fixture(scope="session")
@@ -26,11 +32,38 @@ def char(lib_designs, out):
     return library_char(ds, out)
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+def test_every_corner_committed():
+    """One file per corner of the grid, and no other ixshift_*.lib."""
+    assert sorted(p.name for p in (ROOT / "lib").glob("ixshift_*.lib")) == sorted(p.name for p in LIBS.values())
+
+
+@pytest.mark.parametrize("corner", CI_CORNERS)
 def test_committed_equals_rebuild(char, out, corner):
     data = json.loads((out / "char" / f"{corner}.json").read_text())
     assert liberty(data) == LIBS[corner].read_text(), \
         f"lib/ixshift_{corner}.lib differs from a rebuild: run `make liberty` and commit"
+
+
+@pytest.fixture(scope="module")
+def sample_char(char, lib_designs, out):
+    """SAMPLE characterized at every corner CI does not rebuild whole (JSON in out/char_sample)."""
+    ds, _ = lib_designs
+    ds = [d for d in ds if d.circuit.name in SAMPLE]
+    assert len(ds) == len(SAMPLE)
+    return characterize(ds, [c for c in CORNERS if c not in CI_CORNERS], out, json_dir=out / "char_sample")
+
+
+@pytest.mark.parametrize("corner", [c for c in CORNERS if c not in CI_CORNERS])
+def test_sample_cells_equal_rebuild(sample_char, corner):
+    """The SAMPLE cells' groups, and the table templates they use, in the committed file equal
+    a rebuild at this corner; so does the file's header up to the first template."""
+    new, old = liberty(sample_char[corner]), LIBS[corner].read_text()
+    g_new, g_old = cell_groups(new), cell_groups(old)
+    assert {n.split()[1] for n in g_new if n.startswith("cell ")} == set(SAMPLE)
+    for name, text in g_new.items():
+        assert g_old.get(name) == text, f"{LIBS[corner].name}: {name} differs from a rebuild"
+    head = lambda t: t[:t.index("  lu_table_template")]
+    assert head(new) == head(old)
 
 
 def sta_output(libs: list[Path], tmp: Path) -> str:
@@ -45,17 +78,18 @@ def sta_output(libs: list[Path], tmp: Path) -> str:
     return "\n".join(body) + (f"\nexit {r.returncode}" if r.returncode else "")
 
 
-def test_sta_reads_without_warnings(tmp_path):
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_sta_reads_without_warnings(tmp_path, corner):
     require("sta")
-    text = sta_output(list(LIBS.values()), tmp_path)
-    assert text.strip() == "", f"OpenSTA said:\n{text}"
+    text = sta_output([LIBS[corner]], tmp_path)
+    assert text.strip() == "", f"OpenSTA said on {LIBS[corner].name}:\n{text}"
 
 
 def test_sta_check_can_fail(tmp_path):
     require("sta")
     """The check above fires on a broken file (a misspelt direction)."""
     bad = tmp_path / "bad.lib"
-    bad.write_text(LIBS["typ"].read_text().replace("direction : input;", "direction : inptu;", 1))
+    bad.write_text(LIBS[full("typ")].read_text().replace("direction : input;", "direction : inptu;", 1))
     assert "Warning" in sta_output([bad], tmp_path)
 
 
@@ -107,14 +141,23 @@ def test_flip_flops(parsed, lib_designs):
                         assert s[i][j] + h[i][j] >= 0, (corner, n, e, i, j, s[i][j], h[i][j])
 
 
-def test_voltage_maps(parsed):
+def test_corner_stated(parsed):
+    """Each file's name, library name, voltage maps, nominal voltage and operating conditions are
+    those of its corner (ixshift/corners.py): one temperature per corner name."""
     for corner, lib in parsed.items():
-        _, vdd, vddh, _ = CORNERS[corner]
-        vm = [g for g in []]  # complex attributes repeat: read from the text
+        _, vdd, vddh, temp = CORNERS[corner]
         text = LIBS[corner].read_text()
-        assert f"voltage_map (VDD, {vdd:g});" in text
-        assert f"voltage_map (VDDH, {vddh:g});" in text
-        assert "voltage_map (VSS, 0);" in text
+        assert lib.args == [f"ixshift_{corner}"]
+        # complex attributes repeat, so the voltage maps are read from the text
+        assert re.findall(r"voltage_map \((\w+), ([-\d.]+)\);", text) == \
+            [("VDD", f"{vdd:g}"), ("VDDH", f"{vddh:g}"), ("VSS", "0")]
+        assert float(lib.attrs["nom_voltage"]) == vdd and float(lib.attrs["nom_temperature"]) == temp
+        oc = lib.one("operating_conditions")
+        assert oc.args == [corner] and lib.attrs["default_operating_conditions"] == corner
+        assert float(oc.attrs["voltage"]) == vdd and float(oc.attrs["temperature"]) == temp
+        tag = corner.split("_")
+        assert tag[1] == (f"n{-temp:02.0f}C" if temp < 0 else f"{temp:03.0f}C")
+        assert (tag[2], tag[3]) == (f"{vdd:.2f}".replace(".", "v"), f"{vddh:.2f}".replace(".", "v"))
 
 
 def test_pins_and_attributes(parsed, lib_designs):
@@ -188,3 +231,19 @@ def test_pins_and_attributes(parsed, lib_designs):
                         # more load, more delay and transition (each row, every corner)
                         for r in rows:
                             assert all(b > a for a, b in zip(r, r[1:])), (c.args[0], k, r)
+
+
+def test_voltage_ranges_covered(parsed):
+    """A shifter's input_voltage_range / output_voltage_range claim only supplies some corner
+    file covers: each end is the lowest / highest value of that supply over the files."""
+    seen = {"VDD": sorted({CORNERS[c][1] for c in parsed}), "VDDH": sorted({CORNERS[c][2] for c in parsed})}
+    for corner, lib in parsed.items():
+        for c in lib.find("cell"):
+            if "is_level_shifter" not in c.attrs:
+                continue
+            for rng, pins in (("input_voltage_range", [p for p in c.find("pin") if p.attrs["direction"] == "input"
+                                                       and p.args[0] != "SLEEP"]),
+                              ("output_voltage_range", [p for p in c.find("pin") if p.attrs["direction"] == "output"])):
+                (sup,) = {p.attrs["related_power_pin"] for p in pins}
+                lo, hi = map(float, c.complex[rng])
+                assert (lo, hi) == (seen[sup][0], seen[sup][-1]), (corner, c.args[0], rng, lo, hi, seen[sup])

@@ -85,6 +85,23 @@ def test_sta_both_clocks_and_crossings(run):
         assert v["setup"] and v["setup"]["to"].startswith("reg_hv") and v["setup"]["slack_ns"] >= 0, (k, v)
 
 
+def test_signoff_at_every_kit_corner(run):
+    """Issue 15: setup and hold met at typ and at the kit's slow and fast corners, each with our
+    Liberty of that process, temperature and VDD at every VDDH; every crossing timed there."""
+    _, S = run
+    so = S["signoff"]
+    assert sorted(so) == sorted(mixed.SIGNOFF) and len(so) == 7
+    for c, r in so.items():
+        assert r["setup_ns"] is not None and r["setup_ns"] >= 0, (c, r["setup_ns"])
+        assert r["hold_ns"] is not None and r["hold_ns"] >= 0, (c, r["hold_ns"])
+        assert r["libs"][1] == f"ixshift_{c}.lib"
+        xs = r["crossings"]
+        assert len(xs) == 8 and all(v["setup"] and v["hold"] for v in xs.values()), c
+    # the slow corners are slower than typ: the Liberty files differ as their corners do
+    typ = so[mixed.full("typ")]["setup_ns"]
+    assert all(so[c]["setup_ns"] < typ for c in so if c.startswith("ss_"))
+
+
 def test_gate_level_simulation(run):
     _, S = run
     sim = S["sim"]

@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ixshift import template as T
+from ixshift.corners import CORNERS
+from ixshift.views.liberty import lib_path
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -28,7 +30,7 @@ def test_sub_in_lef_cdl_verilog_liberty(lib_designs):
     ds, _ = lib_designs
     lef = (ROOT / "lef" / "ixshift.lef").read_text()
     ver = (ROOT / "verilog" / "ixshift.v").read_text()
-    libs = {c: (ROOT / "lib" / f"ixshift_{c}.lib").read_text() for c in ("typ", "slow", "fast")}
+    libs = {c: p.read_text() for c, p in ((c, lib_path(ROOT / "lib", c)) for c in CORNERS)}
     for d in rings(ds):
         n = d.circuit.name
         pin = re.search(r"PIN SUB\n(.*?)END SUB", macro(lef, n), re.S)

@@ -9,11 +9,13 @@ from pathlib import Path
 import pytest
 
 from .tools import require
+from ixshift.corners import full
+from ixshift.views.liberty import lib_path
 from ixshift.views.verilog import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 VFILE = ROOT / "verilog" / "ixshift.v"
-LIBTYP = ROOT / "lib" / "ixshift_typ.lib"
+LIBTYP = lib_path(ROOT / "lib", full("typ"))
 
 
 def test_committed_equals_rebuild(lib_designs):

@@ -17,10 +17,11 @@ export SDC_FILE      = $(IXS_HOME)/flow/mixed/mixed.sdc
 
 # the Ixshift library beside the kit's
 export ADDITIONAL_LEFS      = $(IXS_HOME)/lef/ixshift.lef
-export ADDITIONAL_LIBS      = $(IXS_HOME)/lib/ixshift_typ.lib
-export ADDITIONAL_TYP_LIBS  = $(IXS_HOME)/lib/ixshift_typ.lib
-export ADDITIONAL_SLOW_LIBS = $(IXS_HOME)/lib/ixshift_slow.lib
-export ADDITIONAL_FAST_LIBS = $(IXS_HOME)/lib/ixshift_fast.lib
+# (corner names of ixshift/corners.py: the kit's typ, slow and fast with VDDH at its own corner)
+export ADDITIONAL_LIBS      = $(IXS_HOME)/lib/ixshift_tt_025C_1v20_3v30.lib
+export ADDITIONAL_TYP_LIBS  = $(IXS_HOME)/lib/ixshift_tt_025C_1v20_3v30.lib
+export ADDITIONAL_SLOW_LIBS = $(IXS_HOME)/lib/ixshift_ss_125C_1v08_3v00.lib
+export ADDITIONAL_FAST_LIBS = $(IXS_HOME)/lib/ixshift_ff_n40C_1v32_3v60.lib
 export ADDITIONAL_GDS       = $(IXS_GDS)
 # synthesis, resizer and CTS use only kit cells; the Ixshift cells are instantiated by name
 export DONT_USE_CELLS      += ixs_*

@@ -18,7 +18,9 @@ import time
 from collections import Counter
 from pathlib import Path
 
+from ..corners import full
 from ..paths import ROOT
+from ..views.liberty import lib_path
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = PDK_ROOT / "ihp-sg13g2"
 TECH_LEF = PDK / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -26,7 +28,7 @@ LAYER_MAP = PDK / "libs.tech/klayout/tech/sg13g2.map"
 IXS_LEF = ROOT / "lef/ixshift.lef"
 FLOW = ROOT / "flow"
 TOP = "ixs_demo"
-CORNERS = ("typ", "slow")
+CORNERS = ("typ", "slow")          # short names of ixshift/corners.py
 
 
 # ------------------------------------------------------------------ OpenROAD
@@ -315,7 +317,7 @@ def main(argv=None):
     S = json.loads(summ_path.read_text()) if summ_path.exists() and "openroad" not in steps else {}
     t0 = time.time()
     cells_dir = ROOT / "build/cells"
-    libs = {c: ROOT / f"lib/ixshift_{c}.lib" for c in CORNERS}
+    libs = {c: lib_path(ROOT / "lib", full(c)) for c in CORNERS}
 
     def stamp(name):
         S.setdefault("seconds", {})[name] = round(time.time() - t0, 1)
@@ -446,8 +448,8 @@ def report(S: dict) -> str:
             miss = [m for m in r.get("cells_without_liberty", []) if not re.search(r"_(fill|decap)_\d+$|_tap$", m)]
             note = f" (no Liberty for {', '.join(miss)})" if miss else ""
             if not r.get("lib_committed", True):
-                note += f" [lib/ixshift_{c}.lib not yet committed]"
-            L.append(f"| STA {c}: worst setup / hold slack | {f(r['setup_ns'])} / {f(r['hold_ns'])}{note} |")
+                note += f" [lib/ixshift_{full(c)}.lib not yet committed]"
+            L.append(f"| STA {c} ({full(c)}): worst setup / hold slack | {f(r['setup_ns'])} / {f(r['hold_ns'])}{note} |")
             for a, b, d in r.get("paths", []):
                 L.append(f"| STA {c}: longest {a} -> {b} (unconstrained) | {d:.3f} ns |")
     sim = S.get("sim", {})

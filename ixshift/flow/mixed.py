@@ -23,7 +23,9 @@ import sys
 import time
 from pathlib import Path
 
+from ..corners import VDDHS, corner_name, full, pt
 from ..paths import ROOT
+from ..views.liberty import lib_path
 from ..progress import jobs
 from . import demo
 
@@ -35,7 +37,13 @@ KIT_CDL = KIT / "cdl/sg13g2_stdcell.cdl"
 KIT_V = KIT / "verilog/sg13g2_stdcell.v"
 KIT_UDP = KIT / "verilog/sg13g2_udp.v"
 KIT_LIB = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-IXS_LIB = ROOT / "lib/ixshift_typ.lib"
+IXS_LIB = lib_path(ROOT / "lib", full("typ"))
+# Sign-off: OpenSTA at typ and at the kit's slow and fast corners (its sg13g2_stdcell Liberty
+# exists at VDD 1.08 V 125 C and 1.32 V -40 C only), each with our Liberty of the same process,
+# temperature and VDD at every VDDH of the grid (ixshift/corners.py).
+KIT_LIBS = {"tt": KIT_LIB, "ss": KIT / "lib/sg13g2_stdcell_slow_1p08V_125C.lib",
+            "ff": KIT / "lib/sg13g2_stdcell_fast_1p32V_m40C.lib"}
+SIGNOFF = [full("typ")] + [corner_name(p, v, vh) for p, v in (("ss", 1.08), ("ff", 1.32)) for vh in VDDHS]
 CONFIG = ROOT / "flow/mixed/config.mk"
 MIXED = ROOT / "flow/mixed"
 TOP = "ixs_mixed"
@@ -128,16 +136,27 @@ def kit_models(out: Path) -> Path:
     return f
 
 
-def run_final(out: Path, work: Path) -> dict:
-    """flow/mixed/final.tcl on 6_final.odb: connections, ports, simulation netlist, OpenSTA."""
-    env = dict(os.environ, RESULTS=str(orfs_dirs(work)["results"]), OUT=str(out),
-               KIT_LIB=str(KIT_LIB), IXS_LIB=str(IXS_LIB))
+def run_final(out: Path, work: Path) -> None:
+    """flow/mixed/final.tcl on 6_final.odb: connections, ports, simulation netlist."""
+    env = dict(os.environ, RESULTS=str(orfs_dirs(work)["results"]), OUT=str(out))
     p = subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", str(MIXED / "final.tcl")],
                        cwd=out, env=env, capture_output=True, text=True)
     (out / "final.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise RuntimeError(f"final.tcl failed:\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
-    return parse_sta(p.stdout)
+
+
+def run_sta(out: Path, work: Path, corner: str) -> dict:
+    """flow/mixed/sta.tcl at one corner: the kit's Liberty of its process corner and ours."""
+    kit, ixs = KIT_LIBS[pt(corner)], lib_path(ROOT / "lib", corner)
+    env = dict(os.environ, RESULTS=str(orfs_dirs(work)["results"]), OUT=str(out), CORNER=corner,
+               KIT_LIB=str(kit), IXS_LIB=str(ixs))
+    p = subprocess.run(["openroad", "-exit", "-no_splash", "-no_init", str(MIXED / "sta.tcl")],
+                       cwd=out, env=env, capture_output=True, text=True)
+    (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"sta.tcl {corner} failed:\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
+    return {**parse_sta(p.stdout), "libs": [kit.name, ixs.name]}
 
 
 def _ns(v: str, scale: float = 1e9):
@@ -245,6 +264,14 @@ def figures_missed(S: dict) -> list[str]:
     if len(xs) != 8 or any(not v.get("setup") or v["setup"]["slack_ns"] is None
                            or not v["setup"]["to"].startswith("reg_hv") for v in xs.values()):
         bad.append(f"STA: not every crossing through a shifter is timed into the 3.3 V register ({len(xs)} found)")
+    so = S.get("signoff", {})
+    if sorted(so) != sorted(SIGNOFF):
+        bad.append(f"STA sign-off corners run: {sorted(so)}")
+    for c, r in so.items():
+        if r.get("setup_ns") is None or r.get("hold_ns") is None or r["setup_ns"] < 0 or r["hold_ns"] < 0:
+            bad.append(f"STA {c}: setup {r.get('setup_ns')} / hold {r.get('hold_ns')} ns")
+        if len([v for v in r.get("crossings", {}).values() if v.get("setup") and v.get("hold")]) != 8:
+            bad.append(f"STA {c}: not every crossing timed")
     sim = S.get("sim", {})
     if not sim or sim.get("error") or sim.get("fails") or sim.get("checks", 0) < 4:
         bad.append(f"simulation {sim.get('error') or sim.get('fail_lines') or sim.get('checks')}")
@@ -283,7 +310,9 @@ def main(argv=None):
         S["orfs"] = parse_orfs(work)
         stamp("orfs")
     if "final" in steps:
-        S["sta"] = run_final(out, work)
+        run_final(out, work)
+        S["signoff"] = {c: run_sta(out, work, c) for c in SIGNOFF}
+        S["sta"] = S["signoff"][full("typ")]
         S["cells"] = count_cells(out)
         stamp("final")
     if "gds" in steps:
@@ -377,6 +406,12 @@ def report(S: dict) -> str:
          f"| OpenSTA typ (both Liberty files, 6_final.spef): worst setup / hold slack | {f(sta.get('setup_ns'))} / {f(sta.get('hold_ns'))} |"]
     for clk, v in sta.get("clocks", {}).items():
         L.append(f"| OpenSTA {clk}: worst setup / hold slack | {f(v.get('setup'))} / {f(v.get('hold'))} |")
+    so = S.get("signoff", {})
+    if so:
+        worst = min(so, key=lambda c: so[c].get("setup_ns") if so[c].get("setup_ns") is not None else -1e9)
+        L.append(f"| OpenSTA sign-off, {len(so)} corners (table below): worst setup / hold slack | "
+                 f"{f(so[worst].get('setup_ns'))} at {worst} / "
+                 f"{f(min((r['hold_ns'] for r in so.values() if r.get('hold_ns') is not None), default=None))} |")
     xs = sta.get("crossings", {})
     if xs:
         worst = min((v["setup"]["slack_ns"] for v in xs.values() if v.get("setup")), default=None)
@@ -389,6 +424,19 @@ def report(S: dict) -> str:
                  f"{sim['checks'] - sim['fails']} of {sim['checks']} checks pass |")
     L.append(f"| ORFS stages (s) | {', '.join(f'{k} {v}' for k, v in o.get('stage_seconds', {}).items())} |")
     L.append(f"| run time (cumulative, s) | {', '.join(f'{k} {v}' for k, v in S.get('seconds', {}).items())} |")
+    if so:
+        L += ["", "## Sign-off corners (OpenSTA, 6_final.spef, flow/mixed/sta.tcl)", "",
+              "The kit's sg13g2_stdcell Liberty exists at typ 1.20 V 25 C, slow 1.08 V 125 C and fast "
+              "1.32 V -40 C; each runs with our Liberty of the same process, temperature and VDD at "
+              "every VDDH (lib/ixshift_<corner>.lib).", "",
+              "| corner | Liberty files | worst setup | worst hold | crossings: worst setup / hold |",
+              "|---|---|---|---|---|"]
+        for c, r in so.items():
+            xr = [v for v in r.get("crossings", {}).values() if v.get("setup") and v.get("hold")]
+            ws = min((v["setup"]["slack_ns"] for v in xr), default=None)
+            wh = min((v["hold"]["slack_ns"] for v in xr), default=None)
+            L.append(f"| {c} | {', '.join(r.get('libs', []))} | {f(r.get('setup_ns'))} | {f(r.get('hold_ns'))} | "
+                     f"{len(xr)}: {f(ws)} / {f(wh)} |")
     if xs:
         L += ["", "## Crossings (setup, typ)", "", "| shifter | from | to | slack |", "|---|---|---|---|"]
         for k, v in sorted(xs.items()):
@@ -423,7 +471,7 @@ def report(S: dict) -> str:
                  "inserted nothing, without a message. The Liberty already carries "
                  "`is_level_shifter`, `level_shifter_type`, `input_voltage_range`, "
                  "`isolation_cell_enable_pin`, `isolation_cell_data_pin` and AND/OR functions "
-                 "(lib/ixshift_typ.lib), so it was not changed.")
+                 "(lib/ixshift_<corner>.lib), so it was not changed.")
         L.append("- The demo therefore keeps the explicit instances of flow/mixed/mixed.v.")
     miss = S.get("missed", [])
     L += ["", "## Figures missed", ""] + ([f"- {m}" for m in miss] if miss else ["none"]) + [""]

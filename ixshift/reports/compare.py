@@ -22,7 +22,8 @@ Our netlists: build/cells/<n>/<n>.pex.spice (python -m ixshift.sim.extract: Magi
 with coupling).  The kit's netlist is its schematic SPICE
 ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, included in place):
 it has no wiring parasitics.
-Corners: typ = mos_tt, VDD 1.20, VDDH 3.30, 25 C; slow = mos_ss, 1.08 / 3.00, 125 C.
+Corners: typ = tt_025C_1v20_3v30 (mos_tt, VDD 1.20, VDDH 3.30, 25 C); slow = ss_125C_1v08_3v00
+(mos_ss, 1.08 / 3.00, 125 C) (ixshift/corners.py).
 
 Run: python -m ixshift.reports.compare [--out build] [--corners typ,slow] [-j N] [--report PATH] [cells...]
 """
@@ -40,19 +41,16 @@ from pathlib import Path
 from ..progress import jobs as jobs_knob
 from ..sim.spice import parse_meas, run_spice
 
-from ..paths import ROOT
+from ..corners import spec
+from ..paths import KIT, KIT_SPICE, KIT_STD, ROOT
 BENCH = ROOT / "bench" / "compare"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
-KIT_STD = KIT / "libs.ref" / "sg13g2_stdcell"
-KIT_SPICE = KIT_STD / "spice" / "sg13g2_stdcell.spice"
 KIT_LEF = KIT_STD / "lef" / "sg13g2_stdcell.lef"
 KIT_LIB_TYP = KIT_STD / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 OUR_LEF = ROOT / "lef" / "ixshift.lef"
 
 # corner: (model section, VDD, VDDH, temperature C)
-CORNERS = {"typ": ("mos_tt", 1.20, 3.30, 25.0), "slow": ("mos_ss", 1.08, 3.00, 125.0)}
+CORNERS = {c: spec(c) for c in ("typ", "slow")}     # short names of ixshift/corners.py
 SLEW = 0.0966e-9          # s, 20-80 % of the input ramp
 FULL = SLEW / 0.6         # 0-100 % of the linear ramp
 T0 = 0.2e-9               # first input edge

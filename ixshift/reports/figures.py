@@ -4,7 +4,7 @@ elsewhere, on only the cells and corners the figure names:
   lsup_area          LEF SIZE of ixs_lsup_1 as the build writes it (ixshift.build)
   lsup_cin           input A capacitance of ixs_lsup_1: the larger of a direct ngspice
                      measurement on the extracted netlist (compare.measure_cin, typ) and the
-                     committed Liberty (lib/ixshift_typ.lib) -- met only if both are
+                     committed typical Liberty (lib/ixshift_tt_025C_1v20_3v30.lib) -- met only if both are
   lsup_min_vdd       lowest VDD at which every shifter switches (reports/lowvdd.py, slow)
   lsup_edge_0v90     slowest edge of any shifter at VDD 0.90 V, same bench
   hv_inv_fo4_ratio   ixs_hv_inv_1 FO4 slower / faster edge, typ (compare.py)
@@ -32,12 +32,14 @@ from pathlib import Path
 from .. import figures as F
 from ..build import build_cell
 from ..cells import generate
+from ..corners import full
 from ..paths import ROOT
+from ..views.liberty import lib_path
 from ..request import load
 from ..sim.extract import extract_cell
 from . import buf1bench, compare, lowvdd, lseg
 
-LIB_TYP = ROOT / "lib" / "ixshift_typ.lib"
+LIB_TYP = lib_path(ROOT / "lib", full("typ"))
 CLAMP_KIT = {"isolate-to-0": "and2", "isolate-to-1": "or2"}
 TIMES = {  # id: (record key, at most this many cores, from a clean build folder)
     "make_time_8": ("make", 8, True),
@@ -101,7 +103,7 @@ def measure_all(out: Path, jobs: int = 3) -> dict:
     c_sim = compare.measure_cin(compare.our_dut(lsup, out), "typ", out / "figures" / "cin")
     c_lib = liberty_pin_cap("ixs_lsup_1", "A")
     res["lsup_cin"] = {"value": max(c_sim, c_lib) * 1e15,
-                       "detail": f"ngspice extracted typ {c_sim * 1e15:.2f} fF; lib/ixshift_typ.lib "
+                       "detail": f"ngspice extracted typ {c_sim * 1e15:.2f} fF; lib/ixshift_tt_025C_1v20_3v30.lib "
                                  f"{c_lib * 1e15:.2f} fF (the committed Liberty, from the last `make views`)"}
 
     # low VDD, slow corner, every shifter

@@ -18,12 +18,8 @@ BENCH = ROOT / "bench" / "char"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
-# corner: (model section, VDD, VDDH, temperature C)
-CORNERS = {
-    "typ": ("mos_tt", 1.20, 3.30, 25.0),
-    "slow": ("mos_ss", 1.08, 3.00, 125.0),
-    "fast": ("mos_ff", 1.32, 3.60, -40.0),
-}
+# corner name -> (model section, VDD, VDDH, temperature C): the grid of ixshift/corners.py
+from ..corners import CORNERS, pt, spec, volts  # noqa: E402,F401
 GROUND = "VSS"
 GROUNDS = (GROUND, "SUB")   # pins held at 0 V: VSS and a guard ring's SUB (tied to VSS in a block)
 LO_PCT, HI_PCT = 20.0, 80.0           # slew thresholds
@@ -34,7 +30,12 @@ TMAX = 10e-12                         # .tran maximum step
 # first guess of the time an output needs after the input ramp to reach its rail (98 %),
 # ns per pF per unit of drive; doubled and rerun when a copy has not settled
 SETTLE = {"VDD": 15.0, "VDDH": 70.0}
-SETTLE_CORNER = {"typ": 1.0, "slow": 2.0, "fast": 0.7}
+SETTLE_PT = {"tt": 1.0, "ss": 2.0, "ff": 0.7}
+
+
+def settle_factor(corner: str) -> float:
+    """SETTLE's scale at a corner, by its process/temperature part."""
+    return SETTLE_PT[pt(corner)]
 # ngspice options: the default tolerances; the step is capped at TMAX so that 20-80 %
 # transitions of 30 ps are resolved (measured on ixs_iso0_1 against reltol=1e-4 with a 1 ps
 # step: transitions within 4 %, delays within 1 %; tests/test_agreement.py rechecks a point)
@@ -55,14 +56,9 @@ def sig(x: float, n: int = 4) -> float:
     return float(f"{x:.{n}g}")
 
 
-def volts(corner: str) -> dict[str, float]:
-    _, vdd, vddh, _ = CORNERS[corner]
-    return {"VDD": vdd, "VDDH": vddh, "VSS": 0.0}
-
-
 # ---------------------------------------------------------------- running ngspice
 def header(title: str, corner: str, pex: Path) -> str:
-    section, vdd, vddh, temp = CORNERS[corner]
+    section, vdd, vddh, temp = spec(corner)
     return (BENCH / "header.sp").read_text().format(
         title=title, corner=corner, section=section, vdd=vdd, vddh=vddh, temp=temp, pex=pex,
         models=MODELS, options=OPTIONS)
@@ -99,6 +95,41 @@ def run_spice(deck: str, run: Path, stem: str, timeout: float = 600) -> str:
     if r.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b(?!: measure)", log, re.M):
         raise CharError(f"ngspice failed on {run / stem}.sp:\n{log[-1500:]}")
     return log
+
+
+def spice_of_cdl(cdl: str) -> str:
+    """The request CDL as an ngspice netlist: the kit's MOS models are subcircuits."""
+    out = []
+    for ln in cdl.splitlines():
+        if ln.startswith("M"):
+            ln = "X" + ln
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+# ngspice-45 stops with "Timestep too small" at some stop times (7.35 ns, 7.45 ns; 7.4513 ns ran)
+# and, with the pre-driver edges' many breakpoints, at some moments of a flip-flop deck (a setup
+# search at ss, VDD 1.20 V, ran with the maximum step halved).  A deck is retried with other
+# stop-time offsets, then with the maximum step halved and quartered; the same sequence every
+# time, so a rebuild gives the same numbers.
+NUDGES = (1.37e-12, 7.3e-12, 23.1e-12)
+TRIES = [(n, 1.0) for n in NUDGES] + [(NUDGES[0], 0.5), (NUDGES[0], 0.25)]
+
+
+def run_tran(make_deck, run: Path, stem: str) -> tuple[str, float]:
+    """make_deck(nudge) -> deck text with one `.tran tstep tstop 0 tmax` line.  Returns ngspice's
+    log and the nudge used."""
+    for nudge, f in TRIES:
+        deck = make_deck(nudge)
+        if f != 1.0:
+            deck = re.sub(r"^(\.tran \S+ \S+ 0 )(\S+)", lambda m: m.group(1) + f"{float(m.group(2)) * f:.4g}",
+                          deck, count=1, flags=re.M)
+        try:
+            return run_spice(deck, run, stem), nudge
+        except CharError as e:
+            if "Timestep too small" not in str(e):
+                raise
+    raise CharError(f"time step too small after {len(TRIES)} tries ({run}/{stem}.log)")
 
 
 def parse_meas(log: str) -> dict[str, float]:

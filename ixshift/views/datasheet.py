@@ -19,10 +19,13 @@ from ..cells import Design, generate
 from ..sim.cellinfo import evaluate
 from ..request import load
 
+from ..corners import CORNERS as GRID, VDDHS, VDDS, corner_name, full, text as corner_text
 from ..paths import ROOT
 SLEW, LOAD = 0.05, 0.005           # ns, pF: the datasheet's operating point
-CORNERS = ("typ", "slow")
-CORNER_TEXT = {"typ": "typ (mos_tt, 1.20 / 3.30 V, 25 C)", "slow": "slow (mos_ss, 1.08 / 3.00 V, 125 C)"}
+CORNERS = ("typ", "slow")          # short names of ixshift/corners.py
+CORNER_TEXT = {c: f"{c}: {corner_text(c)}" for c in CORNERS}
+SHIFTERS = ("up-shift", "down-shift", "enable-gated-up-shift")
+SWEEP_PT = ("tt", "ss")            # the shifters' delay over the supply grid at these
 
 
 def interp(xs, ys, table, x, y) -> float:
@@ -80,6 +83,8 @@ def _table(intro: str, head: list[str], rows: list[str]) -> list[str]:
 
 def sheet(d: Design, recs: dict[str, dict]) -> str:
     n = d.circuit.name
+    grid = recs
+    recs = {c: grid[full(c)] for c in CORNERS if full(c) in grid}
     rec = recs.get("typ")
     f = d.req.function
     what = {"inv": "inverter", "buf": "buffer", "tiehi": "tie-high", "tielo": "tie-low",
@@ -151,10 +156,37 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
         L += ["Leakage: " + "; ".join(leak) + ".", ""]
     if not recs:
         L += ["Not characterized yet (no Liberty data for this cell).", ""]
+    if f in SHIFTERS:
+        L += supply_sweep(d, grid)
     L += ring_section(d)
     if d.circuit.comment:
         L += ["Unit use: " + d.circuit.comment.splitlines()[0] + ".", ""]
     return "\n".join(L)
+
+
+def supply_sweep(d: Design, grid: dict) -> list[str]:
+    """A shifter's A -> X delay against VDD (rows) and VDDH (columns) at the SWEEP_PT corners, from
+    the corner grid's characterization."""
+    rows, found = [], False
+    for p in SWEEP_PT:
+        for vdd in VDDS:
+            cells = []
+            for vddh in VDDHS:
+                r = grid.get(corner_name(p, vdd, vddh))
+                a = next((a for a in (r or {}).get("arcs", []) if a["pin"] == "A"), None)
+                if a is None:
+                    cells.append("-")
+                    continue
+                found = True
+                sl, ld = a["slews"], a["loads"]
+                cells.append(f"{interp(sl, ld, _tbl(a['cell_rise']), SLEW, LOAD) * 1000:.0f} / "
+                             f"{interp(sl, ld, _tbl(a['cell_fall']), SLEW, LOAD) * 1000:.0f}")
+            rows.append(f"| {p} | {vdd:.2f} | " + " | ".join(cells) + " |")
+    if not found:
+        return []
+    return _table(f"A -> X rise / fall (ps) against the supplies, {SLEW * 1000:.0f} ps / {LOAD * 1000:.0f} fF "
+                  "(lib/ixshift_<corner>.lib; tt 25 C, ss 125 C):",
+                  ["process", "VDD V"] + [f"VDDH {v:.2f} V" for v in VDDHS], rows)
 
 
 def ring_section(d: Design) -> list[str]:
@@ -197,10 +229,10 @@ def main(argv=None) -> int:
     ap.add_argument("--cells-dir", default=str(ROOT / "cells"))
     a = ap.parse_args(argv)
     data = {}
-    for corner in CORNERS:
-        p = Path(a.out) / "char" / f"{corner}.json"
-        if p.exists():
-            data[corner] = {c["name"]: c for c in json.loads(p.read_text())["cells"]}
+    for p in sorted((Path(a.out) / "char").glob("*.json")):
+        if p.stem not in GRID:
+            continue
+        data[p.stem] = {c["name"]: c for c in json.loads(p.read_text())["cells"]}
     n = 0
     for r in load(ROOT / "library.yaml"):
         d = generate(r)

@@ -1,9 +1,11 @@
-"""Liberty writer: one file per corner (lib/ixshift_<corner>.lib) from the characterization data
+"""Liberty writer: one file per corner (lib/ixshift_<corner>.lib, corner names of
+ixshift/corners.py, e.g. lib/ixshift_ss_125C_1v08_3v00.lib) from the characterization data
 (build/char/<corner>.json, written by ixshift/sim/characterize.py).  It only formats data; every
 number comes from a simulation.  The output is a pure function of the JSON, so a rebuild from
-the same data gives the same bytes.
+the same data gives the same bytes, and a cell's group depends on that cell's data alone (table
+templates are named by their axes), so a rebuild of some cells can be compared group by group.
 
-  python -m ixshift.views.liberty [--out build] [--lib-dir lib] [--corners typ,slow,fast]
+  python -m ixshift.views.liberty [--out build] [--lib-dir lib] [--corners all|ci|typ,...]
 """
 from __future__ import annotations
 
@@ -11,7 +13,8 @@ import json
 import sys
 from pathlib import Path
 
-from ..sim.spice import CORNERS
+from ..corners import CORNERS, NOMINAL
+from ..sim.cellinfo import LOADS, SLEWS
 
 LIB_NAME = "ixshift"
 # level shifters and their direction (Liberty level_shifter_type)
@@ -23,6 +26,10 @@ ISOLATING = ("isolate-to-0", "isolate-to-1", "enable-gated-up-shift")
 # the supply range a shifter's input and output are characterized over (slow .. fast)
 RANGES = {p: (min(CORNERS[c][i] for c in CORNERS), max(CORNERS[c][i] for c in CORNERS))
           for p, i in (("VDD", 1), ("VDDH", 2))}
+
+
+def lib_path(lib_dir: Path, corner: str) -> Path:
+    return Path(lib_dir) / f"{LIB_NAME}_{corner}.lib"
 
 
 def num(x) -> str:
@@ -68,15 +75,36 @@ def when(state: dict) -> str:
     return " & ".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def _slew_name(slews) -> str:
+    """The supply whose input slews these are (ixshift/sim/cellinfo.py SLEWS), or of a subset."""
+    for sup, axis in SLEWS.items():
+        if tuple(slews) == tuple(axis):
+            return sup
+        if set(slews) <= set(axis):
+            return sup + "_" + "".join(str(axis.index(x)) for x in slews)
+    raise ValueError(f"input slews {slews} are on no axis of SLEWS")
+
+
+def _load_name(loads) -> str:
+    """The output supply and drive whose loads these are (LOADS x drive)."""
+    for sup, axis in LOADS.items():
+        drive = loads[0] / axis[0]
+        if drive >= 1 and round(drive) == round(drive, 6) and \
+                all(abs(x - a * drive) <= 1e-9 + 1e-3 * x for x, a in zip(loads, axis)):
+            return f"{sup}x{round(drive)}"
+    raise ValueError(f"loads {loads} are on no axis of LOADS")
+
+
 def templates(cells) -> dict:
+    """Table templates named by their axes (input supply, output supply and drive)."""
     keys = sorted({(tuple(a["slews"]), tuple(a["loads"])) for c in cells for a in c["arcs"]})
-    return {k: f"tmpl_{i}" for i, k in enumerate(keys)}
+    return {k: f"tmpl_{_slew_name(k[0])}_{_load_name(k[1])}" for k in keys}
 
 
 def con_templates(cells) -> dict:
     """setup/hold tables: constrained pin (D) transition x related pin (CLK) transition."""
     keys = sorted({(tuple(t["d_slews"]), tuple(t["clk_slews"])) for c in cells for t in c.get("constraints", [])})
-    return {k: f"ctmpl_{i}" for i, k in enumerate(keys)}
+    return {k: f"ctmpl_{_slew_name(k[0])}_{_slew_name(k[1])}" for k in keys}
 
 
 def liberty(data: dict) -> str:
@@ -88,7 +116,13 @@ def liberty(data: dict) -> str:
     w(f"/* Ixshift standard cells for IHP SG13G2, corner {corner}: {data['section']}, "
       f"VDD {num(v['VDD'])} V, VDDH {num(v['VDDH'])} V, {num(temp)} C.")
     w("   Characterized with ngspice on Magic-extracted netlists (C with coupling) by")
-    w("   ixshift/sim/characterize.py; written by ixshift/views/liberty.py. */")
+    w("   ixshift/sim/characterize.py; written by ixshift/views/liberty.py.")
+    for sup in ("VDD", "VDDH"):
+        pd = data.get("predriver", {}).get(sup)
+        if pd:
+            w(f"   Input edges on {sup}: the edge of {pd['source']}, time-scaled to each input slew.")
+    w("   A cell that connects one supply only was simulated at the other's nominal value")
+    w(f"   ({', '.join(f'{k} {num(x)} V' for k, x in NOMINAL.items())}): it does not use it. */")
     if data.get("not_characterized"):
         w(f"/* not characterized yet, so not in this file: {', '.join(data['not_characterized'])} */")
     w.open(f"library ({LIB_NAME}_{corner})")
@@ -255,7 +289,7 @@ def write_libs(out: Path, lib_dir: Path, corners) -> list[Path]:
     paths = []
     for corner in corners:
         data = json.loads((Path(out) / "char" / f"{corner}.json").read_text())
-        p = Path(lib_dir) / f"{LIB_NAME}_{corner}.lib"
+        p = lib_path(lib_dir, corner)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(liberty(data))
         paths.append(p)
@@ -264,7 +298,7 @@ def write_libs(out: Path, lib_dir: Path, corners) -> list[Path]:
 
 def main(argv=None) -> int:
     from ..cmdline import corner_list, parser
-    ap = parser("ixshift.views.liberty", __doc__, lib=None, corners="typ,slow,fast")
+    ap = parser("ixshift.views.liberty", __doc__, lib=None, corners="all")
     ap.add_argument("--lib-dir", default="lib")
     a = ap.parse_args(argv)
     for p in write_libs(Path(a.out), Path(a.lib_dir), corner_list(a)):
@@ -330,3 +364,39 @@ def parse(text: str) -> Group:
 
 def floats(s: str) -> list[float]:
     return [float(x) for x in s.replace('"', "").split(",") if x.strip()]
+
+
+def bilinear(xs, ys, table, x, y) -> float:
+    """A table's value at (x, y): bilinear between the grid points around it, linear beyond the
+    outer ones (as OpenSTA reads NLDM tables)."""
+    i = max([0] + [k for k in range(len(xs) - 1) if xs[k] <= x])
+    j = max([0] + [k for k in range(len(ys) - 1) if ys[k] <= y])
+    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - tx) * (1 - ty) * table[i][j] + tx * (1 - ty) * table[i + 1][j]
+            + (1 - tx) * ty * table[i][j + 1] + tx * ty * table[i + 1][j + 1])
+
+
+def lookup(timing: Group, kind: str, slew: float, load: float) -> float:
+    """A timing group's table `kind` (cell_rise, ...) at input slew (ns) and load (pF)."""
+    g = timing.one(kind)
+    xs, ys = floats(g.complex["index_1"][0]), floats(g.complex["index_2"][0])
+    return bilinear(xs, ys, [floats(r) for r in g.complex["values"]], slew, load)
+
+
+def cell_groups(text: str) -> dict[str, str]:
+    """The text of each cell group and each template group of a file this module wrote, by name
+    (`cell (x)`, `lu_table_template (t)`, `power_lut_template (t)`)."""
+    import re
+    out, cur, name = {}, None, None
+    for ln in text.splitlines():
+        m = re.match(r"^  (cell|lu_table_template|power_lut_template) \((\S+)\) \{$", ln)
+        if m:
+            name, cur = f"{m.group(1)} {m.group(2)}", [ln]
+            continue
+        if cur is not None:
+            cur.append(ln)
+            if ln == "  }":
+                out[name] = "\n".join(cur)
+                cur = None
+    return out

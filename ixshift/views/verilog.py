@@ -1,7 +1,7 @@
 """Verilog models of every cell (verilog/ixshift.v): the function of the request (ixshift/
 characterize.py LOGIC, the same expressions the Liberty carries), power pins under
 `ifdef USE_POWER_PINS, and a specify block whose path delays are read from the typical Liberty
-(lib/ixshift_typ.lib) at the middle point of each table (input slew index 2, load index 2);
+(lib/ixshift_tt_025C_1v20_3v30.lib) at the middle point of each table (input slew index 2, load index 2);
 flip-flops get an edge-sensitive CLK->Q path and $setup/$hold checks from the middle point of
 the typical setup_rising/hold_rising tables (the larger of D rising and falling).
 
@@ -10,7 +10,7 @@ Clamp behaviour follows from the expressions: isolate-to-0 is X = A & ~SLEEP, so
 A cell whose function has no Liberty timing (not characterized) gets its function and no
 specify block; the file says so beside the module.
 
-  python -m ixshift.views.verilog [--lib library.yaml] [--liberty lib/ixshift_typ.lib] [--out verilog/ixshift.v]
+  python -m ixshift.views.verilog [--lib library.yaml] [--liberty lib/ixshift_tt_025C_1v20_3v30.lib] [--out verilog/ixshift.v]
 """
 from __future__ import annotations
 
@@ -137,7 +137,7 @@ def verilog(designs: list[Design], liberty_text: str) -> str:
 def main(argv=None) -> int:
     from ..cmdline import chosen_designs, parser
     ap = parser("ixshift.views.verilog", __doc__, out="verilog/ixshift.v")
-    ap.add_argument("--liberty", default="lib/ixshift_typ.lib")
+    ap.add_argument("--liberty", default="lib/ixshift_tt_025C_1v20_3v30.lib")
     a = ap.parse_args(argv)
     ds = chosen_designs(a)
     text = verilog(ds, Path(a.liberty).read_text())

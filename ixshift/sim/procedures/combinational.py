@@ -6,14 +6,18 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..cellinfo import Arc, CellInfo, inst, loads, slews, supply_sources
-from ..spice import (BENCH, GROUND, GROUNDS, HI_PCT, LO_PCT, SETTLE, SETTLE_CORNER, SLEW_FULL, T0, TMAX,
-                     TSTEP_DIV, CharError, delay_tables, header, parse_meas, run_spice, sig, volts)
+from . import predriver
+from .predriver import Shape, pwl
+from ..spice import (BENCH, GROUND, GROUNDS, HI_PCT, LO_PCT, SETTLE, settle_factor, SLEW_FULL, T0, TMAX,
+                     TSTEP_DIV, CharError, delay_tables, header, parse_meas, run_tran, sig, volts)
 
 
 # ---------------------------------------------------------------- procedure: one timing arc
 def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: float,
-             nudge: float = 1.37e-12) -> tuple[str, float]:
-    """points: list of (k, slew ns, load pF).  settle: ns per pF after an input edge."""
+             nudge: float = 1.37e-12, shape: Shape | None = None) -> tuple[str, float]:
+    """points: list of (k, slew ns, load pF).  settle: ns per pF after an input edge.
+    shape: the input edges (predriver.py; an ideal ramp when None)."""
+    shape = shape or Shape.linear()
     v = volts(corner)
     vin, vout = v[ci.pin_supply[arc.pin]], v[ci.pin_supply[arc.out]]
     side_src = [f"VSIDE_{p} side_{p} 0 {v[ci.pin_supply[p]] if val else 0}" for p, val in arc.side.items()]
@@ -21,7 +25,7 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
     hmax, fmin = 0.0, 1.0
     pos = arc.unate == "positive_unate"
     # one half period for every copy: all edges fall in two bursts
-    h = max(s * 1e-9 / SLEW_FULL + 0.2e-9 + settle * c / ci.drive * 1e-9 for _, s, c in points)
+    h = max(shape.span(s) + 0.2e-9 + settle * c / ci.drive * 1e-9 for _, s, c in points)
     hmax = h
     for k, s, c in points:
         full = s * 1e-9 / SLEW_FULL
@@ -32,8 +36,7 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
         for o in ci.outputs:
             conn[o] = f"out_{k}" if o == arc.out else f"nc_{k}_{o}"
         copies += [f"* copy {k}: slew {s} ns, load {c} pF, half period {h:.4g} s"] + src + [
-            f"VIN_{k} in_{k} 0 PWL(0 0 {T0:.6g} 0 {T0 + full:.6g} {vin} {T0 + h:.6g} {vin} "
-            f"{T0 + h + full:.6g} 0)",
+            f"VIN_{k} in_{k} 0 {pwl(0.0, ((T0, s, vin), (T0 + h, s, 0.0)), shape)}",
             inst(ci, k, conn),
             f"CL_{k} out_{k} 0 {c}p"]
         e_in_r, e_in_f = ("RISE", "FALL") if pos else ("FALL", "RISE")
@@ -71,22 +74,16 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
     """Run the arc deck; double the settling time until every copy's output reaches its rail
     before the next input edge.  Returns per copy: delays (ns), transitions (ns), charges (C).
     settle: ns per pF of load per unit of drive after the input ramp (first guess SETTLE)."""
-    settle = settle or SETTLE[ci.pin_supply[arc.out]] * SETTLE_CORNER[corner]
+    settle = settle or SETTLE[ci.pin_supply[arc.out]] * settle_factor(corner)
+    shape = predriver.shape(corner, ci.pin_supply[arc.pin], run.parent)
     v = volts(corner)
     vout = v[ci.pin_supply[arc.out]]
     pos = arc.unate == "positive_unate"
     stem = stem or f"arc_{arc.pin}_{arc.out}"
     for attempt in range(6):
-        for nudge in (1.37e-12, 7.3e-12, 23.1e-12):
-            deck, tstop = arc_deck(ci, arc, corner, pex, points, settle, nudge)
-            try:
-                m = parse_meas(run_spice(deck, run, stem))
-                break
-            except CharError as e:
-                if "Timestep too small" not in str(e):
-                    raise
-        else:
-            raise CharError(f"{ci.name} {arc.pin}->{arc.out} {corner}: time step too small ({run}/{stem}.log)")
+        log, nudge = run_tran(lambda n: arc_deck(ci, arc, corner, pex, points, settle, n, shape)[0], run, stem)
+        m = parse_meas(log)
+        tstop = arc_deck(ci, arc, corner, pex, points, settle, nudge, shape)[1]
         bad = []
         res = {}
         for k, s, c in points:

@@ -4,21 +4,21 @@ from __future__ import annotations
 
 from .. import cellinfo as CI
 from .. import spice as SP
-from .sequential import _copy, _spice, supply
+from .sequential import _copy, _spice, shape_of, supply
 
 CON_SLEW_IDX = (0, 2, 4)        # constraint tables: these of the 5 input slews (3x3)
 CON_LOAD_IDX = 1                # Q load of the constraint copies: index into the load table
 PUSHOUT = 0.10                  # pass: clock-to-Q at most (1 + PUSHOUT) x the reference
 FIRST = 3                       # first search deck: offsets per point (besides the reference)
 RESOLUTION = 64                 # final bracket <= 2 RANGE / RESOLUTION (then halving decks)
-# search range (ns) by the flip-flop's supply, scaled by SETTLE_CORNER
+# search range (ns) by the flip-flop's supply, scaled by settle_factor
 RANGE = {"VDD": 1.2, "VDDH": 2.5}   # VDD 0.6 -> 1.2: clocked by CLK itself (no CKD), the 1.2 V
                                  # flip-flop's hold at fast, largest slews, lies below -0.4 ns
 KINDS = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
 
 
 def flop_range(ci, corner) -> float:
-    return RANGE[supply(ci)] * SP.SETTLE_CORNER[corner]
+    return RANGE[supply(ci)] * SP.settle_factor(corner)
 
 
 def con_slews(ci, pin) -> list[float]:
@@ -27,41 +27,43 @@ def con_slews(ci, pin) -> list[float]:
 
 
 # ---------------------------------------------------------------- setup / hold
-def con_deck(ci, corner, pex, kind, edge, copies, nudge=1.37e-12):
+def con_deck(ci, corner, pex, kind, edge, copies, shape, nudge=1.37e-12):
     """copies: (k, D slew ns, CLK slew ns, offset ns).  The first clock edge stores the old Q,
     the second is the one under test; the window between them and after the second is as
     short as the deck's largest offset allows."""
     v = SP.volts(corner)
     vq = v[supply(ci)]
     c = CI.loads(ci, "Q")[CON_LOAD_IDX]
-    s0 = 0.2e-9 * SP.SETTLE_CORNER[corner] + SP.SETTLE[supply(ci)] * SP.SETTLE_CORNER[corner] * c / ci.drive * 1e-9
-    fd = max(sd for _, sd, _, _ in copies) * 1e-9 / SP.SLEW_FULL
-    fc = max(sc for _, _, sc, _ in copies) * 1e-9 / SP.SLEW_FULL
+    s0 = 0.2e-9 * SP.settle_factor(corner) + SP.SETTLE[supply(ci)] * SP.settle_factor(corner) * c / ci.drive * 1e-9
+    new = vq if edge == "rise" else 0.0     # D's value after its transition under test
+    old = vq - new
+    fd = max(shape.span(sd) for _, sd, _, _ in copies)          # whole edges
+    fc = max(shape.span(sc) for _, _, sc, _ in copies)
+    hd = max(shape.t50(sd, new > old) for _, sd, _, _ in copies)   # start to 50 %
+    hc = max(shape.t50(sc, True) for _, _, sc, _ in copies)
     xs = [x * 1e-9 for *_, x in copies]
     e1 = SP.T0
     a = e1 + fc + s0                       # Q has settled after the first edge; CLK falls here
     # the edge under test: after every D change before it (setup: x; hold: the change back)
-    mid2 = a + fc + max([x + fd / 2 for x in xs] + [fd]) + s0
-    e2 = mid2 - fc / 2
+    mid2 = a + fc + max([x + hd for x in xs] + [fd]) + s0
+    e2 = mid2 - hc
     tend = mid2 + max(abs(x) for x in xs) + fd + 2 * s0
-    new = vq if edge == "rise" else 0.0     # D's value after its transition under test
-    old = vq - new
     lines, meas, mids = [], [], {}
     for k, sd, sc, x in copies:
-        f_d, f_c = sd * 1e-9 / SP.SLEW_FULL, sc * 1e-9 / SP.SLEW_FULL
-        m2 = e2 + f_c / 2                   # this copy's CLK 50 % point of the edge under test
+        h_d = shape.t50(sd, new > old)
+        m2 = e2 + shape.t50(sc, True)       # this copy's CLK 50 % point of the edge under test
         mids[k] = m2
-        clk = [(e1, f_c, vq), (a, f_c, 0), (e2, f_c, vq)]
+        clk = [(e1, sc, vq), (a, sc, 0), (e2, sc, vq)]
         if kind == "setup":                 # Q holds old; D old -> new, x before the edge
             d0, q_new = old, new
-            d = [(m2 - x * 1e-9 - f_d / 2, f_d, new)]
+            d = [(m2 - x * 1e-9 - h_d, sd, new)]
         else:
             # hold, D rising (falling) after the edge: D is 0 (1) at the edge, so Q must become
             # 0 (1); Q held 1 (0) before, stored by the first edge
             d0, q_new = new, old
-            d = [(a + f_c, f_d, old), (m2 + x * 1e-9 - f_d / 2, f_d, new)]
+            d = [(a + shape.span(sc), sd, old), (m2 + x * 1e-9 - h_d, sd, new)]
         lines += [f"* copy {k}: {kind} D {edge}, D slew {sd} ns, CLK slew {sc} ns, offset {x:.6g} ns"] + \
-            _copy(ci, k, v, clk, d, c, d0=d0)
+            _copy(ci, k, v, clk, d, c, shape, d0=d0)
         E = "RISE" if q_new > 0 else "FALL"
         meas.append(f".meas tran tq_{k} WHEN v(q_{k})={vq / 2} TD={m2:.6g} {E}=1")
         meas.append(f".meas tran vinit_{k} FIND v(q_{k}) AT={e2:.6g}")
@@ -88,7 +90,7 @@ def char_constraint(ci, corner, pex, run, kind, edge, row) -> dict:
     hi = {p: R for p in pts}
     ref = {}
     it = 0
-    nudges = (1.37e-12, 7.3e-12, 23.1e-12)
+    shape = shape_of(ci, corner, run)
     while True:
         first = it == 0
         cands = {}
@@ -104,7 +106,7 @@ def char_constraint(ci, corner, pex, run, kind, edge, row) -> dict:
         box = {}
 
         def deck(n):
-            box["d"] = con_deck(ci, corner, pex, kind, edge, copies, nudges[n])
+            box["d"] = con_deck(ci, corner, pex, kind, edge, copies, shape, n)
             return box["d"][0]
         m = _spice(deck, run, f"{kind}_{edge}_r{row}_{it}")
         _, mid2, (qold, qnew) = box["d"]
@@ -150,5 +152,6 @@ def constraint_table(ci, corner, kind, edge, rows: list[dict]) -> dict:
     return {"kind": kind, "edge": edge, "d_slews": con_slews(ci, "D"), "clk_slews": con_slews(ci, "CLK"),
             "values": [r["values"] for r in rows], "ref_tcq": [r["ref_tcq"] for r in rows],
             "decks": sum(r["decks"] for r in rows), "resolution_ns": SP.sig(2 * R / RESOLUTION),
+            "range_ns": SP.sig(R),
             "criterion": f"clock-to-Q <= {1 + PUSHOUT:g} x the reference (D changed {R:g} ns away) "
                          f"and Q at the new value at the end; Q load {CI.loads(ci, 'Q')[CON_LOAD_IDX]:g} pF"}

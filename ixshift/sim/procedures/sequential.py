@@ -33,6 +33,8 @@ from __future__ import annotations
 
 from .. import cellinfo as CI
 from .. import spice as SP
+from . import predriver
+from .predriver import Shape, pwl
 
 def is_flop(ci: CI.CellInfo) -> bool:
     return ci.function in CI.SEQUENTIAL
@@ -42,42 +44,34 @@ def supply(ci) -> str:
     return ci.pin_supply["Q"]
 
 
-def _pwl(points) -> str:
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+def shape_of(ci, corner, run) -> Shape:
+    """The pre-driver edges of CLK and D (both on the flip-flop's supply)."""
+    return predriver.shape(corner, supply(ci), run.parent)
 
 
-def _ramps(v0: float, edges) -> list[tuple[float, float]]:
-    """PWL points of a signal starting at v0 with linear ramps (start time, 0-100 % time, end value)."""
-    pts, cur = [(0.0, v0)], v0
-    for t, full, v in edges:
-        pts += [(t, cur), (t + full, v)]
-        cur = v
-    return pts
-
-
-def _copy(ci, k, v, clk_edges, d_edges, load_pf, d0=0.0) -> tuple[list[str], str]:
+def _copy(ci, k, v, clk_edges, d_edges, load_pf, shape: Shape, d0=0.0) -> tuple[list[str], str]:
+    """clk_edges, d_edges: (start s, slew ns, end value)."""
     src, conn = CI.supply_sources(ci, k, v)
     conn.update({"D": f"d_{k}", "CLK": f"clk_{k}", "Q": f"q_{k}"})
-    lines = src + [f"VCLK_{k} clk_{k} 0 {_pwl(_ramps(0.0, clk_edges))}",
-                   f"VD_{k} d_{k} 0 {_pwl(_ramps(d0, d_edges))}",
+    lines = src + [f"VCLK_{k} clk_{k} 0 {pwl(0.0, clk_edges, shape)}",
+                   f"VD_{k} d_{k} 0 {pwl(d0, d_edges, shape)}",
                    CI.inst(ci, k, conn), f"CL_{k} q_{k} 0 {load_pf}p"]
     return lines
 
 
 # ---------------------------------------------------------------- CLK -> Q
-def clkq_deck(ci, corner, pex, points, settle, nudge=1.37e-12):
+def clkq_deck(ci, corner, pex, points, settle, shape: Shape, nudge=1.37e-12):
     """points: (k, CLK slew ns, load pF).  Returns (deck, slot starts, H, tstop)."""
     v = SP.volts(corner)
     vq = v[supply(ci)]
-    dfull = CI.slews(ci, "D")[1] * 1e-9 / SP.SLEW_FULL
-    h = max(s * 1e-9 / SP.SLEW_FULL + 0.2e-9 + settle * c / ci.drive * 1e-9 for _, s, c in points)
+    sd = CI.slews(ci, "D")[1]
+    h = max(shape.span(s) + 0.2e-9 + settle * c / ci.drive * 1e-9 for _, s, c in points)
     t = [SP.T0 + n * h for n in range(7)]      # slots: CLK r, CLK f, D r, CLK r (Q r), CLK f, D f, CLK r (Q f)
     lines, meas = [], []
     for k, s, c in points:
-        full = s * 1e-9 / SP.SLEW_FULL
-        clk = [(t[0], full, vq), (t[1], full, 0), (t[3], full, vq), (t[4], full, 0), (t[6], full, vq)]
-        d = [(t[2], dfull, vq), (t[5], dfull, 0)]
-        lines += [f"* copy {k}: CLK slew {s} ns, load {c} pF, slot {h:.4g} s"] + _copy(ci, k, v, clk, d, c)
+        clk = [(t[0], s, vq), (t[1], s, 0), (t[3], s, vq), (t[4], s, 0), (t[6], s, vq)]
+        d = [(t[2], sd, vq), (t[5], sd, 0)]
+        lines += [f"* copy {k}: CLK slew {s} ns, load {c} pF, slot {h:.4g} s"] + _copy(ci, k, v, clk, d, c, shape)
         for edge, slot in (("rise", 3), ("fall", 6)):
             E = edge.upper()
             td = f"TD={t[slot]:.6g}"
@@ -103,25 +97,20 @@ def clkq_deck(ci, corner, pex, points, settle, nudge=1.37e-12):
 
 
 def _spice(deck, run, stem):
-    for nudge_try in range(3):
-        try:
-            return SP.parse_meas(SP.run_spice(deck(nudge_try), run, stem))
-        except SP.CharError as e:
-            if "Timestep too small" not in str(e):
-                raise
-    raise SP.CharError(f"time step too small ({run}/{stem}.log)")
+    """deck(nudge) -> text; run with spice.run_tran's retries; the measurements."""
+    return SP.parse_meas(SP.run_tran(deck, run, stem)[0])
 
 
 def simulate_clkq(ci, corner, pex, run, points, stem="clkq") -> dict[int, dict]:
     """Per copy: drise/dfall/trise/tfall (ns), supply charges per slot, pin charges, Q levels."""
-    settle = SP.SETTLE[supply(ci)] * SP.SETTLE_CORNER[corner]
+    settle = SP.SETTLE[supply(ci)] * SP.settle_factor(corner)
     vq = SP.volts(corner)[supply(ci)]
-    nudges = (1.37e-12, 7.3e-12, 23.1e-12)
+    shape = shape_of(ci, corner, run)
     for attempt in range(6):
         box = {}
 
         def deck(n):
-            box["d"] = clkq_deck(ci, corner, pex, points, settle, nudges[n])
+            box["d"] = clkq_deck(ci, corner, pex, points, settle, shape, n)
             return box["d"][0]
         m = _spice(deck, run, stem)
         _, t, h, _ = box["d"]

@@ -36,8 +36,11 @@ needs Ixshift's up-shifters, clamps and 3.3 V cells (5.04 um rows, `IxshiftSite`
 
 ## What you need
 
-- `lef/ixshift.lef`, `lib/ixshift_{typ,slow,fast}.lib` (committed) and the library GDS
-  (`make build` writes `build/ixshift.gds`).
+- `lef/ixshift.lef`, `lib/ixshift_<corner>.lib` (committed; one per corner of the grid, e.g.
+  `ixshift_tt_025C_1v20_3v30.lib`, `ixshift_ss_125C_1v08_3v00.lib`: process, temperature, VDD,
+  VDDH; README "Liberty corners") and the library GDS (`make build` writes `build/ixshift.gds`).
+  Pair our file with the kit's of the same process, temperature and VDD (the kit's slow is
+  1.08 V 125 C, fast 1.32 V -40 C) and the VDDH your 3.3 V supply has.
 - `flow/ixshift.tcl`: the Tcl procs (namespace `ixs`), and `flow/orfs/*.tcl`: one ORFS hook per
   step, each sourcing `flow/ixshift.tcl` and calling one or two procs.
 - In your netlist or RTL, instantiate the Ixshift cells by name (`ixs_lsup_*` for every 1.2 V ->
@@ -121,9 +124,10 @@ routing, `ixs::fillers`, `ixs::tie_sub`, `filler_placement <kit fillers>`, `ixs:
 ## The demonstration: `make mixed-demo`
 
 `ixshift/flow/mixed.py` runs ORFS with `flow/mixed/config.mk` into `build/mixed/orfs`, then
-`flow/mixed/final.tcl` (netlists and OpenSTA over the kit's and our typ Liberty with ORFS's
-SPEF, `flow/mixed/mixed.sdc`: both clocks 10 ns, CLK_HV half a period after clk_lv, so each
-crossing is a timed 5 ns path), the merged GDS (kit + Ixshift cells, only the block's top pin
+`flow/mixed/final.tcl` (netlists), `flow/mixed/sta.tcl` (OpenSTA with ORFS's SPEF and
+`flow/mixed/mixed.sdc`: both clocks 10 ns, CLK_HV half a period after clk_lv, so each crossing is
+a timed 5 ns path) at typ and at the sign-off corners: the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty, each with ours of the same corner at VDDH 3.00, 3.30 and 3.60 V, the merged GDS (kit + Ixshift cells, only the block's top pin
 labels), the kit's DRC (flat, --no_density) and LVS (the deck's own verdict), Icarus with
 `flow/mixed/tb_mixed.v` (the RTL as reference model), the UPF attempt (`flow/mixed/upf.tcl`),
 `reports/mixed.md` and `reports/mixed.png`.  tests/test_mixed.py runs the same into a temporary
