@@ -4,6 +4,7 @@ Every bench (characterization, proof, comparison) goes through run_spice, which 
 .spiceinit (it loads the PSP OSDI model) atomically beside the deck."""
 from __future__ import annotations
 
+import hashlib
 import math
 import os
 import re
@@ -79,8 +80,38 @@ def place_spiceinit(run: Path) -> None:
     os.replace(tmp, dst)
 
 
+_DIGESTS: dict = {}
+
+
+def _digest(path: Path) -> str:
+    """sha1 of a file's content, once per (path, size, mtime) in a process."""
+    st = path.stat()
+    key = (str(path), st.st_size, st.st_mtime_ns)
+    if key not in _DIGESTS:
+        _DIGESTS[key] = hashlib.sha1(path.read_bytes()).hexdigest()
+    return _DIGESTS[key]
+
+
+def run_key(deck: str, run: Path) -> str:
+    """What a run's result depends on: the deck's text and the content of every file it
+    includes (.include / .lib lines; the kit's model files those name do not change)."""
+    h = hashlib.sha1(deck.encode())
+    for f in re.findall(r"^\.(?:include|lib)\s+(\S+)", deck, re.M | re.I):
+        p = Path(f) if Path(f).is_absolute() else run / f
+        h.update(f"{f} {_digest(p) if p.exists() else 'missing'}".encode())
+    return h.hexdigest()
+
+
 def run_spice(deck: str, run: Path, stem: str, timeout: float = 600) -> str:
+    """Run one deck in run/ as <stem>.sp.  A deck that already ran there to the end with the same
+    text and the same included files is not run again: its log is read (an interrupted `make
+    views` resumes; a clean build runs everything)."""
     place_spiceinit(run)
+    key = run_key(deck, run)
+    ok, logf = run / f"{stem}.ok", run / f"{stem}.log"
+    if ok.exists() and logf.exists() and ok.read_text() == key:
+        return logf.read_text()
+    ok.unlink(missing_ok=True)
     (run / f"{stem}.sp").write_text(deck)
     # ngspice links libgomp; its spinning threads, with more processes than cores, made
     # decks 40x slower (0.6 s -> 24 s measured with 3 decks on 2 cores): wait passively
@@ -94,6 +125,7 @@ def run_spice(deck: str, run: Path, stem: str, timeout: float = 600) -> str:
     # values they need.  Any other error fails the run.
     if r.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b(?!: measure)", log, re.M):
         raise CharError(f"ngspice failed on {run / stem}.sp:\n{log[-1500:]}")
+    ok.write_text(key)
     return log
 
 

@@ -44,8 +44,15 @@ def con_deck(ci, corner, pex, kind, edge, copies, shape, nudge=1.37e-12):
     xs = [x * 1e-9 for *_, x in copies]
     e1 = SP.T0
     a = e1 + fc + s0                       # Q has settled after the first edge; CLK falls here
-    # the edge under test: after every D change before it (setup: x; hold: the change back)
-    mid2 = a + fc + max([x + hd for x in xs] + [fd]) + s0
+    # the edge under test: after every D change before it.  Setup: D's edge x before the clock's
+    # 50 % point.  Hold: D's change back (one whole D edge) and then its edge x after that point,
+    # so a negative x needs -x more room (without it a large CLK slew made the two D edges of a
+    # hold copy overlap, a PWL going back in time)
+    if kind == "setup":
+        room = max([x + hd for x in xs] + [fd])
+    else:
+        room = max([fd + hd - x for x in xs] + [fd])
+    mid2 = a + fc + room + s0
     e2 = mid2 - hc
     tend = mid2 + max(abs(x) for x in xs) + fd + 2 * s0
     lines, meas, mids = [], [], {}

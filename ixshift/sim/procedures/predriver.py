@@ -77,7 +77,10 @@ def pwl(v0: float, edges, shape: Shape) -> str:
     for t0, slew, v in edges:
         pts += shape.edge(t0, slew, cur, v)
         cur = v
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
+    text = [(f"{t:.6g}", f"{v:.6g}") for t, v in pts]
+    if any(float(b[0]) < float(a[0]) for a, b in zip(text, text[1:])):
+        raise SP.CharError(f"PWL goes back in time (edges overlap): {edges}")
+    return "PWL(" + " ".join(f"{t} {v}" for t, v in text) + ")"
 
 
 def _normalize(t, y, rising: bool) -> tuple[tuple[float, float], ...]:

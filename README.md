@@ -68,7 +68,8 @@ and the support kinds `inv`, `buf`, `tiehi`, `tielo`, `tap`, `fill`, `decap`, `d
 library ships, more units go to the output stage), `guard_ring` (`true`: the cell inside a p+
 substrate ring on its own pin SUB, named `<cell>_gr`; shifters and clamps only, up to 12.96 um
 wide, see [docs/request.md](docs/request.md)),
-`corners` (`typ`, `slow`, `fast`), `sites` (width of fill and decap). The library's own cell list
+`corners` (names of the corner grid, below, or their short names `typ`, `slow`, `fast`; default
+the whole grid), `sites` (width of fill and decap). The library's own cell list
 is [library.yaml](library.yaml).
 
 ## The cells
@@ -103,12 +104,13 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 |---|---|
 | `ixshift/request.py` | request fields, validation (unit counts asked of the cell family), YAML loading |
 | `ixshift/template.py` | every offset of the row template, each with the rule that sets it |
+| `ixshift/corners.py` | the corner grid and its names, used by every Liberty file, bench, report and datasheet |
 | `ixshift/circuit.py` | devices and the CDL writer |
 | `ixshift/cells/` | one module per cell family, its netlist and layout side by side: `inv`, `buf`, `tie`, `tapfill`, `decap`, `dff`, `clamp` (isolation), `upshift`, `downshift`; `ring.py` the guard ring option (its ptap1 and its layout, applied to a family's cell); `common.py` holds the Design record and the single-band builder; `__init__.py` is the registry (function -> family) |
 | `ixshift/layout/` | `canvas.py` (shapes by layer and net), `unit.py` (the fixed four-transistor unit and the band drawing that tiles it), `render.py` (PNG) |
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
-| `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`) |
+| `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second, AC measurement of pin capacitance) |
 | `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`), library DRC/LVS (`library.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
@@ -116,10 +118,50 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/cli.py`, `ixshift/cmdline.py` | the `ixshift` command; the options the module command lines share |
 | `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |
-| `lib/ixshift_{typ,slow,fast}.lib` | Liberty per corner from our ngspice runs on the Magic-extracted netlists |
+| `lib/ixshift_<corner>.lib` | Liberty per corner of the grid (27 files) from our ngspice runs on the Magic-extracted netlists |
 | `verilog/ixshift.v` | Verilog models with specify blocks |
 | `bench/` | SPICE bench templates (sizing study, proof, characterization, comparison) |
 | `reports/` | generated short reports (proof, bench, compare, library, demo) |
+
+## Liberty corners
+
+One file per corner of a grid (ixshift/corners.py), named as the SkyWater libraries name theirs:
+process, temperature, VDD, VDDH, e.g. `lib/ixshift_ss_125C_1v08_3v60.lib`. The grid is every
+VDD in {1.08, 1.20, 1.32} V with every VDDH in {3.00, 3.30, 3.60} V at each of `ss_125C`
+(mos_ss), `tt_025C` (mos_tt) and `ff_n40C` (mos_ff): 27 files, because the two domains' supplies
+move independently in a die (the slow corner must hold with VDD low and VDDH high, the fast one
+with VDD high and VDDH low). The kit's sg13g2_stdcell Liberty has the same three process and
+temperature corners (slow 1.08 V 125 C, typ 1.20 V 25 C, fast 1.32 V -40 C): pair our file of
+the same process, temperature and VDD with it. `typ`, `slow` and `fast` are short names of
+`tt_025C_1v20_3v30`, `ss_125C_1v08_3v00` and `ff_n40C_1v32_3v60`, and every bench and report
+uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/bench.md).
+
+- Each file states `voltage_map` for VDD, VDDH and VSS, `nom_voltage` (VDD), `nom_temperature`
+  and `operating_conditions` of its name; a shifter's `input_voltage_range` /
+  `output_voltage_range` claim the grid's range of that supply, no more (tests/test_liberty.py).
+- A cell runs once per corner of the supplies it connects: a 1.2 V inverter is the same at every
+  VDDH, so it is simulated at VDDH 3.30 V and that result goes into the three files that differ
+  only in VDDH (each record's `simulated_at`). The shifters run at all 27.
+- **Input edges from a real driver.** Every input edge of the characterization (combinational
+  arcs, CLK and D of the flip-flops) is the output edge of a driver stage, not an ideal ramp:
+  the kit's sg13g2_buf_1 for a 1.2 V pin, our ixs_hv_buf_1 for a 3.3 V pin (the kit has no 3.3 V
+  core buffer), recorded per corner into 4 fF and time-scaled so that its 20-80 % time is the
+  table's input slew (ixshift/sim/procedures/predriver.py; the pre-driver method of commercial
+  characterizers). Its slow tail is what an ideal ramp lacked.
+- **Checked as data** (tests/test_libdata.py, every file): delay and transition tables rise with
+  load, and with input slew within 5 % per step; pins and directions equal the request CDL's;
+  `area` equals the LEF SIZE; every input's capacitance agrees within 10 % with a second,
+  independent measurement (AC analysis over the swing, procedures/pincap.py); setup/hold searches
+  never end at their bound; every arc has `internal_power` per supply, every cell its leakage;
+  OpenSTA reads each file without a warning (tests/test_liberty.py).
+- **Behind a real driver** (tests/test_driven.py): every arc of the shifters, clamps and buffers
+  at drives 1 and 4, at typ and slow, re-simulated behind the driver with two input ramps and two
+  loads between the table's points; the Liberty delay at the pin's measured slew must agree
+  within 5 %.
+- **Runtime: CI runs a named subset.** `make views` (and so `make`) characterizes the whole grid;
+  CI rebuilds all cells at `CI_CORNERS` (typ, slow, fast) and compares those files whole, and
+  rebuilds ixs_lsup_1, ixs_lv_inv_1 and ixs_hv_inv_1 at the other 24 corners and compares their
+  groups (tests/test_liberty.py); the data checks and OpenSTA read all 27 files.
 
 ## Where the requested base falls short
 
