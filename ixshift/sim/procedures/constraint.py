@@ -47,11 +47,12 @@ def con_deck(ci, corner, pex, kind, edge, copies, shape, nudge=1.37e-12):
     # the edge under test: after every D change before it.  Setup: D's edge x before the clock's
     # 50 % point.  Hold: D's change back (one whole D edge) and then its edge x after that point,
     # so a negative x needs -x more room (without it a large CLK slew made the two D edges of a
-    # hold copy overlap, a PWL going back in time)
+    # hold copy overlap, a PWL going back in time).  At least hc: the clock's edge under test
+    # starts after its falling edge has ended.
     if kind == "setup":
-        room = max([x + hd for x in xs] + [fd])
+        room = max([x + hd for x in xs] + [fd, hc])
     else:
-        room = max([fd + hd - x for x in xs] + [fd])
+        room = max([fd + hd - x for x in xs] + [fd, hc])
     mid2 = a + fc + room + s0
     e2 = mid2 - hc
     tend = mid2 + max(abs(x) for x in xs) + fd + 2 * s0
