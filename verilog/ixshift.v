@@ -16,7 +16,7 @@ module ixs_lv_inv_1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1015, 0.09193);
+    (A => Y) = (0.1058, 0.09871);
   endspecify
 endmodule
 `endcelldefine
@@ -35,7 +35,7 @@ module ixs_lv_inv_2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.09999, 0.09057);
+    (A => Y) = (0.104, 0.09702);
   endspecify
 endmodule
 `endcelldefine
@@ -54,7 +54,7 @@ module ixs_lv_inv_4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.09998, 0.09056);
+    (A => Y) = (0.104, 0.09701);
   endspecify
 endmodule
 `endcelldefine
@@ -73,7 +73,7 @@ module ixs_lv_buf_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1276, 0.1276);
+    (A => X) = (0.1308, 0.1292);
   endspecify
 endmodule
 `endcelldefine
@@ -92,7 +92,7 @@ module ixs_lv_buf_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1417, 0.1463);
+    (A => X) = (0.1483, 0.1506);
   endspecify
 endmodule
 `endcelldefine
@@ -111,7 +111,7 @@ module ixs_lv_buf_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1385, 0.1423);
+    (A => X) = (0.1444, 0.146);
   endspecify
 endmodule
 `endcelldefine
@@ -254,7 +254,7 @@ module ixs_lv_dff_1 (D, CLK, Q
   always @(posedge CLK) Q_r <= D;
   assign Q = Q_r;
   specify
-    (posedge CLK => (Q +: D)) = (0.184, 0.2418);
+    (posedge CLK => (Q +: D)) = (0.1927, 0.2547);
 `ifndef __ICARUS__
     $setup(D, posedge CLK, 0.1875);
     $hold(posedge CLK, D, 0.0375);
@@ -278,7 +278,7 @@ module ixs_hv_inv_1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1434, 0.08064);
+    (A => Y) = (0.1421, 0.08205);
   endspecify
 endmodule
 `endcelldefine
@@ -298,7 +298,7 @@ module ixs_hv_inv_2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1394, 0.0773);
+    (A => Y) = (0.1379, 0.0786);
   endspecify
 endmodule
 `endcelldefine
@@ -318,7 +318,7 @@ module ixs_hv_inv_4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1397, 0.07758);
+    (A => Y) = (0.1382, 0.07887);
   endspecify
 endmodule
 `endcelldefine
@@ -338,7 +338,7 @@ module ixs_hv_buf_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1662, 0.1998);
+    (A => X) = (0.1677, 0.1988);
   endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module ixs_hv_buf_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2001, 0.2409);
+    (A => X) = (0.204, 0.2439);
   endspecify
 endmodule
 `endcelldefine
@@ -378,7 +378,7 @@ module ixs_hv_buf_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1946, 0.2347);
+    (A => X) = (0.1982, 0.2373);
   endspecify
 endmodule
 `endcelldefine
@@ -531,10 +531,10 @@ module ixs_hv_dff_1 (D, CLK, Q
   always @(posedge CLK) Q_r <= D;
   assign Q = Q_r;
   specify
-    (posedge CLK => (Q +: D)) = (0.2762, 0.3648);
+    (posedge CLK => (Q +: D)) = (0.2811, 0.3859);
 `ifndef __ICARUS__
     $setup(D, posedge CLK, 0.2344);
-    $hold(posedge CLK, D, 0);
+    $hold(posedge CLK, D, 0.07812);
 `endif
   endspecify
 endmodule
@@ -556,8 +556,8 @@ module ixs_iso0_1 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.205, 0.2012);
-    (SLEEP => X) = (0.3147, 0.2415);
+    (A => X) = (0.2069, 0.2005);
+    (SLEEP => X) = (0.3134, 0.2428);
   endspecify
 endmodule
 `endcelldefine
@@ -578,8 +578,8 @@ module ixs_iso0_2 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.1982, 0.1957);
-    (SLEEP => X) = (0.3645, 0.285);
+    (A => X) = (0.1999, 0.1948);
+    (SLEEP => X) = (0.3685, 0.2899);
   endspecify
 endmodule
 `endcelldefine
@@ -600,8 +600,8 @@ module ixs_iso0_4 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.2476, 0.2412);
-    (SLEEP => X) = (0.411, 0.328);
+    (A => X) = (0.2542, 0.2445);
+    (SLEEP => X) = (0.4151, 0.3331);
   endspecify
 endmodule
 `endcelldefine
@@ -622,8 +622,8 @@ module ixs_iso1_1 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1719, 0.2722);
-    (SLEEP => X) = (0.189, 0.2714);
+    (A => X) = (0.1741, 0.2749);
+    (SLEEP => X) = (0.192, 0.2709);
   endspecify
 endmodule
 `endcelldefine
@@ -644,8 +644,8 @@ module ixs_iso1_2 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1631, 0.2597);
-    (SLEEP => X) = (0.1823, 0.2634);
+    (A => X) = (0.1652, 0.2618);
+    (SLEEP => X) = (0.1852, 0.2631);
   endspecify
 endmodule
 `endcelldefine
@@ -666,8 +666,8 @@ module ixs_iso1_4 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.2018, 0.3334);
-    (SLEEP => X) = (0.218, 0.3389);
+    (A => X) = (0.2064, 0.34);
+    (SLEEP => X) = (0.2245, 0.3408);
   endspecify
 endmodule
 `endcelldefine
@@ -687,7 +687,7 @@ module ixs_lsup_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.5862, 0.6078);
+    (A => X) = (0.592, 0.613);
   endspecify
 endmodule
 `endcelldefine
@@ -707,7 +707,7 @@ module ixs_lsup_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.5611, 0.6888);
+    (A => X) = (0.567, 0.6938);
   endspecify
 endmodule
 `endcelldefine
@@ -727,7 +727,7 @@ module ixs_lsup_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.5915, 0.5703);
+    (A => X) = (0.6042, 0.5795);
   endspecify
 endmodule
 `endcelldefine
@@ -747,7 +747,7 @@ module ixs_lsdn_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2241, 0.2064);
+    (A => X) = (0.2268, 0.2066);
   endspecify
 endmodule
 `endcelldefine
@@ -767,7 +767,7 @@ module ixs_lsdn_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2001, 0.1952);
+    (A => X) = (0.2022, 0.1945);
   endspecify
 endmodule
 `endcelldefine
@@ -787,7 +787,7 @@ module ixs_lsdn_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.213, 0.2136);
+    (A => X) = (0.2168, 0.2148);
   endspecify
 endmodule
 `endcelldefine
@@ -808,8 +808,8 @@ module ixs_lseg_1 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6672, 0.616);
-    (SLEEP => X) = (0.2456, 0.1102);
+    (A => X) = (0.673, 0.6211);
+    (SLEEP => X) = (0.247, 0.1135);
   endspecify
 endmodule
 `endcelldefine
@@ -830,8 +830,8 @@ module ixs_lseg_2 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6874, 0.7667);
-    (SLEEP => X) = (0.308, 0.1802);
+    (A => X) = (0.6933, 0.7715);
+    (SLEEP => X) = (0.3141, 0.1935);
   endspecify
 endmodule
 `endcelldefine
@@ -852,8 +852,8 @@ module ixs_lseg_4 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.7302, 0.5887);
-    (SLEEP => X) = (0.2564, 0.1338);
+    (A => X) = (0.7429, 0.5979);
+    (SLEEP => X) = (0.2595, 0.1394);
   endspecify
 endmodule
 `endcelldefine
@@ -874,7 +874,7 @@ module ixs_lsup_1_gr (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.5864, 0.6082);
+    (A => X) = (0.5922, 0.6134);
   endspecify
 endmodule
 `endcelldefine
@@ -895,7 +895,7 @@ module ixs_lsdn_1_gr (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2244, 0.2066);
+    (A => X) = (0.227, 0.2067);
   endspecify
 endmodule
 `endcelldefine
@@ -917,8 +917,8 @@ module ixs_lseg_1_gr (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6673, 0.6165);
-    (SLEEP => X) = (0.2456, 0.1102);
+    (A => X) = (0.6731, 0.6217);
+    (SLEEP => X) = (0.247, 0.1135);
   endspecify
 endmodule
 `endcelldefine
@@ -940,8 +940,8 @@ module ixs_iso0_1_gr (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.2051, 0.2013);
-    (SLEEP => X) = (0.315, 0.2418);
+    (A => X) = (0.2071, 0.2006);
+    (SLEEP => X) = (0.3137, 0.2431);
   endspecify
 endmodule
 `endcelldefine
@@ -963,8 +963,8 @@ module ixs_iso1_1_gr (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1721, 0.2724);
-    (SLEEP => X) = (0.1892, 0.2716);
+    (A => X) = (0.1743, 0.2751);
+    (SLEEP => X) = (0.1922, 0.2711);
   endspecify
 endmodule
 `endcelldefine

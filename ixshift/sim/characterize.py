@@ -146,8 +146,7 @@ def characterize(designs: list[Design], corners, out: Path, jobs: int | None = N
                 cells.append(cell_record(ci, leak, arcs, at=at))
         section, vdd, vddh, temp = CORNERS[corner]
         lib = {"corner": corner, "section": section, "voltages": volts(corner), "temperature": temp,
-               "predriver": {s: predriver.shape(corner, s, out.resolve() / "char" / corner).as_dict()
-                             for s in ("VDD", "VDDH")},
+               "predriver": {s: {"source": predriver.description(s)} for s in ("VDD", "VDDH")},
                "thresholds": {"delay_pct": 50.0, "slew_lower_pct": LO_PCT, "slew_upper_pct": HI_PCT},
                "cells": cells}
         path = json_dir / f"{corner}.json"

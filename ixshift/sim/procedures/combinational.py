@@ -75,7 +75,8 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
     before the next input edge.  Returns per copy: delays (ns), transitions (ns), charges (C).
     settle: ns per pF of load per unit of drive after the input ramp (first guess SETTLE)."""
     settle = settle or SETTLE[ci.pin_supply[arc.out]] * settle_factor(corner)
-    shape = predriver.shape(corner, ci.pin_supply[arc.pin], run.parent)
+    shape = predriver.shape(corner, ci.pin_supply[arc.pin], run.parent,
+                            predriver.Load(ci, arc.pin, pex, tuple(sorted(arc.side.items()))))
     v = volts(corner)
     vout = v[ci.pin_supply[arc.out]]
     pos = arc.unate == "positive_unate"

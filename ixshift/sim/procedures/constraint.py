@@ -27,7 +27,7 @@ def con_slews(ci, pin) -> list[float]:
 
 
 # ---------------------------------------------------------------- setup / hold
-def con_deck(ci, corner, pex, kind, edge, copies, shape, nudge=1.37e-12):
+def con_deck(ci, corner, pex, kind, edge, copies, shapes, nudge=1.37e-12):
     """copies: (k, D slew ns, CLK slew ns, offset ns).  The first clock edge stores the old Q,
     the second is the one under test; the window between them and after the second is as
     short as the deck's largest offset allows."""
@@ -37,10 +37,11 @@ def con_deck(ci, corner, pex, kind, edge, copies, shape, nudge=1.37e-12):
     s0 = 0.2e-9 * SP.settle_factor(corner) + SP.SETTLE[supply(ci)] * SP.settle_factor(corner) * c / ci.drive * 1e-9
     new = vq if edge == "rise" else 0.0     # D's value after its transition under test
     old = vq - new
-    fd = max(shape.span(sd) for _, sd, _, _ in copies)          # whole edges
-    fc = max(shape.span(sc) for _, _, sc, _ in copies)
-    hd = max(shape.t50(sd, new > old) for _, sd, _, _ in copies)   # start to 50 %
-    hc = max(shape.t50(sc, True) for _, _, sc, _ in copies)
+    sd_, sc_ = shapes["D"], shapes["CLK"]
+    fd = max(sd_.span(sd) for _, sd, _, _ in copies)          # whole edges
+    fc = max(sc_.span(sc) for _, _, sc, _ in copies)
+    hd = max(sd_.t50(sd, new > old) for _, sd, _, _ in copies)   # start to 50 %
+    hc = max(sc_.t50(sc, True) for _, _, sc, _ in copies)
     xs = [x * 1e-9 for *_, x in copies]
     e1 = SP.T0
     a = e1 + fc + s0                       # Q has settled after the first edge; CLK falls here
@@ -58,8 +59,8 @@ def con_deck(ci, corner, pex, kind, edge, copies, shape, nudge=1.37e-12):
     tend = mid2 + max(abs(x) for x in xs) + fd + 2 * s0
     lines, meas, mids = [], [], {}
     for k, sd, sc, x in copies:
-        h_d = shape.t50(sd, new > old)
-        m2 = e2 + shape.t50(sc, True)       # this copy's CLK 50 % point of the edge under test
+        h_d = sd_.t50(sd, new > old)
+        m2 = e2 + sc_.t50(sc, True)         # this copy's CLK 50 % point of the edge under test
         mids[k] = m2
         clk = [(e1, sc, vq), (a, sc, 0), (e2, sc, vq)]
         if kind == "setup":                 # Q holds old; D old -> new, x before the edge
@@ -69,9 +70,9 @@ def con_deck(ci, corner, pex, kind, edge, copies, shape, nudge=1.37e-12):
             # hold, D rising (falling) after the edge: D is 0 (1) at the edge, so Q must become
             # 0 (1); Q held 1 (0) before, stored by the first edge
             d0, q_new = new, old
-            d = [(a + shape.span(sc), sd, old), (m2 + x * 1e-9 - h_d, sd, new)]
+            d = [(a + sc_.span(sc), sd, old), (m2 + x * 1e-9 - h_d, sd, new)]
         lines += [f"* copy {k}: {kind} D {edge}, D slew {sd} ns, CLK slew {sc} ns, offset {x:.6g} ns"] + \
-            _copy(ci, k, v, clk, d, c, shape, d0=d0)
+            _copy(ci, k, v, clk, d, c, shapes, d0=d0)
         E = "RISE" if q_new > 0 else "FALL"
         meas.append(f".meas tran tq_{k} WHEN v(q_{k})={vq / 2} TD={m2:.6g} {E}=1")
         meas.append(f".meas tran vinit_{k} FIND v(q_{k}) AT={e2:.6g}")
@@ -98,7 +99,7 @@ def char_constraint(ci, corner, pex, run, kind, edge, row) -> dict:
     hi = {p: R for p in pts}
     ref = {}
     it = 0
-    shape = shape_of(ci, corner, run)
+    shapes = shape_of(ci, corner, pex, run)
     while True:
         first = it == 0
         cands = {}
@@ -114,7 +115,7 @@ def char_constraint(ci, corner, pex, run, kind, edge, row) -> dict:
         box = {}
 
         def deck(n):
-            box["d"] = con_deck(ci, corner, pex, kind, edge, copies, shape, n)
+            box["d"] = con_deck(ci, corner, pex, kind, edge, copies, shapes, n)
             return box["d"][0]
         m = _spice(deck, run, f"{kind}_{edge}_r{row}_{it}")
         _, mid2, (qold, qnew) = box["d"]

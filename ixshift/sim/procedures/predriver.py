@@ -6,16 +6,17 @@ Why: an input pin in a block is driven by a cell, whose output edge has a slow t
 lowest VDD").  So every input edge of the characterization (combinational arcs, CLK and D of the
 flip-flops) is the edge of a real driver, as commercial characterizers do with a pre-driver:
 
-  bench/char/predriver.sp: an ideal ramp of PRE_SLEW -> the driver -> PRE_LOAD.  The driver of a
-  1.2 V input is the kit's sg13g2_buf_1 (its schematic netlist); of a 3.3 V input our
-  ixs_hv_buf_1 (its request netlist: the kit has no 3.3 V core buffer).  Its output's rising and
-  falling edges are read at the levels LEVELS and normalized: time from the edge's start in
-  units of its own 20-80 % time.
+  bench/char/predriver.sp: an ideal ramp of PRE_SLEW -> the driver -> the very input pin being
+  characterized (Load: the cell with its other inputs at the arc's values; a driver into a fixed
+  4 fF gave a drive-4 buffer's input, 8.5 fF, a tail 6 % short).  The driver of a 1.2 V input is
+  the kit's sg13g2_buf_1 (its schematic netlist); of a 3.3 V input our ixs_hv_buf_1 (its request
+  netlist: the kit has no 3.3 V core buffer).  The pin's rising and falling edges are read at
+  the levels LEVELS and normalized: time from the edge's start in units of its own 20-80 % time.
 
   Shape.edge(t0, slew, v0, v1): that edge time-scaled so that its 20-80 % time is the table's
   input slew.  The Liberty's input_net_transition stays the 20-80 % time of the pin's waveform.
 
-One shape per (corner, supply); a cell input on VDD sees the same shape at every VDDH.
+One shape per (corner the cell runs at, cell, pin).
 """
 from __future__ import annotations
 
@@ -123,16 +124,52 @@ def driver(supply: str, run: Path, name: str, a: str, x: str, vsup: str) -> tupl
     return netlist, f"{name} {' '.join(conn.get(p, vsup) for p in d.circuit.pins)} {drv}"
 
 
-def simulate(corner: str, supply: str, run: Path) -> Shape:
-    """Run bench/char/predriver.sp for one corner and supply; return the normalized edges."""
+@dataclass(frozen=True)
+class Load:
+    """What the driver drives: a cell's input pin, its other inputs at `side` (the others 0), its
+    outputs at the table's smallest load.  The driven edge then carries the pin's own kickback."""
+    ci: object
+    pin: str
+    pex: Path
+    side: tuple = ()
+
+    def lines(self, corner: str, node: str) -> list[str]:
+        from ..cellinfo import inst, loads, supply_sources
+        ci, v = self.ci, SP.volts(corner)
+        src, conn = supply_sources(ci, "dut", v)
+        side = dict(self.side)
+        for q in ci.inputs:
+            if q != self.pin:
+                conn[q] = f"side_{q}"
+                src.append(f"VSIDE_{q} side_{q} 0 {v[ci.pin_supply[q]] if side.get(q) else 0}")
+        conn[self.pin] = node
+        for o in ci.outputs:
+            conn[o] = f"dut_{o}"
+            src.append(f"CDUT_{o} dut_{o} 0 {loads(ci, o)[0]}p")
+        return src + [inst(ci, "dut", conn)]
+
+
+def description(supply: str, load: str = "the cell's input pin") -> str:
+    return (f"{DRIVER[supply]} ({'kit' if supply == 'VDD' else 'Ixshift'}), {PRE_SLEW[supply]} ns ramp in, "
+            f"driving {load}")
+
+
+def simulate(corner: str, supply: str, run: Path, load: Load | None = None) -> Shape:
+    """Run bench/char/predriver.sp for one corner and supply, the driver into `load` (a cell's pin)
+    or into PRE_LOAD; return the normalized edges."""
     v = SP.volts(corner)[supply]
     drv = DRIVER[supply]
     netlist, inst = driver(supply, run, "XDRV", "in", "out", "S")
     full = PRE_SLEW[supply] * 1e-9 / SP.SLEW_FULL
     t_r, t_f, t_end = 0.2e-9, 2.2e-9, 4.2e-9
-    deck = SP.header(f"pre-driver {drv} {corner}", corner, netlist) + \
+    if load is None:
+        pex, what, dut = netlist, f"{PRE_LOAD * 1000:g} fF", [f"CL out 0 {PRE_LOAD}p"]
+    else:
+        pex, what = load.pex, f"{load.ci.name} {load.pin}"
+        dut = [f".include {netlist}"] + load.lines(corner, "out")
+    deck = SP.header(f"pre-driver {drv} into {what}, {corner}", corner, pex) + \
         (SP.BENCH / "predriver.sp").read_text().format(
-            driver=drv, supply=supply, v=v, inst=inst, load=PRE_LOAD,
+            driver=drv, supply=supply, v=v, inst=inst, load=what, dut="\n".join(dut),
             vin=f"PWL(0 0 {t_r:.6g} 0 {t_r + full:.6g} {v} {t_f:.6g} {v} {t_f + full:.6g} 0)",
             tstop=f"{t_end:.6g}", wave=run / "wave.txt")
     SP.run_spice(deck, run, "predriver")
@@ -140,22 +177,27 @@ def simulate(corner: str, supply: str, run: Path) -> Shape:
     t, y = [r[0] for r in rows], [r[1] / v for r in rows]
     half = next(i for i, x in enumerate(t) if x >= t_f)
     return Shape(_normalize(t[:half], y[:half], True), _normalize(t[half:], y[half:], False),
-                 f"{drv} ({'kit' if supply == 'VDD' else 'Ixshift'}), {PRE_SLEW[supply]} ns ramp in, "
-                 f"{PRE_LOAD * 1000:g} fF out")
+                 description(supply, what))
 
 
-_SHAPES: dict[tuple[str, str], Shape] = {}
-_LOCKS: dict[tuple[str, str], threading.Lock] = {}
+_SHAPES: dict[tuple, Shape] = {}
+_LOCKS: dict[tuple, threading.Lock] = {}
 _GUARD = threading.Lock()
 
 
-def shape(corner: str, supply: str, where: Path) -> Shape:
-    """The pre-driver shape of a corner and supply, simulated once per process (runs under
-    where/_predriver/<corner>_<supply>/)."""
-    key = (with_supplies(corner, {supply}), supply)
+def shape(corner: str, supply: str, where: Path, load: Load | None = None) -> Shape:
+    """The pre-driver edges at a corner for an input on `supply`, into `load` (a cell's pin: run at
+    `corner` itself, the corner the cell runs at) or into PRE_LOAD (the same at every value of
+    the other supply); simulated once per process, under where/_predriver/."""
+    if load is None:
+        key = (with_supplies(corner, {supply}), supply)
+        run = Path(where) / "_predriver" / f"{key[0]}_{supply}"
+    else:
+        key = (corner, supply, load.ci.name, load.pin)
+        run = Path(where) / "_predriver" / f"{load.ci.name}_{load.pin}"
     with _GUARD:
         lock = _LOCKS.setdefault(key, threading.Lock())
     with lock:
         if key not in _SHAPES:
-            _SHAPES[key] = simulate(key[0], supply, Path(where) / "_predriver" / f"{key[0]}_{supply}")
+            _SHAPES[key] = simulate(key[0], supply, run, load)
         return _SHAPES[key]

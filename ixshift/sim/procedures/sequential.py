@@ -44,34 +44,37 @@ def supply(ci) -> str:
     return ci.pin_supply["Q"]
 
 
-def shape_of(ci, corner, run) -> Shape:
-    """The pre-driver edges of CLK and D (both on the flip-flop's supply)."""
-    return predriver.shape(corner, supply(ci), run.parent)
+def shape_of(ci, corner, pex, run) -> dict[str, Shape]:
+    """The pre-driver edges of CLK (driven with D low) and of D (CLK low)."""
+    return {p: predriver.shape(corner, supply(ci), run.parent,
+                               predriver.Load(ci, p, pex, ((q, 0),)))
+            for p, q in (("CLK", "D"), ("D", "CLK"))}
 
 
-def _copy(ci, k, v, clk_edges, d_edges, load_pf, shape: Shape, d0=0.0) -> tuple[list[str], str]:
+def _copy(ci, k, v, clk_edges, d_edges, load_pf, shapes: dict[str, Shape], d0=0.0) -> tuple[list[str], str]:
     """clk_edges, d_edges: (start s, slew ns, end value)."""
     src, conn = CI.supply_sources(ci, k, v)
     conn.update({"D": f"d_{k}", "CLK": f"clk_{k}", "Q": f"q_{k}"})
-    lines = src + [f"VCLK_{k} clk_{k} 0 {pwl(0.0, clk_edges, shape)}",
-                   f"VD_{k} d_{k} 0 {pwl(d0, d_edges, shape)}",
+    lines = src + [f"VCLK_{k} clk_{k} 0 {pwl(0.0, clk_edges, shapes['CLK'])}",
+                   f"VD_{k} d_{k} 0 {pwl(d0, d_edges, shapes['D'])}",
                    CI.inst(ci, k, conn), f"CL_{k} q_{k} 0 {load_pf}p"]
     return lines
 
 
 # ---------------------------------------------------------------- CLK -> Q
-def clkq_deck(ci, corner, pex, points, settle, shape: Shape, nudge=1.37e-12):
+def clkq_deck(ci, corner, pex, points, settle, shapes: dict[str, Shape], nudge=1.37e-12):
     """points: (k, CLK slew ns, load pF).  Returns (deck, slot starts, H, tstop)."""
     v = SP.volts(corner)
     vq = v[supply(ci)]
     sd = CI.slews(ci, "D")[1]
-    h = max(shape.span(s) + 0.2e-9 + settle * c / ci.drive * 1e-9 for _, s, c in points)
+    h = max(max(shapes["CLK"].span(s), shapes["D"].span(sd)) + 0.2e-9 + settle * c / ci.drive * 1e-9
+            for _, s, c in points)
     t = [SP.T0 + n * h for n in range(7)]      # slots: CLK r, CLK f, D r, CLK r (Q r), CLK f, D f, CLK r (Q f)
     lines, meas = [], []
     for k, s, c in points:
         clk = [(t[0], s, vq), (t[1], s, 0), (t[3], s, vq), (t[4], s, 0), (t[6], s, vq)]
         d = [(t[2], sd, vq), (t[5], sd, 0)]
-        lines += [f"* copy {k}: CLK slew {s} ns, load {c} pF, slot {h:.4g} s"] + _copy(ci, k, v, clk, d, c, shape)
+        lines += [f"* copy {k}: CLK slew {s} ns, load {c} pF, slot {h:.4g} s"] + _copy(ci, k, v, clk, d, c, shapes)
         for edge, slot in (("rise", 3), ("fall", 6)):
             E = edge.upper()
             td = f"TD={t[slot]:.6g}"
@@ -105,12 +108,12 @@ def simulate_clkq(ci, corner, pex, run, points, stem="clkq") -> dict[int, dict]:
     """Per copy: drise/dfall/trise/tfall (ns), supply charges per slot, pin charges, Q levels."""
     settle = SP.SETTLE[supply(ci)] * SP.settle_factor(corner)
     vq = SP.volts(corner)[supply(ci)]
-    shape = shape_of(ci, corner, run)
+    shapes = shape_of(ci, corner, pex, run)
     for attempt in range(6):
         box = {}
 
         def deck(n):
-            box["d"] = clkq_deck(ci, corner, pex, points, settle, shape, n)
+            box["d"] = clkq_deck(ci, corner, pex, points, settle, shapes, n)
             return box["d"][0]
         m = _spice(deck, run, stem)
         _, t, h, _ = box["d"]
