@@ -6,12 +6,12 @@ Area: ixs_lsup_1 5.28 x 10.08 um = 53.2 um2; sg13g2_LevelUp 5.00 x 20.00 um = 10
 
 | cell | netlist | corner | tpLH ps | tpHL ps | VDDH charge/cycle fC | I(VDDH) hi/lo nA | I(VDD) hi/lo nA |
 |---|---|---|---|---|---|---|---|
-| ixs_lsup_1 | schematic | typ | 426 | 447 | 66.5 | 83.7 / 2.15 | 0.139 / 0.0978 |
-| sg13g2_LevelUp | schematic | typ | 520 | 607 | 226 | 0.000658 / 0.00131 | 0.171 / 0.18 |
+| ixs_lsup_1 | schematic | typ | 424 | 445 | 66.4 | 83.3 / 2.13 | 0.133 / 0.0916 |
+| sg13g2_LevelUp | schematic | typ | 518 | 604 | 226 | 0.000575 / 0.00119 | 0.154 / 0.17 |
 | ixs_lsup_1 | schematic | slow | 823 | 832 | 60 | 106 / 3.18 | 0.659 / 0.508 |
 | sg13g2_LevelUp | schematic | slow | 1.28e+03 | 1.2e+03 | 231 | 0.0412 / 0.0918 | 1.76 / 0.713 |
-| ixs_lsup_1 | extracted | typ | 545 | 547 | 81.6 | 111 / 6.03 | -0.432 / -0.611 |
-| sg13g2_LevelUp | extracted | typ | 636 | 755 | 284 | 0.000658 / 0.00131 | 0.171 / 0.18 |
+| ixs_lsup_1 | extracted | typ | 543 | 545 | 81.6 | 110 / 5.99 | -0.435 / -0.613 |
+| sg13g2_LevelUp | extracted | typ | 633 | 751 | 283 | 0.000575 / 0.00119 | 0.154 / 0.17 |
 | ixs_lsup_1 | extracted | slow | 1.06e+03 | 1.02e+03 | 74 | 139 / 8.64 | -0.0963 / -0.475 |
 | sg13g2_LevelUp | extracted | slow | 1.64e+03 | 1.57e+03 | 298 | 0.0412 / 0.0918 | 1.76 / 0.713 |
 
@@ -21,7 +21,7 @@ Ratios ours / LevelUp (targets, extracted: delays <= 0.5, VDDH charge <= 0.5):
 |---|---|---|---|---|
 | schematic | typ | 0.82 | 0.74 | 0.29 |
 | schematic | slow | 0.64 | 0.69 | 0.26 |
-| extracted | typ | 0.86 | 0.72 | 0.29 |
+| extracted | typ | 0.86 | 0.73 | 0.29 |
 | extracted | slow | 0.65 | 0.65 | 0.25 |
 
 ## Issue 11: the down-shifter and the enable-gated up-shifter beside the kit's cells
@@ -32,11 +32,11 @@ Areas: ixs_lsdn_1 6.72 x 5.04 um = 33.9 um2; ixs_lseg_1 6.24 x 10.08 um = 62.9 u
 
 | cell | netlist | corner | tpLH ps | tpHL ps | VDDH charge/cycle fC | I(VDDH) hi/lo nA |
 |---|---|---|---|---|---|---|
-| ixs_lsdn_1 | extracted | typ | 166 | 134 | 55.1 | 0.000361 / 0.000356 |
-| sg13g2_LevelDown | schematic | typ | 57.5 | 388 | -0.028 | 7.96e-12 / 0.0099 |
+| ixs_lsdn_1 | extracted | typ | 165 | 134 | 55.1 | 0.000326 / 0.000321 |
+| sg13g2_LevelDown | schematic | typ | 57.3 | 388 | -0.028 | 4.46e-11 / 0.0099 |
 | sg13g2_buf_1 | schematic | typ | 67 | 70.6 | -0 | -0 / -0 |
-| ixs_lseg_1 | extracted | typ | 617 | 555 | 82.2 | 112 / 6.04 |
-| sg13g2_LevelUp | schematic | typ | 520 | 607 | 226 | 0.000658 / 0.00131 |
+| ixs_lseg_1 | extracted | typ | 614 | 553 | 82.2 | 111 / 6 |
+| sg13g2_LevelUp | schematic | typ | 518 | 604 | 226 | 0.000575 / 0.00119 |
 | ixs_lsdn_1 | extracted | slow | 250 | 201 | 49 | 0.026 / 0.0259 |
 | sg13g2_LevelDown | schematic | slow | 82.5 | 595 | -0.0255 | -1.08e-10 / 0.00905 |
 | sg13g2_buf_1 | schematic | slow | 98.5 | 101 | -0 | -0 / -0 |

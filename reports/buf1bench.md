@@ -5,9 +5,9 @@ Bench bench/figures/upshift_buf1.sp: ideal input (50 ps 20-80 %) -> sg13g2_buf_1
 | cell | corner | IN->X tpLH ps | IN->X tpHL ps | A->X tpLH ps | A->X tpHL ps | VDD fC | VDDH fC |
 |---|---|---|---|---|---|---|---|
 | ixs_lsup_1 | slow | 1157 | 1123 | 1065 | 1027 | 30.3 | 74.0 |
-| ixs_lsup_1 | typ | 608 | 612 | 544 | 545 | 34.2 | 81.5 |
+| ixs_lsup_1 | typ | 606 | 609 | 542 | 542 | 34.2 | 81.5 |
 | sg13g2_LevelUp | slow | 1930 | 1763 | 1776 | 1611 | 52.8 | 297.8 |
-| sg13g2_LevelUp | typ | 826 | 882 | 721 | 777 | 60.4 | 285.3 |
+| sg13g2_LevelUp | typ | 823 | 878 | 718 | 773 | 60.4 | 285.1 |
 
 Ratios ixs_lsup_1 / sg13g2_LevelUp:
 

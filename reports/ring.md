@@ -2,15 +2,15 @@
 
 The kit's models hold no substrate network: every sg13_lv/hv MOS is PSP with rfmode=0, which zeroes its bulk resistances (libs.tech/ngspice/models/sg13g2_moslv_parm.lib lines 315-316: `rbulko = 'rfmode * ...'`, `rwello`, `rjunso`, `rjundo`), and ptap1 is a plain resistor whose value the schematic tool computes (resistors_mod.lib lines 19-26; libs.tech/xschem/sg13g2_pr/ptap1.sym line 20: R = 1 / (A/980 + P/980), A um2, P um). So substrate coupling over distance is not simulated. What is: the substrate under the cell as one node B (the cell's nMOS bodies and its Magic-extracted substrate capacitances), held by the ptap1 of the tap cells beside it (as if under the cell: the taps' best case, so the ring's gain is a lower bound), with and without the ring's ptap1 (A, P as the kit's LVS extracts them) to SUB at 0 V.
 
-Bench bench/ring/coupling.sp, mos_tt 27 C, VDD 1.2 V, VDDH 3.3 V: A toggled every 2 ns (10f on X); victim: a 1.2 V inverter of kit devices, input low, nMOS body on B, 2 fF. Bounce = peak-to-peak of B after the first cycle; glitch = the victim output's largest drop from VDD.
+Bench bench/ring/coupling.sp, mos_tt 25 C, VDD 1.2 V, VDDH 3.3 V: A toggled every 2 ns (10f on X); victim: a 1.2 V inverter of kit devices, input low, nMOS body on B, 2 fF. Bounce = peak-to-peak of B after the first cycle; glitch = the victim output's largest drop from VDD.
 
 | cell | ring ptap1 A / P | R ring | R taps | B bounce no ring / ring (mV) | gain | victim glitch no ring / ring (mV) | C to substrate (fF, largest nets) | ring DC current A=0 / A=1, slow 125 C (pA) |
 |---|---|---|---|---|---|---|---|---|
-| ixs_lsup_1_gr | 4.97 um2 / 33.8 um | 25.3 ohm | 80.6 ohm | 8.09 / 1.94 | 4.2x | 0.107 / 0.026 | total 3.96; VDD 0.77, VSS 0.70, a_362_96# 0.57 | 0.785 / 0.792 |
-| ixs_lsdn_1_gr | 2.83 um2 / 28.5 um | 31.2 ohm | 118.3 ohm | 14.05 / 2.94 | 4.8x | 0.253 / 0.057 | total 3.30; VSS 0.87, VDD 0.69, a_362_164# 0.58 | 0.18 / 0.326 |
-| ixs_lseg_1_gr | 5.26 um2 / 35.7 um | 23.9 ohm | 80.6 ohm | 8.05 / 1.86 | 4.3x | 0.106 / 0.025 | total 4.31; VDD 0.84, VSS 0.80, a_362_96# 0.57 | 0.785 / 0.856 |
-| ixs_iso0_1_gr | 2.61 um2 / 25.7 um | 34.7 ohm | 118.3 ohm | 11.05 / 2.52 | 4.4x | 0.239 / 0.055 | total 2.74; VSS 0.77, VDDH 0.43, VDD 0.37 | 0.302 / 0.302 |
-| ixs_iso1_1_gr | 2.4 um2 / 22.8 um | 38.9 ohm | 118.3 ohm | 11.07 / 2.76 | 4.0x | 0.238 / 0.061 | total 2.24; VSS 0.70, VDDH 0.37, VDD 0.32 | 0.215 / 0.151 |
+| ixs_lsup_1_gr | 4.97 um2 / 33.8 um | 25.3 ohm | 80.6 ohm | 8.10 / 1.94 | 4.2x | 0.107 / 0.026 | total 3.96; VDD 0.77, VSS 0.70, a_362_96# 0.57 | 0.785 / 0.792 |
+| ixs_lsdn_1_gr | 2.83 um2 / 28.5 um | 31.2 ohm | 118.3 ohm | 14.07 / 2.95 | 4.8x | 0.253 / 0.057 | total 3.30; VSS 0.87, VDD 0.69, a_362_164# 0.58 | 0.18 / 0.326 |
+| ixs_lseg_1_gr | 5.26 um2 / 35.7 um | 23.9 ohm | 80.6 ohm | 8.07 / 1.86 | 4.3x | 0.106 / 0.025 | total 4.31; VDD 0.84, VSS 0.80, a_362_96# 0.57 | 0.785 / 0.856 |
+| ixs_iso0_1_gr | 2.61 um2 / 25.7 um | 34.7 ohm | 118.3 ohm | 11.04 / 2.52 | 4.4x | 0.238 / 0.055 | total 2.74; VSS 0.77, VDDH 0.43, VDD 0.37 | 0.302 / 0.302 |
+| ixs_iso1_1_gr | 2.4 um2 / 22.8 um | 38.9 ohm | 118.3 ohm | 11.08 / 2.76 | 4.0x | 0.238 / 0.061 | total 2.24; VSS 0.70, VDDH 0.37, VDD 0.32 | 0.215 / 0.151 |
 
 ![B and the victim with and without the ring](../cells/ixs_lsup_1_gr/ixs_lsup_1_gr_ring.png)
 
