@@ -54,15 +54,16 @@ def designs(lib_designs):
 
 
 def tables(lib):
-    """(cell, pin, related pin, kind, rows) of every delay/transition table."""
+    """(cell, pin, related pin, kind, rows, input slews) of every delay/transition table."""
     for c in lib.find("cell"):
         for pin in c.find("pin"):
             for t in pin.find("timing"):
                 if t.attrs["timing_type"] in ("setup_rising", "hold_rising"):
                     continue
                 for k in DELAY_TABLES:
+                    g = t.one(k)
                     yield c.args[0], pin.args[0], t.attrs["related_pin"], k, \
-                        [floats(r) for r in t.one(k).complex["values"]]
+                        [floats(r) for r in g.complex["values"]], floats(g.complex["index_1"][0])
 
 
 def test_tables_rise_with_load(libs):
@@ -79,24 +80,16 @@ def test_tables_rise_with_slew(libs):
 def slew_faults(libs):
     bad, n = [], 0
     for corner, lib in libs.items():
-        for c in lib.find("cell"):
-            for pin in c.find("pin"):
-                for t in pin.find("timing"):
-                    if t.attrs["timing_type"] in ("setup_rising", "hold_rising"):
-                        continue
-                    for k in DELAY_TABLES:
-                        g = t.one(k)
-                        xs = floats(g.complex["index_1"][0])
-                        rows = [floats(r) for r in g.complex["values"]]
-                        for j in range(len(rows[0])):
-                            col = [r[j] for r in rows]
-                            for i in range(len(col) - 1):
-                                n += 1
-                                a, b = col[i], col[i + 1]
-                                allowed = DELAY_SLEW_TOL * (xs[i + 1] - xs[i]) if k.startswith("cell_") \
-                                    else TRANSITION_SLEW_TOL * max(a, b)
-                                if b < a - allowed:
-                                    bad.append((corner, c.args[0], t.attrs["related_pin"], pin.args[0], k, j, col))
+        for cell, pin, rel, k, rows, xs in tables(lib):
+            for j in range(len(rows[0])):
+                col = [r[j] for r in rows]
+                for i in range(len(col) - 1):
+                    n += 1
+                    a, b = col[i], col[i + 1]
+                    allowed = DELAY_SLEW_TOL * (xs[i + 1] - xs[i]) if k.startswith("cell_") \
+                        else TRANSITION_SLEW_TOL * max(a, b)
+                    if b < a - allowed:
+                        bad.append((corner, cell, rel, pin, k, j, col))
     assert n > 1000
     return bad
 

@@ -16,7 +16,7 @@ module ixs_lv_inv_1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1058, 0.09871);
+    (A => Y) = (0.1074, 0.1009);
   endspecify
 endmodule
 `endcelldefine
@@ -35,7 +35,7 @@ module ixs_lv_inv_2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.104, 0.09702);
+    (A => Y) = (0.1085, 0.102);
   endspecify
 endmodule
 `endcelldefine
@@ -54,7 +54,7 @@ module ixs_lv_inv_4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.104, 0.09701);
+    (A => Y) = (0.1127, 0.1027);
   endspecify
 endmodule
 `endcelldefine
@@ -73,7 +73,7 @@ module ixs_lv_buf_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1308, 0.1292);
+    (A => X) = (0.1317, 0.1297);
   endspecify
 endmodule
 `endcelldefine
@@ -92,7 +92,7 @@ module ixs_lv_buf_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1483, 0.1506);
+    (A => X) = (0.1498, 0.1513);
   endspecify
 endmodule
 `endcelldefine
@@ -111,7 +111,7 @@ module ixs_lv_buf_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1444, 0.146);
+    (A => X) = (0.1474, 0.1485);
   endspecify
 endmodule
 `endcelldefine
@@ -254,9 +254,9 @@ module ixs_lv_dff_1 (D, CLK, Q
   always @(posedge CLK) Q_r <= D;
   assign Q = Q_r;
   specify
-    (posedge CLK => (Q +: D)) = (0.1927, 0.2547);
+    (posedge CLK => (Q +: D)) = (0.1978, 0.2624);
 `ifndef __ICARUS__
-    $setup(D, posedge CLK, 0.1875);
+    $setup(D, posedge CLK, 0.225);
     $hold(posedge CLK, D, 0.0375);
 `endif
   endspecify
@@ -278,7 +278,7 @@ module ixs_hv_inv_1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1421, 0.08205);
+    (A => Y) = (0.1428, 0.08334);
   endspecify
 endmodule
 `endcelldefine
@@ -298,7 +298,7 @@ module ixs_hv_inv_2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1379, 0.0786);
+    (A => Y) = (0.1415, 0.08241);
   endspecify
 endmodule
 `endcelldefine
@@ -318,7 +318,7 @@ module ixs_hv_inv_4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1382, 0.07887);
+    (A => Y) = (0.1438, 0.08659);
   endspecify
 endmodule
 `endcelldefine
@@ -338,7 +338,7 @@ module ixs_hv_buf_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1677, 0.1988);
+    (A => X) = (0.1692, 0.1985);
   endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module ixs_hv_buf_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.204, 0.2439);
+    (A => X) = (0.2062, 0.244);
   endspecify
 endmodule
 `endcelldefine
@@ -378,7 +378,7 @@ module ixs_hv_buf_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1982, 0.2373);
+    (A => X) = (0.2004, 0.2401);
   endspecify
 endmodule
 `endcelldefine
@@ -531,10 +531,10 @@ module ixs_hv_dff_1 (D, CLK, Q
   always @(posedge CLK) Q_r <= D;
   assign Q = Q_r;
   specify
-    (posedge CLK => (Q +: D)) = (0.2811, 0.3859);
+    (posedge CLK => (Q +: D)) = (0.2847, 0.3935);
 `ifndef __ICARUS__
-    $setup(D, posedge CLK, 0.2344);
-    $hold(posedge CLK, D, 0.07812);
+    $setup(D, posedge CLK, 0.3125);
+    $hold(posedge CLK, D, 0);
 `endif
   endspecify
 endmodule
@@ -556,8 +556,8 @@ module ixs_iso0_1 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.2069, 0.2005);
-    (SLEEP => X) = (0.3134, 0.2428);
+    (A => X) = (0.2086, 0.2016);
+    (SLEEP => X) = (0.3138, 0.2447);
   endspecify
 endmodule
 `endcelldefine
@@ -578,8 +578,8 @@ module ixs_iso0_2 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.1999, 0.1948);
-    (SLEEP => X) = (0.3685, 0.2899);
+    (A => X) = (0.2017, 0.1984);
+    (SLEEP => X) = (0.3685, 0.292);
   endspecify
 endmodule
 `endcelldefine
@@ -600,8 +600,8 @@ module ixs_iso0_4 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.2542, 0.2445);
-    (SLEEP => X) = (0.4151, 0.3331);
+    (A => X) = (0.256, 0.248);
+    (SLEEP => X) = (0.4149, 0.3351);
   endspecify
 endmodule
 `endcelldefine
@@ -622,8 +622,8 @@ module ixs_iso1_1 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1741, 0.2749);
-    (SLEEP => X) = (0.192, 0.2709);
+    (A => X) = (0.1769, 0.2737);
+    (SLEEP => X) = (0.1938, 0.2716);
   endspecify
 endmodule
 `endcelldefine
@@ -644,8 +644,8 @@ module ixs_iso1_2 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1652, 0.2618);
-    (SLEEP => X) = (0.1852, 0.2631);
+    (A => X) = (0.1679, 0.2629);
+    (SLEEP => X) = (0.1878, 0.2655);
   endspecify
 endmodule
 `endcelldefine
@@ -666,8 +666,8 @@ module ixs_iso1_4 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.2064, 0.34);
-    (SLEEP => X) = (0.2245, 0.3408);
+    (A => X) = (0.2097, 0.3404);
+    (SLEEP => X) = (0.2272, 0.3439);
   endspecify
 endmodule
 `endcelldefine
@@ -687,7 +687,7 @@ module ixs_lsup_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.592, 0.613);
+    (A => X) = (0.5931, 0.6144);
   endspecify
 endmodule
 `endcelldefine
@@ -707,7 +707,7 @@ module ixs_lsup_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.567, 0.6938);
+    (A => X) = (0.5682, 0.6952);
   endspecify
 endmodule
 `endcelldefine
@@ -727,7 +727,7 @@ module ixs_lsup_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.6042, 0.5795);
+    (A => X) = (0.6058, 0.5818);
   endspecify
 endmodule
 `endcelldefine
@@ -747,7 +747,7 @@ module ixs_lsdn_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2268, 0.2066);
+    (A => X) = (0.2289, 0.2067);
   endspecify
 endmodule
 `endcelldefine
@@ -767,7 +767,7 @@ module ixs_lsdn_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2022, 0.1945);
+    (A => X) = (0.2042, 0.1973);
   endspecify
 endmodule
 `endcelldefine
@@ -787,7 +787,7 @@ module ixs_lsdn_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2168, 0.2148);
+    (A => X) = (0.2186, 0.2196);
   endspecify
 endmodule
 `endcelldefine
@@ -808,8 +808,8 @@ module ixs_lseg_1 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.673, 0.6211);
-    (SLEEP => X) = (0.247, 0.1135);
+    (A => X) = (0.6742, 0.6226);
+    (SLEEP => X) = (0.2479, 0.1155);
   endspecify
 endmodule
 `endcelldefine
@@ -830,8 +830,8 @@ module ixs_lseg_2 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6933, 0.7715);
-    (SLEEP => X) = (0.3141, 0.1935);
+    (A => X) = (0.6946, 0.7728);
+    (SLEEP => X) = (0.3142, 0.1942);
   endspecify
 endmodule
 `endcelldefine
@@ -852,8 +852,8 @@ module ixs_lseg_4 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.7429, 0.5979);
-    (SLEEP => X) = (0.2595, 0.1394);
+    (A => X) = (0.7444, 0.6003);
+    (SLEEP => X) = (0.264, 0.142);
   endspecify
 endmodule
 `endcelldefine
@@ -874,7 +874,7 @@ module ixs_lsup_1_gr (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.5922, 0.6134);
+    (A => X) = (0.5934, 0.6149);
   endspecify
 endmodule
 `endcelldefine
@@ -895,7 +895,7 @@ module ixs_lsdn_1_gr (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.227, 0.2067);
+    (A => X) = (0.2291, 0.2069);
   endspecify
 endmodule
 `endcelldefine
@@ -917,8 +917,8 @@ module ixs_lseg_1_gr (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6731, 0.6217);
-    (SLEEP => X) = (0.247, 0.1135);
+    (A => X) = (0.6742, 0.6231);
+    (SLEEP => X) = (0.2479, 0.1155);
   endspecify
 endmodule
 `endcelldefine
@@ -940,8 +940,8 @@ module ixs_iso0_1_gr (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.2071, 0.2006);
-    (SLEEP => X) = (0.3137, 0.2431);
+    (A => X) = (0.2087, 0.2017);
+    (SLEEP => X) = (0.3141, 0.2449);
   endspecify
 endmodule
 `endcelldefine
@@ -963,8 +963,8 @@ module ixs_iso1_1_gr (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1743, 0.2751);
-    (SLEEP => X) = (0.1922, 0.2711);
+    (A => X) = (0.1771, 0.2739);
+    (SLEEP => X) = (0.194, 0.2718);
   endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ LO_PCT, HI_PCT = 20.0, 80.0           # slew thresholds
 SLEW_FULL = (HI_PCT - LO_PCT) / 100   # 20-80 % of a linear ramp
 T0 = 0.1e-9                           # first input edge
 TSTEP_DIV = 10                        # .tran step = fastest input ramp / TSTEP_DIV
-TMAX = 10e-12                         # .tran maximum step
+TMAX = 5e-12                          # .tran maximum step (see OPTIONS)
 # first guess of the time an output needs after the input ramp to reach its rail (98 %),
 # ns per pF per unit of drive; doubled and rerun when a copy has not settled
 SETTLE = {"VDD": 15.0, "VDDH": 70.0}
@@ -37,9 +37,12 @@ SETTLE_PT = {"tt": 1.0, "ss": 2.0, "ff": 0.7}
 def settle_factor(corner: str) -> float:
     """SETTLE's scale at a corner, by its process/temperature part."""
     return SETTLE_PT[pt(corner)]
-# ngspice options: the default tolerances; the step is capped at TMAX so that 20-80 %
-# transitions of 30 ps are resolved (measured on ixs_iso0_1 against reltol=1e-4 with a 1 ps
-# step: transitions within 4 %, delays within 1 %; tests/test_agreement.py rechecks a point)
+# ngspice options: the default tolerances; the step is capped at TMAX so that the fastest 20-80 %
+# transitions are resolved: ixs_lsdn_4 at ff_n40C_1v08_3v60, smallest load, rises in 17.8 ps
+# (reltol 1e-4, 0.5 ps steps); a 10 ps cap read 19.75 ps (+11 %, which made the table fall with
+# input slew: tests/test_libdata.py), 5 ps reads 18.17 ps (+2.1 %) at 1.4-1.7x the run time,
+# 2 ps +0.4 % at 3-4x.  Delays agree within 0.3 % at 10 ps already (tests/test_agreement.py
+# rechecks an off-grid point)
 OPTIONS = "reltol=1e-3"
 
 # table indices.  Input slews (ns, 20-80 %) by the supply of the input pin; output loads

@@ -19,9 +19,9 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 134 | 142 | 112.17 |
-| slow | A -> X | 198 | 212 | 91.70 |
+| typ | A -> X | 138 | 145 | 112.09 |
+| slow | A -> X | 205 | 217 | 91.73 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00106 .. 0.00106 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.0778 .. 0.0778 nW over 2 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00106 .. 0.00106 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0778 .. 0.0778 nW over 2 input states.
 
 Unit use: unit slots left empty: lv_n x2, lv_p x2 (of 2 units).

@@ -6,8 +6,8 @@ positive-edge D flip-flop; supply 3.3 V (VDDH); drive 1. Size 10.08 x 5.04 um (5
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| D | input | VDDH | 15.47 |
-| CLK | input | VDDH | 20.78 |
+| D | input | VDDH | 15.49 |
+| CLK | input | VDDH | 20.83 |
 | Q | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -15,22 +15,22 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | CLK -> Q | 235 | 319 | 276.58 |
-| slow | CLK -> Q | 356 | 489 | 219.51 |
+| typ | CLK -> Q | 242 | 328 | 277.30 |
+| slow | CLK -> Q | 365 | 499 | 220.20 |
 
 Setup and hold of D to the rising CLK at 50 ps slews (criterion in the Liberty header):
 
 | corner | check | D edge | ps |
 |---|---|---|---|
-| typ | setup | D rise | 174 |
-| typ | setup | D fall | 148 |
+| typ | setup | D rise | 175 |
+| typ | setup | D fall | 156 |
 | typ | hold | D rise | 69 |
 | typ | hold | D fall | 77 |
-| slow | setup | D rise | 313 |
-| slow | setup | D fall | 172 |
+| slow | setup | D rise | 331 |
+| slow | setup | D fall | 175 |
 | slow | hold | D rise | 16 |
-| slow | hold | D fall | 156 |
+| slow | hold | D fall | 138 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00226 .. 0.00377 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.173 .. 0.235 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00226 .. 0.00377 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.173 .. 0.235 nW over 4 input states.
 
 Unit use: unit slots left empty: lv_n x9, lv_p x9 (of 9 units).

@@ -8,4 +8,4 @@ filler; supply 3.3 V (VDDH); drive 1. Size 1.92 x 5.04 um (9.68 um2, single heig
 |---|---|---|---|
 | VDD, VDDH, VSS | power | | |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0 .. 0 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0 .. 0 nW over 1 input state.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0 .. 0 nW over 1 input state; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0 .. 0 nW over 1 input state.

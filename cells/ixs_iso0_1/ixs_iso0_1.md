@@ -22,12 +22,12 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 166 | 147 | 115.59 |
-| typ | SLEEP -> X | 255 | 211 | 210.35 |
-| slow | A -> X | 251 | 219 | 94.31 |
-| slow | SLEEP -> X | 388 | 316 | 170.17 |
+| typ | A -> X | 172 | 150 | 115.59 |
+| typ | SLEEP -> X | 258 | 216 | 210.36 |
+| slow | A -> X | 260 | 224 | 94.36 |
+| slow | SLEEP -> X | 393 | 324 | 170.28 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00134 .. 0.00212 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.0973 .. 0.155 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00134 .. 0.00212 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0973 .. 0.155 nW over 4 input states.
 
 Guard ring option: request `guard_ring: true` for ixs_iso0_1_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
 

@@ -23,16 +23,16 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 166 | 147 | 115.76 |
-| typ | SLEEP -> X | 255 | 211 | 210.67 |
-| slow | A -> X | 252 | 219 | 94.45 |
-| slow | SLEEP -> X | 389 | 316 | 170.44 |
+| typ | A -> X | 172 | 150 | 115.77 |
+| typ | SLEEP -> X | 258 | 217 | 210.69 |
+| slow | A -> X | 260 | 224 | 94.50 |
+| slow | SLEEP -> X | 394 | 325 | 170.56 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00134 .. 0.00212 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.0973 .. 0.155 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00134 .. 0.00212 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0973 .. 0.155 nW over 4 input states.
 
 Guard ring: p+ (pSD, Activ, Cont, Metal1) in the substrate on pin SUB: a leg in a 1.44 um column at each side, joined by a bar under the VSS rail (ixshift/cells/ring.py). The kit's LVS extracts it as a ptap1 from SUB to the substrate, which the request CDL carries. Tie SUB to VSS in the block (flow/ixshift.tcl: global connect and ixs::tie_sub).
 
-Ring bench (reports/ring.md; the kit's models have no substrate network, so a lumped substrate node with the kit's ptap1 values): ring ptap1 34.7 ohm beside 118.3 ohm of the row's taps; substrate bounce from the cell's own switching 11.05 mV without the ring, 2.52 mV with it (4.4x less), quiet 1.2 V victim glitch 0.239 -> 0.055 mV; substrate capacitance on the ring's node 2.74 fF.
+Ring bench (reports/ring.md; the kit's models have no substrate network, so a lumped substrate node with the kit's ptap1 values): ring ptap1 34.7 ohm beside 118.3 ohm of the row's taps; substrate bounce from the cell's own switching 11.04 mV without the ring, 2.52 mV with it (4.4x less), quiet 1.2 V victim glitch 0.238 -> 0.055 mV; substrate capacitance on the ring's node 2.74 fF.
 
 ![ring bench](ixs_iso0_1_gr_ring.png)
 

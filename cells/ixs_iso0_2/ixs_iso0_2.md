@@ -22,12 +22,12 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 136 | 125 | 214.99 |
-| typ | SLEEP -> X | 280 | 228 | 396.96 |
-| slow | A -> X | 204 | 187 | 174.01 |
-| slow | SLEEP -> X | 427 | 337 | 317.76 |
+| typ | A -> X | 142 | 130 | 215.48 |
+| typ | SLEEP -> X | 284 | 235 | 397.14 |
+| slow | A -> X | 213 | 193 | 174.36 |
+| slow | SLEEP -> X | 433 | 347 | 318.00 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00239 .. 0.00395 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.174 .. 0.289 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00239 .. 0.00395 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.174 .. 0.289 nW over 4 input states.
 
 Guard ring option: request `guard_ring: true` for ixs_iso0_2_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
 

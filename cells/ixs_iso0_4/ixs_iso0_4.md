@@ -13,7 +13,7 @@ isolation clamp to 0 (X = A & !SLEEP, SLEEP active high); supply 3.3 V (VDDH); d
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 9.83 |
+| A | input | VDDH | 9.84 |
 | SLEEP | input | VDDH | 5.16 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
@@ -22,12 +22,12 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 165 | 154 | 394.57 |
-| typ | SLEEP -> X | 310 | 255 | 580.90 |
-| slow | A -> X | 243 | 233 | 312.53 |
-| slow | SLEEP -> X | 471 | 382 | 459.43 |
+| typ | A -> X | 172 | 160 | 396.85 |
+| typ | SLEEP -> X | 314 | 262 | 580.92 |
+| slow | A -> X | 253 | 240 | 313.65 |
+| slow | SLEEP -> X | 477 | 392 | 459.59 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00395 .. 0.0045 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.289 .. 0.328 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00395 .. 0.0045 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.289 .. 0.328 nW over 4 input states.
 
 Guard ring option: request `guard_ring: true` for ixs_iso0_4_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
 

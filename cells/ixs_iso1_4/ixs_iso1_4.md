@@ -13,8 +13,8 @@ isolation clamp to 1 (X = A | SLEEP, SLEEP active high); supply 3.3 V (VDDH); dr
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 9.69 |
-| SLEEP | input | VDDH | 9.56 |
+| A | input | VDDH | 9.70 |
+| SLEEP | input | VDDH | 9.57 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -22,12 +22,12 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 125 | 242 | 427.38 |
-| typ | SLEEP -> X | 139 | 267 | 473.82 |
-| slow | A -> X | 177 | 379 | 336.54 |
-| slow | SLEEP -> X | 195 | 418 | 374.22 |
+| typ | A -> X | 133 | 246 | 429.40 |
+| typ | SLEEP -> X | 146 | 270 | 475.09 |
+| slow | A -> X | 187 | 385 | 337.71 |
+| slow | SLEEP -> X | 205 | 422 | 374.77 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.00155 .. 0.00422 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.148 .. 0.309 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00155 .. 0.00422 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.148 .. 0.309 nW over 4 input states.
 
 Guard ring option: request `guard_ring: true` for ixs_iso1_4_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
 

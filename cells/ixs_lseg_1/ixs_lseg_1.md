@@ -22,12 +22,23 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 622 | 578 | 235.68 |
-| typ | SLEEP -> X | 208 | 74 | 75.93 |
-| slow | A -> X | 1193 | 1093 | 191.25 |
-| slow | SLEEP -> X | 330 | 101 | 63.13 |
+| typ | A -> X | 631 | 586 | 235.70 |
+| typ | SLEEP -> X | 210 | 80 | 75.83 |
+| slow | A -> X | 1207 | 1104 | 191.31 |
+| slow | SLEEP -> X | 332 | 111 | 63.15 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0882 .. 0.111 nW over 4 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.624 .. 0.754 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0882 .. 0.111 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.624 .. 0.754 nW over 4 input states.
+
+A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>.lib; tt 25 C, ss 125 C):
+
+| process | VDD V | VDDH 3.00 V | VDDH 3.30 V | VDDH 3.60 V |
+|---|---|---|---|---|
+| tt | 1.08 | 803 / 747 | 824 / 737 | 848 / 728 |
+| tt | 1.20 | 621 / 593 | 631 / 586 | 644 / 580 |
+| tt | 1.32 | 516 / 498 | 519 / 492 | 525 / 487 |
+| ss | 1.08 | 1207 / 1104 | 1245 / 1089 | 1288 / 1077 |
+| ss | 1.20 | 918 / 863 | 938 / 852 | 962 / 844 |
+| ss | 1.32 | 752 / 714 | 760 / 705 | 774 / 698 |
 
 Guard ring option: request `guard_ring: true` for ixs_lseg_1_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
 

@@ -19,10 +19,21 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 546 | 570 | 232.87 |
-| slow | A -> X | 1054 | 1078 | 191.66 |
+| typ | A -> X | 555 | 577 | 232.82 |
+| slow | A -> X | 1068 | 1089 | 191.71 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0888 .. 0.111 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.652 .. 0.723 nW over 2 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0888 .. 0.111 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.652 .. 0.723 nW over 2 input states.
+
+A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>.lib; tt 25 C, ss 125 C):
+
+| process | VDD V | VDDH 3.00 V | VDDH 3.30 V | VDDH 3.60 V |
+|---|---|---|---|---|
+| tt | 1.08 | 715 / 737 | 741 / 728 | 767 / 721 |
+| tt | 1.20 | 539 / 584 | 555 / 577 | 573 / 572 |
+| tt | 1.32 | 436 / 489 | 446 / 484 | 458 / 479 |
+| ss | 1.08 | 1068 / 1089 | 1111 / 1077 | 1154 / 1067 |
+| ss | 1.20 | 793 / 849 | 819 / 840 | 847 / 833 |
+| ss | 1.32 | 632 / 702 | 649 / 694 | 667 / 688 |
 
 Guard ring option: request `guard_ring: true` for ixs_lsup_1_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
 

@@ -19,9 +19,9 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 80 | 89 | 22.71 |
-| slow | A -> X | 117 | 129 | 18.41 |
+| typ | A -> X | 89 | 95 | 22.52 |
+| slow | A -> X | 131 | 138 | 18.35 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.123 .. 0.183 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.667 .. 0.974 nW over 2 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.123 .. 0.183 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.667 .. 0.974 nW over 2 input states.
 
 Unit use: unit slots left empty: hv_n x3, hv_p x3 (of 3 units).

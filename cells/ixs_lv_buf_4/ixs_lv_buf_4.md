@@ -11,7 +11,7 @@ buffer; supply 1.2 V (VDD); drive 4. Size 6.72 x 5.04 um (33.87 um2, single heig
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 7.96 |
+| A | input | VDD | 7.95 |
 | X | output | VDD | - |
 | VDD, VSS | power | | |
 
@@ -19,9 +19,9 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 73 | 82 | 43.02 |
-| slow | A -> X | 105 | 117 | 34.85 |
+| typ | A -> X | 84 | 88 | 42.83 |
+| slow | A -> X | 122 | 128 | 34.55 |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.246 .. 0.366 nW over 2 input states; slow (mos_ss, 1.08 / 3.00 V, 125 C): 1.33 .. 1.95 nW over 2 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.246 .. 0.366 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 1.33 .. 1.95 nW over 2 input states.
 
 Unit use: unit slots left empty: hv_n x6, hv_p x6 (of 6 units).

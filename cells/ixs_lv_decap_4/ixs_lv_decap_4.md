@@ -8,6 +8,6 @@ decoupling capacitor; supply 1.2 V (VDD); drive 1. Size 1.92 x 5.04 um (9.68 um2
 |---|---|---|---|
 | VDD, VSS | power | | |
 
-Leakage: typ (mos_tt, 1.20 / 3.30 V, 25 C): 0.0226 .. 0.0226 nW over 1 input state; slow (mos_ss, 1.08 / 3.00 V, 125 C): 0.00388 .. 0.00388 nW over 1 input state.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0226 .. 0.0226 nW over 1 input state; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.00896 .. 0.00896 nW over 1 input state.
 
 Unit use: unit slots left empty: hv_n x1, hv_p x1, lv_p x1 (of 1 units).
