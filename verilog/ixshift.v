@@ -16,7 +16,7 @@ module ixs_lv_inv_1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1074, 0.1009);
+    (A => Y) = (0.1075, 0.101);
   endspecify
 endmodule
 `endcelldefine
@@ -35,7 +35,7 @@ module ixs_lv_inv_2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1085, 0.102);
+    (A => Y) = (0.1085, 0.1021);
   endspecify
 endmodule
 `endcelldefine
@@ -54,7 +54,7 @@ module ixs_lv_inv_4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1127, 0.1027);
+    (A => Y) = (0.1127, 0.1028);
   endspecify
 endmodule
 `endcelldefine
@@ -73,7 +73,7 @@ module ixs_lv_buf_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1317, 0.1297);
+    (A => X) = (0.1316, 0.1297);
   endspecify
 endmodule
 `endcelldefine
@@ -92,7 +92,7 @@ module ixs_lv_buf_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1498, 0.1513);
+    (A => X) = (0.1497, 0.1513);
   endspecify
 endmodule
 `endcelldefine
@@ -111,7 +111,7 @@ module ixs_lv_buf_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1474, 0.1485);
+    (A => X) = (0.1473, 0.1484);
   endspecify
 endmodule
 `endcelldefine
@@ -254,7 +254,7 @@ module ixs_lv_dff_1 (D, CLK, Q
   always @(posedge CLK) Q_r <= D;
   assign Q = Q_r;
   specify
-    (posedge CLK => (Q +: D)) = (0.1978, 0.2624);
+    (posedge CLK => (Q +: D)) = (0.1977, 0.2623);
 `ifndef __ICARUS__
     $setup(D, posedge CLK, 0.225);
     $hold(posedge CLK, D, 0.0375);
@@ -278,7 +278,7 @@ module ixs_hv_inv_1 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1428, 0.08334);
+    (A => Y) = (0.1428, 0.08335);
   endspecify
 endmodule
 `endcelldefine
@@ -298,7 +298,7 @@ module ixs_hv_inv_2 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1415, 0.08241);
+    (A => Y) = (0.1415, 0.08244);
   endspecify
 endmodule
 `endcelldefine
@@ -318,7 +318,7 @@ module ixs_hv_inv_4 (A, Y
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.1438, 0.08659);
+    (A => Y) = (0.1438, 0.08662);
   endspecify
 endmodule
 `endcelldefine
@@ -338,7 +338,7 @@ module ixs_hv_buf_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.1692, 0.1985);
+    (A => X) = (0.1691, 0.1985);
   endspecify
 endmodule
 `endcelldefine
@@ -358,7 +358,7 @@ module ixs_hv_buf_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2062, 0.244);
+    (A => X) = (0.2061, 0.244);
   endspecify
 endmodule
 `endcelldefine
@@ -378,7 +378,7 @@ module ixs_hv_buf_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2004, 0.2401);
+    (A => X) = (0.2003, 0.2401);
   endspecify
 endmodule
 `endcelldefine
@@ -556,8 +556,8 @@ module ixs_iso0_1 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.2086, 0.2016);
-    (SLEEP => X) = (0.3138, 0.2447);
+    (A => X) = (0.2085, 0.2017);
+    (SLEEP => X) = (0.3137, 0.2446);
   endspecify
 endmodule
 `endcelldefine
@@ -579,7 +579,7 @@ module ixs_iso0_2 (A, SLEEP, X
   assign X = A & ~SLEEP;
   specify
     (A => X) = (0.2017, 0.1984);
-    (SLEEP => X) = (0.3685, 0.292);
+    (SLEEP => X) = (0.3683, 0.292);
   endspecify
 endmodule
 `endcelldefine
@@ -600,8 +600,8 @@ module ixs_iso0_4 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.256, 0.248);
-    (SLEEP => X) = (0.4149, 0.3351);
+    (A => X) = (0.2559, 0.248);
+    (SLEEP => X) = (0.4148, 0.3351);
   endspecify
 endmodule
 `endcelldefine
@@ -622,8 +622,8 @@ module ixs_iso1_1 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1769, 0.2737);
-    (SLEEP => X) = (0.1938, 0.2716);
+    (A => X) = (0.1768, 0.2737);
+    (SLEEP => X) = (0.1937, 0.2716);
   endspecify
 endmodule
 `endcelldefine
@@ -644,8 +644,8 @@ module ixs_iso1_2 (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1679, 0.2629);
-    (SLEEP => X) = (0.1878, 0.2655);
+    (A => X) = (0.1678, 0.263);
+    (SLEEP => X) = (0.1877, 0.2655);
   endspecify
 endmodule
 `endcelldefine
@@ -667,7 +667,7 @@ module ixs_iso1_4 (A, SLEEP, X
   assign X = A | SLEEP;
   specify
     (A => X) = (0.2097, 0.3404);
-    (SLEEP => X) = (0.2272, 0.3439);
+    (SLEEP => X) = (0.2271, 0.3439);
   endspecify
 endmodule
 `endcelldefine
@@ -687,7 +687,7 @@ module ixs_lsup_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.5931, 0.6144);
+    (A => X) = (0.5931, 0.6145);
   endspecify
 endmodule
 `endcelldefine
@@ -727,7 +727,7 @@ module ixs_lsup_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.6058, 0.5818);
+    (A => X) = (0.6057, 0.5819);
   endspecify
 endmodule
 `endcelldefine
@@ -747,7 +747,7 @@ module ixs_lsdn_1 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2289, 0.2067);
+    (A => X) = (0.2288, 0.2068);
   endspecify
 endmodule
 `endcelldefine
@@ -767,7 +767,7 @@ module ixs_lsdn_2 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2042, 0.1973);
+    (A => X) = (0.2041, 0.1973);
   endspecify
 endmodule
 `endcelldefine
@@ -787,7 +787,7 @@ module ixs_lsdn_4 (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2186, 0.2196);
+    (A => X) = (0.2185, 0.2195);
   endspecify
 endmodule
 `endcelldefine
@@ -808,8 +808,8 @@ module ixs_lseg_1 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6742, 0.6226);
-    (SLEEP => X) = (0.2479, 0.1155);
+    (A => X) = (0.6741, 0.6226);
+    (SLEEP => X) = (0.2478, 0.1156);
   endspecify
 endmodule
 `endcelldefine
@@ -830,7 +830,7 @@ module ixs_lseg_2 (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6946, 0.7728);
+    (A => X) = (0.6945, 0.7729);
     (SLEEP => X) = (0.3142, 0.1942);
   endspecify
 endmodule
@@ -895,7 +895,7 @@ module ixs_lsdn_1_gr (A, X
 `endif
   assign X = A;
   specify
-    (A => X) = (0.2291, 0.2069);
+    (A => X) = (0.229, 0.2069);
   endspecify
 endmodule
 `endcelldefine
@@ -917,8 +917,8 @@ module ixs_lseg_1_gr (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.6742, 0.6231);
-    (SLEEP => X) = (0.2479, 0.1155);
+    (A => X) = (0.6742, 0.6232);
+    (SLEEP => X) = (0.2479, 0.1156);
   endspecify
 endmodule
 `endcelldefine
@@ -940,8 +940,8 @@ module ixs_iso0_1_gr (A, SLEEP, X
 `endif
   assign X = A & ~SLEEP;
   specify
-    (A => X) = (0.2087, 0.2017);
-    (SLEEP => X) = (0.3141, 0.2449);
+    (A => X) = (0.2087, 0.2018);
+    (SLEEP => X) = (0.314, 0.2448);
   endspecify
 endmodule
 `endcelldefine
@@ -963,8 +963,8 @@ module ixs_iso1_1_gr (A, SLEEP, X
 `endif
   assign X = A | SLEEP;
   specify
-    (A => X) = (0.1771, 0.2739);
-    (SLEEP => X) = (0.194, 0.2718);
+    (A => X) = (0.177, 0.2739);
+    (SLEEP => X) = (0.1939, 0.2718);
   endspecify
 endmodule
 `endcelldefine

@@ -158,10 +158,13 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
   at drives 1 and 4, at typ and slow, re-simulated behind the driver with two input ramps and two
   loads between the table's points; the Liberty delay at the pin's measured slew must agree
   within 5 %.
-- **Runtime: CI runs a named subset.** `make views` (and so `make`) characterizes the whole grid;
-  CI rebuilds all cells at `CI_CORNERS` (typ, slow, fast) and compares those files whole, and
-  rebuilds ixs_lsup_1, ixs_lv_inv_1 and ixs_hv_inv_1 at the other 24 corners and compares their
-  groups (tests/test_liberty.py); the data checks and OpenSTA read all 27 files.
+- **Runtime: CI runs a named subset.** `make views` (and so `make`) characterizes the whole grid:
+  612 cell runs, 4338 decks, 54 min on 8 cores (383 CPU-min). CI rebuilds every cell at
+  `CI_CORNERS` (ixshift/corners.py: `tt_025C_1v20_3v30`) and compares that file whole, and
+  rebuilds `SAMPLE` (ixs_lsup_1, ixs_lv_inv_1, ixs_hv_inv_1) at the other 26 corners and compares
+  their groups and the files' headers (tests/test_liberty.py); the data checks, the second pin
+  capacitance measurement and OpenSTA read all 27 files.  The flip-flops' setup/hold searches
+  are most of the cost: they are rebuilt in CI at typ only.
 
 ## Where the requested base falls short
 

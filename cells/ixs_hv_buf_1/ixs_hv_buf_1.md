@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 138 | 145 | 112.09 |
-| slow | A -> X | 205 | 217 | 91.73 |
+| typ | A -> X | 138 | 145 | 112.13 |
+| slow | A -> X | 205 | 216 | 91.74 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00106 .. 0.00106 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0778 .. 0.0778 nW over 2 input states.
 

@@ -19,7 +19,7 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 142 | 167 | 187.91 |
+| typ | A -> X | 142 | 167 | 187.92 |
 | slow | A -> X | 204 | 252 | 150.12 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00133 .. 0.00184 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0971 .. 0.135 nW over 2 input states.

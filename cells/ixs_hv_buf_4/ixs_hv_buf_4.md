@@ -11,7 +11,7 @@ buffer; supply 3.3 V (VDDH); drive 4. Size 6.72 x 5.04 um (33.87 um2, single hei
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 9.68 |
+| A | input | VDDH | 9.67 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 125 | 151 | 364.58 |
-| slow | A -> X | 177 | 226 | 288.84 |
+| typ | A -> X | 125 | 151 | 364.62 |
+| slow | A -> X | 177 | 226 | 288.82 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00265 .. 0.00367 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.193 .. 0.27 nW over 2 input states.
 

@@ -6,8 +6,8 @@ positive-edge D flip-flop; supply 3.3 V (VDDH); drive 1. Size 10.08 x 5.04 um (5
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| D | input | VDDH | 15.49 |
-| CLK | input | VDDH | 20.83 |
+| D | input | VDDH | 15.48 |
+| CLK | input | VDDH | 20.81 |
 | Q | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -15,8 +15,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | CLK -> Q | 242 | 328 | 277.30 |
-| slow | CLK -> Q | 365 | 499 | 220.20 |
+| typ | CLK -> Q | 242 | 328 | 277.46 |
+| slow | CLK -> Q | 365 | 499 | 220.29 |
 
 Setup and hold of D to the rising CLK at 50 ps slews (criterion in the Liberty header):
 

@@ -11,7 +11,7 @@ inverter; supply 3.3 V (VDDH); drive 2. Size 2.88 x 5.04 um (14.52 um2, single h
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 9.56 |
+| A | input | VDDH | 9.55 |
 | Y | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> Y | 62 | 41 | 44.74 |
-| slow | A -> Y | 88 | 58 | 36.71 |
+| typ | A -> Y | 62 | 41 | 44.77 |
+| slow | A -> Y | 88 | 58 | 36.74 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.000544 .. 0.00156 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0389 .. 0.116 nW over 2 input states.
 

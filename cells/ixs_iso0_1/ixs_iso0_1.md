@@ -13,8 +13,8 @@ isolation clamp to 0 (X = A & !SLEEP, SLEEP active high); supply 3.3 V (VDDH); d
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 5.10 |
-| SLEEP | input | VDDH | 5.16 |
+| A | input | VDDH | 5.09 |
+| SLEEP | input | VDDH | 5.15 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -23,9 +23,9 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
 | typ | A -> X | 172 | 150 | 115.59 |
-| typ | SLEEP -> X | 258 | 216 | 210.36 |
-| slow | A -> X | 260 | 224 | 94.36 |
-| slow | SLEEP -> X | 393 | 324 | 170.28 |
+| typ | SLEEP -> X | 258 | 216 | 210.32 |
+| slow | A -> X | 260 | 224 | 94.35 |
+| slow | SLEEP -> X | 393 | 324 | 170.27 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00134 .. 0.00212 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0973 .. 0.155 nW over 4 input states.
 

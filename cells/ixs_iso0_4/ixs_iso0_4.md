@@ -22,10 +22,10 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 172 | 160 | 396.85 |
-| typ | SLEEP -> X | 314 | 262 | 580.92 |
-| slow | A -> X | 253 | 240 | 313.65 |
-| slow | SLEEP -> X | 477 | 392 | 459.59 |
+| typ | A -> X | 172 | 160 | 396.71 |
+| typ | SLEEP -> X | 314 | 262 | 580.82 |
+| slow | A -> X | 253 | 240 | 313.56 |
+| slow | SLEEP -> X | 477 | 392 | 459.51 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00395 .. 0.0045 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.289 .. 0.328 nW over 4 input states.
 

@@ -23,10 +23,10 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 145 | 219 | 123.95 |
-| typ | SLEEP -> X | 157 | 239 | 142.47 |
-| slow | A -> X | 214 | 341 | 100.96 |
-| slow | SLEEP -> X | 230 | 373 | 116.11 |
+| typ | A -> X | 145 | 219 | 123.98 |
+| typ | SLEEP -> X | 157 | 239 | 142.52 |
+| slow | A -> X | 214 | 341 | 100.97 |
+| slow | SLEEP -> X | 230 | 373 | 116.12 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.000508 .. 0.00133 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0551 .. 0.1 nW over 4 input states.
 

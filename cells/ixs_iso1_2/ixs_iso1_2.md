@@ -13,7 +13,7 @@ isolation clamp to 1 (X = A | SLEEP, SLEEP active high); supply 3.3 V (VDDH); dr
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 9.70 |
+| A | input | VDDH | 9.69 |
 | SLEEP | input | VDDH | 9.57 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
@@ -22,8 +22,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 115 | 187 | 225.56 |
-| typ | SLEEP -> X | 129 | 211 | 270.27 |
+| typ | A -> X | 115 | 187 | 225.60 |
+| typ | SLEEP -> X | 128 | 211 | 270.30 |
 | slow | A -> X | 167 | 290 | 181.93 |
 | slow | SLEEP -> X | 185 | 328 | 218.66 |
 

@@ -13,7 +13,7 @@ isolation clamp to 1 (X = A | SLEEP, SLEEP active high); supply 3.3 V (VDDH); dr
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 9.70 |
+| A | input | VDDH | 9.69 |
 | SLEEP | input | VDDH | 9.57 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
@@ -22,10 +22,10 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 133 | 246 | 429.40 |
-| typ | SLEEP -> X | 146 | 270 | 475.09 |
-| slow | A -> X | 187 | 385 | 337.71 |
-| slow | SLEEP -> X | 205 | 422 | 374.77 |
+| typ | A -> X | 133 | 246 | 429.41 |
+| typ | SLEEP -> X | 146 | 270 | 475.04 |
+| slow | A -> X | 187 | 385 | 337.77 |
+| slow | SLEEP -> X | 205 | 422 | 374.75 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00155 .. 0.00422 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.148 .. 0.309 nW over 4 input states.
 

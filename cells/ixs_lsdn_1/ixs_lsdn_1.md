@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 176 | 142 | 186.73 |
-| slow | A -> X | 266 | 212 | 150.53 |
+| typ | A -> X | 176 | 142 | 186.75 |
+| slow | A -> X | 266 | 212 | 150.54 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00109 .. 0.00111 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0812 .. 0.0815 nW over 2 input states.
 

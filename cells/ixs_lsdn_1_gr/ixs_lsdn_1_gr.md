@@ -20,8 +20,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 176 | 142 | 186.96 |
-| slow | A -> X | 266 | 212 | 150.75 |
+| typ | A -> X | 176 | 142 | 187.01 |
+| slow | A -> X | 266 | 212 | 150.77 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00109 .. 0.00111 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.0812 .. 0.0815 nW over 2 input states.
 
@@ -29,7 +29,7 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 
 | process | VDD V | VDDH 3.00 V | VDDH 3.30 V | VDDH 3.60 V |
 |---|---|---|---|---|
-| tt | 1.08 | 192 / 155 | 172 / 142 | 158 / 132 |
+| tt | 1.08 | 192 / 155 | 172 / 142 | 157 / 132 |
 | tt | 1.20 | 197 / 155 | 176 / 142 | 161 / 132 |
 | tt | 1.32 | 202 / 155 | 180 / 142 | 164 / 132 |
 | ss | 1.08 | 266 / 212 | 238 / 195 | 217 / 182 |

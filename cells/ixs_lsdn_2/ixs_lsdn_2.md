@@ -11,7 +11,7 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 9.77 |
+| A | input | VDDH | 9.76 |
 | X | output | VDD | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 144 | 125 | 321.22 |
-| slow | A -> X | 214 | 185 | 257.24 |
+| typ | A -> X | 144 | 125 | 321.26 |
+| slow | A -> X | 214 | 185 | 257.21 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00217 .. 0.00219 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.161 .. 0.162 nW over 2 input states.
 
@@ -30,10 +30,10 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 |---|---|---|---|---|
 | tt | 1.08 | 156 / 136 | 141 / 125 | 130 / 117 |
 | tt | 1.20 | 159 / 136 | 144 / 125 | 132 / 117 |
-| tt | 1.32 | 163 / 135 | 147 / 125 | 134 / 117 |
-| ss | 1.08 | 214 / 185 | 193 / 170 | 177 / 159 |
+| tt | 1.32 | 163 / 135 | 146 / 125 | 134 / 117 |
+| ss | 1.08 | 214 / 185 | 192 / 170 | 177 / 159 |
 | ss | 1.20 | 218 / 184 | 196 / 170 | 180 / 159 |
-| ss | 1.32 | 223 / 183 | 200 / 169 | 183 / 159 |
+| ss | 1.32 | 223 / 183 | 200 / 170 | 183 / 159 |
 
 Guard ring option: request `guard_ring: true` for ixs_lsdn_2_gr, the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in the block); size and bench in reports/library.md and reports/ring.md.
 

@@ -11,7 +11,7 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDDH | 14.54 |
+| A | input | VDDH | 14.53 |
 | X | output | VDD | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 148 | 140 | 608.71 |
-| slow | A -> X | 216 | 207 | 484.44 |
+| typ | A -> X | 148 | 140 | 608.97 |
+| slow | A -> X | 216 | 207 | 484.43 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00358 .. 0.00408 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.266 .. 0.303 nW over 2 input states.
 

@@ -13,7 +13,7 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 4.25 |
+| A | input | VDD | 4.24 |
 | SLEEP | input | VDDH | 4.87 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
@@ -22,10 +22,10 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 631 | 586 | 235.70 |
-| typ | SLEEP -> X | 210 | 80 | 75.83 |
-| slow | A -> X | 1207 | 1104 | 191.31 |
-| slow | SLEEP -> X | 332 | 111 | 63.15 |
+| typ | A -> X | 631 | 585 | 235.67 |
+| typ | SLEEP -> X | 210 | 80 | 75.85 |
+| slow | A -> X | 1207 | 1104 | 191.27 |
+| slow | SLEEP -> X | 332 | 111 | 63.16 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0882 .. 0.111 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.624 .. 0.754 nW over 4 input states.
 
@@ -34,8 +34,8 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 | process | VDD V | VDDH 3.00 V | VDDH 3.30 V | VDDH 3.60 V |
 |---|---|---|---|---|
 | tt | 1.08 | 803 / 747 | 824 / 737 | 848 / 728 |
-| tt | 1.20 | 621 / 593 | 631 / 586 | 644 / 580 |
-| tt | 1.32 | 516 / 498 | 519 / 492 | 525 / 487 |
+| tt | 1.20 | 621 / 593 | 631 / 585 | 644 / 580 |
+| tt | 1.32 | 515 / 498 | 518 / 492 | 525 / 487 |
 | ss | 1.08 | 1207 / 1104 | 1245 / 1089 | 1288 / 1077 |
 | ss | 1.20 | 918 / 863 | 938 / 852 | 962 / 844 |
 | ss | 1.32 | 752 / 714 | 760 / 705 | 774 / 698 |

@@ -13,8 +13,8 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 4.25 |
-| SLEEP | input | VDDH | 4.88 |
+| A | input | VDD | 4.24 |
+| SLEEP | input | VDDH | 4.87 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 | SUB | guard ring (ground: tie to VSS in the block) | | |
@@ -23,10 +23,10 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 631 | 586 | 235.81 |
-| typ | SLEEP -> X | 210 | 80 | 75.85 |
+| typ | A -> X | 631 | 586 | 235.85 |
+| typ | SLEEP -> X | 210 | 80 | 75.87 |
 | slow | A -> X | 1207 | 1105 | 191.40 |
-| slow | SLEEP -> X | 332 | 111 | 63.16 |
+| slow | SLEEP -> X | 332 | 111 | 63.17 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0882 .. 0.111 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.624 .. 0.754 nW over 4 input states.
 
@@ -36,7 +36,7 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 |---|---|---|---|---|
 | tt | 1.08 | 803 / 748 | 824 / 737 | 848 / 729 |
 | tt | 1.20 | 621 / 593 | 631 / 586 | 644 / 580 |
-| tt | 1.32 | 516 / 498 | 519 / 492 | 525 / 487 |
+| tt | 1.32 | 515 / 498 | 518 / 492 | 525 / 487 |
 | ss | 1.08 | 1207 / 1105 | 1245 / 1090 | 1288 / 1078 |
 | ss | 1.20 | 918 / 863 | 938 / 853 | 962 / 844 |
 | ss | 1.32 | 752 / 715 | 760 / 706 | 774 / 699 |

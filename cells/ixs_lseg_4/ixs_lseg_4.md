@@ -13,8 +13,8 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 4.25 |
-| SLEEP | input | VDDH | 13.92 |
+| A | input | VDD | 4.24 |
+| SLEEP | input | VDDH | 13.91 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -22,10 +22,10 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 628 | 538 | 828.66 |
-| typ | SLEEP -> X | 148 | 71 | 280.60 |
-| slow | A -> X | 1198 | 968 | 681.39 |
-| slow | SLEEP -> X | 229 | 97 | 232.70 |
+| typ | A -> X | 627 | 538 | 828.57 |
+| typ | SLEEP -> X | 148 | 71 | 280.70 |
+| slow | A -> X | 1198 | 968 | 681.29 |
+| slow | SLEEP -> X | 229 | 97 | 232.69 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.13 .. 0.189 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 1.26 .. 1.51 nW over 4 input states.
 
@@ -34,7 +34,7 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 | process | VDD V | VDDH 3.00 V | VDDH 3.30 V | VDDH 3.60 V |
 |---|---|---|---|---|
 | tt | 1.08 | 804 / 676 | 839 / 665 | 875 / 655 |
-| tt | 1.20 | 608 / 545 | 628 / 538 | 650 / 531 |
+| tt | 1.20 | 608 / 546 | 627 / 538 | 650 / 531 |
 | tt | 1.32 | 494 / 462 | 506 / 456 | 520 / 452 |
 | ss | 1.08 | 1198 / 968 | 1256 / 953 | 1316 / 940 |
 | ss | 1.20 | 889 / 774 | 923 / 764 | 961 / 756 |

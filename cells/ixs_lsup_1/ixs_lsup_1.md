@@ -11,7 +11,7 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 4.25 |
+| A | input | VDD | 4.24 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -19,7 +19,7 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 555 | 577 | 232.82 |
+| typ | A -> X | 555 | 577 | 232.83 |
 | slow | A -> X | 1068 | 1089 | 191.71 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0888 .. 0.111 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.652 .. 0.723 nW over 2 input states.
@@ -28,10 +28,10 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 
 | process | VDD V | VDDH 3.00 V | VDDH 3.30 V | VDDH 3.60 V |
 |---|---|---|---|---|
-| tt | 1.08 | 715 / 737 | 741 / 728 | 767 / 721 |
-| tt | 1.20 | 539 / 584 | 555 / 577 | 573 / 572 |
+| tt | 1.08 | 715 / 737 | 740 / 728 | 767 / 721 |
+| tt | 1.20 | 539 / 584 | 555 / 577 | 572 / 572 |
 | tt | 1.32 | 436 / 489 | 446 / 484 | 458 / 479 |
-| ss | 1.08 | 1068 / 1089 | 1111 / 1077 | 1154 / 1067 |
+| ss | 1.08 | 1068 / 1089 | 1111 / 1077 | 1154 / 1068 |
 | ss | 1.20 | 793 / 849 | 819 / 840 | 847 / 833 |
 | ss | 1.32 | 632 / 702 | 649 / 694 | 667 / 688 |
 

@@ -11,7 +11,7 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 4.25 |
+| A | input | VDD | 4.24 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 | SUB | guard ring (ground: tie to VSS in the block) | | |
@@ -33,7 +33,7 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 | tt | 1.20 | 540 / 584 | 555 / 578 | 573 / 573 |
 | tt | 1.32 | 436 / 490 | 446 / 484 | 458 / 480 |
 | ss | 1.08 | 1069 / 1090 | 1111 / 1078 | 1155 / 1069 |
-| ss | 1.20 | 794 / 850 | 819 / 841 | 848 / 834 |
+| ss | 1.20 | 793 / 850 | 819 / 841 | 848 / 834 |
 | ss | 1.32 | 633 / 703 | 649 / 695 | 668 / 689 |
 
 Guard ring: p+ (pSD, Activ, Cont, Metal1) in the substrate on pin SUB: a leg in a 1.44 um column at each side, joined by a bar under the VSS rail (ixshift/cells/ring.py). The kit's LVS extracts it as a ptap1 from SUB to the substrate, which the request CDL carries. Tie SUB to VSS in the block (flow/ixshift.tcl: global connect and ixs::tie_sub).

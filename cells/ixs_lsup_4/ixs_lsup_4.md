@@ -11,7 +11,7 @@
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 4.25 |
+| A | input | VDD | 4.24 |
 | X | output | VDDH | - |
 | VDD, VDDH, VSS | power | | |
 
@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 519 | 515 | 729.18 |
-| slow | A -> X | 980 | 924 | 607.93 |
+| typ | A -> X | 518 | 515 | 729.24 |
+| slow | A -> X | 980 | 924 | 607.92 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.135 .. 0.188 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 1.36 .. 1.43 nW over 2 input states.
 
@@ -29,11 +29,11 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 | process | VDD V | VDDH 3.00 V | VDDH 3.30 V | VDDH 3.60 V |
 |---|---|---|---|---|
 | tt | 1.08 | 668 / 647 | 696 / 637 | 723 / 628 |
-| tt | 1.20 | 500 / 522 | 519 / 515 | 538 / 509 |
+| tt | 1.20 | 500 / 522 | 518 / 515 | 537 / 509 |
 | tt | 1.32 | 401 / 443 | 414 / 437 | 428 / 433 |
 | ss | 1.08 | 980 / 924 | 1025 / 911 | 1070 / 901 |
 | ss | 1.20 | 722 / 739 | 751 / 730 | 781 / 723 |
-| ss | 1.32 | 571 / 622 | 591 / 614 | 612 / 608 |
+| ss | 1.32 | 571 / 622 | 591 / 614 | 612 / 609 |
 
 Guard ring option: none at this size (17.28 um with the ring; a ring's uncontacted bar keeps LU.d1 up to 12.96 um, docs/request.md).
 

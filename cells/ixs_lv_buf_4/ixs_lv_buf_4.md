@@ -19,8 +19,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> X | 84 | 88 | 42.83 |
-| slow | A -> X | 122 | 128 | 34.55 |
+| typ | A -> X | 84 | 88 | 42.81 |
+| slow | A -> X | 122 | 128 | 34.60 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.246 .. 0.366 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 1.33 .. 1.95 nW over 2 input states.
 

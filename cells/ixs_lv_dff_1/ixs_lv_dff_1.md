@@ -6,8 +6,8 @@ positive-edge D flip-flop; supply 1.2 V (VDD); drive 1. Size 10.08 x 5.04 um (50
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| D | input | VDD | 14.10 |
-| CLK | input | VDD | 15.77 |
+| D | input | VDD | 14.09 |
+| CLK | input | VDD | 15.76 |
 | Q | output | VDD | - |
 | VDD, VSS | power | | |
 
@@ -15,8 +15,8 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | CLK -> Q | 144 | 206 | 28.99 |
-| slow | CLK -> Q | 219 | 315 | 23.86 |
+| typ | CLK -> Q | 144 | 206 | 29.01 |
+| slow | CLK -> Q | 219 | 315 | 23.88 |
 
 Setup and hold of D to the rising CLK at 50 ps slews (criterion in the Liberty header):
 

@@ -11,7 +11,7 @@ inverter; supply 1.2 V (VDD); drive 1. Size 1.92 x 5.04 um (9.68 um2, single hei
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 4.09 |
+| A | input | VDD | 4.08 |
 | Y | output | VDD | - |
 | VDD, VSS | power | | |
 
@@ -19,7 +19,7 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> Y | 53 | 50 | 4.16 |
+| typ | A -> Y | 53 | 50 | 4.17 |
 | slow | A -> Y | 74 | 71 | 3.62 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0368 .. 0.0494 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.123 .. 0.421 nW over 2 input states.

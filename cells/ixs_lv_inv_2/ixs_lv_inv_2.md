@@ -11,7 +11,7 @@ inverter; supply 1.2 V (VDD); drive 2. Size 2.88 x 5.04 um (14.52 um2, single he
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 7.92 |
+| A | input | VDD | 7.90 |
 | Y | output | VDD | - |
 | VDD, VSS | power | | |
 
@@ -19,7 +19,7 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
-| typ | A -> Y | 41 | 39 | 6.68 |
+| typ | A -> Y | 41 | 39 | 6.66 |
 | slow | A -> Y | 58 | 56 | 5.75 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.0737 .. 0.0988 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.246 .. 0.842 nW over 2 input states.

@@ -11,7 +11,7 @@ inverter; supply 1.2 V (VDD); drive 4. Size 4.80 x 5.04 um (24.19 um2, single he
 
 | pin | direction | supply | cap typ (fF) |
 |---|---|---|---|
-| A | input | VDD | 15.74 |
+| A | input | VDD | 15.69 |
 | Y | output | VDD | - |
 | VDD, VSS | power | | |
 
@@ -20,7 +20,7 @@ Delays and internal energy at 50 ps input slew, 5 fF load (extracted netlist, NL
 | corner | arc | rise ps | fall ps | internal energy per rise+fall fJ |
 |---|---|---|---|---|
 | typ | A -> Y | 36 | 34 | 13.19 |
-| slow | A -> Y | 52 | 50 | 11.39 |
+| slow | A -> Y | 52 | 50 | 11.37 |
 
 Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.147 .. 0.198 nW over 2 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.492 .. 1.68 nW over 2 input states.
 
