@@ -20,16 +20,16 @@
 | NW.b1 (our check) | 0 |
 | fused 1.2 V / 3.3 V NWell (our check) | 0 |
 | kit LVS vs routed netlist | all Match |
-| STA typ: worst setup / hold slack | 6.976 ns / 0.187 ns |
-| STA typ: longest SLEEP -> reg0/D (unconstrained) | 0.668 ns |
-| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.210 ns |
-| STA typ: longest cnt6 -> Z[1] (unconstrained) | 1.024 ns |
-| STA typ: longest reg5 -> Y[2] (unconstrained) | 0.623 ns |
-| STA slow: worst setup / hold slack | 6.093 ns / 0.286 ns |
-| STA slow: longest SLEEP -> reg0/D (unconstrained) | 0.996 ns |
-| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.105 ns |
-| STA slow: longest cnt6 -> Z[1] (unconstrained) | 1.907 ns |
-| STA slow: longest reg5 -> Y[2] (unconstrained) | 0.937 ns |
+| STA typ (tt_025C_1v20_3v30): worst setup / hold slack | 6.962 ns / 0.203 ns |
+| STA typ: longest SLEEP -> reg0/D (unconstrained) | 0.676 ns |
+| STA typ: longest cnt7 -> reg7/D (unconstrained) | 1.228 ns |
+| STA typ: longest cnt6 -> Z[1] (unconstrained) | 1.038 ns |
+| STA typ: longest reg5 -> Y[2] (unconstrained) | 0.628 ns |
+| STA slow (ss_125C_1v08_3v00): worst setup / hold slack | 6.072 ns / 0.310 ns |
+| STA slow: longest SLEEP -> reg0/D (unconstrained) | 1.009 ns |
+| STA slow: longest cnt7 -> reg7/D (unconstrained) | 2.139 ns |
+| STA slow: longest cnt6 -> Z[1] (unconstrained) | 1.928 ns |
+| STA slow: longest reg5 -> Y[2] (unconstrained) | 0.946 ns |
 | Icarus gate-level simulation (verilog/ixshift.v) | 32 of 32 checks pass |
 
 ## Cells by kind
@@ -63,4 +63,4 @@
 | shifter lsup | 7 |
 | shifter lsup_1_gr | 1 |
 
-Run times (cumulative, s): openroad 19.1, gds 19.4, drc 45.0, lvs 57.9, sta 58.5, sim 58.6, png 58.9
+Run times (cumulative, s): openroad 10.2, gds 10.3, drc 30.3, lvs 34.9, sta 35.2, sim 35.2, png 35.4

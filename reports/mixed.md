@@ -19,26 +19,41 @@ RTL (flow/mixed/mixed_core.v: 24-bit counter, 16-bit LFSR, 4-state machine, accu
 | kit DRC on the merged GDS (run_drc.py flat, --no_density) | 0 errors |
 | NW.b1 / fused 1.2 V-3.3 V NWell (our checks) | 0 / 0 |
 | kit LVS (run_lvs.py flat, --top_lvl_pins): deck's own verdict | Match ("Comparison mode:" line); circuit pairs: ixs_mixed/IXS_MIXED Match |
-| OpenSTA typ (both Liberty files, 6_final.spef): worst setup / hold slack | 3.266 ns / 0.201 ns |
+| OpenSTA typ (both Liberty files, 6_final.spef): worst setup / hold slack | 3.213 ns / 0.201 ns |
 | OpenSTA clk_lv: worst setup / hold slack | 7.142 ns / 0.201 ns |
-| OpenSTA clk_hv: worst setup / hold slack | 3.266 ns / 1.364 ns |
-| crossings timed (clk_lv -> shifter -> clamp -> clk_hv register, 5 ns) | 8 of 8, worst setup slack 3.266 ns |
+| OpenSTA clk_hv: worst setup / hold slack | 3.213 ns / 1.384 ns |
+| OpenSTA sign-off, 7 corners (table below): worst setup / hold slack | 1.927 ns at ss_125C_1v08_3v00 / 0.131 ns |
+| crossings timed (clk_lv -> shifter -> clamp -> clk_hv register, 5 ns) | 8 of 8, worst setup slack 3.213 ns |
 | Icarus gate-level simulation (kit sg13g2_stdcell.v with its zero-delay specify blocks replaced by assigns + verilog/ixshift.v, RTL reference) | 5 of 5 checks pass |
-| ORFS stages (s) | 1_1_yosys_canonicalize 0.2, 1_2_yosys 2.0, 1_synth 0.4, 2_1_floorplan 0.7, 2_2_floorplan_macro 0.5, 2_3_floorplan_tapcell 0.4, 2_4_floorplan_pdn 0.5, 3_1_place_gp_skip_io 0.4, 3_2_place_iop 0.5, 3_3_place_gp 1.0, 3_4_place_resized 1.3, 3_5_place_dp 1.0, 4_1_cts 4.2, 5_1_grt 16.0, 5_2_route 73.0, 5_3_fillcell 1.8, 6_1_fill 0.4, 6_1_merge 3.1, 6_report 4.9 |
-| run time (cumulative, s) | orfs 153.8, final 154.4, gds 154.8, drc 234.0, lvs 260.6, sim 260.8, upf 261.5, png 262.0 |
+| ORFS stages (s) | 1_1_yosys_canonicalize 0.3, 1_2_yosys 1.7, 1_synth 0.4, 2_1_floorplan 0.7, 2_2_floorplan_macro 0.4, 2_3_floorplan_tapcell 0.4, 2_4_floorplan_pdn 0.4, 3_1_place_gp_skip_io 0.4, 3_2_place_iop 0.3, 3_3_place_gp 0.7, 3_4_place_resized 0.8, 3_5_place_dp 0.7, 4_1_cts 4.0, 5_1_grt 6.0, 5_2_route 54.9, 5_3_fillcell 0.5, 6_1_fill 0.4, 6_1_merge 2.9, 6_report 3.7 |
+| run time (cumulative, s) | orfs 108.7, final 111.6, gds 111.9, drc 144.0, lvs 156.4, sim 156.5, upf 157.0, png 157.2 |
+
+## Sign-off corners (OpenSTA, 6_final.spef, flow/mixed/sta.tcl)
+
+The kit's sg13g2_stdcell Liberty exists at typ 1.20 V 25 C, slow 1.08 V 125 C and fast 1.32 V -40 C; each runs with our Liberty of the same process, temperature and VDD at every VDDH (lib/ixshift_<corner>.lib).
+
+| corner | Liberty files | worst setup | worst hold | crossings: worst setup / hold |
+|---|---|---|---|---|
+| tt_025C_1v20_3v30 | sg13g2_stdcell_typ_1p20V_25C.lib, ixshift_tt_025C_1v20_3v30.lib | 3.213 ns | 0.201 ns | 8: 3.213 ns / 1.384 ns |
+| ss_125C_1v08_3v00 | sg13g2_stdcell_slow_1p08V_125C.lib, ixshift_ss_125C_1v08_3v00.lib | 1.927 ns | 0.319 ns | 8: 1.927 ns / 1.641 ns |
+| ss_125C_1v08_3v30 | sg13g2_stdcell_slow_1p08V_125C.lib, ixshift_ss_125C_1v08_3v30.lib | 2.027 ns | 0.319 ns | 8: 2.027 ns / 1.591 ns |
+| ss_125C_1v08_3v60 | sg13g2_stdcell_slow_1p08V_125C.lib, ixshift_ss_125C_1v08_3v60.lib | 2.092 ns | 0.319 ns | 8: 2.092 ns / 1.553 ns |
+| ff_n40C_1v32_3v00 | sg13g2_stdcell_fast_1p32V_m40C.lib, ixshift_ff_n40C_1v32_3v00.lib | 3.782 ns | 0.131 ns | 8: 3.782 ns / 1.320 ns |
+| ff_n40C_1v32_3v30 | sg13g2_stdcell_fast_1p32V_m40C.lib, ixshift_ff_n40C_1v32_3v30.lib | 3.802 ns | 0.131 ns | 8: 3.802 ns / 1.293 ns |
+| ff_n40C_1v32_3v60 | sg13g2_stdcell_fast_1p32V_m40C.lib, ixshift_ff_n40C_1v32_3v60.lib | 3.839 ns | 0.131 ns | 8: 3.839 ns / 1.272 ns |
 
 ## Crossings (setup, typ)
 
 | shifter | from | to | slack |
 |---|---|---|---|
-| ls0 | core.out[0]$_DFF_PN0_/Q | reg_hv[0].r/D | 3.422 ns |
-| ls1 | core.out[1]$_DFF_PN0_/Q | reg_hv[1].r/D | 3.436 ns |
-| ls2 | core.out[2]$_DFF_PN0_/Q | reg_hv[2].r/D | 3.386 ns |
-| ls3 | core.out[3]$_DFF_PN0_/Q | reg_hv[3].r/D | 3.370 ns |
-| ls4 | core.out[4]$_DFF_PN0_/Q | reg_hv[4].r/D | 3.266 ns |
-| ls5 | core.out[5]$_DFF_PN0_/Q | reg_hv[5].r/D | 3.373 ns |
-| ls6 | core.out[6]$_DFF_PN0_/Q | reg_hv[6].r/D | 3.354 ns |
-| ls7 | core.out[7]$_DFF_PN0_/Q | reg_hv[7].r/D | 3.394 ns |
+| ls0 | core.out[0]$_DFF_PN0_/Q | reg_hv[0].r/D | 3.361 ns |
+| ls1 | core.out[1]$_DFF_PN0_/Q | reg_hv[1].r/D | 3.389 ns |
+| ls2 | core.out[2]$_DFF_PN0_/Q | reg_hv[2].r/D | 3.343 ns |
+| ls3 | core.out[3]$_DFF_PN0_/Q | reg_hv[3].r/D | 3.338 ns |
+| ls4 | core.out[4]$_DFF_PN0_/Q | reg_hv[4].r/D | 3.213 ns |
+| ls5 | core.out[5]$_DFF_PN0_/Q | reg_hv[5].r/D | 3.333 ns |
+| ls6 | core.out[6]$_DFF_PN0_/Q | reg_hv[6].r/D | 3.322 ns |
+| ls7 | core.out[7]$_DFF_PN0_/Q | reg_hv[7].r/D | 3.370 ns |
 
 ## UPF (issue 10 item 6)
 
@@ -53,16 +68,13 @@ flow/mixed/mixed.upf holds the power intent (two domains and their voltages, a l
 - `instances before / after: 428 / 428; shifters and clamps inserted: none`
 - `mode ixsonly`
 - `eval_upf command present: 0`
-- `removed 19 explicit shifter/clamp instances`
-- `read_upf ok`
-- `initialize_floorplan (IxshiftSite) ran`
-- `instances before / after: 55 / 55; shifters and clamps inserted: none`
 - tool message: `mixed: [WARNING IFP-0028] Core area lower left (25.440, 25.200) snapped to (25.440, 26.460).`
 - tool message: `mixed: [ERROR IFP-0054] Site IxshiftSite height 5.04um is not a multiple of site CoreSite height 3.78um.`
 - tool message: `mixed: [WARNING UPF-0020] Creation of PD_HV region failed`
 - tool message: `mixed: [ERROR IFP-0054] Site CoreSite height 3.78um is not a multiple of site IxshiftSite height 5.04um.`
-- inserted by the UPF evaluation: nothing; openroad exit status [0, 0].
-- Tried: the top domain as `-elements {*}`, `{/}`, `{}` and the top module's name (each: `[ERROR UPF-0029] No TOP DOMAIN found, aborting`; `{.}` is accepted); `create_logic_port SLEEP` (`[WARNING UPF-0023] Creation of 'SLEEP' dbNet from UPF Logic Port failed`: the port exists, so it was dropped); on the one-height netlist `-location self`, `parent` and `fanout` and no `-rule`: the floorplan ran and inserted nothing, without a message. The Liberty already carries `is_level_shifter`, `level_shifter_type`, `input_voltage_range`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` and AND/OR functions (lib/ixshift_typ.lib), so it was not changed.
+- tool message: `ixsonly: Error: upf.tcl, 37 invalid command name "NULL"`
+- inserted by the UPF evaluation: nothing; openroad exit status [0, 1].
+- Tried: the top domain as `-elements {*}`, `{/}`, `{}` and the top module's name (each: `[ERROR UPF-0029] No TOP DOMAIN found, aborting`; `{.}` is accepted); `create_logic_port SLEEP` (`[WARNING UPF-0023] Creation of 'SLEEP' dbNet from UPF Logic Port failed`: the port exists, so it was dropped); on the one-height netlist `-location self`, `parent` and `fanout` and no `-rule`: the floorplan ran and inserted nothing, without a message. The Liberty already carries `is_level_shifter`, `level_shifter_type`, `input_voltage_range`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` and AND/OR functions (lib/ixshift_<corner>.lib), so it was not changed.
 - The demo therefore keeps the explicit instances of flow/mixed/mixed.v.
 
 ## Figures missed
