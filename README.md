@@ -12,8 +12,9 @@ On a fresh machine of this kind (SG13G2 kit under `$PDK_ROOT`, KLayout's decks r
 
 ```
 make            # installs the Python packages (pip, from pyproject.toml), builds every cell (CDL, GDS,
-                # LEF) into build/, extracts them with Magic, characterizes them with ngspice (3 corners)
-                # and writes the Liberty, Verilog and datasheet views (about 5 min on 2 cores)
+                # LEF) into build/, extracts them with Magic, characterizes them with ngspice at the 27
+                # corners of the grid (below) and writes the Liberty, Verilog and datasheet views
+                # (the characterization alone took 54 min on 8 cores)
 make test       # every check, in four pytest sessions side by side (tests/parallel.py; logs in
                 # build/test/<group>.log): requests, template offsets, LEF access and LEF-vs-layout,
                 # XOR vs kit cells, kit DRC and LVS, cells flush against the kit's rows, planted
