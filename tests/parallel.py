@@ -22,7 +22,7 @@ from ixshift.progress import jobs  # noqa: E402
 GROUPS = {
     "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures"],
     "flow": ["test_mixed", "test_demo", "test_readme", "test_faults"],
-    "arrays": ["test_flush", "test_unit_counts", "test_libdata", "test_driven"],
+    "arrays": ["test_flush", "test_unit_counts", "test_libdata", "test_driven", "test_liberty_sample"],
 }
 REST = "checks"
 
@@ -41,8 +41,10 @@ def main(argv: list[str]) -> int:
     files = sorted(p.stem for p in (ROOT / "tests").glob("test_*.py"))
     gs = groups(files)
     base = Path(os.environ.get("IXSHIFT_BUILD", ROOT / "build")) / "test"
-    # the cores are shared: each group's own pools get a share of JOBS (at least one)
-    share = max(1, jobs() // 2)
+    # the cores are shared: each group's own pools get a share of JOBS, at least two: on 2 cores
+    # a share of one left a core idle once the other groups had ended (the simulation group ran
+    # its last 14 min alone on one core of two, stop 17)
+    share = max(2, jobs() // 2)
     procs = {}
     t0 = time.time()
     for g, fs in gs.items():

@@ -1,6 +1,6 @@
 """Liberty: the committed lib/ixshift_<corner>.lib (every corner of ixshift/corners.py) equal a
 rebuild from a fresh extraction and characterization -- whole files at the corners CI rebuilds
-(CI_CORNERS), and the cells of SAMPLE group by group at every other corner --, OpenSTA reads them
+(CI_CORNERS; a sample of cells at every other corner: tests/test_liberty_sample.py) --, OpenSTA reads them
 without a warning, each states the voltages, temperature and name of its corner, and the
 attributes the flow needs are there (pg pins, related pins, isolation and level-shifter
 attributes, no timing on physical cells).  Checks of the tables as data: tests/test_libdata.py."""
@@ -16,14 +16,11 @@ import pytest
 from .tools import require
 from ixshift.sim.cellinfo import SEQUENTIAL
 from ixshift.corners import CI_CORNERS, CORNERS, full
-from ixshift.sim.characterize import characterize, library_char
-from ixshift.views.liberty import cell_groups, floats, lib_path, liberty, parse
+from ixshift.sim.characterize import library_char
+from ixshift.views.liberty import floats, lib_path, liberty, parse
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBS = {c: lib_path(ROOT / "lib", c) for c in CORNERS}
-# rebuilt at every corner, not only CI's: a shifter (both supplies: a run per corner) and an
-# inverter of each supply
-SAMPLE = ("ixs_lsup_1", "ixs_lv_inv_1", "ixs_hv_inv_1")
 
 
 @pytest.fixture(scope="session")
@@ -42,28 +39,6 @@ def test_committed_equals_rebuild(char, out, corner):
     data = json.loads((out / "char" / f"{corner}.json").read_text())
     assert liberty(data) == LIBS[corner].read_text(), \
         f"lib/ixshift_{corner}.lib differs from a rebuild: run `make liberty` and commit"
-
-
-@pytest.fixture(scope="module")
-def sample_char(char, lib_designs, out):
-    """SAMPLE characterized at every corner CI does not rebuild whole (JSON in out/char_sample)."""
-    ds, _ = lib_designs
-    ds = [d for d in ds if d.circuit.name in SAMPLE]
-    assert len(ds) == len(SAMPLE)
-    return characterize(ds, [c for c in CORNERS if c not in CI_CORNERS], out, json_dir=out / "char_sample")
-
-
-@pytest.mark.parametrize("corner", [c for c in CORNERS if c not in CI_CORNERS])
-def test_sample_cells_equal_rebuild(sample_char, corner):
-    """The SAMPLE cells' groups, and the table templates they use, in the committed file equal
-    a rebuild at this corner; so does the file's header up to the first template."""
-    new, old = liberty(sample_char[corner]), LIBS[corner].read_text()
-    g_new, g_old = cell_groups(new), cell_groups(old)
-    assert {n.split()[1] for n in g_new if n.startswith("cell ")} == set(SAMPLE)
-    for name, text in g_new.items():
-        assert g_old.get(name) == text, f"{LIBS[corner].name}: {name} differs from a rebuild"
-    head = lambda t: t[:t.index("  lu_table_template")]
-    assert head(new) == head(old)
 
 
 def sta_output(libs: list[Path], tmp: Path) -> str:

@@ -28,6 +28,7 @@ SLEW_FULL = (HI_PCT - LO_PCT) / 100   # 20-80 % of a linear ramp
 T0 = 0.1e-9                           # first input edge
 TSTEP_DIV = 10                        # .tran step = fastest input ramp / TSTEP_DIV
 TMAX = 5e-12                          # .tran maximum step (see OPTIONS)
+TMAX_DELAY = 10e-12                   # the same where only 50 % crossings are read (setup/hold)
 # first guess of the time an output needs after the input ramp to reach its rail (98 %),
 # ns per pF per unit of drive; doubled and rerun when a copy has not settled
 SETTLE = {"VDD": 15.0, "VDDH": 70.0}
@@ -42,7 +43,8 @@ def settle_factor(corner: str) -> float:
 # (reltol 1e-4, 0.5 ps steps); a 10 ps cap read 19.75 ps (+11 %, which made the table fall with
 # input slew: tests/test_libdata.py), 5 ps reads 18.17 ps (+2.1 %) at 1.4-1.7x the run time,
 # 2 ps +0.4 % at 3-4x.  Delays agree within 0.3 % at 10 ps already (tests/test_agreement.py
-# rechecks an off-grid point)
+# rechecks an off-grid point), so the setup/hold searches, which read only clock-to-Q crossings,
+# keep TMAX_DELAY: ixs_hv_dff_1's crossings moved by at most 0.2 ps at 1.7-1.9x less run time
 OPTIONS = "reltol=1e-3"
 
 # table indices.  Input slews (ns, 20-80 %) by the supply of the input pin; output loads

@@ -82,7 +82,7 @@ def con_deck(ci, corner, pex, kind, edge, copies, shapes, nudge=1.37e-12):
     deck = SP.header(f"{ci.name} {kind} D {edge} {corner}", corner, pex) + (SP.BENCH / "dff.sp").read_text().format(
         cell=ci.name, what=f"{kind} search, D {edge}: one copy per (D slew, CLK slew, offset)",
         copies="\n".join(lines), tstep=f"{fmin / SP.TSTEP_DIV:.4g}", tstop=f"{tstop:.6g}",
-        tmax=f"{SP.TMAX:.4g}", meas="\n".join(meas))
+        tmax=f"{SP.TMAX_DELAY:.4g}", meas="\n".join(meas))
     q_before = old if kind == "setup" else new
     return deck, mids, (q_before, q_new)
 

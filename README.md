@@ -163,7 +163,7 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
   612 cell runs, 4338 decks, 54 min on 8 cores (383 CPU-min). CI rebuilds every cell at
   `CI_CORNERS` (ixshift/corners.py: `tt_025C_1v20_3v30`) and compares that file whole, and
   rebuilds `SAMPLE` (ixs_lsup_1, ixs_lv_inv_1, ixs_hv_inv_1) at the other 26 corners and compares
-  their groups and the files' headers (tests/test_liberty.py); the data checks, the second pin
+  their groups and the files' headers (tests/test_liberty_sample.py); the data checks, the second pin
   capacitance measurement and OpenSTA read all 27 files.  The flip-flops' setup/hold searches
   are most of the cost: they are rebuilt in CI at typ only.
 
