@@ -27,6 +27,7 @@ from pathlib import Path
 from ...corners import with_supplies
 from ...paths import KIT_SPICE
 from .. import spice as SP
+from ..cellinfo import inst, loads, supply_sources
 
 LEVELS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98,
           0.99, 0.995, 0.999)
@@ -134,7 +135,6 @@ class Load:
     side: tuple = ()
 
     def lines(self, corner: str, node: str) -> list[str]:
-        from ..cellinfo import inst, loads, supply_sources
         ci, v = self.ci, SP.volts(corner)
         src, conn = supply_sources(ci, "dut", v)
         side = dict(self.side)

@@ -1,6 +1,6 @@
 """ngspice characterization of the positive-edge D flip-flops (function `dff`: pins D, CLK, Q),
 on their extracted netlists, in the conventions of ixshift/sim/characterize.py (50 % delays,
-20-80 % transitions, linear input ramps, energies less the load's C dV on a rising output).
+20-80 % transitions, driven input edges (procedures/predriver.py), energies less the load's C dV on a rising output).
 
 Procedures (each writes plain data; ixshift/views/liberty.py formats it):
 
