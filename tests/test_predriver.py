@@ -5,7 +5,11 @@ from __future__ import annotations
 
 import pytest
 
-from ixshift.sim.procedures.predriver import Shape, pwl, shape
+from ixshift.corners import full
+from ixshift.sim.cellinfo import info
+from ixshift.sim.characterize import pex_of
+from ixshift.sim.extract import extract_library
+from ixshift.sim.procedures.predriver import Load, Shape, pwl, shape
 from ixshift.sim.spice import CharError
 
 
@@ -17,8 +21,14 @@ def crossing(pts, level):
 
 
 @pytest.fixture(scope="module")
-def driven(out):
-    return {s: shape("typ", s, out / "predriver_test") for s in ("VDD", "VDDH")}
+def driven(lib_designs, out):
+    """The driven edges into the input A of ixs_lv_inv_1 (VDD) and ixs_hv_inv_1 (VDDH), at typ."""
+    ds, _ = lib_designs
+    ds = {d.circuit.name: d for d in ds if d.circuit.name in ("ixs_lv_inv_1", "ixs_hv_inv_1")}
+    extract_library(list(ds.values()), out)
+    return {s: shape(full("typ"), s, out / "predriver_test",
+                     Load(info(ds[n]), "A", pex_of(n, out)))
+            for s, n in (("VDD", "ixs_lv_inv_1"), ("VDDH", "ixs_hv_inv_1"))}
 
 
 @pytest.mark.parametrize("slew", [0.02, 0.3, 1.25])

@@ -72,7 +72,9 @@ class W:
 
 
 def when(state: dict) -> str:
-    return " & ".join(p if v else f"!{p}" for p, v in state.items())
+    """Pins in name order: the JSON the files are written from sorts its keys, and the data a
+    characterization returns in memory (the sample test's) must give the same text."""
+    return " & ".join(p if v else f"!{p}" for p, v in sorted(state.items()))
 
 
 def _slew_name(slews) -> str:

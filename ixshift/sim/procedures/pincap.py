@@ -20,6 +20,7 @@ from pathlib import Path
 
 from .. import cellinfo as CI
 from .. import spice as SP
+from .predriver import Shape, pwl
 
 R_DRV = 10e3          # ohm
 QS_RAMP = 5e-9        # s, 0-100 % of the slow ramps
@@ -27,11 +28,8 @@ SETTLE_T = 10e-9      # s after a ramp before the window ends
 
 
 def _pwl(v0, edges) -> str:
-    pts, cur = [(0.0, v0)], v0
-    for t, v in edges:
-        pts += [(t, cur), (t + QS_RAMP, v)]
-        cur = v
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
+    """Linear QS_RAMP edges (start s, end value) from v0."""
+    return pwl(v0, [(t, QS_RAMP * 1e9 * SP.SLEW_FULL, v) for t, v in edges], Shape.linear())
 
 
 def sweep_deck(ci: CI.CellInfo, corner: str, pex: Path) -> tuple[str, list[str], list[tuple]]:

@@ -24,7 +24,6 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from ...corners import with_supplies
 from ...paths import KIT_SPICE
 from .. import spice as SP
 from ..cellinfo import inst, loads, supply_sources
@@ -32,7 +31,6 @@ from ..cellinfo import inst, loads, supply_sources
 LEVELS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.93, 0.95, 0.97, 0.98,
           0.99, 0.995, 0.999)
 PRE_SLEW = {"VDD": 0.05, "VDDH": 0.08}     # ns, 20-80 % of the ideal ramp into the driver
-PRE_LOAD = 0.004                           # pF: about the input of a drive-1 cell
 DRIVER = {"VDD": "sg13g2_buf_1", "VDDH": "ixs_hv_buf_1"}
 
 
@@ -154,19 +152,16 @@ def description(supply: str, load: str = "the cell's input pin") -> str:
             f"driving {load}")
 
 
-def simulate(corner: str, supply: str, run: Path, load: Load | None = None) -> Shape:
-    """Run bench/char/predriver.sp for one corner and supply, the driver into `load` (a cell's pin)
-    or into PRE_LOAD; return the normalized edges."""
+def simulate(corner: str, supply: str, run: Path, load: Load) -> Shape:
+    """Run bench/char/predriver.sp for one corner and supply, the driver into `load` (a cell's
+    pin); return the normalized edges."""
     v = SP.volts(corner)[supply]
     drv = DRIVER[supply]
     netlist, inst = driver(supply, run, "XDRV", "in", "out", "S")
     full = PRE_SLEW[supply] * 1e-9 / SP.SLEW_FULL
     t_r, t_f, t_end = 0.2e-9, 2.2e-9, 4.2e-9
-    if load is None:
-        pex, what, dut = netlist, f"{PRE_LOAD * 1000:g} fF", [f"CL out 0 {PRE_LOAD}p"]
-    else:
-        pex, what = load.pex, f"{load.ci.name} {load.pin}"
-        dut = [f".include {netlist}"] + load.lines(corner, "out")
+    pex, what = load.pex, f"{load.ci.name} {load.pin}"
+    dut = [f".include {netlist}"] + load.lines(corner, "out")
     deck = SP.header(f"pre-driver {drv} into {what}, {corner}", corner, pex) + \
         (SP.BENCH / "predriver.sp").read_text().format(
             driver=drv, supply=supply, v=v, inst=inst, load=what, dut="\n".join(dut),
@@ -185,16 +180,11 @@ _LOCKS: dict[tuple, threading.Lock] = {}
 _GUARD = threading.Lock()
 
 
-def shape(corner: str, supply: str, where: Path, load: Load | None = None) -> Shape:
-    """The pre-driver edges at a corner for an input on `supply`, into `load` (a cell's pin: run at
-    `corner` itself, the corner the cell runs at) or into PRE_LOAD (the same at every value of
-    the other supply); simulated once per process, under where/_predriver/."""
-    if load is None:
-        key = (with_supplies(corner, {supply}), supply)
-        run = Path(where) / "_predriver" / f"{key[0]}_{supply}"
-    else:
-        key = (corner, supply, load.ci.name, load.pin)
-        run = Path(where) / "_predriver" / f"{load.ci.name}_{load.pin}"
+def shape(corner: str, supply: str, where: Path, load: Load) -> Shape:
+    """The pre-driver edges at `corner` (the corner the cell runs at) for an input on `supply`,
+    into `load` (a cell's pin); simulated once per process, under where/_predriver/."""
+    key = (corner, supply, load.ci.name, load.pin)
+    run = Path(where) / "_predriver" / f"{load.ci.name}_{load.pin}"
     with _GUARD:
         lock = _LOCKS.setdefault(key, threading.Lock())
     with lock:

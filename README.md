@@ -146,7 +146,8 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
 - **Input edges from a real driver.** Every input edge of the characterization (combinational
   arcs, CLK and D of the flip-flops) is the output edge of a driver stage, not an ideal ramp:
   the kit's sg13g2_buf_1 for a 1.2 V pin, our ixs_hv_buf_1 for a 3.3 V pin (the kit has no 3.3 V
-  core buffer), recorded per corner into 4 fF and time-scaled so that its 20-80 % time is the
+  core buffer), recorded at each corner driving the very pin being characterized (its cell's
+  other inputs at the arc's values) and time-scaled so that its 20-80 % time is the
   table's input slew (ixshift/sim/procedures/predriver.py; the pre-driver method of commercial
   characterizers). Its slow tail is what an ideal ramp lacked.
 - **Checked as data** (tests/test_libdata.py, every file): delay and transition tables rise with
