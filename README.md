@@ -25,8 +25,8 @@ make test       # every check, in four pytest sessions side by side (tests/paral
 Measured run times (issue 14's targets: `make` <= 10 min and `make test` <= 10 min on 8 cores,
 <= 45 min on 2), all missed since issue 15's corner grid and Liberty checks, and listed by
 `make unmet`: the grid's characterization alone 3244 s on 8 cores (so `make` about 55 min);
-`.ci/run` on a clean clone of 37fd952, 8 cores, nothing else running: `make test` 982 s
-(16.4 min, 272 passed); on 2 cores (taskset, clean clone of 6ac7c1e, before the last speed-ups)
+`.ci/run` on a clean clone of 0c68c90, 8 cores, nothing else running: `make test` 938 s
+(15.6 min, 272 passed); on 2 cores (taskset, clean clone of 6ac7c1e, before the last speed-ups)
 3681 s (61.4 min).
 
 `.ci/run` runs `make setup` and `make test`, records the time `make test` took in
