@@ -94,6 +94,12 @@ compare: extract
 sweep:
 	$(PY) -m ixshift.reports.sweep --out $(OUT)
 
+# issue 19's benchmark: `ixshift cell` for one up-shifter variant at typ, slow and fast, from an
+# empty folder -> reports/bench_cell.json (the figure bench_cell reads it)
+.PHONY: bench-cell
+bench-cell: setup
+	$(PY) -m ixshift.reports.bench_cell --out $(OUT)/bench-cell
+
 # ---- figures (figures.yaml): every target and the ONE list of those not yet met
 .PHONY: unmet figures release lowvdd buf1bench
 # print the list of figures not yet met (CI prints it after `make test`)

@@ -1,12 +1,18 @@
-"""ixshift command line: build the library or one cell, and run the checks.
+"""ixshift command line: a cell on request with every view and its sign-off, several at once,
+the library build and its checks.
 
-  ixshift build [--lib library.yaml] [--out build]      every cell of the library
-  ixshift cell --function inv --supply lv --drive 2     one cell from the command line
+  ixshift cell --function isolate-to-0 --drive 2 --hv-units 9 --corners typ,slow --out mycells
+        one cell: request CDL, GDS, LEF, Magic extraction, Liberty per corner, Verilog,
+        datasheet and signoff.md in mycells/cells/<name>/ (ixshift/deliver.py)
+  ixshift lib --requests mine.yaml [--corners typ,slow,fast] [--name mine] --out mylib
+        several cells in parallel (JOBS), plus mylib/<name>.lef, .gds, .v, lib/<name>_<corner>.lib
+  ixshift build [--lib library.yaml] [--out build]      every cell of the library (CDL, GDS, LEF)
   ixshift drc | lvs [--lib ...] [--out build]           the kit's decks on our arrays
 """
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -27,6 +33,18 @@ def _req_args(a) -> dict:
     return d
 
 
+def _corners(text: str) -> list[str]:
+    """--corners, each checked as a request's field is (one line naming the field)."""
+    from .request import CORNERS
+    cs = [c.strip() for c in text.split(",") if c.strip()]
+    if not cs:
+        raise RequestError(f"corners: none given; names: {', '.join(CORNERS)}")
+    for c in cs:
+        if c not in CORNERS:
+            raise RequestError(f"corners: {c!r} is not one of {', '.join(CORNERS)}")
+    return cs
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="ixshift", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -43,8 +61,16 @@ def main(argv=None) -> int:
     c.add_argument("--hv-units", dest="hv_units", type=int)
     c.add_argument("--sites", type=int)
     c.add_argument("--guard-ring", action="store_true")
-    c.add_argument("--corners")
+    c.add_argument("--corners", default="typ,slow,fast",
+                   help="grid names (ixshift/corners.py) or typ, slow, fast; default typ,slow,fast")
     c.add_argument("--out", default="build")
+    c.add_argument("-j", "--jobs", type=int, help="parallel jobs (default: JOBS, else the cores)")
+    lb = sub.add_parser("lib", help="several requested cells at once, and the merged files a flow reads")
+    lb.add_argument("--requests", required=True, help="a YAML file with a list of requests under `cells`")
+    lb.add_argument("--corners", default="typ,slow,fast")
+    lb.add_argument("--name", help="the library's name (default: the requests file's name)")
+    lb.add_argument("--out", required=True)
+    lb.add_argument("-j", "--jobs", type=int)
     for name in ("drc", "lvs"):
         v = sub.add_parser(name, help=f"run the kit's {name.upper()} on the library's test arrays")
         v.add_argument("--lib", default="library.yaml")
@@ -57,12 +83,27 @@ def main(argv=None) -> int:
             reqs = load(a.lib)
             build_library(reqs, Path(a.out), Path(a.repo))
             print(f"built {len(reqs)} cells into {a.out} in {time.time() - t:.1f} s")
-        elif a.cmd == "cell":
-            from .build import build_cell
-            req = make(_req_args(a))
-            d = build_cell(req, Path(a.out))
-            print(f"{d.circuit.name}: {d.canvas.width / 1000:.2f} x {d.canvas.height / 1000:.2f} um "
-                  f"-> {a.out}/cells/{d.circuit.name}/")
+        elif a.cmd in ("cell", "lib"):
+            from .deliver import SignoffError, corner_names, deliver, summary
+            corners = _corners(a.corners)
+            if a.cmd == "cell":
+                reqs, name = [make(dict(_req_args(a), corners=tuple(corners)))], None
+            else:
+                if not Path(a.requests).is_file():
+                    raise RequestError(f"requests: no file {a.requests}")
+                reqs, name = load(a.requests), a.name or Path(a.requests).stem
+                if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+                    raise RequestError(f"name: {name!r} is not a library name (letters, digits, _)")
+            corner_names(corners)
+            try:
+                js = deliver(reqs, corners, Path(a.out), a.jobs, lib_name=name)
+            except SignoffError as e:
+                print(f"ixshift: {e}", file=sys.stderr)
+                return 1
+            print(summary(js, Path(a.out)))
+            if name:
+                print(f"merged: {a.out}/{name}.lef, {a.out}/{name}.gds, {a.out}/{name}.v, "
+                      f"{a.out}/lib/{name}_<corner>.lib ({len(corners)} corners)")
         elif a.cmd == "drc":
             from .build import Lib, designs
             from .verify.flush import drc_flush

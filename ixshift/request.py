@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 
 import yaml
 
+from . import template as T
 from .cells import min_units   # each family knows how many units its drive needs
 from .corners import ALIASES, CORNERS as GRID
 
@@ -142,7 +143,44 @@ def make(d: dict) -> Request:
         if w > max_width():
             raise RequestError(f"guard_ring: {req.name} would be {w / 1000:g} um wide; its ring's bar "
                                f"keeps LU.d1 (6 um to a contact) up to {max_width() / 1000:g} um")
+    given = [s for s in ("lv_units", "hv_units") if getattr(req, s) is not None]
+    if given:
+        w = cell_width(req)
+        if w > T.MAX_CELL_W:
+            side = given[-1]
+            ok = accepted_units({k: v for k, v in d.items() if k != side}, side)
+            raise RequestError(f"{side}: {getattr(req, side)} makes {req.name} {w / 1000:g} um wide; a cell must "
+                               f"fit between the flow's tap columns (at most {T.MAX_CELL_W / 1000:g} um, "
+                               f"template.MAX_CELL_W): {side} {ok.start}..{ok.stop - 1} here")
     return req
+
+
+def cell_width(req: Request) -> int:
+    """The width (nm) of the cell a request asks for, ring included (drawn, not written)."""
+    from .cells import family
+    w = family(req.function).generate(req).canvas.width
+    return w + (2 * T.RING_DX if req.guard_ring else 0)
+
+
+MAX_UNITS_TRIED = 200   # accepted_units stops here whatever the width (a count, never a time)
+
+
+def accepted_units(d: dict, side: str) -> range:
+    """The unit counts on one side that a request like d (a mapping without `side`) accepts: from
+    the family's minimum to the largest whose cell is at most MAX_CELL_W wide."""
+    base = make(d)
+    need = min_units(base).get(side, 0)
+    if need == 0:
+        raise RequestError(f"{side}: {base.function} ({base.supply}) has no units on that side")
+    n = need
+    while n < need + MAX_UNITS_TRIED:
+        r = Request(base.function, base.supply, base.drive, *(
+            (n + 1 if s == side else getattr(base, s)) for s in ("lv_units", "hv_units")),
+            base.guard_ring, base.corners, base.sites)
+        if cell_width(r) > T.MAX_CELL_W:
+            break
+        n += 1
+    return range(need, n + 1)
 
 
 def load(path) -> list[Request]:

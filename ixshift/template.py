@@ -107,6 +107,15 @@ END_CONT = 440        # end contact centre 0.44 from the outer gate: Activ edge 
                       # >= 0.105 from the cell edge (half of Act.b 0.21)
 BREAK = 480           # a diffusion break between columns costs one site
 
+# ---- the widest cell a request may ask for ------------------------------------------
+# Every device lies within 20 um of a substrate/well tie (LU.a / LU.b), and ties live only in
+# tap cells: the flow places tap columns at most TAP_PITCH_MAX apart (flow/ixshift.tcl,
+# tap_pitch_max, in whole sites), so a cell must fit between two columns of the widest tap
+# (TAP_SITES["hv"], below).  A request for a wider cell is refused before anything is built
+# or simulated (ixshift/request.py).
+TAP_PITCH_MAX = 26000
+MAX_CELL_W = (TAP_PITCH_MAX // SITE_W) * SITE_W - max(TAP_SITES.values()) * SITE_W   # 24.00 um
+
 # ---- p+ guard ring (guard_ring: true; ixshift/cells/ring.py) ------------------------
 # The ring lies in the substrate (PWell) only: p+ in an NWell is no substrate tie (the kit's
 # LVS takes ptap1_tie = pSD Activ NOT NWell, lvs/rule_decks/tap_derivations.lvs) and would

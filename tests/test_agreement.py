@@ -17,7 +17,6 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -26,112 +25,23 @@ import pytest
 
 from .tools import require
 from ixshift import template as T
-from ixshift.sim.procedures import sequential as flop
 from ixshift.sim.cellinfo import SEQUENTIAL, info
 from ixshift.sim.characterize import default_jobs, library_char, pex_of
 from ixshift.sim.procedures.combinational import simulate_arc
-from ixshift.sim.spice import CORNERS, GROUNDS, SLEW_FULL, header, run_spice, volts
+from ixshift.sim.spice import CORNERS, GROUNDS, header, run_spice, volts
 from ixshift.corners import CI_CORNERS, full
+from ixshift.verify.agreement import (OFFGRID_TOL, cell_vectors, euler_vectors, logic_cells, offgrid_arc,
+                                      vectors_agree)
 from ixshift.views.liberty import bilinear, floats, lib_path, parse
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "bench" / "char"
 VFILE = ROOT / "verilog" / "ixshift.v"
-PERIOD = 5e-9            # one vector per 5 ns (slowest arc at the slow corner: about 2 ns)
-SLEW = 0.1e-9            # 20-80 % input slew of the vectors
-SAMPLE = 0.1e-9          # outputs sampled this long before the next vector
 
 
 @pytest.fixture(scope="session")
 def char(lib_designs, out):
     ds, _ = lib_designs
     return library_char(ds, out)
-
-
-def euler_vectors(n: int) -> list[tuple[int, ...]]:
-    """Every directed single-bit change of the n-cube once (Hierholzer), from all-zero."""
-    if n == 0:
-        return [()]
-    edges = {s: [s ^ (1 << b) for b in range(n)] for s in range(2 ** n)}
-    stack, path = [0], []
-    while stack:
-        v = stack[-1]
-        if edges[v]:
-            stack.append(edges[v].pop())
-        else:
-            path.append(stack.pop())
-    path.reverse()
-    return [tuple((s >> (n - 1 - b)) & 1 for b in range(n)) for s in path]
-
-
-def cell_vectors(d) -> list[tuple[int, ...]]:
-    """The Euler circuit of the inputs; a flip-flop's twice over, so that its two rising clock
-    edges per circuit (D 0 and D 1) capture a change of Q both ways."""
-    v = euler_vectors(len(info(d).inputs))
-    return v + v[1:] if d.req.function in SEQUENTIAL else v
-
-
-def logic_cells(ds):
-    return [d for d in ds if any(v == "I" for v in d.circuit.pininfo.values())
-            and any(v == "O" for v in d.circuit.pininfo.values())]
-
-
-def spice_vectors(d, corner, out) -> list[str]:
-    ci = info(d)
-    v = volts(corner)
-    vecs = cell_vectors(d)
-    full = SLEW / SLEW_FULL
-    src = []
-    for p in ci.pg:
-        src.append(f"V{p} {p} 0 {v[p]}" if p not in GROUNDS else "")
-    for b, p in enumerate(ci.inputs):
-        hi = v[ci.pin_supply[p]]
-        pts = [f"0 {vecs[0][b] * hi}"]
-        for k in range(1, len(vecs)):
-            t = k * PERIOD
-            pts.append(f"{t:.6g} {vecs[k - 1][b] * hi} {t + full:.6g} {vecs[k][b] * hi}")
-        src.append(f"VIN_{p} {p}_n 0 PWL({' '.join(pts)})")
-    conn = {p: ("0" if p in GROUNDS else p) for p in ci.pg}
-    conn.update({p: f"{p}_n" for p in ci.inputs + ci.outputs})
-    dut = "XDUT " + " ".join(conn[p] for p in ci.ports) + f" {ci.name}\n" + \
-        "\n".join(f"CL_{o} {o}_n 0 {5 * ci.drive}f" for o in ci.outputs)
-    meas = [f".meas tran s_{o.lower()}_{k} FIND v({o}_n) AT={(k + 1) * PERIOD - SAMPLE:.6g}"
-            for k in range(len(vecs)) for o in ci.outputs]
-    tstop = len(vecs) * PERIOD + 1.37e-12
-    deck = header(f"{ci.name} vectors {corner}", corner, pex_of(ci.name, out)) + \
-        (BENCH / "vectors.sp").read_text().format(
-            cell=ci.name, period=PERIOD, load=f"{5 * ci.drive}f", sources="\n".join(s for s in src if s),
-            dut=dut, tstep=f"{full / 5:.4g}", tstop=f"{tstop:.6g}", meas="\n".join(meas))
-    log = run_spice(deck, out.resolve() / "agree" / corner / ci.name, "vectors")
-    m = {k: float(x) for k, x in re.findall(r"^(s_\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
-    res = []
-    for k in range(len(vecs)):
-        bits = ""
-        for o in ci.outputs:
-            x, vo = m[f"s_{o.lower()}_{k}"], v[ci.pin_supply[o]]
-            bits += "1" if x > 0.9 * vo else "0" if x < 0.1 * vo else "?"
-        res.append(bits)
-    return res
-
-
-def verilog_vectors(d, tmp: Path) -> list[str]:
-    ci = info(d)
-    vecs = cell_vectors(d)
-    ns = PERIOD * 1e9
-    tb = ["`timescale 1ns/1ps", "module tb;"]
-    tb += [f"  reg {p};" for p in ci.inputs] + [f"  wire {o};" for o in ci.outputs]
-    tb.append(f"  {ci.name} dut (" + ", ".join(f".{p}({p})" for p in ci.inputs + ci.outputs) + ");")
-    tb.append("  initial begin")
-    for k, vec in enumerate(vecs):
-        tb.append("    " + " ".join(f"{p} = {b};" for p, b in zip(ci.inputs, vec))
-                  + f" #{ns - SAMPLE * 1e9:g} $display(\"%b\", {{{', '.join(ci.outputs)}}}); #{SAMPLE * 1e9:g};")
-    tb += ["  end", "endmodule"]
-    (tmp / "tb.v").write_text("\n".join(tb) + "\n")
-    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp / "a.out"), str(VFILE),
-                        str(tmp / "tb.v")], capture_output=True, text=True, timeout=120)
-    assert r.returncode == 0, r.stderr
-    return subprocess.run(["vvp", "-n", str(tmp / "a.out")], capture_output=True, text=True,
-                          timeout=60).stdout.split()
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -141,19 +51,9 @@ def test_spice_equals_verilog(char, lib_designs, out, tmp_path, corner):
     cells = logic_cells(ds)
     assert cells
     with ThreadPoolExecutor(default_jobs()) as ex:
-        spice = dict(zip([d.circuit.name for d in cells],
-                         ex.map(lambda d: spice_vectors(d, corner, out), cells)))
-    bad = {}
-    for d in cells:
-        tmp = tmp_path / d.circuit.name
-        tmp.mkdir()
-        ver = verilog_vectors(d, tmp)
-        sp = spice[d.circuit.name]
-        assert len(ver) == len(sp)
-        # a flip-flop's model is x until its first clock edge; everything else must be 0/1
-        same = all(a == b or (d.req.function in SEQUENTIAL and set(a) == {"x"}) for a, b in zip(ver, sp))
-        if not same or any("?" in b for b in sp):
-            bad[d.circuit.name] = {"verilog": ver, "spice": sp}
+        res = dict(zip([d.circuit.name for d in cells],
+                       ex.map(lambda d: vectors_agree(d, corner, out, VFILE, tmp_path / d.circuit.name), cells)))
+    bad = {n: {"verilog": ver, "spice": sp} for n, (same, ver, sp) in res.items() if not same}
     assert not bad, json.dumps(bad, indent=1)
 
 
@@ -279,41 +179,17 @@ def test_off_grid_point_matches_liberty(char, lib_designs, out):
     ds, _ = lib_designs
     lib = parse(lib_path(ROOT / "lib", full("typ")).read_text())
     cells = {c.args[0]: c for c in lib.find("cell")}
-    jobs = []
-    for d in logic_cells(ds):
-        ci = info(d)
-        arc = ci.arcs[0] if d.req.function not in SEQUENTIAL else \
-            type("FlopArc", (), {"pin": "CLK", "out": "Q"})()
-        t = next(t for t in cells[ci.name].one("pin", arc.out).find("timing")
-                 if t.attrs["related_pin"] == arc.pin)
-        tab = {k: t.one(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        xs, ys = floats(tab["cell_rise"].complex["index_1"][0]), floats(tab["cell_rise"].complex["index_2"][0])
-        # between the 2nd and 3rd slew and the 3rd and 4th load, off every grid line
-        s = (xs[1] * xs[2]) ** 0.5
-        c = (ys[2] * ys[3]) ** 0.5
-        jobs.append((ci, arc, tab, xs, ys, s, c))
+    logic = logic_cells(ds)
 
-    def sim(job):
-        ci, arc, tab, xs, ys, s, c = job
-        run = out.resolve() / "agree" / "offgrid" / ci.name
-        if ci.function in SEQUENTIAL:
-            r = flop.simulate_clkq(ci, "typ", pex_of(ci.name, out), run, [(0, s, c)])[0]
-        else:
-            r = simulate_arc(ci, arc, "typ", pex_of(ci.name, out), run, [(0, s, c)])[0]
-        got = {"cell_rise": r["drise"], "cell_fall": r["dfall"],
-               "rise_transition": r["trise"], "fall_transition": r["tfall"]}
-        errs = {}
-        for k, g in tab.items():
-            want = bilinear(xs, ys, [floats(row) for row in g.complex["values"]], s, c)
-            errs[k] = (got[k], want, abs(got[k] / want - 1))
-        return ci.name, f"{arc.pin}->{arc.out}", s, c, errs
-
+    def sim(d):
+        return d.circuit.name, offgrid_arc(d, cells[d.circuit.name], "typ", out,
+                                           out.resolve() / "agree" / "offgrid" / d.circuit.name)
     with ThreadPoolExecutor(default_jobs()) as ex:
-        res = list(ex.map(sim, jobs))
-    bad = [(n, a, s, c, k, e) for n, a, s, c, errs in res for k, e in errs.items() if e[2] > 0.10]
-    assert not bad, "\n".join(f"{n} {a} slew {s:.3g} load {c:.3g}: {k} sim {e[0]:.4g} lib {e[1]:.4g} "
-                              f"({100 * e[2]:.1f} %)" for n, a, s, c, k, e in bad)
-    worst = max(e[2] for _, _, _, _, errs in res for e in errs.values())
+        res = list(ex.map(sim, logic))
+    bad = [(n, r, k, e) for n, r in res for k, e in r["errors"].items() if e[2] > OFFGRID_TOL]
+    assert not bad, "\n".join(f"{n} {r['arc']} slew {r['slew']:.3g} load {r['load']:.3g}: {k} sim {e[0]:.4g} "
+                              f"lib {e[1]:.4g} ({100 * e[2]:.1f} %)" for n, r, k, e in bad)
+    worst = max(e[2] for _, r in res for e in r["errors"].values())
     print(f"off-grid: {len(res)} arcs, worst difference {100 * worst:.1f} %")
 
 
@@ -334,5 +210,5 @@ def test_halved_liberty_delay_is_caught(char, lib_designs, out):
     s, c = (xs[1] * xs[2]) ** 0.5, (ys[2] * ys[3]) ** 0.5
     r = simulate_arc(ci, arc, "typ", pex_of(ci.name, out), out.resolve() / "agree" / "halved", [(0, s, c)])[0]
     err = lambda tab: abs(r["drise"] / bilinear(xs, ys, tab, s, c) - 1)
-    assert err(table) <= 0.10          # the committed table passes
-    assert err(halved) > 0.10          # the damaged copy is caught
+    assert err(table) <= OFFGRID_TOL   # the committed table passes
+    assert err(halved) > OFFGRID_TOL   # the damaged copy is caught

@@ -195,17 +195,20 @@ def test_damaged_gds_on_disk_caught_by_lvs(reqs, tmp_path):
     rs, out = _build(reqs, tmp_path)
     name = "ixs_lv_inv_1"
     assert _lvs(rs, out, name) == {"Match"}
-
-    def cut(ly, cell):
-        li = ly.layer(*T.LAYERS["Cont"])
-        conts = sorted(cell.shapes(li).each(), key=lambda s: (s.bbox().center().y, s.bbox().center().x))
-        x = conts[-1].bbox().center().x              # the topmost contact's column: a pMOS terminal
-        column = [s for s in conts if s.bbox().center().x == x and s.bbox().center().y > T.NWELL_Y0["lv"]]
-        assert len(column) >= 1
-        for s in column:
-            cell.shapes(li).erase(s)
-    _edit_gds(out, name, cut)
+    _edit_gds(out, name, lambda ly, cell: cut_top_contact_column(ly, cell, T.NWELL_Y0["lv"]))
     assert _lvs(rs, out, name) != {"Match"}, "LVS read the generator, not the damaged file"
+
+
+def cut_top_contact_column(ly, cell, nwell_y0):
+    """Erase the contacts of the topmost contact's column above the NWell edge: a pMOS terminal
+    comes off its Metal1 (also tests/test_on_request.py)."""
+    li = ly.layer(*T.LAYERS["Cont"])
+    conts = sorted(cell.shapes(li).each(), key=lambda s: (s.bbox().center().y, s.bbox().center().x))
+    x = conts[-1].bbox().center().x
+    column = [s for s in conts if s.bbox().center().x == x and s.bbox().center().y > nwell_y0]
+    assert len(column) >= 1
+    for s in column:
+        cell.shapes(li).erase(s)
 
 
 def test_fused_well_in_a_written_cell_caught_by_drc(reqs, tmp_path):

@@ -29,6 +29,7 @@ ISSUE_TARGETS = {
     "make_time_8": ("<=", 10, "min"),
     "make_test_time_8": ("<=", 10, "min"),
     "make_test_time_2": ("<=", 45, "min"),
+    "bench_cell": ("<=", 3, "min"),
 }
 # the run-time figures: (record key, at most this many cores, from a clean build folder)
 ISSUE_TIMES = {"make_time_8": ("make", 8, True), "make_test_time_8": ("make_test", 8, False),
@@ -102,3 +103,26 @@ def test_release_refused_while_the_list_holds_a_row():
     assert (F.refusal(FIGS) is None) == (not FIGS["unmet"])
     assert "1 figure(s) not yet met" in F.refusal({"targets": {}, "unmet": [{"id": "a"}]})
     assert F.refusal({"targets": {}, "unmet": []}) is None
+
+
+def test_bench_cell_figure_reads_its_report(tmp_path):
+    """bench_cell is read from the committed report of `make bench-cell`: a report of another
+    command or of more than 8 cores is no measurement; 11 % past the 3 min target needs a row,
+    11 % under it must have none."""
+    import json
+    from ixshift.reports import bench_cell as B
+    t = FIGS["targets"]["bench_cell"]
+    good = {"command": " ".join(B.COMMAND + ["--out", "<empty folder>"]), "seconds": 100.0, "cores": 8,
+            "jobs": 8, "commit": "x", "date": "d"}
+    p = tmp_path / "bench_cell.json"
+
+    def fig(**kw):
+        p.write_text(json.dumps(dict(good, **kw)))
+        return M.bench_cell_figure(p)
+    assert fig()["value"] == 100.0 / 60
+    assert fig(command="ixshift cell --function inv")["value"] is None
+    assert fig(cores=16)["value"] is None
+    over, under = fig(seconds=1.11 * 180)["value"], fig(seconds=0.89 * 180)["value"]
+    assert "not in the list" in F.check("bench_cell", t, over, None)
+    assert F.check("bench_cell", t, under, None) is None
+    assert M.bench_cell_figure(tmp_path / "missing.json")["value"] is None

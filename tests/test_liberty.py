@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,6 +16,7 @@ from .tools import require
 from ixshift.sim.cellinfo import SEQUENTIAL
 from ixshift.corners import CI_CORNERS, CORNERS, full
 from ixshift.sim.characterize import library_char
+from ixshift.verify.sta import sta_output
 from ixshift.views.liberty import floats, lib_path, liberty, parse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,18 +39,6 @@ def test_committed_equals_rebuild(char, out, corner):
     data = json.loads((out / "char" / f"{corner}.json").read_text())
     assert liberty(data) == LIBS[corner].read_text(), \
         f"lib/ixshift_{corner}.lib differs from a rebuild: run `make liberty` and commit"
-
-
-def sta_output(libs: list[Path], tmp: Path) -> str:
-    tcl = tmp / "read.tcl"
-    tcl.write_text("".join(f"read_liberty {p}\n" for p in libs))
-    r = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
-    # drop the banner (program name, licence lines) and keep everything else
-    body = [ln for ln in (r.stdout + r.stderr).splitlines()
-            if ln.strip() and not ln.startswith(("OpenSTA", "License", "This is free", "under certain",
-                                                  "This program comes"))]
-    return "\n".join(body) + (f"\nexit {r.returncode}" if r.returncode else "")
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

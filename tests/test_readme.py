@@ -39,9 +39,19 @@ def test_ixshift_example_runs(cmd, tmp_path):
     exe = shutil.which("ixshift")
     assert exe, "the `ixshift` command is not on PATH: run `make setup` (pip install -e .)"
     argv = shlex.split(cmd)
-    p = subprocess.run([exe] + argv[1:], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert p.returncode == 0, f"{cmd}: exit {p.returncode}\n{p.stdout}{p.stderr}"
-    assert list(tmp_path.glob("build/cells/*/*.gds")), f"{cmd}: wrote no cell"
+    p = subprocess.run([exe] + argv[1:], cwd=tmp_path, capture_output=True, text=True, timeout=1800)
+    assert p.returncode == 0, f"{cmd}: exit {p.returncode}\n{p.stdout}{p.stderr[-4000:]}"
+    out = tmp_path / argv[argv.index("--out") + 1] if "--out" in argv else tmp_path / "build"
+    signed = list(out.glob("cells/*/signoff.md"))
+    assert signed, f"{cmd}: wrote no cell"
+    for f in signed:
+        lines = [ln for ln in f.read_text().splitlines() if ln.startswith("- ")]
+        assert lines and all(ln.startswith("- PASS ") for ln in lines), f.read_text()
+        assert list(f.parent.glob("*.gds")) and list(f.parent.glob("*__*.lib")) and list(f.parent.glob("*.v"))
+
+
+def test_first_example_is_a_cell_on_request():
+    assert IXSHIFT[0].startswith("ixshift cell ") and README.index(IXSHIFT[0]) < README.index("## Two commands")
 
 
 @pytest.mark.parametrize("target", MAKE)

@@ -61,15 +61,11 @@ def test_cli_bad_request_leaves_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_cli_good_request_builds(tmp_path):
-    p = subprocess.run([sys.executable, "-m", "ixshift.cli", "cell", "--function", "inv",
-                        "--supply", "hv", "--drive", "2", "--hv-units", "3", "--out", str(tmp_path)],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    n = "ixs_hv_inv_2_hv3"          # a unit count other than the default is in the name
-    files = sorted(f.name for f in (tmp_path / "cells" / n).iterdir())
-    assert files == [f"{n}.cdl", f"{n}.gds", f"{n}.lef"]
-    assert not [f for f in tmp_path.rglob(".tmp-*")]
+def test_unit_count_names_the_cell():
+    """A unit count other than the default is in the name (the cell on request's folder and
+    files: tests/test_on_request.py builds such cells end to end)."""
+    assert make({"function": "inv", "supply": "hv", "drive": 2, "hv_units": 3}).name == "ixs_hv_inv_2_hv3"
+    assert make({"function": "inv", "supply": "hv", "drive": 2}).name == "ixs_hv_inv_2"
 
 
 def test_library_file_loads(reqs):

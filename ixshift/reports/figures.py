@@ -18,6 +18,8 @@ elsewhere, on only the cells and corners the figure names:
   lseg_delay         ixs_lseg_k delay / the pair's, extracted, slow, worst edge and drive (same)
   make_time_8, make_test_time_8, make_test_time_2
                      run times recorded by .ci/run in build/ci_times.json (None: not measured)
+  bench_cell         wall time of `ixshift cell` for one up-shifter variant at typ, slow and fast
+                     (`make bench-cell`, reports/bench_cell.json, committed)
 
 measure_all() -> {id: {"value": float | None, "detail": str}} in each target's unit.
 `make figures` prints every figure beside its target and the list (python -m ixshift.reports.figures).
@@ -153,8 +155,26 @@ def measure_all(out: Path, jobs: int = 3) -> dict:
                     if r is None else
                     {"value": r["seconds"] / 60, "detail": f"{r['seconds']:.0f} s on {r['cores']} cores, "
                                                           f"commit {r['commit']}, {r['date']} ({F.times_file()})"})
+    res["bench_cell"] = bench_cell_figure()
     res["_seconds"] = time.time() - t0
     return res
+
+
+def bench_cell_figure(path: Path | None = None) -> dict:
+    """bench_cell: the committed report of `make bench-cell` (a benchmark, not a timed test), in
+    minutes; not measured when the report is missing, ran another command or on more than 8 cores."""
+    import json
+    from . import bench_cell as B
+    path = path or B.REPORT
+    if not path.exists():
+        return {"value": None, "detail": f"no {path.name}: run `make bench-cell`"}
+    r = json.loads(path.read_text())
+    want = " ".join(B.COMMAND + ["--out", "<empty folder>"])
+    if r.get("command") != want or r.get("cores", 99) > 8:
+        return {"value": None, "detail": f"{path.name} ran `{r.get('command')}` on {r.get('cores')} cores, "
+                                         f"not `{want}` on <= 8"}
+    return {"value": r["seconds"] / 60, "detail": f"{r['seconds']:.0f} s on {r['cores']} cores (JOBS {r['jobs']}), "
+                                                  f"commit {r['commit']}, {r['date']} (reports/{path.name})"}
 
 
 def main(argv=None) -> int:

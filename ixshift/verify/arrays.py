@@ -236,3 +236,49 @@ def _column_taps(lib, top, x, ylv, yhv, olv, ohv):
     xh = lib.place(top, "ixs_hv_tap", x, yhv, ohv)
     _pad(lib, top, "hv", xh, x + w, yhv, ohv)
     return x + w
+
+
+MIRROR_PAIRS = (("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY"))
+
+
+def pairs_abut(lib: Lib, cell: str) -> bool:
+    """Whether two copies of the cell stand side by side between taps: not when they would take
+    a run past TAP_EVERY (LU.a, 20 um to a tie), where a tapped row always has a tap between them."""
+    return 2 * lib.width(cell) <= TAP_EVERY
+
+
+def self_abutment(lib: Lib, cell: str, top_name: str | None = None) -> db.Cell:
+    """One cell beside itself in the four mirror pairs (R0|R0, R0|MY, MY|R0, MY|MY), a tap
+    (column) before every pair that would take the run past TAP_EVERY and at both row ends; a
+    cell wider than TAP_EVERY / 2 gets a tap between the two of a pair too (pairs_abut).
+
+    Single height: three rows R0 / MX / R0, so the cell also meets itself across a VDD edge and a
+    VSS edge.  Double height (the shifters): two row pairs stacked as the library's shifter
+    rows are (1.2 V below 3.3 V with the cell R0/MY, then 3.3 V below 1.2 V with it MX/R180),
+    so it also meets itself across the 3.3 V rows' shared edge."""
+    top = lib.layout.create_cell(top_name or f"ABUT_{cell}")
+    w, abut = lib.width(cell), pairs_abut(lib, cell)
+    if lib.height(cell) == T.ROW_H:
+        tap = tap_name(lib.d[cell].req.supply)
+        rows = [(i * T.ROW_H, orient, lambda x, y, o: lib.place(top, tap, x, y, o))
+                for i, orient in enumerate(("R0", "MX", "R0"))]
+    else:
+        rows = []
+        for pair, (olv, ohv, base) in enumerate((("MX", "R0", "R0"), ("R0", "MX", "MX"))):
+            y = pair * 2 * T.ROW_H
+            ylv, yhv = (y, y + T.ROW_H) if pair == 0 else (y + T.ROW_H, y)
+            rows.append((y, base, lambda x, y, o, ylv=ylv, yhv=yhv, olv=olv, ohv=ohv:
+                         _column_taps(lib, top, x, ylv, yhv, olv, ohv)))
+    for y, orient, taps in rows:
+        x = taps(0, y, orient)
+        since = 0
+        for oa, ob in MIRROR_PAIRS:
+            if since and since + 2 * w > TAP_EVERY:
+                x, since = taps(x, y, orient), 0
+            x = lib.place(top, cell, x, y, _o(orient, oa))
+            if not abut:
+                x = taps(x, y, orient)
+            x = lib.place(top, cell, x, y, _o(orient, ob))
+            since += 2 * w
+        taps(x, y, orient)
+    return top

@@ -13,6 +13,7 @@ import itertools
 import json
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 from ..cells import Design, generate
@@ -51,12 +52,13 @@ def picture(d: Design, path: Path):
     ly = db.Layout()
     ly.dbu = T.DBU
     d.canvas.write(ly)
-    tmp = path.with_suffix(".gds")
-    ly.write(str(tmp))
     w = 140 + int(520 * d.canvas.width / max(d.canvas.width, d.canvas.height))
     h = 140 + int(520 * d.canvas.height / max(d.canvas.width, d.canvas.height))
-    png(str(tmp), d.canvas.name, str(path), w, h)
-    tmp.unlink()
+    # a private scratch file: the cell's own <name>.gds may stand beside the picture
+    with tempfile.TemporaryDirectory(prefix="sheet-") as tmp:
+        gds = Path(tmp) / f"{d.canvas.name}.gds"
+        ly.write(str(gds))
+        png(str(gds), d.canvas.name, str(path), w, h)
 
 
 def truth_table(rec: dict | None) -> list[str]:
@@ -81,11 +83,15 @@ def _table(intro: str, head: list[str], rows: list[str]) -> list[str]:
     return [intro, "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + rows + [""]
 
 
-def sheet(d: Design, recs: dict[str, dict]) -> str:
+def sheet(d: Design, recs: dict[str, dict], corners=CORNERS, libs: str = "lib/ixshift_<corner>.lib") -> str:
+    """recs: {grid corner name: the cell's characterization record}; the tables show `corners`
+    (short or grid names; the library's sheets typ and slow, a cell on request its own); `libs`:
+    how the sheet names the Liberty files its tables come from."""
     n = d.circuit.name
     grid = recs
-    recs = {c: grid[full(c)] for c in CORNERS if full(c) in grid}
-    rec = recs.get("typ")
+    recs = {c: grid[full(c)] for c in corners if full(c) in grid}
+    at = "typ" if "typ" in recs else next(iter(recs), "typ")   # the corner of the pin capacitances
+    rec = recs.get(at)
     f = d.req.function
     what = {"inv": "inverter", "buf": "buffer", "tiehi": "tie-high", "tielo": "tie-low",
             "tap": "well tap (substrate to VSS, NWell to the row's supply)", "fill": "filler",
@@ -107,7 +113,7 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
          f"![{n}]({n}.png)", ""]
     tt = truth_table(rec)
     L += tt + ([""] if tt else [])
-    L += ["| pin | direction | supply | cap typ (fF) |", "|---|---|---|---|"]
+    L += [f"| pin | direction | supply | cap {at} (fF) |", "|---|---|---|---|"]
     for p in d.circuit.pins:
         if p in ("VDD", "VDDH", "VSS", "SUB"):
             continue
@@ -120,7 +126,7 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
         L.append("| SUB | guard ring (ground: tie to VSS in the block) | | |")
     L.append("")
     arcs_rows = []
-    for corner in CORNERS:
+    for corner in recs:
         r = recs.get(corner)
         if not r:
             continue
@@ -135,10 +141,10 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
             arcs_rows.append(f"| {corner} | {a['pin']} -> {a['out']} | {cr * 1000:.0f} | {cf * 1000:.0f} | "
                              f"{e * 1000:.2f} |")
     L += _table(f"Delays and internal energy at {SLEW * 1000:.0f} ps input slew, {LOAD * 1000:.0f} fF load "
-                "(extracted netlist, NLDM tables of lib/ixshift_<corner>.lib):",
+                f"(extracted netlist, NLDM tables of {libs}):",
                 ["corner", "arc", "rise ps", "fall ps", "internal energy per rise+fall fJ"], arcs_rows)
     cons = []
-    for corner in CORNERS:
+    for corner in recs:
         r = recs.get(corner)
         for c in (r or {}).get("constraints", []):
             v = interp(c["d_slews"], c["clk_slews"], c["values"], SLEW, SLEW)
@@ -146,25 +152,25 @@ def sheet(d: Design, recs: dict[str, dict]) -> str:
     L += _table(f"Setup and hold of D to the rising CLK at {SLEW * 1000:.0f} ps slews "
                 "(criterion in the Liberty header):", ["corner", "check", "D edge", "ps"], cons)
     leak = []
-    for corner in CORNERS:
+    for corner in recs:
         r = recs.get(corner)
         if r and r["leakage"]:
             vals = [x["power"] for x in r["leakage"]]
-            leak.append(f"{CORNER_TEXT[corner]}: {min(vals):.3g} .. {max(vals):.3g} nW over "
+            leak.append(f"{CORNER_TEXT.get(corner) or corner_text(corner)}: {min(vals):.3g} .. {max(vals):.3g} nW over "
                         f"{len(vals)} input state{'s' if len(vals) != 1 else ''}")
     if leak:
         L += ["Leakage: " + "; ".join(leak) + ".", ""]
     if not recs:
         L += ["Not characterized yet (no Liberty data for this cell).", ""]
     if f in SHIFTERS:
-        L += supply_sweep(d, grid)
+        L += supply_sweep(d, grid, libs)
     L += ring_section(d)
     if d.circuit.comment:
         L += ["Unit use: " + d.circuit.comment.splitlines()[0] + ".", ""]
     return "\n".join(L)
 
 
-def supply_sweep(d: Design, grid: dict) -> list[str]:
+def supply_sweep(d: Design, grid: dict, libs: str = "lib/ixshift_<corner>.lib") -> list[str]:
     """A shifter's A -> X delay against VDD (rows) and VDDH (columns) at the SWEEP_PT corners, from
     the corner grid's characterization."""
     rows, found = [], False
@@ -185,7 +191,7 @@ def supply_sweep(d: Design, grid: dict) -> list[str]:
     if not found:
         return []
     return _table(f"A -> X rise / fall (ps) against the supplies, {SLEW * 1000:.0f} ps / {LOAD * 1000:.0f} fF "
-                  "(lib/ixshift_<corner>.lib; tt 25 C, ss 125 C):",
+                  f"({libs}; tt 25 C, ss 125 C):",
                   ["process", "VDD V"] + [f"VDDH {v:.2f} V" for v in VDDHS], rows)
 
 

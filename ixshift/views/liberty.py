@@ -109,7 +109,9 @@ def con_templates(cells) -> dict:
     return {k: f"ctmpl_{_slew_name(k[0])}_{_slew_name(k[1])}" for k in keys}
 
 
-def liberty(data: dict) -> str:
+def liberty(data: dict, name: str | None = None) -> str:
+    """The Liberty text of one corner's data; `name`: the library group's name (default
+    ixshift_<corner>; a cell on request writes its own, ixshift/deliver.py)."""
     corner, v, temp = data["corner"], data["voltages"], data["temperature"]
     th = data["thresholds"]
     cells = sorted(data["cells"], key=lambda c: c["name"])
@@ -127,7 +129,7 @@ def liberty(data: dict) -> str:
     w(f"   ({', '.join(f'{k} {num(x)} V' for k, x in NOMINAL.items())}): it does not use it. */")
     if data.get("not_characterized"):
         w(f"/* not characterized yet, so not in this file: {', '.join(data['not_characterized'])} */")
-    w.open(f"library ({LIB_NAME}_{corner})")
+    w.open(f"library ({name or f'{LIB_NAME}_{corner}'})")
     for k, val in (("delay_model", "table_lookup"), ("technology (cmos)", None),
                    ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'), ("current_unit", '"1uA"'),
                    ("pulling_resistance_unit", '"1kohm"'), ("leakage_power_unit", '"1nW"')):

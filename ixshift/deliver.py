@@ -1,0 +1,481 @@
+"""A cell on request: every view of one or more requested cells, and their sign-off.
+
+  ixshift cell --function isolate-to-0 --drive 2 --hv-units 9 --corners typ,slow --out mycells
+  ixshift lib --requests mine.yaml --corners typ,slow,fast --out mylib
+
+Each cell gets a folder of its own, <out>/cells/<name>/ (as the SkyWater libraries keep theirs):
+
+  <name>.cdl              the request's netlist (written from the request, never from the layout)
+  <name>.gds, <name>.lef  layout and abstract
+  <name>.pex.spice        Magic extraction (C with coupling) the Liberty is characterized on
+  <name>__<corner>.lib    Liberty at each requested corner, from our own ngspice runs with the
+                          library's procedures (ixshift/sim/characterize.py)
+  <name>.v                Verilog with a specify block from that Liberty
+  <name>.md, <name>.png   the half-page datasheet and its picture
+  signoff.md              each check's own verdict, with its numbers
+
+The data flows as in the library build: request -> circuit -> layout -> checks on the layout ->
+extraction -> characterization -> views -> checks on the views.  Everything is made in
+<out>/work/ (kept, for a look at what failed); a cell folder is replaced only when every check of
+every cell of the run passed, so a failed run leaves the previous folders as they were.
+`ixshift lib` also writes the merged files a flow reads: <out>/<lib>.lef, <out>/<lib>.gds,
+<out>/<lib>.v and <out>/lib/<lib>_<corner>.lib (flow/README.md, "Your own cells").
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import template as T
+from .build import Lib, atomic_write, build_cell, write_gds
+from .cells import Design, generate
+from .corners import ALIASES, full
+from .progress import jobs as jobs_knob
+from .request import Request, make
+
+SIGNOFF_CORNERS = ("typ", "slow")   # the extracted netlist against the Verilog model, always at these
+# the cells the DRC and LVS harnesses stand a requested cell between (taps, fill to pad tap
+# columns, the probe inverters of a cell without devices)
+SUPPORT = ([{"function": "tap", "supply": s} for s in ("lv", "hv")]
+           + [{"function": "fill", "supply": s, "sites": n} for s in ("lv", "hv") for n in (1, 2, 4, 8)]
+           + [{"function": "inv", "supply": s, "drive": 1} for s in ("lv", "hv")])
+MIN_ACCESS = 2                      # on-grid Via1 access points per signal pin (tests/test_lef.py)
+
+
+class SignoffError(RuntimeError):
+    """A check failed: the message names the cell, the check and its numbers."""
+
+
+@dataclass
+class Check:
+    name: str
+    ok: bool
+    detail: str
+
+    def line(self) -> str:
+        return f"- {'PASS' if self.ok else 'FAIL'} {self.name}: {self.detail}"
+
+
+@dataclass
+class Job:
+    """One requested cell on its way through the stages."""
+    req: Request
+    design: Design
+    checks: list[Check] = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.design.circuit.name
+
+    def add(self, name: str, ok: bool, detail: str) -> bool:
+        self.checks.append(Check(name, bool(ok), detail))
+        return bool(ok)
+
+    @property
+    def failed(self) -> list[Check]:
+        return [c for c in self.checks if not c.ok]
+
+
+def corner_names(text: str | list | tuple) -> list[str]:
+    """--corners: grid names or typ/slow/fast, comma-separated; their grid names in order."""
+    items = text.split(",") if isinstance(text, str) else list(text)
+    return list(dict.fromkeys(full(c.strip()) for c in items if c.strip()))
+
+
+def short(corner: str) -> str:
+    return next((k for k, v in ALIASES.items() if v == corner), corner)
+
+
+def log(msg: str):
+    print(msg, file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- stage 1: files and layout checks
+def build_files(jobs: list[Job], build: Path) -> list[Design]:
+    """CDL, GDS and LEF of every requested cell and of the support cells, into build/cells."""
+    support = [make(d) for d in SUPPORT]
+    names = {j.name for j in jobs}
+    sup = [build_cell(r, build) for r in support if r.name not in names]
+    for j in jobs:
+        build_cell(j.req, build)
+    return sup
+
+
+def drc_checks(jobs: list[Job], support: list[Design], build: Path):
+    """The kit's DRC (--no_density, flat) on one layout: each cell between taps and beside itself in
+    the four mirror pairs (ixshift.verify.arrays.self_abutment); our NW.b1 and fused-well checks on
+    each cell's part of it."""
+    from .verify.arrays import harness, self_abutment
+    from .verify.kit import check_fused_wells, check_nw_b1, run_drc
+    lib = Lib([j.design for j in jobs] + support, build)
+    top = lib.layout.create_cell("SIGNOFF_DRC")
+    boxes, ours, y = {}, {}, 0
+    for j in jobs:
+        part = lib.layout.create_cell(f"PART_{j.name}")
+        h = harness(lib, j.name)
+        part.insert(db.CellInstArray(h.cell_index(), db.Trans()))
+        ab = self_abutment(lib, j.name)
+        part.insert(db.CellInstArray(ab.cell_index(), db.Trans(0, h.bbox().height() + 20000)))
+        ours[j.name] = (check_nw_b1(lib.layout, part), check_fused_wells(lib.layout, part))
+        top.insert(db.CellInstArray(part.cell_index(), db.Trans(0, y)))
+        boxes[j.name] = db.DBox(part.dbbox()).moved(db.DVector(0, y * T.DBU))
+        y += part.bbox().height() + 20000
+    gds = build / "signoff" / "drc.gds"
+    write_gds(lib.layout, gds)
+    t = time.time()
+    res = run_drc(gds, top.name, build / "signoff" / "drc")
+    secs = time.time() - t
+    verdict = deck_line(build / "signoff" / "drc", r"KLayout DRC Check (?:Passed|Failed)[^\n]*?(?= ---|$)")
+    mine = {j.name: {} for j in jobs}
+    for rule, marks in res.items():
+        for m in marks:
+            owner = next((n for n, b in boxes.items() if b.enlarged(1, 1).overlaps(m) or b.contains(m.center())), None)
+            key = owner if owner is not None else "<outside every cell's part>"
+            mine.setdefault(key, {}).setdefault(rule, 0)
+            mine[key][rule] += 1
+    stray = sum(mine.get("<outside every cell's part>", {}).values())
+    for j in jobs:
+        total = sum(mine[j.name].values())
+        j.add("kit DRC", total == 0 and stray == 0,
+              f"run_drc.py --no_density --run_mode=flat on the cell between taps and beside itself in the "
+              f"four mirror pairs (R0|R0, R0|MY, MY|R0, MY|MY), "
+              f"{'in three rows R0/MX/R0' if lib.height(j.name) == T.ROW_H else 'in two row pairs, R0/MY and MX/R180'}: "
+              f"{total} violation(s)" + (f" ({', '.join(f'{r} x{n}' for r, n in sorted(mine[j.name].items()))})"
+                                         if total else "")
+              + (f", {stray} outside every cell's part" if stray else "")
+              + f"; deck: \"{verdict or 'no verdict line'}\"; {secs:.0f} s")
+        nw, fused = ours[j.name]
+        j.add("NW.b1 (ixshift check, the deck misses it)", nw == 0,
+              f"{nw} NWell pair(s) of different potentials closer than {T.NW_B1 / 1000:g} um")
+        j.add("fused 1.2 V / 3.3 V NWell (ixshift check)", fused == 0,
+              f"{fused} merged NWell(s) holding thin- and thick-oxide pMOS")
+
+
+def deck_line(run_dir: Path, pattern: str) -> str | None:
+    """The last line matching pattern in a deck's saved output (run_drc.out / run_lvs.out)."""
+    for f in sorted(run_dir.glob("*.out")):
+        m = list(re.finditer(pattern, f.read_text(errors="replace")))
+        if m:
+            return m[-1].group(0).strip()
+    return None
+
+
+def lvs_check(j: Job, support: list[Design], build: Path) -> Check:
+    """The kit's LVS of the cell between taps against its request CDL: every circuit pair Match,
+    the pin nets paired by name, and the deck's own verdict line."""
+    from .verify.arrays import harness, harness_cdl
+    from .verify.kit import DECK, run_lvs
+    ds = [j.design] + support
+    by = {d.circuit.name: d for d in ds}
+    lib = Lib(ds, build)
+    top = harness(lib, j.name)
+    run = build / "signoff" / "lvs" / j.name
+    gds = run / f"H_{j.name}.gds"
+    write_gds(lib.layout, gds)
+    cdl = run / f"H_{j.name}.cdl"
+    taps = {s: by[f"ixs_{s}_tap"] for s in ("lv", "hv")}
+    atomic_write(cdl, harness_cdl(j.design, taps, by, lib=lib))
+    t = time.time()
+    res = run_lvs(gds, cdl, top.name, run / "out")
+    line = deck_line(run / "out", r"Comparison mode: [^\n|]*")
+    pairs = {k: v for k, v in res.items() if k != DECK}
+    ok = all(v == "Match" for v in res.values())
+    return Check("kit LVS against the request CDL", ok,
+                 f"run_lvs.py --run_mode=flat: deck verdict \"{line or 'none'}\"; circuit pairs "
+                 + ", ".join(f"{k} {v}" for k, v in sorted(pairs.items())) + f"; {time.time() - t:.0f} s")
+
+
+def access_check(j: Job, build: Path):
+    from .views.lefread import access_points, parse
+    m = parse((build / "cells" / j.name / f"{j.name}.lef").read_text())[j.name]
+    pins = {p: len(access_points(m, p)) for p, u in m["use"].items() if u == "SIGNAL"}
+    layers = {p: sorted(m["pins"][p]) for p in pins}
+    ok = all(n >= MIN_ACCESS for n in pins.values()) and all(v == ["Metal1"] for v in layers.values())
+    j.add("Via1 access on the tech LEF's Metal2 grid", ok,
+          ", ".join(f"{p} {n}" for p, n in pins.items()) + f" on-grid access points (>= {MIN_ACCESS} each); "
+          + ("every signal pin on Metal1 only" if all(v == ["Metal1"] for v in layers.values())
+             else f"pin layers {layers}") if pins else "no signal pins")
+
+
+def oxide_check(j: Job, path: Path, what: str):
+    from .verify.oxide import high_inputs, subckts, violations
+    text = path.read_text()
+    bad = violations(text, high_inputs([j.design]))
+    ndev = sum(len(devs) for _, devs in subckts(text).values())
+    j.add(f"oxide stress ({what})", not bad,
+          f"{len(bad)} thin-oxide terminal(s) on a net that can reach 3.3 V among {ndev} MOS devices"
+          + (f": {bad[0]}" if bad else ""))
+
+
+# ---------------------------------------------------------------- stage 3: views
+def write_liberty(jobs: list[Job], libs: dict, cdir: dict[str, Path], merged: Path | None, lib_name: str) -> dict:
+    """Per cell and corner <name>__<corner>.lib; with `merged`, <merged>/lib/<lib_name>_<corner>.lib."""
+    from .views.liberty import liberty
+    texts = {}
+    for corner, data in libs.items():
+        for j in jobs:
+            rec = next(c for c in data["cells"] if c["name"] == j.name)
+            text = liberty(dict(data, cells=[rec]), name=f"{j.name}__{corner}")
+            p = cdir[j.name] / f"{j.name}__{corner}.lib"
+            p.write_text(text)
+            texts[(j.name, corner)] = p
+        if merged is not None:
+            p = merged / "lib" / f"{lib_name}_{corner}.lib"
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(liberty(dict(data, cells=[c for c in data["cells"] if c["name"] in {j.name for j in jobs}]),
+                                 name=f"{lib_name}_{corner}"))
+    return texts
+
+
+def verilog_corner(corners: list[str]) -> str:
+    """The corner whose Liberty gives the specify block: typ when requested, else the first."""
+    return full("typ") if full("typ") in corners else corners[0]
+
+
+def write_verilog(j: Job, lib_file: Path, corner: str, path: Path) -> str:
+    from .views.verilog import checks_from, delays_from, module
+    text = lib_file.read_text()
+    body = module(j.design, delays_from(text).get(j.name), checks_from(text).get(j.name))
+    head = [f"// {j.name}: Ixshift cell on request for IHP SG13G2, written by ixshift/deliver.py.",
+            f"// Path delays (ns): {lib_file.name} ({corner}), middle table point (input slew and load index 2).",
+            "`timescale 1ns/1ps", ""]
+    path.write_text("\n".join(head) + body)
+    return body
+
+
+def write_datasheet(j: Job, libs: dict, corners: list[str], folder: Path):
+    from .views.datasheet import picture, sheet
+    recs = {c: {x["name"]: x for x in libs[c]["cells"]}[j.name] for c in libs}
+    (folder / f"{j.name}.md").write_text(sheet(j.design, recs, corners=[short(c) for c in corners],
+                                               libs=f"{j.name}__<corner>.lib"))
+    picture(j.design, folder / f"{j.name}.png")
+
+
+# ---------------------------------------------------------------- stage 4: checks on the views
+def sta_check(j: Job, lib_files: list[Path], tmp: Path):
+    from .verify.sta import sta_output
+    said = sta_output(lib_files, tmp)
+    j.add("OpenSTA read_liberty", said.strip() == "",
+          f"{len(lib_files)} file(s) ({', '.join(p.name for p in lib_files)}): "
+          + ("no warning" if not said.strip() else said.strip().splitlines()[0]))
+
+
+def vector_check(j: Job, corner: str, build: Path, vfile: Path):
+    from .verify.agreement import cell_vectors, logic_cells, vectors_agree
+    if not logic_cells([j.design]):
+        j.add(f"extracted netlist vs Verilog at {corner}", True, "no inputs and outputs: nothing to compare")
+        return
+    same, ver, sp = vectors_agree(j.design, corner, build, vfile, build / "signoff" / "vectors" / corner / j.name)
+    n = len(cell_vectors(j.design))
+    eq = sum(1 for a, b in zip(ver, sp) if a == b)
+    j.add(f"extracted netlist in ngspice vs Verilog model at {corner} ({full(corner)})", same,
+          f"{eq}/{n} vectors equal (every single-input change from every input state)"
+          + ("" if same else f"; Verilog {' '.join(ver)}; ngspice {' '.join(sp)}"))
+
+
+def offgrid_check(j: Job, lib_file: Path, corner: str, build: Path):
+    from .verify.agreement import OFFGRID_TOL, offgrid_arc
+    from .views.liberty import parse
+    cell = next(c for c in parse(lib_file.read_text()).find("cell") if c.args[0] == j.name)
+    r = offgrid_arc(j.design, cell, corner, build, build.resolve() / "signoff" / "offgrid" / corner / j.name)
+    worst = max(e[2] for e in r["errors"].values())
+    j.add(f"off-grid arc vs Liberty at {short(corner)} ({corner})", worst <= OFFGRID_TOL,
+          f"{r['arc']} at slew {r['slew']:.4g} ns, load {r['load']:.4g} pF: "
+          + ", ".join(f"{k} sim {e[0] * 1000:.1f} / lib {e[1] * 1000:.1f} ps ({100 * e[2]:.1f} %)"
+                      for k, e in r["errors"].items())
+          + f"; worst {100 * worst:.1f} % (tolerance {100 * OFFGRID_TOL:.0f} %)")
+
+
+# ---------------------------------------------------------------- the run
+def signoff_md(j: Job, corners: list[str], started: float) -> str:
+    r = j.req
+    what = ", ".join(f"{k} {v}" for k, v in (("function", r.function), ("supply", r.supply), ("drive", r.drive),
+                                              ("lv_units", r.lv_units), ("hv_units", r.hv_units),
+                                              ("guard_ring", r.guard_ring or None)) if v is not None)
+    L = [f"# {j.name}: sign-off", "",
+         f"Request: {what}; corners {', '.join(corners)}.  Size {j.design.canvas.width / 1000:.2f} x "
+         f"{j.design.canvas.height / 1000:.2f} um.  Written by `ixshift` (ixshift/deliver.py) on "
+         f"{time.strftime('%Y-%m-%d', time.gmtime(started))}; every line is the tool's own verdict.", ""]
+    L += [c.line() for c in j.checks]
+    L += ["", f"{sum(c.ok for c in j.checks)}/{len(j.checks)} checks pass."]
+    return "\n".join(L) + "\n"
+
+
+def fail(jobs: list[Job], stage: str) -> SignoffError:
+    lines = [f"{j.name}: {c.name} failed: {c.detail}" for j in jobs for c in j.failed]
+    return SignoffError(f"sign-off failed at {stage} ({len(lines)} check(s)); no cell folder was changed\n"
+                        + "\n".join(lines))
+
+
+def install(src: Path, dst: Path):
+    """Put a finished cell folder in place: the old one is moved aside first, then removed."""
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    old = dst.with_name(f".old-{dst.name}")
+    if old.exists():
+        shutil.rmtree(old)
+    if dst.exists():
+        os.replace(dst, old)
+    os.replace(src, dst)
+    if old.exists():
+        shutil.rmtree(old)
+
+
+def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
+            lib_name: str | None = None) -> list[Job]:
+    """Every view and the sign-off of each request into out/cells/<name>/; with lib_name also the
+    merged library files in out/.  Raises SignoffError (nothing installed) when a check fails."""
+    started = time.time()
+    out = Path(out)
+    corners = corner_names(corners)
+    n = jobs_knob(jobs)
+    names = [r.name for r in reqs]
+    if len(set(names)) != len(names):
+        raise SignoffError(f"requests: a cell is asked for twice ({', '.join(sorted({x for x in names if names.count(x) > 1}))})")
+    work = out / "work"
+    if work.exists():
+        shutil.rmtree(work)
+    build = work / "build"
+    js = [Job(r, generate(r)) for r in reqs]
+    step = Steps(len(js), started)
+
+    step("build", "CDL, GDS, LEF")
+    support = build_files(js, build)
+    for j in js:
+        access_check(j, build)
+        oxide_check(j, build / "cells" / j.name / f"{j.name}.cdl", "request CDL")
+    step("drc+lvs", f"kit DRC on one layout and {len(js)} kit LVS run(s) on {n} jobs")
+    with ThreadPoolExecutor(n) as ex:
+        lvs = [ex.submit(lvs_check, j, support, build) for j in js]
+        drc_checks(js, support, build)
+        for j, f in zip(js, lvs):
+            j.checks.append(f.result())
+    if any(j.failed for j in js):
+        raise fail(js, "the layout checks (before any simulation)")
+
+    step("extract", "Magic")
+    from .sim.extract import extract_cell
+    with ThreadPoolExecutor(n) as ex:
+        list(ex.map(lambda j: extract_cell(j.design, build), js))
+    for j in js:
+        pex = build / "cells" / j.name / f"{j.name}.pex.spice"
+        oxide_check(j, pex, "extracted netlist")
+        text = pex.read_text()
+        mos = len(re.findall(r"^X\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", text, re.M))
+        want = len(j.design.circuit.devices)
+        ncap = len(re.findall(r"^C", text, re.M))
+        j.add("Magic extraction", mos == want,
+              f"{mos} MOS devices (request CDL {want}), {ncap} capacitors (C with coupling)")
+    if any(j.failed for j in js):
+        raise fail(js, "extraction")
+
+    step("characterize", f"{len(corners)} corner(s)")
+    from .sim.characterize import characterize
+    libs = characterize([j.design for j in js], corners, build, n, json_dir=work / "char")
+
+    step("views", "Liberty, Verilog, datasheet")
+    new = {j.name: work / "cells" / j.name for j in js}
+    for j in js:
+        if new[j.name].exists():
+            shutil.rmtree(new[j.name])
+        new[j.name].mkdir(parents=True)
+        for ext in ("cdl", "gds", "lef", "pex.spice"):
+            shutil.copyfile(build / "cells" / j.name / f"{j.name}.{ext}", new[j.name] / f"{j.name}.{ext}")
+    merged = work / "merged" if lib_name else None
+    libfiles = write_liberty(js, libs, new, merged, lib_name or "")
+    vc = verilog_corner(corners)
+    for j in js:
+        write_verilog(j, libfiles[(j.name, vc)], vc, new[j.name] / f"{j.name}.v")
+        write_datasheet(j, libs, corners, new[j.name])
+
+    step("sign-off", f"OpenSTA, ngspice vs Verilog at {', '.join(SIGNOFF_CORNERS)}, off-grid arcs")
+
+    def views_checks(j):
+        sta_check(j, [libfiles[(j.name, c)] for c in corners], build / "signoff" / "sta" / j.name)
+        for c in SIGNOFF_CORNERS:
+            vector_check(j, c, build, new[j.name] / f"{j.name}.v")
+        if j.design.kind == "CORE" and any(v == "O" for v in j.design.circuit.pininfo.values()):
+            for c in corners:
+                offgrid_check(j, libfiles[(j.name, c)], c, build)
+    with ThreadPoolExecutor(n) as ex:
+        list(ex.map(views_checks, js))
+    for j in js:
+        (new[j.name] / "signoff.md").write_text(signoff_md(j, corners, started))
+    if any(j.failed for j in js):
+        raise fail(js, "the checks on the views")
+
+    if merged is not None:
+        write_merged(js, build, merged, lib_name, libfiles, vc)
+    step("install", f"{len(js)} cell folder(s) into {out / 'cells'}")
+    for j in js:
+        install(new[j.name], out / "cells" / j.name)
+    if merged is not None:
+        for f in sorted(merged.rglob("*")):
+            if f.is_file():
+                dst = out / f.relative_to(merged)
+                dst.parent.mkdir(parents=True, exist_ok=True)
+                os.replace(f, dst)
+    step.done()
+    return js
+
+
+def write_merged(js: list[Job], build: Path, merged: Path, lib_name: str, libfiles: dict, vc: str):
+    """<lib>.lef (the site and every macro), <lib>.gds, <lib>.v; the Liberty per corner is
+    already in merged/lib."""
+    from .views.lef import library_lef
+    from .views.verilog import checks_from, delays_from, module
+    merged.mkdir(parents=True, exist_ok=True)
+    atomic_write(merged / f"{lib_name}.lef", library_lef([j.design for j in js]))
+    ly = db.Layout()
+    ly.dbu = T.DBU
+    for j in js:
+        src = db.Layout()
+        src.read(str(build / "cells" / j.name / f"{j.name}.gds"))
+        ly.create_cell(j.name).copy_tree(src.cell(j.name))
+    write_gds(ly, merged / f"{lib_name}.gds")
+    text = (merged / "lib" / f"{lib_name}_{vc}.lib").read_text()
+    dl, ck = delays_from(text), checks_from(text)
+    v = [f"// {lib_name}: Ixshift cells on request for IHP SG13G2, written by ixshift/deliver.py.",
+         f"// Path delays (ns): lib/{lib_name}_{vc}.lib, middle table point (input slew and load index 2).",
+         "`timescale 1ns/1ps", ""]
+    v += [module(j.design, dl.get(j.name), ck.get(j.name)) for j in js]
+    atomic_write(merged / f"{lib_name}.v", "\n".join(v))
+
+
+class Steps:
+    """One line per stage on stderr: which, elapsed, and the estimate of what is left from the
+    stages' measured share of a run (a shifter at three corners on 8 cores, `make bench-cell`)."""
+    # share of the wall time of each stage in `make bench-cell` (reports/bench_cell.json)
+    SHARE = {"build": 0.01, "drc+lvs": 0.35, "extract": 0.02, "characterize": 0.35, "views": 0.05,
+             "sign-off": 0.21, "install": 0.01}
+
+    def __init__(self, cells: int, t0: float):
+        self.cells, self.t0, self.seen = cells, t0, []
+
+    def __call__(self, stage: str, what: str):
+        el = time.time() - self.t0
+        done = sum(self.SHARE[s] for s in self.seen)
+        left = f", ~{el / done * (1 - done):.0f} s left" if done > 0.05 else ""
+        self.seen.append(stage)
+        log(f"[{len(self.seen)}/{len(self.SHARE)}] {stage}: {what} ({self.cells} cell(s)) {el:6.1f} s{left}")
+
+    def done(self):
+        log(f"[{len(self.SHARE)}/{len(self.SHARE)}] done in {time.time() - self.t0:.1f} s")
+
+
+def summary(js: list[Job], out: Path) -> str:
+    return "\n".join(f"{j.name}: {j.design.canvas.width / 1000:.2f} x {j.design.canvas.height / 1000:.2f} um, "
+                     f"{sum(c.ok for c in j.checks)}/{len(j.checks)} checks pass -> {out / 'cells' / j.name}/"
+                     for j in js)
+
+
+def dump(js: list[Job]) -> str:
+    return json.dumps({j.name: [c.__dict__ for c in j.checks] for j in js}, indent=1)

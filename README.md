@@ -5,6 +5,38 @@ support cells a place-and-route flow needs, for the IHP SG13G2 130 nm open proce
 template of its own (12 Metal1 tracks, 5.04 um rows, site `IxshiftSite` 0.48 um, VDDH on its own
 Metal2 track). See [docs/template.md](docs/template.md) for the template and its pictures.
 
+## A cell on request
+
+```
+ixshift cell --function isolate-to-0 --drive 2 --hv-units 9 --corners typ,slow --out mycells
+```
+
+writes every view of `ixs_iso0_2_hv9` (an isolate-to-0 clamp at drive 2 with 9 thick-oxide units)
+into `mycells/cells/ixs_iso0_2_hv9/`, signed off: the request CDL, GDS and LEF; the Magic
+extraction; a Liberty file per corner from our own ngspice runs (`<cell>__<corner>.lib`, the
+library's procedures: driven input edges, every arc, power, leakage, constraints); Verilog with a
+specify block from that Liberty; the half-page datasheet and its picture; and `signoff.md`, one line
+per check with the tool's own verdict and its numbers:
+
+- the kit's DRC (`run_drc.py --no_density`) of the cell between taps and beside itself in the four
+  mirror pairs, and our NW.b1, fused-well and oxide-stress checks: 0;
+- the kit's LVS against the request CDL: the deck's own line `Comparison mode: PASS (netlists match).`;
+- at least two on-grid Via1 access points per signal pin on the tech LEF's Metal2 grid;
+- the extracted netlist in ngspice against the cell's Verilog model at typ and slow;
+- one arc re-simulated at an off-grid point against the new Liberty (within 10 %), and OpenSTA reads
+  the Liberty without a warning.
+
+A failed check exits 1 naming the check and its numbers, and leaves the cell folder as it was (the
+work is done in `mycells/work/`, kept for a look; the folder is replaced only when every check
+passed). A request the layout cannot meet (a cell wider than fits between the flow's tap columns,
+a ring wider than LU.d1 allows) is refused before anything is built, like any bad request: one line
+naming the field and the allowed values, exit 2, nothing written. `--corners` takes the grid's
+names or `typ`, `slow`, `fast` (default `typ,slow,fast`).  Several cells at once, in parallel, with
+the merged LEF, GDS, Verilog and one Liberty per corner that a flow reads:
+`ixshift lib --requests mine.yaml --corners typ,slow,fast --out mylib` (flow/README.md, "Your own
+cells", shows them used through ORFS's ADDITIONAL_LEFS / ADDITIONAL_LIBS / ADDITIONAL_GDS).
+`make bench-cell` times one up-shifter variant at three corners (figures.yaml `bench_cell`).
+
 ## Two commands
 
 On a fresh machine of this kind (SG13G2 kit under `$PDK_ROOT`, KLayout's decks run with
@@ -48,12 +80,11 @@ sg13g2_LevelUp behind a kit buf_1 -> reports/buf1bench.md), `make sweep` (the up
 clamps from the minimum unit count to the minimum + 6 per side: area, LEF and routed pin access,
 delay at 4 fF and FO4, kit DRC/LVS -> reports/sweep.md, reports/sweep.png), `make report` (sizes
 beside the kit's cells with DRC/LVS per cell -> reports/library.md), `make views` (extraction,
-characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`.  One cell from the command line:
+characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`.  Cells on request
+take every field of a request (below), e.g. a guard ring cell at one corner:
 
 ```
-ixshift cell --function inv --supply hv --drive 2 --out build
-ixshift cell --function isolate-to-1 --drive 4 --hv-units 9
-ixshift cell --function up-shift --drive 1 --guard-ring       # ixs_lsup_1_gr: inside a p+ ring on pin SUB
+ixshift cell --function up-shift --drive 1 --guard-ring --corners typ --out mycells   # ixs_lsup_1_gr: inside a p+ ring on pin SUB
 ```
 
 A bad request prints one line naming the field and the allowed values, exits 2 and writes
@@ -69,9 +100,12 @@ and the support kinds `inv`, `buf`, `tiehi`, `tielo`, `tap`, `fill`, `decap`, `d
 library ships, more units go to the output stage), `guard_ring` (`true`: the cell inside a p+
 substrate ring on its own pin SUB, named `<cell>_gr`; shifters and clamps only, up to 12.96 um
 wide, see [docs/request.md](docs/request.md)),
-`corners` (names of the corner grid, below, or their short names `typ`, `slow`, `fast`; default
-the whole grid), `sites` (width of fill and decap). The library's own cell list
-is [library.yaml](library.yaml).
+`corners` (names of the corner grid, below, or their short names `typ`, `slow`, `fast`; `ixshift
+cell` and `ixshift lib` characterize at `--corners`, default `typ,slow,fast`), `sites` (width of
+fill and decap). The library's own cell list is [library.yaml](library.yaml). A unit count is
+accepted from the family's minimum for the drive up to the largest whose cell is at most 24 um
+wide (`template.MAX_CELL_W`: it must fit between the flow's tap columns, 26 um apart, LU.a);
+`ixshift.request.accepted_units` gives the range.
 
 ## The cells
 
@@ -112,10 +146,11 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
 | `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second, AC measurement of pin capacitance) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`), library DRC/LVS (`library.py`) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
 | `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`) |
+| `ixshift/deliver.py` | a cell on request (`ixshift cell`, `ixshift lib`): every view and the sign-off, installed only when every check passed |
 | `ixshift/cli.py`, `ixshift/cmdline.py` | the `ixshift` command; the options the module command lines share |
 | `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |

@@ -132,3 +132,42 @@ labels), the kit's DRC (flat, --no_density) and LVS (the deck's own verdict), Ic
 `flow/mixed/tb_mixed.v` (the RTL as reference model), the UPF attempt (`flow/mixed/upf.tcl`),
 `reports/mixed.md` and `reports/mixed.png`.  tests/test_mixed.py runs the same into a temporary
 folder and asserts every figure.
+
+# Your own cells (issue 19)
+
+`ixshift lib` builds the cells you ask for, with every view and its sign-off (README, "A cell on
+request"), and the files a flow reads:
+
+```
+# mine.yaml
+cells:
+  - {function: up-shift, drive: 2, hv_units: 10}
+  - {function: isolate-to-1, drive: 4, hv_units: 12}
+```
+```
+ixshift lib --requests mine.yaml --corners typ,slow,fast --out mylib     # JOBS=n sets the parallel jobs
+```
+
+gives `mylib/cells/<cell>/` per cell (CDL, GDS, LEF, extraction, `<cell>__<corner>.lib`, Verilog,
+datasheet, `signoff.md`) and, merged: `mylib/mine.lef` (the site `IxshiftSite` and every macro),
+`mylib/mine.gds`, `mylib/mine.v` and `mylib/lib/mine_<corner>.lib` (library `mine_<corner>`).  The
+library's name is the requests file's name, or `--name`.  Nothing is installed unless every check of
+every cell passed.
+
+Beside ours, in your copy of `flow/mixed/config.mk` (ORFS reads every file of these lists; the site
+that both LEFs define is read once, OpenROAD says so in one INFO line, ODB-0394):
+
+```
+export ADDITIONAL_LEFS += $(IXSHIFT)/lef/ixshift.lef $(MYLIB)/mine.lef
+export ADDITIONAL_LIBS += $(IXSHIFT)/lib/ixshift_tt_025C_1v20_3v30.lib $(MYLIB)/lib/mine_tt_025C_1v20_3v30.lib
+export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
+export ADDITIONAL_GDS  += $(IXSHIFT)/build/ixshift.gds $(MYLIB)/mine.gds
+```
+
+In place of ours: the same lines without the Ixshift files.  The tap, fill and shifter rows that
+`flow/ixshift.tcl` builds take our support cells (`ixs_lv_tap`, `ixs_hv_tap`, the fills) by name, so
+a block that uses only your cells still reads `lef/ixshift.lef` for them, or you ask for them too
+(`{function: tap, supply: hv}`, `{function: fill, supply: hv, sites: 1}` ...).  Pair the Liberty of
+each corner with the kit's of the same process, temperature and VDD as for ours (above).
+tests/test_on_request.py builds two such cells and reads the merged LEF and Liberty beside the kit's
+and ours in OpenROAD with no warning.
