@@ -277,8 +277,10 @@ def vector_check(j: Job, corner: str, build: Path, vfile: Path):
     same, ver, sp = vectors_agree(j.design, corner, build, vfile, build / "signoff" / "vectors" / corner / j.name)
     n = len(cell_vectors(j.design))
     eq = sum(1 for a, b in zip(ver, sp) if a == b)
+    xs = sum(1 for a, b in zip(ver, sp) if a != b and set(a) == {"x"})
     j.add(f"extracted netlist in ngspice vs Verilog model at {corner} ({full(corner)})", same,
           f"{eq}/{n} vectors equal (every single-input change from every input state)"
+          + (f", {xs} before the first clock edge, where the model is x" if xs else "")
           + ("" if same else f"; Verilog {' '.join(ver)}; ngspice {' '.join(sp)}"))
 
 
@@ -454,8 +456,8 @@ class Steps:
     """One line per stage on stderr: which, elapsed, and the estimate of what is left from the
     stages' measured share of a run (a shifter at three corners on 8 cores, `make bench-cell`)."""
     # share of the wall time of each stage in `make bench-cell` (reports/bench_cell.json)
-    SHARE = {"build": 0.01, "drc+lvs": 0.35, "extract": 0.02, "characterize": 0.35, "views": 0.05,
-             "sign-off": 0.21, "install": 0.01}
+    SHARE = {"build": 0.005, "drc+lvs": 0.57, "extract": 0.01, "characterize": 0.32, "views": 0.01,
+             "sign-off": 0.075, "install": 0.01}
 
     def __init__(self, cells: int, t0: float):
         self.cells, self.t0, self.seen = cells, t0, []

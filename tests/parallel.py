@@ -20,7 +20,7 @@ from ixshift.progress import jobs  # noqa: E402
 
 # the long steps of each group, chosen so the four take about as long
 GROUPS = {
-    "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures"],
+    "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures", "test_on_request"],
     "flow": ["test_mixed", "test_demo", "test_readme", "test_faults"],
     "arrays": ["test_flush", "test_unit_counts", "test_libdata", "test_driven", "test_liberty_sample"],
 }

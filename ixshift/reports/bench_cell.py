@@ -48,7 +48,7 @@ def run(out: Path) -> dict:
     rec = {"command": " ".join(COMMAND + ["--out", "<empty folder>"]), "seconds": round(secs, 1),
            "cores": cores(), "jobs": jobs(), "commit": commit,
            "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
-           "stage_started_at_s": stages, "summary": p.stdout.strip()}
+           "stage_started_at_s": stages, "summary": p.stdout.strip().replace(str(out), "<empty folder>")}
     return rec
 
 

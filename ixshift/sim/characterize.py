@@ -87,7 +87,12 @@ def characterize(designs: list[Design], corners, out: Path, jobs: int | None = N
         return tk[3] if tk[2] == "clkq" else tk[3][1] if tk[2] == "arc" else 0
     order = sorted(range(len(tasks)), key=lambda i: (rank[tasks[i][2]], tasks[i][1].pin_supply.get("CLK") != "VDDH",
                                                      -slew_index(tasks[i]), pt(tasks[i][0]) != "ss"))
-    prog = Progress(len(tasks), f"characterize {len(corners)} corners ({len(runs)} cell runs) on {jobs} jobs")
+    # the estimate by class (kind, slew index or constraint row, process corner); until a class has
+    # finished decks of its own: prior seconds of one deck (9 cells x 3 corners on 4 jobs: a
+    # constraint search 20-28 s, CLK->Q 4-10 s, an arc 0.8-3.7 s by slew, leakage 0.2 s)
+    prog = Progress(len(tasks), f"characterize {len(corners)} corners ({len(runs)} cell runs) on {jobs} jobs",
+                    [(tk[2], tk[3][2] if tk[2] == "con" else slew_index(tk), pt(tk[0])) for tk in tasks], workers=jobs,
+                    weights=lambda c: {"con": 25.0, "clkq": 4 + 1.3 * c[1], "arc": 0.8 + 0.6 * c[1]}.get(c[0], 0.2))
 
     def one(i):
         corner, ci, what, arg = tasks[i]
@@ -107,7 +112,7 @@ def characterize(designs: list[Design], corners, out: Path, jobs: int | None = N
             a = ci.arcs[n]
             r = char_arc_part(ci, a, corner, pex, run, si)
             label = f"{a.pin}->{a.out} slew {si}"
-        prog.step(f"{corner} {ci.name} {label}")
+        prog.step(f"{corner} {ci.name} {label}", i=i)
         return i, r
 
     results: dict = {}

@@ -27,14 +27,86 @@ def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat", parts: int |
 
     `parts` (default: the JOBS knob): the deck's own --mp, its rule tables as parallel runs
     merged into one report; the extra-rules deck is one of them.  That runner only logs a part
-    that raised, so such a log line fails the check here (a lost part would read as clean)."""
+    that raised, so such a log line fails the check here (a lost part would read as clean).
+    While the deck runs, progress lines on stderr: parts done / total with an estimate, at
+    least one a minute (ixshift.progress.Progress)."""
+    import sys
+    from ..progress import Progress, run_watched
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*.lyrdb"):
         f.unlink()
     parts = jobs(parts)
     cmd = [PYEXE, str(DRC), f"--path={gds}", f"--topcell={top}", "--no_density",
            f"--run_mode={mode}", f"--run_dir={run_dir}"] + ([f"--mp={parts}"] if parts > 1 else [])
-    p = subprocess.run(cmd, capture_output=True, text=True)
+    # Progress while the deck runs.  Its console says nothing per part (the parts are spawned
+    # processes without logging), but each part writes <gds>_<top>_<part>.log as it starts (its
+    # "completed in" line as it ends) and its .lyrdb at the end: parts done / total come from
+    # those files.  A part's log is appended to (an earlier run's text stays): only what it
+    # gained since this run began counts.  The parts as run_drc.py lists them: every table deck
+    # (feol, beol, forbidden, geometry, pin; density off) and the extra-rules deck, or with one
+    # process "main" and that.
+    decks = DRC.parent / "rule_decks"
+    names = (["sg13g2_maximal"] + ["_".join(f.stem.split("_")[2:]) or f.stem
+                                   for d in ("feol", "beol", "forbidden", "geometry", "pin")
+                                   for f in sorted((decks / d).glob("*.drc"))]) if parts > 1 \
+        else ["main", "sg13g2_maximal"]
+    # Prior seconds per part, start of its process included: measured on the library's DRC
+    # layout (build/verify/drc_all.gds, 885k shapes flat, --mp=8 on 8 cores: the extra-rules
+    # deck 245 s, cont 195 s, metal1 105 s, the others 5-18 s), scaled by this layout's flat
+    # shape count over a start of ~4 s; the parts that end first rescale them to this machine
+    # and its load (Progress: seconds per unit of prior weight).
+    ref = {"sg13g2_maximal": 250.0, "cont": 200.0, "metal1": 105.0, "main": 560.0, "nwell": 18.0,
+           "nbulay": 17.0, "angle": 16.0, "via1": 15.0, "psd": 13.0, "gatpoly": 10.0, "offgrid": 9.0}
+    ly = db.Layout()
+    ly.read(str(gds))
+    count, shapes = {}, 0
+    if ly.has_cell(top):
+        count[ly.cell(top).cell_index()] = 1
+    for ci in ly.each_cell_top_down():
+        if count.get(ci):
+            c = ly.cell(ci)
+            shapes += count[ci] * sum(c.shapes(li).size() for li in ly.layer_indexes())
+            for inst in c.each_inst():
+                count[inst.cell_index] = count.get(inst.cell_index, 0) + count[ci] * (
+                    inst.na * inst.nb if inst.is_regular_array() else 1)
+    prior = {n: 4.0 + (ref.get(n, 6.0) - 4.0) * shapes / 885e3 for n in names}
+    logs = {n: run_dir / f"{Path(gds).stem}_{top}_{n}.log" for n in names}
+    before = {n: f.stat().st_size if f.exists() else 0 for n, f in logs.items()}
+    workers = min(parts, len(names))
+    started, ended, ends = set(), set(), []
+    with Progress(len(names), f"DRC {top} ({mode}, {len(names)} parts on {workers} jobs)",
+                  names, workers=workers, weights=prior, scale=1.0) as prog:
+        def poll():
+            for n in names:
+                try:
+                    if n in ended or not logs[n].exists() or logs[n].stat().st_size <= before[n]:
+                        continue
+                    with open(logs[n], "rb") as f:
+                        f.seek(before[n])
+                        done = b"completed in" in f.read() \
+                            or (run_dir / f"{Path(gds).stem}_{top}_{n}.lyrdb").exists()
+                except OSError:          # a file the deck is writing: next time
+                    continue
+                if n not in started:
+                    # a part begins (process spawn and KLayout start before its log appears)
+                    # when the pool has a free worker: the first `workers` at the start, the
+                    # k-th after them as the k-th part ended
+                    k = len(started) - workers
+                    prog.start(n, n, cls=n, at=prog.t if k < 0 else ends[k] if k < len(ends) else prog.clock())
+                    started.add(n)
+                if done:
+                    ends.append(prog.clock())
+                    ended.add(n)
+                    prog.step(n, key=n)
+        prog.show(f"started: {shapes} shapes flat")
+        p = run_watched(cmd, poll, period=0.5)
+        if len(ended) < len(names):
+            prog.show(f"deck ended (exit {p.returncode}), {len(names) - len(ended)} parts without a report")
+    print(f"DRC {top}: the deck took {prog.clock() - prog.t:.1f} s (exit {p.returncode})", file=sys.stderr,
+          flush=True)
+    # the deck's console, kept: its own verdict line ("KLayout DRC Check Passed/Failed") is read
+    # from here by the sign-off of a cell on request (ixshift/deliver.py)
+    (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     if "generated an exception" in p.stdout + p.stderr:
         raise RuntimeError(f"DRC: a part of the deck raised (exit {p.returncode}):\n"
                            f"{p.stdout[-2000:]}{p.stderr[-2000:]}")

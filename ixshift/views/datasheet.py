@@ -173,7 +173,7 @@ def sheet(d: Design, recs: dict[str, dict], corners=CORNERS, libs: str = "lib/ix
 def supply_sweep(d: Design, grid: dict, libs: str = "lib/ixshift_<corner>.lib") -> list[str]:
     """A shifter's A -> X delay against VDD (rows) and VDDH (columns) at the SWEEP_PT corners, from
     the corner grid's characterization."""
-    rows, found = [], False
+    rows, found = [], 0
     for p in SWEEP_PT:
         for vdd in VDDS:
             cells = []
@@ -183,12 +183,12 @@ def supply_sweep(d: Design, grid: dict, libs: str = "lib/ixshift_<corner>.lib") 
                 if a is None:
                     cells.append("-")
                     continue
-                found = True
+                found += 1
                 sl, ld = a["slews"], a["loads"]
                 cells.append(f"{interp(sl, ld, _tbl(a['cell_rise']), SLEW, LOAD) * 1000:.0f} / "
                              f"{interp(sl, ld, _tbl(a['cell_fall']), SLEW, LOAD) * 1000:.0f}")
             rows.append(f"| {p} | {vdd:.2f} | " + " | ".join(cells) + " |")
-    if not found:
+    if found < 2:      # one supply point (a cell on request at few corners) is no sweep
         return []
     return _table(f"A -> X rise / fall (ps) against the supplies, {SLEW * 1000:.0f} ps / {LOAD * 1000:.0f} fF "
                   f"({libs}; tt 25 C, ss 125 C):",
