@@ -45,6 +45,20 @@ def _corners(text: str) -> list[str]:
     return cs
 
 
+def _same_corners(path: str, corners: list[str]):
+    """A request in the file that names its own corners must name the run's: one Liberty file per
+    corner holds every cell, so the corners are the run's (--corners), never ignored."""
+    import yaml
+    from .corners import full
+    run = sorted(full(c) for c in corners)
+    for d in yaml.safe_load(Path(path).read_text())["cells"]:
+        if "corners" in d:
+            cs = d["corners"].split(",") if isinstance(d["corners"], str) else list(d["corners"])
+            if sorted(full(c.strip()) for c in cs if c.strip()) != run:
+                raise RequestError(f"corners: {make(d).name} asks for {', '.join(cs)}, the run for "
+                                   f"{', '.join(corners)}; give the corners with --corners")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="ixshift", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -92,6 +106,7 @@ def main(argv=None) -> int:
                 if not Path(a.requests).is_file():
                     raise RequestError(f"requests: no file {a.requests}")
                 reqs, name = load(a.requests), a.name or Path(a.requests).stem
+                _same_corners(a.requests, corners)
                 if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
                     raise RequestError(f"name: {name!r} is not a library name (letters, digits, _)")
             corner_names(corners)

@@ -214,13 +214,20 @@ def test_tap_pitch_is_the_flows():
 
 
 def test_bad_corner_and_requests_file(tmp_path):
+    """Bad input: one line naming the field, exit 2, nothing written; a request in the file that
+    names other corners than the run's is refused, never ignored."""
     exe = require("ixshift")
+    other = tmp_path / "mine.yaml"
+    other.write_text("cells:\n  - {function: up-shift, drive: 1, hv_units: 5, corners: [slow]}\n")
+    run = tmp_path / "run"
+    run.mkdir()
     for argv, fieldname in ((["cell", "--function", "up-shift", "--corners", "typ,nokit"], "corners"),
-                            (["lib", "--requests", "missing.yaml", "--out", "o"], "requests")):
-        p = subprocess.run([exe, *argv], capture_output=True, text=True, cwd=tmp_path)
+                            (["lib", "--requests", "missing.yaml", "--out", "o"], "requests"),
+                            (["lib", "--requests", str(other), "--corners", "typ", "--out", "o"], "corners")):
+        p = subprocess.run([exe, *argv], capture_output=True, text=True, cwd=run)
         lines = p.stderr.strip().splitlines()
-        assert p.returncode == 2 and len(lines) == 1 and fieldname in lines[0], p.stderr
-        assert list(tmp_path.iterdir()) == []
+        assert p.returncode == 2 and len(lines) == 1 and f"bad request: {fieldname}:" in lines[0], p.stderr
+        assert list(run.iterdir()) == []
 
 
 def test_jobs_knob_reaches_the_command(delivered):
@@ -244,3 +251,41 @@ def test_openroad_reads_the_user_library_beside_ours(delivered, tmp_path):
     text = p.stdout + p.stderr
     assert p.returncode == 0 and "[WARNING" not in text and "[ERROR" not in text, text
     assert re.search(rf"LEF file: {re.escape(str(dest / f'{LIB}.lef'))}, created 2 library cells", text), text
+
+
+def edge_metal(ly, cell):
+    """A Metal1 bar 0.16 x 0.30 um 0.02 um inside the cell's right edge, where no Metal1 of the
+    cell is within 0.30 um: alone it is legal, but a copy mirrored beside it (R0|MY) stands
+    0.04 um away, under M1.b (0.18)."""
+    li = ly.layer(*T.LAYERS["Metal1"])
+    m1 = db.Region(cell.begin_shapes_rec(li)).merged()
+    w = db.Region(cell.begin_shapes_rec(ly.layer(*T.LAYERS["prBoundary"]))).bbox().right
+    for y in range(600, 4400, 20):
+        bar = db.Box(w - 180, y, w - 20, y + 300)
+        if (db.Region(bar.enlarged(300, 300)) & m1).is_empty():
+            cell.shapes(li).insert(bar)
+            return
+    raise AssertionError("no free edge to put the bar")
+
+
+def test_abutment_fault_fails_the_drc(out, monkeypatch, capsys):
+    """A cell that is clean between taps but not beside itself mirrored: the sign-off's kit DRC
+    fails on the pair (the self-abutment array), the command exits 1 naming it, and no folder is
+    made."""
+    from ixshift import cli
+    from ixshift import deliver as D
+    dest = (out / "on_request" / "abut").resolve()
+    r = make({"function": "isolate-to-1", "drive": 1, "hv_units": 4})
+    orig = D.build_files
+
+    def damaged(jobs, build):
+        sup = orig(jobs, build)
+        _edit_gds(build, r.name, edge_metal)
+        return sup
+    monkeypatch.setattr(D, "build_files", damaged)
+    rc = cli.main(["cell", "--function", "isolate-to-1", "--drive", "1", "--hv-units", "4", "--corners", "typ",
+                   "--out", str(dest)])
+    err = capsys.readouterr().err
+    assert rc == 1, err
+    assert re.search(rf"{r.name}: kit DRC failed: .* [1-9]\d* violation\(s\) \(.*M1\.b", err), err
+    assert not (dest / "cells" / r.name).exists()
