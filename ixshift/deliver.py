@@ -60,9 +60,10 @@ class Check:
     name: str
     ok: bool
     detail: str
+    applies: bool = True       # False: the check has nothing to look at in this cell (N/A, says why)
 
     def line(self) -> str:
-        return f"- {'PASS' if self.ok else 'FAIL'} {self.name}: {self.detail}"
+        return f"- {'N/A' if not self.applies else 'PASS' if self.ok else 'FAIL'} {self.name}: {self.detail}"
 
 
 @dataclass
@@ -76,8 +77,8 @@ class Job:
     def name(self) -> str:
         return self.design.circuit.name
 
-    def add(self, name: str, ok: bool, detail: str) -> bool:
-        self.checks.append(Check(name, bool(ok), detail))
+    def add(self, name: str, ok: bool, detail: str, applies: bool = True) -> bool:
+        self.checks.append(Check(name, bool(ok), detail, applies))
         return bool(ok)
 
     @property
@@ -132,7 +133,12 @@ def drc_checks(jobs: list[Job], support: list[Design], build: Path):
     gds = build / "signoff" / "drc.gds"
     write_gds(lib.layout, gds)
     t = time.time()
-    res = run_drc(gds, top.name, build / "signoff" / "drc")
+    try:
+        res = run_drc(gds, top.name, build / "signoff" / "drc")
+    except RuntimeError as e:          # a part of the deck raised, or no report
+        for j in jobs:
+            j.add("kit DRC", False, " ".join(str(e).split())[:600])
+        return
     secs = time.time() - t
     verdict = deck_line(build / "signoff" / "drc", r"KLayout DRC Check (?:Passed|Failed)[^\n]*?(?= ---|$)")
     mine = {j.name: {} for j in jobs}
@@ -143,9 +149,12 @@ def drc_checks(jobs: list[Job], support: list[Design], build: Path):
             mine.setdefault(key, {}).setdefault(rule, 0)
             mine[key][rule] += 1
     stray = sum(mine.get("<outside every cell's part>", {}).values())
+    # the deck's own verdict counts too: "Passed", or "Failed" for markers in another cell's part
+    # (one layout holds every cell of a run); a "Failed" with no marker found fails every cell
+    deck_ok = bool(verdict) and ("Passed" in verdict or sum(sum(v.values()) for v in mine.values()) > 0)
     for j in jobs:
         total = sum(mine[j.name].values())
-        j.add("kit DRC", total == 0 and stray == 0,
+        j.add("kit DRC", total == 0 and stray == 0 and deck_ok,
               f"run_drc.py --no_density --run_mode=flat on the cell between taps and beside itself in the "
               f"four mirror pairs (R0|R0, R0|MY, MY|R0, MY|MY), "
               f"{'in three rows R0/MX/R0' if lib.height(j.name) == T.ROW_H else 'in two row pairs, R0/MY and MX/R180'}: "
@@ -174,6 +183,10 @@ def lvs_check(j: Job, support: list[Design], build: Path) -> Check:
     the pin nets paired by name, and the deck's own verdict line."""
     from .verify.arrays import harness, harness_cdl
     from .verify.kit import DECK, run_lvs
+    if j.design.kind == "WELLTAP":
+        return Check("kit LVS against the request CDL", True, "a tap cell has no devices, so the deck has nothing to "
+                     "compare (the library does not LVS its taps either); its ties are checked on Magic's "
+                     "extraction (wells tied by the tap)", applies=False)
     ds = [j.design] + support
     by = {d.circuit.name: d for d in ds}
     lib = Lib(ds, build)
@@ -185,7 +198,10 @@ def lvs_check(j: Job, support: list[Design], build: Path) -> Check:
     taps = {s: by[f"ixs_{s}_tap"] for s in ("lv", "hv")}
     atomic_write(cdl, harness_cdl(j.design, taps, by, lib=lib))
     t = time.time()
-    res = run_lvs(gds, cdl, top.name, run / "out")
+    try:
+        res = run_lvs(gds, cdl, top.name, run / "out")
+    except RuntimeError as e:          # the deck wrote no database: its own words
+        return Check("kit LVS against the request CDL", False, " ".join(str(e).split())[:600])
     line = deck_line(run / "out", r"Comparison mode: [^\n|]*")
     pairs = {k: v for k, v in res.items() if k != DECK}
     ok = all(v == "Match" for v in res.values())
@@ -200,10 +216,13 @@ def access_check(j: Job, build: Path):
     pins = {p: len(access_points(m, p)) for p, u in m["use"].items() if u == "SIGNAL"}
     layers = {p: sorted(m["pins"][p]) for p in pins}
     ok = all(n >= MIN_ACCESS for n in pins.values()) and all(v == ["Metal1"] for v in layers.values())
+    if not pins:
+        j.add("Via1 access on the tech LEF's Metal2 grid", True, "no signal pins", applies=False)
+        return
     j.add("Via1 access on the tech LEF's Metal2 grid", ok,
           ", ".join(f"{p} {n}" for p, n in pins.items()) + f" on-grid access points (>= {MIN_ACCESS} each); "
           + ("every signal pin on Metal1 only" if all(v == ["Metal1"] for v in layers.values())
-             else f"pin layers {layers}") if pins else "no signal pins")
+             else f"pin layers {layers}"))
 
 
 def oxide_check(j: Job, path: Path, what: str):
@@ -272,7 +291,8 @@ def sta_check(j: Job, lib_files: list[Path], tmp: Path):
 def vector_check(j: Job, corner: str, build: Path, vfile: Path):
     from .verify.agreement import cell_vectors, logic_cells, vectors_agree
     if not logic_cells([j.design]):
-        j.add(f"extracted netlist vs Verilog at {corner}", True, "no inputs and outputs: nothing to compare")
+        j.add(f"extracted netlist vs Verilog at {corner}", True, "no inputs and outputs: nothing to compare",
+              applies=False)
         return
     same, ver, sp = vectors_agree(j.design, corner, build, vfile, build / "signoff" / "vectors" / corner / j.name)
     n = len(cell_vectors(j.design))
@@ -308,7 +328,9 @@ def signoff_md(j: Job, corners: list[str], started: float) -> str:
          f"{j.design.canvas.height / 1000:.2f} um.  Written by `ixshift` (ixshift/deliver.py) on "
          f"{time.strftime('%Y-%m-%d', time.gmtime(started))}; every line is the tool's own verdict.", ""]
     L += [c.line() for c in j.checks]
-    L += ["", f"{sum(c.ok for c in j.checks)}/{len(j.checks)} checks pass."]
+    run = [c for c in j.checks if c.applies]
+    L += ["", f"{sum(c.ok for c in run)}/{len(run)} checks pass"
+          + (f" ({len(j.checks) - len(run)} not applicable)." if len(run) < len(j.checks) else ".")]
     return "\n".join(L) + "\n"
 
 
@@ -364,7 +386,7 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
         raise fail(js, "the layout checks (before any simulation)")
 
     step("extract", "Magic")
-    from .sim.extract import extract_cell
+    from .sim.extract import extract_cell, own_nodes
     with ThreadPoolExecutor(n) as ex:
         list(ex.map(lambda j: extract_cell(j.design, build), js))
     for j in js:
@@ -376,6 +398,11 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
         ncap = len(re.findall(r"^C", text, re.M))
         j.add("Magic extraction", mos == want,
               f"{mos} MOS devices (request CDL {want}), {ncap} capacitors (C with coupling)")
+        if j.design.kind == "WELLTAP":
+            stray = own_nodes(j.design, build)
+            j.add("wells tied by the tap (Magic)", not stray,
+                  f"{len(stray)} NWell or substrate node(s) of its own" + (f": {', '.join(stray)}" if stray else
+                                                                          ": both on its supply pins"))
     if any(j.failed for j in js):
         raise fail(js, "extraction")
 
@@ -475,8 +502,8 @@ class Steps:
 
 def summary(js: list[Job], out: Path) -> str:
     return "\n".join(f"{j.name}: {j.design.canvas.width / 1000:.2f} x {j.design.canvas.height / 1000:.2f} um, "
-                     f"{sum(c.ok for c in j.checks)}/{len(j.checks)} checks pass -> {out / 'cells' / j.name}/"
-                     for j in js)
+                     f"{sum(c.ok for c in j.checks if c.applies)}/{sum(c.applies for c in j.checks)} checks pass "
+                     f"-> {out / 'cells' / j.name}/" for j in js)
 
 
 def dump(js: list[Job]) -> str:

@@ -27,6 +27,7 @@ from .tools import require
 from ixshift import template as T
 from ixshift.sim.cellinfo import SEQUENTIAL, info
 from ixshift.sim.characterize import default_jobs, library_char, pex_of
+from ixshift.sim.extract import own_nodes
 from ixshift.sim.procedures.combinational import simulate_arc
 from ixshift.sim.spice import CORNERS, GROUNDS, header, run_spice, volts
 from ixshift.corners import CI_CORNERS, full
@@ -143,15 +144,10 @@ def test_tap_wells_tied(char, lib_designs, out):
     taps = [d for d in ds if d.kind == "WELLTAP"]
     assert taps
     for d in taps:
-        raw = (out / "cells" / d.circuit.name / f"{d.circuit.name}.magic.spice").read_text()
-        ext = (out / "cells" / d.circuit.name / f"{d.circuit.name}.ext").read_text()
-        nodes = re.findall(r'^node "([^"]+)"', ext, re.M)
-        assert set(nodes) <= set(d.circuit.pins), (d.circuit.name, nodes)
-        assert not re.search(r"\b(sub|w_\S+)\b", raw), d.circuit.name
+        assert own_nodes(d, out) == [], (d.circuit.name, own_nodes(d, out))
     # and the check can fail: a cell that is not a tap does have a well node of its own
     inv = next(d for d in ds if d.req.function == "inv")
-    ext = (out / "cells" / inv.circuit.name / f"{inv.circuit.name}.ext").read_text()
-    assert any(n.startswith("w_") for n in re.findall(r'^node "([^"]+)"', ext, re.M))
+    assert any(n.startswith("w_") for n in own_nodes(inv, out))
 
 
 def test_fill_rails_continuous(lib_designs, out):

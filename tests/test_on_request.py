@@ -289,3 +289,39 @@ def test_abutment_fault_fails_the_drc(out, monkeypatch, capsys):
     assert rc == 1, err
     assert re.search(rf"{r.name}: kit DRC failed: .* [1-9]\d* violation\(s\) \(.*M1\.b", err), err
     assert not (dest / "cells" / r.name).exists()
+
+
+def test_gates_fail_just_past_their_limits(monkeypatch, tmp_path):
+    """Each sign-off gate of ixshift/deliver.py on planted tool results, a case on each side of
+    its limit: access points 1 / 2 (>= 2), off-grid error 11 % / 9 % (<= 10 %), one vector in
+    disagreement / none, one oxide violation / none."""
+    from ixshift import deliver as D
+    from ixshift.verify import agreement, oxide
+    from ixshift.views import lefread
+    r = make({"function": "isolate-to-0", "drive": 1})
+    d = generate(r)
+    build = tmp_path / "b"
+    from ixshift.build import build_cell
+    build_cell(r, build)
+
+    def verdict(fn, *a):
+        j = D.Job(r, d)
+        fn(j, *a)
+        return [c.ok for c in j.checks]
+    for n, ok in ((1, False), (2, True)):
+        monkeypatch.setattr(lefread, "access_points", lambda m, p, n=n: [(0, 0)] * n)
+        assert verdict(D.access_check, build) == [ok]
+    lib = tmp_path / "x.lib"
+    lib.write_text(f"library (x) {{ cell ({r.name}) {{ area : 1; }} }}\n")
+    for err, ok in ((0.11, False), (0.09, True)):
+        monkeypatch.setattr(agreement, "offgrid_arc", lambda *a, err=err: {
+            "arc": "A->X", "slew": 0.1, "load": 0.01, "errors": {"cell_rise": (1.0, 1.0 / (1 + err), err)}})
+        assert verdict(D.offgrid_check, lib, CORNER, build) == [ok]
+    for same, ok in ((False, False), (True, True)):
+        monkeypatch.setattr(agreement, "vectors_agree", lambda *a, same=same: (
+            same, ["0", "1"], ["0", "1" if same else "0"]))
+        assert verdict(D.vector_check, "typ", build, tmp_path / "x.v") == [ok]
+    cdl = build / "cells" / r.name / f"{r.name}.cdl"
+    for bad, ok in ((["one"], False), ([], True)):
+        monkeypatch.setattr(oxide, "violations", lambda *a, bad=bad: bad)
+        assert verdict(D.oxide_check, cdl, "request CDL") == [ok]

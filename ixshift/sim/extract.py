@@ -191,6 +191,16 @@ def tie_wells(d: Design, raw: str, scale: float = 5.0) -> str:
     return "\n".join(out) + "\n"
 
 
+def own_nodes(d: Design, out: Path) -> list[str]:
+    """The nodes of Magic's extraction of a cell that are not its pins: an NWell (w_...) or the
+    substrate (sub) left as a net of its own.  A tap cell must have none: its ties put both on
+    its supply pins (tests/test_agreement.py, the sign-off of a tap on request)."""
+    p = paths(d.circuit.name, out)
+    ext = p["raw"].with_name(f"{d.circuit.name}.ext").read_text()
+    nodes = [n for n in re.findall(r'^node "([^"]+)"', ext, re.M) if n not in d.circuit.pins]
+    return nodes + sorted(set(re.findall(r"\b(sub|w_\S+)\b", p["raw"].read_text())) - set(nodes))
+
+
 def extract_cell(d: Design, out: Path) -> tuple[str, float]:
     t = time.time()
     name = d.circuit.name

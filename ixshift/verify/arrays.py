@@ -117,7 +117,7 @@ def harness_cdl(d: Design, tap_designs: dict[str, Design], fills: dict[str, Desi
                 f"XTa {sup} {t.circuit.name}\nXTb {sup} {t.circuit.name}\n.ENDS\n")
     pins = subckt_pins(text(d), d.circuit.name)
     taps = [tap_designs[d.req.supply]] if d.canvas.height == T.ROW_H else list(tap_designs.values())
-    parts = [text(d)] + [text(t) for t in taps]
+    parts = [text(d)] + [text(t) for t in taps if t.circuit.name != d.circuit.name]   # a tap between its own kind
     inst = [f"XC {' '.join(pins)} {d.circuit.name}"]
     for i, t in enumerate(taps):
         inst += [f"XT{i}a {' '.join(t.circuit.pins)} {t.circuit.name}",
