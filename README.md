@@ -26,6 +26,8 @@ per check with the tool's own verdict and its numbers:
 - one arc re-simulated at an off-grid point against the new Liberty (within 10 %), and OpenSTA reads
   the Liberty without a warning.
 
+A check with nothing to look at says so (`N/A` and why: a tap cell has no devices for the LVS, whose
+place Magic's wells-tied check takes; a tie cell has no inputs to drive against its Verilog).
 A failed check exits 1 naming the check and its numbers, and leaves the cell folder as it was (the
 work is done in `mycells/work/`, kept for a look; the folder is replaced only when every check
 passed). A request the layout cannot meet (a cell wider than fits between the flow's tap columns,
