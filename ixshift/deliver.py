@@ -39,6 +39,7 @@ from . import template as T
 from .build import Lib, atomic_write, build_cell, write_gds
 from .cells import Design, generate
 from .corners import ALIASES, full
+from .paths import KIT
 from .progress import jobs as jobs_knob
 from .request import Request, make
 
@@ -318,7 +319,27 @@ def offgrid_check(j: Job, lib_file: Path, corner: str, build: Path):
 
 
 # ---------------------------------------------------------------- the run
-def signoff_md(j: Job, corners: list[str], started: float) -> str:
+def tool_versions() -> str:
+    """The versions of the tools whose verdicts the sign-off reports, as they say them."""
+    import subprocess
+    from .verify.kit import PYEXE
+    asks = (("KLayout", ["klayout", "-v"], r"KLayout (\S+)"),
+            ("its Python module for the kit's decks", [PYEXE, "-c", "import klayout.db as d; print(d.__version__)"],
+             r"(\S+)"),
+            ("ngspice", ["ngspice", "-v"], r"ngspice-(\S+)"), ("Magic", ["magic", "--version"], r"(\S+)"),
+            ("OpenSTA", ["sta", "-version"], r"(\S+)"), ("Icarus Verilog", ["iverilog", "-V"], r"version (\S+)"))
+    out = []
+    for name, cmd, pat in asks:
+        try:
+            r = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+            m = re.search(pat, r.stdout + r.stderr)
+            out.append(f"{name} {m.group(1) if m else '?'}")
+        except (OSError, subprocess.SubprocessError):
+            out.append(f"{name} missing")
+    return ", ".join(out)
+
+
+def signoff_md(j: Job, corners: list[str], started: float, tools: str = "") -> str:
     r = j.req
     what = ", ".join(f"{k} {v}" for k, v in (("function", r.function), ("supply", r.supply), ("drive", r.drive),
                                               ("lv_units", r.lv_units), ("hv_units", r.hv_units),
@@ -327,6 +348,8 @@ def signoff_md(j: Job, corners: list[str], started: float) -> str:
          f"Request: {what}; corners {', '.join(corners)}.  Size {j.design.canvas.width / 1000:.2f} x "
          f"{j.design.canvas.height / 1000:.2f} um.  Written by `ixshift` (ixshift/deliver.py) on "
          f"{time.strftime('%Y-%m-%d', time.gmtime(started))}; every line is the tool's own verdict.", ""]
+    if tools:
+        L += [f"Tools: {tools}; kit {KIT}.", ""]
     L += [c.line() for c in j.checks]
     run = [c for c in j.checks if c.applies]
     L += ["", f"{sum(c.ok for c in run)}/{len(run)} checks pass"
@@ -436,8 +459,9 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
                 offgrid_check(j, libfiles[(j.name, c)], c, build)
     with ThreadPoolExecutor(n) as ex:
         list(ex.map(views_checks, js))
+    tools = tool_versions()
     for j in js:
-        (new[j.name] / "signoff.md").write_text(signoff_md(j, corners, started))
+        (new[j.name] / "signoff.md").write_text(signoff_md(j, corners, started, tools))
     if any(j.failed for j in js):
         raise fail(js, "the checks on the views")
 

@@ -130,6 +130,8 @@ def test_every_signoff_line(delivered):
         assert 'deck: "KLayout DRC Check Passed' in text
         assert re.search(r"kit DRC: .*: 0 violation\(s\)", text)
         assert f"{len(lines)}/{len(lines)} checks pass." in text
+        tools = re.search(r"^Tools: (.*)$", text, re.M).group(1)
+        assert "missing" not in tools and "?" not in tools and "ngspice" in tools and "KLayout" in tools, tools
 
 
 def test_sta_reads_the_new_liberty(delivered, tmp_path):
