@@ -331,7 +331,7 @@ def tool_versions() -> str:
     out = []
     for name, cmd, pat in asks:
         try:
-            r = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+            r = subprocess.run(cmd, capture_output=True, text=True)
             m = re.search(pat, r.stdout + r.stderr)
             out.append(f"{name} {m.group(1) if m else '?'}")
         except (OSError, subprocess.SubprocessError):

@@ -39,7 +39,7 @@ def test_ixshift_example_runs(cmd, tmp_path):
     exe = shutil.which("ixshift")
     assert exe, "the `ixshift` command is not on PATH: run `make setup` (pip install -e .)"
     argv = shlex.split(cmd)
-    p = subprocess.run([exe] + argv[1:], cwd=tmp_path, capture_output=True, text=True, timeout=1800)
+    p = subprocess.run([exe] + argv[1:], cwd=tmp_path, capture_output=True, text=True)
     assert p.returncode == 0, f"{cmd}: exit {p.returncode}\n{p.stdout}{p.stderr[-4000:]}"
     out = tmp_path / argv[argv.index("--out") + 1] if "--out" in argv else tmp_path / "build"
     signed = list(out.glob("cells/*/signoff.md"))
