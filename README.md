@@ -59,9 +59,8 @@ make test       # every check, in four pytest sessions side by side (tests/paral
 Measured run times (issue 14's targets: `make` <= 10 min and `make test` <= 10 min on 8 cores,
 <= 45 min on 2), all missed since issue 15's corner grid and Liberty checks, and listed by
 `make unmet`: the grid's characterization alone 3244 s on 8 cores (so `make` about 55 min);
-`.ci/run` on a clean clone of 0c68c90, 8 cores, nothing else running: `make test` 938 s
-(15.6 min, 272 passed); on 2 cores (taskset, clean clone of 6ac7c1e, before the last speed-ups)
-3681 s (61.4 min).
+`.ci/run` on a clean clone of be197d5, 8 cores, nothing else running: `make test` 778 s
+(13.0 min, 297 passed); on 2 cores (taskset, the same commit) 2916 s (48.6 min).
 
 `.ci/run` runs `make setup` and `make test`, records the time `make test` took in
 `build/ci_times.json`, and prints the list of figures not yet met (below), pass or fail.
