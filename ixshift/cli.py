@@ -98,7 +98,7 @@ def main(argv=None) -> int:
             build_library(reqs, Path(a.out), Path(a.repo))
             print(f"built {len(reqs)} cells into {a.out} in {time.time() - t:.1f} s")
         elif a.cmd in ("cell", "lib"):
-            from .deliver import SignoffError, corner_names, deliver, summary
+            from .deliver import SignoffError, deliver, summary
             corners = _corners(a.corners)
             if a.cmd == "cell":
                 reqs, name = [make(dict(_req_args(a), corners=tuple(corners)))], None
@@ -109,7 +109,6 @@ def main(argv=None) -> int:
                 _same_corners(a.requests, corners)
                 if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
                     raise RequestError(f"name: {name!r} is not a library name (letters, digits, _)")
-            corner_names(corners)
             try:
                 js = deliver(reqs, corners, Path(a.out), a.jobs, lib_name=name)
             except SignoffError as e:

@@ -16,14 +16,14 @@ Each cell gets a folder of its own, <out>/cells/<name>/ (as the SkyWater librari
 
 The data flows as in the library build: request -> circuit -> layout -> checks on the layout ->
 extraction -> characterization -> views -> checks on the views.  Everything is made in
-<out>/work/ (kept, for a look at what failed); a cell folder is replaced only when every check of
+<out>/ixshift-work/ (kept, for a look at what failed; a name of its own, since each run empties
+it first); a cell folder is replaced only when every check of
 every cell of the run passed, so a failed run leaves the previous folders as they were.
 `ixshift lib` also writes the merged files a flow reads: <out>/<lib>.lef, <out>/<lib>.gds,
 <out>/<lib>.v and <out>/lib/<lib>_<corner>.lib (flow/README.md, "Your own cells").
 """
 from __future__ import annotations
 
-import json
 import os
 import re
 import shutil
@@ -41,7 +41,7 @@ from .cells import Design, generate
 from .corners import ALIASES, full
 from .paths import KIT
 from .progress import jobs as jobs_knob
-from .request import Request, make
+from .request import Request, RequestError, make
 
 SIGNOFF_CORNERS = ("typ", "slow")   # the extracted netlist against the Verilog model, always at these
 # the cells the DRC and LVS harnesses stand a requested cell between (taps, fill to pad tap
@@ -240,20 +240,20 @@ def oxide_check(j: Job, path: Path, what: str):
 def write_liberty(jobs: list[Job], libs: dict, cdir: dict[str, Path], merged: Path | None, lib_name: str) -> dict:
     """Per cell and corner <name>__<corner>.lib; with `merged`, <merged>/lib/<lib_name>_<corner>.lib."""
     from .views.liberty import liberty
-    texts = {}
+    paths = {}
     for corner, data in libs.items():
         for j in jobs:
             rec = next(c for c in data["cells"] if c["name"] == j.name)
             text = liberty(dict(data, cells=[rec]), name=f"{j.name}__{corner}")
             p = cdir[j.name] / f"{j.name}__{corner}.lib"
             p.write_text(text)
-            texts[(j.name, corner)] = p
+            paths[(j.name, corner)] = p
         if merged is not None:
             p = merged / "lib" / f"{lib_name}_{corner}.lib"
             p.parent.mkdir(parents=True, exist_ok=True)
             p.write_text(liberty(dict(data, cells=[c for c in data["cells"] if c["name"] in {j.name for j in jobs}]),
                                  name=f"{lib_name}_{corner}"))
-    return texts
+    return paths
 
 
 def verilog_corner(corners: list[str]) -> str:
@@ -386,8 +386,8 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
     n = jobs_knob(jobs)
     names = [r.name for r in reqs]
     if len(set(names)) != len(names):
-        raise SignoffError(f"requests: a cell is asked for twice ({', '.join(sorted({x for x in names if names.count(x) > 1}))})")
-    work = out / "work"
+        raise RequestError(f"requests: a cell is asked for twice ({', '.join(sorted({x for x in names if names.count(x) > 1}))})")
+    work = out / "ixshift-work"     # emptied first: a name no folder of the user's has
     if work.exists():
         shutil.rmtree(work)
     build = work / "build"
@@ -529,6 +529,3 @@ def summary(js: list[Job], out: Path) -> str:
                      f"{sum(c.ok for c in j.checks if c.applies)}/{sum(c.applies for c in j.checks)} checks pass "
                      f"-> {out / 'cells' / j.name}/" for j in js)
 
-
-def dump(js: list[Job]) -> str:
-    return json.dumps({j.name: [c.__dict__ for c in j.checks] for j in js}, indent=1)

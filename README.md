@@ -29,7 +29,7 @@ per check with the tool's own verdict and its numbers:
 A check with nothing to look at says so (`N/A` and why: a tap cell has no devices for the LVS, whose
 place Magic's wells-tied check takes; a tie cell has no inputs to drive against its Verilog).
 A failed check exits 1 naming the check and its numbers, and leaves the cell folder as it was (the
-work is done in `mycells/work/`, kept for a look; the folder is replaced only when every check
+work is done in `mycells/ixshift-work/`, emptied at the start of each run and kept for a look; the folder is replaced only when every check
 passed). A request the layout cannot meet (a cell wider than fits between the flow's tap columns,
 a ring wider than LU.d1 allows) is refused before anything is built, like any bad request: one line
 naming the field and the allowed values, exit 2, nothing written. `--corners` takes the grid's
