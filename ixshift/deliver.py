@@ -117,7 +117,7 @@ def drc_checks(jobs: list[Job], support: list[Design], build: Path):
     the four mirror pairs (ixshift.verify.arrays.self_abutment); our NW.b1 and fused-well checks on
     each cell's part of it."""
     from .verify.arrays import harness, self_abutment
-    from .verify.kit import check_fused_wells, check_nw_b1, run_drc
+    from .verify.kit import by_owner, check_fused_wells, check_nw_b1, run_drc
     lib = Lib([j.design for j in jobs] + support, build)
     top = lib.layout.create_cell("SIGNOFF_DRC")
     boxes, ours, y = {}, {}, 0
@@ -143,12 +143,7 @@ def drc_checks(jobs: list[Job], support: list[Design], build: Path):
     secs = time.time() - t
     verdict = deck_line(build / "signoff" / "drc", r"KLayout DRC Check (?:Passed|Failed)[^\n]*?(?= ---|$)")
     mine = {j.name: {} for j in jobs}
-    for rule, marks in res.items():
-        for m in marks:
-            owner = next((n for n, b in boxes.items() if b.enlarged(1, 1).overlaps(m) or b.contains(m.center())), None)
-            key = owner if owner is not None else "<outside every cell's part>"
-            mine.setdefault(key, {}).setdefault(rule, 0)
-            mine[key][rule] += 1
+    mine.update(by_owner(res, boxes, "<outside every cell's part>"))
     stray = sum(mine.get("<outside every cell's part>", {}).values())
     # the deck's own verdict counts too: "Passed", or "Failed" for markers in another cell's part
     # (one layout holds every cell of a run); a "Failed" with no marker found fails every cell
@@ -251,8 +246,7 @@ def write_liberty(jobs: list[Job], libs: dict, cdir: dict[str, Path], merged: Pa
         if merged is not None:
             p = merged / "lib" / f"{lib_name}_{corner}.lib"
             p.parent.mkdir(parents=True, exist_ok=True)
-            p.write_text(liberty(dict(data, cells=[c for c in data["cells"] if c["name"] in {j.name for j in jobs}]),
-                                 name=f"{lib_name}_{corner}"))
+            p.write_text(liberty(data, name=f"{lib_name}_{corner}"))   # the run characterized these cells only
     return paths
 
 
@@ -261,14 +255,18 @@ def verilog_corner(corners: list[str]) -> str:
     return full("typ") if full("typ") in corners else corners[0]
 
 
+def verilog_head(what: str, lib_file: str, corner: str) -> str:
+    return "\n".join([f"// {what}: Ixshift cell(s) on request for IHP SG13G2, written by ixshift/deliver.py.",
+                      f"// Path delays (ns): {lib_file} ({corner}), middle table point (input slew and load index 2).",
+                      "`timescale 1ns/1ps", ""])
+
+
 def write_verilog(j: Job, lib_file: Path, corner: str, path: Path) -> str:
+    """The cell's module from its Liberty at `corner`, written with its header; returns the module."""
     from .views.verilog import checks_from, delays_from, module
     text = lib_file.read_text()
     body = module(j.design, delays_from(text).get(j.name), checks_from(text).get(j.name))
-    head = [f"// {j.name}: Ixshift cell on request for IHP SG13G2, written by ixshift/deliver.py.",
-            f"// Path delays (ns): {lib_file.name} ({corner}), middle table point (input slew and load index 2).",
-            "`timescale 1ns/1ps", ""]
-    path.write_text("\n".join(head) + body)
+    path.write_text(verilog_head(j.name, lib_file.name, corner) + body)
     return body
 
 
@@ -444,8 +442,9 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
     merged = work / "merged" if lib_name else None
     libfiles = write_liberty(js, libs, new, merged, lib_name or "")
     vc = verilog_corner(corners)
+    modules = []
     for j in js:
-        write_verilog(j, libfiles[(j.name, vc)], vc, new[j.name] / f"{j.name}.v")
+        modules.append(write_verilog(j, libfiles[(j.name, vc)], vc, new[j.name] / f"{j.name}.v"))
         write_datasheet(j, libs, corners, new[j.name])
 
     step("sign-off", f"OpenSTA, ngspice vs Verilog at {', '.join(SIGNOFF_CORNERS)}, off-grid arcs")
@@ -466,7 +465,7 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
         raise fail(js, "the checks on the views")
 
     if merged is not None:
-        write_merged(js, build, merged, lib_name, libfiles, vc)
+        write_merged(js, build, merged, lib_name, modules, vc)
     step("install", f"{len(js)} cell folder(s) into {out / 'cells'}")
     for j in js:
         install(new[j.name], out / "cells" / j.name)
@@ -480,11 +479,10 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
     return js
 
 
-def write_merged(js: list[Job], build: Path, merged: Path, lib_name: str, libfiles: dict, vc: str):
-    """<lib>.lef (the site and every macro), <lib>.gds, <lib>.v; the Liberty per corner is
-    already in merged/lib."""
+def write_merged(js: list[Job], build: Path, merged: Path, lib_name: str, modules: list[str], vc: str):
+    """<lib>.lef (the site and every macro), <lib>.gds, <lib>.v (the cells' modules, which the
+    same data as merged/lib's Liberty gave); the Liberty per corner is already in merged/lib."""
     from .views.lef import library_lef
-    from .views.verilog import checks_from, delays_from, module
     merged.mkdir(parents=True, exist_ok=True)
     atomic_write(merged / f"{lib_name}.lef", library_lef([j.design for j in js]))
     ly = db.Layout()
@@ -494,13 +492,7 @@ def write_merged(js: list[Job], build: Path, merged: Path, lib_name: str, libfil
         src.read(str(build / "cells" / j.name / f"{j.name}.gds"))
         ly.create_cell(j.name).copy_tree(src.cell(j.name))
     write_gds(ly, merged / f"{lib_name}.gds")
-    text = (merged / "lib" / f"{lib_name}_{vc}.lib").read_text()
-    dl, ck = delays_from(text), checks_from(text)
-    v = [f"// {lib_name}: Ixshift cells on request for IHP SG13G2, written by ixshift/deliver.py.",
-         f"// Path delays (ns): lib/{lib_name}_{vc}.lib, middle table point (input slew and load index 2).",
-         "`timescale 1ns/1ps", ""]
-    v += [module(j.design, dl.get(j.name), ck.get(j.name)) for j in js]
-    atomic_write(merged / f"{lib_name}.v", "\n".join(v))
+    atomic_write(merged / f"{lib_name}.v", verilog_head(lib_name, f"lib/{lib_name}_{vc}.lib", vc) + "\n".join(modules))
 
 
 class Steps:

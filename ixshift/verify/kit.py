@@ -132,6 +132,19 @@ def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat", parts: int |
     return out
 
 
+def by_owner(res: dict[str, list[db.DBox]], boxes: dict[str, db.DBox], outside: str) -> dict[str, dict[str, int]]:
+    """run_drc's markers counted per rule under the part of the layout (boxes, um) that holds
+    each; a marker in none of them under `outside`."""
+    per: dict[str, dict[str, int]] = {}
+    for rule, marks in res.items():
+        for m in marks:
+            owner = next((n for n, b in boxes.items() if b.enlarged(1, 1).overlaps(m) or b.contains(m.center())),
+                         outside)
+            per.setdefault(owner, {}).setdefault(rule, 0)
+            per[owner][rule] += 1
+    return per
+
+
 DECK = "<deck>"   # the key of the deck's own verdict among run_lvs's results
 
 

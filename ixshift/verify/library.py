@@ -15,7 +15,7 @@ from ..cells import Design
 from ..request import Request
 from ..progress import Progress
 from ..progress import jobs as jobs_knob
-from .kit import check_fused_wells, check_nw_b1, run_drc, run_lvs
+from .kit import by_owner, check_fused_wells, check_nw_b1, run_drc, run_lvs
 
 HARNESS_GAP = 20000   # harness rows are 20 um apart in the DRC layout
 
@@ -52,13 +52,7 @@ def drc_library(reqs: list[Request], out: Path, partners: set[str] | None = None
     ds = designs(reqs)
     path, boxes, ours = _drc_layout(ds, out, partners)
     res = run_drc(path, "DRC_ALL", out / "verify" / "drc")
-    per: dict[str, dict[str, int]] = {}
-    for rule, marks in res.items():
-        for m in marks:
-            owner = next((n for n, b in boxes.items() if b.enlarged(1, 1).overlaps(m) or b.contains(m.center())),
-                         "<outside>")
-            per.setdefault(owner, {}).setdefault(rule, 0)
-            per[owner][rule] += 1
+    per = by_owner(res, boxes, "<outside>")
     for rule, n in ours.items():
         if n:
             per.setdefault("<all>", {})[rule] = n
