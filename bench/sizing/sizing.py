@@ -188,7 +188,9 @@ def run_one(args):
     name, corner, inst, rdir = args
     d = os.path.join(rdir, f"{name}_{corner}")
     os.makedirs(d, exist_ok=True)
-    shutil.copy(os.path.join(KIT, "libs.tech/ngspice/.spiceinit"), d)
+    # the kit's .spiceinit and one thread per run (ngspice reads num_threads, not OMP_NUM_THREADS)
+    with open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")) as f, open(os.path.join(d, ".spiceinit"), "w") as g:
+        g.write(f.read() + "\nset num_threads=1\n")
     shutil.copy(os.path.join(HERE, "decks", f"{name}_{corner}.sp"), d)
     shutil.copy(os.path.join(rdir, f"{name}.inc"), d)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")

@@ -8,7 +8,6 @@ import hashlib
 import math
 import os
 import re
-import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -70,18 +69,30 @@ def header(title: str, corner: str, pex: Path) -> str:
         models=MODELS, options=OPTIONS)
 
 
+# ngspice sets its OpenMP team from its own variable num_threads (2 when unset), not from
+# OMP_NUM_THREADS: every run had two threads that spent more time in futex calls than in the
+# simulation (a pre-driver deck: 1.7 s user + 3.0 s system for 5.0 s on an idle 8-core machine;
+# with the line below 1.5 s user, 0.0 s system, one thread, the same waveform to the byte)
+ONE_THREAD = "\n* Ixshift: one thread per ngspice run (ixshift/sim/spice.py)\nset num_threads=1\n"
+
+
+def spiceinit_text() -> str:
+    return SPICEINIT.read_text() + ONE_THREAD
+
+
 def place_spiceinit(run: Path) -> None:
-    """Put the kit's .spiceinit (it loads the PSP OSDI model) into run, atomically.
+    """Put the kit's .spiceinit (it loads the PSP OSDI model) into run, with ONE_THREAD,
+    atomically.
 
     Threads share run folders: a plain copy let one ngspice read the file while another
     thread was still writing it, and the run failed with 'Unknown model type psp103va'
-    (CI, stop 7).  Copy to a private name, then rename, so a reader sees all or nothing."""
+    (CI, stop 7).  Write a private name, then rename, so a reader sees all or nothing."""
     run.mkdir(parents=True, exist_ok=True)
-    dst = run / ".spiceinit"
-    if dst.exists():
+    dst, text = run / ".spiceinit", spiceinit_text()
+    if dst.exists() and dst.read_text() == text:
         return
     tmp = run / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    shutil.copy(SPICEINIT, tmp)
+    tmp.write_text(text)
     os.replace(tmp, dst)
 
 
@@ -119,7 +130,8 @@ def run_spice(deck: str, run: Path, stem: str, timeout: float = 600) -> str:
     ok.unlink(missing_ok=True)
     (run / f"{stem}.sp").write_text(deck)
     # ngspice links libgomp; its spinning threads, with more processes than cores, made
-    # decks 40x slower (0.6 s -> 24 s measured with 3 decks on 2 cores): wait passively
+    # decks 40x slower (0.6 s -> 24 s measured with 3 decks on 2 cores): wait passively.  The
+    # team size itself is ONE_THREAD's (ngspice does not read OMP_NUM_THREADS)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1",
                OMP_WAIT_POLICY="passive")
     r = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=run, capture_output=True, text=True,
@@ -179,9 +191,7 @@ def parse_meas(log: str) -> dict[str, float]:
     return out
 
 
-def delay_tables(table) -> dict:
-    """The four NLDM tables of an arc from its simulated points (50 % delays, 20-80 %
-    transitions); `table(f)` maps f(result, load) over the slew x load grid."""
-    return {"cell_rise": table(lambda r, c: r["drise"]), "cell_fall": table(lambda r, c: r["dfall"]),
-            "rise_transition": table(lambda r, c: r["trise"]),
-            "fall_transition": table(lambda r, c: r["tfall"])}
+# the four NLDM tables of an arc, each with the per-copy result it is read from (50 % delays,
+# 20-80 % transitions)
+DELAY_TABLES = {"cell_rise": "drise", "cell_fall": "dfall", "rise_transition": "trise",
+                "fall_transition": "tfall"}

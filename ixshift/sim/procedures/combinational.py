@@ -9,14 +9,16 @@ from ..cellinfo import Arc, CellInfo, inst, loads, slews, supply_sources
 from . import predriver
 from .predriver import Shape, pwl
 from ..spice import (BENCH, GROUND, GROUNDS, HI_PCT, LO_PCT, SETTLE, settle_factor, SLEW_FULL, T0, TMAX,
-                     TSTEP_DIV, CharError, delay_tables, header, parse_meas, run_tran, sig, volts)
+                     TSTEP_DIV, CharError, DELAY_TABLES, header, parse_meas, run_tran, sig, volts)
 
 
 # ---------------------------------------------------------------- procedure: one timing arc
 def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: float,
-             nudge: float = 1.37e-12, shape: Shape | None = None) -> tuple[str, float]:
+             nudge: float = 1.37e-12, shape: Shape | None = None, span=None) -> tuple[str, float]:
     """points: list of (k, slew ns, load pF).  settle: ns per pF after an input edge.
-    shape: the input edges (predriver.py; an ideal ramp when None)."""
+    shape: the input edges (predriver.py; an ideal ramp when None).  span: the points whose
+    slowest sets the half period (default: points; a re-simulation of one point of a table row
+    gives the row, so its copy sees the window the row's deck had)."""
     shape = shape or Shape.linear()
     v = volts(corner)
     vin, vout = v[ci.pin_supply[arc.pin]], v[ci.pin_supply[arc.out]]
@@ -25,7 +27,7 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
     hmax, fmin = 0.0, 1.0
     pos = arc.unate == "positive_unate"
     # one half period for every copy: all edges fall in two bursts
-    h = max(shape.span(s) + 0.2e-9 + settle * c / ci.drive * 1e-9 for _, s, c in points)
+    h = max(shape.span(s) + 0.2e-9 + settle * c / ci.drive * 1e-9 for _, s, c in (span or points))
     hmax = h
     for k, s, c in points:
         full = s * 1e-9 / SLEW_FULL
@@ -70,7 +72,7 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
 
 
 def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, points,
-                 settle: float | None = None, stem: str | None = None) -> dict[int, dict]:
+                 settle: float | None = None, stem: str | None = None, span=None) -> dict[int, dict]:
     """Run the arc deck; double the settling time until every copy's output reaches its rail
     before the next input edge.  Returns per copy: delays (ns), transitions (ns), charges (C).
     settle: ns per pF of load per unit of drive after the input ramp (first guess SETTLE)."""
@@ -82,9 +84,9 @@ def simulate_arc(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, poin
     pos = arc.unate == "positive_unate"
     stem = stem or f"arc_{arc.pin}_{arc.out}"
     for attempt in range(6):
-        log, nudge = run_tran(lambda n: arc_deck(ci, arc, corner, pex, points, settle, n, shape)[0], run, stem)
+        log, nudge = run_tran(lambda n: arc_deck(ci, arc, corner, pex, points, settle, n, shape, span)[0], run, stem)
         m = parse_meas(log)
-        tstop = arc_deck(ci, arc, corner, pex, points, settle, nudge, shape)[1]
+        tstop = arc_deck(ci, arc, corner, pex, points, settle, nudge, shape, span)[1]
         bad = []
         res = {}
         for k, s, c in points:
@@ -121,38 +123,45 @@ def char_arc_part(ci: CellInfo, arc: Arc, corner: str, pex: Path, run: Path, i: 
     return simulate_arc(ci, arc, corner, pex, run, pts, stem=f"arc_{arc.pin}_{arc.out}_s{i}")
 
 
+def point_values(ci: CellInfo, arc: Arc, corner: str, r: dict, c: float) -> dict:
+    """What one simulated copy (load c pF) gives each table of the arc at its point: the four
+    delay/transition values (ns) and, per supply, the internal energy of the rising and the falling
+    output edge (pJ).  char_arc fills the tables with it; ixshift/verify/grid.py re-simulates one
+    point and compares."""
+    v = volts(corner)
+    rise_half = 0 if arc.unate == "positive_unate" else 1      # half period holding the output's rise
+    osup = ci.pin_supply[arc.out]
+
+    def energy(p, half):     # pJ
+        e = -v[p] * r["q"][p][half]
+        if p == osup and half == rise_half:
+            # the charge the load took from this supply over the half period (C dV with the
+            # output's own start and end voltages, not a full swing: the output is within 2 % of
+            # its rail at the end, and the rest arrives in the next half)
+            e -= c * 1e-12 * (r["vout"][half + 1] - r["vout"][half]) * v[p]
+        return e * 1e12
+    return {**{k: r[x] for k, x in DELAY_TABLES.items()},
+            "power": {p: {"rise": energy(p, rise_half), "fall": energy(p, 1 - rise_half)}
+                      for p in ci.used_supplies if p not in GROUNDS}}
+
+
 def char_arc(ci: CellInfo, arc: Arc, corner: str, res: dict) -> dict:
     """The tables of an arc from the per-copy results of its decks."""
     v = volts(corner)
     S, L = slews(ci, arc.pin), loads(ci, arc.out)
-    pos = arc.unate == "positive_unate"
-    rise_half = 0 if pos else 1           # half period holding the output's rising edge
-    vin, vout = v[ci.pin_supply[arc.pin]], v[ci.pin_supply[arc.out]]
-    osup = ci.pin_supply[arc.out]
+    vin = v[ci.pin_supply[arc.pin]]
+    pts = {(i, j): point_values(ci, arc, corner, res[i * len(L) + j], c)
+           for i in range(len(S)) for j, c in enumerate(L)}
 
     def table(f):
-        return [[sig(f(res[i * len(L) + j], c)) for j, c in enumerate(L)] for i in range(len(S))]
-
-    power = {}
-    for p in ci.used_supplies:
-        if p in GROUNDS:
-            continue
-
-        def energy(r, c, half, p=p):     # pJ
-            e = -v[p] * r["q"][p][half]
-            if p == osup and half == rise_half:
-                # the charge the load took from this supply over the half period (C dV with
-                # the output's own start and end voltages, not a full swing: the output is
-                # within 2 % of its rail at the end, and the rest arrives in the next half)
-                e -= c * 1e-12 * (r["vout"][half + 1] - r["vout"][half]) * v[p]
-            return e * 1e12
-        power[p] = {"rise": table(lambda r, c: energy(r, c, rise_half)),
-                    "fall": table(lambda r, c: energy(r, c, 1 - rise_half))}
+        return [[sig(f(pts[i, j])) for j in range(len(L))] for i in range(len(S))]
+    power = {p: {e: table(lambda x, p=p, e=e: x["power"][p][e]) for e in ("rise", "fall")}
+             for p in ci.used_supplies if p not in GROUNDS}
     mid = res[2 * len(L) + 0]              # middle slew, smallest load
     return {
         "pin": arc.pin, "out": arc.out, "unate": arc.unate, "side": arc.side,
         "slews": list(S), "loads": list(L),
-        **delay_tables(table),
+        **{k: table(lambda x, k=k: x[k]) for k in DELAY_TABLES},
         "power": power,
         # pF: charge from the input source over its rising (falling) edge's half period / V
         "cap_rise": sig(-mid["qin"][0] / vin * 1e12), "cap_fall": sig(mid["qin"][1] / vin * 1e12),

@@ -62,13 +62,14 @@ def _copy(ci, k, v, clk_edges, d_edges, load_pf, shapes: dict[str, Shape], d0=0.
 
 
 # ---------------------------------------------------------------- CLK -> Q
-def clkq_deck(ci, corner, pex, points, settle, shapes: dict[str, Shape], nudge=1.37e-12):
-    """points: (k, CLK slew ns, load pF).  Returns (deck, slot starts, H, tstop)."""
+def clkq_deck(ci, corner, pex, points, settle, shapes: dict[str, Shape], nudge=1.37e-12, span=None):
+    """points: (k, CLK slew ns, load pF); span: the points whose slowest sets the slot (default
+    points, see combinational.arc_deck).  Returns (deck, slot starts, H, tstop)."""
     v = SP.volts(corner)
     vq = v[supply(ci)]
     sd = CI.slews(ci, "D")[1]
     h = max(max(shapes["CLK"].span(s), shapes["D"].span(sd)) + 0.2e-9 + settle * c / ci.drive * 1e-9
-            for _, s, c in points)
+            for _, s, c in (span or points))
     t = [SP.T0 + n * h for n in range(7)]      # slots: CLK r, CLK f, D r, CLK r (Q r), CLK f, D f, CLK r (Q f)
     lines, meas = [], []
     for k, s, c in points:
@@ -104,7 +105,7 @@ def _spice(deck, run, stem):
     return SP.parse_meas(SP.run_tran(deck, run, stem)[0])
 
 
-def simulate_clkq(ci, corner, pex, run, points, stem="clkq") -> dict[int, dict]:
+def simulate_clkq(ci, corner, pex, run, points, stem="clkq", span=None) -> dict[int, dict]:
     """Per copy: drise/dfall/trise/tfall (ns), supply charges per slot, pin charges, Q levels."""
     settle = SP.SETTLE[supply(ci)] * SP.settle_factor(corner)
     vq = SP.volts(corner)[supply(ci)]
@@ -113,7 +114,7 @@ def simulate_clkq(ci, corner, pex, run, points, stem="clkq") -> dict[int, dict]:
         box = {}
 
         def deck(n):
-            box["d"] = clkq_deck(ci, corner, pex, points, settle, shapes, n)
+            box["d"] = clkq_deck(ci, corner, pex, points, settle, shapes, n, span)
             return box["d"][0]
         m = _spice(deck, run, stem)
         _, t, h, _ = box["d"]
@@ -149,32 +150,39 @@ def char_clkq_part(ci, corner, pex, run, i) -> dict:
     return simulate_clkq(ci, corner, pex, run, clkq_points(ci)[i], stem=f"clkq_s{i}")
 
 
+def clkq_point(ci, corner, r: dict, c: float) -> dict:
+    """What one simulated copy (Q load c pF) gives each CLK -> Q table at its point: the four
+    delay/transition values (ns) and, per supply, the internal energy of Q rising (slot 3) and
+    falling (slot 6), pJ.  clkq_arc fills the tables with it; ixshift/verify/grid.py re-simulates
+    one point and compares."""
+    v = SP.volts(corner)
+
+    def energy(p, slot):     # pJ
+        e = -v[p] * r["q"][p][slot]
+        if p == supply(ci) and slot == 3:     # Q rising: the load's charge is switching power
+            e -= c * 1e-12 * (r["vq"][3] - r["vq"][2]) * v[p]
+        return e * 1e12
+    return {**{k: r[x] for k, x in SP.DELAY_TABLES.items()},
+            "power": {p: {"rise": energy(p, 3), "fall": energy(p, 6)}
+                      for p in ci.used_supplies if p != SP.GROUND}}
+
+
 def clkq_arc(ci, corner, res) -> dict:
     v = SP.volts(corner)
     S, L = CI.slews(ci, "CLK"), CI.loads(ci, "Q")
     vq = v[supply(ci)]
     sig = SP.sig
+    pts = {(i, j): clkq_point(ci, corner, res[i * len(L) + j], c) for i in range(len(S)) for j, c in enumerate(L)}
 
     def table(f):
-        return [[sig(f(res[i * len(L) + j], c)) for j, c in enumerate(L)] for i in range(len(S))]
-
-    power = {}
-    for p in ci.used_supplies:
-        if p == SP.GROUND:
-            continue
-
-        def energy(r, c, slot, p=p):     # pJ
-            e = -v[p] * r["q"][p][slot]
-            if p == supply(ci) and slot == 3:     # Q rising: the load's charge is switching power
-                e -= c * 1e-12 * (r["vq"][3] - r["vq"][2]) * v[p]
-            return e * 1e12
-        power[p] = {"rise": table(lambda r, c: energy(r, c, 3)),
-                    "fall": table(lambda r, c: energy(r, c, 6))}
+        return [[sig(f(pts[i, j])) for j in range(len(L))] for i in range(len(S))]
+    power = {p: {e: table(lambda x, p=p, e=e: x["power"][p][e]) for e in ("rise", "fall")}
+             for p in ci.used_supplies if p != SP.GROUND}
     mid = res[2 * len(L) + 0]
     return {
         "pin": "CLK", "out": "Q", "unate": "non_unate", "timing_type": "rising_edge", "side": {},
         "slews": list(S), "loads": list(L),
-        **SP.delay_tables(table),
+        **{k: table(lambda x, k=k: x[k]) for k in SP.DELAY_TABLES},
         "power": power,
         # pF: CLK over its rising (slot 3) and falling (slot 4) edges, D over slots 2 and 5
         "cap_rise": sig(-mid["qclk"][3] / vq * 1e12), "cap_fall": sig(mid["qclk"][4] / vq * 1e12),
