@@ -53,6 +53,12 @@ characterize: extract
 liberty: characterize
 	$(PY) -m ixshift.views.liberty --out $(OUT) --lib-dir lib
 
+# every committed Liberty corner file but CI's whole rebuild against a re-simulation of every
+# cell at one table point (ixshift/verify/grid.py; CI runs it for the slow and fast files only)
+.PHONY: lib-grid
+lib-grid: extract
+	$(PY) -m ixshift.verify.grid --out $(OUT) --corners all
+
 # verilog/ixshift.v (committed); path delays from the committed typical Liberty
 verilog:
 	$(PY) -m ixshift.views.verilog --liberty lib/ixshift_tt_025C_1v20_3v30.lib --out verilog/ixshift.v

@@ -1,6 +1,7 @@
 """The project's figures and the ONE list of those not yet met: figures.yaml at the repository
 root (`targets:` every figure with its target; `unmet:` the rows not yet met, with the value
-last measured, its date and where it was measured).
+last measured, its date and where it was measured; `not_built:` the checks the spec asks for
+that are not built, or built in part, each with what is missing and why).
 
   python -m ixshift.figures unmet            print the list (`make unmet`, and CI after `make test`)
   python -m ixshift.figures release-check    exit 1 while the list holds a row (`make release`)
@@ -45,13 +46,18 @@ def times_file() -> Path:
 def load(path: Path = FIGURES) -> dict:
     data = yaml.safe_load(Path(path).read_text())
     targets, unmet = data.get("targets") or {}, data.get("unmet") or []
+    not_built = data.get("not_built") or []
+    for r in not_built:
+        missing = {"id", "what", "reason"} - set(r)
+        if missing:
+            raise ValueError(f"{path}: not_built row {r.get('id')} lacks {sorted(missing)}")
     for fid, t in targets.items():
         missing = {"op", "value", "unit", "description", "measured_by"} - set(t)
         if missing:
             raise ValueError(f"{path}: target {fid} lacks {sorted(missing)}")
         if t["op"] not in OPS:
             raise ValueError(f"{path}: target {fid}: op {t['op']!r} not one of {sorted(OPS)}")
-    ids = [r.get("id") for r in unmet]
+    ids = [r.get("id") for r in unmet + not_built]
     for r in unmet:
         missing = {"id", "measured", "date", "source"} - set(r)
         if missing:
@@ -61,7 +67,7 @@ def load(path: Path = FIGURES) -> dict:
     dup = sorted({i for i in ids if ids.count(i) > 1})
     if dup:
         raise ValueError(f"{path}: unmet rows listed twice: {dup}")
-    return {"targets": targets, "unmet": unmet}
+    return {"targets": targets, "unmet": unmet, "not_built": not_built}
 
 
 def meets(target: dict, value: float | None) -> bool | None:
@@ -132,8 +138,10 @@ def record(key: str, seconds: float, rc: int, clean: bool, path: Path | None = N
 # ---------------------------------------------------------------- printing, release
 def refusal(figs: dict) -> str | None:
     """Why no release may be cut (the list holds a row), or None."""
-    n = len(figs["unmet"])
-    return f"release refused: {n} figure(s) not yet met (figures.yaml `unmet:`)" if n else None
+    n, m = len(figs["unmet"]), len(figs.get("not_built", []))
+    return (f"release refused: {n} figure(s) not yet met (figures.yaml `unmet:`), {m} check(s) not "
+            f"built (`not_built:`)") if n or m else None
+
 
 def table(figs: dict) -> str:
     t = figs["targets"]
@@ -146,6 +154,10 @@ def table(figs: dict) -> str:
             goal = f"{tg['op']} {tg['value']:g} {tg['unit']}"
             L.append(f"  {r['id']:<{w}}  target {goal:<11}  measured {r['measured']} "
                      f"({r['date']}; {r['source']})")
+    nb = figs.get("not_built", [])
+    L.append(f"Checks not built, or built in part: {len(nb)} (figures.yaml `not_built:`)")
+    for r in nb:
+        L.append(f"  {r['id']}  {' '.join(str(r['what']).split())}  Why: {' '.join(str(r['reason']).split())}")
     return "\n".join(L)
 
 

@@ -100,9 +100,24 @@ def test_time_records(tmp_path):
 
 
 def test_release_refused_while_the_list_holds_a_row():
-    assert (F.refusal(FIGS) is None) == (not FIGS["unmet"])
+    assert (F.refusal(FIGS) is None) == (not FIGS["unmet"] and not FIGS["not_built"])
     assert "1 figure(s) not yet met" in F.refusal({"targets": {}, "unmet": [{"id": "a"}]})
-    assert F.refusal({"targets": {}, "unmet": []}) is None
+    nb = {"id": "b", "what": "a check", "reason": "why"}
+    assert "1 check(s) not built" in F.refusal({"targets": {}, "unmet": [], "not_built": [nb]})
+    assert F.refusal({"targets": {}, "unmet": [], "not_built": []}) is None
+    assert "b  a check  Why: why" in F.table({"targets": {}, "unmet": [], "not_built": [nb]})
+
+
+def test_not_built_rows_are_whole(tmp_path):
+    """A not_built row without its reason, or listed twice, makes the list unreadable (an error,
+    never an empty list)."""
+    p = tmp_path / "figures.yaml"
+    p.write_text("targets: {}\nunmet: []\nnot_built:\n  - {id: x, what: a check}\n")
+    with pytest.raises(ValueError, match="lacks"):
+        F.load(p)
+    p.write_text("targets: {}\nunmet: []\nnot_built:\n  - {id: x, what: a, reason: b}\n  - {id: x, what: a, reason: b}\n")
+    with pytest.raises(ValueError, match="twice"):
+        F.load(p)
 
 
 def test_bench_cell_figure_reads_its_report(tmp_path):

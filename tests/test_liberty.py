@@ -1,6 +1,7 @@
-"""Liberty: the committed lib/ixshift_<corner>.lib (every corner of ixshift/corners.py) equal a
-rebuild from a fresh extraction and characterization -- whole files at the corners CI rebuilds
-(CI_CORNERS; a sample of cells at every other corner: tests/test_liberty_sample.py) --, OpenSTA reads them
+"""Liberty: the committed lib/ixshift_<corner>.lib equals a rebuild from a fresh extraction and
+characterization, whole, at the corners CI rebuilds (CI_CORNERS; at slow and fast every cell at
+one table point, tests/test_liberty_grid.py; at every other corner a sample of cells whole,
+tests/test_liberty_sample.py); OpenSTA reads every file
 without a warning, each states the voltages, temperature and name of its corner, and the
 attributes the flow needs are there (pg pins, related pins, isolation and level-shifter
 attributes, no timing on physical cells).  Checks of the tables as data: tests/test_libdata.py."""

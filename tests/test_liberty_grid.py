@@ -1,11 +1,13 @@
-"""Every committed Liberty corner file against a re-simulation of every cell (ixshift/verify/grid.py):
-the groups a cell's one run fills are equal text in every file, and every run not at a CI corner,
-re-simulated at one point of its tables, agrees with each entry there (delay, transition, internal
-energy per supply and edge, leakage per state) within grid.TOL.
+"""The committed Liberty corner files against a re-simulation of every cell (ixshift/verify/grid.py):
+in all 27 files the groups a cell's one run fills are equal text; in the files of grid.CI_FILES
+(slow and fast) every run not at a CI corner, re-simulated at one point of its tables, agrees
+with each entry there (delay, transition, internal energy per supply and edge, leakage per state)
+within grid.TOL.  The other 24 files are compared with a re-simulation by `make lib-grid` only
+(figures.yaml `not_built:`).
 
 The planted cases below damage copies of the committed text (never lib/ itself) and reuse the one
 re-simulation, so they cost no simulation: shared case c-lib-corners (its halve.py run on a copy),
-an entry just past and just inside the tolerance on each side for each kind, one corner of many,
+an entry just past and just inside the tolerance on each side for each kind, one corner of two,
 a group changed off the compared point, a missing or garbled file, a missing table or cell, a run
 not re-simulated, and the worst deviation reported in both orders.
 """
@@ -39,21 +41,26 @@ def cis(lib_designs):
 
 @pytest.fixture(scope="module")
 def sims(lib_designs, out, cis):
-    """Every run not at a CI corner, re-simulated at its point on a fresh extraction."""
+    """The runs of the CI_FILES not at a CI corner, re-simulated at their points on a fresh
+    extraction."""
     ds, _ = lib_designs
     extract_library(ds, out)
-    return grid.resimulate(cis, out)
+    return grid.resimulate(cis, out, corners=grid.CI_FILES)
+
+
+def compare(texts, cis, sims):
+    return grid.compare(texts, cis, sims, grid.CI_FILES)
 
 
 @pytest.fixture(scope="module")
 def verdict(sims, cis):
-    return grid.compare(TEXTS, cis, sims)
+    return compare(TEXTS, cis, sims)
 
 
-def test_every_corner_agrees_with_resimulation(verdict, sims, cis):
+def test_ci_files_agree_with_resimulation(verdict, sims, cis):
     misses, st = verdict
-    expect = {r for r in grid.runs(cis, CORNERS) if r[0] not in CI_CORNERS}
-    assert set(sims) == expect
+    expect = {r for r in grid.runs(cis, grid.CI_FILES) if r[0] not in CI_CORNERS}
+    assert set(sims) == expect and len({n for _, n in sims}) == len(cis)
     print(f"{len(sims)} cell runs re-simulated, {st['entries']} entries compared, {st['groups']} groups; worst: "
           + "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(st["worst"].items())))
     assert not misses, f"{len(misses)} entries differ from the re-simulation:\n" + "\n".join(misses[:40])
@@ -63,9 +70,11 @@ def test_every_corner_agrees_with_resimulation(verdict, sims, cis):
 
 
 def test_points_visit_every_table_point():
-    """The 26 corners re-simulated between them visit all 25 points of a 5 x 5 table."""
-    pts = {grid.point(c) for c in CORNERS if c not in CI_CORNERS}
+    """The 26 corners `make lib-grid` re-simulates visit all 25 points of a 5 x 5 table between
+    them; CI's two files two different points."""
+    pts = {grid.point(c) for c in grid.OTHERS}
     assert pts == {(i, j) for i in range(5) for j in range(5)}
+    assert len({grid.point(c) for c in grid.CI_FILES}) == 2 and set(grid.CI_FILES) <= set(grid.OTHERS)
 
 
 # ---------------------------------------------------------------- planted damage on copies
@@ -119,7 +128,7 @@ def test_shared_case_lib_corners(verdict, sims, cis, tmp_path):
     subprocess.run([sys.executable, str(halve)], cwd=tmp_path, check=True)
     texts = {c: lib_path(tmp_path / "lib", c).read_text() for c in CORNERS}
     assert [c for c in CORNERS if texts[c] != TEXTS[c]] == ["ss_125C_1v08_3v00"]
-    misses, _ = grid.compare(texts, cis, sims)
+    misses, _ = compare(texts, cis, sims)
     assert misses and all("ixs_iso1_2" in m for m in misses), misses
     assert any("ss_125C_1v08_3v00" in m and "A->X cell_rise" in m for m in misses), misses
 
@@ -147,9 +156,9 @@ def test_entry_just_past_tolerance_fails(verdict, sims, cis, side):
     for kind, ed, s in _cases(cis, sims):
         past = (lambda x: s / (1 - 1.02 * t)) if side == "high" else (lambda x: s * (1 - 1.02 * t))
         inside = (lambda x: s / (1 - 0.98 * t)) if side == "high" else (lambda x: s * (1 - 0.98 * t))
-        misses, _ = grid.compare(damaged(SCORNER, ed(TEXTS[SCORNER], past)), cis, sims)
+        misses, _ = compare(damaged(SCORNER, ed(TEXTS[SCORNER], past)), cis, sims)
         assert len(misses) == 1 and SCORNER in misses[0] and SHIFTER in misses[0], (kind, misses)
-        misses, _ = grid.compare(damaged(SCORNER, ed(TEXTS[SCORNER], inside)), cis, sims)
+        misses, _ = compare(damaged(SCORNER, ed(TEXTS[SCORNER], inside)), cis, sims)
         assert not misses, (kind, misses)
 
 
@@ -166,10 +175,10 @@ def test_power_floor(sims, cis):
 
 def test_one_corner_of_many(sims, cis):
     """The same entry halved in one file: that file alone is named; every other corner passes."""
-    for corner in (SCORNER, "ff_n40C_1v32_3v00", "tt_025C_1v08_3v60"):
+    for corner in grid.CI_FILES:
         at, _ = run_of(cis, SHIFTER, corner)
         i, j = grid.point(at)
-        misses, _ = grid.compare(damaged(corner, edit(TEXTS[corner], SHIFTER, "cell_rise", "A", i, j, lambda x: x / 2)),
+        misses, _ = compare(damaged(corner, edit(TEXTS[corner], SHIFTER, "cell_rise", "A", i, j, lambda x: x / 2)),
                                  cis, sims)
         assert len(misses) == 1 and misses[0].startswith(f"{corner} {SHIFTER} A->X cell_rise"), misses
 
@@ -183,7 +192,7 @@ def test_group_of_a_shared_run_differs(sims, cis):
         i, j = grid.point(at)
         texts = damaged(corner, edit(TEXTS[corner], "ixs_lv_inv_1", "rise_transition", "A", (i + 1) % 5, j,
                                      lambda x: x * 1.001))
-        misses, _ = grid.compare(texts, cis, sims)
+        misses, _ = compare(texts, cis, sims)
         assert len(misses) == 1 and "ixs_lv_inv_1: its group differs" in misses[0] and corner in misses[0], misses
 
 
@@ -191,19 +200,19 @@ def test_missing_or_garbled_input_fails(sims, cis):
     """A file missing, cut short, a table or a cell removed, a run not re-simulated: each a miss."""
     texts = dict(TEXTS)
     del texts[SCORNER]
-    assert any(m.startswith(f"{SCORNER}: no Liberty file") for m in grid.compare(texts, cis, sims)[0])
+    assert any(m.startswith(f"{SCORNER}: no Liberty file") for m in compare(texts, cis, sims)[0])
     t = TEXTS[SCORNER]
-    misses = grid.compare(damaged(SCORNER, t[: len(t) // 2]), cis, sims)[0]
+    misses = compare(damaged(SCORNER, t[: len(t) // 2]), cis, sims)[0]
     assert misses and any("does not parse" in m for m in misses), misses[:3]
     v, e = _table_span(t, SHIFTER, "fall_power", "A", "VDDH")
     a = t.rindex("fall_power (", 0, v)
-    misses = grid.compare(damaged(SCORNER, t[:a] + t[t.index("}\n", e) + 2:]), cis, sims)[0]
+    misses = compare(damaged(SCORNER, t[:a] + t[t.index("}\n", e) + 2:]), cis, sims)[0]
     assert len(misses) == 1 and "missing or garbled" in misses[0], misses
     a = t.index(f"  cell ({SHIFTER}) {{")
-    misses = grid.compare(damaged(SCORNER, t[:a] + t[t.index("\n  }\n", a) + 5:]), cis, sims)[0]
+    misses = compare(damaged(SCORNER, t[:a] + t[t.index("\n  }\n", a) + 5:]), cis, sims)[0]
     assert misses == [f"{SCORNER}: no cell {SHIFTER}"], misses
     part = {k: v for k, v in sims.items() if k != run_of(cis, SHIFTER, SCORNER)}
-    assert grid.compare(TEXTS, cis, part)[0] == [f"{SHIFTER} at {SCORNER}: not re-simulated"]
+    assert compare(TEXTS, cis, part)[0] == [f"{SHIFTER} at {SCORNER}: not re-simulated"]
 
 
 def test_worst_is_the_largest_deviation(sims, cis):
@@ -215,7 +224,29 @@ def test_worst_is_the_largest_deviation(sims, cis):
     for a, b in ((0.010, 0.015), (0.015, 0.010)):
         t = edit(TEXTS[SCORNER], SHIFTER, "cell_rise", "A", i, j, lambda x: s["cell_rise"] / (1 - a))
         t = edit(t, SHIFTER, "cell_fall", "A", i, j, lambda x: s["cell_fall"] / (1 - b))
-        misses, st = grid.compare(damaged(SCORNER, t), cis, sims)
+        misses, st = compare(damaged(SCORNER, t), cis, sims)
         rel, where = st["worst"]["delay"]
         assert not misses and abs(rel - max(a, b)) < 1e-3
         assert ("cell_rise" if a > b else "cell_fall") in where
+
+
+def test_scope_is_the_ci_files(sims, cis):
+    """CI's comparison takes its entries from the CI_FILES' runs only: an entry halved in a file
+    outside them goes through it (figures.yaml `not_built:` lists this; `make lib-grid` compares
+    all 26), while a comparison of every file without their re-simulation names each run as not
+    re-simulated, never passes."""
+    corner = "tt_025C_1v08_3v00"
+    assert corner not in grid.CI_FILES
+    at, _ = run_of(cis, SHIFTER, corner)
+    i, j = grid.point(at)
+    t = damaged(corner, edit(TEXTS[corner], SHIFTER, "cell_rise", "A", i, j, lambda x: x / 2))
+    assert compare(t, cis, sims)[0] == []
+    misses = grid.compare(TEXTS, cis, sims, grid.OTHERS)[0]
+    assert f"{SHIFTER} at {at}: not re-simulated" in misses
+    assert len(misses) == len(grid.todo(cis, grid.OTHERS)) - len(sims)
+
+
+def test_command_without_extraction_fails(tmp_path, capsys):
+    """`python -m ixshift.verify.grid` on a build folder with no extracted netlists exits 1."""
+    assert grid.main(["--out", str(tmp_path), "--corners", "slow"]) == 1
+    assert "make extract" in capsys.readouterr().err

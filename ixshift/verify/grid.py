@@ -1,22 +1,26 @@
-"""Every committed Liberty corner file against a re-simulation of every cell (tests/test_liberty_grid.py).
+"""Every committed Liberty corner file against a re-simulation of every cell at one point of its
+tables: `python -m ixshift.verify.grid` (all 26 corners CI does not rebuild whole, `make
+lib-grid`); tests/test_liberty_grid.py runs it for CI_FILES only.
 
-Why: the grid's 27 files take 383 CPU-min to characterize (`make views`), so CI rebuilds whole only
-the file at CI_CORNERS (tests/test_liberty.py).  The other files are checked here, every cell of
-each, against the characterization's own procedures run again on a fresh extraction:
+Why: the grid's 27 files took 383 CPU-min to characterize (`make views`), so CI rebuilds whole only
+the file at CI_CORNERS (tests/test_liberty.py).  The others are checked here, each cell against the
+characterization's own procedures run again on a fresh extraction:
 
 - A cell that connects one supply only runs once per corner of that supply and its result goes
   into every file that maps to that run (corners.with_supplies): its group must be the same text
-  in each of those files.  Where the run is at a CI corner, the group is thereby the rebuilt one.
-- Every other run (cell, corner it runs at) is simulated again at one point of its tables, one
-  copy per deck, in the window its table row had (combinational.arc_deck's `span`): each timing
-  arc, a flip-flop's CLK -> Q included, gives cell_rise, cell_fall, rise_transition,
-  fall_transition and, per supply, rise_power and fall_power at that point; the leakage deck runs
-  again whole (leakage_power per state and cell_leakage_power).  Each must agree with the
-  committed entry of every file that maps to the run within TOL of the larger of the two
-  magnitudes, or within FLOOR of an energy's unit (a near-zero energy of the other supply).
-- The point: the run's corner is the n-th of the grid's corners other than CI_CORNERS
-  (corners.CORNERS order, from 0), and its point is slew index n mod 5, load index
-  (n + n div 5) mod 5, so that between them the 26 corners visit all 25 points of a 5 x 5 table.
+  in each of those files, in all 27 files.  Where the run is at a CI corner, the group is
+  thereby the rebuilt one.
+- Every other run (cell, corner it runs at) of the files asked for is simulated again at one
+  point of its tables, one copy per deck, in the window its table row had
+  (combinational.arc_deck's `span`): each timing arc, a flip-flop's CLK -> Q included, gives
+  cell_rise, cell_fall, rise_transition, fall_transition and, per supply, rise_power and
+  fall_power at that point; the leakage deck runs again whole (leakage_power per state and
+  cell_leakage_power).  Each must agree with the committed entry of every file that maps to the
+  run within TOL of the larger of the two magnitudes, or within FLOOR of an energy's unit (a
+  near-zero energy of the other supply).
+- The point: the run's corner is the n-th of ORDER (from 0), n = 5 a + b, and its point is slew
+  index (b + 2) mod 5, load index (a + b + 2) mod 5, so that between them the 26 corners visit
+  all 25 points of a 5 x 5 table, and CI_FILES take two of the middle ones.
 
 Not compared here: the other 24 points of each table at those runs, and the flip-flops' setup and
 hold tables (README, "Liberty corners"); pin capacitances are compared at every corner with a
@@ -27,7 +31,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..corners import CI_CORNERS, CORNERS, with_supplies
+from ..corners import ALIASES, CI_CORNERS, CORNERS, with_supplies
 from ..progress import Progress
 from ..progress import jobs as jobs_knob
 from ..sim.cellinfo import SEQUENTIAL, CellInfo, info, loads, slews
@@ -39,19 +43,27 @@ from ..sim.spice import DELAY_TABLES, CharError
 from ..views.liberty import cell_groups, floats, parse, when
 
 # The re-simulated copy differs from the committed table entry only by ngspice's step control
-# (one copy per deck against five) and by the entry's 4 significant digits: 0.1 % on the delays
-# measured before this check was set.  A halved or swapped entry is off by 2x or more.
+# (one copy per deck against five), by a settling window the table row's deck may have doubled
+# for a slower copy, and by the entry's 4 significant digits.  All 26 files (`make lib-grid`, stop
+# 47): worst delay 0.11 %, energy 0.76 % (ixs_lseg_4), leakage 0.05 %.  A halved or swapped entry
+# is off by 2x or more.
 TOL = 0.02
 FLOOR = {"power": 1e-4}     # pJ: energies nearer zero than this are compared as equal
 
+# The files CI re-simulates (every cell they hold): the slow and fast sign-off corners, the ones
+# the README pairs with the kit's slow and fast sg13g2_stdcell files.  All 26 (1216 decks) took
+# 1475 s on 2 cores (taskset, 2 jobs, stop 47), which CI cannot hold (issue 46); figures.yaml
+# `not_built:` lists the rest.
+CI_FILES = (ALIASES["slow"], ALIASES["fast"])
+OTHERS = [c for c in CORNERS if c not in CI_CORNERS]
+ORDER = list(CI_FILES) + [c for c in OTHERS if c not in CI_FILES] + list(CI_CORNERS)
+
 
 def point(corner: str) -> tuple[int, int]:
-    """(slew index, load index) re-simulated for a run at this corner: n its place among the
-    corners other than CI_CORNERS (those after them), n = 5 a + b gives (b, (a + b) mod 5), one
-    of the 25 points for each n below 25."""
-    order = [c for c in CORNERS if c not in CI_CORNERS] + list(CI_CORNERS)
-    n = order.index(corner)
-    return n % 5, (n + n // 5) % 5
+    """(slew index, load index) re-simulated for a run at this corner (module docstring)."""
+    n = ORDER.index(corner)
+    a, b = divmod(n, 5)
+    return (b + 2) % 5, (a + b + 2) % 5
 
 
 def runs(cis: list[CellInfo], corners) -> dict[tuple[str, str], list[str]]:
@@ -69,18 +81,24 @@ def arcs_of(ci: CellInfo) -> list[tuple[str, str]]:
 
 
 # ---------------------------------------------------------------- the re-simulation
-def resimulate(cis: list[CellInfo], out: Path, jobs: int | None = None, corners=None) -> dict:
-    """Every run not at a CI corner, at its point.  Returns {(corner, cell): {"point": (i, j),
-    "arcs": {(pin, out): values at the point (combinational.point_values)}, "leakage": [...]}}."""
+def todo(cis: list[CellInfo], corners) -> list[tuple[str, str]]:
+    """The runs the files of `corners` take that are not at a CI corner: (corner, cell)."""
+    return sorted(r for r in runs(cis, corners) if r[0] not in CI_CORNERS)
+
+
+def resimulate(cis: list[CellInfo], out: Path, jobs: int | None = None, corners=OTHERS) -> dict:
+    """The runs of the files of `corners` (todo), each at its point.  Returns {(corner, cell):
+    {"point": (i, j), "arcs": {(pin, out): values at the point (combinational.point_values)},
+    "leakage": [...]}}."""
     out = Path(out)
-    todo = sorted(r for r in runs(cis, corners or list(CORNERS)) if r[0] not in CI_CORNERS)
+    todo_ = todo(cis, corners)
     by = {ci.name: ci for ci in cis}
     tasks = []
-    for at, name in todo:
+    for at, name in todo_:
         ci = by[name]
         tasks.append((at, ci, "leak", None))
         tasks += [(at, ci, "arc", a) for a in arcs_of(ci)]
-    prog = Progress(len(tasks), f"re-simulate {len(todo)} cell runs at one table point",
+    prog = Progress(len(tasks), f"re-simulate {len(todo_)} cell runs at one table point",
                     [t[2] for t in tasks], workers=jobs_knob(jobs),
                     weights=lambda k: {"arc": 2.0, "leak": 0.3}[k])
 
@@ -155,9 +173,12 @@ def _sim_value(sim: dict, key):
     return r[key[2]] if len(key) == 3 else r["power"][key[2]][key[3]]
 
 
-def compare(texts: dict[str, str], cis: list[CellInfo], sims: dict) -> tuple[list[str], dict]:
-    """texts: corner -> the Liberty file's text, for every corner of the grid.  Returns (misses,
-    {"entries": n compared, "groups": n groups compared as text, "worst": {kind: (deviation, where)}})."""
+def compare(texts: dict[str, str], cis: list[CellInfo], sims: dict, corners=OTHERS) -> tuple[list[str], dict]:
+    """texts: corner -> the Liberty file's text, for every corner of the grid.  The groups of every
+    run are compared as text across its files; the entries of the runs the files of `corners` take
+    (todo) with `sims`.  Returns (misses, {"entries": n compared, "groups": n groups compared as
+    text, "worst": {kind: (deviation, where)}})."""
+    checked = set(todo(cis, corners))
     misses, worst, n, ngroups = [], {}, 0, 0
     missing = sorted(set(CORNERS) - set(texts))
     misses += [f"{c}: no Liberty file" for c in missing]
@@ -180,8 +201,8 @@ def compare(texts: dict[str, str], cis: list[CellInfo], sims: dict) -> tuple[lis
             misses.append(f"{name}: its group differs between the files of one run at {at} "
                           f"({', '.join(sorted(present))}; {', '.join(odd)} differ from {files[0]})")
         ngroups += len(present)
-        if at in CI_CORNERS:
-            continue              # rebuilt whole at that corner (tests/test_liberty.py)
+        if (at, name) not in checked:
+            continue              # at a CI corner: rebuilt whole (tests/test_liberty.py); or not asked for
         sim = sims.get((at, name))
         if sim is None:
             misses.append(f"{name} at {at}: not re-simulated")
@@ -206,3 +227,33 @@ def compare(texts: dict[str, str], cis: list[CellInfo], sims: dict) -> tuple[lis
             except (ValueError, KeyError, IndexError) as e:
                 misses.append(f"{c} {name}: a table or entry is missing or garbled ({e!r})")
     return misses, {"entries": n, "groups": ngroups, "worst": worst}
+
+
+def main(argv=None) -> int:
+    """Re-simulate and compare; print every miss; exit 1 on any (`make lib-grid`: all 26, after
+    `make extract`)."""
+    from ..cmdline import chosen_designs, corner_list, parser, run
+    from ..views.liberty import lib_path
+    from ..paths import ROOT
+    a = parser("ixshift.verify.grid", __doc__, corners=",".join(OTHERS), jobs=True).parse_args(argv)
+    corners = [c for c in corner_list(a) if c not in CI_CORNERS]
+
+    def go() -> int:
+        ds = chosen_designs(a)
+        cis = [info(d) for d in ds]
+        sims = resimulate(cis, Path(a.out), a.jobs, corners)
+        texts = {c: lib_path(ROOT / "lib", c).read_text() for c in CORNERS if lib_path(ROOT / "lib", c).exists()}
+        misses, st = compare(texts, cis, sims, corners)
+        print(f"{len(sims)} cell runs re-simulated for {len(corners)} corner files, {st['entries']} entries "
+              f"and {st['groups']} groups compared; worst: "
+              + "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(st["worst"].items())))
+        for m in misses:
+            print("MISS", m)
+        print(f"{len(misses)} misses")
+        return 1 if misses else 0
+    return run("grid", go, CharError, OSError, ValueError)
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

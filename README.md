@@ -147,7 +147,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
 | `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second, AC measurement of pin capacitance) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
 | `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`) |
@@ -155,7 +155,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/cli.py`, `ixshift/cmdline.py` | the `ixshift` command; the options the module command lines share |
 | `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |
-| `lib/ixshift_<corner>.lib` | Liberty per corner of the grid (27 files) from our ngspice runs on the Magic-extracted netlists |
+| `lib/ixshift_<corner>.lib` | Liberty per corner of the grid (27 files) from our ngspice runs on the Magic-extracted netlists; what CI compares with a source in each is under "Liberty corners" |
 | `verilog/ixshift.v` | Verilog models with specify blocks |
 | `bench/` | SPICE bench templates (sizing study, proof, characterization, comparison) |
 | `reports/` | generated short reports (proof, bench, compare, library, demo) |
@@ -196,13 +196,43 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
   at drives 1 and 4, at typ and slow, re-simulated behind the driver with two input ramps and two
   loads between the table's points; the Liberty delay at the pin's measured slew must agree
   within 5 %.
-- **Runtime: CI runs a named subset.** `make views` (and so `make`) characterizes the whole grid:
-  612 cell runs, 4338 decks, 54 min on 8 cores (383 CPU-min). CI rebuilds every cell at
-  `CI_CORNERS` (ixshift/corners.py: `tt_025C_1v20_3v30`) and compares that file whole, and
-  rebuilds `SAMPLE` (ixs_lsup_1, ixs_lv_inv_1, ixs_hv_inv_1) at the other 26 corners and compares
-  their groups and the files' headers (tests/test_liberty_sample.py); the data checks, the second pin
-  capacitance measurement and OpenSTA read all 27 files.  The flip-flops' setup/hold searches
-  are most of the cost: they are rebuilt in CI at typ only.
+- **What is compared with a source at each corner.** `make views` (and so `make`) characterizes
+  the whole grid: 612 cell runs, 4338 decks, 54 min on 8 cores (383 CPU-min; measured before
+  each ngspice run was held to one thread, stop 47). CI cannot hold that; it runs four parts:
+  - `CI_CORNERS` (ixshift/corners.py: `tt_025C_1v20_3v30`): every cell rebuilt, the file
+    compared whole (tests/test_liberty.py).
+  - The slow and fast files (`ss_125C_1v08_3v00`, `ff_n40C_1v32_3v60`; `CI_FILES` in
+    ixshift/verify/grid.py), every cell (tests/test_liberty_grid.py): each cell run they take (a
+    cell at a corner of the supplies it connects) is simulated again on a fresh extraction with
+    the characterization's own procedures, at one point of its tables (one copy, in the window
+    its table row had): every timing arc, a flip-flop's CLK -> Q included, gives its cell_rise,
+    cell_fall, rise_transition, fall_transition and, per supply, rise_power and fall_power there,
+    and the leakage deck runs whole. Each must agree with the entry of every file that takes that
+    run within 2 % of the larger value (energies also within 1e-4 pJ). 104 cell runs; the test
+    took 136 s on 2 cores (taskset, `JOBS=2`, stop 47).
+  - In all 27 files, a cell that runs once for several files (a 1.2 V or 3.3 V cell) has the
+    same group text in each of them, so where its run is at `tt_025C_1v20_3v30` every copy of
+    its group is the rebuilt one.
+  - `SAMPLE` (ixs_lsup_1, ixs_lv_inv_1, ixs_hv_inv_1): rebuilt whole at the 26 corners, their
+    groups and the files' headers compared (tests/test_liberty_sample.py).
+
+  `make lib-grid` runs the same re-simulation for all 26 files other than `tt_025C_1v20_3v30`:
+  560 cell runs, 1216 decks, 11216 entries and 1404 groups compared, 0 misses on the committed
+  files; worst delay 0.11 %, energy 0.76 %, leakage 0.05 % (`JOBS=6 make lib-grid OUT=<empty>`
+  pinned to 6 cores, stop 47, at the commit that added it: 371 s, 2205 CPU-s with build and
+  extraction; with an earlier point rule 1475 s on 2 cores). Its point moves with the corner: the n-th of the 26 (`ORDER` in ixshift/verify/grid.py,
+  from 0, n = 5a + b) takes slew index (b + 2) mod 5 and load index (a + b + 2) mod 5, so they
+  visit all 25 points between them. The data checks, the second pin capacitance measurement and
+  OpenSTA read all 27 files.
+
+  **Not compared with a source by CI** (figures.yaml `not_built:`, printed by `make unmet`): in
+  the 24 files other than typ, slow and fast, the groups of the 49 cells outside `SAMPLE`, except
+  a single-supply cell's group that is the same run as in one of those three files; at slow and
+  fast, the 24 other points of each delay, transition and power table; and the flip-flops' setup
+  and hold tables at all 26 (their searches are most of the characterization's cost; rebuilt in
+  CI at typ only). A damaged or stale entry there goes through CI unless it breaks a shape check
+  of tests/test_libdata.py or differs between two files that share a run. `make lib-grid` finds
+  one at a compared point; `make views` and `git diff lib/` find any.
 
 ## Where the requested base falls short
 
