@@ -37,8 +37,8 @@ ALIASES = {"typ": corner_name("tt", 1.20, 3.30), "slow": corner_name("ss", 1.08,
 # The corner whose Liberty CI rebuilds for every cell on every landing (the whole grid is `make
 # views`: 54 min on 8 cores, 383 CPU-min).  At slow and fast CI re-simulates every cell at one
 # point of its tables (tests/test_liberty_grid.py), and at every corner it rebuilds a sample of
-# cells whole (tests/test_liberty_sample.py).  One corner: the three of typ, slow and fast took about 100
-# CPU-min of characterization alone, which a 2-core CI cannot hold beside the kit checks.
+# cells whole (tests/test_liberty_sample.py).  One corner: the three of typ, slow and fast took
+# about 100 CPU-min of characterization alone, which a 2-core CI cannot hold beside the kit checks.
 CI_CORNERS = (ALIASES["typ"],)
 
 

@@ -4,6 +4,7 @@ Every bench (characterization, proof, comparison) goes through run_spice, which 
 .spiceinit (it loads the PSP OSDI model) atomically beside the deck."""
 from __future__ import annotations
 
+import functools
 import hashlib
 import math
 import os
@@ -76,7 +77,9 @@ def header(title: str, corner: str, pex: Path) -> str:
 ONE_THREAD = "\n* Ixshift: one thread per ngspice run (ixshift/sim/spice.py)\nset num_threads=1\n"
 
 
+@functools.cache
 def spiceinit_text() -> str:
+    """Read once per process: every deck places it."""
     return SPICEINIT.read_text() + ONE_THREAD
 
 
@@ -86,7 +89,7 @@ def place_spiceinit(run: Path) -> None:
 
     Threads share run folders: a plain copy let one ngspice read the file while another
     thread was still writing it, and the run failed with 'Unknown model type psp103va'
-    (CI, stop 7).  Write a private name, then rename, so a reader sees all or nothing."""
+    (a CI run).  Write a private name, then rename, so a reader sees all or nothing."""
     run.mkdir(parents=True, exist_ok=True)
     dst, text = run / ".spiceinit", spiceinit_text()
     if dst.exists() and dst.read_text() == text:

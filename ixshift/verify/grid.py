@@ -34,7 +34,7 @@ from pathlib import Path
 from ..corners import ALIASES, CI_CORNERS, CORNERS, with_supplies
 from ..progress import Progress
 from ..progress import jobs as jobs_knob
-from ..sim.cellinfo import SEQUENTIAL, CellInfo, info, loads, slews
+from ..sim.cellinfo import SEQUENTIAL, CellInfo, info
 from ..sim.characterize import pex_of
 from ..sim.procedures import sequential as flop
 from ..sim.procedures.combinational import arc_points, point_values, simulate_arc
@@ -44,16 +44,16 @@ from ..views.liberty import cell_groups, floats, parse, when
 
 # The re-simulated copy differs from the committed table entry only by ngspice's step control
 # (one copy per deck against five), by a settling window the table row's deck may have doubled
-# for a slower copy, and by the entry's 4 significant digits.  All 26 files (`make lib-grid`, stop
-# 47): worst delay 0.11 %, energy 0.76 % (ixs_lseg_4), leakage 0.05 %.  A halved or swapped entry
-# is off by 2x or more.
+# for a slower copy, and by the entry's 4 significant digits.  All 26 files (`make lib-grid` at
+# ff3ef24): worst delay 0.11 %, energy 0.76 % (ixs_lseg_4), leakage 0.05 %.  A halved or swapped
+# entry is off by 2x or more.
 TOL = 0.02
 FLOOR = {"power": 1e-4}     # pJ: energies nearer zero than this are compared as equal
 
 # The files CI re-simulates (every cell they hold): the slow and fast sign-off corners, the ones
 # the README pairs with the kit's slow and fast sg13g2_stdcell files.  All 26 (1216 decks) took
-# 1475 s on 2 cores (taskset, 2 jobs, stop 47), which CI cannot hold (issue 46); figures.yaml
-# `not_built:` lists the rest.
+# 1475 s on 2 cores (taskset, 2 jobs; an earlier, uncommitted point rule), which a 2-core CI
+# within 60 min cannot hold; figures.yaml `not_built:` lists the rest.
 CI_FILES = (ALIASES["slow"], ALIASES["fast"])
 OTHERS = [c for c in CORNERS if c not in CI_CORNERS]
 ORDER = list(CI_FILES) + [c for c in OTHERS if c not in CI_FILES] + list(CI_CORNERS)
@@ -179,6 +179,7 @@ def compare(texts: dict[str, str], cis: list[CellInfo], sims: dict, corners=OTHE
     (todo) with `sims`.  Returns (misses, {"entries": n compared, "groups": n groups compared as
     text, "worst": {kind: (deviation, where)}})."""
     checked = set(todo(cis, corners))
+    by = {ci.name: ci for ci in cis}
     misses, worst, n, ngroups = [], {}, 0, 0
     missing = sorted(set(CORNERS) - set(texts))
     misses += [f"{c}: no Liberty file" for c in missing]
@@ -189,7 +190,7 @@ def compare(texts: dict[str, str], cis: list[CellInfo], sims: dict, corners=OTHE
         except (ValueError, IndexError) as e:
             misses.append(f"{c}: the file does not parse ({e})")
     for (at, name), files in sorted(runs(cis, [c for c in CORNERS if c in groups]).items()):
-        ci = next(x for x in cis if x.name == name)
+        ci = by[name]
         have = {c: groups[c].get(f"cell {name}") for c in files}
         for c, g in have.items():
             if g is None:
@@ -242,7 +243,8 @@ def main(argv=None) -> int:
         ds = chosen_designs(a)
         cis = [info(d) for d in ds]
         sims = resimulate(cis, Path(a.out), a.jobs, corners)
-        texts = {c: lib_path(ROOT / "lib", c).read_text() for c in CORNERS if lib_path(ROOT / "lib", c).exists()}
+        paths = {c: lib_path(ROOT / "lib", c) for c in CORNERS}
+        texts = {c: p.read_text() for c, p in paths.items() if p.exists()}
         misses, st = compare(texts, cis, sims, corners)
         print(f"{len(sims)} cell runs re-simulated for {len(corners)} corner files, {st['entries']} entries "
               f"and {st['groups']} groups compared; worst: "

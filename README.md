@@ -198,7 +198,7 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
   within 5 %.
 - **What is compared with a source at each corner.** `make views` (and so `make`) characterizes
   the whole grid: 612 cell runs, 4338 decks, 54 min on 8 cores (383 CPU-min; measured before
-  each ngspice run was held to one thread, stop 47). CI cannot hold that; it runs four parts:
+  each ngspice run was held to one thread at c2232ac). CI cannot hold that; it runs four parts:
   - `CI_CORNERS` (ixshift/corners.py: `tt_025C_1v20_3v30`): every cell rebuilt, the file
     compared whole (tests/test_liberty.py).
   - The slow and fast files (`ss_125C_1v08_3v00`, `ff_n40C_1v32_3v60`; `CI_FILES` in
@@ -209,7 +209,8 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
     cell_fall, rise_transition, fall_transition and, per supply, rise_power and fall_power there,
     and the leakage deck runs whole. Each must agree with the entry of every file that takes that
     run within 2 % of the larger value (energies also within 1e-4 pJ). 104 cell runs; the test
-    took 136 s on 2 cores (taskset, `JOBS=2`, stop 47).
+    took 136 s on 2 cores (`JOBS=2 pytest tests/test_liberty_grid.py` pinned with taskset, at
+    ff3ef24).
   - In all 27 files, a cell that runs once for several files (a 1.2 V or 3.3 V cell) has the
     same group text in each of them, so where its run is at `tt_025C_1v20_3v30` every copy of
     its group is the rebuilt one.
@@ -219,9 +220,9 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
   `make lib-grid` runs the same re-simulation for all 26 files other than `tt_025C_1v20_3v30`:
   560 cell runs, 1216 decks, 11216 entries and 1404 groups compared, 0 misses on the committed
   files; worst delay 0.11 %, energy 0.76 %, leakage 0.05 % (`JOBS=6 make lib-grid OUT=<empty>`
-  pinned to 6 cores, stop 47, at the commit that added it: 371 s, 2205 CPU-s with build and
-  extraction; with an earlier point rule 1475 s on 2 cores). Its point moves with the corner: the n-th of the 26 (`ORDER` in ixshift/verify/grid.py,
-  from 0, n = 5a + b) takes slew index (b + 2) mod 5 and load index (a + b + 2) mod 5, so they
+  pinned to 6 cores, at ff3ef24: 371 s, 2205 CPU-s with build and extraction; with an earlier,
+  uncommitted point rule 1475 s on 2 cores). Its point moves with the corner: the n-th of the 26
+  (`ORDER` in ixshift/verify/grid.py, from 0, n = 5a + b) takes slew index (b + 2) mod 5 and load index (a + b + 2) mod 5, so they
   visit all 25 points between them. The data checks, the second pin capacitance measurement and
   OpenSTA read all 27 files.
 
