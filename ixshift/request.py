@@ -5,7 +5,7 @@ raises RequestError with one line naming the field and the allowed values.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import yaml
 
@@ -90,8 +90,8 @@ def _choice(field_name, value, allowed):
         raise RequestError(f"{field_name}: {value!r} is not one of {', '.join(map(str, allowed))}")
 
 
-def make(d: dict) -> Request:
-    """Validate a mapping (from YAML or the command line) into a Request."""
+def _fields(d: dict) -> Request:
+    """A mapping's fields checked one by one into a Request (its width is make's)."""
     known = set(Request.__dataclass_fields__)
     for k in d:
         if k not in known:
@@ -136,23 +136,26 @@ def make(d: dict) -> Request:
                                f"(at least {need})")
         if v is not None and need == 0:
             raise RequestError(f"{side}: {f} ({supply}) has no units on that side")
-    if ring:
-        from .cells import ring_width
-        from .cells.ring import max_width
-        w = ring_width(req)
-        if w > max_width():
-            raise RequestError(f"guard_ring: {req.name} would be {w / 1000:g} um wide; its ring's bar "
-                               f"keeps LU.d1 (6 um to a contact) up to {max_width() / 1000:g} um")
-    given = [s for s in ("lv_units", "hv_units") if getattr(req, s) is not None]
-    if given:
-        w = cell_width(req)
-        if w > T.MAX_CELL_W:
-            side = given[-1]
-            ok = accepted_units({k: v for k, v in d.items() if k != side}, side)
-            raise RequestError(f"{side}: {getattr(req, side)} makes {req.name} {w / 1000:g} um wide; a cell must "
-                               f"fit between the flow's tap columns (at most {T.MAX_CELL_W / 1000:g} um, "
-                               f"template.MAX_CELL_W): {side} {ok.start}..{ok.stop - 1} here")
     return req
+
+
+def make(d: dict) -> Request:
+    """Validate a mapping (from YAML or the command line) into a Request: its fields, then its
+    width against the same limit accepted_units counts to (width_limit)."""
+    req = _fields(d)
+    w = cell_width(req)
+    limit, why = width_limit(req)
+    if w <= limit:
+        return req
+    given = [s for s in ("lv_units", "hv_units") if getattr(req, s) is not None]
+    if not given:
+        field_name = "guard_ring" if req.guard_ring else "drive"
+        raise RequestError(f"{field_name}: {req.name} would be {w / 1000:g} um wide; {why}")
+    side = given[-1]
+    ok = accepted_units({k: v for k, v in d.items() if k != side}, side)
+    counts = (f"{side} {ok.start}..{ok.stop - 1} here" if ok else
+              f"no {side} count fits with the rest of this request")
+    raise RequestError(f"{side}: {getattr(req, side)} makes {req.name} {w / 1000:g} um wide; {why}: {counts}")
 
 
 def cell_width(req: Request) -> int:
@@ -162,25 +165,39 @@ def cell_width(req: Request) -> int:
     return w + (2 * T.RING_DX if req.guard_ring else 0)
 
 
-MAX_UNITS_TRIED = 200   # accepted_units stops here whatever the width (a count, never a time)
+def width_limit(req: Request) -> tuple[int, str]:
+    """The widest cell (nm) a request may ask for, and the rule that sets it.  Every cell must fit
+    between the flow's tap columns (MAX_CELL_W, LU.a); a ring cell's bar, which has no contact
+    of its own, must also keep LU.d1 (ixshift/cells/ring.py max_width), the tighter of the two."""
+    limits = [(T.MAX_CELL_W, f"a cell must fit between the flow's tap columns (at most "
+                             f"{T.MAX_CELL_W / 1000:g} um, template.MAX_CELL_W)")]
+    if req.guard_ring:
+        from .cells.ring import max_width
+        limits.append((max_width(), f"its ring's bar keeps LU.d1 (6 um to a contact) up to "
+                                    f"{max_width() / 1000:g} um"))
+    return min(limits, key=lambda t: t[0])
+
+
+MAX_UNITS_TRIED = 200   # accepted_units gives up here (a count, never a time)
 
 
 def accepted_units(d: dict, side: str) -> range:
-    """The unit counts on one side that a request like d (a mapping without `side`) accepts: from
-    the family's minimum to the largest whose cell is at most MAX_CELL_W wide."""
-    base = make(d)
+    """The unit counts on one side that make() accepts for a request like d (`side` itself, if d
+    holds it, is left out): from the family's minimum up to the last count whose cell is within
+    width_limit, ring included.  Empty when even the minimum is too wide (the rest of d, e.g. a
+    ring at drive 4, leaves no room)."""
+    base = _fields({k: v for k, v in d.items() if k != side})
     need = min_units(base).get(side, 0)
     if need == 0:
         raise RequestError(f"{side}: {base.function} ({base.supply}) has no units on that side")
     n = need
     while n < need + MAX_UNITS_TRIED:
-        r = Request(base.function, base.supply, base.drive, *(
-            (n + 1 if s == side else getattr(base, s)) for s in ("lv_units", "hv_units")),
-            base.guard_ring, base.corners, base.sites)
-        if cell_width(r) > T.MAX_CELL_W:
-            break
+        r = replace(base, **{side: n})
+        if cell_width(r) > width_limit(r)[0]:
+            return range(need, n)
         n += 1
-    return range(need, n + 1)
+    raise RuntimeError(f"accepted_units: {base.name} still fits at {side} {n} "
+                       f"(MAX_UNITS_TRIED {MAX_UNITS_TRIED}); its width does not grow with {side}")
 
 
 def load(path) -> list[Request]:

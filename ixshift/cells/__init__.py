@@ -24,12 +24,6 @@ def min_units(req) -> dict:
     return family(req.function).min_units(req)
 
 
-def ring_width(req) -> int:
-    """Width of the cell a ring request asks for (the family's cell plus the ring's columns)."""
-    from .. import template as T
-    return family(req.function).generate(req).canvas.width + 2 * T.RING_DX
-
-
 def generate(req) -> Design:
     from . import ring
     from .common import label_pins

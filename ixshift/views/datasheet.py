@@ -202,12 +202,13 @@ def ring_section(d: Design) -> list[str]:
     if d.req.function not in RING_OK:
         return []
     if not d.req.guard_ring:
-        from ..cells import ring_width
-        from ..cells.ring import max_width
-        w = ring_width(d.req)
-        if w > max_width():
-            return [f"Guard ring option: none at this size ({w / 1000:g} um with the ring; a ring's "
-                    f"uncontacted bar keeps LU.d1 up to {max_width() / 1000:g} um, docs/request.md).", ""]
+        from dataclasses import replace
+        from ..request import cell_width, width_limit
+        ringed = replace(d.req, guard_ring=True)
+        w, (limit, why) = cell_width(ringed), width_limit(ringed)
+        if w > limit:
+            return [f"Guard ring option: none at this size ({w / 1000:g} um with the ring; {why}, "
+                    "docs/request.md).", ""]
         return [f"Guard ring option: request `guard_ring: true` for {d.circuit.name}{RING_SUFFIX}, "
                 "the same circuit inside a p+ substrate ring on its own pin SUB (tie it to VSS in "
                 "the block); size and bench in reports/library.md and reports/ring.md.", ""]

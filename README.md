@@ -105,8 +105,9 @@ wide, see [docs/request.md](docs/request.md)),
 cell` and `ixshift lib` characterize at `--corners`, default `typ,slow,fast`), `sites` (width of
 fill and decap). The library's own cell list is [library.yaml](library.yaml). A unit count is
 accepted from the family's minimum for the drive up to the largest whose cell is at most 24 um
-wide (`template.MAX_CELL_W`: it must fit between the flow's tap columns, 26 um apart, LU.a);
-`ixshift.request.accepted_units` gives the range.
+wide (`template.MAX_CELL_W`: it must fit between the flow's tap columns, 26 um apart, LU.a), or
+12.96 um with a guard ring (its bar's LU.d1); `ixshift.request.accepted_units` gives the range and
+`ixshift.request.width_limit` the limit, the same ones the request check applies.
 
 ## The cells
 
@@ -318,7 +319,6 @@ pyproject.toml and refuses (exit 1, the list printed) while the list holds a row
   rising at drive 4 went from 452 to 512 ps.
 - Figures below their targets (the shifter's area, input capacitance, lowest VDD, the 3.3 V
   cells' slow rising edge, ...) are not repeated here: see `make unmet`.
-- No p+ guard ring option yet: requests for one are refused.
 - The down-shifter's X is driven by thick nMOS only (pull-up gated by a 3.3 V node, so the full
   VDD passes) plus one thick nMOS gated by VDD from its internal 3.3 V node ABB: the oxide check
   therefore counts X as a net that can reach 3.3 V (it cannot: that device passes at most

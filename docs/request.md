@@ -18,7 +18,10 @@ ixshift cell --function isolate-to-0 --drive 2 --guard-ring          # -> ixs_is
   `isolate-to-1`, any drive and unit count whose ring cell is at most 12.96 um wide (LU.d1: the
   ring's bar under the VSS rail has no contact of its own, so its middle must lie within 6 um of
   a leg's contacts). Today that is drive 1 and 2 of every one of them and drive 4 of both clamps.
-  Any other request with a ring is refused with one line naming `guard_ring`, never built without.
+  Any other request with a ring is refused with one line naming `guard_ring` (or, when a unit
+  count makes it too wide, naming that count and the counts that fit), never built without.
+  `ixshift.request.accepted_units` gives the counts a ring request accepts on each side: the
+  same limit, so every count it gives is built and the next one is refused.
 - **Name**: the plain cell's name and `_gr` (`ixs_lsup_1_gr`). The library ships drive 1 of each.
 - **What you get**: the plain cell's circuit, moved 1.44 um (3 sites) right, in a cell 2.88 um
   wider; same height, rails, VDDH track and pin grid, so it stands in the same rows and abuts the

@@ -35,6 +35,6 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 | ss | 1.20 | 220 / 205 | 199 / 190 | 183 / 178 |
 | ss | 1.32 | 224 / 204 | 202 / 189 | 186 / 177 |
 
-Guard ring option: none at this size (19.68 um with the ring; a ring's uncontacted bar keeps LU.d1 up to 12.96 um, docs/request.md).
+Guard ring option: none at this size (19.68 um with the ring; its ring's bar keeps LU.d1 (6 um to a contact) up to 12.96 um, docs/request.md).
 
 Unit use: unit slots left empty: hv_p x9, lv_n x16, lv_p x16 (of 16 units).

@@ -40,6 +40,6 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 | ss | 1.20 | 889 / 774 | 923 / 764 | 961 / 756 |
 | ss | 1.32 | 712 / 651 | 732 / 642 | 756 / 636 |
 
-Guard ring option: none at this size (21.12 um with the ring; a ring's uncontacted bar keeps LU.d1 up to 12.96 um, docs/request.md).
+Guard ring option: none at this size (21.12 um with the ring; its ring's bar keeps LU.d1 (6 um to a contact) up to 12.96 um, docs/request.md).
 
 Unit use: unit slots left empty: hv_p x3, lv_n x15, lv_p x15 (of 18 units).

@@ -35,6 +35,6 @@ A -> X rise / fall (ps) against the supplies, 50 ps / 5 fF (lib/ixshift_<corner>
 | ss | 1.20 | 722 / 739 | 751 / 730 | 781 / 723 |
 | ss | 1.32 | 571 / 622 | 591 / 614 | 612 / 609 |
 
-Guard ring option: none at this size (17.28 um with the ring; a ring's uncontacted bar keeps LU.d1 up to 12.96 um, docs/request.md).
+Guard ring option: none at this size (17.28 um with the ring; its ring's bar keeps LU.d1 (6 um to a contact) up to 12.96 um, docs/request.md).
 
 Unit use: unit slots left empty: hv_p x3, lv_n x11, lv_p x11 (of 14 units).
