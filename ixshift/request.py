@@ -175,6 +175,11 @@ def width_limit(req: Request) -> tuple[int, str]:
         from .cells.ring import max_width
         limits.append((max_width(), f"its ring's bar keeps LU.d1 (6 um to a contact) up to "
                                     f"{max_width() / 1000:g} um"))
+    return tightest(limits)
+
+
+def tightest(limits: list[tuple[int, str]]) -> tuple[int, str]:
+    """The smallest of several (width, rule) limits: a cell must keep all of them."""
     return min(limits, key=lambda t: t[0])
 
 
@@ -196,7 +201,7 @@ def accepted_units(d: dict, side: str) -> range:
         if cell_width(r) > width_limit(r)[0]:
             return range(need, n)
         n += 1
-    raise RuntimeError(f"accepted_units: {base.name} still fits at {side} {n} "
+    raise RuntimeError(f"accepted_units: {base.name} still fits at {side} {n - 1} "
                        f"(MAX_UNITS_TRIED {MAX_UNITS_TRIED}); its width does not grow with {side}")
 
 

@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "fixtures" / "c-ring-range"
 SIDES = ("lv_units", "hv_units")
 RING_LIMIT = 12960      # the case's limit: the refusal's own 12.96 um (LU.d1)
-PATCH = ROOT / "tests" / "cases" / "patches" / "ring_range_tap_only.patch"
+PATCHES = ROOT / "tests" / "cases" / "patches"
 PAST = 3                # counts past the range's end that must all be refused
 
 
@@ -132,17 +132,15 @@ def test_readme_says_what_rings_do():
     assert ring.max_width() == RING_LIMIT
 
 
-def test_limit_is_the_tighter_one(monkeypatch):
-    """width_limit takes the smaller of the tap-column and ring limits, in both orders: a ring
-    limit planted above MAX_CELL_W gives MAX_CELL_W; one below gives the ring's."""
+def test_limit_is_the_tighter_one():
+    """width_limit keeps the smaller of the tap-column and ring limits: tightest on unequal
+    limits in both orders, then the two real requests (plain: MAX_CELL_W; ring: 12.96 um)."""
+    a, b = (T.MAX_CELL_W - T.SITE_W, "a"), (T.MAX_CELL_W, "b")
+    assert R.tightest([a, b]) == a and R.tightest([b, a]) == a
     plain = R._fields({"function": "up-shift", "drive": 1})
     ringed = R._fields({"function": "up-shift", "drive": 1, "guard_ring": True})
-    assert width_limit(plain)[0] == T.MAX_CELL_W
-    assert width_limit(ringed) == (RING_LIMIT, width_limit(ringed)[1]) and "LU.d1" in width_limit(ringed)[1]
-    monkeypatch.setattr(ring, "max_width", lambda: T.MAX_CELL_W + T.SITE_W)
-    assert width_limit(ringed)[0] == T.MAX_CELL_W and "tap columns" in width_limit(ringed)[1]
-    monkeypatch.setattr(ring, "max_width", lambda: T.MAX_CELL_W - T.SITE_W)
-    assert width_limit(ringed)[0] == T.MAX_CELL_W - T.SITE_W
+    assert width_limit(plain)[0] == T.MAX_CELL_W and "tap columns" in width_limit(plain)[1]
+    assert width_limit(ringed)[0] == RING_LIMIT and "LU.d1" in width_limit(ringed)[1]
 
 
 @pytest.mark.parametrize("d, side, msg", [
@@ -158,17 +156,14 @@ def test_garbled_request_is_refused(d, side, msg):
         accepted_units(d, side)
 
 
-def test_no_count_fits(monkeypatch):
+def test_no_count_fits():
     """A request that leaves no room (ring at drive 4) gets an empty range, and every count is
-    refused; a width that never grows ends the search with an error, never a range."""
+    refused (a width that never grows: test_planted_width_never_grows)."""
     d = {"function": "up-shift", "drive": 4, "guard_ring": True}
     ok = accepted_units(d, "hv_units")
     assert not ok
     with pytest.raises(RequestError, match="^hv_units: 14 makes .*no hv_units count fits"):
         make(dict(d, hv_units=ok.start))
-    monkeypatch.setattr(R, "cell_width", lambda req: T.SITE_W)
-    with pytest.raises(RuntimeError, match="MAX_UNITS_TRIED"):
-        accepted_units({"function": "up-shift", "drive": 1}, "hv_units")
 
 
 def test_ring_cells_docs_name():
@@ -205,6 +200,11 @@ def _run(copy: Path) -> subprocess.CompletedProcess:
                           cwd=copy, capture_output=True, text=True)
 
 
+def _apply(copy: Path, patch: str) -> None:
+    p = subprocess.run(["git", "apply", "-p1", str(PATCHES / patch)], cwd=copy, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+
+
 @pytest.mark.parametrize("patched", [False, True])
 def test_planted_tap_only_range(tmp_path, patched):
     """The fault the case met, planted in a copy (tests/cases/patches/ring_range_tap_only.patch:
@@ -212,8 +212,7 @@ def test_planted_tap_only_range(tmp_path, patched):
     unpatched copy passes them (the copy is the code under test, not the installed package)."""
     copy = _copy(tmp_path)
     if patched:
-        p = subprocess.run(["git", "apply", "-p1", str(PATCH)], cwd=copy, capture_output=True, text=True)
-        assert p.returncode == 0, p.stderr
+        _apply(copy, "ring_range_tap_only.patch")
         assert "T.MAX_CELL_W:" in (copy / "ixshift" / "request.py").read_text()
     r = _run(copy)
     out = r.stdout + r.stderr
@@ -223,3 +222,21 @@ def test_planted_tap_only_range(tmp_path, patched):
         assert "FAILED tests/test_unit_range.py::test_range_is_what_make_accepts[up-shift-mixed-1-gr]" in out
     else:
         assert r.returncode == 0 and "2 passed" in out, out[-3000:]
+
+
+@pytest.mark.parametrize("patched", [False, True])
+def test_planted_width_never_grows(tmp_path, patched):
+    """A cell width that does not grow with the unit count (tests/cases/patches/
+    width_never_grows.patch, on a copy) ends accepted_units' search at MAX_UNITS_TRIED with an
+    error, never a range; the unpatched copy gives the range."""
+    copy = _copy(tmp_path)
+    if patched:
+        _apply(copy, "width_never_grows.patch")
+    r = subprocess.run([sys.executable, "-c", "from ixshift.request import accepted_units; "
+                        "print(accepted_units({'function': 'up-shift', 'drive': 1}, 'hv_units'))"],
+                       cwd=copy, capture_output=True, text=True)
+    if patched:
+        assert r.returncode == 1 and "RuntimeError: accepted_units: ixs_lsup_1 still fits at hv_units 203 " \
+            "(MAX_UNITS_TRIED 200)" in r.stderr, r.stdout + r.stderr[-3000:]
+    else:
+        assert r.returncode == 0 and r.stdout.strip() == "range(4, 25)", r.stdout + r.stderr[-3000:]
