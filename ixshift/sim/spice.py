@@ -198,3 +198,13 @@ def parse_meas(log: str) -> dict[str, float]:
 # 20-80 % transitions)
 DELAY_TABLES = {"cell_rise": "drise", "cell_fall": "dfall", "rise_transition": "trise",
                 "fall_transition": "tfall"}
+
+
+def point_tables(pts: dict, n_slews: int, n_loads: int) -> dict:
+    """An arc's delay, transition and internal-power tables from its values at each (slew index,
+    load index) point (combinational.point_values, sequential.clkq_point), 4 digits each."""
+    def table(f):
+        return [[sig(f(pts[i, j])) for j in range(n_loads)] for i in range(n_slews)]
+    return {**{k: table(lambda x, k=k: x[k]) for k in DELAY_TABLES},
+            "power": {p: {e: table(lambda x, p=p, e=e: x["power"][p][e]) for e in ("rise", "fall")}
+                      for p in pts[0, 0]["power"]}}

@@ -9,7 +9,8 @@ from ..cellinfo import Arc, CellInfo, inst, loads, slews, supply_sources
 from . import predriver
 from .predriver import Shape, pwl
 from ..spice import (BENCH, GROUND, GROUNDS, HI_PCT, LO_PCT, SETTLE, settle_factor, SLEW_FULL, T0, TMAX,
-                     TSTEP_DIV, CharError, DELAY_TABLES, header, parse_meas, run_tran, sig, volts)
+                     TSTEP_DIV, CharError, DELAY_TABLES, header, parse_meas, point_tables, run_tran, sig,
+                     volts)
 
 
 # ---------------------------------------------------------------- procedure: one timing arc
@@ -152,17 +153,11 @@ def char_arc(ci: CellInfo, arc: Arc, corner: str, res: dict) -> dict:
     vin = v[ci.pin_supply[arc.pin]]
     pts = {(i, j): point_values(ci, arc, corner, res[i * len(L) + j], c)
            for i in range(len(S)) for j, c in enumerate(L)}
-
-    def table(f):
-        return [[sig(f(pts[i, j])) for j in range(len(L))] for i in range(len(S))]
-    power = {p: {e: table(lambda x, p=p, e=e: x["power"][p][e]) for e in ("rise", "fall")}
-             for p in ci.used_supplies if p not in GROUNDS}
     mid = res[2 * len(L) + 0]              # middle slew, smallest load
     return {
         "pin": arc.pin, "out": arc.out, "unate": arc.unate, "side": arc.side,
         "slews": list(S), "loads": list(L),
-        **{k: table(lambda x, k=k: x[k]) for k in DELAY_TABLES},
-        "power": power,
+        **point_tables(pts, len(S), len(L)),
         # pF: charge from the input source over its rising (falling) edge's half period / V
         "cap_rise": sig(-mid["qin"][0] / vin * 1e12), "cap_fall": sig(mid["qin"][1] / vin * 1e12),
     }

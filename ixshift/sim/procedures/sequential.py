@@ -173,17 +173,11 @@ def clkq_arc(ci, corner, res) -> dict:
     vq = v[supply(ci)]
     sig = SP.sig
     pts = {(i, j): clkq_point(ci, corner, res[i * len(L) + j], c) for i in range(len(S)) for j, c in enumerate(L)}
-
-    def table(f):
-        return [[sig(f(pts[i, j])) for j in range(len(L))] for i in range(len(S))]
-    power = {p: {e: table(lambda x, p=p, e=e: x["power"][p][e]) for e in ("rise", "fall")}
-             for p in ci.used_supplies if p != SP.GROUND}
     mid = res[2 * len(L) + 0]
     return {
         "pin": "CLK", "out": "Q", "unate": "non_unate", "timing_type": "rising_edge", "side": {},
         "slews": list(S), "loads": list(L),
-        **{k: table(lambda x, k=k: x[k]) for k in SP.DELAY_TABLES},
-        "power": power,
+        **SP.point_tables(pts, len(S), len(L)),
         # pF: CLK over its rising (slot 3) and falling (slot 4) edges, D over slots 2 and 5
         "cap_rise": sig(-mid["qclk"][3] / vq * 1e12), "cap_fall": sig(mid["qclk"][4] / vq * 1e12),
         "d_cap_rise": sig(-mid["qd"][2] / vq * 1e12), "d_cap_fall": sig(mid["qd"][5] / vq * 1e12),
