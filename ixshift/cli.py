@@ -17,7 +17,7 @@ import sys
 import time
 from pathlib import Path
 
-from .request import RequestError, load, make
+from .request import RequestError, load, make, shown
 
 
 def _req_args(a) -> dict:
@@ -35,33 +35,77 @@ def _req_args(a) -> dict:
 
 def _corners(text: str) -> list[str]:
     """--corners, each checked as a request's field is (one line naming the field)."""
-    from .request import CORNERS
-    cs = [c.strip() for c in text.split(",") if c.strip()]
-    if not cs:
-        raise RequestError(f"corners: none given; names: {', '.join(CORNERS)}")
-    for c in cs:
-        if c not in CORNERS:
-            raise RequestError(f"corners: {c!r} is not one of {', '.join(CORNERS)}")
-    return cs
+    from .request import _corner_list
+    return list(_corner_list(text))
 
 
 def _same_corners(path: str, corners: list[str]):
     """A request in the file that names its own corners must name the run's: one Liberty file per
     corner holds every cell, so the corners are the run's (--corners), never ignored."""
-    import yaml
     from .corners import full
+    from .request import _corner_list, read
     run = sorted(full(c) for c in corners)
-    for d in yaml.safe_load(Path(path).read_text())["cells"]:
+    for d, line in read(path):
         if "corners" in d:
-            cs = d["corners"].split(",") if isinstance(d["corners"], str) else list(d["corners"])
-            if sorted(full(c.strip()) for c in cs if c.strip()) != run:
+            cs = _corner_list(d["corners"])
+            if sorted(full(c) for c in cs) != run:
                 raise RequestError(f"corners: {make(d).name} asks for {', '.join(cs)}, the run for "
-                                   f"{', '.join(corners)}; give the corners with --corners")
+                                   f"{', '.join(corners)}; give the corners with --corners "
+                                   f"({shown(path)} line {line})")
+
+
+def _jobs(n: int | None) -> int | None:
+    """-j and $JOBS: a whole number of jobs, 1 or more (JOBS=abc or -j 0 is refused, not
+    guessed)."""
+    import os
+    if n is not None and n < 1:
+        raise RequestError(f"jobs: {n} is not 1 or more")
+    env = os.environ.get("JOBS", "").strip()
+    if n is None and env and not (env.isdigit() and int(env) >= 1):
+        raise RequestError(f"JOBS: {env!r} is not a whole number of jobs, 1 or more")
+    return n
+
+
+def _out(path: str, option: str = "out") -> Path:
+    """The folder a command writes into, made now (with its parents) so that a path the machine
+    cannot hold is refused in one line before anything is built: an empty name, a file on the
+    way, a folder that cannot be made or written.  Whatever this made is removed again on a
+    refusal, so a refused command leaves nothing behind."""
+    import tempfile
+    if not path.strip():
+        raise RequestError(f"{option}: no folder given")
+    out = Path(path)
+    for up in reversed((out, *out.parents)):
+        if up.exists() and not up.is_dir():
+            raise RequestError(f"{option}: {shown(up)} is a file, not a folder"
+                               + (f" ({shown(path)} is to be made in it)" if up != out else ""))
+    made = [up for up in reversed((out, *out.parents)) if not up.exists()]
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        probe = tempfile.mkdtemp(prefix=".ixshift-probe-", dir=out)
+        Path(probe).rmdir()
+    except OSError as e:
+        for up in reversed(made):
+            try:
+                up.rmdir()
+            except OSError:
+                pass
+        raise RequestError(f"{option}: cannot write in {shown(path)}: {e.strerror}") from None
+    return out
+
+
+class _Parser(argparse.ArgumentParser):
+    """A command-line mistake is a bad request too: one line and exit 2 (argparse prints its
+    whole usage first)."""
+
+    def error(self, message):
+        message = message.replace("\n", "\\n")
+        print(f"ixshift: bad request: {message} (see {self.prog} --help)", file=sys.stderr)
+        sys.exit(2)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="ixshift", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = _Parser(prog="ixshift", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("build", help="build every cell of a library file")
     b.add_argument("--lib", default="library.yaml")
@@ -91,30 +135,34 @@ def main(argv=None) -> int:
         v.add_argument("--out", default="build")
     a = ap.parse_args(argv)
     try:
+        # every input is checked before anything is written: the request(s), then the folders
         if a.cmd == "build":
             from .build import build_library
             t = time.time()
-            reqs = load(a.lib)
-            build_library(reqs, Path(a.out), Path(a.repo))
+            reqs = load(a.lib, "lib")
+            repo = Path(a.repo)
+            if not repo.is_dir():
+                raise RequestError(f"repo: {shown(a.repo)} is not a folder")
+            build_library(reqs, _out(a.out), repo)
             print(f"built {len(reqs)} cells into {a.out} in {time.time() - t:.1f} s")
         elif a.cmd in ("cell", "lib"):
             from .deliver import SignoffError, deliver, summary
             corners = _corners(a.corners)
+            jobs = _jobs(a.jobs)
             if a.cmd == "cell":
                 reqs, name = [make(dict(_req_args(a), corners=tuple(corners)))], None
             else:
-                if not Path(a.requests).is_file():
-                    raise RequestError(f"requests: no file {a.requests}")
                 reqs, name = load(a.requests), a.name or Path(a.requests).stem
                 _same_corners(a.requests, corners)
                 if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
                     raise RequestError(f"name: {name!r} is not a library name (letters, digits, _)")
+            out = _out(a.out)
             try:
-                js = deliver(reqs, corners, Path(a.out), a.jobs, lib_name=name)
+                js = deliver(reqs, corners, out, jobs, lib_name=name)
             except SignoffError as e:
                 print(f"ixshift: {e}", file=sys.stderr)
                 return 1
-            print(summary(js, Path(a.out)))
+            print(summary(js, out))
             if name:
                 print(f"merged: {a.out}/{name}.lef, {a.out}/{name}.gds, {a.out}/{name}.v, "
                       f"{a.out}/lib/{name}_<corner>.lib ({len(corners)} corners)")
@@ -122,19 +170,22 @@ def main(argv=None) -> int:
             from .build import Lib, designs
             from .verify.flush import drc_flush
             from .verify.library import drc_library
-            reqs = load(a.lib)
-            bad = drc_library(reqs, Path(a.out))
-            flush = drc_flush(Lib(designs(reqs), Path(a.out)), Path(a.out))
+            reqs = load(a.lib, "lib")
+            out = _out(a.out)
+            bad = drc_library(reqs, out)
+            flush = drc_flush(Lib(designs(reqs), out), out)
             for mode, rules in flush.items():
                 print(f"DRC flush against the kit's rows ({mode}): "
                       + (", ".join(f"{r} x{n}" for r, n in rules.items()) or "clean"))
             return 1 if bad or any(flush.values()) else 0
         elif a.cmd == "lvs":
             from .verify.library import lvs_library
-            bad = lvs_library(load(a.lib), Path(a.out))
+            reqs = load(a.lib, "lib")
+            bad = lvs_library(reqs, _out(a.out))
             return 1 if bad else 0
     except RequestError as e:
-        print(f"ixshift: bad request: {e}", file=sys.stderr)
+        # one line whatever a message quotes (a value with a line break in it is shown escaped)
+        print("ixshift: bad request: " + str(e).replace("\n", "\\n"), file=sys.stderr)
         return 2
     return 0
 

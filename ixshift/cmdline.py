@@ -37,7 +37,7 @@ def chosen_designs(a, keep=lambda d: True) -> list:
     """The library's designs (a.lib), those named in a.cells if any."""
     from .cells import generate
     from .request import load
-    ds = [d for d in (generate(r) for r in load(a.lib)) if keep(d)]
+    ds = [d for d in (generate(r) for r in load(a.lib, "lib")) if keep(d)]
     if getattr(a, "cells", None):
         ds = [d for d in ds if d.circuit.name in a.cells]
     return ds

@@ -41,7 +41,7 @@ from .cells import Design, generate
 from .corners import ALIASES, full
 from .paths import KIT
 from .progress import jobs as jobs_knob
-from .request import Request, RequestError, make
+from .request import Request, RequestError, make, shown
 
 SIGNOFF_CORNERS = ("typ", "slow")   # the extracted netlist against the Verilog model, always at these
 # the cells the DRC and LVS harnesses stand a requested cell between (taps, fill to pad tap
@@ -374,6 +374,26 @@ def install(src: Path, dst: Path):
         shutil.rmtree(old)
 
 
+def places(names: list[str], corners: list[str], lib_name: str | None) -> list[tuple[str, bool]]:
+    """What deliver puts under out (path, is it a folder): its work folder, a folder per cell and,
+    for a library, the merged files beside lib/."""
+    at = [("ixshift-work", True), ("cells", True)] + [(f"cells/{n}", True) for n in names]
+    if lib_name:
+        at += [(f"{lib_name}.{x}", False) for x in ("lef", "gds", "v")] + [("lib", True)]
+        at += [(f"lib/{lib_name}_{c}.lib", False) for c in corners]
+    return at
+
+
+def check_places(out: Path, names: list[str], corners: list[str], lib_name: str | None):
+    """A file where deliver puts a folder, or a folder where it puts a file, is refused before
+    anything is built: found only at the install, it would cost the whole run."""
+    for rel, folder in places(names, corners, lib_name):
+        p = Path(out) / rel
+        if p.exists() and p.is_dir() != folder:
+            raise RequestError(f"out: {shown(p)} is a {'file' if folder else 'folder'}; ixshift writes "
+                               f"a {'folder' if folder else 'file'} there")
+
+
 def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
             lib_name: str | None = None) -> list[Job]:
     """Every view and the sign-off of each request into out/cells/<name>/; with lib_name also the
@@ -385,6 +405,7 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
     names = [r.name for r in reqs]
     if len(set(names)) != len(names):
         raise RequestError(f"requests: a cell is asked for twice ({', '.join(sorted({x for x in names if names.count(x) > 1}))})")
+    check_places(out, names, corners, lib_name)
     work = out / "ixshift-work"     # emptied first: a name no folder of the user's has
     if work.exists():
         shutil.rmtree(work)

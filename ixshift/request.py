@@ -1,17 +1,19 @@
 """A cell request, its validation and its name.
 
 A request comes from the command line or from a YAML list (library.yaml).  A bad request
-raises RequestError with one line naming the field and the allowed values.
+raises RequestError with one line naming the field and the allowed values; so does a requests
+file that cannot be read as such a list (read), with the file and its line.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import yaml
 
 from . import template as T
 from .cells import min_units   # each family knows how many units its drive needs
-from .corners import ALIASES, CORNERS as GRID
+from .corners import ALIASES, CORNERS as GRID, full
 
 # function -> (supplies it may be built for, first release?)
 FUNCTIONS = {
@@ -47,6 +49,13 @@ RING_SUFFIX = "_gr"   # a ring cell's name: the plain cell's name + _gr (ixs_lsu
 
 class RequestError(ValueError):
     pass
+
+
+def shown(x) -> str:
+    """A name, key or path as a refusal prints it: as written when printable, else quoted with its
+    escapes, so the refusal stays one line whatever the input holds."""
+    s = str(x)
+    return s if s.isprintable() else repr(s)
 
 
 @dataclass(frozen=True)
@@ -86,8 +95,36 @@ class Request:
 
 
 def _choice(field_name, value, allowed):
-    if value not in allowed:
+    """value must be one of allowed and of its type: YAML's 1.0 or true is not the drive 1."""
+    if not any(value == a and type(value) is type(a) for a in allowed):
         raise RequestError(f"{field_name}: {value!r} is not one of {', '.join(map(str, allowed))}")
+
+
+def _count(field_name, value, what: str):
+    """A unit count or width: a whole number (not 5.5, not true, not "5")."""
+    if type(value) is not int:
+        raise RequestError(f"{field_name}: {value!r} is not a whole number of {what}")
+
+
+def _corner_list(value) -> tuple[str, ...]:
+    """A request's corners: a comma-separated string or a list of names, at least one, each
+    corner once (typ and tt_025C_1v20_3v30 are one corner)."""
+    if isinstance(value, str):
+        value = [c.strip() for c in value.split(",") if c.strip()]
+    if not isinstance(value, (list, tuple)):
+        raise RequestError(f"corners: {value!r} is not a list of corner names; names: {', '.join(CORNERS)}")
+    if not value:
+        raise RequestError(f"corners: none given; names: {', '.join(CORNERS)}")
+    seen = {}
+    for c in value:
+        if not isinstance(c, str):
+            raise RequestError(f"corners: {c!r} is not one of {', '.join(CORNERS)}")
+        _choice("corners", c, CORNERS)
+        g = full(c)
+        if g in seen:
+            raise RequestError(f"corners: {seen[g]} and {c} are the same corner ({g}); name it once")
+        seen[g] = c
+    return tuple(value)
 
 
 def _fields(d: dict) -> Request:
@@ -95,7 +132,7 @@ def _fields(d: dict) -> Request:
     known = set(Request.__dataclass_fields__)
     for k in d:
         if k not in known:
-            raise RequestError(f"{k}: unknown field; fields are {', '.join(sorted(known))}")
+            raise RequestError(f"{shown(k)}: unknown field; fields are {', '.join(sorted(known))}")
     if "function" not in d:
         raise RequestError("function: missing; one of " + ", ".join(FUNCTIONS))
     f = d["function"]
@@ -109,14 +146,12 @@ def _fields(d: dict) -> Request:
     drive = d.get("drive", 1)
     if f in DRIVEN:
         _choice("drive", drive, DRIVES_OF.get(f, DRIVES))
-    elif drive != 1:
+    elif drive != 1 or type(drive) is not int:
         raise RequestError(f"drive: {f} takes no drive (only 1)")
-    corners = d.get("corners", tuple(GRID))
-    if isinstance(corners, str):
-        corners = tuple(c for c in corners.split(",") if c)
-    for c in corners:
-        _choice("corners", c, CORNERS)
-    ring = bool(d.get("guard_ring", False))
+    corners = _corner_list(d.get("corners", tuple(GRID)))
+    ring = d.get("guard_ring", False)
+    if type(ring) is not bool:
+        raise RequestError(f"guard_ring: {ring!r} is not one of true, false")
     if ring and f not in RING_OK:
         raise RequestError(f"guard_ring: {f} cannot take a guard ring; only "
                            f"{', '.join(sorted(RING_OK))} do")
@@ -131,7 +166,9 @@ def _fields(d: dict) -> Request:
     for side in ("lv_units", "hv_units"):
         v = getattr(req, side)
         need = min_units(req).get(side, 0)
-        if v is not None and (not isinstance(v, int) or v < need):
+        if v is not None:
+            _count(side, v, "units")
+        if v is not None and v < need:
             raise RequestError(f"{side}: {v!r} is fewer units than drive {drive} of {f} needs "
                                f"(at least {need})")
         if v is not None and need == 0:
@@ -143,6 +180,7 @@ def make(d: dict) -> Request:
     """Validate a mapping (from YAML or the command line) into a Request: its fields, then its
     width against the same limit accepted_units counts to (width_limit)."""
     req = _fields(d)
+    _not_past_tried(req, d)
     w = cell_width(req)
     limit, why = width_limit(req)
     if w <= limit:
@@ -186,6 +224,22 @@ def tightest(limits: list[tuple[int, str]]) -> tuple[int, str]:
 MAX_UNITS_TRIED = 200   # accepted_units gives up here (a count, never a time)
 
 
+def _not_past_tried(req: Request, d: dict):
+    """A count MAX_UNITS_TRIED or more past its side's minimum is refused before any layout is
+    drawn (3 * 10**7 units grew past 13 GB while drawing): accepted_units never counts that far, as it
+    finds the width limit first or raises.  The counts that fit are the range it returns without
+    the too-large counts."""
+    big = [s for s in ("lv_units", "hv_units") if getattr(req, s) is not None
+           and getattr(req, s) >= min_units(req)[s] + MAX_UNITS_TRIED]
+    if not big:
+        return
+    side = big[0]
+    ok = accepted_units({k: v for k, v in d.items() if k not in big}, side)
+    counts = f"{side} {ok.start}..{ok.stop - 1} here" if ok else f"no {side} count fits here"
+    raise RequestError(f"{side}: {getattr(req, side)} is past every count that fits; "
+                       f"{width_limit(req)[1]}: {counts}")
+
+
 def accepted_units(d: dict, side: str) -> range:
     """The unit counts on one side that make() accepts for a request like d (`side` itself, if d
     holds it, is left out): from the family's minimum up to the last count whose cell is within
@@ -205,9 +259,108 @@ def accepted_units(d: dict, side: str) -> range:
                        f"(MAX_UNITS_TRIED {MAX_UNITS_TRIED}); its width does not grow with {side}")
 
 
-def load(path) -> list[Request]:
-    with open(path) as fh:
-        doc = yaml.safe_load(fh)
-    if not isinstance(doc, dict) or not isinstance(doc.get("cells"), list):
-        raise RequestError("cells: the file must hold a mapping with a list under 'cells'")
-    return [make(d) for d in doc["cells"]]
+class _Loader(yaml.SafeLoader):
+    """YAML's safe loader that refuses a key given twice in one mapping (plain YAML keeps the
+    last one: `{drive: 1, drive: 4}` would ask for drive 4 without a word)."""
+
+
+class _Twice(RequestError):
+    def __init__(self, key, at, first):
+        super().__init__(key, at, first)
+        self.key, self.at, self.first = key, at, first
+
+    def said(self, where: str) -> str:
+        (l1, c1), (l0, c0) = self.at, self.first
+        return (f"{shown(self.key)}: given twice in one mapping ({where} line {l1} column {c1}; "
+                f"first at line {l0} column {c0})")
+
+
+def _mapping(loader, node, deep=False):
+    seen = {}
+    for k, _ in node.value:
+        if k.tag == "tag:yaml.org,2002:merge":
+            continue            # `<<: *base` then a key of one's own overrides base on purpose
+        key = loader.construct_object(k, deep=True)
+        try:
+            hash(key)
+        except TypeError:
+            continue            # construct_mapping refuses it with its line
+        at = (k.start_mark.line + 1, k.start_mark.column + 1)
+        if key in seen:
+            raise _Twice(key, at, seen[key])
+        seen[key] = at
+    return loader.construct_mapping(node, deep=deep)
+
+
+_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
+
+TOP = "cells"   # the one key of a requests file (library.yaml)
+
+
+def read(path, option: str = "requests") -> list[tuple[dict, int]]:
+    """A requests file's entries, each with its line: the file must be UTF-8 YAML holding a
+    mapping whose only key `cells` lists at least one mapping.  Anything else is a RequestError
+    naming the option (`requests`, `lib`), the file and, where YAML gives one, the line."""
+    where = shown(path)
+    try:
+        text = Path(path).read_bytes().decode("utf-8")
+    except OSError as e:
+        raise RequestError(f"{option}: cannot read {where}: {e.strerror}") from None
+    except UnicodeDecodeError as e:
+        raise RequestError(f"{option}: {where} is not UTF-8 text (byte {e.start} is {e.object[e.start]:#04x})") from None
+    loader = None
+    try:
+        loader = _Loader(text)              # its reader refuses control characters at once
+        node = loader.get_single_node()
+        doc = loader.construct_document(node) if node is not None else None
+    except _Twice as e:
+        raise RequestError(e.said(where)) from None
+    except yaml.MarkedYAMLError as e:
+        mark = e.problem_mark or e.context_mark
+        said = e.problem or e.context or "not YAML"
+        if e.context and e.problem and e.context_mark and e.context_mark.line != mark.line:
+            said = f"{e.context} from line {e.context_mark.line + 1}: {e.problem}"
+        raise RequestError(f"{option}: {where} line {mark.line + 1} column {mark.column + 1}: "
+                           f"{said}") from None
+    except yaml.reader.ReaderError as e:
+        line = text[:e.position].count("\n") + 1
+        raise RequestError(f"{option}: {where} line {line}: character {e.character:#06x} is not "
+                           f"allowed in YAML") from None
+    except yaml.YAMLError as e:
+        raise RequestError(f"{option}: {where}: " + " ".join(str(e).split())) from None
+    finally:
+        if loader is not None:
+            loader.dispose()
+    if not isinstance(doc, dict) or not isinstance(doc.get(TOP), list):
+        raise RequestError(f"{TOP}: {where} must hold a mapping with a list under '{TOP}'")
+    other = [shown(k) for k in doc if k != TOP]
+    if other:
+        raise RequestError(f"{other[0]}: unknown key in {where}; a requests file holds only '{TOP}'")
+    if not doc[TOP]:
+        raise RequestError(f"{TOP}: {where} asks for no cell (the list is empty)")
+    seq = next(v for k, v in node.value if k.value == TOP)
+    out = []
+    for i, (d, item) in enumerate(zip(doc[TOP], seq.value), 1):
+        line = item.start_mark.line + 1
+        if not isinstance(d, dict):
+            raise RequestError(f"{TOP}: entry {i} ({where} line {line}) is {d!r}, not a mapping of "
+                               f"a request's fields")
+        out.append((d, line))
+    return out
+
+
+def load(path, option: str = "requests") -> list[Request]:
+    """Every request of a requests file (read), each validated by make(); a refusal names the
+    file, the entry and its line, and a cell asked for twice is refused."""
+    reqs, first = [], {}
+    for i, (d, line) in enumerate(read(path, option), 1):
+        at = f"{shown(path)} line {line}, entry {i}"
+        try:
+            r = make(d)
+        except RequestError as e:
+            raise RequestError(f"{e} ({at})") from None
+        if r.name in first:
+            raise RequestError(f"{TOP}: {r.name} is asked for twice ({at}; first {first[r.name]})")
+        first[r.name] = f"line {line}, entry {i}"
+        reqs.append(r)
+    return reqs

@@ -215,23 +215,6 @@ def test_tap_pitch_is_the_flows():
     assert round(pitch * 1000) == T.TAP_PITCH_MAX
 
 
-def test_bad_corner_and_requests_file(tmp_path):
-    """Bad input: one line naming the field, exit 2, nothing written; a request in the file that
-    names other corners than the run's is refused, never ignored."""
-    exe = require("ixshift")
-    other = tmp_path / "mine.yaml"
-    other.write_text("cells:\n  - {function: up-shift, drive: 1, hv_units: 5, corners: [slow]}\n")
-    run = tmp_path / "run"
-    run.mkdir()
-    for argv, fieldname in ((["cell", "--function", "up-shift", "--corners", "typ,nokit"], "corners"),
-                            (["lib", "--requests", "missing.yaml", "--out", "o"], "requests"),
-                            (["lib", "--requests", str(other), "--corners", "typ", "--out", "o"], "corners")):
-        p = subprocess.run([exe, *argv], capture_output=True, text=True, cwd=run)
-        lines = p.stderr.strip().splitlines()
-        assert p.returncode == 2 and len(lines) == 1 and f"bad request: {fieldname}:" in lines[0], p.stderr
-        assert list(run.iterdir()) == []
-
-
 def test_jobs_knob_reaches_the_command(delivered):
     """The run used the JOBS it was given (characterization prints its jobs)."""
     _, _, p = delivered

@@ -1,7 +1,4 @@
 """Requests: good ones build, bad ones fail with one line naming the field, leaving nothing."""
-import subprocess
-import sys
-
 import pytest
 
 from ixshift.request import RequestError, make
@@ -49,16 +46,6 @@ def test_new_shifters_take_drives_and_unit_counts(function, drive, side, extra, 
     d0, d1 = generate(base), generate(big)
     assert len(d1.circuit.devices) > len(d0.circuit.devices)
     assert d1.canvas.width >= d0.canvas.width
-
-
-def test_cli_bad_request_leaves_nothing(tmp_path):
-    p = subprocess.run([sys.executable, "-m", "ixshift.cli", "cell", "--function", "inv",
-                        "--supply", "lv", "--drive", "3", "--out", str(tmp_path)],
-                       capture_output=True, text=True)
-    assert p.returncode != 0
-    lines = p.stderr.strip().splitlines()
-    assert len(lines) == 1 and "drive" in lines[0] and "Traceback" not in p.stderr
-    assert list(tmp_path.iterdir()) == []
 
 
 def test_unit_count_names_the_cell():

@@ -3,7 +3,9 @@
 A request is one mapping, in [library.yaml](../library.yaml) (a list under `cells`) or on the
 command line (`ixshift cell --function ... --drive ...`). Its fields, their allowed values and
 the one-line error a bad value gives are in `ixshift/request.py`; README.md, "What a request
-names", lists them.
+names", lists them. A requests file (`ixshift lib --requests`, `--lib`) is UTF-8 YAML: a mapping
+whose only key `cells` lists one mapping per cell; a key given twice in one mapping, or a cell
+asked for twice, is refused with the file's line (`ixshift.request.read` and `load`).
 
 ## The p+ guard ring (`guard_ring: true`)
 
