@@ -226,9 +226,9 @@ MAX_UNITS_TRIED = 200   # accepted_units gives up here (a count, never a time)
 
 def _not_past_tried(req: Request, d: dict):
     """A count MAX_UNITS_TRIED or more past its side's minimum is refused before any layout is
-    drawn (3 * 10**7 units grew past 13 GB while drawing): accepted_units never counts that far, as it
-    finds the width limit first or raises.  The counts that fit are the range it returns without
-    the too-large counts."""
+    drawn (3 * 10**7 units grew past 13 GB while drawing): accepted_units never counts that far,
+    as it finds the width limit first or raises.  The counts that fit are the range it returns
+    without the too-large counts."""
     big = [s for s in ("lv_units", "hv_units") if getattr(req, s) is not None
            and getattr(req, s) >= min_units(req)[s] + MAX_UNITS_TRIED]
     if not big:
