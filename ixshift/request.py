@@ -303,6 +303,8 @@ def read(path, option: str = "requests") -> list[tuple[dict, int]]:
     naming the option (`requests`, `lib`), the file and, where YAML gives one, the line."""
     where = shown(path)
     try:
+        if Path(path).exists() and not Path(path).is_file():
+            raise RequestError(f"{option}: {where} is not a regular file")    # /dev/zero never ends
         text = Path(path).read_bytes().decode("utf-8")
     except OSError as e:
         raise RequestError(f"{option}: cannot read {where}: {e.strerror}") from None
@@ -315,6 +317,9 @@ def read(path, option: str = "requests") -> list[tuple[dict, int]]:
         doc = loader.construct_document(node) if node is not None else None
     except _Twice as e:
         raise RequestError(e.said(where)) from None
+    except RecursionError:
+        raise RequestError(f"{option}: {where} nests deeper than YAML can be read here (Python's "
+                           f"recursion limit)") from None
     except yaml.MarkedYAMLError as e:
         mark = e.problem_mark or e.context_mark
         said = e.problem or e.context or "not YAML"

@@ -139,6 +139,7 @@ FILES = {
     "corners_twice.yaml": "cells:\n  - {function: up-shift, corners: [typ, tt_025C_1v20_3v30]}\n",
     "key_newline.yaml": 'cells:\n  - {function: inv, "sup\\nply": lv}\n',
     "slow_only.yaml": "cells:\n  - {function: up-shift, drive: 1, hv_units: 5, corners: [slow]}\n",
+    "deep.yaml": "cells: " + "[" * 5000 + "]" * 5000 + "\n",
     "good.yaml": GOOD,
 }
 
@@ -154,7 +155,9 @@ ROWS = [
     ("out-lib-file-is-a-folder", ["lib", "--requests", "good.yaml", "--corners", "typ", "--out", "L"], {},
      "out: L/good.lef is a folder", "writes a file there"),
     ("requests-missing", ["lib", "--requests", "missing", "--out", "o"], {}, "requests: cannot read missing", "No such file"),
-    ("requests-folder", ["lib", "--requests", "folder.yaml", "--out", "o"], {}, "requests: cannot read folder.yaml", "Is a directory"),
+    ("requests-folder", ["lib", "--requests", "folder.yaml", "--out", "o"], {}, "requests: folder.yaml is not a regular file", ""),
+    ("requests-endless", ["lib", "--requests", "/dev/zero", "--out", "o"], {}, "requests: /dev/zero is not a regular file", ""),
+    ("requests-too-deep", ["lib", "--requests", "deep.yaml", "--out", "o"], {}, "requests: deep.yaml nests deeper than", ""),
     ("requests-not-utf8", ["lib", "--requests", "latin1.yaml", "--out", "o"], {}, "requests: latin1.yaml is not UTF-8", "0xe9"),
     ("requests-nul", ["lib", "--requests", "nul.yaml", "--out", "o"], {}, "requests: nul.yaml line 2: character 0x0000", ""),
     ("requests-unclosed", ["lib", "--requests", "unclosed.yaml", "--out", "o"], {}, "requests: unclosed.yaml line 3 ", "from line 2"),

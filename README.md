@@ -90,7 +90,7 @@ ixshift cell --function up-shift --drive 1 --guard-ring --corners typ --out myce
 
 A bad request prints one line naming the field and the allowed values, exits 2 and writes
 nothing. So does every other input the command reads: the requests file (one it cannot read, not
-UTF-8 YAML, not a mapping whose only key `cells` lists at least one request, a key given twice in
+a regular file, not UTF-8 YAML, too deeply nested, not a mapping whose only key `cells` lists at least one request, a key given twice in
 one mapping, a cell asked for twice; the line names the file and the line), the `--out` folder (a
 file on its way, a folder that cannot be made or written in, a file where ixshift puts a folder or
 a folder where it puts a file), `-j` and `JOBS` (a whole number, 1 or more) and the command line
