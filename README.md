@@ -88,16 +88,17 @@ take every field of a request (below), e.g. a guard ring cell at one corner:
 ixshift cell --function up-shift --drive 1 --guard-ring --corners typ --out mycells   # ixs_lsup_1_gr: inside a p+ ring on pin SUB
 ```
 
-A bad request prints one line naming the field and the allowed values, exits 2 and writes
-nothing. So does every other input the command reads: the requests file (one it cannot read, not
-a regular file, not UTF-8 YAML, too deeply nested, not a mapping whose only key `cells` lists at least one request, a key given twice in
-one mapping, a cell asked for twice; the line names the file and the line), the `--out` folder (a
-file on its way, a folder that cannot be made or written in, a file where ixshift puts a folder or
-a folder where it puts a file), `-j` and `JOBS` (a whole number, 1 or more) and the command line
-itself (argparse's own message, on one line). Drive, unit counts and sites are whole numbers (YAML's
-`1.0` and `true` are refused), `guard_ring` is `true` or `false`, and a corner is named once. A unit
-count 200 or more past its side's minimum (`request.MAX_UNITS_TRIED`) is refused before any layout
-is drawn. `tests/test_bad_input.py` tries each of these kinds (shared case c-bad-input among them).
+A bad request prints one line naming the field and the allowed values, exits 2 and writes nothing.
+So does every other input the command reads: the requests file (one it cannot read, not a regular
+file, not UTF-8 YAML, too deeply nested, not a mapping whose only key `cells` lists at least one
+request, a key given twice in one mapping, a cell asked for twice; the line names the file and the
+line), the `--out` folder (a file on its way, a folder that cannot be made or written in, a file
+where ixshift puts a folder or a folder where it puts a file), `-j` and `JOBS` (a whole number, 1 or
+more) and the command line itself (argparse's own message, on one line). Drive, unit counts and
+sites are whole numbers (YAML's `1.0` and `true` are refused), `guard_ring` is `true` or `false`,
+and a corner is named once. A unit count 200 or more past its side's minimum
+(`request.MAX_UNITS_TRIED`) is refused before any layout is drawn. `tests/test_bad_input.py` tries
+each of these kinds (shared case c-bad-input among them).
 
 ## What a request names
 
