@@ -17,7 +17,7 @@ import sys
 import time
 from pathlib import Path
 
-from .request import RequestError, load, make, shown
+from .request import RequestError, load, make, parse_corners, read, requests, shown
 
 
 def _req_args(a) -> dict:
@@ -33,23 +33,16 @@ def _req_args(a) -> dict:
     return d
 
 
-def _corners(text: str) -> list[str]:
-    """--corners, each checked as a request's field is (one line naming the field)."""
-    from .request import _corner_list
-    return list(_corner_list(text))
-
-
-def _same_corners(path: str, corners: list[str]):
+def _same_corners(path: str, entries, reqs, corners: list[str]):
     """A request in the file that names its own corners must name the run's: one Liberty file per
     corner holds every cell, so the corners are the run's (--corners), never ignored."""
     from .corners import full
-    from .request import _corner_list, read
     run = sorted(full(c) for c in corners)
-    for d, line in read(path):
+    for (d, line), r in zip(entries, reqs):
         if "corners" in d:
-            cs = _corner_list(d["corners"])
+            cs = r.corners
             if sorted(full(c) for c in cs) != run:
-                raise RequestError(f"corners: {make(d).name} asks for {', '.join(cs)}, the run for "
+                raise RequestError(f"corners: {r.name} asks for {', '.join(cs)}, the run for "
                                    f"{', '.join(corners)}; give the corners with --corners "
                                    f"({shown(path)} line {line})")
 
@@ -74,12 +67,13 @@ def _out(path: str, option: str = "out") -> Path:
     import tempfile
     if not path.strip():
         raise RequestError(f"{option}: no folder given")
-    out = Path(path)
+    out, made = Path(path), []
     for up in reversed((out, *out.parents)):
-        if up.exists() and not up.is_dir():
+        if not up.exists():
+            made.append(up)
+        elif not up.is_dir():
             raise RequestError(f"{option}: {shown(up)} is a file, not a folder"
                                + (f" ({shown(path)} is to be made in it)" if up != out else ""))
-    made = [up for up in reversed((out, *out.parents)) if not up.exists()]
     try:
         out.mkdir(parents=True, exist_ok=True)
         probe = tempfile.mkdtemp(prefix=".ixshift-probe-", dir=out)
@@ -94,14 +88,19 @@ def _out(path: str, option: str = "out") -> Path:
     return out
 
 
+def _refuse(message: str) -> int:
+    """The refusal: one line on stderr whatever the message quotes (a line break in a value is
+    shown escaped); exit code 2."""
+    print("ixshift: bad request: " + message.replace("\n", "\\n"), file=sys.stderr)
+    return 2
+
+
 class _Parser(argparse.ArgumentParser):
     """A command-line mistake is a bad request too: one line and exit 2 (argparse prints its
     whole usage first)."""
 
     def error(self, message):
-        message = message.replace("\n", "\\n")
-        print(f"ixshift: bad request: {message} (see {self.prog} --help)", file=sys.stderr)
-        sys.exit(2)
+        sys.exit(_refuse(f"{message} (see {self.prog} --help)"))
 
 
 def main(argv=None) -> int:
@@ -147,13 +146,14 @@ def main(argv=None) -> int:
             print(f"built {len(reqs)} cells into {a.out} in {time.time() - t:.1f} s")
         elif a.cmd in ("cell", "lib"):
             from .deliver import SignoffError, deliver, summary
-            corners = _corners(a.corners)
+            corners = list(parse_corners(a.corners))
             jobs = _jobs(a.jobs)
             if a.cmd == "cell":
                 reqs, name = [make(dict(_req_args(a), corners=tuple(corners)))], None
             else:
-                reqs, name = load(a.requests), a.name or Path(a.requests).stem
-                _same_corners(a.requests, corners)
+                entries = read(a.requests)
+                reqs, name = requests(entries, a.requests), a.name or Path(a.requests).stem
+                _same_corners(a.requests, entries, reqs, corners)
                 if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
                     raise RequestError(f"name: {name!r} is not a library name (letters, digits, _)")
             out = _out(a.out)
@@ -184,9 +184,7 @@ def main(argv=None) -> int:
             bad = lvs_library(reqs, _out(a.out))
             return 1 if bad else 0
     except RequestError as e:
-        # one line whatever a message quotes (a value with a line break in it is shown escaped)
-        print("ixshift: bad request: " + str(e).replace("\n", "\\n"), file=sys.stderr)
-        return 2
+        return _refuse(str(e))
     return 0
 
 

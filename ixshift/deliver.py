@@ -41,7 +41,7 @@ from .cells import Design, generate
 from .corners import ALIASES, full
 from .paths import KIT
 from .progress import jobs as jobs_knob
-from .request import Request, RequestError, make, shown
+from .request import Request, RequestError, make, parse_corners, shown
 
 SIGNOFF_CORNERS = ("typ", "slow")   # the extracted netlist against the Verilog model, always at these
 # the cells the DRC and LVS harnesses stand a requested cell between (taps, fill to pad tap
@@ -88,9 +88,9 @@ class Job:
 
 
 def corner_names(text: str | list | tuple) -> list[str]:
-    """--corners: grid names or typ/slow/fast, comma-separated; their grid names in order."""
-    items = text.split(",") if isinstance(text, str) else list(text)
-    return list(dict.fromkeys(full(c.strip()) for c in items if c.strip()))
+    """--corners: grid names or typ/slow/fast, comma-separated, each checked as a request's
+    corners are (request.parse_corners); their grid names in order."""
+    return [full(c) for c in parse_corners(text)]
 
 
 def short(corner: str) -> str:

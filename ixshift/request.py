@@ -106,7 +106,7 @@ def _count(field_name, value, what: str):
         raise RequestError(f"{field_name}: {value!r} is not a whole number of {what}")
 
 
-def _corner_list(value) -> tuple[str, ...]:
+def parse_corners(value) -> tuple[str, ...]:
     """A request's corners: a comma-separated string or a list of names, at least one, each
     corner once (typ and tt_025C_1v20_3v30 are one corner)."""
     if isinstance(value, str):
@@ -148,7 +148,7 @@ def _fields(d: dict) -> Request:
         _choice("drive", drive, DRIVES_OF.get(f, DRIVES))
     elif drive != 1 or type(drive) is not int:
         raise RequestError(f"drive: {f} takes no drive (only 1)")
-    corners = _corner_list(d.get("corners", tuple(GRID)))
+    corners = parse_corners(d.get("corners", tuple(GRID)))
     ring = d.get("guard_ring", False)
     if type(ring) is not bool:
         raise RequestError(f"guard_ring: {ring!r} is not one of true, false")
@@ -261,18 +261,12 @@ def accepted_units(d: dict, side: str) -> range:
 
 class _Loader(yaml.SafeLoader):
     """YAML's safe loader that refuses a key given twice in one mapping (plain YAML keeps the
-    last one: `{drive: 1, drive: 4}` would ask for drive 4 without a word)."""
+    last one: `{drive: 1, drive: 4}` would ask for drive 4 without a word).  `where` names the
+    file in that refusal."""
 
-
-class _Twice(RequestError):
-    def __init__(self, key, at, first):
-        super().__init__(key, at, first)
-        self.key, self.at, self.first = key, at, first
-
-    def said(self, where: str) -> str:
-        (l1, c1), (l0, c0) = self.at, self.first
-        return (f"{shown(self.key)}: given twice in one mapping ({where} line {l1} column {c1}; "
-                f"first at line {l0} column {c0})")
+    def __init__(self, text: str, where: str):
+        super().__init__(text)
+        self.where = where
 
 
 def _mapping(loader, node, deep=False):
@@ -285,10 +279,11 @@ def _mapping(loader, node, deep=False):
             hash(key)
         except TypeError:
             continue            # construct_mapping refuses it with its line
-        at = (k.start_mark.line + 1, k.start_mark.column + 1)
+        line, column = k.start_mark.line + 1, k.start_mark.column + 1
         if key in seen:
-            raise _Twice(key, at, seen[key])
-        seen[key] = at
+            raise RequestError(f"{shown(key)}: given twice in one mapping ({loader.where} line {line} "
+                               f"column {column}; first at {seen[key]})")
+        seen[key] = f"line {line} column {column}"
     return loader.construct_mapping(node, deep=deep)
 
 
@@ -301,22 +296,20 @@ def read(path, option: str = "requests") -> list[tuple[dict, int]]:
     """A requests file's entries, each with its line: the file must be UTF-8 YAML holding a
     mapping whose only key `cells` lists at least one mapping.  Anything else is a RequestError
     naming the option (`requests`, `lib`), the file and, where YAML gives one, the line."""
-    where = shown(path)
+    where, f = shown(path), Path(path)
     try:
-        if Path(path).exists() and not Path(path).is_file():
+        if f.exists() and not f.is_file():
             raise RequestError(f"{option}: {where} is not a regular file")    # /dev/zero never ends
-        text = Path(path).read_bytes().decode("utf-8")
+        text = f.read_bytes().decode("utf-8")
     except OSError as e:
         raise RequestError(f"{option}: cannot read {where}: {e.strerror}") from None
     except UnicodeDecodeError as e:
         raise RequestError(f"{option}: {where} is not UTF-8 text (byte {e.start} is {e.object[e.start]:#04x})") from None
     loader = None
     try:
-        loader = _Loader(text)              # its reader refuses control characters at once
+        loader = _Loader(text, where)       # its reader refuses control characters at once
         node = loader.get_single_node()
         doc = loader.construct_document(node) if node is not None else None
-    except _Twice as e:
-        raise RequestError(e.said(where)) from None
     except RecursionError:
         raise RequestError(f"{option}: {where} nests deeper than YAML can be read here (Python's "
                            f"recursion limit)") from None
@@ -355,10 +348,15 @@ def read(path, option: str = "requests") -> list[tuple[dict, int]]:
 
 
 def load(path, option: str = "requests") -> list[Request]:
-    """Every request of a requests file (read), each validated by make(); a refusal names the
-    file, the entry and its line, and a cell asked for twice is refused."""
+    """Every request of a requests file (read, then requests)."""
+    return requests(read(path, option), path)
+
+
+def requests(entries: list[tuple[dict, int]], path) -> list[Request]:
+    """read()'s entries, each validated by make(); a refusal names the file, the entry and its
+    line, and a cell asked for twice is refused."""
     reqs, first = [], {}
-    for i, (d, line) in enumerate(read(path, option), 1):
+    for i, (d, line) in enumerate(entries, 1):
         at = f"{shown(path)} line {line}, entry {i}"
         try:
             r = make(d)

@@ -1,4 +1,4 @@
-"""Bad input to the `ixshift` command (issue 41): the README's "A bad request prints one line
+"""Bad input to the `ixshift` command: the README's "A bad request prints one line
 naming the field and the allowed values, exits 2 and writes nothing", for every kind of input the
 command reads: a request's fields, the requests file (unreadable, not YAML, the wrong shape, a
 key or a cell given twice), the --out folder (a file on the way, a folder that cannot be made,
