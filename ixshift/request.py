@@ -12,7 +12,7 @@ from pathlib import Path
 import yaml
 
 from . import template as T
-from .cells import min_units   # each family knows how many units its drive needs
+from .cells import min_units, unusable   # each family knows the unit counts it can use
 from .corners import ALIASES, CORNERS as GRID, full
 
 # function -> (supplies it may be built for, first release?)
@@ -181,6 +181,11 @@ def make(d: dict) -> Request:
     width against the same limit accepted_units counts to (width_limit)."""
     req = _fields(d)
     _not_past_tried(req, d)
+    bad = unusable(req)
+    if bad:
+        side, why = bad
+        ok = accepted_units({k: v for k, v in d.items() if k != side}, side)
+        raise RequestError(f"{side}: {getattr(req, side)} {why}: {_counts(side, ok)}")
     w = cell_width(req)
     limit, why = width_limit(req)
     if w <= limit:
@@ -191,9 +196,20 @@ def make(d: dict) -> Request:
         raise RequestError(f"{field_name}: {req.name} would be {w / 1000:g} um wide; {why}")
     side = given[-1]
     ok = accepted_units({k: v for k, v in d.items() if k != side}, side)
-    counts = (f"{side} {ok.start}..{ok.stop - 1} here" if ok else
-              f"no {side} count fits with the rest of this request")
-    raise RequestError(f"{side}: {getattr(req, side)} makes {req.name} {w / 1000:g} um wide; {why}: {counts}")
+    raise RequestError(f"{side}: {getattr(req, side)} makes {req.name} {w / 1000:g} um wide; {why}: "
+                       f"{_counts(side, ok)}")
+
+
+def _counts(side: str, ok: tuple[int, ...]) -> str:
+    """The accepted counts of a side as a refusal names them: runs as first..last."""
+    if not ok:
+        return f"no {side} count fits with the rest of this request"
+    runs, start = [], ok[0]
+    for a, b in zip(ok, ok[1:] + (None,)):
+        if b != a + 1:
+            runs.append(str(a) if a == start else f"{start}..{a}")
+            start = b
+    return f"{side} {', '.join(runs)} here"
 
 
 def cell_width(req: Request) -> int:
@@ -235,25 +251,27 @@ def _not_past_tried(req: Request, d: dict):
         return
     side = big[0]
     ok = accepted_units({k: v for k, v in d.items() if k not in big}, side)
-    counts = f"{side} {ok.start}..{ok.stop - 1} here" if ok else f"no {side} count fits here"
     raise RequestError(f"{side}: {getattr(req, side)} is past every count that fits; "
-                       f"{width_limit(req)[1]}: {counts}")
+                       f"{width_limit(req)[1]}: {_counts(side, ok)}")
 
 
-def accepted_units(d: dict, side: str) -> range:
+def accepted_units(d: dict, side: str) -> tuple[int, ...]:
     """The unit counts on one side that make() accepts for a request like d (`side` itself, if d
-    holds it, is left out): from the family's minimum up to the last count whose cell is within
-    width_limit, ring included.  Empty when even the minimum is too wide (the rest of d, e.g. a
-    ring at drive 4, leaves no room)."""
+    holds it, is left out), in order: from the family's minimum up to the last count whose cell
+    is within width_limit, ring included, without the counts the family cannot use
+    (cells.unusable: not faster than the default).  Empty when even the minimum is too wide (the
+    rest of d, e.g. a ring at drive 4, leaves no room)."""
     base = _fields({k: v for k, v in d.items() if k != side})
     need = min_units(base).get(side, 0)
     if need == 0:
         raise RequestError(f"{side}: {base.function} ({base.supply}) has no units on that side")
-    n = need
+    n, ok = need, []
     while n < need + MAX_UNITS_TRIED:
         r = replace(base, **{side: n})
         if cell_width(r) > width_limit(r)[0]:
-            return range(need, n)
+            return tuple(ok)
+        if not unusable(r):
+            ok.append(n)
         n += 1
     raise RuntimeError(f"accepted_units: {base.name} still fits at {side} {n - 1} "
                        f"(MAX_UNITS_TRIED {MAX_UNITS_TRIED}); its width does not grow with {side}")

@@ -1,7 +1,7 @@
 """Buffers: an input inverter stage driving an output stage; extra units go to the output."""
 from __future__ import annotations
 
-from .common import dev, drain_to_gate, fingers, gate_group, hi, output, single_band, units_of
+from .common import deal, dev, drain_to_gate, fingers, gate_group, hi, output, single_band, units_of
 from ..layout.unit import join_net
 
 FUNCTIONS = ("buf",)
@@ -12,9 +12,18 @@ def min_units(req) -> dict:
 
 
 def _buf_stages(req):
-    """Input-stage and output-stage fingers; units beyond the default go to the output."""
-    k1 = max(1, req.drive // 2)
-    return k1, units_of(req, min_units(req)) - k1
+    """Input-stage and output-stage fingers: units beyond the default are dealt over both stages
+    in proportion to the default's (common.deal).  The input stage grows from 1 to 2, then by
+    two: an odd count past one puts AN's joiner against A's pin bar in the 3.3 V band."""
+    base = {"k": req.drive, "k1": max(1, req.drive // 2)}
+    n = units_of(req, min_units(req))
+    s = deal(base, lambda t: t["k1"] + t["k"], n, ("k", "k1"), {"k1": lambda k1: 1 if k1 == 1 else 2})
+    return s["k1"], s["k"]
+
+
+def strength(req) -> float:
+    """Output fingers against the drive's default (cells.strength)."""
+    return float(_buf_stages(req)[1])
 
 
 def buf_netlist(req):

@@ -2,36 +2,77 @@
 from __future__ import annotations
 
 from .. import template as T
-from .common import STRAP_Y, dev, drain_to_gate, fingers, gate_group, m2_strap, output, single_band, units_of
+from .common import STRAP_Y, deal, dev, drain_to_gate, fingers, gate_group, m2_strap, output, single_band, units_of
 from ..layout.unit import Slot, Unit, join_net, m1, strip
 
 FUNCTIONS = ("isolate-to-0", "isolate-to-1")
 
 
-def gate_copies(req) -> int:
-    """Parallel copies of the clamps' NAND2 / NOR2 stage.  Each drives Z through one thick pMOS
-    (NAND) or two in series (NOR); with the first unit's 0.3 um pMOS, one copy driving the
-    4-unit output stage made X fall slower at drive 4 than at drive 1 (typ, 4 fF,
+MAX_COPIES = 2     # the gate-stage layouts drawn (iso_layout): one copy or two
+
+
+def _default(req) -> dict:
+    """The drive's default: gate-stage copies g and output fingers k.  Each copy drives Z through
+    one thick pMOS (NAND) or two in series (NOR); with the first unit's 0.3 um pMOS, one copy
+    driving the 4-unit output stage made X fall slower at drive 4 than at drive 1 (typ, 4 fF,
     reports/compare.md then: iso1 701 vs 369 ps, iso0 414 vs 233 ps): drives 2 and 4 get two.
     On the 1.0 um pMOS one copy costs less but still slows X (bench/sizing/unit2/clamps.md)."""
-    return 1 if req.drive == 1 else 2
+    return {"g": 1 if req.drive == 1 else 2, "k": req.drive}
+
+
+def _head(req, g: int) -> int:
+    """Units before the output stage: SLEEP inverter + NAND2 copies (isolate-to-0), NOR2
+    copies (isolate-to-1)."""
+    return (1 if req.function == "isolate-to-0" else 0) + 2 * g
+
+
+def stages(req) -> tuple[int, int]:
+    """(g, k) of a request: units beyond the default are dealt over the gate stage (a copy is two
+    units, at most MAX_COPIES) and the output inverter in proportion to the default's
+    (common.deal)."""
+    n = units_of(req, min_units(req))
+    s = deal(_default(req), lambda t: _head(req, t["g"]) + t["k"], n, ("g", "k"),
+             ok=lambda t: t["g"] <= MAX_COPIES)
+    return s["g"], s["k"]
+
+
+def unusable(req) -> tuple[str, str] | None:
+    """The counts the clamps cannot use (cells/__init__.unusable): an output stage more than
+    twice the gate stage's copies (the ratio of the drive-4 cells).  The layouts draw one or two
+    copies, so a clamp takes at most 2 x 2 output fingers; past that ratio Z's slower edge made X
+    slower than the default at its largest load (isolate-to-1 from 3 fingers per copy,
+    schematic, typ)."""
+    g, k = stages(req)
+    if req.hv_units is not None and k > 2 * g:
+        return "hv_units", (f"is more than the clamp can use: its output stage would be {k} fingers "
+                            f"on {g} gate-stage cop{'y' if g == 1 else 'ies'} (at most twice, and at "
+                            f"most {MAX_COPIES} copies are drawn)")
+    return None
+
+
+def strength(req) -> float:
+    """Output fingers against the drive's default (cells.strength)."""
+    return req.drive * stages(req)[1] / _default(req)["k"]
+
+
+def gate_copies(req) -> int:
+    return stages(req)[0]
 
 
 def iso_base(req) -> int:
-    """Units before the output stage: SLEEP inverter + NAND2 copies (isolate-to-0), NOR2
-    copies (isolate-to-1)."""
-    return (1 if req.function == "isolate-to-0" else 0) + 2 * gate_copies(req)
+    return _head(req, gate_copies(req))
 
 
 def min_units(req) -> dict:
-    return {"hv_units": iso_base(req) + req.drive}
+    d = _default(req)
+    return {"hv_units": _head(req, d["g"]) + d["k"]}
 
 
 def iso_netlist(req):
     """isolate-to-0: X = A & !SLEEP (NAND + inverters); isolate-to-1: X = A | SLEEP (NOR +
     inverter).  SLEEP is active high on the always-on 3.3 V supply; with SLEEP high the
     gate of A is in series with an off device, so a floating A draws no crowbar current."""
-    k = units_of(req, min_units(req)) - iso_base(req)
+    k = stages(req)[1]
     h = "VDDH"
     if req.function == "isolate-to-0":       # each NAND copy has its own series node
         devs = [dev("NS", "hv", "n", "SB", "SLEEP", "VSS"), dev("PS", "hv", "p", "SB", "SLEEP", h)]
@@ -50,7 +91,7 @@ def iso_netlist(req):
 
 
 def iso_layout(req, cv, bands):
-    k = units_of(req, min_units(req)) - iso_base(req)
+    k = stages(req)[1]
     two = gate_copies(req) == 2
     mid_strap = two and req.function == "isolate-to-1"     # the NOR copies' shared series node
     S = Slot

@@ -54,6 +54,36 @@ def units_of(req, need: dict, side=None) -> int:
     return getattr(req, side) or need[side]
 
 
+def deal(base: dict, cost, budget: int, order: tuple, step: dict | None = None, ok=None,
+         tie=None) -> dict:
+    """Units beyond a family's default spread over its stages so that every stage keeps about its
+    default share (drive grows by adding units to every stage, the variable-size cell of the
+    bipolar/BiCMOS LSI thesis, ch. 2).  Each step grows by `step` (default 1; a callable gives
+    the step from the stage's size) the stage furthest
+    below its share (size / default; ties in `order`) whose growth keeps cost(sizes) <= budget
+    (and ok(sizes)); tie(sizes) grows the stages another one's growth needs along with it.  A
+    growth that costs no unit (a slot of a shorter diffusion row) is taken only by the stage
+    furthest below its share.  Sending every extra unit to the output stage alone
+    left the stage driving it at its default size, and such cells were slower than the default
+    at every load (shared case c-units-drive)."""
+    s = dict(base)
+    step = step or {}
+    if cost(s) >= budget:
+        return s
+    while True:
+        ranked = sorted(order, key=lambda k: (s[k] / base[k], order.index(k)))
+        for i, k in enumerate(ranked):
+            inc = step.get(k, 1)
+            t = dict(s, **{k: s[k] + (inc(s[k]) if callable(inc) else inc)})
+            t = tie(t) if tie else t
+            c = cost(t)
+            if c <= budget and (ok is None or ok(t)) and (c > cost(s) or i == 0):
+                s = t
+                break
+        else:
+            return s
+
+
 # Metal2 strap (band-local y, Metal1 track 9, as the up-shifter's N1 strap) joining what two
 # copies of the NAND/NOR stage share but cannot reach on Metal1: the NOR's series node, the
 # NAND's SB gates.  It lies above the pin bars, so their Via1 access points stay free and the

@@ -20,7 +20,7 @@ VDD rail (the rail every 3.3 V cell carries), so it needs no second well.
 from __future__ import annotations
 
 from .. import template as T
-from .common import STRAP_Y, dev, drain_to_gate, gate_group, on_grid_bar, single_band, units_of
+from .common import STRAP_Y, deal, dev, drain_to_gate, gate_group, on_grid_bar, single_band, units_of
 from ..layout.unit import BandDraw, Slot, Unit, join_net, m1, strip, via1
 
 FUNCTIONS = ("down-shift",)
@@ -39,13 +39,19 @@ def min_units(req) -> dict:
 
 
 def sizes(req) -> dict:
-    """Extra units beyond the default go to the output stage, alternately pull-up and
-    pull-down (pull-up first)."""
+    """Units beyond the drive's default are dealt over the four stages in proportion to the
+    default's (common.deal); the power-down pull stays one device.  An even f1 before an odd f2
+    is skipped: _chain's diffusion for it puts A's pin bar against AB's joiner."""
     s = dict(SIZES[req.drive])
-    extra = units_of(req, min_units(req)) - min_units(req)["hv_units"]
-    for i in range(extra):
-        s["pu" if i % 2 == 0 else "pd"] += 1
-    return s
+    n = units_of(req, min_units(req)) - 1
+    return deal(s, lambda t: sum(t.values()), n, ("pu", "pd", "f2", "f1"),
+                ok=lambda t: t["f1"] % 2 or not t["f2"] % 2)
+
+
+def strength(req) -> float:
+    """X's pull-ups and pull-downs against the drive's default (cells.strength)."""
+    s, z = sizes(req), SIZES[req.drive]
+    return req.drive * (s["pu"] + s["pd"]) / (z["pu"] + z["pd"])
 
 
 def downshift_netlist(req):

@@ -10,6 +10,11 @@ def min_units(req) -> dict:
     return {f"{req.supply}_units": req.drive}
 
 
+def strength(req) -> float:
+    """Fingers against the drive-1 inverter's one (cells.strength)."""
+    return float(req.lv_units or req.hv_units or req.drive)
+
+
 def inv_netlist(req):
     ox, k = req.supply, req.lv_units or req.hv_units or req.drive
     devs = []

@@ -35,8 +35,8 @@ from __future__ import annotations
 from .. import template as T
 from ..circuit import Circuit
 from ..layout.canvas import Canvas
-from .common import (STRAP_Y, Design, check_devices, dev, fingers, gate_group, m2_strap, on_grid_bar,
-                     unused_comment)
+from .common import (STRAP_Y, Design, check_devices, deal, dev, fingers, gate_group, m2_strap,
+                     on_grid_bar, unused_comment)
 from ..layout.unit import (Band, Slot, Unit, cell_width, column_x, connect_supplies, draw_band,
                            join_net, m1, poly_bar, rails, strip, via1)
 
@@ -74,6 +74,7 @@ def enabled(req) -> bool:
 
 
 def _base(req) -> dict:
+    """The drive's default counts (the library cell)."""
     s = dict(SIZES[req.drive], ns=0)
     if enabled(req):
         s.update(EG[req.drive])
@@ -82,31 +83,63 @@ def _base(req) -> dict:
 
 def min_units(req) -> dict:
     z = _base(req)
-    return {"lv_units": 1 + z["lb"], "hv_units": len(_hv_chains(z)[0]) + z["xo"] + z["ns"]}
+    return {"lv_units": 1 + z["lb"], "hv_units": hv_columns(z)}
+
+
+def hv_columns(s) -> int:
+    """3.3 V columns (units) of a set of counts: the mirror region (the longer of its two rows),
+    then the output and SLEEP columns."""
+    return len(_hv_chains(s)[0]) + s["xo"] + s["ns"]
+
+
+HV_STAGES = ("nb", "na", "m2", "ns", "xo")     # order of growth among stages equally far below
+                                               # their default share (common.deal)
 
 
 def sizes(req) -> dict:
-    """The drive's counts; 3.3 V units requested beyond the default go to the output inverter
-    and the mirror's MP2 in turn (never more output fingers than MP2), 1.2 V units to the AB
-    inverter.  The enable-gated cell's NB fingers stay odd (the layout note above), so an odd
-    number of extra hv units is rounded up by one."""
+    """The counts of a request: 3.3 V units beyond the drive's default are dealt over the stages in
+    proportion to the default's (common.deal): the input branches (2 columns each), the NB
+    pull-downs, the mirror's MP2 and the output (and SLEEP) fingers.  The mirror keeps at least as many MP2 as output
+    fingers: after X falls MN3 cuts NM off and only MP2's weak tail finishes NB (with 8 output
+    fingers on 2 MP2, X still sat at 70 mV 30 ns after its fall).  The enable-gated cell's output
+    and SLEEP columns stay odd (the layout note above): they grow by two.  1.2 V units: see
+    unusable."""
     s = _base(req)
-    base = min_units(req)
-    if req.hv_units and req.hv_units > base["hv_units"] and s["ns"]:
-        extra = req.hv_units - base["hv_units"]
-        s["xo"] += extra + extra % 2
-    elif req.hv_units and req.hv_units > base["hv_units"]:
-        # the mirror keeps at least as many MP2 as output fingers: after X falls MN3 cuts NM
-        # off and only MP2's weak tail finishes NB; with 8 output fingers on 2 MP2, X still sat
-        # at 70 mV 30 ns after its fall (sweep, lv2_hv9)
-        for _ in range(req.hv_units - base["hv_units"]):
-            if s["m2"] >= s["xo"] + 1:
-                s["xo"] += 1
-            else:
-                s["m2"] += 1
-    if req.lv_units and req.lv_units > base["lv_units"]:
-        s["lb"] += req.lv_units - base["lv_units"]
+    need = min_units(req)
+    hv = req.hv_units or need["hv_units"]
+    grow = [k for k in HV_STAGES if s[k]]
+    dealt = deal({k: s[k] for k in grow}, lambda t: hv_columns({**s, **t}), hv, tuple(grow),
+                 {"xo": 2, "ns": 2} if s["ns"] else None, tie=lambda t: dict(t, m2=max(t["m2"], t["xo"])))
+    s.update(dealt)
+    if hv_columns(s) != hv:
+        raise ValueError(f"{req.name}: the counts {s} fill {hv_columns(s)} 3.3 V columns, not {hv}")
+    # 1.2 V units past the default widen the AB inverter (drawn so that accepted_units finds the
+    # width limit; unusable refuses them: they only slow the cell)
+    s["lb"] += (req.lv_units or need["lv_units"]) - need["lv_units"]
     return s
+
+
+def strength(req) -> float:
+    """Output fingers against the drive's default (cells.strength)."""
+    return req.drive * sizes(req)["xo"] / _base(req)["xo"]
+
+
+def unusable(req) -> tuple[str, str] | None:
+    """The unit counts the up-shifters cannot use (cells/__init__.unusable).  1.2 V units: the A
+    inverter is one pair (A's load), so a wider AB inverter only loads AN; one to four more
+    slowed both edges at every drive (schematic, typ, the drive's largest load).  3.3 V units
+    that add no input branch: X's fall is set by the mirror's branch current, and more NB
+    pull-downs and output fingers without a branch made it slower than the default's (the
+    first one or two counts past the default at each drive)."""
+    need = min_units(req)
+    if req.lv_units is not None and req.lv_units > need["lv_units"]:
+        return "lv_units", (f"is more than the {need['lv_units']} 1.2 V units of drive {req.drive}: "
+                            "the A inverter stays one pair, and a wider AB inverter only loads AN "
+                            "(slower at every load)")
+    if req.hv_units is not None and req.hv_units > need["hv_units"] and sizes(req)["na"] == _base(req)["na"]:
+        return "hv_units", ("adds no input branch to the mirror, and without one the cell is slower "
+                            "than the default at its largest load (X's fall)")
+    return None
 
 
 def upshift_netlist(req):

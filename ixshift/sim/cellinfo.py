@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from .spice import GROUND, GROUNDS, CharError, sig
 
 SLEWS = {"VDD": (0.02, 0.05, 0.12, 0.3, 0.75), "VDDH": (0.03, 0.08, 0.2, 0.5, 1.25)}
-# (pF per unit of drive) by the output's supply: 3.3 V outputs get half the range (set when the
+# (pF per unit of drive, CellInfo.strength) by the output's supply: 3.3 V outputs get half the range (set when the
 # thick pMOS was 0.3 um and a slow-corner rise reached about 2 ns at the top; the 1.0 um pMOS of
 # bench/sizing/RESULTS2.md is faster, the range is kept)
 LOADS = {"VDD": (0.002, 0.005, 0.012, 0.03, 0.075), "VDDH": (0.001, 0.0025, 0.006, 0.015, 0.035)}
@@ -64,6 +64,9 @@ class CellInfo:
     used_supplies: list[str]   # supply pins some device connects to
     logic: dict[str, str] = field(default_factory=dict)
     arcs: list[Arc] = field(default_factory=list)
+    # the output stage in units of the drive-1 default's (ixshift.cells.strength): the load axis
+    # and max_capacitance scale with it, so a cell with more output units gets the larger loads
+    strength: float = 0.0
 
     @property
     def area(self) -> float:
@@ -90,8 +93,9 @@ def info(d) -> CellInfo:
         sup[p] = {"lv": "VDD", "hv": "VDDH"}[oxs.pop()] if oxs else row
     sup.update(getattr(d, "pin_supply", {}) or {})
     used = [p for p in pg if any(p in (dv.d, dv.s, dv.b) for dv in c.devices)]
+    from ..cells import strength
     ci = CellInfo(c.name, f, d.kind, d.req.drive, d.canvas.width / 1000, d.canvas.height / 1000,
-                  ins, outs, pg, list(c.pins), sup, used)
+                  ins, outs, pg, list(c.pins), sup, used, strength=strength(d.req))
     if f in SEQUENTIAL:      # pins and supplies only: the CLK->Q arc is ixshift/flop.py's
         return ci
     if outs:
@@ -118,7 +122,7 @@ def slews(ci: CellInfo, pin: str) -> tuple:
 
 
 def loads(ci: CellInfo, out: str) -> tuple:
-    return tuple(sig(x * ci.drive) for x in LOADS[ci.pin_supply[out]])
+    return tuple(sig(x * (ci.strength or ci.drive)) for x in LOADS[ci.pin_supply[out]])
 
 
 def inst(ci: CellInfo, k, conn: dict[str, str]) -> str:

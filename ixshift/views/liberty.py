@@ -15,6 +15,7 @@ from pathlib import Path
 
 from ..corners import CORNERS, NOMINAL
 from ..sim.cellinfo import LOADS, SLEWS
+from ..sim.spice import sig
 
 LIB_NAME = "ixshift"
 # level shifters and their direction (Liberty level_shifter_type)
@@ -88,12 +89,12 @@ def _slew_name(slews) -> str:
 
 
 def _load_name(loads) -> str:
-    """The output supply and drive whose loads these are (LOADS x drive)."""
+    """The output supply and strength whose loads these are (LOADS x the cell's strength, a whole
+    number for the library's cells: VDDHx2; a cell on request may have another: VDDHx2p5)."""
     for sup, axis in LOADS.items():
-        drive = loads[0] / axis[0]
-        if drive >= 1 and round(drive) == round(drive, 6) and \
-                all(abs(x - a * drive) <= 1e-9 + 1e-3 * x for x, a in zip(loads, axis)):
-            return f"{sup}x{round(drive)}"
+        drive = sig(loads[0] / axis[0], 4)
+        if drive >= 1 and all(abs(x - a * drive) <= 1e-9 + 1e-3 * x for x, a in zip(loads, axis)):
+            return f"{sup}x" + f"{drive:g}".replace(".", "p")
     raise ValueError(f"loads {loads} are on no axis of LOADS")
 
 

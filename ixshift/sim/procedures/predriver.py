@@ -154,12 +154,26 @@ def description(supply: str, load: str = "the cell's input pin") -> str:
 
 def simulate(corner: str, supply: str, run: Path, load: Load) -> Shape:
     """Run bench/char/predriver.sp for one corner and supply, the driver into `load` (a cell's
-    pin); return the normalized edges."""
+    pin); return the normalized edges.  Each edge has 2 ns; a pin too heavy for its edge to end
+    in that time (a cell on request with a wide input stage, at the slow corner) is run again
+    with the times doubled, up to WINDOW_TRIES times (a count: the same sequence every run)."""
+    for k in range(WINDOW_TRIES):
+        try:
+            return _simulate(corner, supply, run, load, 2 ** k)
+        except SP.CharError as e:
+            if "never reached" not in str(e) or k == WINDOW_TRIES - 1:
+                raise
+
+
+WINDOW_TRIES = 4
+
+
+def _simulate(corner: str, supply: str, run: Path, load: Load, stretch: int) -> Shape:
     v = SP.volts(corner)[supply]
     drv = DRIVER[supply]
     netlist, inst = driver(supply, run, "XDRV", "in", "out", "S")
     full = PRE_SLEW[supply] * 1e-9 / SP.SLEW_FULL
-    t_r, t_f, t_end = 0.2e-9, 2.2e-9, 4.2e-9
+    t_r, t_f, t_end = 0.2e-9, 0.2e-9 + 2e-9 * stretch, 0.2e-9 + 4e-9 * stretch
     pex, what = load.pex, f"{load.ci.name} {load.pin}"
     dut = [f".include {netlist}"] + load.lines(corner, "out")
     deck = SP.header(f"pre-driver {drv} into {what}, {corner}", corner, pex) + \
