@@ -93,12 +93,19 @@ datasheets:
 compare: extract
 	$(PY) -m ixshift.reports.compare --out $(OUT)
 
-# unit-count sweep (issue 12): up-shifter and clamps from the minimum to the minimum + 6 units per
-# side; area, LEF and routed pin access (flow/sweep.tcl), delay at 4 fF / FO4, kit DRC/LVS
+# unit-count sweep (issue 12): up-shifter and clamps, the first 7 counts per side the request check
+# offers; area, LEF and routed pin access (flow/sweep.tcl), delay at 4 fF / FO4, kit DRC/LVS
 # -> build/sweep/, reports/sweep.md, reports/sweep.png
 .PHONY: sweep
 sweep:
 	$(PY) -m ixshift.reports.sweep --out $(OUT)
+
+# the unit counts the request check offers (shared case c-units-drive): every count of every
+# family and drive, extracted, against the drive's default at its largest load, typ/slow/fast
+# -> ixshift/cells/units.yaml (read by the request check), reports/units.md
+.PHONY: units
+units:
+	$(PY) -m ixshift.reports.units --out $(OUT) -j $(JOBS)
 
 # issue 19's benchmark: `ixshift cell` for one up-shifter variant at typ, slow and fast, from an
 # empty folder -> reports/bench_cell.json (the figure bench_cell reads it)

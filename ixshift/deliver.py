@@ -303,6 +303,22 @@ def vector_check(j: Job, corner: str, build: Path, vfile: Path):
           + ("" if same else f"; Verilog {' '.join(ver)}; ngspice {' '.join(sp)}"))
 
 
+def drive_check(j: Job, lib_file: Path, corner: str):
+    """A cell with units beyond its drive's default drives the default's largest load at least as
+    fast as the default (ixshift/verify/units.py), against the library's committed Liberty."""
+    from .verify.units import against_default, default_of, has_extra_units
+    name = f"more units than {default_of(j.req).name}: at least as fast at its largest load, {short(corner)}"
+    if not has_extra_units(j.req):
+        j.add(name, True, "the drive's default unit counts: nothing to compare", applies=False)
+        return
+    try:
+        bad, what = against_default(j.req, lib_file.read_text(), corner)
+    except (OSError, ValueError, KeyError, IndexError) as e:
+        j.add(name, False, f"could not compare: {type(e).__name__}: {e}")
+        return
+    j.add(name, not bad, what + (": none slower" if not bad else f": {len(bad)} slower: " + "; ".join(bad)))
+
+
 def offgrid_check(j: Job, lib_file: Path, corner: str, build: Path):
     from .verify.agreement import OFFGRID_TOL, offgrid_arc
     from .views.liberty import parse
@@ -477,6 +493,7 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
         if j.design.kind == "CORE" and any(v == "O" for v in j.design.circuit.pininfo.values()):
             for c in corners:
                 offgrid_check(j, libfiles[(j.name, c)], c, build)
+                drive_check(j, libfiles[(j.name, c)], c)
     with ThreadPoolExecutor(n) as ex:
         list(ex.map(views_checks, js))
     tools = tool_versions()

@@ -34,7 +34,7 @@ SIGNOFF = ["Via1 access on the tech LEF's Metal2 grid", "oxide stress (request C
            "NW.b1 (ixshift check", "fused 1.2 V / 3.3 V NWell", "kit LVS against the request CDL",
            "Magic extraction", "oxide stress (extracted netlist)", "OpenSTA read_liberty",
            "extracted netlist in ngspice vs Verilog model at typ", "extracted netlist in ngspice vs Verilog model at slow",
-           "off-grid arc vs Liberty at typ"]
+           "off-grid arc vs Liberty at typ", "more units than "]
 
 
 def pick_variants(seed: int = SEED) -> list[dict]:
@@ -195,14 +195,15 @@ def test_too_wide_a_request_is_refused_before_anything(tmp_path):
     """The widest accepted count builds a cell of at most MAX_CELL_W; one unit more is refused
     with one line naming the field, exit 2, nothing written (no simulation was started)."""
     exe = require("ixshift")
-    f = {"function": "isolate-to-0", "drive": 2}
+    f = {"function": "inv", "supply": "hv", "drive": 2}
     ok = accepted_units(f, "hv_units")
-    top = make(dict(f, hv_units=ok.stop - 1))
+    top = make(dict(f, hv_units=ok[-1]))
     assert cell_width(top) <= T.MAX_CELL_W
-    with pytest.raises(RequestError, match=r"^hv_units: "):
-        make(dict(f, hv_units=ok.stop))
-    p = subprocess.run([exe, "cell", "--function", "isolate-to-0", "--drive", "2", "--hv-units", str(ok.stop),
-                        "--out", str(tmp_path / "o")], capture_output=True, text=True, cwd=tmp_path)
+    with pytest.raises(RequestError, match=r"^hv_units: .* um wide"):
+        make(dict(f, hv_units=ok[-1] + 1))
+    p = subprocess.run([exe, "cell", "--function", "inv", "--supply", "hv", "--drive", "2", "--hv-units",
+                        str(ok[-1] + 1), "--out", str(tmp_path / "o")], capture_output=True, text=True,
+                       cwd=tmp_path)
     lines = p.stderr.strip().splitlines()
     assert p.returncode == 2 and len(lines) == 1 and "hv_units" in lines[0] and "24 um" in lines[0], p.stderr
     assert list(tmp_path.iterdir()) == []

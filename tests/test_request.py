@@ -21,6 +21,11 @@ from ixshift.request import RequestError, make
     ({"function": "enable-gated-up-shift", "drive": 1, "hv_units": 3}, "hv_units"),
     ({"function": "enable-gated-up-shift", "drive": 1, "lv_units": 1}, "lv_units"),
     ({"function": "enable-gated-up-shift", "supply": "hv"}, "supply"),
+    # counts the family cannot use (cells.unusable): a cell slower than the default
+    ({"function": "enable-gated-up-shift", "drive": 1, "lv_units": 3}, "lv_units"),
+    ({"function": "enable-gated-up-shift", "drive": 2, "hv_units": 10}, "hv_units"),
+    ({"function": "up-shift", "drive": 1, "hv_units": 5}, "hv_units"),
+    ({"function": "isolate-to-1", "drive": 1, "hv_units": 9}, "hv_units"),
 ])
 def test_bad_request_names_field(req, field):
     with pytest.raises(RequestError) as e:
@@ -32,8 +37,8 @@ def test_bad_request_names_field(req, field):
 @pytest.mark.parametrize("function, drive, side, extra, name", [
     ("down-shift", 1, "hv_units", 2, "ixs_lsdn_1_hv{n}"),
     ("down-shift", 4, "hv_units", 1, "ixs_lsdn_4_hv{n}"),
-    ("enable-gated-up-shift", 2, "hv_units", 1, "ixs_lseg_2_hv{n}"),
-    ("enable-gated-up-shift", 1, "lv_units", 1, "ixs_lseg_1_lv{n}"),
+    ("enable-gated-up-shift", 2, "hv_units", 3, "ixs_lseg_2_hv{n}"),
+    ("enable-gated-up-shift", 1, "hv_units", 3, "ixs_lseg_1_hv{n}"),
 ])
 def test_new_shifters_take_drives_and_unit_counts(function, drive, side, extra, name):
     """Issue 11: drives 1/2/4 and unit counts per side; more units than the default build a

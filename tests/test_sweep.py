@@ -1,24 +1,27 @@
-"""The unit-count sweep (issue 12): every variant of the up-shifter and both clamps, from the
-minimum to the minimum + SPAN units per side, builds, is kit DRC/LVS clean on the files written
+"""The unit-count sweep (issue 12): every variant of the up-shifter and both clamps, the first
+SPAN + 1 counts per side the request check offers, builds, is kit DRC/LVS clean on the files written
 into the build folder, and its block routes with 0 violations and every pin accessed.  The delay
 benches of `make sweep` are not rerun here (the compare procedures are tested by test_compare)."""
 from ixshift.cells import min_units
 from ixshift.reports import sweep as SW
-from ixshift.request import make
+from ixshift.request import accepted_units, make
 
 
 def test_variants_follow_the_registry():
-    """The minima are the families' min_units: each axis starts there and has SPAN + 1 counts."""
+    """The minima are the families' min_units: each axis starts there and holds the first SPAN + 1
+    counts the request check offers (accepted_units)."""
     vs = SW.variants()
     n = 0
     for f in SW.FUNCTIONS:
         mins = min_units(make({"function": f, "drive": SW.DRIVE}))
         mine = [r for r in vs if r.function == f]
-        n += len(mins) * (SW.SPAN + 1) - (len(mins) - 1)
         for side, m in mins.items():
+            want = accepted_units({"function": f, "drive": SW.DRIVE}, side)[:SW.SPAN + 1]
             counts = sorted(getattr(r, side) for r in mine)
-            assert counts[0] == m, (f, side)
-            assert set(counts) == set(range(m, m + SW.SPAN + 1)), (f, side)
+            assert counts[0] == m == want[0], (f, side)
+            assert set(counts) == set(want), (f, side)
+            n += len(want)
+        n -= len(mins) - 1
     assert len(vs) == n == len({r.name for r in vs})
 
 
@@ -48,7 +51,7 @@ def test_every_variant_builds_verifies_and_routes(out):
         assert min(v["access"].values()) >= 2, (name, v["access"])
     assert S["drc_errors"] == {} and S["lvs_bad"] == {}
     assert SW.failures(S) == []
-    # more hv units make a wider cell (they go to the output stage)
+    # more hv units make a wider cell
     for f in SW.FUNCTIONS:
         hv = sorted((v["hv_units"], v["area"]) for v in S["variants"].values()
                     if v["function"] == f and v.get("lv_units") in (None, v["min"].get("lv_units")))

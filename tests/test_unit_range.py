@@ -18,7 +18,7 @@ import pytest
 
 from ixshift import request as R
 from ixshift import template as T
-from ixshift.cells import generate, min_units
+from ixshift.cells import generate, min_units, unusable
 from ixshift.cells import ring
 from ixshift.request import RequestError, accepted_units, cell_width, make, width_limit
 
@@ -61,9 +61,12 @@ def _sides(d) -> list[str]:
 @pytest.mark.parametrize("d", REQUESTS, ids=_id)
 def test_range_is_what_make_accepts(d):
     """Each side with units: every count of accepted_units is accepted and within width_limit;
-    one below the minimum and the PAST counts from the range's end are refused on that field.
-    A side without units is refused by accepted_units (no range to give)."""
+    one below the minimum is refused on that field, and so is every other count from the minimum
+    up to PAST counts past the width limit: by the family (cells.unusable, before drawing) or by
+    the width, each refusal naming the accepted counts.  A side without units is refused by
+    accepted_units (no range to give)."""
     sides = _sides(d)
+    limit = RING_LIMIT if d.get("guard_ring") else T.MAX_CELL_W
     for side in SIDES:
         if side not in sides:
             with pytest.raises(RequestError, match=f"^{side}: "):
@@ -71,31 +74,33 @@ def test_range_is_what_make_accepts(d):
             continue
         ok = accepted_units(d, side)
         need = min_units(R._fields(d))[side]
-        assert ok.start == need
+        assert list(ok) == sorted(set(ok)) and (not ok or ok[0] == need)
         for n in ok:
             r = make(dict(d, **{side: n}))
-            assert cell_width(r) <= width_limit(r)[0]
-        if ok.start > 1:
-            with pytest.raises(RequestError, match=f"^{side}: {ok.start - 1} is fewer units"):
-                make(dict(d, **{side: ok.start - 1}))
-        for n in range(ok.stop, ok.stop + PAST):
-            with pytest.raises(RequestError, match=f"^{side}: {n} makes .* um wide") as e:
+            assert cell_width(r) <= width_limit(r)[0] <= limit
+        if need > 1:
+            with pytest.raises(RequestError, match=f"^{side}: {need - 1} is fewer units"):
+                make(dict(d, **{side: need - 1}))
+        n, wide = need, 0
+        while wide < PAST:
+            if n in ok:
+                n += 1
+                continue
+            with pytest.raises(RequestError, match=f"^{side}: {n} ") as e:
                 make(dict(d, **{side: n}))
             r = R._fields(dict(d, **{side: n}))
-            assert cell_width(r) > width_limit(r)[0]
-            if ok:
-                assert f"{side} {ok.start}..{ok.stop - 1} here" in str(e.value)
+            if cell_width(r) > width_limit(r)[0]:
+                wide += 1
             else:
-                assert f"no {side} count fits" in str(e.value)
-        limit = RING_LIMIT if d.get("guard_ring") else T.MAX_CELL_W
-        if ok:
-            assert cell_width(make(dict(d, **{side: ok.stop - 1}))) <= limit
-        assert cell_width(R._fields(dict(d, **{side: ok.stop}))) > limit
+                assert unusable(r) and unusable(r)[0] == side, (side, n)
+            assert R._counts(side, ok) in str(e.value)
+            n += 1
+        assert not ok or ok[-1] < n - PAST
 
 
 def test_every_family_has_a_range():
     """The sweep above is not empty: every unit family is in it, each ring family with a
-    non-empty ring range at drive 1, and the ring ranges end before the plain ones."""
+    non-empty ring range at drive 1, within the plain one."""
     fams = {d["function"] for d in REQUESTS if _sides(d)}
     assert fams >= R.RING_OK | {"inv", "buf"}
     for f in R.RING_OK:
@@ -103,23 +108,26 @@ def test_every_family_has_a_range():
         for side in _sides({"function": f, "supply": supply}):
             plain = accepted_units({"function": f, "drive": 1}, side)
             ringed = accepted_units({"function": f, "drive": 1, "guard_ring": True}, side)
-            assert ringed and ringed.start == plain.start and ringed.stop < plain.stop, (f, side)
+            assert ringed and ringed[0] == plain[0] and set(ringed) <= set(plain), (f, side)
 
 
 def test_case_inputs():
     """Shared case c-ring-range, input 1: the two ring requests of its README.  Their ranges end
-    at the ring's 12.96 um: the last count builds a ring cell no wider, the count 21 the README
-    names is refused (it was inside the range the case met)."""
+    by the ring's 12.96 um or before (the clamp's own limit, cells.unusable): the last count
+    builds a ring cell no wider, the count 21 the README names is refused (it was inside the
+    range the case met)."""
     text = (CASE / "README.md").read_text()
     assert "range(4, 22)" in text and "range(7, 22)" in text
     for d in ({"function": "up-shift", "drive": 1, "guard_ring": True},
               {"function": "isolate-to-0", "drive": 2, "guard_ring": True}):
         ok = accepted_units(d, "hv_units")
         assert ok and 21 not in ok
-        top = generate(make(dict(d, hv_units=ok.stop - 1)))
+        top = generate(make(dict(d, hv_units=ok[-1])))
         assert top.canvas.width <= RING_LIMIT and top.canvas.name.endswith(R.RING_SUFFIX)
-        with pytest.raises(RequestError, match=r"^hv_units: 21 makes .*up to 12.96 um: hv_units "):
+        with pytest.raises(RequestError, match=r"^hv_units: 21 .*: hv_units ") as e:
             make(dict(d, hv_units=21))
+        r = R._fields(dict(d, hv_units=21))
+        assert unusable(r) or ("up to 12.96 um" in str(e.value) and cell_width(r) > RING_LIMIT)
 
 
 def test_readme_says_what_rings_do():
@@ -127,7 +135,7 @@ def test_readme_says_what_rings_do():
     (they are built), and its accepted-units sentence names the ring's limit."""
     text = " ".join((ROOT / "README.md").read_text().split())
     assert not re.search(r"guard ring option yet|requests for one are refused", text, re.I)
-    m = re.search(r"A unit count is accepted from .*?accepted_units` gives the range", text)
+    m = re.search(r"A unit count is accepted from .*?accepted_units` gives the counts", text)
     assert m and "24 um" in m.group(0) and "12.96 um" in m.group(0), m and m.group(0)
     assert ring.max_width() == RING_LIMIT
 
@@ -163,7 +171,7 @@ def test_no_count_fits():
     ok = accepted_units(d, "hv_units")
     assert not ok
     with pytest.raises(RequestError, match="^hv_units: 14 makes .*no hv_units count fits"):
-        make(dict(d, hv_units=ok.start))
+        make(dict(d, hv_units=14))
 
 
 def test_ring_cells_docs_name():
@@ -239,4 +247,5 @@ def test_planted_width_never_grows(tmp_path, patched):
         assert r.returncode == 1 and "RuntimeError: accepted_units: ixs_lsup_1 still fits at hv_units 203 " \
             "(MAX_UNITS_TRIED 200)" in r.stderr, r.stdout + r.stderr[-3000:]
     else:
-        assert r.returncode == 0 and r.stdout.strip() == "range(4, 25)", r.stdout + r.stderr[-3000:]
+        assert r.returncode == 0 and r.stdout.strip() == "(4, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, " \
+            "20, 21, 22, 23, 24)", r.stdout + r.stderr[-3000:]

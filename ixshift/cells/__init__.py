@@ -6,6 +6,11 @@ request validation asks a family.
 """
 from __future__ import annotations
 
+import functools
+from pathlib import Path
+
+import yaml
+
 from . import buf, clamp, decap, dff, downshift, inv, tapfill, tie, upshift
 from .common import Design
 
@@ -24,12 +29,35 @@ def min_units(req) -> dict:
     return family(req.function).min_units(req)
 
 
-def unusable(req) -> tuple[str, str] | None:
-    """(side, why) when the request's family cannot use its unit count on that side: a cell it
-    would draw is slower than the drive's default at the default's largest load (shared case
-    c-units-drive).  None when it can; request.make refuses the others before drawing."""
+def unusable(req, verified: bool = True) -> tuple[str, str] | None:
+    """(side, why) when the request's unit count on that side is not offered; None when it is.
+    First the family's own rules (a count whose cell its layouts cannot make faster); then,
+    unless verified=False (`make units` itself), the counts `make units` verified at least as fast
+    as the drive's default at its largest load (units.yaml beside this file).  request.make
+    refuses the others before drawing (shared case c-units-drive)."""
     fn = getattr(family(req.function), "unusable", None)
-    return fn(req) if fn else None
+    why = fn(req) if fn else None
+    if why or not verified:
+        return why
+    need = min_units(req)
+    for side in ("lv_units", "hv_units"):
+        n = getattr(req, side)
+        if n is None or n == need.get(side):
+            continue
+        if req.function == "inv":       # one stage: more fingers drive the same load harder
+            continue
+        entry = verified_units().get(f"{req.function} {req.supply} {req.drive} {side}")
+        if entry is None or n not in entry["verified"]:
+            return side, ("is not a count verified at least as fast as the drive's default at its "
+                          "largest load (ixshift/cells/units.yaml, `make units`)")
+    return None
+
+
+@functools.cache
+def verified_units() -> dict:
+    """ixshift/cells/units.yaml as written by `make units`; no file, no count past a default."""
+    p = Path(__file__).with_name("units.yaml")
+    return yaml.safe_load(p.read_text()) if p.exists() else {}
 
 
 def strength(req) -> float:

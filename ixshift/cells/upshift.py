@@ -99,17 +99,20 @@ HV_STAGES = ("nb", "na", "m2", "ns", "xo")     # order of growth among stages eq
 def sizes(req) -> dict:
     """The counts of a request: 3.3 V units beyond the drive's default are dealt over the stages in
     proportion to the default's (common.deal): the input branches (2 columns each), the NB
-    pull-downs, the mirror's MP2 and the output (and SLEEP) fingers.  The mirror keeps at least as many MP2 as output
-    fingers: after X falls MN3 cuts NM off and only MP2's weak tail finishes NB (with 8 output
-    fingers on 2 MP2, X still sat at 70 mV 30 ns after its fall).  The enable-gated cell's output
-    and SLEEP columns stay odd (the layout note above): they grow by two.  1.2 V units: see
-    unusable."""
+    pull-downs, the mirror's MP2 and the output (and SLEEP) fingers.  The mirror keeps at least
+    as many MP2 as output fingers: after X falls MN3 cuts NM off and only MP2's weak tail
+    finishes NB (with 8 output fingers on 2 MP2, X still sat at 70 mV 30 ns after its fall).
+    The enable-gated cell's output and SLEEP columns stay odd (the layout note above): they grow
+    by two.  So do the input branches: with an even count the first column is an MN1 (gate AN),
+    and AN's Metal2 from the 1.2 V half does not reach it (its gate floated in the first `make
+    units` run, lsup at na 4).  1.2 V units: see unusable."""
     s = _base(req)
     need = min_units(req)
     hv = req.hv_units or need["hv_units"]
     grow = [k for k in HV_STAGES if s[k]]
     dealt = deal({k: s[k] for k in grow}, lambda t: hv_columns({**s, **t}), hv, tuple(grow),
-                 {"xo": 2, "ns": 2} if s["ns"] else None, tie=lambda t: dict(t, m2=max(t["m2"], t["xo"])))
+                 {"na": 2, "xo": 2, "ns": 2} if s["ns"] else {"na": 2},
+                 tie=lambda t: dict(t, m2=max(t["m2"], t["xo"])))
     s.update(dealt)
     if hv_columns(s) != hv:
         raise ValueError(f"{req.name}: the counts {s} fill {hv_columns(s)} 3.3 V columns, not {hv}")

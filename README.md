@@ -78,8 +78,10 @@ design), `make lowvdd` (the
 up-shifters at low VDD, slow corner -> reports/lowvdd.md), `make ringbench` (the guard ring
 cells: substrate bounce with and without the ring on the kit's models -> reports/ring.md), `make buf1bench` (ixs_lsup_1 and
 sg13g2_LevelUp behind a kit buf_1 -> reports/buf1bench.md), `make sweep` (the up-shifter and both
-clamps from the minimum unit count to the minimum + 6 per side: area, LEF and routed pin access,
-delay at 4 fF and FO4, kit DRC/LVS -> reports/sweep.md, reports/sweep.png), `make report` (sizes
+clamps, the first 7 unit counts per side the request check offers: area, LEF and routed pin access,
+delay at 4 fF and FO4, kit DRC/LVS -> reports/sweep.md, reports/sweep.png), `make units` (every
+unit count of every family and drive against the drive's default at its largest load ->
+ixshift/cells/units.yaml, reports/units.md), `make report` (sizes
 beside the kit's cells with DRC/LVS per cell -> reports/library.md), `make views` (extraction,
 characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`.  Cells on request
 take every field of a request (below), e.g. a guard ring cell at one corner:
@@ -107,7 +109,7 @@ and the support kinds `inv`, `buf`, `tiehi`, `tielo`, `tap`, `fill`, `decap`, `d
 `supply` (`lv` 1.2 V, `hv` 3.3 V, `mixed` for the double-height shifters; the down-shifter is
 `hv`: it stands in a 3.3 V row and takes VDD from that row's rail),
 `drive` (1, 2, 4), `lv_units`/`hv_units` (unit count per side; the default per drive is what the
-library ships, more units go to the output stage), `guard_ring` (`true`: the cell inside a p+
+library ships, more units are dealt over every stage: "More units" below), `guard_ring` (`true`: the cell inside a p+
 substrate ring on its own pin SUB, named `<cell>_gr`; shifters and clamps only, up to 12.96 um
 wide, see [docs/request.md](docs/request.md)),
 `corners` (names of the corner grid, below, or their short names `typ`, `slow`, `fast`; `ixshift
@@ -115,8 +117,31 @@ cell` and `ixshift lib` characterize at `--corners`, default `typ,slow,fast`), `
 fill and decap). The library's own cell list is [library.yaml](library.yaml). A unit count is
 accepted from the family's minimum for the drive up to the largest whose cell is at most 24 um
 wide (`template.MAX_CELL_W`: it must fit between the flow's tap columns, 26 um apart, LU.a), or
-12.96 um with a guard ring (its bar's LU.d1); `ixshift.request.accepted_units` gives the range and
+12.96 um with a guard ring (its bar's LU.d1), where its cell drives the default's largest load at
+least as fast as the default (below); `ixshift.request.accepted_units` gives the counts and
 `ixshift.request.width_limit` the limit, the same ones the request check applies.
+
+**More units.** A side's units past the drive's default are dealt over that side's stages in
+proportion to the default's (`ixshift.cells.common.deal`): the up-shifters' input branches, NB
+pull-downs, mirror MP2 and output (and SLEEP) fingers; the down-shifter's two inverters and X's
+pull-ups and pull-downs; the clamps' NAND2 / NOR2 copies and output inverter; both stages of a
+buffer; an inverter's fingers. The Liberty load axis, and with it `max_capacitance`, grows with
+the output stage (`ixshift.cells.strength`: its fingers over the drive-1 default's). A count is
+offered only where the cell drives the default's largest load (its `max_capacitance`) at least as
+fast as the default, on every arc, both edges, every input slew of the table: `make units`
+simulated every count of every family and drive that way (Magic-extracted, typ, slow and fast;
+reports/units.md) and the request check offers the ones it verified (ixshift/cells/units.yaml,
+each with its CDL's digest, which tests/test_units_drive.py holds against the generator). The
+others are refused before anything is drawn, with the counts offered: 1.2 V units past the
+up-shifters' default (their A inverter stays one pair, A's load, so a wider AB inverter only
+loads AN: one to four more slowed both edges at every drive); 3.3 V counts of the up-shifters
+that add no input branch to the mirror (X's fall is set by the branch current); clamp counts past
+twice the gate stage's copies (the layouts draw one or two, so isolate-to-0 ends at 9 units and
+isolate-to-1 at 8 at every drive); and the counts `make units` found slower somewhere
+(UNITS_GAPS). The inverters are not run there: one stage, more fingers only drive the same load
+harder. The sign-off of a cell on request compares the same at each corner asked for (its Liberty
+against the library's committed one of the default); a ring cell is compared with the plain
+default. Corners other than typ, slow and fast are checked by that sign-off only.
 
 ## The cells
 
@@ -341,7 +366,7 @@ pyproject.toml and refuses (exit 1, the list printed) while the list holds a row
   in place of its output inverter: the output pMOS reach VDDH through SLEEP-gated pMOS (node XM,
   on a Metal2 strap when it has more than one contact), and under SLEEP X = 0 also cuts the
   mirror's input branch (X gates MN3).  Its NB fingers and SLEEP columns are odd in number (the
-  diffusion rows then need no XM wiring below the pMOS), so an odd hv_units surplus is rounded up.
+  diffusion rows then need no XM wiring below the pMOS), so they grow by two and the mirror's stages take the rest.
   Its rising edge goes through two pMOS in series: the pull-up is 0.5 / 0.75 / 1.9 units at drives
   1 / 2 / 4 (xo NB pMOS in series with ns SLEEP pMOS), against 1 / 2 / 4 of ixs_iso0 (its
   pull-down is 1 / 3 / 5 units). At 4 fF, slow corner, it is still faster than ixs_lsup + ixs_iso0

@@ -7,6 +7,34 @@ names", lists them. A requests file (`ixshift lib --requests`, `--lib`) is UTF-8
 whose only key `cells` lists one mapping per cell; a key given twice in one mapping, or a cell
 asked for twice, is refused with the file's line (`ixshift.request.read` and `load`).
 
+## More units than the default (`lv_units`, `hv_units`)
+
+```
+- {function: down-shift, drive: 4, hv_units: 23}      # -> ixs_lsdn_4_hv23
+```
+
+- **Where they go**: a side's units past the drive's default are dealt over that side's stages in
+  proportion to the default's (`ixshift.cells.common.deal`: each unit to the stage furthest
+  below its default share that it fits), so a stage never waits on a driver that stayed at its
+  default size. The family's `sizes` (or `stages`) says which stages: the up-shifters' input
+  branches (two columns each), NB pull-downs, mirror MP2 (never fewer than the output fingers)
+  and output (and SLEEP, by two) fingers; the down-shifter's two inverters, pull-ups and
+  pull-downs; the clamps' NAND2 / NOR2 copies (one or two are drawn) and output inverter; a
+  buffer's two stages; an inverter's fingers.
+- **Which counts**: those whose cell drives the default's largest load (its `max_capacitance`)
+  at least as fast as the default, on every arc, both edges, at every input slew of the table,
+  at typ, slow and fast. `make units` simulated every count up to the width limit on the
+  extracted cell (reports/units.md: each count's slowest delay against the default's) and wrote
+  the verified ones to ixshift/cells/units.yaml, which the request check reads
+  (`ixshift.cells.unusable`). A count it did not verify, 1.2 V units past the up-shifters'
+  default, an up-shifter count that adds no input branch, or a clamp count past twice its gate
+  copies is refused before anything is drawn, with the counts offered; `ixshift.request.
+  accepted_units` lists them.
+- **Its Liberty**: the load axis is the default's times the output stage's growth
+  (`ixshift.cells.strength`), so `max_capacitance` follows the larger output.
+- **Its sign-off**: beside the other checks, its Liberty at each corner asked for against the
+  library's committed Liberty of the default (`ixshift.verify.units`); a slower delay fails it.
+
 ## The p+ guard ring (`guard_ring: true`)
 
 ```
