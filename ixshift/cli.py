@@ -1,7 +1,7 @@
 """ixshift command line: a cell on request with every view and its sign-off, several at once,
 the library build and its checks.
 
-  ixshift cell --function isolate-to-0 --drive 2 --hv-units 9 --corners typ,slow --out mycells
+  ixshift cell --function isolate-to-0 --drive 2 --hv-units 8 --corners typ,slow --out mycells
         one cell: request CDL, GDS, LEF, Magic extraction, Liberty per corner, Verilog,
         datasheet and signoff.md in mycells/cells/<name>/ (ixshift/deliver.py)
   ixshift lib --requests mine.yaml [--corners typ,slow,fast] [--name mine] --out mylib

@@ -1,6 +1,6 @@
 """A cell on request: every view of one or more requested cells, and their sign-off.
 
-  ixshift cell --function isolate-to-0 --drive 2 --hv-units 9 --corners typ,slow --out mycells
+  ixshift cell --function isolate-to-0 --drive 2 --hv-units 8 --corners typ,slow --out mycells
   ixshift lib --requests mine.yaml --corners typ,slow,fast --out mylib
 
 Each cell gets a folder of its own, <out>/cells/<name>/ (as the SkyWater libraries keep theirs):

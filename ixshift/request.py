@@ -177,18 +177,16 @@ def _fields(d: dict) -> Request:
 
 
 def make(d: dict) -> Request:
-    """Validate a mapping (from YAML or the command line) into a Request: its fields, then its
-    width against the same limit accepted_units counts to (width_limit)."""
+    """Validate a mapping (from YAML or the command line) into a Request: its fields, the unit
+    counts its family can use, its width against the same limit accepted_units counts to
+    (width_limit), then the counts `make units` verified (cells.unusable)."""
     req = _fields(d)
     _not_past_tried(req, d)
-    bad = unusable(req)
-    if bad:
-        side, why = bad
-        ok = accepted_units({k: v for k, v in d.items() if k != side}, side)
-        raise RequestError(f"{side}: {getattr(req, side)} {why}: {_counts(side, ok)}")
+    _usable(req, d, verified=False)      # the family's own rules, before drawing
     w = cell_width(req)
     limit, why = width_limit(req)
     if w <= limit:
+        _usable(req, d)                  # and the counts `make units` verified
         return req
     given = [s for s in ("lv_units", "hv_units") if getattr(req, s) is not None]
     if not given:
@@ -200,6 +198,16 @@ def make(d: dict) -> Request:
                        f"{_counts(side, ok)}")
 
 
+def _usable(req: Request, d: dict, verified: bool = True):
+    """Refuse a unit count the family cannot use or `make units` did not verify (cells.unusable),
+    naming the counts offered on that side."""
+    bad = unusable(req, verified)
+    if bad:
+        side, why = bad
+        ok = accepted_units({k: v for k, v in d.items() if k != side}, side)
+        raise RequestError(f"{side}: {getattr(req, side)} {why}: {_counts(side, ok)}")
+
+
 def _counts(side: str, ok: tuple[int, ...]) -> str:
     """The accepted counts of a side as a refusal names them: runs as first..last."""
     if not ok:
@@ -207,7 +215,7 @@ def _counts(side: str, ok: tuple[int, ...]) -> str:
     runs, start = [], ok[0]
     for a, b in zip(ok, ok[1:] + (None,)):
         if b != a + 1:
-            runs.append(str(a) if a == start else f"{start}..{a}")
+            runs.append(str(a) if a == start else f"{start}, {a}" if a == start + 1 else f"{start}..{a}")
             start = b
     return f"{side} {', '.join(runs)} here"
 

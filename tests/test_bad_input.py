@@ -91,15 +91,15 @@ def test_huge_unit_count_is_refused_before_drawing(tmp_path):
                 tmp_path, preexec_fn=limit)
     said = one_line(p)
     assert said.startswith("hv_units: 1000000000 is past every count that fits; ") and \
-        said.endswith(": hv_units 4, 7..24 here"), said
+        said.endswith(": hv_units 4, 9..23 here"), said
     assert list(tmp_path.iterdir()) == []
 
 
 def test_counts_either_side_of_max_units_tried():
     need = min_units(make({"function": "up-shift"}))["hv_units"]
-    with pytest.raises(RequestError, match=r"^hv_units: \d+ makes ixs_lsup_1_hv\d+ \S+ um wide; .*4, 7\.\.24 here$"):
+    with pytest.raises(RequestError, match=r"^hv_units: \d+ makes ixs_lsup_1_hv\d+ \S+ um wide; .*4, 9\.\.23 here$"):
         make({"function": "up-shift", "hv_units": need + MAX_UNITS_TRIED - 1})
-    with pytest.raises(RequestError, match=r"^hv_units: \d+ is past every count that fits; .*4, 7\.\.24 here$"):
+    with pytest.raises(RequestError, match=r"^hv_units: \d+ is past every count that fits; .*4, 9\.\.23 here$"):
         make({"function": "up-shift", "hv_units": need + MAX_UNITS_TRIED})
     # both sides huge: the first is named, the range is the one with neither
     with pytest.raises(RequestError, match=r"^lv_units: \d+ is past every count .*lv_units 2 here$"):
@@ -138,7 +138,7 @@ FILES = {
     "corners_none.yaml": "cells:\n  - {function: up-shift, corners: []}\n",
     "corners_twice.yaml": "cells:\n  - {function: up-shift, corners: [typ, tt_025C_1v20_3v30]}\n",
     "key_newline.yaml": 'cells:\n  - {function: inv, "sup\\nply": lv}\n',
-    "slow_only.yaml": "cells:\n  - {function: up-shift, drive: 1, hv_units: 7, corners: [slow]}\n",
+    "slow_only.yaml": "cells:\n  - {function: up-shift, drive: 1, hv_units: 9, corners: [slow]}\n",
     "deep.yaml": "cells: " + "[" * 5000 + "]" * 5000 + "\n",
     "good.yaml": GOOD,
 }
@@ -182,7 +182,7 @@ ROWS = [
     ("arg-corner-unknown", ["cell", "--function", "up-shift", "--corners", "typ,nokit"], {},
      "corners: 'nokit' is not one of", ""),
     ("requests-other-corners", ["lib", "--requests", "slow_only.yaml", "--corners", "typ", "--out", "o"], {},
-     "corners: ixs_lsup_1_hv7 asks for slow, the run for typ", "slow_only.yaml line 2"),
+     "corners: ixs_lsup_1_hv9 asks for slow, the run for typ", "slow_only.yaml line 2"),
     ("field-drive-float", ["lib", "--requests", "drive_float.yaml", "--out", "o"], {}, "drive: 1.0 is not one of 1, 2, 4", "line 2"),
     ("field-drive-bool", ["lib", "--requests", "drive_bool.yaml", "--out", "o"], {}, "drive: True is not one of 1, 2, 4", ""),
     ("field-units-half", ["lib", "--requests", "units_half.yaml", "--out", "o"], {}, "hv_units: 5.5 is not a whole number", ""),
@@ -276,7 +276,7 @@ def test_good_file_loads_with_its_lines(tmp_path):
     ({"function": "up-shift", "drive": 1}, "ixs_lsup_1"),
     ({"function": "up-shift", "guard_ring": True}, "ixs_lsup_1_gr"),
     ({"function": "up-shift", "guard_ring": False}, "ixs_lsup_1"),
-    ({"function": "up-shift", "hv_units": 7}, "ixs_lsup_1_hv7"),
+    ({"function": "up-shift", "hv_units": 9}, "ixs_lsup_1_hv9"),
     ({"function": "fill", "sites": 2}, "ixs_lv_fill_2"),
     ({"function": "up-shift", "corners": "typ,slow"}, "ixs_lsup_1"),
     ({"function": "up-shift", "corners": ["typ", "ss_125C_1v08_3v00", "fast"]}, "ixs_lsup_1"),
@@ -319,7 +319,7 @@ def test_places_just_inside(tmp_path):
 
 # --- a requests file garbled every way a count of edits reaches -----------------------------
 
-FUZZ_BASE = ("cells:\n  - {function: up-shift, drive: 2, hv_units: 9}\n"
+FUZZ_BASE = ("cells:\n  - {function: up-shift, drive: 2, hv_units: 13}\n"
              "  - {function: isolate-to-0, corners: [typ, slow]}\n"
              "  - function: fill\n    supply: hv\n    sites: 4\n").encode()
 ALPHABET = b"{}[],:-&*!|>'\"#%@` \n\t\x00\xff0123456789.eEtrufalsnoyNY~?"

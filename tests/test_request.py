@@ -36,9 +36,9 @@ def test_bad_request_names_field(req, field):
 
 @pytest.mark.parametrize("function, drive, side, extra, name", [
     ("down-shift", 1, "hv_units", 2, "ixs_lsdn_1_hv{n}"),
-    ("down-shift", 4, "hv_units", 1, "ixs_lsdn_4_hv{n}"),
-    ("enable-gated-up-shift", 2, "hv_units", 3, "ixs_lseg_2_hv{n}"),
-    ("enable-gated-up-shift", 1, "hv_units", 3, "ixs_lseg_1_hv{n}"),
+    ("down-shift", 4, "hv_units", 2, "ixs_lsdn_4_hv{n}"),
+    ("enable-gated-up-shift", 2, "hv_units", 7, "ixs_lseg_2_hv{n}"),
+    ("enable-gated-up-shift", 1, "hv_units", 7, "ixs_lseg_1_hv{n}"),
 ])
 def test_new_shifters_take_drives_and_unit_counts(function, drive, side, extra, name):
     """Issue 11: drives 1/2/4 and unit counts per side; more units than the default build a

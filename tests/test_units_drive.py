@@ -13,7 +13,7 @@ its larger output, and a count the family cannot make faster is refused before a
   check (deliver.drive_check) just inside, just past, and on a missing or garbled file.
 - Two faults planted by patches on a copy (tests/cases/patches/units_*.patch): the extra units
   sent to the output stage alone (the dealing the case met), and the request check that ignores
-  the verified counts; each fails its tests there.
+  the verified counts; each fails its test there, and the unpatched copy passes them.
 """
 from __future__ import annotations
 
@@ -266,21 +266,29 @@ def _run(copy: Path, *tests: str) -> subprocess.CompletedProcess:
                           cwd=copy, capture_output=True, text=True, env=env)
 
 
-@pytest.mark.parametrize("patch, tests, failing", [
-    ("units_output_only.patch",
-     ("test_verified_counts_are_the_generators", "test_more_units_drive_the_default_load_as_fast[up-shift]"),
-     2),
-    ("units_table_ignored.patch",
-     ("test_check_offers_only_verified_counts", "test_case_requests_are_refused_or_accepted"),
-     1),
-])
-def test_planted_fault_fails(tmp_path, patch, tests, failing):
-    """Each patch (its first lines say it is a deliberate test bug) applied to a copy makes the
-    named tests fail there; the unpatched copy passes them."""
-    clean = _run(_copy(tmp_path / "clean"), *tests)
-    assert clean.returncode == 0 and f"{len(tests)} passed" in clean.stdout, clean.stdout[-3000:] + clean.stderr[-2000:]
-    copy = _copy(tmp_path / "bad")
+PLANTED = {"units_output_only.patch": ("test_verified_counts_are_the_generators",),
+           "units_table_ignored.patch": ("test_check_offers_only_verified_counts",)}
+CONTROL = ("test_verified_counts_are_the_generators", "test_check_offers_only_verified_counts",
+           "test_case_requests_are_refused_or_accepted")
+
+
+def test_unpatched_copy_passes(tmp_path):
+    """The control of the planted faults: the copy as it is passes the tests they fail."""
+    r = _run(_copy(tmp_path), *CONTROL)
+    assert r.returncode == 0 and f"{len(CONTROL)} passed" in r.stdout, r.stdout[-3000:] + r.stderr[-2000:]
+
+
+@pytest.mark.parametrize("patch", sorted(PLANTED))
+def test_planted_fault_fails(tmp_path, patch):
+    """Each patch (its first lines say it is a deliberate test bug) applied to a copy makes its
+    tests fail there, and the case's refusals still hold (they do not rest on what it damaged):
+    the extra units sent to the output stage alone no longer draw the verified cells; a check that
+    ignores the verified counts offers counts `make units` found slower."""
+    copy = _copy(tmp_path)
     p = subprocess.run(["git", "apply", "-p1", str(PATCHES / patch)], cwd=copy, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    r = _run(copy, *tests)
-    assert r.returncode == 1 and f"{failing} failed" in r.stdout, r.stdout[-3000:] + r.stderr[-2000:]
+    tests = PLANTED[patch]
+    r = _run(copy, *tests, "test_case_requests_are_refused_or_accepted")
+    assert r.returncode == 1 and f"{len(tests)} failed, 1 passed" in r.stdout, r.stdout[-3000:] + r.stderr[-2000:]
+    for t in tests:
+        assert f"FAILED tests/test_units_drive.py::{t}" in r.stdout, r.stdout[-3000:]

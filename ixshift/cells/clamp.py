@@ -40,8 +40,8 @@ def unusable(req) -> tuple[str, str] | None:
     """The counts the clamps cannot use (cells/__init__.unusable): an output stage more than
     twice the gate stage's copies (the ratio of the drive-4 cells).  The layouts draw one or two
     copies, so a clamp takes at most 2 x 2 output fingers; past that ratio Z's slower edge made X
-    slower than the default at its largest load (isolate-to-1 from 3 fingers per copy,
-    schematic, typ)."""
+    slower than the default at its largest load (isolate-to-1 at drive 2 with 5 fingers on 2
+    copies: X fell 354 against 349 ps, schematic, typ, 70 fF)."""
     g, k = stages(req)
     if req.hv_units is not None and k > 2 * g:
         return "hv_units", (f"is more than the clamp can use: its output stage would be {k} fingers "

@@ -59,13 +59,12 @@ def deal(base: dict, cost, budget: int, order: tuple, step: dict | None = None, 
     """Units beyond a family's default spread over its stages so that every stage keeps about its
     default share (drive grows by adding units to every stage, the variable-size cell of the
     bipolar/BiCMOS LSI thesis, ch. 2).  Each step grows by `step` (default 1; a callable gives
-    the step from the stage's size) the stage furthest
-    below its share (size / default; ties in `order`) whose growth keeps cost(sizes) <= budget
-    (and ok(sizes)); tie(sizes) grows the stages another one's growth needs along with it.  A
-    growth that costs no unit (a slot of a shorter diffusion row) is taken only by the stage
-    furthest below its share.  Sending every extra unit to the output stage alone
-    left the stage driving it at its default size, and such cells were slower than the default
-    at every load (shared case c-units-drive)."""
+    the step from the stage's size) the stage furthest below its share (size / default; ties in
+    `order`) whose growth keeps cost(sizes) <= budget (and ok(sizes)); tie(sizes) grows along the
+    stages another one's growth needs.  A growth that costs no unit (a slot of a shorter
+    diffusion row) is taken only by the stage furthest below its share.  Sending every extra unit
+    to the output stage alone left the stage driving it at its default size, and such cells were
+    slower than the default at every load (shared case c-units-drive)."""
     s = dict(base)
     step = step or {}
     if cost(s) >= budget:

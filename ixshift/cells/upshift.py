@@ -133,7 +133,7 @@ def unusable(req) -> tuple[str, str] | None:
     slowed both edges at every drive (schematic, typ, the drive's largest load).  3.3 V units
     that add no input branch: X's fall is set by the mirror's branch current, and more NB
     pull-downs and output fingers without a branch made it slower than the default's (the
-    first one or two counts past the default at each drive)."""
+    counts past the default until the branches grow by two, the first four at each drive)."""
     need = min_units(req)
     if req.lv_units is not None and req.lv_units > need["lv_units"]:
         return "lv_units", (f"is more than the {need['lv_units']} 1.2 V units of drive {req.drive}: "

@@ -20,8 +20,9 @@ from ..paths import ROOT
 from ..progress import cores, jobs
 
 REPORT = ROOT / "reports" / "bench_cell.json"
-# the variant: the up-shifter at drive 1 with two thick-oxide units more than the library's
-COMMAND = ["ixshift", "cell", "--function", "up-shift", "--drive", "1", "--hv-units", "6",
+# the variant: the up-shifter at drive 1 with five thick-oxide units more than the library's (the
+# first count the request check offers past the default: ixshift/cells/units.yaml)
+COMMAND = ["ixshift", "cell", "--function", "up-shift", "--drive", "1", "--hv-units", "9",
            "--corners", "typ,slow,fast"]
 CORNERS = ("typ", "slow", "fast")
 

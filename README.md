@@ -8,11 +8,11 @@ Metal2 track). See [docs/template.md](docs/template.md) for the template and its
 ## A cell on request
 
 ```
-ixshift cell --function isolate-to-0 --drive 2 --hv-units 9 --corners typ,slow --out mycells
+ixshift cell --function isolate-to-0 --drive 2 --hv-units 8 --corners typ,slow --out mycells
 ```
 
-writes every view of `ixs_iso0_2_hv9` (an isolate-to-0 clamp at drive 2 with 9 thick-oxide units)
-into `mycells/cells/ixs_iso0_2_hv9/`, signed off: the request CDL, GDS and LEF; the Magic
+writes every view of `ixs_iso0_2_hv8` (an isolate-to-0 clamp at drive 2 with 8 thick-oxide units)
+into `mycells/cells/ixs_iso0_2_hv8/`, signed off: the request CDL, GDS and LEF; the Magic
 extraction; a Liberty file per corner from our own ngspice runs (`<cell>__<corner>.lib`, the
 library's procedures: driven input edges, every arc, power, leakage, constraints); Verilog with a
 specify block from that Liberty; the half-page datasheet and its picture; and `signoff.md`, one line
@@ -24,14 +24,16 @@ per check with the tool's own verdict and its numbers:
 - at least two on-grid Via1 access points per signal pin on the tech LEF's Metal2 grid;
 - the extracted netlist in ngspice against the cell's Verilog model at typ and slow;
 - one arc re-simulated at an off-grid point against the new Liberty (within 10 %), and OpenSTA reads
-  the Liberty without a warning.
+  the Liberty without a warning;
+- a cell with more units than its drive's default: its Liberty no slower than the library's default
+  cell at the default's largest load, every arc and input slew, at each corner ("More units" below).
 
 A check with nothing to look at says so (`N/A` and why: a tap cell has no devices for the LVS, whose
 place Magic's wells-tied check takes; a tie cell has no inputs to drive against its Verilog).
 A failed check exits 1 naming the check and its numbers, and leaves the cell folder as it was (the
 work is done in `mycells/ixshift-work/`, emptied at the start of each run and kept for a look; the folder is replaced only when every check
 passed). A request the layout cannot meet (a cell wider than fits between the flow's tap columns,
-a ring wider than LU.d1 allows) is refused before anything is built, like any bad request: one line
+a ring wider than LU.d1 allows, a unit count not offered: "More units") is refused before anything is built, like any bad request: one line
 naming the field and the allowed values, exit 2, nothing written. `--corners` takes the grid's
 names or `typ`, `slow`, `fast` (default `typ,slow,fast`).  Several cells at once, in parallel, with
 the merged LEF, GDS, Verilog and one Liberty per corner that a flow reads:
@@ -138,7 +140,13 @@ loads AN: one to four more slowed both edges at every drive); 3.3 V counts of th
 that add no input branch to the mirror (X's fall is set by the branch current); clamp counts past
 twice the gate stage's copies (the layouts draw one or two, so isolate-to-0 ends at 9 units and
 isolate-to-1 at 8 at every drive); and the counts `make units` found slower somewhere
-(UNITS_GAPS). The inverters are not run there: one stage, more fingers only drive the same load
+(its run at 3235c89, 2471 s on 8 cores, offers: up-shifter 4, 9..23 / 6, 13..23 / 14, 21..23 at
+drives 1 / 2 / 4; enable-gated 5, 12..24 / 9, 16..24 / 18; down-shifter 5, 7, 9..23 / 9, 11..23 /
+16, 18, 21, 23; isolate-to-0 4, 5 / 7, 8 / 9; isolate-to-1 3, 5..8 / 6 / 8; every buffer count
+but 3.3 V drive 2's 4 and drive 4's 7 and 8.  28 of the 236 counts it tried were slower
+somewhere: 27 at the table's largest input slew, 1.25 ns on a 3.3 V input or 0.75 ns on a 1.2 V
+one, and one at 0.03 ns, by at most 7 %, but isolate-to-0 drive 1 at 6 units by 25 %: SLEEP ->
+X, its two NAND copies on its one SLEEP inverter). The inverters are not run there: one stage, more fingers only drive the same load
 harder. The sign-off of a cell on request compares the same at each corner asked for (its Liberty
 against the library's committed one of the default); a ring cell is compared with the plain
 default. Corners other than typ, slow and fast are checked by that sign-off only.
