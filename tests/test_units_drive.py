@@ -197,6 +197,34 @@ def test_slower_on_unequal_inputs_both_orders():
     assert slower({}, a) and "missing" in slower({}, a)[0]
 
 
+def test_worst_ratio_on_unequal_inputs_both_orders():
+    """reports/units.md's worst: the largest new/base ratio, not the smallest."""
+    from ixshift.reports.units import worst
+    a = {("A->X", "cell_rise", 0.05, "typ"): 0.5, ("A->X", "cell_fall", 0.05, "typ"): 0.4}
+    b = {("A->X", "cell_rise", 0.05, "typ"): 0.45, ("A->X", "cell_fall", 0.05, "typ"): 0.44}
+    assert worst(b, a) == (pytest.approx(1.1), ("A->X", "cell_fall", 0.05, "typ"))
+    assert worst(a, b) == (pytest.approx(0.5 / 0.45), ("A->X", "cell_rise", 0.05, "typ"))
+
+
+def test_deal_grows_the_stage_furthest_below_its_share():
+    """common.deal: each unit to the stage with the smallest size / default (ties in `order`), so
+    a stage of default 4 takes units until it is as far grown as one of default 1; the order
+    decides a tie, both ways; a growth that costs nothing goes only to the stage furthest below."""
+    from ixshift.cells.common import deal
+    total = lambda t: sum(t.values())
+    assert deal({"a": 1, "b": 4}, total, 8, ("a", "b")) == {"a": 2, "b": 6}
+    assert deal({"a": 1, "b": 4}, total, 8, ("b", "a")) == {"a": 2, "b": 6}
+    assert deal({"a": 1, "b": 4}, total, 6, ("a", "b")) == {"a": 2, "b": 4}
+    assert deal({"a": 1, "b": 4}, total, 6, ("b", "a")) == {"a": 1, "b": 5}
+    assert deal({"a": 1, "b": 4}, total, 5, ("a", "b")) == {"a": 1, "b": 4}     # the default's own count
+    # b costs nothing up to 6: it grows only when it is the furthest below its share
+    free = lambda t: t["a"] + max(t["b"], 6)
+    assert deal({"a": 2, "b": 4}, free, 9, ("a", "b")) == {"a": 3, "b": 6}
+    dear = lambda t: 2 * t["a"] + max(t["b"], 6)
+    assert deal({"a": 1, "b": 4}, dear, 9, ("a", "b")) == {"a": 1, "b": 4}     # a does not fit, b not first
+    assert deal({"a": 1, "b": 4}, dear, 9, ("b", "a")) == {"a": 1, "b": 5}     # b first on the tie, then a is
+
+
 def renamed_default(req) -> str:
     """The committed Liberty text of the typ corner with the request's default renamed as the
     request's cell (a cell exactly as fast as its default)."""

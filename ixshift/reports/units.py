@@ -156,13 +156,19 @@ def run(out: Path, jobs: int | None = None) -> dict:
                 continue
             bad = slower({(f"{a} {c}", kind, s): t for (a, kind, s, c), t in new.items()},
                          {(f"{a} {c}", kind, s): t for (a, kind, s, c), t in base.items()})
-            worst = max(base, key=lambda q: new[q] / base[q])
-            rows[k].append((getattr(r, side), r.name, new[worst] / base[worst], worst, len(bad)))
+            ratio, where = worst(new, base)
+            rows[k].append((getattr(r, side), r.name, ratio, where, len(bad)))
             if not bad:
                 ok.append(getattr(r, side))
                 dig[getattr(r, side)] = digest(r)
         table[k] = {"load_pF": loads_of[k], "verified": ok, "cdl": dig}
     return {"table": table, "rows": rows}
+
+
+def worst(new: dict, base: dict) -> tuple[float, tuple]:
+    """The largest ratio of a delay of `new` to the same delay of `base`, and its key."""
+    key = max(sorted(base), key=lambda q: new[q] / base[q])
+    return new[key] / base[key], key
 
 
 def commit() -> str:
