@@ -70,12 +70,16 @@ class KitCells:
 
 
 def _our_row(lib: Lib, top, supply, y, orient, names, width=None) -> int:
-    """Our row: a tap, the cells (each as it is and mirrored in x), fill up to `width` and a
-    closing tap.  Returns the row's end."""
+    """Our row: a tap, the cells (each as it is and mirrored in x), a tap, fill up to `width` and
+    a closing tap.  Returns the row's end.  The tap after the cells keeps the last one within
+    LU.a of a tie whatever the fill's length (a 23.5 um cell on request before 30 um of fill
+    left devices past 20 um; a row of the flow has a tap column at most 26 um on)."""
     row = RowBuilder(lib, top, supply, y, orient)
     for n in names:
         row.add(n, orient)
         row.add(n, _o(orient, "MY"))
+    if names:
+        row.add(tap_name(supply))
     if width is not None:
         end = width - lib.width(tap_name(supply))
         _pad(lib, top, supply, row.x, end, y, orient)
@@ -86,7 +90,7 @@ def _our_row(lib: Lib, top, supply, y, orient, names, width=None) -> int:
 
 def _shifter_pair(lib: Lib, top, y, orient, shifters, width=None) -> int:
     """Shifters of one orientation (R0 and MY, or MX and R180) in a row pair from y, a tap
-    column before each; fill up to `width` and a closing tap column."""
+    column before each and after the last; fill up to `width` and a closing tap column."""
     if orient == "R0":
         ylv, yhv, olv, ohv, os_ = y, y + T.ROW_H, "MX", "R0", ("R0", "MY")
     else:
@@ -96,6 +100,8 @@ def _shifter_pair(lib: Lib, top, y, orient, shifters, width=None) -> int:
         for o in os_:
             x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
             x = lib.place(top, s, x, y, o)
+    if shifters:        # the last shifter's own tap column after it, before the fill (_our_row)
+        x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
     wcol = max(lib.width("ixs_lv_tap"), lib.width("ixs_hv_tap"))
     if width is not None:
         end = width - wcol
