@@ -305,12 +305,12 @@ def vector_check(j: Job, corner: str, build: Path, vfile: Path):
 
 def drive_check(j: Job, lib_file: Path, corner: str):
     """A cell with units beyond its drive's default drives the default's largest load at least as
-    fast as the default (ixshift/verify/units.py), against the library's committed Liberty."""
+    fast as the default (ixshift/verify/units.py), against the library's committed Liberty.  A
+    cell of the default counts gets no line: the check is one of a cell with more units."""
     from .verify.units import against_default, default_of, has_extra_units
-    name = f"more units than {default_of(j.req).name}: at least as fast at its largest load, {short(corner)}"
-    if not has_extra_units(j.req):
-        j.add(name, True, "the drive's default unit counts: nothing to compare", applies=False)
+    if not has_extra_units(j.req):          # the drive's default counts: no line (README's list)
         return
+    name = f"more units than {default_of(j.req).name}: at least as fast at its largest load, {short(corner)}"
     try:
         bad, what = against_default(j.req, lib_file.read_text(), corner)
     except (OSError, ValueError, KeyError, IndexError) as e:

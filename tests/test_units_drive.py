@@ -251,7 +251,7 @@ def _check(req, text: str, tmp_path: Path):
     f.write_text(text)
     j = Job(req, generate(req))
     drive_check(j, f, CORNER)
-    return j.checks[-1]
+    return j.checks[-1] if j.checks else None
 
 
 def test_signoff_drive_check_gate(tmp_path):
@@ -268,8 +268,7 @@ def test_signoff_drive_check_gate(tmp_path):
     assert not gone.ok and "could not compare" in gone.detail
     garbled = _check(req, same[: len(same) // 2], tmp_path)
     assert not garbled.ok and "could not compare" in garbled.detail
-    base = _check(default_of(req), same, tmp_path)
-    assert base.ok and not base.applies
+    assert _check(default_of(req), same, tmp_path) is None      # default counts: no line
 
 
 # --- planted faults --------------------------------------------------------------------------
