@@ -261,7 +261,7 @@ def test_abutment_fault_fails_the_drc(out, monkeypatch, capsys):
     from ixshift import cli
     from ixshift import deliver as D
     dest = (out / "on_request" / "abut").resolve()
-    r = make({"function": "isolate-to-1", "drive": 1, "hv_units": 4})
+    r = make({"function": "isolate-to-1", "drive": 1, "hv_units": 6})     # a count the check offers
     orig = D.build_files
 
     def damaged(jobs, build):
@@ -269,7 +269,7 @@ def test_abutment_fault_fails_the_drc(out, monkeypatch, capsys):
         _edit_gds(build, r.name, edge_metal)
         return sup
     monkeypatch.setattr(D, "build_files", damaged)
-    rc = cli.main(["cell", "--function", "isolate-to-1", "--drive", "1", "--hv-units", "4", "--corners", "typ",
+    rc = cli.main(["cell", "--function", "isolate-to-1", "--drive", "1", "--hv-units", "6", "--corners", "typ",
                    "--out", str(dest)])
     err = capsys.readouterr().err
     assert rc == 1, err
