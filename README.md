@@ -185,15 +185,15 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/template.py` | every offset of the row template, each with the rule that sets it |
 | `ixshift/corners.py` | the corner grid and its names, used by every Liberty file, bench, report and datasheet |
 | `ixshift/circuit.py` | devices and the CDL writer |
-| `ixshift/cells/` | one module per cell family, its netlist and layout side by side: `inv`, `buf`, `tie`, `tapfill`, `decap`, `dff`, `clamp` (isolation), `upshift`, `downshift`; `ring.py` the guard ring option (its ptap1 and its layout, applied to a family's cell); `common.py` holds the Design record and the single-band builder; `__init__.py` is the registry (function -> family) |
+| `ixshift/cells/` | one module per cell family, its netlist and layout side by side: `inv`, `buf`, `tie`, `tapfill`, `decap`, `dff`, `clamp` (isolation), `upshift`, `downshift`; `ring.py` the guard ring option (its ptap1 and its layout, applied to a family's cell); `common.py` holds the Design record, the single-band builder and `deal` (units past a default over the stages); `__init__.py` is the registry (function -> family) and the unit counts offered (`unusable`, from `units.yaml`, which `make units` writes) |
 | `ixshift/layout/` | `canvas.py` (shapes by layer and net), `unit.py` (the fixed four-transistor unit and the band drawing that tiles it), `render.py` (PNG) |
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
 | `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second, AC measurement of pin capacitance) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a cell with more units against its default (`units.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
-| `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`) |
+| `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`), the unit counts verified against their default (`units.py`) |
 | `ixshift/deliver.py` | a cell on request (`ixshift cell`, `ixshift lib`): every view and the sign-off, installed only when every check passed |
 | `ixshift/cli.py`, `ixshift/cmdline.py` | the `ixshift` command; the options the module command lines share |
 | `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
