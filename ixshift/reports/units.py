@@ -132,7 +132,10 @@ def run(out: Path, jobs: int | None = None) -> dict:
     cands = candidates()
     for x in SUPPORT:
         build_cell(make(x), out)
-    loads_of = {k: loads(info(generate(v[0])), info(generate(v[0])).outputs[0])[-1] for k, v in cands.items()}
+    def largest(req) -> float:          # the default's largest load (its max_capacitance)
+        ci = info(generate(req))
+        return loads(ci, ci.outputs[0])[-1]
+    loads_of = {k: largest(v[0]) for k, v in cands.items()}
     work = {}          # each cell once (a default serves both its sides)
     for k, v in cands.items():
         for r in v:
