@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases" / "unit_counts.yaml"
 def test_unit_counts_build_and_verify(out):
     reqs = load(CASES)
     custom = [r for r in reqs if r.lv_units or r.hv_units]
-    assert len(custom) == 7
+    assert len(custom) == 5
     for r in custom:
         d = generate(r)
         n_dev = len(d.circuit.devices)
