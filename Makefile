@@ -93,7 +93,7 @@ datasheets:
 compare: extract
 	$(PY) -m ixshift.reports.compare --out $(OUT)
 
-# unit-count sweep (issue 12): up-shifter and clamps, the first 7 counts per side the request check
+# unit-count sweep: up-shifter and clamps, the first 7 counts per side the request check
 # offers; area, LEF and routed pin access (flow/sweep.tcl), delay at 4 fF / FO4, kit DRC/LVS
 # -> build/sweep/, reports/sweep.md, reports/sweep.png
 .PHONY: sweep

@@ -1,4 +1,4 @@
-"""The unit-count sweep (issue 12): every variant of the up-shifter and both clamps, the first
+"""The unit-count sweep: every variant of the up-shifter and both clamps, the first
 SPAN + 1 counts per side the request check offers, builds, is kit DRC/LVS clean on the files written
 into the build folder, and its block routes with 0 violations and every pin accessed.  The delay
 benches of `make sweep` are not rerun here (the compare procedures are tested by test_compare)."""

@@ -32,19 +32,19 @@ def min_units(req) -> dict:
 def unusable(req, verified: bool = True) -> tuple[str, str] | None:
     """(side, why) when the request's unit count on that side is not offered; None when it is.
     First the family's own rules (a count whose cell its layouts cannot make faster); then,
-    unless verified=False (`make units` itself), the counts `make units` verified at least as fast
-    as the drive's default at its largest load (units.yaml beside this file).  request.make
+    unless verified=False (`make units` itself) or the family is one stage (ONE_STAGE: more fingers
+    only drive the same load harder), the counts `make units` verified at least as fast as the
+    drive's default at its largest load (units.yaml beside this file).  request.make
     refuses the others before drawing (shared case c-units-drive)."""
-    fn = getattr(family(req.function), "unusable", None)
+    fam = family(req.function)
+    fn = getattr(fam, "unusable", None)
     why = fn(req) if fn else None
-    if why or not verified:
+    if why or not verified or getattr(fam, "ONE_STAGE", False):
         return why
     need = min_units(req)
     for side in ("lv_units", "hv_units"):
         n = getattr(req, side)
         if n is None or n == need.get(side):
-            continue
-        if req.function == "inv":       # one stage: more fingers drive the same load harder
             continue
         entry = verified_units().get(f"{req.function} {req.supply} {req.drive} {side}")
         if entry is None or n not in entry["verified"]:

@@ -55,14 +55,6 @@ def strength(req) -> float:
     return req.drive * stages(req)[1] / _default(req)["k"]
 
 
-def gate_copies(req) -> int:
-    return stages(req)[0]
-
-
-def iso_base(req) -> int:
-    return _head(req, gate_copies(req))
-
-
 def min_units(req) -> dict:
     d = _default(req)
     return {"hv_units": _head(req, d["g"]) + d["k"]}
@@ -72,17 +64,17 @@ def iso_netlist(req):
     """isolate-to-0: X = A & !SLEEP (NAND + inverters); isolate-to-1: X = A | SLEEP (NOR +
     inverter).  SLEEP is active high on the always-on 3.3 V supply; with SLEEP high the
     gate of A is in series with an off device, so a floating A draws no crowbar current."""
-    k = stages(req)[1]
+    g, k = stages(req)
     h = "VDDH"
     if req.function == "isolate-to-0":       # each NAND copy has its own series node
         devs = [dev("NS", "hv", "n", "SB", "SLEEP", "VSS"), dev("PS", "hv", "p", "SB", "SLEEP", h)]
-        for j in range(gate_copies(req)):
+        for j in range(g):
             mid = "mid" if j == 0 else f"mid{j}"
             devs += [dev(f"NA1_{j}", "hv", "n", mid, "SB", "VSS"), dev(f"NA2_{j}", "hv", "n", "Z", "A", mid),
                      dev(f"PA1_{j}", "hv", "p", "Z", "SB", h), dev(f"PA2_{j}", "hv", "p", "Z", "A", h)]
     else:                       # copies share the series node: a 2x wide NOR
         devs = []
-        for j in range(gate_copies(req)):
+        for j in range(g):
             devs += [dev(f"NO1_{j}", "hv", "n", "Z", "A", "VSS"), dev(f"NO2_{j}", "hv", "n", "Z", "SLEEP", "VSS"),
                      dev(f"PO1_{j}", "hv", "p", "Z", "A", "mid"), dev(f"PO2_{j}", "hv", "p", "mid", "SLEEP", h)]
     for i in range(k):
@@ -91,8 +83,8 @@ def iso_netlist(req):
 
 
 def iso_layout(req, cv, bands):
-    k = stages(req)[1]
-    two = gate_copies(req) == 2
+    g, k = stages(req)
+    two = g == 2
     mid_strap = two and req.function == "isolate-to-1"     # the NOR copies' shared series node
     S = Slot
     if req.function == "isolate-to-0" and two:
@@ -125,7 +117,7 @@ def iso_layout(req, cv, bands):
 
     def route(bd, xs):
         band = bd.band
-        n_out0 = iso_base(req)
+        n_out0 = _head(req, g)
         if req.function == "isolate-to-0":
             gate_group(cv, band, xs, [0], "SLEEP", pin=True)
             gate_group(cv, band, xs, [2, 3] if two else [2], "A", pin=True)

@@ -4,6 +4,10 @@ from __future__ import annotations
 from .common import dev, fingers, gate_group, hi, output, single_band
 
 FUNCTIONS = ("inv",)
+# one stage: more fingers only drive the same load harder, so every count that fits is offered
+# without `make units` (cells.unusable; the schematic sweep of every count at typ and every input
+# slew found none slower than its default)
+ONE_STAGE = True
 
 
 def min_units(req) -> dict:

@@ -1,4 +1,4 @@
-"""`make sweep` (issue 12): the up-shifter and both clamps at the first SPAN + 1 unit counts per
+"""`make sweep`: the up-shifter and both clamps at the first SPAN + 1 unit counts per
 side that the request check offers from the minimum, and what each extra unit buys.
 
 Variants: drive 1 of each function.  The minima are asked of the cell families' registry

@@ -50,9 +50,8 @@ TABLE = ROOT / "ixshift" / "cells" / "units.yaml"
 REPORT = ROOT / "reports" / "units.md"
 CORNERS = ("typ", "slow", "fast")
 # (function, supply) of every family with unit counts (the first release's, request.FUNCTIONS)
-# The inverters are not run: one stage, so more fingers only drive the same load harder (the
-# schematic sweep of every count at typ, every slew, found none slower); cells.unusable offers
-# every inverter count that fits.
+# The inverters are not run (ixshift/cells/inv.py ONE_STAGE): cells.unusable offers every
+# inverter count that fits.
 FAMILIES = (("up-shift", "mixed"), ("enable-gated-up-shift", "mixed"), ("down-shift", "hv"),
             ("isolate-to-0", "hv"), ("isolate-to-1", "hv"), ("buf", "lv"), ("buf", "hv"))
 DRIVES = (1, 2, 4)

@@ -62,11 +62,11 @@ class CellInfo:
     ports: list[str]
     pin_supply: dict[str, str]
     used_supplies: list[str]   # supply pins some device connects to
-    logic: dict[str, str] = field(default_factory=dict)
-    arcs: list[Arc] = field(default_factory=list)
     # the output stage in units of the drive-1 default's (ixshift.cells.strength): the load axis
     # and max_capacitance scale with it, so a cell with more output units gets the larger loads
-    strength: float = 0.0
+    strength: float
+    logic: dict[str, str] = field(default_factory=dict)
+    arcs: list[Arc] = field(default_factory=list)
 
     @property
     def area(self) -> float:
@@ -95,7 +95,7 @@ def info(d) -> CellInfo:
     used = [p for p in pg if any(p in (dv.d, dv.s, dv.b) for dv in c.devices)]
     from ..cells import strength
     ci = CellInfo(c.name, f, d.kind, d.req.drive, d.canvas.width / 1000, d.canvas.height / 1000,
-                  ins, outs, pg, list(c.pins), sup, used, strength=strength(d.req))
+                  ins, outs, pg, list(c.pins), sup, used, strength(d.req))
     if f in SEQUENTIAL:      # pins and supplies only: the CLK->Q arc is ixshift/flop.py's
         return ci
     if outs:
@@ -122,7 +122,7 @@ def slews(ci: CellInfo, pin: str) -> tuple:
 
 
 def loads(ci: CellInfo, out: str) -> tuple:
-    return tuple(sig(x * (ci.strength or ci.drive)) for x in LOADS[ci.pin_supply[out]])
+    return tuple(sig(x * ci.strength) for x in LOADS[ci.pin_supply[out]])
 
 
 def inst(ci: CellInfo, k, conn: dict[str, str]) -> str:

@@ -28,7 +28,7 @@ def arc_deck(ci: CellInfo, arc: Arc, corner: str, pex: Path, points, settle: flo
     hmax, fmin = 0.0, 1.0
     pos = arc.unate == "positive_unate"
     # one half period for every copy: all edges fall in two bursts
-    h = max(shape.span(s) + 0.2e-9 + settle * c / (ci.strength or ci.drive) * 1e-9 for _, s, c in (span or points))
+    h = max(shape.span(s) + 0.2e-9 + settle * c / ci.strength * 1e-9 for _, s, c in (span or points))
     hmax = h
     for k, s, c in points:
         full = s * 1e-9 / SLEW_FULL
