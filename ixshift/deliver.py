@@ -175,35 +175,27 @@ def deck_line(run_dir: Path, pattern: str) -> str | None:
 
 
 def lvs_check(j: Job, support: list[Design], build: Path) -> Check:
-    """The kit's LVS of the cell between taps against its request CDL: every circuit pair Match,
-    the pin nets paired by name, and the deck's own verdict line."""
-    from .verify.arrays import harness, harness_cdl
-    from .verify.kit import DECK, run_lvs
+    """The per-cell LVS (ixshift.verify.library.lvs_cell): every circuit pair Match, the pin nets
+    paired by name, the deck's own verdict line, and the CDL's ports in the views' order."""
+    from .verify.kit import DECK
+    from .verify.library import PORTS, lvs_cell
     if j.design.kind == "WELLTAP":
         return Check("kit LVS against the request CDL", True, "a tap cell has no devices, so the deck has nothing to "
                      "compare (the library does not LVS its taps either); its ties are checked on Magic's "
                      "extraction (wells tied by the tap)", applies=False)
-    ds = [j.design] + support
-    by = {d.circuit.name: d for d in ds}
-    lib = Lib(ds, build)
-    top = harness(lib, j.name)
     run = build / "signoff" / "lvs" / j.name
-    gds = run / f"H_{j.name}.gds"
-    write_gds(lib.layout, gds)
-    cdl = run / f"H_{j.name}.cdl"
-    taps = {s: by[f"ixs_{s}_tap"] for s in ("lv", "hv")}
-    atomic_write(cdl, harness_cdl(j.design, taps, by, lib=lib))
     t = time.time()
     try:
-        res = run_lvs(gds, cdl, top.name, run / "out")
+        res = lvs_cell(j.design, support, build, run)
     except RuntimeError as e:          # the deck wrote no database: its own words
         return Check("kit LVS against the request CDL", False, " ".join(str(e).split())[:600])
     line = deck_line(run / "out", r"Comparison mode: [^\n|]*")
-    pairs = {k: v for k, v in res.items() if k != DECK}
+    pairs = {k: v for k, v in res.items() if k not in (DECK, PORTS)}
     ok = all(v == "Match" for v in res.values())
     return Check("kit LVS against the request CDL", ok,
                  f"run_lvs.py --run_mode=flat: deck verdict \"{line or 'none'}\"; circuit pairs "
-                 + ", ".join(f"{k} {v}" for k, v in sorted(pairs.items())) + f"; {time.time() - t:.0f} s")
+                 + ", ".join(f"{k} {v}" for k, v in sorted(pairs.items()))
+                 + f"; .SUBCKT port order {res[PORTS]}; {time.time() - t:.0f} s")
 
 
 def access_check(j: Job, build: Path):

@@ -99,11 +99,28 @@ def subckt_pins(cdl: str, name: str) -> list[str]:
     return m.group(1).split()
 
 
+def port_order(cdl: str, d: Design) -> str:
+    """'Match' when the .SUBCKT line of the cell's CDL lists its ports in the order every other
+    view gives them (the request's pin order: the Verilog module's, the one a netlist that
+    instantiates the cell by position uses); what differs otherwise.  The deck's comparison
+    cannot see an order: it compares the flattened harness by topology and pin names, so two
+    ports of a cell without devices between them (taps, fills), or two ports the circuit treats
+    alike, read the same in either order."""
+    try:
+        got = subckt_pins(cdl, d.circuit.name)
+    except ValueError as e:
+        return f"PortOrder({e})"
+    want = list(d.circuit.pins)
+    return "Match" if got == want else f"PortOrder({' '.join(got)} != {' '.join(want)})"
+
+
 def harness_cdl(d: Design, tap_designs: dict[str, Design], fills: dict[str, Design] | None = None,
                 top: str | None = None, lib: Lib | None = None) -> str:
     """Schematic of the harness: the cell's request CDL and the tap CDLs, instanced at a top
     whose ports are the cell's pins.  With a Lib read from the build, the CDL files written
-    there are used (the files a user takes)."""
+    there are used (the files a user takes).  Instances list their nets in the views' port
+    order (the request's), so a CDL whose .SUBCKT line orders them otherwise is wired as a
+    netlist that instantiates it by position would wire it."""
     text = (lambda x: lib.cdl(x.circuit.name)) if lib is not None else (lambda x: x.circuit.cdl())
     if not d.circuit.devices and d.kind == "SPACER":
         inv = fills[spacer_probe(d.req.supply)]
@@ -115,7 +132,10 @@ def harness_cdl(d: Design, tap_designs: dict[str, Design], fills: dict[str, Desi
                 f"XF {' '.join(d.circuit.pins)} {d.circuit.name}\n"
                 f"XI2 A2 Y2 {' '.join(inv.circuit.pins[2:])} {inv.circuit.name}\n"
                 f"XTa {sup} {t.circuit.name}\nXTb {sup} {t.circuit.name}\n.ENDS\n")
-    pins = subckt_pins(text(d), d.circuit.name)
+    # the cell is instanced in its views' port order, never the order its own CDL file gives:
+    # a file with two ports swapped then connects the harness pin A to what the file calls
+    # SLEEP, and the pin-name check of the comparison sees it (ixshift.verify.kit._pin_names)
+    pins = list(d.circuit.pins)
     taps = [tap_designs[d.req.supply]] if d.canvas.height == T.ROW_H else list(tap_designs.values())
     parts = [text(d)] + [text(t) for t in taps if t.circuit.name != d.circuit.name]   # a tap between its own kind
     inst = [f"XC {' '.join(pins)} {d.circuit.name}"]

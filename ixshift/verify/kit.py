@@ -155,15 +155,20 @@ def deck_verdict(text: str) -> str:
     m = re.findall(r"Comparison mode: [^\n]*", text)
     if not m:
         return "NoVerdict"
-    return "Match" if "PASS (netlists match)" in m[-1] else m[-1].strip()
+    return "Match" if "PASS (netlists match)" in m[-1] else m[-1].split("|")[0].strip()
 
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict[str, str]:
     """Run the kit's LVS and return {circuit pair: status, DECK: the deck's verdict}; the caller
-    requires every value to be 'Match'."""
+    requires every value to be 'Match'.
+
+    The files an earlier run left in `run_dir` go first.  The deck appends to its log
+    (<top>.log) and run_lvs.py reads its verdict from that log, a match first: in a used folder
+    a mismatch read "Comparison mode: PASS" after an earlier pass."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    for f in run_dir.glob("*.lvsdb"):
-        f.unlink()
+    for pat in ("*.lvsdb", "*.log", "*_extracted.cir", "run_lvs.out"):
+        for f in run_dir.glob(pat):
+            f.unlink()
     p = subprocess.run([PYEXE, str(LVS), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
                         f"--run_dir={run_dir}", "--run_mode=flat", "--top_lvl_pins"], capture_output=True, text=True)
     (run_dir / "run_lvs.out").write_text(p.stdout + p.stderr)

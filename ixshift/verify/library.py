@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import template as T
-from .arrays import Lib, abutment_array, harness, harness_cdl
+from .arrays import Lib, abutment_array, harness, harness_cdl, port_order
 from ..build import atomic_write, designs, write_gds
 from ..cells import Design
 from ..request import Request
@@ -67,21 +67,34 @@ def drc_library(reqs: list[Request], out: Path, partners: set[str] | None = None
     return per
 
 
+PORTS = "<ports>"   # the key of the port-order check among a cell's LVS results
+
+
+def lvs_cell(d: Design, support: list[Design], build: Path, run: Path) -> dict[str, str]:
+    """The per-cell LVS: the cell between taps, read from its written GDS and CDL under
+    `build`, through the kit's deck (every circuit pair and the deck's verdict line, the pin
+    nets paired by name: ixshift.verify.kit.run_lvs), plus PORTS: the .SUBCKT line of the
+    written CDL in the views' port order (arrays.port_order).  Every value must be 'Match'."""
+    ds = [d] + [x for x in support if x.circuit.name != d.circuit.name]
+    by = {x.circuit.name: x for x in ds}
+    lib = Lib(ds, build)
+    top = harness(lib, d.circuit.name)
+    gds = run / f"H_{d.circuit.name}.gds"
+    write_gds(lib.layout, gds)
+    taps = {s: by[f"ixs_{s}_tap"] for s in ("lv", "hv")}
+    cdl = run / f"H_{d.circuit.name}.cdl"
+    atomic_write(cdl, harness_cdl(d, taps, by, lib=lib))
+    res = run_lvs(gds, cdl, top.name, run / "out")
+    res[PORTS] = port_order(lib.cdl(d.circuit.name), d)
+    return res
+
+
 def lvs_one(args) -> tuple[str, dict[str, str], float]:
     name, reqs, out = args
     t = time.time()
     ds = designs(reqs)
-    by = {d.circuit.name: d for d in ds}
-    lib = Lib(ds, out)
-    d = by[name]
-    top = harness(lib, name)
-    run = out / "verify" / "lvs" / name
-    gds = run / f"H_{name}.gds"
-    write_gds(lib.layout, gds)
-    taps = {s: by[f"ixs_{s}_tap"] for s in ("lv", "hv")}
-    cdl = run / f"H_{name}.cdl"
-    atomic_write(cdl, harness_cdl(d, taps, by, lib=lib))
-    return name, run_lvs(gds, cdl, top.name, run / "out"), time.time() - t
+    d = next(x for x in ds if x.circuit.name == name)
+    return name, lvs_cell(d, ds, out, out / "verify" / "lvs" / name), time.time() - t
 
 
 def lvs_library(reqs: list[Request], out: Path, jobs: int | None = None) -> dict[str, dict]:

@@ -20,7 +20,8 @@ per check with the tool's own verdict and its numbers:
 
 - the kit's DRC (`run_drc.py --no_density`) of the cell between taps and beside itself in the four
   mirror pairs, and our NW.b1, fused-well and oxide-stress checks: 0;
-- the kit's LVS against the request CDL: the deck's own line `Comparison mode: PASS (netlists match).`;
+- the kit's LVS against the request CDL: the deck's own line `Comparison mode: PASS (netlists match).`,
+  every pin net paired by name, and the CDL's `.SUBCKT` ports in the order its other views give;
 - at least two on-grid Via1 access points per signal pin on the tech LEF's Metal2 grid;
 - the extracted netlist in ngspice against the cell's Verilog model at typ and slow;
 - one arc re-simulated at an off-grid point against the new Liberty (within 10 %), and OpenSTA reads
@@ -320,6 +321,22 @@ own DRC deck on every cell and abutment.
   therefore also requires every pin net of the schematic top to pair with a layout net whose only
   label is that pin's name. The harness's top labels are copied from the cell's own GDS, so a
   label swapped in the cell is not hidden by the generator's correct one.
+- Port order: the harness schematic instances the cell with its nets in the order every view
+  gives the ports (the request's pin order, the Verilog module's), never the order the CDL file
+  under test gives. A CDL with two ports swapped in its `.SUBCKT` line is then wired as a
+  netlist that instantiates the cell by position wires it, and the pin check above fails
+  (ixs_iso0_1 with A and SLEEP swapped: `PinNetMismatch(SLEEP->A)`, and the deck prints FAIL).
+  Where the circuit cannot tell the two ports apart (the empty bodies of taps and fills, two
+  ports the devices treat alike), topology cannot; so the per-cell LVS
+  (`ixshift.verify.library.lvs_cell`, used by `make lvs` and the sign-off of a cell on request)
+  also requires the `.SUBCKT` line to list the ports in that order (`<ports>`).
+- W and L: the kit deck compares MOS W and L exactly; tests/test_lvs.py runs shared case
+  c-lvs-ports (one device 5 nm over in W, one in L, and the swap above, on ixs_iso0_1) and the
+  other side on 1.2 V devices of ixs_lsup_1 (a pMOS W and an nMOS L 5 nm under, VDD and VDDH
+  swapped): each fails. The deck appends to its log and `run_lvs.py` reads its verdict from
+  there, a match first, so a mismatch run in a folder that had passed before read
+  `Comparison mode: PASS`; `run_lvs` now empties the deck's files from its folder first, and
+  the case test runs the passing file and the damaged copies in one folder.
 - Oxide stress (`ixshift/verify/oxide.py`, tests/test_oxide.py): no sg13_lv gate, drain, source or
   bulk on a net that can reach 3.3 V (VDDH, the cell's 3.3 V inputs as its request defines them,
   or a net joined to either through a thick-oxide channel), in every request CDL and every
