@@ -42,13 +42,9 @@ from .corners import ALIASES, full
 from .paths import KIT
 from .progress import jobs as jobs_knob
 from .request import Request, RequestError, make, parse_corners, shown
+from .verify.arrays import SUPPORT
 
 SIGNOFF_CORNERS = ("typ", "slow")   # the extracted netlist against the Verilog model, always at these
-# the cells the DRC and LVS harnesses stand a requested cell between (taps, fill to pad tap
-# columns, the probe inverters of a cell without devices)
-SUPPORT = ([{"function": "tap", "supply": s} for s in ("lv", "hv")]
-           + [{"function": "fill", "supply": s, "sites": n} for s in ("lv", "hv") for n in (1, 2, 4, 8)]
-           + [{"function": "inv", "supply": s, "drive": 1} for s in ("lv", "hv")])
 MIN_ACCESS = 2                      # on-grid Via1 access points per signal pin (tests/test_lef.py)
 
 

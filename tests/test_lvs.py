@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from ixshift.request import make
+from ixshift.verify.arrays import SUPPORT as HARNESS_SUPPORT
 from ixshift.verify.kit import DECK
 from ixshift.verify.library import PORTS, lvs_cell, lvs_library
 
@@ -20,11 +22,11 @@ def test_kit_lvs_every_cell_matches(reqs, lib_designs, out):
 
 
 CASE = Path(__file__).resolve().parent / "fixtures" / "c-lvs-ports"
-SUPPORT = tuple(f"ixs_{s}_{k}" for s in ("lv", "hv") for k in ("tap", "fill_1", "fill_2", "fill_4", "fill_8"))
+SUPPORT = tuple(make(x).name for x in HARNESS_SUPPORT)   # the cells a harness stands a cell between
 
 
 def _scratch(out: Path, tmp: Path, name: str, cdl: str) -> Path:
-    """A build folder holding the cell (its written GDS, `cdl` as its CDL), the taps and fills."""
+    """A build folder holding the cell (its written GDS, `cdl` as its CDL) and SUPPORT."""
     b = tmp / "build"
     for n in (name,) + SUPPORT:
         if not (b / "cells" / n).exists():
@@ -80,7 +82,6 @@ def test_lvs_fails_lv_steps_and_a_supply_swap(lib_designs, out, tmp_path):
         "l_minus": re.sub(r"^(M\S+ .* sg13_lv_nmos .*\bl=)0\.13u", r"\g<1>0.125u", good, count=1, flags=re.M),
         "supplies": good.replace(f".SUBCKT {name} A X VDD VDDH VSS", f".SUBCKT {name} A X VDDH VDD VSS"),
     }
-    b = None
     for copy, text in copies.items():
         assert sum(a != c for a, c in zip(text.splitlines(), good.splitlines())) == 1, copy
         b = _scratch(out, tmp_path, name, text)

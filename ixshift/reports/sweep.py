@@ -39,6 +39,7 @@ from ..paths import KIT, ROOT
 from ..progress import jobs as jobs_knob
 from ..progress import pmap
 from ..request import Request, accepted_units, make
+from ..verify.arrays import SUPPORT
 
 FUNCTIONS = ("up-shift", "isolate-to-0", "isolate-to-1")
 DRIVE = 1
@@ -48,10 +49,6 @@ TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 KIT_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 IXS_LEF = ROOT / "lef/ixshift.lef"
 TCL = ROOT / "flow/sweep.tcl"
-# the cells the DRC/LVS harnesses need beside the variants (taps, fills, probe inverters)
-SUPPORT = ([{"function": "tap", "supply": s} for s in ("lv", "hv")]
-           + [{"function": "fill", "supply": s, "sites": n} for s in ("lv", "hv") for n in (1, 2, 4, 8)]
-           + [{"function": "inv", "supply": s, "drive": 1} for s in ("lv", "hv")])
 
 
 # in the DRC's abutment array each variant stands beside itself and these (both orientations,

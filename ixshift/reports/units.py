@@ -44,6 +44,7 @@ from ..sim.cellinfo import info, loads, slews
 from ..sim.characterize import pex_of
 from ..sim.extract import extract_cell
 from ..sim.procedures.combinational import simulate_arc
+from ..verify.arrays import SUPPORT
 from ..verify.units import slower
 
 TABLE = ROOT / "ixshift" / "cells" / "units.yaml"
@@ -86,12 +87,6 @@ def candidates() -> dict[str, list]:
                 if len(reqs) > 1:
                     out[key(f, supply, drive, side)] = reqs
     return out
-
-
-# the cells the LVS harness needs beside the one it checks (ixshift.verify.library.harness)
-SUPPORT = ([{"function": "tap", "supply": s} for s in ("lv", "hv")]
-           + [{"function": "fill", "supply": s, "sites": n} for s in ("lv", "hv") for n in (1, 2, 4, 8)]
-           + [{"function": "inv", "supply": s, "drive": 1} for s in ("lv", "hv")])
 
 
 def measure(req, out: Path, load: float) -> dict:

@@ -23,6 +23,13 @@ def tap_name(supply):
     return f"ixs_{supply}_tap"
 
 
+# the requests of the cells a harness stands a cell between: taps, fill to pad tap columns, and
+# the probe inverters of a cell without devices (every user of harness/harness_cdl builds these)
+SUPPORT = ([{"function": "tap", "supply": s} for s in ("lv", "hv")]
+           + [{"function": "fill", "supply": s, "sites": n} for s in ("lv", "hv") for n in (1, 2, 4, 8)]
+           + [{"function": "inv", "supply": s, "drive": 1} for s in ("lv", "hv")])
+
+
 def harness(lib: Lib, cell: str, top_name: str | None = None) -> db.Cell:
     """The cell between two tap cells (both rows for a double-height cell), with the pin
     labels of the cell's own layout copied to the top so the kit's LVS names the nets."""
