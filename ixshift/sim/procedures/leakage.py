@@ -62,8 +62,11 @@ def flop_leakage(ci, corner, pex, run) -> list[dict]:
     1e-7 A), so: Q is led to the state's value through FORCE_R, the CLK-high copies get their
     clock from a DC sweep that starts at CLK low (continuation keeps the master's value), and a
     state counts as held only if the cell keeps Q within FORCE_MAX of the value (a cell that
-    fights the resistor pulls Q far off).  The supply current is the cell's: the resistor only
-    takes the share of the output's off-leakage that would otherwise go through its on device."""
+    fights the resistor pulls Q far off).  Where Q is high, VFQ delivers the share of the
+    output's off-leakage that would otherwise come through its on pMOS from Q's supply (with
+    FORCE_R far below the pMOS's resistance, most of it), so VFQ's power is booked on that supply:
+    left out, a state read 14 % low (ixs_lv_dff_1, D = Q = 1 at typ: 0.206 nW against 0.240 nW
+    held by the cell alone, ixshift/verify/second.py)."""
     v = SP.volts(corner)
     vq = v[supply(ci)]
     states = [{"D": q, "CLK": k, "Q": q} for k, q in itertools.product((0, 1), repeat=2)]
@@ -76,6 +79,7 @@ def flop_leakage(ci, corner, pex, run) -> list[dict]:
         copies += [f"* copy {k}: D={st['D']} CLK={st['CLK']} Q={st['Q']}"] + src + [CI.inst(ci, k, conn)]
         meas += [f".meas dc i_v{p.lower()}_{k} FIND i(V{p}_{k}) AT={vq * (1 - 1e-7):.9g}" for p in ci.pg if p != SP.GROUND]
         meas.append(f".meas dc v_q_{k} FIND v(q_{k}) AT={vq * (1 - 1e-7):.9g}")
+        meas.append(f".meas dc i_vfq_{k} FIND i(VFQ_{k}) AT={vq * (1 - 1e-7):.9g}")
     deck = SP.header(f"{ci.name} leakage {corner}", corner, pex) + (SP.BENCH / "dffleak.sp").read_text().format(
         cell=ci.name, copies="\n".join(copies), vclk=vq, vstep=f"{vq / 12:.6g}", meas="\n".join(meas))
     m = SP.parse_meas(SP.run_spice(deck, run, "leak"))
@@ -92,6 +96,10 @@ def flop_leakage(ci, corner, pex, run) -> list[dict]:
             key = f"i_v{p.lower()}_{k}"
             if key not in m:
                 raise SP.CharError(f"{ci.name} leakage {corner}: no current {key} in {run}/leak.log")
-            by[p] = SP.sig(-m[key] * v[p] * 1e9)
+            by[p] = -m[key] * v[p] * 1e9
+        if f"i_vfq_{k}" not in m:
+            raise SP.CharError(f"{ci.name} leakage {corner}: no current i_vfq_{k} in {run}/leak.log")
+        by[supply(ci)] += -m[f"i_vfq_{k}"] * vq * st["Q"] * 1e9
+        by = {p: SP.sig(x) for p, x in by.items()}
         out.append({"state": st, "power": SP.sig(sum(by.values())), "by_supply": by})
     return out

@@ -31,6 +31,6 @@ Setup and hold of D to the rising CLK at 50 ps slews (criterion in the Liberty h
 | slow | hold | D rise | 16 |
 | slow | hold | D fall | 138 |
 
-Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00226 .. 0.00377 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.173 .. 0.235 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.00226 .. 0.00377 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 0.187 .. 0.235 nW over 4 input states.
 
 Unit use: unit slots left empty: lv_n x9, lv_p x9 (of 9 units).

@@ -31,6 +31,6 @@ Setup and hold of D to the rising CLK at 50 ps slews (criterion in the Liberty h
 | slow | hold | D rise | -23 |
 | slow | hold | D fall | 75 |
 
-Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.206 .. 0.293 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 1.23 .. 1.66 nW over 4 input states.
+Leakage: typ: tt_025C_1v20_3v30 (mos_tt, VDD 1.20 V, VDDH 3.30 V, 25 C): 0.24 .. 0.293 nW over 4 input states; slow: ss_125C_1v08_3v00 (mos_ss, VDD 1.08 V, VDDH 3.00 V, 125 C): 1.24 .. 1.66 nW over 4 input states.
 
 Unit use: unit slots left empty: hv_n x9, hv_p x9 (of 9 units).
