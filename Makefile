@@ -59,6 +59,12 @@ liberty: characterize
 lib-grid: extract
 	$(PY) -m ixshift.verify.grid --out $(OUT) --corners all
 
+# the committed typical Liberty file against a second simulation written apart from the
+# characterization (ixshift/verify/second.py; CI compares its CI_PLAN, tests/test_second.py)
+.PHONY: lib-second
+lib-second: extract
+	$(PY) -m ixshift.verify.second --out $(OUT) --plan full
+
 # verilog/ixshift.v (committed); path delays from the committed typical Liberty
 verilog:
 	$(PY) -m ixshift.views.verilog --liberty lib/ixshift_tt_025C_1v20_3v30.lib --out verilog/ixshift.v

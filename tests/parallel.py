@@ -23,7 +23,7 @@ GROUPS = {
     "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures", "test_on_request"],
     "flow": ["test_mixed", "test_demo", "test_readme", "test_faults"],
     "arrays": ["test_flush", "test_unit_counts", "test_libdata", "test_driven", "test_liberty_sample",
-               "test_liberty_grid", "test_units_drive"],
+               "test_liberty_grid", "test_units_drive", "test_second"],
 }
 REST = "checks"
 

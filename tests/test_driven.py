@@ -72,7 +72,7 @@ def deck(ci, arc, corner, pex, run, cl):
         for e in ("rise", "fall"):
             meas.append(f".meas tran d{e}_{k} TRIG v(pin_{k}) VAL={vin / 2} {ein[e]}=1 "
                         f"TARG v(out_{k}) VAL={vout / 2} {e.upper()}=1")
-    text = SP.header(f"{ci.name} {arc.pin}->{arc.out} behind a driver, {corner}", corner, pex) + \
+    text = SP.header(f"{ci.name} {arc.pin}->{arc.out} behind a driver, {corner}", corner, pex, (netlist,)) + \
         "\n".join(lines) + f"\n.tran 1p {t_end:.6g} 0 5p\n" + "\n".join(meas) + "\n.end\n"
     return text, copies
 

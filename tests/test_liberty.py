@@ -8,6 +8,7 @@ attributes, no timing on physical cells).  Checks of the tables as data: tests/t
 from __future__ import annotations
 
 import json
+import os
 import re
 from pathlib import Path
 
@@ -40,6 +41,34 @@ def test_committed_equals_rebuild(char, out, corner):
     data = json.loads((out / "char" / f"{corner}.json").read_text())
     assert liberty(data) == LIBS[corner].read_text(), \
         f"lib/ixshift_{corner}.lib differs from a rebuild: run `make liberty` and commit"
+
+
+def test_case_writer_swap_writes_the_swapped_file(char, out, tmp_path):
+    """Shared case c-power-edges (tests/fixtures/c-power-edges): the writer with its
+    writer_swap.patch (a deliberate test bug, applied to a copy of the package) writes the
+    typical file exactly as the case's swap_committed.py rewrites the committed one, and that
+    copy fails the second simulation (tests/test_second.py)."""
+    import shutil
+    import subprocess
+    import sys
+    case = ROOT / "tests" / "fixtures" / "c-power-edges"
+    corner = CI_CORNERS[0]
+    shutil.copytree(ROOT / "ixshift", tmp_path / "ixshift", ignore=shutil.ignore_patterns("__pycache__"))
+    r = subprocess.run(["git", "apply", "-p1", str(case / "writer_swap.patch")], cwd=tmp_path,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run([sys.executable, "-c", "import json, sys, ixshift.views.liberty as L; "
+                        "assert L.__file__.startswith(sys.argv[2]); "
+                        "sys.stdout.write(L.liberty(json.load(open(sys.argv[1]))))",
+                        str(out / "char" / f"{corner}.json"), str(tmp_path)],
+                       cwd=tmp_path, env={**os.environ, "PYTHONPATH": str(tmp_path)}, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    (tmp_path / "lib").mkdir()
+    shutil.copy(LIBS[corner], tmp_path / "lib" / LIBS[corner].name)
+    s = subprocess.run([sys.executable, str(case / "swap_committed.py")], cwd=tmp_path, capture_output=True, text=True)
+    assert s.returncode == 0, s.stderr
+    swapped = (tmp_path / "lib" / LIBS[corner].name).read_text()
+    assert swapped != LIBS[corner].read_text() and r.stdout == swapped
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -1,8 +1,7 @@
 * Ixshift characterization deck: {title}
 * corner {corner}: {section}, VDD {vdd} V, VDDH {vddh} V, {temp} C
 * written by ixshift/sim/characterize.py from bench/char/header.sp; extracted netlist {pex}
-.lib {models}/cornerMOSlv.lib {section}
-.lib {models}/cornerMOShv.lib {section}
+{libs}
 .include {pex}
 .temp {temp}
 .option {options}

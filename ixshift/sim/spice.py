@@ -63,11 +63,35 @@ def sig(x: float, n: int = 4) -> float:
 
 
 # ---------------------------------------------------------------- running ngspice
-def header(title: str, corner: str, pex: Path) -> str:
+OXIDES = ("lv", "hv")      # the kit's MOS model libraries: cornerMOS<oxide>.lib, devices sg13_<oxide>_*
+
+
+@functools.cache
+def _oxides_in(path: str, size: int, mtime: int) -> frozenset:
+    text = Path(path).read_text()
+    return frozenset(ox for ox in OXIDES if f"sg13_{ox}_" in text)
+
+
+def oxides(files) -> list[str]:
+    """The oxides whose MOS devices the netlist files hold (all of them if none is found)."""
+    found = set()
+    for f in files:
+        st = Path(f).stat()
+        found |= _oxides_in(str(f), st.st_size, st.st_mtime_ns)
+    return [ox for ox in OXIDES if ox in found] or list(OXIDES)
+
+
+def header(title: str, corner: str, pex: Path, also=()) -> str:
+    """The deck's head: the corner's model sections and the extracted netlist `pex`.  Only the
+    MOS libraries of the oxides that `pex` and the other included netlists `also` use are read:
+    ngspice takes 0.12 s to read cornerMOSlv.lib and 0.05 s for cornerMOShv.lib at each start
+    (of 2000 decks in CI, 970 hold 3.3 V devices only), and a model nothing instantiates does
+    not change the solution."""
     section, vdd, vddh, temp = spec(corner)
+    libs = "\n".join(f".lib {MODELS}/cornerMOS{ox}.lib {section}" for ox in oxides([pex, *also]))
     return (BENCH / "header.sp").read_text().format(
         title=title, corner=corner, section=section, vdd=vdd, vddh=vddh, temp=temp, pex=pex,
-        models=MODELS, options=OPTIONS)
+        libs=libs, options=OPTIONS)
 
 
 # ngspice sets its OpenMP team from its own variable num_threads (2 when unset), not from

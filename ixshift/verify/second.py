@@ -10,46 +10,51 @@ case c-power-edges).
 This bench uses nothing of ixshift/sim but the ngspice runner (spice.run_spice: the kit's
 .spiceinit, one thread) and the models folder.  It reads what it needs from the Liberty file
 itself: the corner (the model section named in the header comment, voltage_map,
-nom_temperature), each pin's direction, function and related power pin, the tables' indices and
-the conventions the header and the README state; the cell is the extracted netlist
+nom_temperature), the input-edge driver of each supply, each pin's direction, function and
+related power pin, the tables' indices; the cell is the extracted netlist
 (<build>/cells/<cell>/<cell>.pex.spice), wired by its own port names.  Its decks hold one copy of
 the cell each and are measured here:
 
 - Input edges: as the Liberty's header says, the output edge of a named driver (the kit's
   sg13g2_buf_1 from the kit's netlist, or ixs_hv_buf_1 from its committed CDL) into the very pin,
   its ideal input ramp as stated, the cell's other inputs at the arc's values and its outputs at
-  the table's smallest load; recorded, made monotonic, and time-scaled so its 20-80 % time is the
-  table's slew.  The arc's other inputs are found from the output's `function`: the values at
-  which the output follows the pin; the sense (positive or negative) also comes from it and must
-  be the file's timing_sense.
+  the table's smallest load; recorded, made monotonic, thinned to SHAPE_ERR and time-scaled so
+  its 20-80 % time is the table's slew.  The arc's other inputs are found from the output's
+  `function`: the values at which the output follows the pin; the sense (positive or negative)
+  also comes from it and must be the file's timing_sense.
 - arc(): a rising and a falling input edge, each followed by a window long enough for every
   node to settle (checked: the output within 0.1 % of its rail).  cell_rise / cell_fall from
-  the pin's 50 % to the output's, transitions 20-80 %, and per supply the energy -V * integral
+  the pin's 50 % to the output's, transitions 20-80 %, per supply the energy -V * integral
   of its source current over the window holding that output edge, less C * V^2 of the load on a
-  rising output (the load's charge is switching energy, not internal).
+  rising output (the load's charge is switching energy, not internal), and the pin's rise and
+  fall capacitance: the charge its source gives over each edge's window, over the swing.
 - A flip-flop's CLK -> Q: the clock stores 0, D rises, the clock gives Q rising, D falls, the
   clock gives Q falling; the energy of a Q edge is booked over the window of its clock's rising
-  edge (up to the clock's falling edge), as README "Liberty corners" states.
+  edge (up to the clock's falling edge), as README "Liberty corners" states; CLK's and D's
+  capacitances from their edges' windows.
 - leakage(): per `when` state of the file, a transient that sets the state (a flip-flop clocked
   into the stated Q, its clock then at the stated level) and holds it HOLD (1 ms: floating
   stack nodes settle by leakage); the power is sum(V * I) of the supplies, each current its
-  mean over the last fifth.  cell_leakage_power is the mean of the states.
+  mean over the last fifth.  cell_leakage_power is the mean of the states (a cell without
+  inputs: its one state).
 - constraint(): setup_rising / hold_rising at a table point: D's edge placed at the Liberty's
   value must pass (Q reaches the new value's 50 % no later than 1.1 x the clock-to-Q of D
   changed far from the clock, and holds it), and at the value less the search's stated
-  resolution it must fail.
+  resolution it must fail, each with MARGIN to spare.
 - limits(): max_transition is the largest input slew of the pin's tables and max_capacitance the
-  largest load of the output's; the tables' entries at that corner are among the points arc()
-  compares.
+  largest load of the output's.
 
-compare() gives, per entry, (label, Liberty value, second value) and the misses: an entry apart
-by more than TOL of the larger magnitude (and more than FLOOR of its unit), a constraint whose
-bracket does not hold, a table or state the file lacks, a deck that did not settle.
+compare() gives, per entry, (label, kind, Liberty value, second value) and the misses: an entry
+apart by more than TOL of the larger magnitude (and more than FLOOR of its unit), a constraint
+whose bracket does not hold, a table, group or state the file lacks or a supply without
+internal_power that draws energy, a deck that failed or did not settle.  CI_PLAN is what CI
+compares (tests/test_second.py); `make lib-second` compares the whole typical file (full_plan).
 """
 from __future__ import annotations
 
 import itertools
 import re
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -63,7 +68,13 @@ from ..views.liberty import Group, floats, parse
 # doubled or swapped entry is off by far more wherever its two candidates differ by more than
 # 2 TOL; tests/test_second.py requires that of the entries it uses to show a swap is caught.
 TOL = 0.03
-FLOOR = {"delay": 1e-3, "power": 1e-4, "leakage": 1e-5}   # ns, pJ, nW: closer than this is equal
+FLOOR = {"delay": 1e-3, "power": 1e-4, "leakage": 1e-5, "cap": 1e-5}   # ns, pJ, nW, pF: closer is equal
+# the characterization's stated conditions (README "Liberty corners"): an input's capacitance
+# is the charge its source gives over an edge of the pin's timing deck at the middle input slew
+# and the smallest load ([2][0] of the arc's tables), over the swing; in a flip-flop's CLK -> Q
+# decks D's edges have the second slew of the CLK -> Q table's input slews
+CAP_POINT = (2, 0)
+CLKQ_D_SLEW = 1
 # clock-to-Q push-out of the setup/hold pass criterion, and the search's resolution by the
 # flip-flop's supply at typ (README "Liberty corners": 2 x RANGE / 64, RANGE 1.2 ns on VDD and
 # 2.5 ns on VDDH, scaled by the corner's settling factor: 1 at tt)
@@ -96,8 +107,11 @@ def corner_of(text: str, lib: Group | None = None) -> Corner:
     volts = {m.group(1): float(m.group(2)) for m in re.finditer(r"voltage_map \((\w+), ([-0-9.]+)\)", text)}
     drivers = {m.group(1): (m.group(2), float(m.group(3))) for m in re.finditer(
         r"Input edges on (\w+): the edge of (\S+) \((?:kit|Ixshift)\), ([0-9.]+) ns ramp in", text)}
-    if not volts or not drivers:
-        raise SecondError("the Liberty file has no voltage_map or states no input-edge driver")
+    if not volts:
+        raise SecondError("the Liberty file has no voltage_map")
+    for sup in (s for s, v in volts.items() if v):
+        if sup not in drivers:
+            raise SecondError(f"the Liberty header states no input-edge driver for {sup}")
     return Corner(head.group(1), head.group(2), volts, float(lib.attrs["nom_temperature"]), drivers)
 
 
@@ -166,9 +180,12 @@ def index(g: Group, k: int) -> list[float]:
 
 # ---------------------------------------------------------------- decks
 def _head(title: str, corner: Corner, pex: Path) -> list[str]:
+    """The models of the corner's section, the cell, the temperature; ngspice's default reltol
+    (1e-3) and, in the transients below, a 5 ps maximum step: 2 ps with reltol 1e-4 cost 40 %
+    more CPU for the same agreement (within 0.1 % of the worst delay and energy)."""
     return [f"* Ixshift second simulation (ixshift/verify/second.py): {title}",
             f".lib {MODELS}/cornerMOSlv.lib {corner.section}", f".lib {MODELS}/cornerMOShv.lib {corner.section}",
-            f".include {pex}", f".temp {corner.temp:g}", ".option reltol=1e-4"]
+            f".include {pex}", f".temp {corner.temp:g}", ".option reltol=1e-3"]
 
 
 def _dut(cell: Cell, corner: Corner, nodes: dict[str, str], name: str = "XDUT") -> list[str]:
@@ -272,7 +289,36 @@ def _normalize(pts: list[tuple[float, float]], what: str) -> Edge:
             out.append((tau, y))
             last = (tau, y)
     out[-1] = (out[-1][0], 1.0)
-    return out
+    # the 20 % and 80 % points exactly, then each stretch between them thinned to SHAPE_ERR
+    a = next(k for k, (tau, _) in enumerate(out) if tau >= 0)
+    b = next(k for k, (tau, _) in enumerate(out) if tau >= 1)
+    pts = out[:a] + [(0.0, 0.2)] + [p for p in out[a:b] if 0 < p[0] < 1] + [(1.0, 0.8)] + [p for p in out[b:] if p[0] > 1]
+    i20, i80 = pts.index((0.0, 0.2)), pts.index((1.0, 0.8))
+    return _thin(pts[:i20 + 1]) + _thin(pts[i20:i80 + 1])[1:] + _thin(pts[i80:])[1:]
+
+
+SHAPE_ERR = 5e-4      # of the swing: a recorded edge's points are thinned to this (each PWL point
+                      # is a breakpoint of the transient: 1000 of them made a flip-flop deck 10 s)
+
+
+def _thin(pts: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """Douglas-Peucker: the fewest of `pts` (ends kept) whose polyline is within SHAPE_ERR of every
+    point in level."""
+    keep = {0, len(pts) - 1}
+    stack = [(0, len(pts) - 1)]
+    while stack:
+        i, j = stack.pop()
+        (ti, yi), (tj, yj) = pts[i], pts[j]
+        far, k_far = 0.0, None
+        for k in range(i + 1, j):
+            tk, yk = pts[k]
+            err = abs(yk - (yi + (yj - yi) * (tk - ti) / (tj - ti)))
+            if err > far:
+                far, k_far = err, k
+        if k_far is not None and far > SHAPE_ERR:
+            keep.add(k_far)
+            stack += [(i, k_far), (k_far, j)]
+    return [pts[k] for k in sorted(keep)]
 
 
 def _pwl(v: float, edges: list[tuple[float, Edge, float, bool]]) -> str:
@@ -329,7 +375,7 @@ def arc(cell: Cell, corner: Corner, pex: Path, pin: str, out: str, slew: float, 
                 lines.append(f"CO_{o} o_{o} 0 {smallest_load(cell, o):g}p")
         lines += _dut(cell, corner, nodes)
         lines += [f"VIN in 0 {_pwl(vin, [(a, rise_s, slew, True), (b, fall_s, slew, False)])}",
-                  f"CL out 0 {load:g}p", f".tran 0.5p {w2 + 1e-12:.9g} 0 2p"]
+                  f"CL out 0 {load:g}p", f".tran 0.5p {w2 + 1e-12:.9g} 0 5p"]
         meas = []
         for k, (ein, t_from, t_to) in enumerate((("RISE", w0, w1), ("FALL", w1, w2))):
             oe = "RISE" if pos == (ein == "RISE") else "FALL"
@@ -341,8 +387,9 @@ def arc(cell: Cell, corner: Corner, pex: Path, pin: str, out: str, slew: float, 
                      f".meas tran v{k} FIND v(out) AT={t_to - 1e-12:.9g}"]
             meas += [f".meas tran q{p.lower()}{k} INTEG i(V{p}) FROM={t_from:.9g} TO={t_to:.9g}"
                      for p in cell.pg if corner.volts[cell.pg[p]]]
+            meas.append(f".meas tran qin{k} INTEG i(VIN) FROM={t_from:.9g} TO={t_to:.9g}")
         log = run_spice("\n".join(lines + meas + [".end"]) + "\n", run, stem)
-        keys = [f"{x}{k}" for x in ("d", "t", "s", "v") for k in (0, 1)]
+        keys = [f"{x}{k}" for x in ("d", "t", "s", "v", "qin") for k in (0, 1)]
         m = _meas(log, keys, f"{run}/{stem}")
         ends = [vout if pos else 0.0, 0.0 if pos else vout]
         if all(abs(m[f"v{k}"] - ends[k]) <= 1e-3 * vout for k in (0, 1)):
@@ -353,7 +400,8 @@ def arc(cell: Cell, corner: Corner, pex: Path, pin: str, out: str, slew: float, 
     for k in (0, 1):
         if abs(m[f"s{k}"] * 1e9 / slew - 1) > 1e-3:
             raise SecondError(f"{cell.name} {pin}: input slew {m[f's{k}'] * 1e9:.4g} ns, not {slew} ({run}/{stem}.log)")
-    res = {}
+    # the pin's capacitance: the charge its source gives over the input's rising (falling) edge
+    res = {"cap_rise": -m["qin0"] / vin * 1e12, "cap_fall": m["qin1"] / vin * 1e12}
     for k in (0, 1):
         e = "rise" if pos == (k == 0) else "fall"
         res[f"cell_{e}"] = m[f"d{k}"] * 1e9
@@ -384,7 +432,7 @@ def clkq(cell: Cell, corner: Corner, pex: Path, slew: float, load: float, run: P
         lines = _head(f"{cell.name} CLK->Q slew {slew} ns load {load} pF", corner, pex)
         lines += _dut(cell, corner, {"CLK": "clk", "D": "d", "Q": "q"})
         lines += [f"VCLK clk 0 {_pwl(vq, clk)}", f"VD d 0 {_pwl(vq, d)}", f"CL q 0 {load:g}p",
-                  f".tran 0.5p {t[7]:.9g} 0 2p"]
+                  f".tran 0.5p {t[7]:.9g} 0 5p"]
         meas = []
         for k, slot in ((0, 3), (1, 6)):
             e = "RISE" if k == 0 else "FALL"
@@ -395,6 +443,8 @@ def clkq(cell: Cell, corner: Corner, pex: Path, slew: float, load: float, run: P
             meas += [f".meas tran q{p.lower()}{k} INTEG i(V{p}) FROM={t[slot]:.9g} TO={t[slot + 1]:.9g}"
                      for p in cell.pg if corner.volts[cell.pg[p]]]
         meas.append(f".meas tran v2 FIND v(q) AT={t[3] - 1e-12:.9g}")
+        for src, slot in (("clk", 3), ("clk", 4), ("d", 2), ("d", 5)):      # the pins' edges
+            meas.append(f".meas tran q{src}{slot} INTEG i(V{src.upper()}) FROM={t[slot]:.9g} TO={t[slot + 1]:.9g}")
         log = run_spice("\n".join(lines + meas + [".end"]) + "\n", run, stem)
         m = _meas(log, [f"{x}{k}" for x in ("d", "t", "v") for k in (0, 1)] + ["v2"], f"{run}/{stem}")
         if abs(m["v0"] - vq) <= 1e-3 * vq and abs(m["v1"]) <= 1e-3 * vq and abs(m["v2"]) <= 1e-3 * vq:
@@ -402,7 +452,10 @@ def clkq(cell: Cell, corner: Corner, pex: Path, slew: float, load: float, run: P
         h *= 2
     else:
         raise SecondError(f"{cell.name} CLK->Q: Q never settled ({run}/{stem}.log)")
-    res = {}
+    if any(k not in m for k in ("qclk3", "qclk4", "qd2", "qd5")):
+        raise SecondError(f"{cell.name} CLK->Q: no pin charge in ngspice's output ({run}/{stem}.log)")
+    res = {"CLK cap_rise": -m["qclk3"] / vq * 1e12, "CLK cap_fall": m["qclk4"] / vq * 1e12,
+           "D cap_rise": -m["qd2"] / vq * 1e12, "D cap_fall": m["qd5"] / vq * 1e12}
     for k, e in ((0, "rise"), (1, "fall")):
         res[f"cell_{e}"] = m[f"d{k}"] * 1e9
         res[f"{e}_transition"] = m[f"t{k}"] * 1e9
@@ -482,7 +535,8 @@ def constraint(cell: Cell, corner: Corner, pex: Path, kind: str, edge: str, d_sl
     (cr, cf), (dr, df) = shapes["CLK"], shapes["D"]
     new = 1 if edge == "rise" else 0
     old = 1 - new
-    far, t0 = 2.0, 0.2e-9
+    far = 2.0
+    t0 = 0.2e-9 + max(lead(x, clk_slew) for x in (cr, cf))       # the first clock edge's 20 % point
     h = max(span(cr, clk_slew), span(cf, clk_slew), span(dr, d_slew), span(df, d_slew)) + 2e-9
     c20 = t0 + 3 * h                                   # the clock edge under test, its 20 % point
     c50 = c20 + _t50(cr) * clk_slew * 1e-9
@@ -545,6 +599,7 @@ class Plan:
     leakage: list[str]
     points: list[tuple[int, int]]
     con_points: list[tuple[int, int]]
+    caps: list[str] = field(default_factory=list)
 
 
 def compare(text: str, plan: Plan, build: Path, run: Path, jobs: int = 1) -> tuple[list[tuple], list[str]]:
@@ -557,7 +612,7 @@ def compare(text: str, plan: Plan, build: Path, run: Path, jobs: int = 1) -> tup
     misses: list[str] = []
     entries: list[tuple] = []
     tasks = []
-    cells = sorted(set(plan.arcs) | set(plan.flops) | set(plan.leakage))
+    cells = sorted(set(plan.arcs) | set(plan.flops) | set(plan.leakage) | set(plan.caps))
     got = {}
     for n in cells:
         pex = build / "cells" / n / f"{n}.pex.spice"
@@ -569,7 +624,7 @@ def compare(text: str, plan: Plan, build: Path, run: Path, jobs: int = 1) -> tup
         for pin, out in arcs:
             tasks.append(("arc", n, (pin, out)))
     tasks += [("clkq", n, None) for n in plan.flops] + [("con", n, None) for n in plan.flops]
-    tasks += [("leak", n, None) for n in plan.leakage]
+    tasks += [("leak", n, None) for n in plan.leakage] + [("caps", n, None) for n in plan.caps]
 
     def one(task):
         what, n, arg = task
@@ -578,7 +633,8 @@ def compare(text: str, plan: Plan, build: Path, run: Path, jobs: int = 1) -> tup
         try:
             return (task,) + _task(lib, corner, got[n], build / "cells" / n / f"{n}.pex.spice",
                                    run / n, plan, what, arg)
-        except (SecondError, ValueError, KeyError, IndexError, OSError, RuntimeError) as e:
+        except (SecondError, ValueError, KeyError, IndexError, StopIteration, OSError, RuntimeError,
+                subprocess.SubprocessError) as e:
             return task, [], [f"{n} {what} {arg or ''}: {e}"]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         for _, es, ms in ex.map(one, tasks):
@@ -615,7 +671,7 @@ def _task(lib, corner, cell: Cell, pex: Path, run: Path, plan: Plan, what: str, 
             es += _entries(f"{n} {pin}->{out} [{i}][{j}]", t, powers, r, i, j, ms)
     elif what == "clkq":
         t = next(t for t in cell.pins["Q"].find("timing") if t.attrs.get("timing_type") == "rising_edge")
-        d_slew = min(index(x.one("rise_constraint"), 1)[0] for x in cell.pins["D"].find("timing"))
+        d_slew = index(t.one("cell_rise"), 1)[CLKQ_D_SLEW]
         shapes = flop_shapes(cell, corner, pex, run)
         powers = {g.attrs["related_pg_pin"]: g for g in cell.pins["Q"].find("internal_power")
                   if g.attrs["related_pin"] == "CLK"}
@@ -624,6 +680,36 @@ def _task(lib, corner, cell: Cell, pex: Path, run: Path, plan: Plan, what: str, 
             s, c = index(g, 1)[i], index(g, 2)[j]
             r = clkq(cell, corner, pex, s, c, run, shapes, d_slew, f"clkq_{i}_{j}")
             es += _entries(f"{n} CLK->Q [{i}][{j}]", t, powers, r, i, j, ms)
+    elif what == "caps":
+        i, j = CAP_POINT
+        if cell.is_flop():
+            t = next(t for t in cell.pins["Q"].find("timing") if t.attrs.get("timing_type") == "rising_edge")
+            g = t.one("cell_rise")
+            r = clkq(cell, corner, pex, index(g, 1)[i], index(g, 2)[j], run, flop_shapes(cell, corner, pex, run),
+                     index(g, 1)[CLKQ_D_SLEW], f"clkq_{i}_{j}")
+            got = {p: (r[f"{p} cap_rise"], r[f"{p} cap_fall"]) for p in ("CLK", "D")}
+        else:
+            got = {}
+            for p in cell.inputs:
+                out, t = next((o, t) for o in cell.outputs for t in cell.pins[o].find("timing")
+                              if t.attrs["related_pin"] == p)
+                side, sense = sensitize(cell, p, out)
+                g = t.one("cell_rise")
+                r = arc(cell, corner, pex, p, out, index(g, 1)[i], index(g, 2)[j], run,
+                        driven_edges(cell, corner, pex, p, side, run / f"edge_{p}_{out}"), side, sense,
+                        f"arc_{p}_{out}_{i}_{j}")
+                got[p] = (r["cap_rise"], r["cap_fall"])
+        for p in cell.inputs:
+            if p not in got:
+                ms.append(f"{n} {p}: no timing arc to measure its capacitance on")
+                continue
+            a = cell.pins[p].attrs
+            for k, x in (("rise_capacitance", got[p][0]), ("fall_capacitance", got[p][1]),
+                         ("capacitance", sum(got[p]) / 2)):
+                if k not in a:
+                    ms.append(f"{n} {p}: no {k}")
+                    continue
+                es.append((f"{n} {p} {k}", "cap", float(a[k]), x))
     elif what == "con":
         shapes = flop_shapes(cell, corner, pex, run)
         res = RESOLUTION_TT[cell.supply("Q")] if corner.name.startswith("tt_") else None
@@ -639,7 +725,8 @@ def _task(lib, corner, cell: Cell, pex: Path, run: Path, plan: Plan, what: str, 
                 for i, j in plan.con_points:
                     x0 = values(g)[i][j]
                     ok = constraint(cell, corner, pex, kind, e, index(g, 1)[i], index(g, 2)[j],
-                                    [x0 + MARGIN, x0 - res - MARGIN], run, shapes, f"{kind}_{e}_{i}_{j}")
+                                    [x0 + MARGIN, x0 - res - MARGIN], run, shapes,
+                                    f"{kind}_{e}_{i}_{j}_{x0:g}")     # a deck per entry value: each stays read
                     es.append((f"{n} {kind} D {e} [{i}][{j}] {x0:g} ns", "constraint", x0, ok))
                     if ok != [True, False]:
                         ms.append(f"{n} {kind}_rising {e}_constraint [{i}][{j}] = {x0:g} ns: "
@@ -647,6 +734,12 @@ def _task(lib, corner, cell: Cell, pex: Path, run: Path, plan: Plan, what: str, 
                                   f" (must pass at the entry + {MARGIN * 1e3:g} ps and fail {res * 1e3:.1f} + {MARGIN * 1e3:g} ps below it)")
     elif what == "leak":
         states = cell.group.find("leakage_power")
+        if not cell.inputs:         # no states: cell_leakage_power is the one static power
+            p = leakage(cell, corner, pex, {}, run, "leak")
+            es.append((f"{n} cell_leakage_power (no inputs)", "leakage", float(cell.group.attrs["cell_leakage_power"]), p))
+            if states:
+                ms.append(f"{n}: leakage_power states, but no inputs")
+            return es, ms
         if not states:
             ms.append(f"{n}: no leakage_power states")
         vals = []
@@ -676,10 +769,14 @@ def _entries(label, t: Group, powers: dict[str, Group], r: dict, i: int, j: int,
                 ms.append(f"{label}: internal_power for {p}, which the cell does not connect")
                 continue
             es.append((f"{label} {key}", "power", values(g.one(f"{e}_power"))[i][j], r[key]))
+    # a supply without internal_power groups must draw no energy over a rise and a fall: a pin
+    # the devices do not use (an hv cell's VDD rail) still passes coupling charge back and forth
+    # (ixs_hv_buf_1's VDD: +-1.2e-4 pJ per edge, 1e-7 pJ net at typ [2][2])
     for p in sorted(sim_sup - set(powers)):
-        if max(abs(r[f"rise_power {p}"]), abs(r[f"fall_power {p}"])) > FLOOR["power"]:
-            ms.append(f"{label}: no internal_power for {p}, which gives "
-                      f"{r[f'rise_power {p}']:.4g} / {r[f'fall_power {p}']:.4g} pJ")
+        net = r[f"rise_power {p}"] + r[f"fall_power {p}"]
+        if abs(net) > FLOOR["power"]:
+            ms.append(f"{label}: no internal_power for {p}, which gives {r[f'rise_power {p}']:.4g} + "
+                      f"{r[f'fall_power {p}']:.4g} = {net:.4g} pJ over a rise and a fall")
     return es
 
 
@@ -714,3 +811,83 @@ def limits(cell: Cell, lib: Group) -> list[str]:
                 if have != max(loads):
                     ms.append(f"{cell.name} {p}: max_capacitance {have:g}, the largest load of its tables is {max(loads):g}")
     return ms
+
+
+# ---------------------------------------------------------------- what is compared
+# CI (tests/test_second.py), in the typical file, which CI also rebuilds whole: shared case
+# c-power-edges's arcs (ixs_iso0_1, ixs_lsup_1) at its point [2][2], with an inverter (negative
+# sense, one supply), a 3.3 V buffer (the 3.3 V driver; VDD unused) and a flip-flop; the
+# flip-flop's setup and hold at the fastest slews; leakage of a two-input cell and of the
+# flip-flop; input capacitances of three cells; limits of every cell
+CI_PLAN = Plan(
+    arcs={"ixs_iso0_1": [("A", "X"), ("SLEEP", "X")], "ixs_lsup_1": [("A", "X")],
+          "ixs_lv_inv_1": [("A", "Y")], "ixs_hv_buf_1": [("A", "X")]},
+    flops=["ixs_lv_dff_1"], leakage=["ixs_iso0_1", "ixs_lv_dff_1"],
+    points=[(2, 2)], con_points=[(0, 0)], caps=["ixs_iso0_1", "ixs_lsup_1", "ixs_lv_dff_1"])
+CI_FILE = "tt_025C_1v20_3v30"
+
+
+def full_plan(text: str) -> Plan:
+    """`make lib-second`: every arc of every cell of the file at three points of its tables'
+    diagonal, every flip-flop's setup and hold at the constraint tables' diagonal, every cell's
+    leakage states and input capacitances."""
+    lib = parse(text)
+    arcs, flops, leak, caps = {}, [], [], []
+    for c in lib.find("cell"):
+        n = c.args[0]
+        pins = c.find("pin")
+        if not pins:
+            continue
+        leak.append(n)
+        caps.append(n)
+        if c.find("ff"):
+            flops.append(n)
+            continue
+        arcs[n] = [(t.attrs["related_pin"], o.args[0]) for o in pins if o.attrs["direction"] == "output"
+                   for t in o.find("timing")]
+    return Plan(arcs, flops, leak, [(0, 0), (2, 2), (4, 4)], [(0, 0), (1, 1), (2, 2)], caps)
+
+
+def worst(entries: list[tuple]) -> dict[str, tuple[float, str]]:
+    """Per kind, the largest relative difference and its entry (constraints aside; a pair
+    closer than FLOOR counts as equal)."""
+    out: dict[str, tuple[float, str]] = {}
+    for label, kind, a, b in entries:
+        if kind == "constraint":
+            continue
+        rel = _close(kind, a, b)[1] if abs(a - b) > FLOOR[kind] else 0.0
+        if kind not in out or rel > out[kind][0]:
+            out[kind] = (rel, label)
+    return out
+
+
+def main(argv=None) -> int:
+    """Compare one committed Liberty file with this bench (`make lib-second`: every cell of the
+    typical file, after `make extract`); print every miss; exit 1 on any."""
+    from ..cmdline import parser, run as run_step
+    from ..progress import jobs as jobs_knob
+    from ..views.liberty import lib_path
+    ap = parser("ixshift.verify.second", __doc__, lib=None, jobs=True)
+    ap.add_argument("--file", default=CI_FILE, help="the corner of the lib/ file to compare")
+    ap.add_argument("--plan", choices=("full", "ci"), default="full")
+    a = ap.parse_args(argv)
+
+    def go() -> int:
+        import time
+        t0 = time.time()
+        text = lib_path(ROOT / "lib", a.file).read_text()
+        plan = full_plan(text) if a.plan == "full" else CI_PLAN
+        entries, misses = compare(text, plan, Path(a.out), Path(a.out) / "second" / a.file, jobs_knob(a.jobs))
+        n_con = sum(1 for e in entries if e[1] == "constraint")
+        print(f"{len(entries) - n_con} entries and {n_con} constraints of {a.file} compared; worst: "
+              + "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(worst(entries).items())))
+        for m in misses:
+            print("MISS", m)
+        print(f"{len(misses)} misses; {time.time() - t0:.0f} s on {jobs_knob(a.jobs)} jobs")
+        return 1 if misses else 0
+    return run_step("second", go, SecondError, OSError, ValueError)
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

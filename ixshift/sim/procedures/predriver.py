@@ -176,7 +176,7 @@ def _simulate(corner: str, supply: str, run: Path, load: Load, stretch: int) -> 
     t_r, t_f, t_end = 0.2e-9, 0.2e-9 + 2e-9 * stretch, 0.2e-9 + 4e-9 * stretch
     pex, what = load.pex, f"{load.ci.name} {load.pin}"
     dut = [f".include {netlist}"] + load.lines(corner, "out")
-    deck = SP.header(f"pre-driver {drv} into {what}, {corner}", corner, pex) + \
+    deck = SP.header(f"pre-driver {drv} into {what}, {corner}", corner, pex, (netlist,)) + \
         (SP.BENCH / "predriver.sp").read_text().format(
             driver=drv, supply=supply, v=v, inst=inst, load=what, dut="\n".join(dut),
             vin=f"PWL(0 0 {t_r:.6g} 0 {t_r + full:.6g} {v} {t_f:.6g} {v} {t_f + full:.6g} 0)",

@@ -190,8 +190,8 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/layout/` | `canvas.py` (shapes by layer and net), `unit.py` (the fixed four-transistor unit and the band drawing that tiles it), `render.py` (PNG) |
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
-| `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second, AC measurement of pin capacitance) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a cell with more units against its default (`units.py`) |
+| `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second measurement of pin capacitance, resistor-driven slow ramps) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), a cell with more units against its default (`units.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
 | `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`), the unit counts verified against their default (`units.py`) |
@@ -233,9 +233,48 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
 - **Checked as data** (tests/test_libdata.py, every file): delay and transition tables rise with
   load, and with input slew within 5 % per step; pins and directions equal the request CDL's;
   `area` equals the LEF SIZE; every input's capacitance agrees within 10 % with a second,
-  independent measurement (AC analysis over the swing, procedures/pincap.py); setup/hold searches
+  independent measurement (a slow ramp through 10 kohm, the charge over the swing,
+  procedures/pincap.py); setup/hold searches
   never end at their bound; every arc has `internal_power` per supply, every cell its leakage;
   OpenSTA reads each file without a warning (tests/test_liberty.py).
+- **A second simulation** (ixshift/verify/second.py, tests/test_second.py). Every comparison
+  above of a Liberty value with a simulation runs the characterization's own procedures, so a
+  fault in how they book a value (which edge, window, supply, sign, a mean for a max) would be
+  in both. second.py shares with them only the ngspice runner and the models folder: it reads
+  the corner, the supplies, the input-edge driver, the pins' functions and the tables' axes from
+  the Liberty file, builds its own decks on the extracted netlist and measures every entry type:
+  cell_rise / cell_fall / rise_transition / fall_transition and, per supply, rise_power /
+  fall_power of an arc at a table point (the input edge is the stated driver's output edge into
+  the pin, recorded, thinned and time-scaled to the table's slew; energy from each supply over
+  the window of the output edge, less C V^2 of the load on a rising output); timing_sense (from
+  the output's `function`); leakage_power per `when` state (a transient held 1 ms, a flip-flop
+  clocked into its state) and cell_leakage_power as their mean; rise/fall_capacitance and
+  capacitance (the charge the pin's source gives over each edge at the middle slew and smallest
+  load, the characterization's conditions; in a flip-flop's CLK -> Q decks, as there, D's edges
+  have the tables' second slew); setup/hold (D at the entry + 3 ps must pass, at the
+  entry less the search's resolution less 3 ps must fail); max_transition and max_capacitance
+  (the largest slew and load of the pin's tables). An entry agrees when within 3 % of the
+  larger value (or closer than 1e-3 ns, 1e-4 pJ, 1e-5 nW, 1e-5 pF). A rise and a fall entry
+  filed under each other are caught where the two differ by more than that: at the CI plan's
+  points every pair differs by 3.3 % or more (the closest: ixs_iso0_1 A -> X cell_rise /
+  cell_fall at [2][2], 0.2085 / 0.2017 ns; energies by 26 % or more). A pin's rise and fall
+  capacitances differ by less than 1 % except a flip-flop's CLK (4.3 %, ixs_lv_dff_1 at typ), so
+  a swap of the two is caught only there (and matters nowhere else).
+  - CI (`CI_PLAN`: shared case c-power-edges's arcs of ixs_iso0_1 and ixs_lsup_1, ixs_lv_inv_1,
+    ixs_hv_buf_1 and ixs_lv_dff_1's CLK -> Q at [2][2], the flip-flop's setup and hold at
+    [0][0], the leakage of ixs_iso0_1 and ixs_lv_dff_1, the capacitances of three cells, the
+    limits of every cell) compares 67 entries and 4 constraints of the typical file: worst
+    delay 0.88 %, energy 0.17 %, leakage 0.10 %, capacitance 0.09 % (tests/test_second.py at
+    RUN_SECOND_CI). The case's swap_committed.py on a copy fails it (all 14 energies; ixs_iso0_1
+    A -> X rise_power 2.5x the simulated), and tests/test_liberty.py shows that the writer with
+    the case's writer_swap.patch writes exactly that copy.
+  - `make lib-second` compares the whole typical file: every arc at [0][0], [2][2] and [4][4],
+    both flip-flops' setup and hold at [0][0], [1][1] and [2][2], every cell's leakage states and
+    input capacitances: RUN_SECOND_FULL.
+  - It found the flip-flops' leakage low where Q is high (the char's forcing source took the
+    output's off-leakage and its power was not counted: ixs_lv_dff_1 0.206 instead of 0.240 nW,
+    D = Q = 1 at typ). procedures/leakage.py now counts it, and the 27 files carry the new values.
+  - Not compared by it: the other 26 files (figures.yaml `not_built:` lib_second_scope).
 - **Behind a real driver** (tests/test_driven.py): every arc of the shifters, clamps and buffers
   at drives 1 and 4, at typ and slow, re-simulated behind the driver with two input ramps and two
   loads between the table's points; the Liberty delay at the pin's measured slew must agree
