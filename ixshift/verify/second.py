@@ -691,8 +691,10 @@ def _task(lib, corner, cell: Cell, pex: Path, run: Path, plan: Plan, what: str, 
         else:
             got = {}
             for p in cell.inputs:
-                out, t = next((o, t) for o in cell.outputs for t in cell.pins[o].find("timing")
-                              if t.attrs["related_pin"] == p)
+                out, t = next(((o, t) for o in cell.outputs for t in cell.pins[o].find("timing")
+                               if t.attrs["related_pin"] == p), (None, None))
+                if t is None:
+                    continue                # a miss below
                 side, sense = sensitize(cell, p, out)
                 g = t.one("cell_rise")
                 r = arc(cell, corner, pex, p, out, index(g, 1)[i], index(g, 2)[j], run,
@@ -850,12 +852,12 @@ def full_plan(text: str) -> Plan:
 
 def worst(entries: list[tuple]) -> dict[str, tuple[float, str]]:
     """Per kind, the largest relative difference and its entry (constraints aside; a pair
-    closer than FLOOR counts as equal)."""
+    whose values are both smaller than FLOOR counts as equal)."""
     out: dict[str, tuple[float, str]] = {}
     for label, kind, a, b in entries:
         if kind == "constraint":
             continue
-        rel = _close(kind, a, b)[1] if abs(a - b) > FLOOR[kind] else 0.0
+        rel = _close(kind, a, b)[1] if max(abs(a), abs(b)) > FLOOR[kind] else 0.0
         if kind not in out or rel > out[kind][0]:
             out[kind] = (rel, label)
     return out
