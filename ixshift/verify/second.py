@@ -483,7 +483,9 @@ def state_of(when: str) -> dict[str, int]:
 
 def leakage(cell: Cell, corner: Corner, pex: Path, state: dict[str, int], run: Path, stem: str) -> float:
     """nW drawn from the supplies in `state`: the mean over the last fifth of HOLD."""
-    lines = _head(f"{cell.name} leakage {state}", corner, pex)
+    # currents of a few pA (ixs_hv_dff_1: 0.7 pA): below ngspice's default abstol (1 pA), at
+    # which the transient's currents are only that exact (a state read 2.7 % off at reltol 1e-3)
+    lines = _head(f"{cell.name} leakage {state}", corner, pex) + [".option reltol=1e-4 abstol=1e-15"]
     nodes = {o: f"o_{o}" for o in cell.outputs}
     flop = cell.is_flop()
     for p in cell.inputs:
