@@ -264,13 +264,17 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
     ixs_hv_buf_1 and ixs_lv_dff_1's CLK -> Q at [2][2], the flip-flop's setup and hold at
     [0][0], the leakage of ixs_iso0_1 and ixs_lv_dff_1, the capacitances of three cells, the
     limits of every cell) compares 67 entries and 4 constraints of the typical file: worst
-    delay 0.88 %, energy 0.17 %, leakage 0.10 %, capacitance 0.09 % (tests/test_second.py at
-    RUN_SECOND_CI). The case's swap_committed.py on a copy fails it (all 14 energies; ixs_iso0_1
-    A -> X rise_power 2.5x the simulated), and tests/test_liberty.py shows that the writer with
-    the case's writer_swap.patch writes exactly that copy.
+    delay 0.81 %, energy 0.17 %, leakage 0.10 %, capacitance 0.08 %; the whole test file took
+    72 s and 88 CPU-s on 2 cores (`JOBS=2 taskset -c 0,1 pytest -s tests/test_second.py` with
+    an empty IXSHIFT_TEST_OUT, at 217ceb2). The case's swap_committed.py on a copy fails it (all
+    14 energies; ixs_iso0_1 A -> X rise_power 0.0892 pJ against 0.0347 simulated, 2.6x), and
+    tests/test_liberty.py shows that the writer with the case's writer_swap.patch writes exactly
+    that copy.
   - `make lib-second` compares the whole typical file: every arc at [0][0], [2][2] and [4][4],
     both flip-flops' setup and hold at [0][0], [1][1] and [2][2], every cell's leakage states and
-    input capacitances: RUN_SECOND_FULL.
+    input capacitances: 1202 entries and 24 constraints, 0 misses; worst delay 1.95 %, energy
+    1.66 %, leakage 1.51 %, capacitance 0.09 % (`python -m ixshift.verify.second --plan full`
+    on 6 cores, at 217ceb2: 106 s, 422 CPU-s).
   - It found the flip-flops' leakage low where Q is high (the char's forcing source took the
     output's off-leakage and its power was not counted: ixs_lv_dff_1 0.206 instead of 0.240 nW,
     D = Q = 1 at typ). procedures/leakage.py now counts it, and the 27 files carry the new values.
