@@ -593,9 +593,10 @@ def _template_vars(lib: Group, g: Group) -> tuple[str, str]:
 
 @dataclass
 class Plan:
-    """What to compare in one file: arcs {cell: [(pin, out)]}, flop cells, cells whose leakage
-    states are compared, and the table points (slew index, load index) and constraint points
-    (D slew index, CLK slew index)."""
+    """What to compare in one file: arcs {cell: [(pin, out)]}, flip-flops (CLK -> Q at the table
+    points, setup/hold at the constraint points), cells whose leakage states are compared, the
+    table points (slew index, load index), the constraint points (D slew index, CLK slew index)
+    and cells whose input capacitances are compared (at CAP_POINT)."""
     arcs: dict[str, list[tuple[str, str]]]
     flops: list[str]
     leakage: list[str]
