@@ -50,3 +50,17 @@ def run(step: str, fn, *errors) -> int:
     except errors as e:
         print(f"{step}: {e}", file=sys.stderr)
         return 1
+
+
+def worst_text(worst: dict) -> str:
+    """{kind: (relative difference, entry)} as 'kind x.xx % (entry); ...', kinds in name order."""
+    return "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(worst.items()))
+
+
+def verdict(head: str, misses: list[str], tail: str = "") -> int:
+    """A comparison's report: its head line, every miss, their count; exit 1 on any."""
+    print(head)
+    for m in misses:
+        print("MISS", m)
+    print(f"{len(misses)} misses{tail}")
+    return 1 if misses else 0

@@ -21,6 +21,7 @@ from pathlib import Path
 
 import pytest
 
+from ixshift.cmdline import worst_text
 from ixshift.corners import CI_CORNERS, CORNERS, with_supplies
 from ixshift.sim.cellinfo import info
 from ixshift.sim.extract import extract_library
@@ -62,7 +63,7 @@ def test_ci_files_agree_with_resimulation(verdict, sims, cis):
     expect = {r for r in grid.runs(cis, grid.CI_FILES) if r[0] not in CI_CORNERS}
     assert set(sims) == expect and len({n for _, n in sims}) == len(cis)
     print(f"{len(sims)} cell runs re-simulated, {st['entries']} entries compared, {st['groups']} groups; worst: "
-          + "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(st["worst"].items())))
+          f"{worst_text(st['worst'])}")
     assert not misses, f"{len(misses)} entries differ from the re-simulation:\n" + "\n".join(misses[:40])
     assert set(st["worst"]) == {"delay", "power", "leakage"}
     # every run's every arc and leakage compared: at least 4 delay/transition entries per arc per file

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import pytest
 
+from ixshift.cmdline import worst_text
 from ixshift.sim.extract import extract_cell
 from ixshift.verify import second as S
 from ixshift.views.liberty import lib_path, parse
@@ -150,9 +151,7 @@ def test_typical_file_agrees_with_second_simulation(base):
     kinds = {}
     for _, k, _, _ in entries:
         kinds[k] = kinds.get(k, 0) + 1
-    w = S.worst(entries)
-    print(f"{len(entries)} entries compared {kinds}; worst: "
-          + "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(w.items())))
+    print(f"{len(entries)} entries compared {kinds}; worst: {worst_text(S.worst(entries))}")
     assert not misses, "\n".join(misses)
     # every kind of entry is compared: 4 delays of 5 arcs and CLK->Q, 4 constraints,
     # 4 + 4 leakage states and 2 means, 3 capacitance attributes of 5 pins

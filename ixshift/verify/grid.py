@@ -233,7 +233,7 @@ def compare(texts: dict[str, str], cis: list[CellInfo], sims: dict, corners=OTHE
 def main(argv=None) -> int:
     """Re-simulate and compare; print every miss; exit 1 on any (`make lib-grid`: all 26, after
     `make extract`)."""
-    from ..cmdline import chosen_designs, corner_list, parser, run
+    from ..cmdline import chosen_designs, corner_list, parser, run, verdict, worst_text
     from ..views.liberty import lib_path
     from ..paths import ROOT
     a = parser("ixshift.verify.grid", __doc__, corners=",".join(OTHERS), jobs=True).parse_args(argv)
@@ -246,13 +246,8 @@ def main(argv=None) -> int:
         paths = {c: lib_path(ROOT / "lib", c) for c in CORNERS}
         texts = {c: p.read_text() for c, p in paths.items() if p.exists()}
         misses, st = compare(texts, cis, sims, corners)
-        print(f"{len(sims)} cell runs re-simulated for {len(corners)} corner files, {st['entries']} entries "
-              f"and {st['groups']} groups compared; worst: "
-              + "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(st["worst"].items())))
-        for m in misses:
-            print("MISS", m)
-        print(f"{len(misses)} misses")
-        return 1 if misses else 0
+        return verdict(f"{len(sims)} cell runs re-simulated for {len(corners)} corner files, {st['entries']} "
+                       f"entries and {st['groups']} groups compared; worst: {worst_text(st['worst'])}", misses)
     return run("grid", go, CharError, OSError, ValueError)
 
 

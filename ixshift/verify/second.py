@@ -345,6 +345,27 @@ def span(shape: Edge, slew: float) -> float:
     return (shape[-1][0] - shape[0][0]) * slew * 1e-9
 
 
+def _charges(cell: Cell, corner: Corner, k, t_from: float, t_to: float) -> list[str]:
+    """Measurements q<pin><k>: the charge through each supply source over [t_from, t_to]."""
+    return [f".meas tran q{p.lower()}{k} INTEG i(V{p}) FROM={t_from:.9g} TO={t_to:.9g}"
+            for p in cell.pg if corner.volts[cell.pg[p]]]
+
+
+def _energies(cell: Cell, corner: Corner, m: dict, k, edge: str, out: str, load: float) -> dict[str, float]:
+    """{'<edge>_power <pin>': pJ} of an output edge from the charges q<pin><k>: -V * charge per
+    supply pin, less C * V^2 of the load on the output's own supply for a rising output."""
+    res = {}
+    for p in cell.pg:
+        v = corner.volts[cell.pg[p]]
+        if not v:
+            continue
+        energy = -v * m[f"q{p.lower()}{k}"]
+        if edge == "rise" and p == cell.supply(out):
+            energy -= load * 1e-12 * v * v
+        res[f"{edge}_power {p}"] = energy * 1e12
+    return res
+
+
 def smallest_load(cell: Cell, out: str) -> float:
     ts = cell.pins[out].find("timing")
     return min(index(t.one("cell_rise"), 2)[0] for t in ts if t.find("cell_rise"))
@@ -355,8 +376,7 @@ def arc(cell: Cell, corner: Corner, pex: Path, pin: str, out: str, slew: float, 
         run: Path, shapes: tuple[Edge, Edge], side: dict[str, int], sense: str, stem: str) -> dict:
     """One table point of a combinational arc: {cell_rise, cell_fall, rise_transition,
     fall_transition (ns), rise_power/fall_power per supply (pJ)}."""
-    vin, osup = corner.volts[cell.supply(pin)], cell.supply(out)
-    vout = corner.volts[osup]
+    vin, vout = corner.volts[cell.supply(pin)], corner.volts[cell.supply(out)]
     pos = sense == "positive_unate"
     rise_s, fall_s = shapes
     h = max(span(rise_s, slew), span(fall_s, slew)) + 2e-9
@@ -385,8 +405,7 @@ def arc(cell: Cell, corner: Corner, pex: Path, pin: str, out: str, slew: float, 
                      f".meas tran s{k} TRIG v(in) VAL={vin * (0.2 if ein == 'RISE' else 0.8):g} {ein}=1 "
                      f"TARG v(in) VAL={vin * (0.8 if ein == 'RISE' else 0.2):g} {ein}=1",
                      f".meas tran v{k} FIND v(out) AT={t_to - 1e-12:.9g}"]
-            meas += [f".meas tran q{p.lower()}{k} INTEG i(V{p}) FROM={t_from:.9g} TO={t_to:.9g}"
-                     for p in cell.pg if corner.volts[cell.pg[p]]]
+            meas += _charges(cell, corner, k, t_from, t_to)
             meas.append(f".meas tran qin{k} INTEG i(VIN) FROM={t_from:.9g} TO={t_to:.9g}")
         log = run_spice("\n".join(lines + meas + [".end"]) + "\n", run, stem)
         keys = [f"{x}{k}" for x in ("d", "t", "s", "v", "qin") for k in (0, 1)]
@@ -406,14 +425,7 @@ def arc(cell: Cell, corner: Corner, pex: Path, pin: str, out: str, slew: float, 
         e = "rise" if pos == (k == 0) else "fall"
         res[f"cell_{e}"] = m[f"d{k}"] * 1e9
         res[f"{e}_transition"] = m[f"t{k}"] * 1e9
-        for p in cell.pg:
-            v = corner.volts[cell.pg[p]]
-            if not v:
-                continue
-            energy = -v * m[f"q{p.lower()}{k}"]
-            if e == "rise" and p == osup:
-                energy -= load * 1e-12 * vout * vout
-            res[f"{e}_power {p}"] = energy * 1e12
+        res.update(_energies(cell, corner, m, k, e, out, load))
     return res
 
 
@@ -440,8 +452,7 @@ def clkq(cell: Cell, corner: Corner, pex: Path, slew: float, load: float, run: P
             meas += [f".meas tran d{k} TRIG v(clk) VAL={vq / 2:g} TD={t[slot]:.9g} RISE=1 TARG v(q) VAL={vq / 2:g} TD={t[slot]:.9g} {e}=1",
                      f".meas tran t{k} TRIG v(q) VAL={vq * lo:g} TD={t[slot]:.9g} {e}=1 TARG v(q) VAL={vq * hi:g} TD={t[slot]:.9g} {e}=1",
                      f".meas tran v{k} FIND v(q) AT={t[slot + 1] - 1e-12:.9g}"]
-            meas += [f".meas tran q{p.lower()}{k} INTEG i(V{p}) FROM={t[slot]:.9g} TO={t[slot + 1]:.9g}"
-                     for p in cell.pg if corner.volts[cell.pg[p]]]
+            meas += _charges(cell, corner, k, t[slot], t[slot + 1])
         meas.append(f".meas tran v2 FIND v(q) AT={t[3] - 1e-12:.9g}")
         for src, slot in (("clk", 3), ("clk", 4), ("d", 2), ("d", 5)):      # the pins' edges
             meas.append(f".meas tran q{src}{slot} INTEG i(V{src.upper()}) FROM={t[slot]:.9g} TO={t[slot + 1]:.9g}")
@@ -459,13 +470,7 @@ def clkq(cell: Cell, corner: Corner, pex: Path, slew: float, load: float, run: P
     for k, e in ((0, "rise"), (1, "fall")):
         res[f"cell_{e}"] = m[f"d{k}"] * 1e9
         res[f"{e}_transition"] = m[f"t{k}"] * 1e9
-        for p in cell.pg:
-            v = corner.volts[cell.pg[p]]
-            if v:
-                energy = -v * m[f"q{p.lower()}{k}"]
-                if e == "rise" and cell.pg[p] == cell.supply("Q"):
-                    energy -= load * 1e-12 * vq * vq
-                res[f"{e}_power {p}"] = energy * 1e12
+        res.update(_energies(cell, corner, m, k, e, "Q", load))
     return res
 
 
@@ -673,7 +678,7 @@ def _task(lib, corner, cell: Cell, pex: Path, run: Path, plan: Plan, what: str, 
             r = arc(cell, corner, pex, pin, out, s, c, run, shapes, side, sense, f"arc_{pin}_{out}_{i}_{j}")
             es += _entries(f"{n} {pin}->{out} [{i}][{j}]", t, powers, r, i, j, ms)
     elif what == "clkq":
-        t = next(t for t in cell.pins["Q"].find("timing") if t.attrs.get("timing_type") == "rising_edge")
+        t = clkq_timing(cell)
         d_slew = index(t.one("cell_rise"), 1)[CLKQ_D_SLEW]
         shapes = flop_shapes(cell, corner, pex, run)
         powers = {g.attrs["related_pg_pin"]: g for g in cell.pins["Q"].find("internal_power")
@@ -686,8 +691,7 @@ def _task(lib, corner, cell: Cell, pex: Path, run: Path, plan: Plan, what: str, 
     elif what == "caps":
         i, j = CAP_POINT
         if cell.is_flop():
-            t = next(t for t in cell.pins["Q"].find("timing") if t.attrs.get("timing_type") == "rising_edge")
-            g = t.one("cell_rise")
+            g = clkq_timing(cell).one("cell_rise")
             r = clkq(cell, corner, pex, index(g, 1)[i], index(g, 2)[j], run, flop_shapes(cell, corner, pex, run),
                      index(g, 1)[CLKQ_D_SLEW], f"clkq_{i}_{j}")
             got = {p: (r[f"{p} cap_rise"], r[f"{p} cap_fall"]) for p in ("CLK", "D")}
@@ -785,6 +789,10 @@ def _entries(label, t: Group, powers: dict[str, Group], r: dict, i: int, j: int,
     return es
 
 
+def clkq_timing(cell: Cell) -> Group:
+    return next(t for t in cell.pins["Q"].find("timing") if t.attrs.get("timing_type") == "rising_edge")
+
+
 def flop_shapes(cell: Cell, corner: Corner, pex: Path, run: Path) -> dict[str, tuple[Edge, Edge]]:
     """CLK's driven edges with D low, D's with CLK low."""
     return {p: driven_edges(cell, corner, pex, p, {q: 0}, run / f"edge_{p}")
@@ -797,12 +805,15 @@ def limits(cell: Cell, lib: Group) -> list[str]:
     ms = []
     for p, g in cell.pins.items():
         if g.attrs["direction"] == "input":
-            slews = [index(t.one(k), 1)[-1] for o in cell.outputs for t in cell.pins[o].find("timing")
-                     if t.attrs["related_pin"] == p for k in ("cell_rise",) if t.find(k)]
-            slews += [index(t.one(k), 1 if v == "constrained_pin_transition" else 2)[-1]
-                      for q in cell.pins.values() for t in q.find("timing") for k in ("rise_constraint",)
-                      if t.find(k) for v in [_template_vars(lib, t.one(k))[0 if q.args[0] == p else 1]]
-                      if q.args[0] == p or t.attrs["related_pin"] == p]
+            slews = [index(t.one("cell_rise"), 1)[-1] for o in cell.outputs for t in cell.pins[o].find("timing")
+                     if t.attrs["related_pin"] == p and t.find("cell_rise")]
+            for q, qg in cell.pins.items():     # constraint tables of p (constrained) or against p
+                for t in qg.find("timing"):
+                    if not t.find("rise_constraint") or p not in (q, t.attrs["related_pin"]):
+                        continue
+                    tab = t.one("rise_constraint")
+                    var = _template_vars(lib, tab)[0 if q == p else 1]
+                    slews.append(index(tab, 1 if var == "constrained_pin_transition" else 2)[-1])
             if not slews:
                 continue
             want = max(slews)
@@ -869,7 +880,7 @@ def worst(entries: list[tuple]) -> dict[str, tuple[float, str]]:
 def main(argv=None) -> int:
     """Compare one committed Liberty file with this bench (`make lib-second`: every cell of the
     typical file, after `make extract`); print every miss; exit 1 on any."""
-    from ..cmdline import parser, run as run_step
+    from ..cmdline import parser, run as run_step, verdict, worst_text
     from ..progress import jobs as jobs_knob
     from ..views.liberty import lib_path
     ap = parser("ixshift.verify.second", __doc__, lib=None, jobs=True)
@@ -884,12 +895,8 @@ def main(argv=None) -> int:
         plan = full_plan(text) if a.plan == "full" else CI_PLAN
         entries, misses = compare(text, plan, Path(a.out), Path(a.out) / "second" / a.file, jobs_knob(a.jobs))
         n_con = sum(1 for e in entries if e[1] == "constraint")
-        print(f"{len(entries) - n_con} entries and {n_con} constraints of {a.file} compared; worst: "
-              + "; ".join(f"{k} {100 * v[0]:.2f} % ({v[1]})" for k, v in sorted(worst(entries).items())))
-        for m in misses:
-            print("MISS", m)
-        print(f"{len(misses)} misses; {time.time() - t0:.0f} s on {jobs_knob(a.jobs)} jobs")
-        return 1 if misses else 0
+        return verdict(f"{len(entries) - n_con} entries and {n_con} constraints of {a.file} compared; worst: "
+                       f"{worst_text(worst(entries))}", misses, f"; {time.time() - t0:.0f} s on {jobs_knob(a.jobs)} jobs")
     return run_step("second", go, SecondError, OSError, ValueError)
 
 
