@@ -89,9 +89,15 @@ mixed-demo: build
 report:
 	$(PY) -m ixshift.reports.summary
 
-# half-page datasheet per cell: cells/<name>/<name>.md + .png, from the characterization data
+# half-page datasheet per cell: cells/<name>/<name>.md + .png, quoting the Liberty files of lib/
+# (`make views` writes them); datasheet-check compares every figure of every sheet with those files,
+# the cell's LEF and reports/ring.json (ixshift/verify/datasheets.py; CI runs it, tests/test_datasheet.py)
+.PHONY: datasheets datasheet-check
 datasheets:
-	$(PY) -m ixshift.views.datasheet --out $(OUT)
+	$(PY) -m ixshift.views.datasheet --lib-dir lib
+
+datasheet-check:
+	$(PY) -m ixshift.verify.datasheets --cells-dir cells --lib-dir lib
 
 # our logic cells (extracted) beside the kit's nearest buffer/inverter on one bench, typ and slow
 # -> reports/compare.md (decks and logs in $(OUT)/compare/)

@@ -24,6 +24,7 @@ every cell of the run passed, so a failed run leaves the previous folders as the
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
@@ -39,7 +40,7 @@ from . import template as T
 from .build import Lib, atomic_write, build_cell, write_gds
 from .cells import Design, generate
 from .corners import ALIASES, full
-from .paths import KIT
+from .paths import KIT, ROOT
 from .progress import jobs as jobs_knob
 from .request import Request, RequestError, make, parse_corners, shown
 from .verify.arrays import SUPPORT
@@ -258,12 +259,30 @@ def write_verilog(j: Job, lib_file: Path, corner: str, path: Path) -> str:
     return body
 
 
-def write_datasheet(j: Job, libs: dict, corners: list[str], folder: Path):
-    from .views.datasheet import picture, sheet
-    recs = {c: {x["name"]: x for x in libs[c]["cells"]}[j.name] for c in libs}
+def write_datasheet(j: Job, libfiles: dict, corners: list[str], folder: Path):
+    """The sheet quotes the cell's own Liberty files, as the library's sheets quote lib/."""
+    from .views.datasheet import picture, records, sheet
+    recs = {c: records(libfiles[(j.name, c)].read_text())[j.name] for c in corners}
     (folder / f"{j.name}.md").write_text(sheet(j.design, recs, corners=[short(c) for c in corners],
                                                libs=f"{j.name}__<corner>.lib"))
     picture(j.design, folder / f"{j.name}.png")
+
+
+def datasheet_check(j: Job, libfiles: dict, corners: list[str], folder: Path):
+    """Every figure of the written sheet against the cell's Liberty files, LEF and ring bench
+    record (ixshift/verify/datasheets.py, which reads them apart from the sheet's writer)."""
+    from .verify.datasheets import SheetError, check, read_lib
+    name = "datasheet figures vs Liberty and LEF"
+    try:
+        libs = {c: read_lib(libfiles[(j.name, c)].read_text()) for c in corners}
+        ring = ROOT / "reports" / "ring.json"
+        rec = next((r for r in json.loads(ring.read_text()) if r["cell"] == j.name), None) if ring.exists() else None
+        n, misses = check((folder / f"{j.name}.md").read_text(), libs,
+                          (folder / f"{j.name}.lef").read_text(), rec)
+    except (SheetError, OSError, ValueError, KeyError) as e:
+        j.add(name, False, f"could not compare: {type(e).__name__}: {e}")
+        return
+    j.add(name, not misses and n > 0, f"{n} figures, {len(misses)} misses" + (f": {misses[0]}" if misses else ""))
 
 
 # ---------------------------------------------------------------- stage 4: checks on the views
@@ -470,12 +489,13 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
     modules = []
     for j in js:
         modules.append(write_verilog(j, libfiles[(j.name, vc)], vc, new[j.name] / f"{j.name}.v"))
-        write_datasheet(j, libs, corners, new[j.name])
+        write_datasheet(j, libfiles, corners, new[j.name])
 
     step("sign-off", f"OpenSTA, ngspice vs Verilog at {', '.join(SIGNOFF_CORNERS)}, off-grid arcs")
 
     def views_checks(j):
         sta_check(j, [libfiles[(j.name, c)] for c in corners], build / "signoff" / "sta" / j.name)
+        datasheet_check(j, libfiles, corners, new[j.name])
         for c in SIGNOFF_CORNERS:
             vector_check(j, c, build, new[j.name] / f"{j.name}.v")
         if j.design.kind == "CORE" and any(v == "O" for v in j.design.circuit.pininfo.values()):

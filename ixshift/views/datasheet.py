@@ -1,17 +1,20 @@
 """Half-page datasheet per cell: cells/<name>/<name>.md with a layout picture <name>.png.
 
-Everything is read from what the build made: the request and circuit (function, pins,
-supplies), the layout (size, picture) and the characterization data of the typical and slow
-corners (build/char/<corner>.json, written by ixshift/sim/characterize.py).  Delays and energies
-are interpolated at one stated point (50 ps input slew, 5 fF load) from the same NLDM tables
-the Liberty files carry.
+The request and circuit (function, pins, supplies) and the layout (size, picture) come from the
+generator; every figure of characterization comes from the Liberty files the sheet names
+(lib/ixshift_<corner>.lib: the typical and slow corners, and a shifter's supply grid), read back
+by records(), so a sheet quotes the file a user's tools read.  Delays, energies and setup/hold
+are interpolated at one stated point (50 ps input slew, 5 fF load) in those NLDM tables.
+ixshift/verify/datasheets.py checks every figure of a written sheet against the files apart
+from this module.
+
+  python -m ixshift.views.datasheet [--lib-dir lib] [--cells-dir cells]
 """
 from __future__ import annotations
 
 import argparse
 import itertools
 import json
-import os
 import sys
 import tempfile
 from pathlib import Path
@@ -45,6 +48,69 @@ def _tbl(v):
     return json.loads(v) if isinstance(v, str) else v
 
 
+def _axes(lib, t) -> tuple[list[float], list[float], list[list[float]]]:
+    """A table's (slew axis, load or clock-slew axis, values [slew][other]), oriented by its
+    template's variables."""
+    from .liberty import floats
+    tmpl = next(g for g in lib.groups if g.name in ("lu_table_template", "power_lut_template")
+                and g.args[:1] == t.args[:1])
+    xs, ys = (floats(t.complex[f"index_{k}"][0]) for k in (1, 2))
+    vals = [floats(r) for r in t.complex["values"]]
+    first = ("input_net_transition", "input_transition_time", "constrained_pin_transition")
+    if tmpl.attrs["variable_1"] in first:
+        return xs, ys, vals
+    if tmpl.attrs["variable_2"] in first:
+        return ys, xs, [list(col) for col in zip(*vals)]
+    raise ValueError(f"table {t.name} ({t.args[0]}): no input-slew variable in its template")
+
+
+def records(text: str) -> dict[str, dict]:
+    """Each cell of a Liberty file as the record sheet() reads (the shape of a characterization
+    record, build/char/<corner>.json): pins, arcs with their delay and energy tables,
+    setup/hold tables and leakage states."""
+    from .liberty import parse
+    lib = parse(text)
+    out = {}
+    for c in lib.find("cell"):
+        pins = {p.args[0]: p for p in c.find("pin")}
+        rec = {"name": c.args[0], "inputs": [p for p, g in pins.items() if g.attrs["direction"] == "input"],
+               "outputs": [p for p, g in pins.items() if g.attrs["direction"] == "output"],
+               "pins": {}, "arcs": [], "constraints": []}
+        if c.find("ff"):
+            rec["ff"] = dict(c.one("ff").attrs)
+        states = c.find("leakage_power")
+        rec["leakage"] = ([{"power": float(g.attrs["value"])} for g in states] if states
+                          else [{"power": float(c.attrs["cell_leakage_power"])}])
+        for p, g in pins.items():
+            cap = g.attrs.get("rise_capacitance")
+            rec["pins"][p] = {"supply": g.attrs.get("related_power_pin"), "function": g.attrs.get("function"),
+                              "cap_rise": None if cap is None else float(cap)}
+            for t in g.find("timing"):
+                kind = t.attrs.get("timing_type", "combinational")
+                rel = t.attrs["related_pin"]
+                if kind in ("setup_rising", "hold_rising"):
+                    for e in ("rise", "fall"):
+                        xs, ys, v = _axes(lib, t.one(f"{e}_constraint"))
+                        rec["constraints"].append({"kind": kind.split("_")[0], "edge": e, "d_slews": xs,
+                                                   "clk_slews": ys, "values": v})
+                    continue
+                a = {"pin": rel, "out": p, "timing_type": kind, "power": {}}
+                for k in ("cell_rise", "cell_fall"):
+                    a["slews"], a["loads"], a[k] = _axes(lib, t.one(k))
+                for ip in (x for x in g.find("internal_power") if x.attrs["related_pin"] == rel):
+                    a["power"][ip.attrs["related_pg_pin"]] = {e: _axes(lib, ip.one(f"{e}_power"))[2]
+                                                              for e in ("rise", "fall")}
+                rec["arcs"].append(a)
+        out[c.args[0]] = rec
+    return out
+
+
+def lib_records(lib_dir: Path, corners) -> dict[str, dict]:
+    """{grid corner: {cell: record}} from lib_dir/ixshift_<corner>.lib, for the corners there are."""
+    from .liberty import lib_path
+    return {c: records(lib_path(lib_dir, c).read_text()) for c in corners if lib_path(lib_dir, c).exists()}
+
+
 def picture(d: Design, path: Path):
     import klayout.db as db
     from ..layout.render import png
@@ -66,7 +132,7 @@ def truth_table(rec: dict | None) -> list[str]:
         return []
     ins = rec["inputs"]
     outs = [o for o in rec["outputs"] if rec["pins"][o].get("function")]
-    if not outs or len(ins) > 3 or rec["function"] == "dff":
+    if not outs or len(ins) > 3 or "ff" in rec:
         return []
     L = ["| " + " | ".join(ins + outs) + " |", "|" + "---|" * (len(ins) + len(outs))]
     for vals in itertools.product((0, 1), repeat=len(ins)):
@@ -232,14 +298,10 @@ def ring_section(d: Design) -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--out", default=os.environ.get("IXSHIFT_BUILD", str(ROOT / "build")))
+    ap.add_argument("--lib-dir", default=str(ROOT / "lib"), help="the Liberty files the sheets quote")
     ap.add_argument("--cells-dir", default=str(ROOT / "cells"))
     a = ap.parse_args(argv)
-    data = {}
-    for p in sorted((Path(a.out) / "char").glob("*.json")):
-        if p.stem not in GRID:
-            continue
-        data[p.stem] = {c["name"]: c for c in json.loads(p.read_text())["cells"]}
+    data = lib_records(Path(a.lib_dir), GRID)
     n = 0
     for r in load(ROOT / "library.yaml"):
         d = generate(r)
