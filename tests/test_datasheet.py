@@ -93,6 +93,34 @@ def test_main_exit_codes(tmp_path):
     assert bad.returncode == 1 and "MISS ixs_lv_inv_1" in bad.stdout, bad.stdout + bad.stderr
 
 
+def test_sign_off_line_of_a_cell_on_request(tmp_path):
+    """deliver.datasheet_check on a library cell laid out as a delivered folder: PASS as committed,
+    FAIL with the sheet's delay doubled, FAIL without its Liberty file."""
+    from ixshift import deliver
+    r = next(r for r in load(ROOT / "library.yaml") if r.name == "ixs_iso0_1")
+    n = r.name
+    for f in (f"{n}.md", f"{n}.lef"):
+        shutil.copy(ROOT / "cells" / n / f, tmp_path / f)
+    shutil.copy(ROOT / "lib" / f"ixshift_{TYP}.lib", tmp_path / f"{n}__{TYP}.lib")
+    shutil.copy(ROOT / "lib" / f"ixshift_{SLOW}.lib", tmp_path / f"{n}__{SLOW}.lib")
+    files = {(n, c): tmp_path / f"{n}__{c}.lib" for c in (TYP, SLOW)}
+
+    def line():
+        j = deliver.Job(r, generate(r))
+        deliver.datasheet_check(j, files, [TYP, SLOW], tmp_path)
+        (c,) = j.checks
+        return c
+    c = line()
+    assert c.ok and c.name == "datasheet figures vs Liberty and LEF", c
+    md = (tmp_path / f"{n}.md").read_text()
+    (tmp_path / f"{n}.md").write_text(md.replace("| typ | A -> X | 172 |", "| typ | A -> X | 344 |"))
+    c = line()
+    assert not c.ok and "1 misses" in c.detail and "typ A -> X rise ps: sheet 344" in c.detail, c
+    files[(n, SLOW)].unlink()
+    c = line()
+    assert not c.ok and "could not compare" in c.detail, c
+
+
 # ---------------------------------------------------------------- shared case c-datasheet
 def test_case_c_datasheet(tmp_path, libs, recs):
     text = re.sub(r"\s+", " ", CASE.read_text())
@@ -297,8 +325,10 @@ def test_garbled_sheets(libs):
     assert any("unparsed line" in m for m in misses("ixs_lsup_1", md + "\nSomething else: 3 ps.\n", libs))
     assert any("no leakage line" in m for m in misses("ixs_lsup_1", re.sub(r"(?m)^Leakage: .*$", "", md), libs))
     assert any("'5x5' is not a number" in m for m in misses("ixs_lsup_1", md.replace("| typ | A -> X | 555 |", "| typ | A -> X | 5x5 |"), libs))
-    assert any("a table of no known kind" in m for m in misses("ixs_lsup_1", md.replace("| A | X |", "| A | Q |"), libs)) or \
-        any("truth table columns" in m for m in misses("ixs_lsup_1", md.replace("| A | X |", "| A | Q |"), libs))
+    assert misses("ixs_lsup_1", md.replace("| A | X |", "| A | Q |"), libs) == [
+        "ixs_lsup_1: truth table columns ['A', 'Q'], the file's inputs ['A'] and outputs ['X']"]
+    assert any("a table of no known kind" in m for m in misses("ixs_lsup_1", md + "\n| a | b |\n|---|---|\n| 1 | 2 |\n", libs))
+    assert any("table without its rule line" in m for m in misses("ixs_lsup_1", md.replace("| A | X |\n|---|---|", "| A | X |"), libs))
     assert misses("ixs_lsup_1", "", libs) == ["a sheet without its '# <cell>' title"]
     half = md[:len(md) // 2]
     assert misses("ixs_lsup_1", half, libs) != []

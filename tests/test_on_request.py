@@ -34,7 +34,7 @@ SIGNOFF = ["Via1 access on the tech LEF's Metal2 grid", "oxide stress (request C
            "NW.b1 (ixshift check", "fused 1.2 V / 3.3 V NWell", "kit LVS against the request CDL",
            "Magic extraction", "oxide stress (extracted netlist)", "OpenSTA read_liberty",
            "extracted netlist in ngspice vs Verilog model at typ", "extracted netlist in ngspice vs Verilog model at slow",
-           "off-grid arc vs Liberty at typ", "more units than "]
+           "off-grid arc vs Liberty at typ", "more units than ", "datasheet figures vs Liberty and LEF"]
 
 
 def pick_variants(seed: int = SEED) -> list[dict]:
@@ -115,6 +115,16 @@ def test_every_view_of_each_cell(delivered):
         # the datasheet and its picture
         md = (folder / f"{n}.md").read_text()
         assert md.startswith(f"# {n}\n") and f"![{n}]({n}.png)" in md and "| typ | A -> X |" in md
+        # its figures are its own Liberty file's (ixshift/verify/datasheets.py), and a doubled
+        # delay in it is the one miss
+        from ixshift.verify.datasheets import check, read_lib
+        libs = {CORNER: read_lib((folder / f"{n}__{CORNER}.lib").read_text())}
+        lef = (folder / f"{n}.lef").read_text()
+        figures, misses = check(md, libs, lef)
+        assert misses == [] and figures > 10, misses
+        row = re.search(r"^\| typ \| A -> X \| ([0-9]+) \|", md, re.M)
+        bad = md.replace(row.group(0), f"| typ | A -> X | {2 * int(row.group(1))} |")
+        assert len(check(bad, libs, lef)[1]) == 1
         assert (folder / f"{n}.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 

@@ -44,10 +44,6 @@ def interp(xs, ys, table, x, y) -> float:
             + (1 - fx) * fy * t[i][j + 1] + fx * fy * t[i + 1][j + 1])
 
 
-def _tbl(v):
-    return json.loads(v) if isinstance(v, str) else v
-
-
 def _axes(lib, t) -> tuple[list[float], list[float], list[list[float]]]:
     """A table's (slew axis, load or clock-slew axis, values [slew][other]), oriented by its
     template's variables."""
@@ -150,9 +146,9 @@ def _table(intro: str, head: list[str], rows: list[str]) -> list[str]:
 
 
 def sheet(d: Design, recs: dict[str, dict], corners=CORNERS, libs: str = "lib/ixshift_<corner>.lib") -> str:
-    """recs: {grid corner name: the cell's characterization record}; the tables show `corners`
-    (short or grid names; the library's sheets typ and slow, a cell on request its own); `libs`:
-    how the sheet names the Liberty files its tables come from."""
+    """recs: {grid corner name: the cell's record of that corner's Liberty file (records())}; the
+    tables show `corners` (short or grid names; the library's sheets typ and slow, a cell on
+    request its own); `libs`: how the sheet names the Liberty files its tables come from."""
     n = d.circuit.name
     grid = recs
     recs = {c: grid[full(c)] for c in corners if full(c) in grid}
@@ -200,9 +196,9 @@ def sheet(d: Design, recs: dict[str, dict], corners=CORNERS, libs: str = "lib/ix
             if a.get("timing_type") in ("setup_rising", "hold_rising"):
                 continue
             sl, ld = a["slews"], a["loads"]
-            cr = interp(sl, ld, _tbl(a["cell_rise"]), SLEW, LOAD)
-            cf = interp(sl, ld, _tbl(a["cell_fall"]), SLEW, LOAD)
-            e = sum(interp(sl, ld, _tbl(v["rise"]), SLEW, LOAD) + interp(sl, ld, _tbl(v["fall"]), SLEW, LOAD)
+            cr = interp(sl, ld, a["cell_rise"], SLEW, LOAD)
+            cf = interp(sl, ld, a["cell_fall"], SLEW, LOAD)
+            e = sum(interp(sl, ld, v["rise"], SLEW, LOAD) + interp(sl, ld, v["fall"], SLEW, LOAD)
                     for v in a.get("power", {}).values())
             arcs_rows.append(f"| {corner} | {a['pin']} -> {a['out']} | {cr * 1000:.0f} | {cf * 1000:.0f} | "
                              f"{e * 1000:.2f} |")
@@ -251,8 +247,8 @@ def supply_sweep(d: Design, grid: dict, libs: str = "lib/ixshift_<corner>.lib") 
                     continue
                 found += 1
                 sl, ld = a["slews"], a["loads"]
-                cells.append(f"{interp(sl, ld, _tbl(a['cell_rise']), SLEW, LOAD) * 1000:.0f} / "
-                             f"{interp(sl, ld, _tbl(a['cell_fall']), SLEW, LOAD) * 1000:.0f}")
+                cells.append(f"{interp(sl, ld, a['cell_rise'], SLEW, LOAD) * 1000:.0f} / "
+                             f"{interp(sl, ld, a['cell_fall'], SLEW, LOAD) * 1000:.0f}")
             rows.append(f"| {p} | {vdd:.2f} | " + " | ".join(cells) + " |")
     if found < 2:      # one supply point (a cell on request at few corners) is no sweep
         return []

@@ -27,7 +27,9 @@ per check with the tool's own verdict and its numbers:
 - one arc re-simulated at an off-grid point against the new Liberty (within 10 %), and OpenSTA reads
   the Liberty without a warning;
 - a cell with more units than its drive's default: its Liberty no slower than the library's default
-  cell at the default's largest load, every arc and input slew, at each corner ("More units" below).
+  cell at the default's largest load, every arc and input slew, at each corner ("More units" below);
+- every figure of the datasheet against the new Liberty files, the LEF and the ring bench record
+  (ixshift/verify/datasheets.py, "Datasheets" below).
 
 A check with nothing to look at says so (`N/A` and why: a tap cell has no devices for the LVS, whose
 place Magic's wells-tied check takes; a tie cell has no inputs to drive against its Verilog).
@@ -86,7 +88,8 @@ delay at 4 fF and FO4, kit DRC/LVS -> reports/sweep.md, reports/sweep.png), `mak
 unit count of every family and drive against the drive's default at its largest load ->
 ixshift/cells/units.yaml, reports/units.md), `make report` (sizes
 beside the kit's cells with DRC/LVS per cell -> reports/library.md), `make views` (extraction,
-characterization, lib/*.lib, verilog/ixshift.v), `make datasheets`, `make clean`.  Cells on request
+characterization, lib/*.lib, verilog/ixshift.v), `make datasheets` (the sheets, quoting lib/*.lib),
+`make datasheet-check` (every sheet's figures against lib/, the LEF and reports/ring.json), `make clean`.  Cells on request
 take every field of a request (below), e.g. a guard ring cell at one corner:
 
 ```
@@ -191,18 +194,47 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
 | `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second measurement of pin capacitance, resistor-driven slow ramps) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), a cell with more units against its default (`units.py`) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), every datasheet figure against the files it quotes (`datasheets.py`), a cell with more units against its default (`units.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
 | `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`), the unit counts verified against their default (`units.py`) |
 | `ixshift/deliver.py` | a cell on request (`ixshift cell`, `ixshift lib`): every view and the sign-off, installed only when every check passed |
 | `ixshift/cli.py`, `ixshift/cmdline.py` | the `ixshift` command; the options the module command lines share |
-| `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png); GDS is built into `build/` |
+| `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png, "Datasheets" below); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |
 | `lib/ixshift_<corner>.lib` | Liberty per corner of the grid (27 files) from our ngspice runs on the Magic-extracted netlists; what CI compares with a source in each is under "Liberty corners" |
 | `verilog/ixshift.v` | Verilog models with specify blocks |
 | `bench/` | SPICE bench templates (sizing study, proof, characterization, comparison) |
 | `reports/` | generated short reports (proof, bench, compare, library, demo) |
+
+## Datasheets
+
+`cells/<name>/<name>.md` (and a cell on request's `<name>.md`) is written by
+ixshift/views/datasheet.py from the request, the layout and the Liberty files it names: it reads
+lib/ixshift_<corner>.lib back (`records()`), so every figure of characterization is the file's own
+table at the stated point (50 ps input slew, 5 fF load; setup/hold at 50 ps on both pins), the
+shifters' supply sweep from the 18 tt and ss files.
+
+ixshift/verify/datasheets.py checks every figure of a sheet against those files, reading the
+Markdown and the Liberty itself (not through the writer): delays, internal energy (every
+related_pg_pin's rise_power + fall_power), setup/hold, the sweep (each entry from the file whose
+header has that process, both supplies and the stated temperature), pin capacitances (the named
+corner's rise_capacitance), directions and supplies, the leakage line's corner (model section,
+voltage_map, nom_temperature) and its least and greatest state with their count, every truth
+table row against the Liberty `function`, the size against the LEF's SIZE and SITE, and a ring
+cell's bench figures against reports/ring.json. Tables are oriented by their template's variables
+and read in the file's units. A figure passes when it is its reference rounded to the sheet's
+precision for that kind (1 ps, 0.01 fJ, 0.01 fF, 0.01 um, three significant digits of leakage):
+within half a unit of its last digit. A row or section the files call for and the sheet lacks, a
+row twice, a line or table of no known kind, a missing Liberty file, LEF or ring record: each is a
+miss. tests/test_datasheet.py runs it on the 52 committed sheets (1580 figures, 0 misses) and
+asserts that each sheet is what the writer makes of the committed files today, to the byte (this
+also covers the words: description, unit use, guard ring lines, which the check does not read).
+Shared case c-datasheet (ixs_lsup_1's typ A -> X rise written 1110 ps for 555) is one miss. Each
+kind of figure 0.45 of its unit off its reference passes and 0.55 off fails, on each side. Not
+compared: the layout picture (`<name>.png`: only that it exists), and the ring bench figures
+against the bench itself (reports/ring.json is its output). A cell on request's sign-off runs the
+same check on its own sheet, Liberty files and LEF.
 
 ## Liberty corners
 
