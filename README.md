@@ -226,15 +226,16 @@ cell's bench figures against reports/ring.json. Tables are oriented by their tem
 and read in the file's units. A figure passes when it is its reference rounded to the sheet's
 precision for that kind (1 ps, 0.01 fJ, 0.01 fF, 0.01 um, three significant digits of leakage):
 within half a unit of its last digit. A row or section the files call for and the sheet lacks, a
-row twice, a line or table of no known kind, a missing Liberty file, LEF or ring record: each is a
-miss. tests/test_datasheet.py runs it on the 52 committed sheets (1580 figures, 0 misses) and
-asserts that each sheet is what the writer makes of the committed files today, to the byte (this
-also covers the words: description, unit use, guard ring lines, which the check does not read).
-Shared case c-datasheet (ixs_lsup_1's typ A -> X rise written 1110 ps for 555) is one miss. Each
-kind of figure 0.45 of its unit off its reference passes and 0.55 off fails, on each side. Not
-compared: the layout picture (`<name>.png`: only that it exists), and the ring bench figures
-against the bench itself (reports/ring.json is its output). A cell on request's sign-off runs the
-same check on its own sheet, Liberty files and LEF.
+row twice, a line or table of no known kind, a missing Liberty file or LEF, ring bench figures
+without their record: each is a miss. tests/test_datasheet.py runs it on the 52 committed sheets
+(1580 figures, 0 misses: `make datasheet-check` at c78ccb1) and asserts that each sheet is what
+the writer makes of the committed files today, to the byte (this also covers the words:
+description, unit use, guard ring lines, which the check does not read). Shared case c-datasheet
+(ixs_lsup_1's typ A -> X rise written 1110 ps for 555) is one miss. Each kind of figure 0.45 of
+its unit off its reference passes and 0.55 off fails, on each side. Not compared: the layout
+picture (`<name>.png`: only that it exists), and the ring bench figures against the bench itself
+(reports/ring.json is its output). A cell on request's sign-off runs the same check on its own
+sheet, Liberty files and LEF.
 
 ## Liberty corners
 
