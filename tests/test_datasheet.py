@@ -121,6 +121,26 @@ def test_sign_off_line_of_a_cell_on_request(tmp_path):
     assert not c.ok and "could not compare" in c.detail, c
 
 
+@pytest.mark.parametrize("corners", [["typ"], ["typ", "slow"], ["typ", "fast"], ["slow", "fast", "typ"],
+                                     [corner_name("tt", 1.08, 3.00), "typ"], [corner_name("ss", 1.32, 3.60)]],
+                         ids=["typ", "typ+slow", "typ+fast", "three", "grid name", "ss only"])
+def test_sheets_at_other_corners(libs, recs, corners):
+    """A cell on request shows the corners asked for: the writer's sheet at other corner sets
+    checks clean against those files alone, and its first delay doubled is the one miss."""
+    for r in load(ROOT / "library.yaml"):
+        if r.name not in ("ixs_lsup_1", "ixs_lv_dff_1", "ixs_iso1_1_gr"):
+            continue
+        d = generate(r)
+        n = r.name
+        grid = [full(c) for c in corners]
+        md = W.sheet(d, {c: recs[c][n] for c in grid if n in recs[c]}, corners=corners)
+        ls = {c: libs[c] for c in grid}
+        assert misses(n, md, ls) == [], (n, corners)
+        row = re.search(r"^\| \S+ \| \S+ -> \S+ \| ([0-9]+) \|", md, re.M)
+        bad = md.replace(row.group(0), row.group(0).replace(f"| {row.group(1)} |", f"| {2 * int(row.group(1))} |"))
+        assert len(misses(n, bad, ls)) == 1, (n, corners)
+
+
 # ---------------------------------------------------------------- shared case c-datasheet
 def test_case_c_datasheet(tmp_path, libs, recs):
     text = re.sub(r"\s+", " ", CASE.read_text())

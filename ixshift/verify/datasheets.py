@@ -52,6 +52,9 @@ LEAK_DIGITS = 3
 RING = [("ring_r", 1), ("taps_r", 1), (("noring", "bounce_mv"), 2), (("ring", "bounce_mv"), 2), ("gain", 1),
         (("noring", "glitch_mv"), 3), (("ring", "glitch_mv"), 3), ("cap_total_ff", 2)]
 SLEW_VARS = ("input_net_transition", "input_transition_time", "constrained_pin_transition")
+# the shifters' supply sweep: every file of these model sections at these temperatures that holds
+# the cell (README, "Datasheets": the tt and ss files); a sweep of one file is none
+SWEEP = {"mos_tt": 25.0, "mos_ss": 125.0}
 NUM = r"-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?"
 
 
@@ -226,12 +229,13 @@ class Check:
         parts = line[len("Leakage: "):].rstrip(".").split("; ")
         seen = []
         for part in parts:
-            m = re.fullmatch(rf"(\w+): (\S+) \((mos_\w+), VDD ({NUM}) V, VDDH ({NUM}) V, ({NUM}) C\): "
+            # "<short name>: <grid name> (...)" or "<grid name> (...)"
+            m = re.fullmatch(rf"(?:(\w+): )?(\S+) \((mos_\w+), VDD ({NUM}) V, VDDH ({NUM}) V, ({NUM}) C\): "
                              rf"({NUM}) \.\. ({NUM}) nW over ([0-9]+) input states?", part)
             if not m:
                 self.miss(f"leakage: unparsed {part!r}")
                 continue
-            label = m.group(1)
+            label = m.group(1) or m.group(2)
             seen.append(label)
             lib, g = self.lib(label), self.cell(label)
             if lib is None or g is None:
@@ -451,7 +455,7 @@ def check(md: str, libs: dict[str, Lib], lef: str | None, ring: dict | None = No
     c = Check(name, libs, lef, ring)
     # the corners the sheet shows: those of its leakage line, which every characterized sheet has
     leak = next((ln for ln in lines if ln.startswith("Leakage: ")), None)
-    shown = re.findall(r"(?:^Leakage: |; )(\w+): ", leak) if leak else []
+    shown = re.findall(r"(?:^Leakage: |; )(\w+)(?:: | \()", leak) if leak else []
     if not shown:
         c.miss("no leakage line (the sheet shows no corner)")
     typ = c.cell(shown[0]) if shown else None
@@ -517,6 +521,8 @@ def check(md: str, libs: dict[str, Lib], lef: str | None, ring: dict | None = No
                 c.miss("sweep table: unparsed sentence")
                 continue
             temps = {k: float(v) for k, v in re.findall(rf"(\w+) ({NUM}) C", p.group(3))}
+            if {f"mos_{k}": v for k, v in temps.items()} != SWEEP:
+                c.miss(f"sweep at {temps}, not at the sweep's corners {SWEEP}")
             c.sweep_table(head, rows, (float(p.group(1)), float(p.group(2))), temps)
             done.add("sweep")
         elif typ is not None and intro == f"![{name}]({name}.png)":
@@ -537,7 +543,7 @@ def check(md: str, libs: dict[str, Lib], lef: str | None, ring: dict | None = No
         if any(c.constraints(x) for x in shown):
             need.add("constraints")
         if typ.attrs.get("is_level_shifter") == "true" and sum(
-                1 for x in libs.values() if x.cell(name) is not None) >= 2:
+                1 for x in libs.values() if x.cell(name) is not None and SWEEP.get(x.section) == x.temp) >= 2:
             need.add("sweep")
     if ring is not None:
         need.add("ring")

@@ -27,7 +27,6 @@ from ..corners import CORNERS as GRID, VDDHS, VDDS, corner_name, full, text as c
 from ..paths import ROOT
 SLEW, LOAD = 0.05, 0.005           # ns, pF: the datasheet's operating point
 CORNERS = ("typ", "slow")          # short names of ixshift/corners.py
-CORNER_TEXT = {c: f"{c}: {corner_text(c)}" for c in CORNERS}
 SHIFTERS = ("up-shift", "down-shift", "enable-gated-up-shift")
 SWEEP_PT = ("tt", "ss")            # the shifters' delay over the supply grid at these
 
@@ -218,7 +217,9 @@ def sheet(d: Design, recs: dict[str, dict], corners=CORNERS, libs: str = "lib/ix
         r = recs.get(corner)
         if r and r["leakage"]:
             vals = [x["power"] for x in r["leakage"]]
-            leak.append(f"{CORNER_TEXT.get(corner) or corner_text(corner)}: {min(vals):.3g} .. {max(vals):.3g} nW over "
+            # named as the tables name it (typ, slow, fast: with the grid name after it)
+            named = corner_text(corner) if corner == full(corner) else f"{corner}: {corner_text(corner)}"
+            leak.append(f"{named}: {min(vals):.3g} .. {max(vals):.3g} nW over "
                         f"{len(vals)} input state{'s' if len(vals) != 1 else ''}")
     if leak:
         L += ["Leakage: " + "; ".join(leak) + ".", ""]
