@@ -388,3 +388,19 @@ def test_missing_files(tmp_path, libs):
         D.check_library(cells, lib, ring)
     with pytest.raises(D.SheetError):
         D.check_library(cells, tmp_path / "nolib", ring)
+
+
+def test_units_read_from_the_file():
+    """The check reads the file's units: one it does not know is an error, not a guess."""
+    text = (ROOT / "lib" / f"ixshift_{TYP}.lib").read_text()
+    lib = D.read_lib(text)
+    assert (lib.ps, lib.ff, lib.fj, lib.nw) == (1000.0, 1000.0, 1000.0, 1.0)
+    assert D.read_lib(text.replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);")).ff == 1.0
+    assert D.read_lib(text.replace('time_unit : "1ns";', 'time_unit : "1ps";')).ps == 1.0
+    for a, b in (("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, xf);"),
+                 ("capacitive_load_unit (1, pf);", ""),
+                 ('time_unit : "1ns";', 'time_unit : "1 parsec";'),
+                 ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1nJ";')):
+        assert a in text
+        with pytest.raises((D.SheetError, KeyError)):
+            D.read_lib(text.replace(a, b))

@@ -104,12 +104,10 @@ def read_lib(text: str) -> Lib:
     head = re.search(r"corner (\S+): (mos_\w+), ", text)
     if not head:
         raise SheetError(f"{g.args[0]}: the header names no corner and model section")
-    cap = g.complex.get("capacitive_load_unit")
-    if not cap:
-        raise SheetError(f"{g.args[0]}: no capacitive_load_unit")
-    ff = float(cap[0]) * _SI[cap[1].lower()[0]] / 1e-15 if cap[1].lower() in ("pf", "ff", "nf") else None
-    if ff is None:
+    cap = g.complex.get("capacitive_load_unit") or ["", ""]
+    if cap[1].lower() not in ("ff", "pf", "nf"):
         raise SheetError(f"{g.args[0]}: capacitive_load_unit {cap}")
+    ff = float(cap[0]) * _SI[cap[1].lower()[0]] / 1e-15
     volts = {m.group(1): float(m.group(2)) for m in re.finditer(r"voltage_map \((\w+), ([-0-9.]+)\)", text)}
     v = _unit(g.attrs["voltage_unit"], "V")
     r = lambda x: float(f"{x:.12g}")         # 1e-9 / 1e-12 is 1000.0000000000001 in floats
