@@ -14,8 +14,6 @@ import json
 import math
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -33,11 +31,15 @@ TYP, SLOW = full("typ"), full("slow")
 
 @pytest.fixture(scope="module")
 def libs():
-    return {x.corner: x for x in (D.read_lib(p.read_text()) for p in sorted((ROOT / "lib").glob("*.lib")))}
+    return D.read_libs(ROOT / "lib")
+
+
+RINGS = json.loads((ROOT / "reports" / "ring.json").read_text())
 
 
 @pytest.fixture(scope="module")
 def recs():
+    """The writer's reading of the same files, as `make datasheets` reads them."""
     return W.lib_records(ROOT / "lib", CORNERS)
 
 
@@ -46,7 +48,7 @@ def sheet(name: str) -> str:
 
 
 def ring_of(name: str):
-    return next((r for r in json.loads((ROOT / "reports" / "ring.json").read_text()) if r["cell"] == name), None)
+    return next((r for r in RINGS if r["cell"] == name), None)
 
 
 def misses(name: str, md: str, libs, lef: str | None = "committed", ring="committed") -> list[str]:
@@ -54,16 +56,14 @@ def misses(name: str, md: str, libs, lef: str | None = "committed", ring="commit
     return D.check(md, libs, lef, ring_of(name) if ring == "committed" else ring)[1]
 
 
-def copy_repo(tmp: Path) -> tuple[Path, Path, Path]:
+def copy_cells(tmp: Path) -> Path:
     shutil.copytree(ROOT / "cells", tmp / "cells")
-    shutil.copytree(ROOT / "lib", tmp / "lib")
-    shutil.copy(ROOT / "reports" / "ring.json", tmp / "ring.json")
-    return tmp / "cells", tmp / "lib", tmp / "ring.json"
+    return tmp / "cells"
 
 
 # ---------------------------------------------------------------- the committed sheets
-def test_committed_sheets_agree_with_their_files():
-    n, figures, ms = D.check_library(ROOT / "cells", ROOT / "lib", ROOT / "reports" / "ring.json")
+def test_committed_sheets_agree_with_their_files(libs):
+    n, figures, ms = D.check_library(ROOT / "cells", libs, RINGS)
     assert ms == []
     assert n == len(load(ROOT / "library.yaml")) == 52
     assert figures >= 1500, figures
@@ -81,16 +81,13 @@ def test_committed_sheets_are_what_the_writer_makes_of_the_committed_liberty(rec
     assert differ == []
 
 
-def test_main_exit_codes(tmp_path):
-    cmd = [sys.executable, "-m", "ixshift.verify.datasheets"]
-    ok = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    assert ok.returncode == 0 and "0 misses" in ok.stdout, ok.stdout + ok.stderr
-    cells, lib, ring = copy_repo(tmp_path)
+def test_main_exit_code_on_a_miss(tmp_path, capsys):
+    """The command, as `make datasheet-check` runs it, exits 1 on a copy with one row garbled."""
+    cells = copy_cells(tmp_path)
     p = cells / "ixs_lv_inv_1" / "ixs_lv_inv_1.md"
     p.write_text(p.read_text().replace("| typ | A -> Y |", "| typ | A -> Y | 1 |", 1))
-    bad = subprocess.run(cmd + ["--cells-dir", str(cells), "--lib-dir", str(lib), "--ring", str(ring)],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert bad.returncode == 1 and "MISS ixs_lv_inv_1" in bad.stdout, bad.stdout + bad.stderr
+    assert D.main(["--cells-dir", str(cells)]) == 1
+    assert "MISS ixs_lv_inv_1" in capsys.readouterr().out
 
 
 def test_sign_off_line_of_a_cell_on_request(tmp_path):
@@ -153,10 +150,10 @@ def test_case_c_datasheet(tmp_path, libs, recs):
     bad = md.replace(line, f"| typ | A -> X | {new} |")
     ms = misses("ixs_lsup_1", bad, libs)
     assert len(ms) == 1 and "typ A -> X rise ps: sheet 1110" in ms[0], ms
-    # through the library check and its command, as CI would read the copy
-    cells, lib, ring = copy_repo(tmp_path)
+    # through the library check, as `make datasheet-check` reads a copy
+    cells = copy_cells(tmp_path)
     (cells / "ixs_lsup_1" / "ixs_lsup_1.md").write_text(bad)
-    assert len(D.check_library(cells, lib, ring)[2]) == 1
+    assert len(D.check_library(cells, libs, RINGS)[2]) == 1
     # the case's reference: bilinear interpolation of the committed typical file at 0.05 ns / 0.005 pF
     ref = re.search(r"gives\s+(\d+) / (\d+) ps for ixs_lsup_1 A->X \(and (\d+) / (\d+) ps, (\d+) / (\d+) ps for "
                     r"ixs_iso0_1", text)
@@ -366,28 +363,22 @@ def test_missing_files(tmp_path, libs):
     assert any("reports/ring.json has no record" in m for m in misses("ixs_iso0_1_gr", md, libs, ring=None))
     no_slow = {k: v for k, v in libs.items() if k != SLOW}
     assert any(f"no Liberty file of corner {SLOW}" in m for m in misses("ixs_iso0_1_gr", md, no_slow))
-    cells, lib, ring = copy_repo(tmp_path)
+    cells = copy_cells(tmp_path)
     (cells / "ixs_lv_buf_1" / "ixs_lv_buf_1.md").unlink()
     shutil.rmtree(cells / "ixs_hv_inv_1")
     (cells / "ixs_lv_inv_2" / "ixs_lv_inv_2.png").unlink()
-    ms = D.check_library(cells, lib, ring)[2]
+    ms = D.check_library(cells, libs, RINGS)[2]
     assert sorted(ms) == ["ixs_hv_inv_1: a cell of the Liberty files without a sheet", "ixs_lv_buf_1: no ixs_lv_buf_1.md",
                           "ixs_lv_inv_2: no ixs_lv_inv_2.png beside the sheet"], ms
-    # a Liberty file cut in half or without its header, and no ring bench record file
-    p = lib / f"ixshift_{TYP}.lib"
-    text = p.read_text()
-    p.write_text(text[:len(text) // 2])
-    with pytest.raises((D.SheetError, ValueError, IndexError)):
-        D.check_library(cells, lib, ring)
-    p.write_text(re.sub(r"corner \S+: mos_tt, ", "", text, count=1))
+    # a Liberty file cut in half or without its header, no Liberty file, no ring bench records
+    text = (ROOT / "lib" / f"ixshift_{TYP}.lib").read_text()
+    with pytest.raises(ValueError, match="not closed"):
+        D.read_lib(text[:len(text) // 2])
     with pytest.raises(D.SheetError):
-        D.check_library(cells, lib, ring)
-    p.write_text(text)
-    ring.unlink()
-    with pytest.raises(OSError):
-        D.check_library(cells, lib, ring)
+        D.read_lib(re.sub(r"corner \S+: mos_tt, ", "", text, count=1))
     with pytest.raises(D.SheetError):
-        D.check_library(cells, tmp_path / "nolib", ring)
+        D.read_libs(tmp_path / "nolib")
+    assert D.main(["--ring", str(tmp_path / "no_ring.json")]) == 1
 
 
 def test_units_read_from_the_file():

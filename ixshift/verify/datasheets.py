@@ -550,16 +550,21 @@ def check(md: str, libs: dict[str, Lib], lef: str | None, ring: dict | None = No
     return c.figures, list(dict.fromkeys(c.misses))
 
 
-def check_library(cells_dir: Path, lib_dir: Path, ring_json: Path | None) -> tuple[int, int, list[str]]:
-    """Every cell of every Liberty file in lib_dir has a sheet in cells_dir, and every sheet checks.
-    Returns (sheets, figures, misses)."""
-    libs, misses = {}, []
+def read_libs(lib_dir: Path) -> dict[str, Lib]:
+    """Every Liberty file of lib_dir by the corner its header names."""
+    libs = {}
     for p in sorted(Path(lib_dir).glob("*.lib")):
         lib = read_lib(p.read_text())
         libs[lib.corner] = lib
     if not libs:
         raise SheetError(f"no Liberty file in {lib_dir}")
-    ring = json.loads(ring_json.read_text()) if ring_json else []
+    return libs
+
+
+def check_library(cells_dir: Path, libs: dict[str, Lib], ring: list[dict]) -> tuple[int, int, list[str]]:
+    """Every cell of the Liberty files has a sheet in cells_dir with its picture, and every sheet
+    checks.  ring: the records of reports/ring.json.  Returns (sheets, figures, misses)."""
+    misses = []
     names = sorted({c.args[0] for x in libs.values() for c in x.group.find("cell")})
     sheets = sorted(p.name for p in Path(cells_dir).iterdir() if p.is_dir()) if Path(cells_dir).is_dir() else []
     misses += [f"{n}: a cell of the Liberty files without a sheet" for n in names if n not in sheets]
@@ -589,7 +594,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
 
     def go():
-        n, figures, misses = check_library(Path(a.cells_dir), Path(a.lib_dir), Path(a.ring))
+        ring = json.loads(Path(a.ring).read_text())
+        n, figures, misses = check_library(Path(a.cells_dir), read_libs(Path(a.lib_dir)), ring)
         return verdict(f"datasheets: {n} sheets, {figures} figures against the Liberty files, LEF and "
                        f"ring bench", misses)
     return run("datasheets", go, SheetError, OSError, ValueError, KeyError)

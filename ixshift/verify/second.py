@@ -8,7 +8,8 @@ A writer that filed the rising-output energy under fall_power went through CI th
 case c-power-edges).
 
 This bench uses nothing of ixshift/sim but the ngspice runner (spice.run_spice: the kit's
-.spiceinit, one thread) and the models folder.  It reads what it needs from the Liberty file
+.spiceinit, one thread), the models folder and spice.oxides (which MOS libraries a netlist's
+devices need).  It reads what it needs from the Liberty file
 itself: the corner (the model section named in the header comment, voltage_map,
 nom_temperature), the input-edge driver of each supply, each pin's direction, function and
 related power pin, the tables' indices; the cell is the extracted netlist
@@ -59,7 +60,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import KIT_SPICE, ROOT
-from ..sim.spice import MODELS, parse_meas, run_spice
+from ..sim.spice import MODELS, oxides, parse_meas, run_spice
 from ..views.liberty import Group, floats, parse
 
 # Agreement: the two simulations differ by the time step control of one deck against another,
@@ -179,13 +180,15 @@ def index(g: Group, k: int) -> list[float]:
 
 
 # ---------------------------------------------------------------- decks
-def _head(title: str, corner: Corner, pex: Path) -> list[str]:
-    """The models of the corner's section, the cell, the temperature; ngspice's default reltol
-    (1e-3) and, in the transients below, a 5 ps maximum step: 2 ps with reltol 1e-4 cost 40 %
-    more CPU for the same agreement (within 0.1 % of the worst delay and energy)."""
-    return [f"* Ixshift second simulation (ixshift/verify/second.py): {title}",
-            f".lib {MODELS}/cornerMOSlv.lib {corner.section}", f".lib {MODELS}/cornerMOShv.lib {corner.section}",
-            f".include {pex}", f".temp {corner.temp:g}", ".option reltol=1e-3"]
+def _head(title: str, corner: Corner, pex: Path, also=()) -> list[str]:
+    """The models of the corner's section for the oxides the cell (and the netlists `also`)
+    use, the cell, the temperature; ngspice's default reltol (1e-3) and, in the transients below,
+    a 5 ps maximum step: 2 ps with reltol 1e-4 cost 40 % more CPU for the same agreement (within
+    0.1 % of the worst delay and energy).  A MOS library no device uses is not read: it costs
+    ngspice 0.05 to 0.12 s a start and changes nothing (the runner's spice.oxides finds them)."""
+    return ([f"* Ixshift second simulation (ixshift/verify/second.py): {title}"]
+            + [f".lib {MODELS}/cornerMOS{ox}.lib {corner.section}" for ox in oxides([pex, *also])]
+            + [f".include {pex}", f".temp {corner.temp:g}", ".option reltol=1e-3"])
 
 
 def _dut(cell: Cell, corner: Corner, nodes: dict[str, str], name: str = "XDUT") -> list[str]:
@@ -207,21 +210,21 @@ def _dut(cell: Cell, corner: Corner, nodes: dict[str, str], name: str = "XDUT") 
     return lines + [f"{name} {' '.join(conn[p] for p in cell.ports)} {cell.name}"]
 
 
-def _driver(corner: Corner, supply: str, run: Path) -> tuple[list[str], str, list[str]]:
-    """(include lines, subcircuit name, its ports) of the driver the header names for inputs on
+def _driver(corner: Corner, supply: str, run: Path) -> tuple[Path, str, list[str]]:
+    """(netlist file, subcircuit name, its ports) of the driver the header names for inputs on
     `supply`: a kit cell from the kit's netlist, an Ixshift cell from its committed CDL (renamed,
     so the driver never clashes with the cell under test)."""
     name, _ = corner.drivers[supply]
     if name.startswith("sg13g2_"):
         m = re.search(rf"^\.subckt {name} (.*)$", KIT_SPICE.read_text(), re.M | re.I)
-        return [f".include {KIT_SPICE}"], name, m.group(1).split()
+        return KIT_SPICE, name, m.group(1).split()
     cdl = (ROOT / "cells" / name / f"{name}.cdl").read_text()
     body = [("X" + ln if ln.startswith("M") else ln) for ln in cdl.splitlines() if not ln.startswith("*")]
     text = "\n".join(body).replace(f".SUBCKT {name} ", f".SUBCKT drv_{name} ") + "\n"
     run.mkdir(parents=True, exist_ok=True)
     (run / f"drv_{name}.sp").write_text(text)
     ports = re.search(rf"^\.SUBCKT drv_{name} (.*)$", text, re.M).group(1).split()
-    return [f".include drv_{name}.sp"], f"drv_{name}", ports
+    return run / f"drv_{name}.sp", f"drv_{name}", ports
 
 
 def _meas(log: str, keys: list[str], where: str) -> dict[str, float]:
@@ -239,11 +242,11 @@ def driven_edges(cell: Cell, corner: Corner, pex: Path, pin: str, side: dict[str
     """The driver's rising and falling edge into `pin`, normalized (module docstring)."""
     sup = cell.supply(pin)
     v = corner.volts[sup]
-    inc, sub, ports = _driver(corner, sup, run)
+    drv, sub, ports = _driver(corner, sup, run)
     ramp = corner.drivers[sup][1] / 0.6 * 1e-9        # 0-100 % of a ramp whose 20-80 % is stated
     t1, t2, t3 = 0.2e-9, 3.2e-9, 6.2e-9
     nodes = {pin: "pin"}
-    lines = _head(f"{cell.name} {pin}: the input edge of {sub}", corner, pex) + inc
+    lines = _head(f"{cell.name} {pin}: the input edge of {sub}", corner, pex, also=[drv]) + [f".include {drv.resolve()}"]
     for q in cell.inputs:
         if q != pin:
             nodes[q] = f"side_{q}"

@@ -333,7 +333,8 @@ class Group:
 
 def parse(text: str) -> Group:
     """Enough of Liberty for the files this module writes: groups, simple and complex
-    attributes, quoted strings, comments and line continuations."""
+    attributes, quoted strings, comments and line continuations.  A file cut short (a group not
+    closed) or with a stray '}' is an error, not the part that was read."""
     import re
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
     tok = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
@@ -343,6 +344,8 @@ def parse(text: str) -> Group:
     while i < len(tok):
         t = tok[i]
         if t == "}":
+            if len(stack) == 1:
+                raise ValueError(f"liberty parse: a '}}' that closes no group, near token {i}")
             stack.pop()
             i += 1
             continue
@@ -364,6 +367,9 @@ def parse(text: str) -> Group:
                 i = j + 2 if tok[j + 1] == ";" else j + 1
             continue
         raise ValueError(f"liberty parse: unexpected {t!r} near token {i}")
+    if len(stack) != 1 or len(root.groups) != 1:
+        # a file cut short: its groups are not closed (or there is none, or more than one library)
+        raise ValueError(f"liberty parse: {len(stack) - 1} group(s) not closed, {len(root.groups)} top group(s)")
     return root.groups[0]
 
 

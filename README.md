@@ -273,9 +273,10 @@ uses the grid's temperature (25 C at typ, also in reports/proof.md and reports/b
 - **A second simulation** (ixshift/verify/second.py, tests/test_second.py). Every comparison
   above of a Liberty value with a simulation runs the characterization's own procedures, so a
   fault in how they book a value (which edge, window, supply, sign, a mean for a max) would be
-  in both. second.py shares with them only the ngspice runner and the models folder: it reads
-  the corner, the supplies, the input-edge driver, the pins' functions and the tables' axes from
-  the Liberty file, builds its own decks on the extracted netlist and measures every entry type:
+  in both. second.py shares with them only the ngspice runner, the models folder and the scan
+  of which MOS libraries a netlist needs (spice.oxides): it reads the corner, the supplies, the
+  input-edge driver, the pins' functions and the tables' axes from the Liberty file, builds its
+  own decks on the extracted netlist and measures every entry type:
   cell_rise / cell_fall / rise_transition / fall_transition and, per supply, rise_power /
   fall_power of an arc at a table point (the input edge is the stated driver's output edge into
   the pin, recorded, thinned and time-scaled to the table's slew; energy from each supply over
