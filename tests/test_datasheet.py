@@ -374,6 +374,8 @@ def test_missing_files(tmp_path, libs):
     text = (ROOT / "lib" / f"ixshift_{TYP}.lib").read_text()
     with pytest.raises(ValueError, match="not closed"):
         D.read_lib(text[:len(text) // 2])
+    with pytest.raises(ValueError, match="closes no group"):
+        D.read_lib(text + "}\n")
     with pytest.raises(D.SheetError):
         D.read_lib(re.sub(r"corner \S+: mos_tt, ", "", text, count=1))
     with pytest.raises(D.SheetError):
