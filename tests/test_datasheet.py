@@ -346,6 +346,7 @@ def test_garbled_sheets(libs):
         "ixs_lsup_1: truth table columns ['A', 'Q'], the file's inputs ['A'] and outputs ['X']"]
     assert any("a table of no known kind" in m for m in misses("ixs_lsup_1", md + "\n| a | b |\n|---|---|\n| 1 | 2 |\n", libs))
     assert any("table without its rule line" in m for m in misses("ixs_lsup_1", md.replace("| A | X |\n|---|---|", "| A | X |"), libs))
+    assert any("sweep table: unparsed row ['tt', '1.0x'" in m for m in misses("ixs_lsup_1", md.replace("| tt | 1.08 |", "| tt | 1.0x |"), libs))
     assert misses("ixs_lsup_1", "", libs) == ["a sheet without its '# <cell>' title"]
     half = md[:len(md) // 2]
     assert misses("ixs_lsup_1", half, libs) != []

@@ -151,7 +151,7 @@ def function_value(expr: str, vals: dict[str, int]) -> int:
 
 def _table(lines: list[str]) -> tuple[list[str], list[list[str]]]:
     rows = [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in lines]
-    return rows[0], [r for r in rows[2:]]
+    return rows[0], rows[2:]
 
 
 def _num(s: str, what: str) -> float:
@@ -410,10 +410,10 @@ class Check:
         vddhs = [float(m.group(1)) for m in cols]
         seen, entries = set(), []
         for r in rows:
-            if len(r) != len(head) or r[0] not in temps:
+            if len(r) != len(head) or r[0] not in temps or not re.fullmatch(NUM, r[1]):
                 self.miss(f"sweep table: unparsed row {r}")
                 continue
-            vdd = _num(r[1], "sweep VDD")
+            vdd = float(r[1])
             for vddh, entry in zip(vddhs, r[2:]):
                 lib = next((x for x in self.libs.values() if x.section == f"mos_{r[0]}" and x.temp == temps[r[0]]
                             and abs(x.volts.get("VDD", -1) - vdd) < 1e-9
