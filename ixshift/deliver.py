@@ -271,14 +271,12 @@ def write_datasheet(j: Job, libfiles: dict, corners: list[str], folder: Path):
 def datasheet_check(j: Job, libfiles: dict, corners: list[str], folder: Path):
     """Every figure of the written sheet against the cell's Liberty files, LEF and ring bench
     record (ixshift/verify/datasheets.py, which reads them apart from the sheet's writer)."""
-    from .verify.datasheets import SheetError, check, read_lib
+    from .verify.datasheets import SheetError, check_folder, read_lib
     name = "datasheet figures vs Liberty and LEF"
     try:
         libs = {c: read_lib(libfiles[(j.name, c)].read_text()) for c in corners}
         ring = ROOT / "reports" / "ring.json"
-        rec = next((r for r in json.loads(ring.read_text()) if r["cell"] == j.name), None) if ring.exists() else None
-        n, misses = check((folder / f"{j.name}.md").read_text(), libs,
-                          (folder / f"{j.name}.lef").read_text(), rec)
+        n, misses = check_folder(folder, j.name, libs, json.loads(ring.read_text()) if ring.exists() else [])
     except (SheetError, OSError, ValueError, KeyError) as e:
         j.add(name, False, f"could not compare: {type(e).__name__}: {e}")
         return

@@ -41,7 +41,7 @@ from pathlib import Path
 from ..corners import full
 from ..paths import ROOT
 from ..template import ROW_H
-from ..views.liberty import Group, bilinear, floats, parse
+from ..views.liberty import Group, bilinear, floats, function_value, parse, template
 
 # the unit of the last digit each kind of figure is printed to (ps, fJ, fF, um, um2; leakage:
 # three significant digits, LEAK_DIGITS)
@@ -118,8 +118,7 @@ def read_lib(text: str) -> Lib:
 def at(lib: Lib, t: Group, slew: float, other: float) -> float:
     """Table t at (input slew, load or related-pin slew), both in the file's units, oriented by its
     template's variables."""
-    tmpl = next((x for x in lib.group.groups if x.name in ("lu_table_template", "power_lut_template")
-                 and x.args[:1] == t.args[:1]), None)
+    tmpl = template(lib.group, t)
     if tmpl is None:
         raise SheetError(f"{t.name}: no template {t.args[:1]}")
     xs, ys = (floats(t.complex[f"index_{k}"][0]) for k in (1, 2))
@@ -131,33 +130,9 @@ def at(lib: Lib, t: Group, slew: float, other: float) -> float:
     raise SheetError(f"{t.name} ({t.args[0]}): no input-slew variable in its template")
 
 
-def function_value(expr: str, vals: dict[str, int]) -> int:
-    """A Liberty function (! and ' for not, & * and space for and, | + for or, parentheses, 0/1)."""
-    toks = re.findall(r"[A-Za-z_]\w*|[01]|[!'&*|+()]", expr)
-    out, prev_operand = [], False
-    for t in toks:
-        starts = t == "(" or t == "!" or re.fullmatch(r"[A-Za-z_]\w*|[01]", t)
-        if prev_operand and starts:
-            out.append(" and ")                     # juxtaposition is and
-        if t == "'":
-            out[-1] = f"(not {out[-1]})"
-            prev_operand = True
-            continue
-        out.append({"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or "}.get(
-            t, t if t in "()01" else f"v[{t!r}]"))
-        prev_operand = t not in "!&*|+("
-    return int(bool(eval("".join(out), {"__builtins__": {}}, {"v": vals})))
-
-
 def _table(lines: list[str]) -> tuple[list[str], list[list[str]]]:
     rows = [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in lines]
     return rows[0], rows[2:]
-
-
-def _num(s: str, what: str) -> float:
-    if not re.fullmatch(NUM, s):
-        raise SheetError(f"{what}: {s!r} is not a number")
-    return float(s)
 
 
 class Check:
@@ -174,11 +149,9 @@ class Check:
 
     def fig(self, what: str, printed: str, ref: float, unit: float):
         self.figures += 1
-        try:
-            p = _num(printed, what)
-        except SheetError as e:
-            return self.miss(str(e))
-        if not close(p, ref, unit):
+        if not re.fullmatch(NUM, printed):
+            return self.miss(f"{what}: {printed!r} is not a number")
+        if not close(float(printed), ref, unit):
             self.miss(f"{what}: sheet {printed}, files {ref:.6g}")
 
     def lib(self, label: str) -> Lib | None:
@@ -268,8 +241,8 @@ class Check:
             self.fig(f"ring bench {'.'.join(key) if isinstance(key, tuple) else key}", printed, ref, 10.0 ** -digits)
 
     # -------------------------------------------------------------- tables
-    def truth(self, head: list[str], rows: list[list[str]], typ: Group):
-        pins = {p.args[0]: p for p in typ.find("pin")}
+    def truth(self, head: list[str], rows: list[list[str]], cell: Group):
+        pins = {p.args[0]: p for p in cell.find("pin")}
         ins = [p for p, g in pins.items() if g.attrs["direction"] == "input"]
         outs = [p for p, g in pins.items() if g.attrs["direction"] == "output" and g.attrs.get("function")]
         if head != ins + outs:
@@ -456,7 +429,7 @@ def check(md: str, libs: dict[str, Lib], lef: str | None, ring: dict | None = No
     shown = re.findall(r"(?:^Leakage: |; )(\w+)(?:: | \()", leak) if leak else []
     if not shown:
         c.miss("no leakage line (the sheet shows no corner)")
-    typ = c.cell(shown[0]) if shown else None
+    first = c.cell(shown[0]) if shown else None        # the cell in the first corner shown
     blocks, i, prose = [], 1, []
     while i < len(lines):
         if lines[i].startswith("|"):
@@ -507,7 +480,7 @@ def check(md: str, libs: dict[str, Lib], lef: str | None, ring: dict | None = No
             if not p or head != ["corner", "check", f"{p.group(1)} edge", "ps"]:
                 c.miss(f"setup/hold table: unparsed sentence or header {head}")
                 continue
-            clk = typ.one("ff").attrs.get("clocked_on") if typ is not None and typ.find("ff") else None
+            clk = first.one("ff").attrs.get("clocked_on") if first is not None and first.find("ff") else None
             if p.group(2) != clk:
                 c.miss(f"setup/hold to {p.group(2)}, the file's clock {clk}")
             c.constraint_table(rows, float(p.group(3)), shown)
@@ -523,24 +496,24 @@ def check(md: str, libs: dict[str, Lib], lef: str | None, ring: dict | None = No
                 c.miss(f"sweep at {temps}, not at the sweep's corners {SWEEP}")
             c.sweep_table(head, rows, (float(p.group(1)), float(p.group(2))), temps)
             done.add("sweep")
-        elif typ is not None and intro == f"![{name}]({name}.png)":
-            c.truth(head, rows, typ)
+        elif first is not None and intro == f"![{name}]({name}.png)":
+            c.truth(head, rows, first)
             done.add("truth")
         else:
             c.miss(f"a table of no known kind: {block[0][:60]!r}")
     # what the files say the sheet must show
     need = {"size", "pins"} | ({"leakage"} if shown else set())
-    if typ is not None:
-        pins = {p.args[0]: p for p in typ.find("pin")}
+    if first is not None:
+        pins = {p.args[0]: p for p in first.find("pin")}
         ins = [p for p, g in pins.items() if g.attrs["direction"] == "input"]
-        if (not typ.find("ff") and len(ins) <= 3
+        if (not first.find("ff") and len(ins) <= 3
                 and any(g.attrs["direction"] == "output" and g.attrs.get("function") for g in pins.values())):
             need.add("truth")
         if any(c.arcs(x) for x in shown):
             need.add("delays")
         if any(c.constraints(x) for x in shown):
             need.add("constraints")
-        if typ.attrs.get("is_level_shifter") == "true" and sum(
+        if first.attrs.get("is_level_shifter") == "true" and sum(
                 1 for x in libs.values() if x.cell(name) is not None and SWEEP.get(x.section) == x.temp) >= 2:
             need.add("sweep")
     if ring is not None:
@@ -561,6 +534,16 @@ def read_libs(lib_dir: Path) -> dict[str, Lib]:
     return libs
 
 
+def check_folder(folder: Path, name: str, libs: dict[str, Lib], ring: list[dict]) -> tuple[int, list[str]]:
+    """A cell's folder (cells/<name>/, or a cell on request's): its sheet checked against libs, its
+    LEF and its record among `ring` (reports/ring.json's records)."""
+    md, lef = folder / f"{name}.md", folder / f"{name}.lef"
+    if not md.exists():
+        return 0, [f"{name}: no {md.name}"]
+    rec = next((r for r in ring if r["cell"] == name), None)
+    return check(md.read_text(), libs, lef.read_text() if lef.exists() else None, rec)
+
+
 def check_library(cells_dir: Path, libs: dict[str, Lib], ring: list[dict]) -> tuple[int, int, list[str]]:
     """Every cell of the Liberty files has a sheet in cells_dir with its picture, and every sheet
     checks.  ring: the records of reports/ring.json.  Returns (sheets, figures, misses)."""
@@ -571,15 +554,10 @@ def check_library(cells_dir: Path, libs: dict[str, Lib], ring: list[dict]) -> tu
     misses += [f"{n}: a sheet folder of no cell in the Liberty files" for n in sheets if n not in names]
     figures = 0
     for n in (n for n in names if n in sheets):
-        md = Path(cells_dir) / n / f"{n}.md"
-        lef = Path(cells_dir) / n / f"{n}.lef"
-        if not md.exists():
-            misses.append(f"{n}: no {md.name}")
-            continue
-        if not (Path(cells_dir) / n / f"{n}.png").exists():
+        folder = Path(cells_dir) / n
+        if (folder / f"{n}.md").exists() and not (folder / f"{n}.png").exists():
             misses.append(f"{n}: no {n}.png beside the sheet")
-        rec = next((r for r in ring if r["cell"] == n), None)
-        k, ms = check(md.read_text(), libs, lef.read_text() if lef.exists() else None, rec)
+        k, ms = check_folder(folder, n, libs, ring)
         figures += k
         misses += ms
     return len(names), figures, misses

@@ -61,7 +61,7 @@ from pathlib import Path
 
 from ..paths import KIT_SPICE, ROOT
 from ..sim.spice import MODELS, oxides, parse_meas, run_spice
-from ..views.liberty import Group, floats, parse
+from ..views.liberty import Group, floats, function_value, parse, template
 
 # Agreement: the two simulations differ by the time step control of one deck against another,
 # the window lengths and the tables' 4 significant digits.  Measured on the committed typ file
@@ -151,13 +151,6 @@ def cell_of(lib: Group, name: str, pex: Path) -> Cell:
                 {p.args[0]: p.attrs["voltage_name"] for p in g.find("pg_pin")}, m.group(1).split())
 
 
-def _eval(expr: str, vals: dict[str, int]) -> bool:
-    """A Liberty boolean function (!, &, |, parentheses, pin names) at 0/1 values."""
-    py = re.sub(r"[A-Za-z_]\w*", lambda m: f"v[{m.group(0)!r}]", expr)
-    py = py.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return bool(eval(py, {"__builtins__": {}}, {"v": vals}))
-
-
 def sensitize(cell: Cell, pin: str, out: str) -> tuple[dict[str, int], str]:
     """The other inputs' values at which `out` follows `pin` (the first such assignment in name
     order), and the sense there."""
@@ -165,7 +158,7 @@ def sensitize(cell: Cell, pin: str, out: str) -> tuple[dict[str, int], str]:
     others = sorted(p for p in cell.inputs if p != pin)
     for vals in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, vals))
-        lo, hi = _eval(fn, {**side, pin: 0}), _eval(fn, {**side, pin: 1})
+        lo, hi = function_value(fn, {**side, pin: 0}), function_value(fn, {**side, pin: 1})
         if lo != hi:
             return side, "positive_unate" if hi else "negative_unate"
     raise SecondError(f"{cell.name}: {out} = {fn} never follows {pin}")
@@ -593,8 +586,8 @@ def _close(kind: str, lib: float, sim: float) -> tuple[bool, float]:
 
 
 def _template_vars(lib: Group, g: Group) -> tuple[str, str]:
-    t = next((x for x in lib.groups if x.name == "lu_table_template" and x.args[:1] == g.args[:1]), None)
-    if t is None:
+    t = template(lib, g)
+    if t is None or t.name != "lu_table_template":
         raise SecondError(f"no lu_table_template {g.args[:1]}")
     return t.attrs["variable_1"], t.attrs["variable_2"]
 

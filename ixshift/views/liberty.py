@@ -388,6 +388,31 @@ def bilinear(xs, ys, table, x, y) -> float:
             + (1 - tx) * ty * table[i][j + 1] + tx * ty * table[i + 1][j + 1])
 
 
+def template(lib: Group, table: Group) -> Group | None:
+    """The lu_table_template or power_lut_template a table names (its first argument)."""
+    return next((g for g in lib.groups if g.name in ("lu_table_template", "power_lut_template")
+                 and g.args[:1] == table.args[:1]), None)
+
+
+def function_value(expr: str, vals: dict[str, int]) -> int:
+    """A Liberty function (! and ' for not, & * and space for and, | + for or, parentheses, 0/1)."""
+    import re
+    toks = re.findall(r"[A-Za-z_]\w*|[01]|[!'&*|+()]", expr)
+    out, prev_operand = [], False
+    for t in toks:
+        starts = t == "(" or t == "!" or re.fullmatch(r"[A-Za-z_]\w*|[01]", t)
+        if prev_operand and starts:
+            out.append(" and ")                     # juxtaposition is and
+        if t == "'":
+            out[-1] = f"(not {out[-1]})"
+            prev_operand = True
+            continue
+        out.append({"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or "}.get(
+            t, t if t in "()01" else f"v[{t!r}]"))
+        prev_operand = t not in "!&*|+("
+    return int(bool(eval("".join(out), {"__builtins__": {}}, {"v": vals})))
+
+
 def lookup(timing: Group, kind: str, slew: float, load: float) -> float:
     """A timing group's table `kind` (cell_rise, ...) at input slew (ns) and load (pF)."""
     g = timing.one(kind)
