@@ -46,9 +46,8 @@ def interp(xs, ys, table, x, y) -> float:
 def _axes(lib, t) -> tuple[list[float], list[float], list[list[float]]]:
     """A table's (slew axis, load or clock-slew axis, values [slew][other]), oriented by its
     template's variables."""
-    from .liberty import floats
-    tmpl = next(g for g in lib.groups if g.name in ("lu_table_template", "power_lut_template")
-                and g.args[:1] == t.args[:1])
+    from .liberty import floats, template
+    tmpl = template(lib, t)
     xs, ys = (floats(t.complex[f"index_{k}"][0]) for k in (1, 2))
     vals = [floats(r) for r in t.complex["values"]]
     first = ("input_net_transition", "input_transition_time", "constrained_pin_transition")
@@ -68,7 +67,7 @@ def records(text: str) -> dict[str, dict]:
     out = {}
     for c in lib.find("cell"):
         pins = {p.args[0]: p for p in c.find("pin")}
-        rec = {"name": c.args[0], "inputs": [p for p, g in pins.items() if g.attrs["direction"] == "input"],
+        rec = {"inputs": [p for p, g in pins.items() if g.attrs["direction"] == "input"],
                "outputs": [p for p, g in pins.items() if g.attrs["direction"] == "output"],
                "pins": {}, "arcs": [], "constraints": []}
         if c.find("ff"):
@@ -191,14 +190,12 @@ def sheet(d: Design, recs: dict[str, dict], corners=CORNERS, libs: str = "lib/ix
         r = recs.get(corner)
         if not r:
             continue
-        for a in r["arcs"]:
-            if a.get("timing_type") in ("setup_rising", "hold_rising"):
-                continue
+        for a in r["arcs"]:          # records() files setup/hold under "constraints", not here
             sl, ld = a["slews"], a["loads"]
             cr = interp(sl, ld, a["cell_rise"], SLEW, LOAD)
             cf = interp(sl, ld, a["cell_fall"], SLEW, LOAD)
             e = sum(interp(sl, ld, v["rise"], SLEW, LOAD) + interp(sl, ld, v["fall"], SLEW, LOAD)
-                    for v in a.get("power", {}).values())
+                    for v in a["power"].values())
             arcs_rows.append(f"| {corner} | {a['pin']} -> {a['out']} | {cr * 1000:.0f} | {cf * 1000:.0f} | "
                              f"{e * 1000:.2f} |")
     L += _table(f"Delays and internal energy at {SLEW * 1000:.0f} ps input slew, {LOAD * 1000:.0f} fF load "
