@@ -23,6 +23,7 @@ from ixshift.corners import CORNERS, corner_name, full
 from ixshift.request import load
 from ixshift.verify import datasheets as D
 from ixshift.views import datasheet as W
+from ixshift.views.lefread import parse as parse_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "fixtures" / "c-datasheet" / "README.md"
@@ -187,7 +188,7 @@ def leak(R, corner, cell, f):
 
 
 def lef_size(cell):
-    return [float(x) for x in re.search(r"SIZE (\S+) BY (\S+) ;", (ROOT / "cells" / cell / f"{cell}.lef").read_text()).groups()]
+    return parse_lef((ROOT / "cells" / cell / f"{cell}.lef").read_text())[cell]["size"]
 
 
 # (name, cell, the figure: group 1 of a regex matching once, reference, printed unit, miss label)

@@ -41,6 +41,7 @@ from pathlib import Path
 from ..corners import full
 from ..paths import ROOT
 from ..template import ROW_H
+from ..views.lefread import parse as read_lef
 from ..views.liberty import Group, bilinear, floats, function_value, parse, template
 
 # the unit of the last digit each kind of figure is printed to (ps, fJ, fF, um, um2; leakage:
@@ -181,11 +182,10 @@ class Check:
             return self.miss("the description line states no size")
         if self.lef is None:
             return self.miss("no LEF to compare the size with")
-        s = re.search(rf"^\s*SIZE ({NUM}) BY ({NUM}) ;", self.lef, re.M)
-        site = re.search(r"^\s*SITE (\S+) ;", self.lef, re.M)
-        if not s or not site:
+        macro = read_lef(self.lef).get(self.name) or {}
+        if not macro.get("size") or not macro.get("site"):
             return self.miss("the LEF has no SIZE or SITE")
-        w, h = float(s.group(1)), float(s.group(2))
+        (w, h), site = macro["size"], macro["site"]
         self.fig("width um", m.group(1), w, PRECISION["size"])
         self.fig("height um", m.group(2), h, PRECISION["size"])
         self.fig("area um2", m.group(3), w * h, PRECISION["area"])
@@ -193,8 +193,8 @@ class Check:
         want = {1: "single", 2: "double"}.get(round(rows)) if abs(rows - round(rows)) < 1e-6 else None
         if m.group(4) != want:
             self.miss(f"{m.group(4)} height, the LEF's {h} um is {rows:g} rows")
-        if m.group(5) != site.group(1):
-            self.miss(f"site {m.group(5)}, the LEF's {site.group(1)}")
+        if m.group(5) != site:
+            self.miss(f"site {m.group(5)}, the LEF's {site}")
 
     def leakage(self, line: str, shown: list[str]):
         parts = line[len("Leakage: "):].rstrip(".").split("; ")
