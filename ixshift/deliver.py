@@ -133,7 +133,7 @@ def drc_checks(jobs: list[Job], support: list[Design], build: Path):
     t = time.time()
     try:
         res = run_drc(gds, top.name, build / "signoff" / "drc")
-    except RuntimeError as e:          # a part of the deck raised, or no report
+    except RuntimeError as e:          # the deck raised, a part did not complete, or no report
         for j in jobs:
             j.add("kit DRC", False, " ".join(str(e).split())[:600])
         return

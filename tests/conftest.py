@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import resource
 from pathlib import Path
 
 import pytest
@@ -30,17 +31,43 @@ def out():
 
 
 _STAGE_TIMES: dict[str, float] = {}
+_STAGE_CPU: dict[str, float] = {}
+_TEST_CPU: dict[str, float] = {}
+
+
+def _stage(nodeid: str) -> str:
+    return nodeid.split("::")[0].replace("tests/", "").replace(".py", "")
+
+
+def _cpu() -> float:
+    """CPU seconds of this session and of every child it has waited for (tools, pool workers)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
 def pytest_runtest_logreport(report):
-    stage = report.nodeid.split("::")[0].replace("tests/", "").replace(".py", "")
+    stage = _stage(report.nodeid)
     _STAGE_TIMES[stage] = _STAGE_TIMES.get(stage, 0.0) + report.duration
 
 
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    t = _cpu()
+    yield
+    stage = _stage(item.nodeid)
+    _TEST_CPU[item.nodeid] = _cpu() - t
+    _STAGE_CPU[stage] = _STAGE_CPU.get(stage, 0.0) + _TEST_CPU[item.nodeid]
+
+
 def pytest_terminal_summary(terminalreporter):
-    """Time per stage (test file), for CI's closing summary."""
+    """Wall and CPU time per stage (test file), for CI's closing summary.  CPU time is what a
+    2-core machine pays (it counts the tool runs and pool workers a test waited for)."""
     tr = terminalreporter
     tr.section("time per stage")
+    tr.write_line(f"{'':28s} {'wall':>8s}   {'CPU':>8s}")
     for stage, secs in sorted(_STAGE_TIMES.items(), key=lambda kv: -kv[1]):
-        tr.write_line(f"{stage:28s} {secs:8.1f} s")
-    tr.write_line(f"{'total':28s} {sum(_STAGE_TIMES.values()):8.1f} s")
+        tr.write_line(f"{stage:28s} {secs:8.1f} s {_STAGE_CPU.get(stage, 0.0):8.1f} s")
+    tr.write_line(f"{'total':28s} {sum(_STAGE_TIMES.values()):8.1f} s {sum(_STAGE_CPU.values()):8.1f} s")
+    tr.write_line("the ten tests of most CPU time (a session fixture counts in the first test that uses it):")
+    for nodeid, secs in sorted(_TEST_CPU.items(), key=lambda kv: -kv[1])[:10]:
+        tr.write_line(f"  {secs:8.1f} s  {nodeid}")

@@ -128,10 +128,8 @@ def test_spacing_cut_caught_by_drc(reqs, tmp_path):
     top = harness(lib, name)
     gds = tmp_path / "cut.gds"
     write_gds(lib.layout, gds)
-    # the deck as one run and split into parallel parts (--mp, what JOBS > 1 uses)
-    for parts in (1, 3):
-        res = run_drc(gds, top.name, tmp_path / f"drc{parts}", parts=parts)
-        assert "M1.b" in res, f"DRC ({parts} parts) missed the spacing cut: {sorted(res)}"
+    res = run_drc(gds, top.name, tmp_path / "drc")
+    assert "M1.b" in res, f"DRC missed the spacing cut: {sorted(res)}"
 
 
 def test_inner_node_cut_caught_by_lvs_and_simulation(reqs, tmp_path):

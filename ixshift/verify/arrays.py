@@ -17,6 +17,12 @@ from ..build import Lib
 from ..cells import Design
 
 TAP_EVERY = 28000   # a tap cell at least every 28 um of row: LU.a / LU.b 20 um to the nearest tie
+# An abutment array's rows end (with a tap) once past 300 um and go on in the next row: the kit's
+# flat deck slows down more than in proportion on long rows (one merged rail polygon per row).
+# The library's DRC layout, 2026-12-18: 564 CPU-s with rows up to 14.6 mm (shifter rows), 200
+# CPU-s with the shifter rows at 0.3 mm and 1.3 mm single-height rows, the same cells and pairings.
+ROW_MAX = 300000
+MIRROR_PAIRS = (("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY"))
 
 
 def tap_name(supply):
@@ -170,6 +176,15 @@ class RowBuilder:
         self.x = self.lib.place(self.top, name, self.x, self.y, o)
         self.since = 0 if name == tap_name(self.supply) else self.since + w
 
+    def add_pair(self, a, oa, b, ob):
+        """a then b, with no tap between them when both fit in one tap span (the a|b edge is
+        what the pair is placed for); a pair wider than a span gets its tap between, as a
+        placement under the tap pitch would."""
+        if self.since + self.lib.width(a) + self.lib.width(b) > TAP_EVERY:
+            self.add(tap_name(self.supply))
+        self.add(a, oa)
+        self.add(b, ob)
+
     def close(self):
         self.add(tap_name(self.supply))
 
@@ -177,26 +192,36 @@ class RowBuilder:
 def abutment_array(lib: Lib, top_name: str = "ABUT", partners: set[str] | None = None) -> db.Cell:
     """1.2 V rows, then (on a VSS edge) 3.3 V rows; the shifters straddle both edges.
 
-    In each single-height row, cell a is followed by every cell b with the four orientation
-    pairs (R0|R0, R0|MY, MY|R0, MY|MY).  Rows alternate R0 / MX, so cells also meet the cells
-    of the rows above and below across VDD and VSS edges.  With `partners`, b is only a itself
-    or one of the partners (the unit-count sweep: its variants share their edges with the
-    library's cells, which the library's full array checks; all-against-all of 27 variants took
-    the kit deck 800 s)."""
+    In each single-height row, cell a stands left of cells b in the four orientation pairs
+    (R0|R0, R0|MY, MY|R0, MY|MY): a's right or left edge against b's left or right edge, every
+    pairing of the two cells' edges.  b|a needs no row of its own: it is the same pairing seen
+    in a mirror, and the deck's rules do not change under a mirror (edge_pairings).  So each
+    unordered pair is placed once: a = names[i] stands beside names[i .. i + N//2] (cyclic);
+    until 2026-12-18 every ordered pair was placed, twice the array for the same pairings.  A
+    row past ROW_MAX goes on in the next row.  Rows alternate R0 / MX, so cells also meet the
+    cells of the rows above and below across VDD and VSS edges.  With `partners`, b is only a
+    itself or one of the partners (the unit-count sweep: its variants share their edges with
+    the library's cells, which the library's full array checks; all-against-all of 27
+    variants took the kit deck 800 s).  missing_pairings checks the array for every pairing."""
     top = lib.layout.create_cell(top_name)
     y = 0
     for supply in ("lv", "hv"):
         names = lib.names(supply)
+        k = 0                               # this region's rows so far: even ones R0, odd ones MX
         for i, a in enumerate(names):
-            orient = "R0" if i % 2 == 0 else "MX"
-            row = RowBuilder(lib, top, supply, y, orient)
-            for b in (names if partners is None else [n for n in names if n == a or n in partners]):
-                for oa, ob in (("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")):
-                    row.add(a, _o(orient, oa))
-                    row.add(b, _o(orient, ob))
+            row = RowBuilder(lib, top, supply, y, ("R0", "MX")[k % 2])
+            bs = ([names[(i + j) % len(names)] for j in range(len(names) // 2 + 1)] if partners is None
+                  else [n for n in names if n == a or n in partners])
+            for b in bs:
+                if row.x > ROW_MAX:         # the row goes on in the next one
+                    row.close()
+                    y, k = y + T.ROW_H, k + 1
+                    row = RowBuilder(lib, top, supply, y, ("R0", "MX")[k % 2])
+                for oa, ob in MIRROR_PAIRS:
+                    row.add_pair(a, _o(row.orient, oa), b, _o(row.orient, ob))
             row.close()
-            y += T.ROW_H
-        if len(names) % 2:
+            y, k = y + T.ROW_H, k + 1
+        if k % 2:
             # keep the region an even number of rows, so the region boundary is a VSS edge
             row = RowBuilder(lib, top, supply, y, "MX")
             row.close()
@@ -208,6 +233,59 @@ def abutment_array(lib: Lib, top_name: str = "ABUT", partners: set[str] | None =
     return top
 
 
+def edge_pairings(lib: Lib, top: db.Cell) -> set[frozenset]:
+    """The cell edges that touch in `top`'s rows (top may be read back from a GDS; its instances
+    are named as lib's cells): for two cells side by side in a row, {(left cell, its edge that
+    faces right), (right cell, its edge that faces left)}, an edge named in the cell's own frame
+    ("L" or "R"); a double-height cell stands in both of its rows.  The set form makes a pairing
+    and its mirror image one item (a.R|b.L mirrored in x is b.L|a.R): the deck's rules measure
+    widths, spaces and enclosures, which a mirror keeps."""
+    rows: dict[int, list[tuple[int, int, str, bool]]] = {}
+    for inst in top.each_inst():
+        name = top.layout().cell(inst.cell_index).name
+        if name not in lib.d:
+            continue
+        t = inst.trans
+        b = lib.boxes[name].transformed(t)
+        flipped = (t * db.Point(1000, 0)).x < (t * db.Point(0, 0)).x      # MY or R180
+        for y in range(b.bottom, b.top, T.ROW_H):
+            rows.setdefault(y, []).append((b.left, b.right, name, flipped))
+    out = set()
+    for cells in rows.values():
+        cells.sort()
+        for (l0, r0, a, fa), (l1, r1, b, fb) in zip(cells, cells[1:]):
+            if r0 == l1:
+                out.add(frozenset({(a, "L" if fa else "R"), (b, "R" if fb else "L")}))
+    return out
+
+
+def missing_pairings(lib: Lib, top: db.Cell, partners: set[str] | None = None) -> list[tuple]:
+    """The edge pairings abutment_array(lib, partners=partners) must show and `top` lacks:
+    each edge of one cell against each edge of the other, for every two single-height cells of
+    one supply (with `partners`: a cell and itself or a partner) and every shifter with every
+    single-height cell (or partner), where the two fit between taps (widths within TAP_EVERY:
+    a wider pair has a tap between them, as a row tapped every TAP_EVERY would)."""
+    have = edge_pairings(lib, top)
+    shifters = [n for n in lib.d if lib.height(n) == 2 * T.ROW_H]
+    want = []
+    for s in ("lv", "hv"):
+        names = lib.names(s)
+        if partners is None:
+            want += [(a, b) for i, a in enumerate(names) for b in names[i:]]
+            want += [(x, c) for x in shifters for c in names]
+        else:
+            want += [(a, b) for a in names for b in names if b == a or b in partners]
+            want += [(x, c) for x in shifters for c in names if c in partners]
+    miss = []
+    for a, b in want:
+        if lib.width(a) + lib.width(b) > TAP_EVERY:
+            continue
+        for ea, eb in (("L", "L"), ("L", "R"), ("R", "L"), ("R", "R")):
+            if frozenset({(a, ea), (b, eb)}) not in have and not (a == b and (a, eb, b, ea) in miss):
+                miss.append((a, ea, b, eb))
+    return miss
+
+
 def _o(row, cell):
     """Orientation of a cell mirrored in y (cell) inside a row flipped or not (row)."""
     if row == "R0":
@@ -216,44 +294,80 @@ def _o(row, cell):
 
 
 def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None):
-    """Two row pairs: 1.2 V below 3.3 V (shifters R0/MY) and 3.3 V below 1.2 V (MX/R180);
-    each shifter beside every single-height cell of both supplies (or every partner), both
-    sides, both mirrors."""
+    """Two row pairs: 1.2 V below 3.3 V (shifters R0) and 3.3 V below 1.2 V (MX); each shifter
+    between two columns of single-height cells (a 1.2 V cell in the 1.2 V row, a 3.3 V cell in
+    the 3.3 V row, padded with fill to one width): [N s N], N unmirrored and [N s N] mirrored,
+    so each neighbour's left and right edge meets each of the shifter's edges, every pairing
+    with no tap between (edge_pairings).  Until 2026-12-18 each shifter stood right of one
+    column in R0 and in MY, which placed every shifter twice as often for the same pairings.
+    A triple wider than TAP_EVERY is split by a tap column after the shifter, the shifter
+    placed again after it: a run past TAP_EVERY always has a tap in it (LU.a, 20 um to a
+    tie); a shifter and a neighbour wider than TAP_EVERY together are never side by side."""
     lv, hv = lib.names("lv"), lib.names("hv")
     if partners is not None:
         lv, hv = [n for n in lv if n in partners], [n for n in hv if n in partners]
     n = max(len(lv), len(hv))
-    for pair, (olv, ohv, os_) in enumerate((("MX", "R0", ("R0", "MY")), ("R0", "MX", ("MX", "R180")))):
-        ylv = y0 + pair * 2 * T.ROW_H + (0 if pair == 0 else T.ROW_H)
-        yhv = y0 + pair * 2 * T.ROW_H + (T.ROW_H if pair == 0 else 0)
-        x = 0
-        since = 0
-        x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
+    for pair, (olv, ohv, os_) in enumerate((("MX", "R0", "R0"), ("R0", "MX", "MX"))):
+        at = {"block": 0}
+
+        def rows():
+            y = y0 + at["block"] * 4 * T.ROW_H + pair * 2 * T.ROW_H
+            return (y + (0 if pair == 0 else T.ROW_H), y + (T.ROW_H if pair == 0 else 0), y)
+
+        def column(x, a, b, w, mirror, right):
+            """a over b as one column of width w, the cells against the column's `right` side."""
+            ylv, yhv, _ = rows()
+            for cell, y, o, supply in ((a, ylv, olv, "lv"), (b, yhv, ohv, "hv")):
+                wc = lib.width(cell)
+                if right:
+                    _pad(lib, top, supply, x, x + w - wc, y, o)
+                    lib.place(top, cell, x + w - wc, y, _o(o, "MY" if mirror else "R0"))
+                else:
+                    lib.place(top, cell, x, y, _o(o, "MY" if mirror else "R0"))
+                    _pad(lib, top, supply, x + wc, x + w, y, o)
+            return x + w
+
+        def taps(x):
+            ylv, yhv, _ = rows()
+            return _column_taps(lib, top, x, ylv, yhv, olv, ohv)
+
+        def shifter(x, s):
+            return lib.place(top, s, x, rows()[2], os_)
+
+        def fresh(x):
+            """A tap column; past ROW_MAX, the row ends there and goes on in the next block."""
+            x = taps(x)
+            if x > ROW_MAX:
+                at["block"] += 1
+                x = taps(0)
+            return x
+
+        x, since = taps(0), 0
         for s in shifters:
-            for so in os_:
-                for i in range(n):
-                    for mirror in (False, True):
-                        a, b = lv[i % len(lv)], hv[i % len(hv)]
-                        w = max(lib.width(a), lib.width(b))
-                        if since + lib.width(s) + w > TAP_EVERY:
-                            x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
-                            since = 0
-                        x = lib.place(top, s, x, y0 + pair * 2 * T.ROW_H, so)
-                        if lib.width(s) + w > TAP_EVERY:
-                            # a wide shifter beside a wide neighbour (ixs_lseg_4 and ixs_lsdn_4,
-                            # 23 + 17 um) would leave devices over 20 um from a tie (LU.a): a tap
-                            # column between them, as any row tapped every TAP_EVERY would have
-                            x = _column_taps(lib, top, x, ylv, yhv, olv, ohv)
-                            since = -lib.width(s)
-                        wa, wb = lib.width(a), lib.width(b)
-                        lib.place(top, a, x, ylv, _o(olv, "MY" if mirror else "R0"))
-                        _pad(lib, top, "lv", x + wa, x + w, ylv, olv)
-                        lib.place(top, b, x, yhv, _o(ohv, "MY" if mirror else "R0"))
-                        _pad(lib, top, "hv", x + wb, x + w, yhv, ohv)
-                        x += w
-                        since += w + lib.width(s)
-        x = lib.place(top, shifters[0], x, y0 + pair * 2 * T.ROW_H, os_[0])
-        _column_taps(lib, top, x, ylv, yhv, olv, ohv)
+            ws = lib.width(s)
+            for i in range(n):
+                a, b = lv[i % len(lv)], hv[i % len(hv)]
+                w = max(lib.width(a), lib.width(b))
+                for mirror in (False, True):
+                    if ws + 2 * w <= TAP_EVERY:                 # [N s N]
+                        if since + ws + 2 * w > TAP_EVERY:
+                            x, since = fresh(x), 0
+                        x = column(x, a, b, w, mirror, right=True)
+                        x = shifter(x, s)
+                        x = column(x, a, b, w, mirror, right=False)
+                        since += ws + 2 * w
+                    elif ws + w <= TAP_EVERY:                   # [N s] tap [s N]
+                        if since + ws + w > TAP_EVERY:
+                            x = fresh(x)
+                        x = column(x, a, b, w, mirror, right=True)
+                        x = taps(shifter(x, s))
+                        x = column(shifter(x, s), a, b, w, mirror, right=False)
+                        since = ws + w
+                    else:                                       # s | tap | N: never side by side
+                        x = taps(shifter(fresh(x), s))
+                        x = column(x, a, b, w, mirror, right=False)
+                        since = w
+        taps(x)
 
 
 def _column_taps(lib, top, x, ylv, yhv, olv, ohv):
@@ -263,9 +377,6 @@ def _column_taps(lib, top, x, ylv, yhv, olv, ohv):
     xh = lib.place(top, "ixs_hv_tap", x, yhv, ohv)
     _pad(lib, top, "hv", xh, x + w, yhv, ohv)
     return x + w
-
-
-MIRROR_PAIRS = (("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY"))
 
 
 def pairs_abut(lib: Lib, cell: str) -> bool:
@@ -281,8 +392,8 @@ def self_abutment(lib: Lib, cell: str, top_name: str | None = None) -> db.Cell:
 
     Single height: three rows R0 / MX / R0, so the cell also meets itself across a VDD edge and a
     VSS edge.  Double height (the shifters): two row pairs stacked as the library's shifter
-    rows are (1.2 V below 3.3 V with the cell R0/MY, then 3.3 V below 1.2 V with it MX/R180),
-    so it also meets itself across the 3.3 V rows' shared edge."""
+    rows are (1.2 V below 3.3 V, then 3.3 V below 1.2 V; here the cell R0/MY in the first and
+    MX/R180 in the second), so it also meets itself across the 3.3 V rows' shared edge."""
     top = lib.layout.create_cell(top_name or f"ABUT_{cell}")
     w, abut = lib.width(cell), pairs_abut(lib, cell)
     if lib.height(cell) == T.ROW_H:

@@ -171,8 +171,7 @@ def drc_flush(lib: Lib, out: Path, modes=("flat", "deep")) -> dict[str, dict[str
     path = out / "verify" / "flush.gds"
     write_gds(lib.layout, path)
     def one(mode):
-        marks = run_drc(path, top.name, out / "verify" / f"flush_{mode}", mode=mode,
-                        parts=max(1, jobs() // len(modes)))
+        marks = run_drc(path, top.name, out / "verify" / f"flush_{mode}", mode=mode)
         return {r: len(m) for r, m in marks.items()}
     with ThreadPoolExecutor(max_workers=min(len(modes), jobs())) as ex:     # the modes side by side
         res = dict(zip(modes, ex.map(one, modes)))

@@ -14,7 +14,6 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from .. import template as T
-from ..progress import jobs
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 DRC = PDK / "libs.tech/klayout/tech/drc/run_drc.py"
@@ -22,41 +21,36 @@ LVS = PDK / "libs.tech/klayout/tech/lvs/run_lvs.py"
 PYEXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat", parts: int | None = None) -> dict[str, list[db.DBox]]:
+def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat") -> dict[str, list[db.DBox]]:
     """Run the kit's deck (no density) in `mode` (flat or deep); {rule: [marker boxes in um]}.
 
-    `parts` (default: the JOBS knob): the deck's own --mp, its rule tables as parallel runs
-    merged into one report; the extra-rules deck is one of them.  That runner only logs a part
-    that raised, so such a log line fails the check here (a lost part would read as clean).
-    While the deck runs, progress lines on stderr: parts done / total with an estimate, at
-    least one a minute (ixshift.progress.Progress)."""
+    One process: the deck's main tables, then its extra-rules deck.  The runner's --mp (the
+    rule tables as ~38 processes, each starting KLayout, reading the layout and deriving its
+    layers again) is not used: it checks the same 862 rule categories for several times the
+    CPU time, and a 2-core CI pays CPU time, not wall time.  Measured 2026-12-18: one cell's
+    harness 11.5 CPU-s in one process, 98 CPU-s with --mp=3 or 8; the library's DRC layout
+    622 CPU-s in one process, 856 with --mp=2 (1000 with --mp=4 in CI's test_drc).  A run is a
+    failure (RuntimeError), never a clean report, when its console shows a Python traceback,
+    when a part's log lacks its "completed in" line, or when it wrote no merged report
+    (*_full.lyrdb).  While the deck runs, progress lines on stderr: parts done / total with an
+    estimate, at least one a minute (ixshift.progress.Progress)."""
     import sys
     from ..progress import Progress, run_watched
     run_dir.mkdir(parents=True, exist_ok=True)
     for f in run_dir.glob("*.lyrdb"):
         f.unlink()
-    parts = jobs(parts)
     cmd = [PYEXE, str(DRC), f"--path={gds}", f"--topcell={top}", "--no_density",
-           f"--run_mode={mode}", f"--run_dir={run_dir}"] + ([f"--mp={parts}"] if parts > 1 else [])
-    # Progress while the deck runs.  Its console says nothing per part (the parts are spawned
-    # processes without logging), but each part writes <gds>_<top>_<part>.log as it starts (its
-    # "completed in" line as it ends) and its .lyrdb at the end: parts done / total come from
-    # those files.  A part's log is appended to (an earlier run's text stays): only what it
-    # gained since this run began counts.  The parts as run_drc.py lists them: every table deck
-    # (feol, beol, forbidden, geometry, pin; density off) and the extra-rules deck, or with one
-    # process "main" and that.
-    decks = DRC.parent / "rule_decks"
-    names = (["sg13g2_maximal"] + ["_".join(f.stem.split("_")[2:]) or f.stem
-                                   for d in ("feol", "beol", "forbidden", "geometry", "pin")
-                                   for f in sorted((decks / d).glob("*.drc"))]) if parts > 1 \
-        else ["main", "sg13g2_maximal"]
-    # Prior seconds per part, start of its process included: measured on the library's DRC
-    # layout (build/verify/drc_all.gds, 885k shapes flat, --mp=8 on 8 cores: the extra-rules
-    # deck 245 s, cont 195 s, metal1 105 s, the others 5-18 s), scaled by this layout's flat
-    # shape count over a start of ~4 s; the parts that end first rescale them to this machine
-    # and its load (Progress: seconds per unit of prior weight).
-    ref = {"sg13g2_maximal": 250.0, "cont": 200.0, "metal1": 105.0, "main": 560.0, "nwell": 18.0,
-           "nbulay": 17.0, "angle": 16.0, "via1": 15.0, "psd": 13.0, "gatpoly": 10.0, "offgrid": 9.0}
+           f"--run_mode={mode}", f"--run_dir={run_dir}"]
+    # Progress while the deck runs.  The deck's two parts ("main", the rule tables, and
+    # "sg13g2_maximal", the extra rules) each write <gds>_<top>_<part>.log as they start (its
+    # "completed in" line as they end).  A part's log is appended to (an earlier run's text
+    # stays): only what it gained since this run began counts.
+    names = ["main", "sg13g2_maximal"]
+    # Prior seconds per part, start included: measured on the library's DRC layout
+    # (build/verify/drc_all.gds, 885k shapes flat, one process, 2026-12-18): main 357 s, the
+    # extra rules 252 s in flat mode; scaled by this layout's flat shape count over a start of
+    # ~4 s.  The first part to end rescales the other to this machine and its load.
+    ref = {"main": 357.0, "sg13g2_maximal": 252.0}
     ly = db.Layout()
     ly.read(str(gds))
     count, shapes = {}, 0
@@ -69,13 +63,12 @@ def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat", parts: int |
             for inst in c.each_inst():
                 count[inst.cell_index] = count.get(inst.cell_index, 0) + count[ci] * (
                     inst.na * inst.nb if inst.is_regular_array() else 1)
-    prior = {n: 4.0 + (ref.get(n, 6.0) - 4.0) * shapes / 885e3 for n in names}
+    prior = {n: 4.0 + (ref[n] - 4.0) * shapes / 885e3 for n in names}
     logs = {n: run_dir / f"{Path(gds).stem}_{top}_{n}.log" for n in names}
     before = {n: f.stat().st_size if f.exists() else 0 for n, f in logs.items()}
-    workers = min(parts, len(names))
-    started, ended, ends = set(), set(), []
-    with Progress(len(names), f"DRC {top} ({mode}, {len(names)} parts on {workers} jobs)",
-                  names, workers=workers, weights=prior, scale=1.0) as prog:
+    started, ended = set(), set()
+    with Progress(len(names), f"DRC {top} ({mode}, one process)",
+                  names, workers=1, weights=prior, scale=1.0) as prog:
         def poll():
             for n in names:
                 try:
@@ -83,34 +76,29 @@ def run_drc(gds: Path, top: str, run_dir: Path, mode: str = "flat", parts: int |
                         continue
                     with open(logs[n], "rb") as f:
                         f.seek(before[n])
-                        done = b"completed in" in f.read() \
-                            or (run_dir / f"{Path(gds).stem}_{top}_{n}.lyrdb").exists()
+                        done = b"completed in" in f.read()
                 except OSError:          # a file the deck is writing: next time
                     continue
                 if n not in started:
-                    # a part begins (process spawn and KLayout start before its log appears)
-                    # when the pool has a free worker: the first `workers` at the start, the
-                    # k-th after them as the k-th part ended
-                    k = len(started) - workers
-                    prog.start(n, n, cls=n, at=prog.t if k < 0 else ends[k] if k < len(ends) else prog.clock())
+                    prog.start(n, n, cls=n, at=prog.clock())
                     started.add(n)
                 if done:
-                    ends.append(prog.clock())
                     ended.add(n)
                     prog.step(n, key=n)
         prog.show(f"started: {shapes} shapes flat")
         p = run_watched(cmd, poll, period=0.5)
         if len(ended) < len(names):
-            prog.show(f"deck ended (exit {p.returncode}), {len(names) - len(ended)} parts without a report")
+            prog.show(f"deck ended (exit {p.returncode}), {len(names) - len(ended)} parts not completed")
     print(f"DRC {top}: the deck took {prog.clock() - prog.t:.1f} s (exit {p.returncode})", file=sys.stderr,
           flush=True)
     # the deck's console, kept: its own verdict line ("KLayout DRC Check Passed/Failed") is read
     # from here by the sign-off of a cell on request (ixshift/deliver.py)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
-    if "generated an exception" in p.stdout + p.stderr:
-        raise RuntimeError(f"DRC: a part of the deck raised (exit {p.returncode}):\n"
-                           f"{p.stdout[-2000:]}{p.stderr[-2000:]}")
-    dbs = list(run_dir.glob("*_full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
+    said = p.stdout + p.stderr
+    if "Traceback" in said or "generated an exception" in said or len(ended) < len(names):
+        raise RuntimeError(f"DRC: the deck raised or a part did not complete (exit {p.returncode}; "
+                           f"completed: {sorted(ended)} of {names}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    dbs = list(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC produced no report (exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
     out: dict[str, list[db.DBox]] = {}

@@ -373,10 +373,15 @@ own DRC deck on every cell and abutment.
   generator's memory: `make drc` / `make lvs` fail with "run `make build` first" when a file is
   missing, and a damaged file on disk is caught (tests/test_faults.py).
 - DRC: the kit's `run_drc.py --no_density --run_mode=flat` on one merged layout: every cell
-  between tap cells, plus an abutment array where every single-height cell stands beside every
-  cell of its supply in the four mirror pairs, rows alternating R0/MX. Beside the deck, our own
-  checks: NW.b1 (the deck misses it) and no merged NWell holding both thin- and thick-oxide pMOS
-  (a 1.2 V well fused with a 3.3 V one, which NW.b1 cannot see).
+  between tap cells, plus an abutment array where every two single-height cells of one supply,
+  and every shifter with every single-height cell, stand side by side in the four mirror pairs
+  (each edge of one against each edge of the other; b beside a is the mirror image of a beside
+  b and is not placed again), rows alternating R0/MX and ending past 300 um. Beside the deck,
+  our own checks: NW.b1 (the deck misses it), no merged NWell holding both thin- and
+  thick-oxide pMOS (a 1.2 V well fused with a 3.3 V one, which NW.b1 cannot see), and every
+  edge pairing the array is built to show is in it (`arrays.missing_pairings`; the array
+  before 2026-12-18 lacked 11, split by taps). The deck runs as one process (its `--mp` parts
+  each start KLayout and derive the layers again: 11.5 CPU-s against 98 on one harness).
 - Beside the kit's rows (tests/test_flush.py, and `make drc`): every single-height cell and every
   shifter stands flush against rows of all the kit's sg13g2_stdcell cells (read from the kit's
   GDS as neighbours, never copied into our library), on a VSS edge for every row kind and on a
