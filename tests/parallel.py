@@ -9,6 +9,7 @@ any group fails; each group's whole output is printed when it ends.
 from __future__ import annotations
 
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -66,7 +67,12 @@ def main(argv: list[str]) -> int:
                 print(log.read_text(), flush=True)
         time.sleep(2)
     bad = {g: rc for g, rc in rcs.items() if rc != 0}
-    print(f"make test: {len(rcs)} groups, {len(bad)} failed {sorted(bad) if bad else ''}; {time.time() - t0:.0f} s")
+    # CPU time of the four sessions and everything they waited for: what a 2-core machine must
+    # fit in its wall time (issue 46: CI past 60 min on 2 cores while 8 cores hid it)
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = r.ru_utime + r.ru_stime
+    print(f"make test: {len(rcs)} groups, {len(bad)} failed {sorted(bad) if bad else ''}; {time.time() - t0:.0f} s, "
+          f"{cpu:.0f} CPU-s (on 2 cores at least {cpu / 2 / 60:.1f} min)")
     return 1 if bad else 0
 
 

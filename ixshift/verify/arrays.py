@@ -19,8 +19,9 @@ from ..cells import Design
 TAP_EVERY = 28000   # a tap cell at least every 28 um of row: LU.a / LU.b 20 um to the nearest tie
 # An abutment array's rows end (with a tap) once past 300 um and go on in the next row: the kit's
 # flat deck slows down more than in proportion on long rows (one merged rail polygon per row).
-# The library's DRC layout, 2026-12-18: 564 CPU-s with rows up to 14.6 mm (shifter rows), 200
-# CPU-s with the shifter rows at 0.3 mm and 1.3 mm single-height rows, the same cells and pairings.
+# The library's DRC layout in one process, 2026-12-18, the same cells and pairings each time:
+# 349 CPU-s with the shifter rows 10.8 mm long, 215 with them cut at 1 mm, 200 at 0.3 mm, 167
+# with every row cut at 0.3 mm (the single-height rows had been up to 1.3 mm).
 ROW_MAX = 300000
 MIRROR_PAIRS = (("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY"))
 
