@@ -19,12 +19,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ixshift.progress import jobs  # noqa: E402
 
-# the long steps of each group, chosen so the four take about as long
+# the long steps of each group, chosen so the four take about as long: by the wall time of
+# each test file in a `make test` on 8 cores at 0496d18 (the "time per stage" of each log),
+# sim 468 s, flow 472, arrays 498 and checks 502 as grouped here
 GROUPS = {
-    "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures", "test_on_request"],
-    "flow": ["test_mixed", "test_demo", "test_readme", "test_faults"],
+    "sim": ["test_agreement", "test_liberty", "test_compare", "test_proof", "test_figures"],
+    "flow": ["test_mixed", "test_demo", "test_readme", "test_faults", "test_on_request", "test_second"],
     "arrays": ["test_flush", "test_unit_counts", "test_libdata", "test_driven", "test_liberty_sample",
-               "test_liberty_grid", "test_units_drive", "test_second"],
+               "test_liberty_grid"],
 }
 REST = "checks"
 

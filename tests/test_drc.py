@@ -133,3 +133,18 @@ def test_drc_run_that_did_not_complete_fails(tmp_path, monkeypatch):
         monkeypatch.setenv("IXS_STAND_IN", how)
         with pytest.raises(RuntimeError):
             K.run_drc(gds, "T", tmp_path / how)
+
+
+def test_wide_cells_array_misses_no_pairing(tmp_path):
+    """The cells of bench/units/drc_sample.yaml (unit counts up to 24 um wide): a shifter's
+    column partner too wide to stand beside it must not keep the other row's cell from it
+    (the array at 0496d18 lacked 40 such pairings, e.g. ixs_lseg_1_hv12 with ixs_iso0_1_hv5,
+    column partner ixs_lv_buf_1_lv24)."""
+    from pathlib import Path
+    from ixshift.build import Lib, build_cell
+    from ixshift.request import load
+    from ixshift.verify.arrays import abutment_array, missing_pairings
+    reqs = load(Path(__file__).resolve().parents[1] / "bench" / "units" / "drc_sample.yaml")
+    ds = [build_cell(r, tmp_path) for r in reqs]
+    lib = Lib(ds, tmp_path)
+    assert missing_pairings(lib, abutment_array(lib)) == []

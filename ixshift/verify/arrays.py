@@ -303,7 +303,9 @@ def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None)
     column in R0 and in MY, which placed every shifter twice as often for the same pairings.
     A triple wider than TAP_EVERY is split by a tap column after the shifter, the shifter
     placed again after it: a run past TAP_EVERY always has a tap in it (LU.a, 20 um to a
-    tie); a shifter and a neighbour wider than TAP_EVERY together are never side by side."""
+    tie); a shifter and a neighbour wider than TAP_EVERY together are never side by side.
+    Where only the wider of a column's two cells is too wide, each cell gets a column of its
+    own (fill in the other row), so the narrower one still meets the shifter."""
     lv, hv = lib.names("lv"), lib.names("hv")
     if partners is not None:
         lv, hv = [n for n in lv if n in partners], [n for n in hv if n in partners]
@@ -316,9 +318,13 @@ def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None)
             return (y + (0 if pair == 0 else T.ROW_H), y + (T.ROW_H if pair == 0 else 0), y)
 
         def column(x, a, b, w, mirror, right):
-            """a over b as one column of width w, the cells against the column's `right` side."""
+            """a over b as one column of width w, the cells against the column's `right` side;
+            a cell None is fill only."""
             ylv, yhv, _ = rows()
             for cell, y, o, supply in ((a, ylv, olv, "lv"), (b, yhv, ohv, "hv")):
+                if cell is None:
+                    _pad(lib, top, supply, x, x + w, y, o)
+                    continue
                 wc = lib.width(cell)
                 if right:
                     _pad(lib, top, supply, x, x + w - wc, y, o)
@@ -347,9 +353,13 @@ def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None)
         for s in shifters:
             ws = lib.width(s)
             for i in range(n):
-                a, b = lv[i % len(lv)], hv[i % len(hv)]
-                w = max(lib.width(a), lib.width(b))
-                for mirror in (False, True):
+                a, b = (lv[i % len(lv)] if lv else None), (hv[i % len(hv)] if hv else None)
+                wa, wb = (lib.width(c) if c else 0 for c in (a, b))
+                cols = [(a, b)]
+                if a and b and ws + max(wa, wb) > TAP_EVERY >= ws + min(wa, wb):
+                    cols = [(a, None), (None, b)]
+                for (a, b), mirror in ((c, m) for c in cols for m in (False, True)):
+                    w = max(lib.width(c) if c else 0 for c in (a, b))
                     if ws + 2 * w <= TAP_EVERY:                 # [N s N]
                         if since + ws + 2 * w > TAP_EVERY:
                             x, since = fresh(x), 0

@@ -434,7 +434,8 @@ own DRC deck on every cell and abutment.
 - Nothing is skipped: a missing tool fails its test with the tool's name (tests/tools.py), and
   tests/test_no_skips.py fails on any skip or xfail.
 - Parallel steps obey one knob, `JOBS` (default: the machine's cores), e.g. `make JOBS=2 views`;
-  long steps print `[done/total] ... elapsed, ~estimate left`.
+  long steps print `[done/total] ... elapsed, ~estimate left`. A kit DRC run is one process
+  whatever `JOBS` says (its `--mp` parts cost several times the CPU time, ixshift/verify/kit.py).
 
 ## Figures not yet met
 
