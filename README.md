@@ -62,10 +62,19 @@ make test       # every check, in four pytest sessions side by side (tests/paral
 ```
 
 Measured run times (issue 14's targets: `make` <= 10 min and `make test` <= 10 min on 8 cores,
-<= 45 min on 2), all missed since issue 15's corner grid and Liberty checks, and listed by
-`make unmet`: the grid's characterization alone 3244 s on 8 cores (so `make` about 55 min);
-`.ci/run` on a clean clone of be197d5, 8 cores, nothing else running: `make test` 778 s
-(13.0 min, 297 passed); on 2 cores (taskset, the same commit) 2916 s (48.6 min).
+<= 45 min on 2; `make unmet` lists them): the grid's characterization alone 3244 s on 8 cores
+(so `make` about 55 min, missed); `.ci/run` on a clean clone of 0496d18 pinned to 2 cores
+(`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, shared case c-ci-time): `make test`
+1846 s (30.8 min, 567 passed), CI total 1854 s (30.9 min), 3666 CPU-s.
+
+At 76dc023 the same run was past 60 min (issue 46). Most of it was the kit's DRC: each run was
+split into the deck's ~38 `--mp` parts, each starting KLayout and deriving the layers again (98
+CPU-s for one cell's harness, 11.5 in one process), and the library's abutment array had 14.6 mm
+rows, on which the flat deck slows more than in proportion, and placed each edge pairing several
+times. `make test` on 8 cores took 5908 CPU-s at dd0c171 and 3867 at 0496d18. Every group's log ends
+with each test file's wall and CPU time and the ten tests of most CPU time, and `make test`'s last
+line gives the four sessions' CPU time and the least time 2 cores need for it: CPU time, not the
+wall time of an 8-core run, is what a 2-core machine pays.
 
 `.ci/run` runs `make setup` and `make test`, records the time `make test` took in
 `build/ci_times.json`, and prints the list of figures not yet met (below), pass or fail.
