@@ -59,15 +59,20 @@ def pytest_runtest_protocol(item, nextitem):
     _STAGE_CPU[stage] = _STAGE_CPU.get(stage, 0.0) + _TEST_CPU[item.nodeid]
 
 
+def most(times: dict[str, float], n: int) -> list[tuple[str, float]]:
+    """The n entries of greatest time, greatest first (tests/test_stage_times.py)."""
+    return sorted(times.items(), key=lambda kv: -kv[1])[:n]
+
+
 def pytest_terminal_summary(terminalreporter):
     """Wall and CPU time per stage (test file), for CI's closing summary.  CPU time is what a
     2-core machine pays (it counts the tool runs and pool workers a test waited for)."""
     tr = terminalreporter
     tr.section("time per stage")
     tr.write_line(f"{'':28s} {'wall':>8s}   {'CPU':>8s}")
-    for stage, secs in sorted(_STAGE_TIMES.items(), key=lambda kv: -kv[1]):
+    for stage, secs in most(_STAGE_TIMES, len(_STAGE_TIMES)):
         tr.write_line(f"{stage:28s} {secs:8.1f} s {_STAGE_CPU.get(stage, 0.0):8.1f} s")
     tr.write_line(f"{'total':28s} {sum(_STAGE_TIMES.values()):8.1f} s {sum(_STAGE_CPU.values()):8.1f} s")
     tr.write_line("the ten tests of most CPU time (a session fixture counts in the first test that uses it):")
-    for nodeid, secs in sorted(_TEST_CPU.items(), key=lambda kv: -kv[1])[:10]:
+    for nodeid, secs in most(_TEST_CPU, 10):
         tr.write_line(f"  {secs:8.1f} s  {nodeid}")
