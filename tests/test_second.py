@@ -343,3 +343,13 @@ def test_removed_or_garbled_input_fails(build, tmp_path):
     (fake / "cells" / "ixs_lv_inv_1" / "ixs_lv_inv_1.pex.spice").write_text(pex[:len(pex) // 2])
     ms = misses_of(S.compare(TEXT, one, fake, tmp_path / "run"))
     assert ms and all(m.startswith("ixs_lv_inv_1") for m in ms), ms
+
+
+def test_each_task_has_a_folder_of_its_own(build, tmp_path, monkeypatch):
+    """compare runs a cell's tasks side by side; each must write into its own folder (the CI
+    plan's flip-flop tasks clkq, con and caps all simulate its driven edges, and shared one
+    folder: a task read another's half-written edge.txt on 2 cores)."""
+    seen = []
+    monkeypatch.setattr(S, "_task", lambda lib, corner, cell, pex, run, plan, what, arg: seen.append(run) or ([], []))
+    S.compare(TEXT, PLAN, build, tmp_path / "run", 2)
+    assert len(seen) == len(set(seen)) > len(PLAN.flops) * 3, seen

@@ -635,8 +635,12 @@ def compare(text: str, plan: Plan, build: Path, run: Path, jobs: int = 1) -> tup
         if n not in got:
             return task, [], []
         try:
+            # a folder per task: tasks of one cell run side by side, and two of them write decks
+            # and edge files of the same names (a flip-flop's driven edges in clkq, caps and con;
+            # an arc's point in arc and caps): one folder for the cell let a task read another's
+            # half-written edge.txt ("the driven edge never reached its rail", CI on 2 cores)
             return (task,) + _task(lib, corner, got[n], build / "cells" / n / f"{n}.pex.spice",
-                                   run / n, plan, what, arg)
+                                   run / n / "_".join([what, *(arg or ())]), plan, what, arg)
         except (SecondError, ValueError, KeyError, IndexError, StopIteration, OSError, RuntimeError,
                 subprocess.SubprocessError) as e:
             return task, [], [f"{n} {what} {arg or ''}: {e}"]
