@@ -63,10 +63,11 @@ make test       # every check, in four pytest sessions side by side (tests/paral
 
 Measured run times (issue 14's targets: `make` <= 10 min and `make test` <= 10 min on 8 cores,
 <= 45 min on 2; `make unmet` lists them): the grid's characterization alone 3244 s on 8 cores
-(so `make` about 55 min, missed); `.ci/run` on a clean clone of 0496d18 pinned to 2 cores
+(so `make` about 55 min, missed); `.ci/run` on a clean clone of 258b9d4 pinned to 2 cores
 (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, shared case c-ci-time): `make test`
-1846 s (30.8 min, 567 passed), CI total 1854 s (30.9 min), 3666 CPU-s; on 8 cores, a clean clone
-of 893fe30, nothing else running: `make test` 540 s (9.0 min, 568 passed), 3911 CPU-s.
+2206 s (36.8 min, 570 passed), CI total 2213 s (36.9 min), 4379 CPU-s (30.8 min and 3666 CPU-s at
+0496d18: the machine's speed varies by 15-30 %); on 8 cores, a clean clone of 893fe30, nothing
+else running: `make test` 540 s (9.0 min, 568 passed), 3911 CPU-s.
 
 At 76dc023 the same run was past 60 min (issue 46). Most of it was the kit's DRC: each run was
 split into the deck's ~38 `--mp` parts, each starting KLayout and deriving the layers again (98
