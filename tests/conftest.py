@@ -40,7 +40,7 @@ def _stage(nodeid: str) -> str:
 
 
 def _cpu() -> float:
-    """CPU seconds of this session and of every child it has waited for (tools, pool workers)."""
+    """CPU seconds of this pytest process and of every child it has waited for (tools, pool workers)."""
     s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 

@@ -70,7 +70,7 @@ def main(argv: list[str]) -> int:
         time.sleep(2)
     bad = {g: rc for g, rc in rcs.items() if rc != 0}
     # CPU time of the four sessions and everything they waited for: what a 2-core machine must
-    # fit in its wall time (issue 46: CI past 60 min on 2 cores while 8 cores hid it)
+    # fit in its wall time (CI ran past 60 min on 2 cores while 8-core runs hid it, case c-ci-time)
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = r.ru_utime + r.ru_stime
     print(f"make test: {len(rcs)} groups, {len(bad)} failed {sorted(bad) if bad else ''}; {time.time() - t0:.0f} s, "

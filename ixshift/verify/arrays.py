@@ -310,11 +310,15 @@ def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None)
     if partners is not None:
         lv, hv = [n for n in lv if n in partners], [n for n in hv if n in partners]
     n = max(len(lv), len(hv))
+
+    def width(cell):                        # None: no cell, fill only
+        return lib.width(cell) if cell else 0
+
     for pair, (olv, ohv, os_) in enumerate((("MX", "R0", "R0"), ("R0", "MX", "MX"))):
-        at = {"block": 0}
+        block = 0                           # blocks of four rows, one above the other
 
         def rows():
-            y = y0 + at["block"] * 4 * T.ROW_H + pair * 2 * T.ROW_H
+            y = y0 + block * 4 * T.ROW_H + pair * 2 * T.ROW_H
             return (y + (0 if pair == 0 else T.ROW_H), y + (T.ROW_H if pair == 0 else 0), y)
 
         def column(x, a, b, w, mirror, right):
@@ -343,9 +347,10 @@ def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None)
 
         def fresh(x):
             """A tap column; past ROW_MAX, the row ends there and goes on in the next block."""
+            nonlocal block
             x = taps(x)
             if x > ROW_MAX:
-                at["block"] += 1
+                block += 1
                 x = taps(0)
             return x
 
@@ -354,12 +359,12 @@ def _shifter_rows(lib: Lib, top, shifters, y0, partners: set[str] | None = None)
             ws = lib.width(s)
             for i in range(n):
                 a, b = (lv[i % len(lv)] if lv else None), (hv[i % len(hv)] if hv else None)
-                wa, wb = (lib.width(c) if c else 0 for c in (a, b))
+                wa, wb = width(a), width(b)
                 cols = [(a, b)]
                 if a and b and ws + max(wa, wb) > TAP_EVERY >= ws + min(wa, wb):
                     cols = [(a, None), (None, b)]
                 for (a, b), mirror in ((c, m) for c in cols for m in (False, True)):
-                    w = max(lib.width(c) if c else 0 for c in (a, b))
+                    w = max(width(a), width(b))
                     if ws + 2 * w <= TAP_EVERY:                 # [N s N]
                         if since + ws + 2 * w > TAP_EVERY:
                             x, since = fresh(x), 0

@@ -41,13 +41,10 @@ def _drc_layout(ds: list[Design], out: Path, partners: set[str] | None = None):
     boxes["<abutment array>"] = db.DBox(ab.dbbox()).moved(db.DVector(0, (y + HARNESS_GAP) * T.DBU))
     path = out / "verify" / "drc_all.gds"
     write_gds(lib.layout, path)
-    # the array as written: every pairing of cell edges it is built to show (arrays.missing_pairings)
-    written = db.Layout()
-    written.read(str(path))
     return path, boxes, {"NW.b1 (ixshift check)": check_nw_b1(lib.layout, top),
                          "fused 1.2 V / 3.3 V NWell (ixshift check)": check_fused_wells(lib.layout, top),
                          "edge pairing not in the abutment array (ixshift check)":
-                             len(missing_pairings(lib, written.cell(ab.name), partners))}
+                             len(missing_pairings(lib, ab, partners))}
 
 
 def drc_library(reqs: list[Request], out: Path, partners: set[str] | None = None) -> dict[str, dict[str, int]]:

@@ -69,7 +69,7 @@ Measured run times (issue 14's targets: `make` <= 10 min and `make test` <= 10 m
 0496d18: the machine's speed varies by 15-30 %); on 8 cores, a clean clone of 893fe30, nothing
 else running: `make test` 540 s (9.0 min, 568 passed), 3911 CPU-s.
 
-At 76dc023 the same run was past 60 min (issue 46). Most of it was the kit's DRC: each run was
+At 76dc023 the same run was past 60 min (shared case c-ci-time). Most of it was the kit's DRC: each run was
 split into the deck's ~38 `--mp` parts, each starting KLayout and deriving the layers again (98
 CPU-s for one cell's harness, 11.5 in one process), and the library's abutment array had 14.6 mm
 rows, on which the flat deck slows more than in proportion, and placed each edge pairing several
