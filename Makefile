@@ -65,9 +65,16 @@ lib-grid: extract
 lib-second: extract
 	$(PY) -m ixshift.verify.second --out $(OUT) --plan full
 
-# verilog/ixshift.v (committed); path delays from the committed typical Liberty
+# verilog/ixshift.v (committed); path delays from the committed typical Liberty, then every path
+# and timing check against that Liberty, read apart from the writer and run in Icarus
+# (ixshift/verify/specify.py; CI runs it, tests/test_specify.py)
+.PHONY: verilog-check
 verilog:
 	$(PY) -m ixshift.views.verilog --liberty lib/ixshift_tt_025C_1v20_3v30.lib --out verilog/ixshift.v
+	$(MAKE) verilog-check
+
+verilog-check:
+	$(PY) -m ixshift.verify.specify --verilog verilog/ixshift.v --liberty lib/ixshift_tt_025C_1v20_3v30.lib
 
 views: liberty
 	$(MAKE) verilog

@@ -259,6 +259,26 @@ def write_verilog(j: Job, lib_file: Path, corner: str, path: Path) -> str:
     return body
 
 
+def specify_check(j: Job, vfile: Path, lib_file: Path, corner: str, run_dir: Path):
+    """The written specify block against the Liberty it names, read apart from its writer, and
+    its delays as Icarus applies them (ixshift/verify/specify.py)."""
+    from .verify.specify import SpecifyError, compare, simulate
+    name = f"Verilog specify vs Liberty at {short(corner)}"
+    try:
+        libtext = lib_file.read_text()
+        n, misses = compare(vfile.read_text(), libtext, [j.name])
+        ns, sm = simulate(vfile, libtext, run_dir, [j.name])
+    except (SpecifyError, OSError, ValueError, KeyError) as e:
+        j.add(name, False, f"could not compare: {type(e).__name__}: {e}")
+        return
+    misses += sm
+    if not n and not misses:
+        j.add(name, True, "no arc and no timing check in the Liberty: no specify block to compare", applies=False)
+        return
+    j.add(name, not misses, f"{n} path delays and limits, {ns} edges run in Icarus, {len(misses)} misses"
+          + (f": {misses[0]}" if misses else ""))
+
+
 def write_datasheet(j: Job, libfiles: dict, corners: list[str], folder: Path):
     """The sheet quotes the cell's own Liberty files, as the library's sheets quote lib/."""
     from .views.datasheet import picture, records, sheet
@@ -489,11 +509,12 @@ def deliver(reqs: list[Request], corners, out: Path, jobs: int | None = None,
         modules.append(write_verilog(j, libfiles[(j.name, vc)], vc, new[j.name] / f"{j.name}.v"))
         write_datasheet(j, libfiles, corners, new[j.name])
 
-    step("sign-off", f"OpenSTA, ngspice vs Verilog at {', '.join(SIGNOFF_CORNERS)}, off-grid arcs")
+    step("sign-off", f"OpenSTA, specify vs Liberty, ngspice vs Verilog at {', '.join(SIGNOFF_CORNERS)}, off-grid arcs")
 
     def views_checks(j):
         sta_check(j, [libfiles[(j.name, c)] for c in corners], build / "signoff" / "sta" / j.name)
         datasheet_check(j, libfiles, corners, new[j.name])
+        specify_check(j, new[j.name] / f"{j.name}.v", libfiles[(j.name, vc)], vc, build / "signoff" / "specify" / j.name)
         for c in SIGNOFF_CORNERS:
             vector_check(j, c, build, new[j.name] / f"{j.name}.v")
         if j.design.kind == "CORE" and any(v == "O" for v in j.design.circuit.pininfo.values()):

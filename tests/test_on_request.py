@@ -34,7 +34,8 @@ SIGNOFF = ["Via1 access on the tech LEF's Metal2 grid", "oxide stress (request C
            "NW.b1 (ixshift check", "fused 1.2 V / 3.3 V NWell", "kit LVS against the request CDL",
            "Magic extraction", "oxide stress (extracted netlist)", "OpenSTA read_liberty",
            "extracted netlist in ngspice vs Verilog model at typ", "extracted netlist in ngspice vs Verilog model at slow",
-           "off-grid arc vs Liberty at typ", "more units than ", "datasheet figures vs Liberty and LEF"]
+           "off-grid arc vs Liberty at typ", "more units than ", "datasheet figures vs Liberty and LEF",
+           "Verilog specify vs Liberty at typ"]
 
 
 def pick_variants(seed: int = SEED) -> list[dict]:
@@ -128,6 +129,37 @@ def test_every_view_of_each_cell(delivered):
         assert (folder / f"{n}.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
+def test_specify_gate_on_the_written_files(delivered, tmp_path):
+    """The sign-off's specify gate (deliver.specify_check, ixshift/verify/specify.py) on each
+    delivered cell's own .v and Liberty passes; with one delay slot of one path off by 2 % (each
+    path and slot in turn, the others as written), or the .v gone, it fails."""
+    from ixshift import deliver as D
+    reqs, dest, _ = delivered
+    for r in reqs:
+        folder = dest / "cells" / r.name
+        lib = folder / f"{r.name}__{CORNER}.lib"
+        text = (folder / f"{r.name}.v").read_text()
+
+        def verdict(vtext: str | None, tag: str) -> list:
+            f = tmp_path / r.name / tag / f"{r.name}.v"
+            f.parent.mkdir(parents=True)
+            if vtext is not None:
+                f.write_text(vtext)
+            j = D.Job(r, generate(r))
+            D.specify_check(j, f, lib, CORNER, tmp_path / r.name / tag / "run")
+            return [(c.ok, c.applies) for c in j.checks]
+        assert verdict(text, "ok") == [(True, True)]
+        paths = list(re.finditer(r"\((\w+) => (\w+)\) = \(([0-9.e-]+), ([0-9.e-]+)\);", text))
+        assert paths
+        for m in paths:
+            for slot in (0, 1):
+                vals = [m.group(3), m.group(4)]
+                vals[slot] = f"{float(vals[slot]) * 1.02:.4g}"
+                bad = text[:m.start()] + f"({m.group(1)} => {m.group(2)}) = ({vals[0]}, {vals[1]});" + text[m.end():]
+                assert verdict(bad, f"{m.group(1)}{slot}") == [(False, True)], (m.group(0), slot)
+        assert verdict(None, "gone") == [(False, True)]
+
+
 def test_every_signoff_line(delivered):
     reqs, dest, _ = delivered
     for r in reqs:
@@ -153,8 +185,8 @@ def test_sta_reads_the_new_liberty(delivered, tmp_path):
 
 
 def test_merged_library(delivered, tmp_path):
-    """The files a flow reads: one LEF (site and every macro), one GDS, one Verilog, one Liberty
-    per corner, all holding every requested cell."""
+    """The files a flow reads: one LEF (site and every macro), one GDS, one Verilog (its delays
+    the merged Liberty's), one Liberty per corner, all holding every requested cell."""
     reqs, dest, _ = delivered
     names = {r.name for r in reqs}
     lef = (dest / f"{LIB}.lef").read_text()
@@ -168,6 +200,10 @@ def test_merged_library(delivered, tmp_path):
     r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "a.out"), str(dest / f"{LIB}.v")],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+    # its specify blocks are the merged typical Liberty's (ixshift/verify/specify.py)
+    from ixshift.verify.specify import compare
+    n, misses = compare((dest / f"{LIB}.v").read_text(), (dest / "lib" / f"{LIB}_{CORNER}.lib").read_text())
+    assert misses == [] and n >= 2 * len(names), misses
 
 
 def tree(folder: Path) -> dict[str, str]:

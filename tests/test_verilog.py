@@ -1,6 +1,7 @@
 """Verilog: the committed verilog/ixshift.v equals a rebuild from the committed typical Liberty,
 Icarus compiles the whole library (with and without power pins), and the clamps hold their
-output whatever their data input does while SLEEP is high."""
+output whatever their data input does while SLEEP is high.  The delays and limits against the
+Liberty, read apart from the writer: tests/test_specify.py."""
 from __future__ import annotations
 
 import subprocess

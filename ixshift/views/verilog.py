@@ -10,6 +10,9 @@ Clamp behaviour follows from the expressions: isolate-to-0 is X = A & ~SLEEP, so
 A cell whose function has no Liberty timing (not characterized) gets its function and no
 specify block; the file says so beside the module.
 
+ixshift/verify/specify.py checks what this writes against the Liberty, reading both files apart
+from this module (`make verilog` runs it after writing).
+
   python -m ixshift.views.verilog [--lib library.yaml] [--liberty lib/ixshift_tt_025C_1v20_3v30.lib] [--out verilog/ixshift.v]
 """
 from __future__ import annotations

@@ -24,6 +24,10 @@ per check with the tool's own verdict and its numbers:
   every pin net paired by name, and the CDL's `.SUBCKT` ports in the order its other views give;
 - at least two on-grid Via1 access points per signal pin on the tech LEF's Metal2 grid;
 - the extracted netlist in ngspice against the cell's Verilog model at typ and slow;
+- every specify path's rise and fall delay and every `$setup`/`$hold` limit of the cell's Verilog
+  against the Liberty it names (cell_rise / cell_fall at the middle table point; the larger of rise
+  and fall constraint, 0 when negative), printed to four digits, read apart from the Verilog
+  writer, and each path's two output edges run in Icarus ("Checks and their limits");
 - one arc re-simulated at an off-grid point against the new Liberty (within 10 %), and OpenSTA reads
   the Liberty without a warning;
 - a cell with more units than its drive's default: its Liberty no slower than the library's default
@@ -205,7 +209,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
 | `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second measurement of pin capacitance, resistor-driven slow ramps) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), every datasheet figure against the files it quotes (`datasheets.py`), a cell with more units against its default (`units.py`) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), every datasheet figure against the files it quotes (`datasheets.py`), a cell with more units against its default (`units.py`), the Verilog specify blocks against their Liberty (`specify.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
 | `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`), the unit counts verified against their default (`units.py`) |
@@ -214,7 +218,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `cells/<name>/` | the committed views of each cell: CDL, LEF, datasheet (.md + layout .png, "Datasheets" below); GDS is built into `build/` |
 | `lef/ixshift.lef` | the library LEF (SITE + all macros), equal to what the build writes |
 | `lib/ixshift_<corner>.lib` | Liberty per corner of the grid (27 files) from our ngspice runs on the Magic-extracted netlists; what CI compares with a source in each is under "Liberty corners" |
-| `verilog/ixshift.v` | Verilog models with specify blocks |
+| `verilog/ixshift.v` | Verilog models with specify blocks (delays and limits from the typical Liberty, checked by `make verilog-check`) |
 | `bench/` | SPICE bench templates (sizing study, proof, characterization, comparison) |
 | `reports/` | generated short reports (proof, bench, compare, library, demo) |
 
@@ -442,6 +446,23 @@ own DRC deck on every cell and abutment.
   grid (LEF access check), a Metal1 spacing cut (DRC), an inner node cut (LVS and the clamp
   bench), two clamp inputs swapped (LVS), a clamp's A/SLEEP labels swapped (LVS), a contact
   removed from a written GDS (LVS), a fused well (our well check).
+- Verilog delays (`ixshift/verify/specify.py`, tests/test_specify.py; `make verilog` runs it after
+  writing, `make verilog-check` alone): verilog/ixshift.v and each cell on request's `.v` against
+  the Liberty their header names, both read apart from the writer (views/verilog.py). Every arc
+  with delay tables has one specify path and every path one arc; the first value is cell_rise and
+  the second cell_fall at the middle point of the arc's tables (middle entry of the input-slew and
+  of the load index, found by the template's variables), each within half a unit of its fourth
+  significant digit in the module's `timescale unit; every setup/hold group has one
+  `$setup`/`$hold` whose limit is the larger of its rise and fall constraint at the middle point,
+  or 0. Icarus then runs every arc with the output rising and falling (the other inputs set from
+  the Liberty function, a flip-flop's data from its ff group) and each delay must be the Liberty's
+  for that output edge within half the module's time precision (1 ps: Icarus rounds a delay to it)
+  plus the printed half unit. Each slot, limit and side is tried just past and just inside; shared
+  case c-verilog-delays (the writer with each combinational path as (fall, rise)) fails with 88
+  misses in the text; a writer taking the smaller constraint
+  (tests/cases/patches/verilog_limit_min.patch) fails with the larger in rise and in fall. Icarus
+  ignores `$setup`/`$hold` (they sit in `` `ifndef __ICARUS__``), so those limits are checked in
+  the text only.
 - Nothing is skipped: a missing tool fails its test with the tool's name (tests/tools.py), and
   tests/test_no_skips.py fails on any skip or xfail.
 - Parallel steps obey one knob, `JOBS` (default: the machine's cores), e.g. `make JOBS=2 views`;
