@@ -261,6 +261,19 @@ def test_icarus_sees_unit_and_missing_path(libtext, tmp_path):
         simulate(v, libtext, tmp_path / "bad", [name])
 
 
+def test_icarus_arc_that_cannot_be_driven(libtext, tmp_path):
+    """An arc whose Liberty function does not depend on its related pin is a miss, and the bench
+    still runs the cell's other arc."""
+    require("iverilog")
+    name = "ixs_iso0_1"
+    v = tmp_path / "m.v"
+    v.write_text(module(name))
+    lib = libtext.replace('function : "A & !SLEEP";', 'function : "!SLEEP";', 1)
+    assert lib != libtext
+    n, misses = simulate(v, lib, tmp_path / "r", [name])
+    assert "ixs_iso0_1 (A => X): no input state makes X follow A" in misses, misses
+
+
 def test_icarus_missing_fails(libtext, tmp_path, monkeypatch):
     """Without iverilog on the PATH the run raises; it is never a pass."""
     v = tmp_path / "m.v"

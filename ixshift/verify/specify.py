@@ -298,9 +298,9 @@ def simulate(vfile: Path, libtext: str, run_dir: Path, cells: list[str] | None =
     exp = expected(libtext)
     mods = read_verilog(Path(vfile).read_text())
     names = cells if cells is not None else sorted(exp)
-    tb = ["`timescale 1ns/1fs", "module ixs_specify_tb;", "  real t;"]
+    tb = ["`timescale 1ns/1fs", "module ixs_specify_tb;"]
     init = []
-    plan = []            # (k, cell, key, input edge time ns, expected output value, ref seconds)
+    plan = []            # (arc, cell, key, input edge time ns, expected output value, ref seconds)
     misses = []
     k = 0
     for name in names:
@@ -311,11 +311,12 @@ def simulate(vfile: Path, libtext: str, run_dir: Path, cells: list[str] | None =
         ins = [p.args[0] for p in c.find("pin") if p.attrs.get("direction") == "input"]
         for key, (rise, fall) in sorted(exp[name].paths.items()):
             edge, rel, o = key
-            T = 200 + PERIOD * k
-            regs = {p: f"i{k}_{p}" for p in ins}
+            i, k = k, k + 1         # arc i of the bench (one that cannot be run keeps its number)
+            T = 200 + PERIOD * i
+            regs = {p: f"i{i}_{p}" for p in ins}
             tb.append(f"  reg {', '.join(regs.values())};")
-            tb.append(f"  wire o{k}; {name} u{k} (" + ", ".join([f".{p}({r})" for p, r in regs.items()] + [f".{o}(o{k})"]) + ");")
-            tb.append(f"  always @(o{k}) $display(\"{k} %b %.6f\", o{k}, $realtime);")
+            tb.append(f"  wire o{i}; {name} u{i} (" + ", ".join([f".{p}({r})" for p, r in regs.items()] + [f".{o}(o{i})"]) + ");")
+            tb.append(f"  always @(o{i}) $display(\"{i} %b %.6f\", o{i}, $realtime);")
             if edge == "":
                 v = _sensitize(c, o, rel, ins)
                 if v is None:
@@ -327,7 +328,7 @@ def simulate(vfile: Path, libtext: str, run_dir: Path, cells: list[str] | None =
                 hi, lo = function_value(fn, {**v, rel: 1}), function_value(fn, {**v, rel: 0})
                 init.append(f"    #({T} - $realtime) {regs[rel]} = 1;")
                 init.append(f"    #({T + 100} - $realtime) {regs[rel]} = 0;")
-                plan += [(k, name, key, T, hi, rise if hi else fall), (k, name, key, T + 100, lo, rise if lo else fall)]
+                plan += [(i, name, key, T, hi, rise if hi else fall), (i, name, key, T + 100, lo, rise if lo else fall)]
             else:
                 ff = next(iter(c.find("ff")), None)
                 data = (ff.attrs.get("next_state", "") if ff else "").strip()
@@ -342,9 +343,8 @@ def simulate(vfile: Path, libtext: str, run_dir: Path, cells: list[str] | None =
                                   (T + 20, "c"), (T + 30, 0), (T + 100, None)):
                     act = f"{ck} = {on};" if val is None else (f"{ck} = {1 - on};" if val == "c" else f"{d} = {val};")
                     init.append(f"    #({when} - $realtime) {act}")
-                plan += [(k, name, key, T, 1, rise), (k, name, key, T + 100, 0, fall)]
-            k += 1
-    tb += ["  initial begin"] + init + [f"    #({200 + PERIOD * k + PERIOD} - $realtime) $finish;", "  end", "endmodule", ""]
+                plan += [(i, name, key, T, 1, rise), (i, name, key, T + 100, 0, fall)]
+    tb += ["  initial begin"] + init + [f"    #({200 + PERIOD * k} - $realtime) $finish;", "  end", "endmodule", ""]
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "tb.v").write_text("\n".join(tb))
