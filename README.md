@@ -458,8 +458,10 @@ own DRC deck on every cell and abutment.
   the Liberty function, a flip-flop's data from its ff group) and each delay must be the Liberty's
   for that output edge within half the module's time precision (1 ps: Icarus rounds a delay to it)
   plus the printed half unit. Each slot, limit and side is tried just past and just inside; shared
-  case c-verilog-delays (the writer with each combinational path as (fall, rise)) fails with 88
-  misses in the text; a writer taking the smaller constraint
+  case c-verilog-delays (the writer with each combinational path as (fall, rise)) fails: 88
+  misses in the text and 87 in Icarus (`python -m ixshift.verify.specify` on the case's file at
+  93a81a3; the one edge Icarus passes is a path whose rise and fall are within its 1 ps of each
+  other); a writer taking the smaller constraint
   (tests/cases/patches/verilog_limit_min.patch) fails with the larger in rise and in fall. Icarus
   ignores `$setup`/`$hold` (they sit in `` `ifndef __ICARUS__``), so those limits are checked in
   the text only.
