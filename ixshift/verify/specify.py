@@ -176,9 +176,9 @@ class Expect:
     misses: list = field(default_factory=list)
 
 
-def expected(libtext: str) -> dict[str, Expect]:
-    """Every cell's paths and timing checks from the Liberty text."""
-    lib = parse(libtext)
+def expected(lib: str | Group) -> dict[str, Expect]:
+    """Every cell's paths and timing checks from the Liberty (its text, or the file parsed)."""
+    lib = parse(lib) if isinstance(lib, str) else lib
     tu = _unit(lib.attrs.get("time_unit", ""))
     out = {}
     for c in lib.find("cell"):
@@ -211,17 +211,41 @@ def expected(libtext: str) -> dict[str, Expect]:
     return out
 
 
+def half_digit(ref: float, digits: int = DIGITS) -> float:
+    """Half a unit of the last of `digits` significant digits of ref (0 for 0)."""
+    return 0.5 * 10.0 ** (math.floor(math.log10(abs(ref))) - digits + 1) if ref else 0.0
+
+
 def rounded(printed: float, ref: float, digits: int = DIGITS) -> bool:
     """printed is ref rounded to `digits` significant digits (half a unit of the last digit, with
     room for the float noise of a tie)."""
     if ref == 0:
         return printed == 0
-    half = 0.5 * 10.0 ** (math.floor(math.log10(abs(ref))) - digits + 1)
-    return abs(printed - ref) <= half * (1 + 1e-9)
+    return abs(printed - ref) <= half_digit(ref, digits) * (1 + 1e-9)
 
 
 def _ps(s: float) -> str:
     return f"{s * 1e12:.2f} ps"
+
+
+def _path_label(key) -> str:
+    return f"({key[0] + ' ' if key[0] else ''}{key[1]} => {key[2]})"
+
+
+def _check_label(key) -> str:
+    return f"${key[0]}({key[1]}, {key[2]} {key[3]})"
+
+
+def _paired(name: str, lib: dict, ver: dict, label, entry: str, line: str, misses: list):
+    """The keys in both the Liberty's `lib` and the Verilog's `ver`; a key in one only is a miss
+    (label(key) names it; entry and line name what each side calls it)."""
+    for key in sorted(set(lib) | set(ver)):
+        if key not in ver:
+            misses.append(f"{name} {label(key)}: {entry} in the Liberty, no {line}")
+        elif key not in lib:
+            misses.append(f"{name} {label(key)}: {line} with no Liberty {entry}")
+        else:
+            yield key
 
 
 def compare(vtext: str, libtext: str, cells: list[str] | None = None) -> tuple[int, list[str]]:
@@ -241,14 +265,8 @@ def compare(vtext: str, libtext: str, cells: list[str] | None = None) -> tuple[i
                 misses.append(f"{name}: cell with timing in the Liberty, no module in the Verilog")
             continue
         misses += [f"{name}: {x}" for x in m.misses]
-        for key in sorted(set(e.paths) | set(m.paths)):
-            path = f"({key[0] + ' ' if key[0] else ''}{key[1]} => {key[2]})"
-            if key not in m.paths:
-                misses.append(f"{name} {path}: arc in the Liberty, no specify path")
-                continue
-            if key not in e.paths:
-                misses.append(f"{name} {path}: specify path with no Liberty arc")
-                continue
+        for key in _paired(name, e.paths, m.paths, _path_label, "arc", "specify path", misses):
+            path = _path_label(key)
             if key[0] and m.data.get(key) != e.data.get(key):
                 misses.append(f"{name} {path}: data source {m.data.get(key)!r}, the Liberty's ff next_state "
                               f"{e.data.get(key)!r}")
@@ -257,14 +275,8 @@ def compare(vtext: str, libtext: str, cells: list[str] | None = None) -> tuple[i
                 if not rounded(printed, ref / m.unit):
                     misses.append(f"{name} {path}: {slot} delay {printed:g} ({_ps(printed * m.unit)}), "
                                   f"Liberty {table} at the middle point {_ps(ref)}")
-        for key in sorted(set(e.checks) | set(m.checks)):
-            what = f"${key[0]}({key[1]}, {key[2]} {key[3]})"
-            if key not in m.checks:
-                misses.append(f"{name} {what}: constraint in the Liberty, no timing check")
-                continue
-            if key not in e.checks:
-                misses.append(f"{name} {what}: timing check with no Liberty constraint")
-                continue
+        for key in _paired(name, e.checks, m.checks, _check_label, "constraint", "timing check", misses):
+            what = _check_label(key)
             n += 1
             if not rounded(m.checks[key], e.checks[key] / m.unit):
                 misses.append(f"{name} {what}: limit {m.checks[key]:g} ({_ps(m.checks[key] * m.unit)}), "
@@ -295,7 +307,7 @@ def simulate(vfile: Path, libtext: str, run_dir: Path, cells: list[str] | None =
     """(edges measured, misses): every arc of the Liberty (or of the named cells) run in Icarus,
     the output rising and falling, each delay against the Liberty's table for that edge."""
     lib = parse(libtext)
-    exp = expected(libtext)
+    exp = expected(lib)
     mods = read_verilog(Path(vfile).read_text())
     names = cells if cells is not None else sorted(exp)
     tb = ["`timescale 1ns/1fs", "module ixs_specify_tb;"]
@@ -362,7 +374,7 @@ def simulate(vfile: Path, libtext: str, run_dir: Path, cells: list[str] | None =
             events.setdefault(int(m.group(1)), []).append((m.group(2), float(m.group(3))))
     n = 0
     for k, name, key, T, val, ref in plan:
-        path = f"({key[0] + ' ' if key[0] else ''}{key[1]} => {key[2]})"
+        path = _path_label(key)
         got = [(v, t) for v, t in events.get(k, []) if T <= t < T + WINDOW]
         if [v for v, _ in got] != [str(val)]:
             misses.append(f"{name} {path}: output {'rising' if val else 'falling'} expected once within "
@@ -371,7 +383,7 @@ def simulate(vfile: Path, libtext: str, run_dir: Path, cells: list[str] | None =
         n += 1
         m = mods[name]
         delay = (got[0][1] - T) * 1e-9
-        half_print = 0.5 * 10.0 ** (math.floor(math.log10(abs(ref / m.unit))) - DIGITS + 1) * m.unit if ref else 0.0
+        half_print = half_digit(ref / m.unit) * m.unit
         if abs(delay - ref) > m.precision / 2 + half_print + 1e-18:
             misses.append(f"{name} {path}: output {'rising' if val else 'falling'} {_ps(delay)} in Icarus, "
                           f"Liberty {'cell_rise' if val else 'cell_fall'} at the middle point {_ps(ref)}")
