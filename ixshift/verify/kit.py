@@ -1,10 +1,12 @@
-"""Checks: the kit's DRC and LVS decks, our own NW.b1 check, and the XOR against kit cells.
+"""Checks: the kit's DRC and LVS decks, our own NW.b1 check, and the XOR against kit cells (in
+every orientation, at any offset).
 
 The kit's run_drc.py and run_lvs.py run with $PYTHON_EXE.  run_lvs.py exits 0 even on a
 mismatch (../shared/notes/toolchain.md), so the LVS verdict is read from the .lvsdb.
 """
 from __future__ import annotations
 
+import functools
 import os
 import re
 import subprocess
@@ -226,33 +228,119 @@ def check_fused_wells(layout: db.Layout, top: db.Cell) -> int:
 KIT_GDS = [PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
            PDK / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"]
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+# The eight orientations of a cell (four rotations, each also mirrored).  A kit cell can only sit
+# in our 5.04 um rows moved (the kit's rows are 3.78 um), and every other row is mirrored, so a
+# copy is looked for in every orientation and at every offset, never at the kit's origin only.
+ORIENTATIONS = tuple(db.Trans(rot, mirror, 0, 0) for mirror in (False, True) for rot in range(4))
 
 
-def _layers_of(ly: db.Layout, cell: db.Cell) -> list[db.Region]:
-    out = []
-    for name in XOR_LAYERS:
-        li = ly.find_layer(*T.LAYERS[name])
-        out.append(db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region())
-    return out
+class XorCell:
+    """A cell's Activ, GatPoly and Metal1 (merged, in the database units of the layout it is
+    compared in) and its devices: the gate poly and the Activ that GatPoly crosses."""
+
+    def __init__(self, name: str, ly: db.Layout, cell: db.Cell, dbu: float):
+        self.name = name
+        self.layers = {}
+        for n in XOR_LAYERS:
+            li = ly.find_layer(*T.LAYERS[n])
+            r = db.Region(cell.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+            if abs(ly.dbu - dbu) > 1e-12 * dbu:
+                r = r.transformed(db.ICplxTrans(ly.dbu / dbu))
+            self.layers[n] = r
+        poly = self.layers["GatPoly"]
+        self.devices = {"GatPoly": poly, "Activ": self.layers["Activ"].interacting(poly)}
+        self.area = {n: r.area() for n, r in self.layers.items()}
 
 
-def xor_against_kit(ours: db.Layout, names: list[str]) -> tuple[list[tuple[str, str]], int]:
-    """XOR Activ, GatPoly and Metal1 of each of our cells against every kit standard cell and
-    IO cell (origins aligned).  Returns the pairs found equal and the number compared."""
+def _anchor(layers: dict[str, db.Region]) -> db.Box:
+    """The box a whole-cell comparison aligns on: the gate poly's, else all three layers'."""
+    if not layers["GatPoly"].is_empty():
+        return layers["GatPoly"].bbox()
+    return (layers["Activ"] + layers["GatPoly"] + layers["Metal1"]).bbox()
+
+
+def _equal(mine: XorCell, kit: XorCell) -> db.Trans | None:
+    """A placement (orientation, then offset) of the kit cell whose Activ, GatPoly and Metal1 XOR
+    with ours to nothing, or None."""
+    if mine.area != kit.area:
+        return None
+    a = _anchor(mine.layers)
+    for o in ORIENTATIONS:
+        placed = {n: r.transformed(o) for n, r in kit.layers.items()}
+        t = db.Trans(a.p1 - _anchor(placed).p1) * o
+        if all((mine.layers[n] ^ kit.layers[n].transformed(t)).is_empty() for n in XOR_LAYERS):
+            return t
+    return None
+
+
+def _devices_in(mine: XorCell, kit: XorCell) -> db.Trans | None:
+    """A placement of the kit cell at which each of its devices' GatPoly and Activ shapes is a
+    shape of ours, unchanged, or None: the kit cell's transistors drawn in our cell, whatever
+    its rails, Metal1 or other devices beside them."""
+    kp, ka = kit.devices["GatPoly"], kit.devices["Activ"]
+    mp, ma = mine.devices["GatPoly"], mine.devices["Activ"]
+    if kp.is_empty() or kp.area() > mp.area() or ka.area() > ma.area():
+        return None
+    for o in ORIENTATIONS:
+        ref = min(kp.transformed(o).each(), key=lambda q: (q.bbox().left, q.bbox().bottom))
+        rb = ref.bbox()
+        for q in mp.each():
+            qb = q.bbox()
+            if qb.width() != rb.width() or qb.height() != rb.height() or q.area() != ref.area():
+                continue
+            t = db.Trans(qb.p1 - rb.p1) * o
+            if all((mine_r.overlapping(k) ^ k).is_empty()
+                   for mine_r, k in ((mp, kp.transformed(t)), (ma, ka.transformed(t)))):
+                return t
+    return None
+
+
+def _kit_cells(dbu: float) -> list[XorCell]:
+    """Every kit standard and IO cell.  A kit GDS missing or holding no cell raises: a
+    comparison with nothing is not a pass."""
+    return _read_kit(tuple(str(p) for p in KIT_GDS), dbu)
+
+
+@functools.lru_cache(maxsize=4)
+def _read_kit(paths: tuple[str, ...], dbu: float) -> list[XorCell]:
+    """The kit's cells, read once per process for a given list of files and database unit
+    (measured 2026-12-18: 0.04 s for the standard cells, 0.3 s for the IO library)."""
     kit = []
-    for path in KIT_GDS:
+    for path in map(Path, paths):
         if not path.exists():
-            continue
+            raise FileNotFoundError(f"XOR against kit cells: no kit GDS {path}")
         ly = db.Layout()
         ly.read(str(path))
-        for c in ly.each_cell():
-            if c.is_top() or c.name.startswith("sg13g2_"):
-                kit.append((c.name, _layers_of(ly, c)))
-    equal, n = [], 0
+        cells = [XorCell(c.name, ly, c, dbu) for c in ly.each_cell()
+                 if c.is_top() or c.name.startswith("sg13g2_")]
+        if not cells:
+            raise RuntimeError(f"XOR against kit cells: {path} holds no cell")
+        kit += cells
+    return kit
+
+
+def xor_against_kit(ours: db.Layout, names: list[str]) -> tuple[list[tuple[str, str, str]], int]:
+    """Each of our cells against every kit standard and IO cell, in each of the eight
+    orientations and at any offset.  A pair is found when the kit cell, so placed,
+
+    - XORs with ours to nothing in Activ, GatPoly and Metal1, aligned on the GatPoly bounding box
+      (on all three layers' box for a cell without gate poly): "equal"; or
+    - has each of its transistors' GatPoly and Activ shapes unchanged among ours: "devices" (the
+      kit cell with its rails moved to our row, or beside devices of ours).
+
+    Returns the pairs found as (ours, kit cell, "equal|devices at <placement in um>") and the
+    number of pairs compared.  A name not in the layout raises."""
+    kit = _kit_cells(ours.dbu)
+    found, n = [], 0
     for name in names:
-        mine = _layers_of(ours, ours.cell(name))
-        for kname, theirs in kit:
+        if not ours.has_cell(name):
+            raise KeyError(f"XOR against kit cells: no cell {name} in the layout")
+        mine = XorCell(name, ours, ours.cell(name), ours.dbu)
+        for k in kit:
             n += 1
-            if all((a ^ b).is_empty() for a, b in zip(mine, theirs)):
-                equal.append((name, kname))
-    return equal, n
+            for how, test in (("equal", _equal), ("devices", _devices_in)):
+                t = test(mine, k)
+                if t is not None:
+                    found.append((name, k.name, f"{how} at {t.to_dtype(ours.dbu)}"))
+                    break
+    return found, n

@@ -209,7 +209,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
 | `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second measurement of pin capacitance, resistor-driven slow ramps) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), every datasheet figure against the files it quotes (`datasheets.py`), a cell with more units against its default (`units.py`), the Verilog specify blocks against their Liberty (`specify.py`) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells in every orientation and at any offset (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), every datasheet figure against the files it quotes (`datasheets.py`), a cell with more units against its default (`units.py`), the Verilog specify blocks against their Liberty (`specify.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
 | `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`), the unit counts verified against their default (`units.py`) |
@@ -387,6 +387,18 @@ own DRC deck on every cell and abutment.
 - The checks read the files the build wrote (`build/cells/<c>/<c>.gds` and `.cdl`), never the
   generator's memory: `make drc` / `make lvs` fail with "run `make build` first" when a file is
   missing, and a damaged file on disk is caught (tests/test_faults.py).
+- No kit cell (tests/test_xor.py, `ixshift.verify.kit.xor_against_kit`): each of our cells
+  against each of the kit's 130 standard and IO cells (the GDS's top cells and its `sg13g2_`
+  cells), in each of the eight orientations and at any offset. A pair is found when the kit
+  cell so placed XORs with ours to nothing in Activ, GatPoly and Metal1, aligned on the GatPoly
+  bounding box ("equal"), or when every gate poly of the kit cell and the Activ it crosses is a
+  shape of ours unchanged ("devices": the kit cell with its rails redrawn for our 5.04 um row,
+  or beside devices of ours). Until 2026-12-18 the XOR compared origins only: the kit's
+  sg13g2_inv_1 moved up 0.63 um, moved right by one 0.48 um site, or mirrored passed as no kit cell
+  (shared case c-xor-moved; tests/fixtures/c-xor-moved). What it does not find: a copy with a
+  shape changed by one database unit (tested: a gate poly or a transistor's Activ 1 nm wider or
+  moved is not found), or whose gate poly or Activ merges with a shape of ours. It finds
+  equality, not likeness; it computes no nearness measure.
 - DRC: the kit's `run_drc.py --no_density --run_mode=flat` on one merged layout: every cell
   between tap cells, plus an abutment array where every two single-height cells of one supply,
   and every shifter with every single-height cell, stand side by side in the four mirror pairs
