@@ -225,17 +225,24 @@ def test_missing_extra_and_garbled(libtext):
     assert len(timed) >= 30 and n == 0 and len(misses) == len(timed), misses
 
 
+def icarus_passes(libtext, tmp_path, name, edges):
+    """The library's module of `name` written alone to m.v: Icarus measures its `edges` output
+    edges, none a miss.  Returns its text and the file."""
+    require("iverilog")
+    text = module(name)
+    v = tmp_path / "m.v"
+    v.write_text(text)
+    assert simulate(v, libtext, tmp_path / "ok", [name]) == (edges, [])
+    return text, v
+
+
 @pytest.mark.parametrize("slot", [0, 1])
 def test_icarus_each_edge(libtext, tmp_path, slot):
     """In Icarus, ixs_iso1_1's SLEEP => X with one slot one picosecond step off (above and below
     the value Icarus rounds the Liberty's to) fails for that output edge alone; the value as
     written passes; and the four edges of its two arcs are each measured."""
-    require("iverilog")
     name = "ixs_iso1_1"
-    text = module(name)
-    v = tmp_path / "m.v"
-    v.write_text(text)
-    assert simulate(v, libtext, tmp_path / "ok", [name]) == (4, [])
+    text, v = icarus_passes(libtext, tmp_path, name, 4)
     ref = expected(libtext)[name].paths[("", "SLEEP", "X")][slot] * 1e12
     for step in (+1, -1):
         v.write_text(set_path(text, "SLEEP => X", slot, f"{(round(ref) + step) / 1000:.4g}"))
@@ -245,12 +252,8 @@ def test_icarus_each_edge(libtext, tmp_path, slot):
 
 
 def test_icarus_sees_unit_and_missing_path(libtext, tmp_path):
-    require("iverilog")
     name = "ixs_lv_dff_1"
-    text = module(name)
-    v = tmp_path / "m.v"
-    v.write_text(text)
-    assert simulate(v, libtext, tmp_path / "ok", [name]) == (2, [])
+    text, v = icarus_passes(libtext, tmp_path, name, 2)
     for i, t in enumerate((text.replace("`timescale 1ns/1ps", "`timescale 1ps/1ps"),
                            re.sub(r"^\s*\(posedge CLK.*\n", "", text, flags=re.M))):
         v.write_text(t)

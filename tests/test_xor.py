@@ -52,6 +52,11 @@ def pairs(found):
     return {(a, b) for a, b, _ in found}
 
 
+def kinds(found):
+    """(ours, kit cell, "equal" or "devices") of each pair found, in order."""
+    return [(a, b, how.split(" ")[0]) for a, b, how in found]
+
+
 def test_no_cell_equals_a_kit_cell(lib_designs):
     ds, _ = lib_designs
     lib = Lib(ds)
@@ -74,7 +79,7 @@ def test_shared_case_moved_copies_are_found(kit_ly, lib_designs):
     ours = ds[0].circuit.name
     found, _ = K.xor_against_kit(ly, [*cases, ours])
     assert pairs(found) == {(name, INV) for name in cases}
-    assert all(how.startswith("equal") for _, _, how in found)
+    assert {k for _, _, k in kinds(found)} == {"equal"}
 
 
 @pytest.mark.parametrize("rot,mirror", [(r, m) for m in (False, True) for r in range(4)])
@@ -144,7 +149,7 @@ def test_one_layer_one_database_unit_off(kit_ly, layer, which, expect, how):
     if expect is None:
         assert found == []
     else:
-        assert [(a, b, h.split(" ")[0]) for a, b, h in found] == [("ixs_touched", NAND3, expect)]
+        assert kinds(found) == [("ixs_touched", NAND3, expect)]
 
 
 def test_devices_of_a_kit_cell_beside_ours_with_rails_redrawn(kit_ly, lib_designs):
@@ -160,7 +165,7 @@ def test_devices_of_a_kit_cell_beside_ours_with_rails_redrawn(kit_ly, lib_design
     c.shapes(m1).insert(db.DBox(0, -0.155, 30, 0.155))
     c.insert(db.DCellInstArray(ours.cell_index(), db.DTrans()))
     found, _ = K.xor_against_kit(ly, ["ixs_beside", ours.name])
-    assert [(a, b, h.split(" ")[0]) for a, b, h in found] == [("ixs_beside", "sg13g2_nand2_1", "devices")]
+    assert kinds(found) == [("ixs_beside", "sg13g2_nand2_1", "devices")]
 
 
 @pytest.mark.parametrize("first", [True, False])
@@ -181,27 +186,24 @@ def test_one_copy_among_many_cells_each_order(kit_ly, io_ly, lib_designs, first)
     names = [d.circuit.name for d in ds]
     names = ["ixs_head", *names, "ixs_tail"] if first else [*names, "ixs_tail", "ixs_head"]
     found, _ = K.xor_against_kit(ly, names)
-    equal = {(a, b) for a, b, how in found if how.startswith("equal")}
+    equal = {(a, b) for a, b, k in kinds(found) if k == "equal"}
     assert equal == {("ixs_head", head), ("ixs_tail", tail)}
     assert {a for a, _, _ in found} == {"ixs_head", "ixs_tail"}
 
 
-def test_a_kit_library_missing_or_garbled_raises(kit_ly, tmp_path, monkeypatch):
+def test_a_kit_library_missing_or_garbled_raises(kit_ly, tmp_path):
     ly = new_layout()
     place(ly, "ixs_copied", kit_ly.cell(INV), db.DTrans())
-    monkeypatch.setattr(K, "KIT_GDS", [K.KIT_GDS[0], tmp_path / "nokit.gds"])
     with pytest.raises(FileNotFoundError):
-        K.xor_against_kit(ly, ["ixs_copied"])
+        K.xor_against_kit(ly, ["ixs_copied"], [K.KIT_GDS[0], tmp_path / "nokit.gds"])
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream file")
-    monkeypatch.setattr(K, "KIT_GDS", [K.KIT_GDS[0], garbled])
     with pytest.raises(Exception):
-        K.xor_against_kit(ly, ["ixs_copied"])
+        K.xor_against_kit(ly, ["ixs_copied"], [K.KIT_GDS[0], garbled])
     empty = tmp_path / "empty.gds"
     new_layout().write(str(empty))
-    monkeypatch.setattr(K, "KIT_GDS", [K.KIT_GDS[0], empty])
     with pytest.raises(RuntimeError, match="holds no cell"):
-        K.xor_against_kit(ly, ["ixs_copied"])
+        K.xor_against_kit(ly, ["ixs_copied"], [K.KIT_GDS[0], empty])
 
 
 def test_a_name_not_in_the_layout_raises(kit_ly):

@@ -264,10 +264,9 @@ def _equal(mine: XorCell, kit: XorCell) -> db.Trans | None:
     with ours to nothing, or None."""
     if mine.area != kit.area:
         return None
-    a = _anchor(mine.layers)
+    a, b = _anchor(mine.layers), _anchor(kit.layers)
     for o in ORIENTATIONS:
-        placed = {n: r.transformed(o) for n, r in kit.layers.items()}
-        t = db.Trans(a.p1 - _anchor(placed).p1) * o
+        t = db.Trans(a.p1 - b.transformed(o).p1) * o
         if all((mine.layers[n] ^ kit.layers[n].transformed(t)).is_empty() for n in XOR_LAYERS):
             return t
     return None
@@ -295,10 +294,10 @@ def _devices_in(mine: XorCell, kit: XorCell) -> db.Trans | None:
     return None
 
 
-def _kit_cells(dbu: float) -> list[XorCell]:
-    """Every kit standard and IO cell.  A kit GDS missing or holding no cell raises: a
-    comparison with nothing is not a pass."""
-    return _read_kit(tuple(str(p) for p in KIT_GDS), dbu)
+def _kit_cells(dbu: float, gds: list[Path] | None = None) -> list[XorCell]:
+    """Every cell of the kit's standard and IO libraries (or of the GDS files `gds`).  A file
+    missing or holding no cell raises: a comparison with nothing is not a pass."""
+    return _read_kit(tuple(str(p) for p in (KIT_GDS if gds is None else gds)), dbu)
 
 
 @functools.lru_cache(maxsize=4)
@@ -319,7 +318,8 @@ def _read_kit(paths: tuple[str, ...], dbu: float) -> list[XorCell]:
     return kit
 
 
-def xor_against_kit(ours: db.Layout, names: list[str]) -> tuple[list[tuple[str, str, str]], int]:
+def xor_against_kit(ours: db.Layout, names: list[str],
+                    gds: list[Path] | None = None) -> tuple[list[tuple[str, str, str]], int]:
     """Each of our cells against every kit standard and IO cell, in each of the eight
     orientations and at any offset.  A pair is found when the kit cell, so placed,
 
@@ -329,8 +329,9 @@ def xor_against_kit(ours: db.Layout, names: list[str]) -> tuple[list[tuple[str, 
       kit cell with its rails moved to our row, or beside devices of ours).
 
     Returns the pairs found as (ours, kit cell, "equal|devices at <placement in um>") and the
-    number of pairs compared.  A name not in the layout raises."""
-    kit = _kit_cells(ours.dbu)
+    number of pairs compared.  A name not in the layout raises.  `gds`: the kit's files, KIT_GDS
+    unless given."""
+    kit = _kit_cells(ours.dbu, gds)
     found, n = [], 0
     for name in names:
         if not ours.has_cell(name):
