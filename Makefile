@@ -106,6 +106,14 @@ datasheets:
 datasheet-check:
 	$(PY) -m ixshift.verify.datasheets --cells-dir cells --lib-dir lib
 
+# every figure the docs quote from a generated file (quoted.yaml) against that file today, and
+# every number with a unit beside a named report, Liberty or LEF accounted for
+# (ixshift/verify/quoted.py; CI runs it, tests/test_quoted.py).  After `make compare` or `make
+# views`: `$(PY) -m ixshift.verify.quoted --write` rewrites the quoted figures from their sources.
+.PHONY: quoted
+quoted:
+	$(PY) -m ixshift.verify.quoted
+
 # our logic cells (extracted) beside the kit's nearest buffer/inverter on one bench, typ and slow
 # -> reports/compare.md (decks and logs in $(OUT)/compare/)
 .PHONY: compare

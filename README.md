@@ -159,12 +159,12 @@ loads AN: one to four more slowed both edges at every drive); 3.3 V counts of th
 that add no input branch to the mirror (X's fall is set by the branch current); clamp counts past
 twice the gate stage's copies (the layouts draw one or two, so isolate-to-0 ends at 9 units and
 isolate-to-1 at 8 at every drive); and the counts `make units` found slower somewhere
-(its run at 3235c89, 2471 s on 8 cores, offers: up-shifter 4, 9..23 / 6, 13..23 / 14, 21..23 at
+(its run at 3235c89, 2471 s on 8 jobs, offers: up-shifter 4, 9..23 / 6, 13..23 / 14, 21..23 at
 drives 1 / 2 / 4; enable-gated 5, 12..24 / 9, 16..24 / 18; down-shifter 5, 7, 9..23 / 9, 11..23 /
 16, 18, 21, 23; isolate-to-0 4, 5 / 7, 8 / 9; isolate-to-1 3, 5..8 / 6 / 8; every buffer count
 but 3.3 V drive 2's 4 and drive 4's 7 and 8.  28 of the 236 counts it tried were slower
 somewhere: 27 at the table's largest input slew, 1.25 ns on a 3.3 V input or 0.75 ns on a 1.2 V
-one, and one at 0.03 ns, by at most 7 %, but isolate-to-0 drive 1 at 6 units by 25 %: SLEEP ->
+one, and one at 0.03 ns, by at most 7.3 %, but isolate-to-0 drive 1 at 6 units by 25 %: SLEEP ->
 X, its two NAND copies on its one SLEEP inverter). The inverters are not run there: one stage, more fingers only drive the same load
 harder. The sign-off of a cell on request compares the same at each corner asked for (its Liberty
 against the library's committed one of the default); a ring cell is compared with the plain
@@ -209,7 +209,7 @@ The package follows the data: request -> circuit (CDL) -> layout -> views -> che
 | `ixshift/build.py` | the library build: CDL, GDS, LEF per cell, written atomically |
 | `ixshift/views/` | LEF (`lef.py`), Liberty (`liberty.py`), Verilog (`verilog.py`), datasheet (`datasheet.py`) |
 | `ixshift/sim/` | Magic extraction (`extract.py`), ngspice runs (`spice.py`), what a cell is to the characterizer (`cellinfo.py`), the characterization driver (`characterize.py`) and its measurement procedures per arc kind in `procedures/` (`combinational`, `sequential`, `constraint`, `leakage`; `predriver` the input edges of a real driver; `pincap` the second measurement of pin capacitance, resistor-driven slow ramps) |
-| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells in every orientation and at any offset (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), every datasheet figure against the files it quotes (`datasheets.py`), a cell with more units against its default (`units.py`), the Verilog specify blocks against their Liberty (`specify.py`) |
+| `ixshift/verify/` | the kit's DRC/LVS runners, our NW.b1 check and the XOR against kit cells in every orientation and at any offset (`kit.py`), test arrays (`arrays.py`: harnesses, the abutment array, one cell beside itself), library DRC/LVS (`library.py`), ngspice against Verilog and the off-grid arc (`agreement.py`), OpenSTA's reading of a Liberty (`sta.py`), oxide stress (`oxide.py`), every Liberty corner against a re-simulation of every cell at one table point (`grid.py`), a second simulation of the Liberty entries apart from the characterization (`second.py`), every datasheet figure against the files it quotes (`datasheets.py`), every figure the docs quote from a report or Liberty file (`quoted.py`, listed in quoted.yaml), a cell with more units against its default (`units.py`), the Verilog specify blocks against their Liberty (`specify.py`) |
 | `ixshift/flow/` | the OpenROAD demonstration block (`demo.py`) and the mixed block through ORFS (`mixed.py`); their Tcl, SDC and netlists are in `flow/` |
 | `flow/ixshift.tcl`, `flow/orfs/` | Tcl procs that put Ixshift rows beside the kit's rows in OpenROAD, and the ORFS hooks that call them (flow/README.md) |
 | `ixshift/reports/` | proof benches, the LevelUp bench, the comparison with kit cells, the guard ring bench, the library summary, the unit-count sweep (`sweep.py`, its block in `flow/sweep.tcl`), the unit counts verified against their default (`units.py`) |
@@ -477,6 +477,21 @@ own DRC deck on every cell and abutment.
   (tests/cases/patches/verilog_limit_min.patch) fails with the larger in rise and in fall. Icarus
   ignores `$setup`/`$hold` (they sit in `` `ifndef __ICARUS__``), so those limits are checked in
   the text only.
+- Figures the docs quote (`ixshift/verify/quoted.py`, tests/test_quoted.py, `make quoted`): each
+  figure README.md, flow/README.md and docs/ state beside a generated file (a report under
+  reports/, a Liberty file) is listed in quoted.yaml with where in that file it is, and must be
+  that file's value today at the digits printed (within half a unit of the last digit); a claim
+  the words make about such figures ("drive 4 is slower than drive 1") is an expression checked on
+  the same values. In every paragraph, list item or table row that names a report, Liberty or LEF
+  file by its path, each number with a unit is either quoted or listed there as no figure of that
+  file, with why (a condition, a limit). Until 2026-12-18 nothing compared them: the clamps' A->X
+  fall stood at 233 / 206 / 269 and 369 / 324 / 437 ps, an older design's report, 1.50-1.76x
+  today's (shared case c-readme-figures: six misses; the case's separate simulation agrees with
+  today's figures, the report and the typical Liberty within its 5 %). Not covered: a figure whose
+  source is named without a path, a number without a unit (the unit counts offered), and the
+  figures of runs, which the text gives with their commit and command.
+  `python -m ixshift.verify.quoted --write` rewrites the quoted figures from their sources (after
+  `make compare` or `make views`).
 - Nothing is skipped: a missing tool fails its test with the tool's name (tests/tools.py), and
   tests/test_no_skips.py fails on any skip or xfail.
 - Parallel steps obey one knob, `JOBS` (default: the machine's cores), e.g. `make JOBS=2 views`;
@@ -501,10 +516,10 @@ pyproject.toml and refuses (exit 1, the list printed) while the list holds a row
 
 - The clamps at drives 2 and 4 have two copies of their NAND2 / NOR2 stage (ixshift/cells/clamp.py,
   gate_copies). A->X falling at typ, 4 fF (reports/compare.md), drives 1 / 2 / 4:
-  isolate-to-0 233 / 206 / 269 ps (414 ps at drive 4 with one copy), isolate-to-1
-  369 / 324 / 437 ps (701 ps with one copy). Drive 4 still fans out 2 from that stage and is
-  slower than drive 1 at 4 fF. The isolate-to-0 SLEEP inverter now drives both copies: SLEEP->X
-  rising at drive 4 went from 452 to 512 ps.
+  isolate-to-0 155.5 / 136.2 / 164.7 ps, isolate-to-1 219.7 / 189.3 / 248.5 ps. Drive 4 still
+  fans out 2 from that stage and is slower than drive 1 at 4 fF. The isolate-to-0 SLEEP inverter
+  drives both copies: SLEEP->X rising at drive 4 is 327.1 ps at 0.0966 ns and 4 fF in the typical
+  Liberty (lib/ixshift_tt_025C_1v20_3v30.lib).
 - Figures below their targets (the shifter's area, input capacitance, lowest VDD, the 3.3 V
   cells' slow rising edge, ...) are not repeated here: see `make unmet`.
 - The down-shifter's X is driven by thick nMOS only (pull-up gated by a 3.3 V node, so the full
