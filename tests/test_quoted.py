@@ -78,15 +78,14 @@ def test_make_quoted_runs_the_check():
 # ---------------------------------------------------------------- shared case c-readme-figures
 def test_case_readme_figures_are_misses():
     res = Q.check(docs={"README.md": (CASE / "README.md").read_text()})
-    said = {m.where.split(" figure ")[1].split(" (")[0] + " " + m.where.split("(")[-1].split(" ")[0]:
-            m.says for m in figure_misses(res)}
-    want = {("1", "ixs_iso0_1"): ("233", "155.5"), ("2", "ixs_iso0_2"): ("206", "136.2"),
-            ("3", "ixs_iso0_4"): ("269", "164.7"), ("1", "ixs_iso1_1"): ("369", "219.7"),
-            ("2", "ixs_iso1_2"): ("324", "189.3"), ("3", "ixs_iso1_4"): ("437", "248.5")}
-    for (k, cell), (readme, report) in want.items():
-        says = said.get(f"{k} {cell}")
-        assert says and says.startswith(f"says {readme}, the source {report}"), (cell, said)
-    assert len(figure_misses(res)) == 6
+    want = {"ixs_iso0_1": ("233", "155.5"), "ixs_iso0_2": ("206", "136.2"), "ixs_iso0_4": ("269", "164.7"),
+            "ixs_iso1_1": ("369", "219.7"), "ixs_iso1_2": ("324", "189.3"), "ixs_iso1_4": ("437", "248.5")}
+    misses = figure_misses(res)
+    assert len(misses) == 6, misses
+    for cell, (readme, report) in want.items():
+        qi, k = quoted_figure(cell, "A->X", "fall")
+        says = [m.says for m in misses if m.where.endswith(f" figure {k + 1} ({cell} typ 4 fF tpHL ours)")]
+        assert len(says) == 1 and says[0].startswith(f"says {readme}, the source {report}"), (cell, misses)
     # the figures with no source today stand beside reports/compare.md with no entry
     loose = {m.says.split('"')[1] for m in res.misses if m.where.startswith("line ")}
     assert {"414 ps", "701 ps", "512 ps"} <= loose
@@ -175,11 +174,10 @@ def test_liberty_figure_past_its_rounding(tmp_path, off, fails):
         assert len(res.misses) == 1 and "ixs_iso0_4" in res.misses[0].where
 
 
-def test_every_figure_of_the_readme_is_compared(tmp_path):
+def test_every_figure_of_the_readme_is_compared():
     """Each figure of each quote in turn printed one unit off is one miss, naming it."""
-    root = tree(tmp_path)
-    base = Q.check(root=root)
-    readme = (root / "README.md").read_text()
+    base = Q.check()
+    readme = (ROOT / "README.md").read_text()
     n = 0
     for qi, q in enumerate(REG["quotes"]):
         if q["doc"] != "README.md":
@@ -189,8 +187,7 @@ def test_every_figure_of_the_readme_is_compared(tmp_path):
             printed = m.group(k + 1)
             d = Q.decimals(printed)
             wrong = f"{float(printed) + 10.0 ** -d:.{d}f}"
-            res = Q.check(root=root, docs={**{x: (root / x).read_text() for x in Q.DOCS},
-                                             "README.md": readme[:m.start(k + 1)] + wrong + readme[m.end(k + 1):]})
+            res = Q.check(docs={"README.md": readme[:m.start(k + 1)] + wrong + readme[m.end(k + 1):]})
             assert len(res.misses) == 1 and f"figure {k + 1} " in res.misses[0].where, (q["text"], k, res.misses)
             n += 1
     assert n == sum(len(q["figures"]) for q in REG["quotes"] if q["doc"] == "README.md") and not base.misses
@@ -396,3 +393,11 @@ def test_source_no_longer_says_its_conditions(tmp_path, rel, old, new, quote):
     edit(root / rel, old, new)
     res = Q.check(root=root)
     assert len(res.misses) == 1 and res.misses[0].where.startswith(f'"{quote}') and f"{old!r}" in res.misses[0].says, res.misses
+
+
+@pytest.mark.parametrize("order", ["plain-first", "ring-first"])
+def test_row_keys_match_whole_cells(order):
+    """row {cell: ixs_iso0_1} is the row of that cell, not also ixs_iso0_1_gr's, in either order."""
+    rows = ["| ixs_iso0_1 | typ | 155.5 |", "| ixs_iso0_1_gr | typ | 171.0 |"]
+    text = "| cell | corner | tpHL ours |\n|---|---|---|\n" + "\n".join(rows if order == "plain-first" else rows[::-1])
+    assert Q.md_value(text, {"row": {"cell": "ixs_iso0_1", "corner": "typ"}, "column": "tpHL ours"}) == 155.5

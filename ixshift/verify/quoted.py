@@ -53,7 +53,7 @@ import yaml
 
 from ..paths import ROOT
 from ..views.liberty import floats, template
-from .datasheets import SLEW_VARS, SheetError, at, close, read_lib
+from .datasheets import SLEW_VARS, SheetError, _table, at, close, read_lib
 
 REGISTRY = ROOT / "quoted.yaml"
 DOCS = ("README.md", "flow/README.md", "docs/request.md", "docs/template.md")
@@ -124,6 +124,7 @@ def decimals(printed: str) -> int:
 
 # ---------------------------------------------------------------- sources
 def md_tables(text: str) -> list[tuple[list[str], list[list[str]]]]:
+    """Every table of a Markdown report: (header, rows), as the datasheet check splits them."""
     out, lines = [], text.splitlines()
     i = 0
     while i < len(lines):
@@ -131,12 +132,27 @@ def md_tables(text: str) -> list[tuple[list[str], list[list[str]]]]:
             j = i + 2
             while j < len(lines) and lines[j].lstrip().startswith("|"):
                 j += 1
-            split = lambda ln: [c.strip() for c in ln.strip().strip("|").split("|")]
-            out.append((split(lines[i]), [split(ln) for ln in lines[i + 2:j]]))
+            out.append(_table(lines[i:j]))
             i = j
         else:
             i += 1
     return out
+
+
+def _cells(text: str, keep: dict, col: str | None, same) -> list[str | None]:
+    """Column col (None: no column) of every table row whose columns in keep pass same(cell, want),
+    in the tables that have all those columns."""
+    need = set(keep) | ({col} if col else set())
+    return [r[head.index(col)] if col else None
+            for head, rows in md_tables(text) if need <= set(head)
+            for r in rows if len(r) == len(head) and all(same(r[head.index(k)], w) for k, w in keep.items())]
+
+
+def _number(cell: str, what: str) -> float:
+    try:
+        return float(cell)
+    except ValueError:
+        raise QuoteError(f"{what}: {cell!r} is no number") from None
 
 
 def md_value(text: str, spec: dict) -> float:
@@ -152,37 +168,20 @@ def md_value(text: str, spec: dict) -> float:
         sel, how = spec["rows"], spec.get("reduce")
         if not isinstance(sel, dict) or how not in ("count", "max", "min") or (how != "count" and not isinstance(col, str)):
             raise QuoteError(f"`rows` (column: pattern) needs `reduce` count, max or min (and a `column`): {spec}")
-        found = []
-        for head, rows in md_tables(text):
-            if any(k not in head for k in sel) or (how != "count" and col not in head):
-                continue
-            found += [(head, r) for r in rows if len(r) == len(head)
-                      and all(re.fullmatch(str(rx), r[head.index(k)]) for k, rx in sel.items())]
+        found = _cells(text, sel, None if how == "count" else col, lambda c, rx: re.fullmatch(str(rx), c))
         if how == "count":
             return float(len(found))
         if not found:
             raise QuoteError(f"no rows with {sel} and a column {col!r}")
-        try:
-            vals = [float(r[h.index(col)]) for h, r in found]
-        except ValueError as e:
-            raise QuoteError(f"rows {sel}, column {col!r}: {e}") from None
+        vals = [_number(c, f"rows {sel}, column {col!r}") for c in found]
         return max(vals) if how == "max" else min(vals)
     row = spec.get("row")
     if not isinstance(row, dict) or not row or not isinstance(col, str):
         raise QuoteError(f"a report figure needs `row` (column: text) and `column`, `rows` and `reduce`, or `says`: {spec}")
-    found = []
-    for head, rows in md_tables(text):
-        if col not in head or any(k not in head for k in row):
-            continue
-        for r in rows:
-            if len(r) == len(head) and all(r[head.index(k)] == str(v) for k, v in row.items()):
-                found.append(r[head.index(col)])
+    found = _cells(text, row, col, lambda c, want: c == str(want))
     if len(found) != 1:
         raise QuoteError(f"{len(found)} rows with {row} and a column {col!r}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise QuoteError(f"row {row}, column {col!r}: {found[0]!r} is no number") from None
+    return _number(found[0], f"row {row}, column {col!r}")
 
 
 def lib_value(lib, spec: dict) -> float:
